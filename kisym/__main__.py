@@ -1,0 +1,3 @@
+from kisym.cli import main
+
+raise SystemExit(main())
