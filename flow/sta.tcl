@@ -1,0 +1,48 @@
+# kisym test block: OpenSTA at every spec corner with the routed block's extracted SPEF.
+# Values come from config.tcl (written by kisym/block.py from spec.yaml); results go to
+# results.txt as "key corner value" lines for kisym/signoff/openroad.py.
+#   sta -no_init -exit flow/sta.tcl   (with KISYM_CONFIG=<run>/sta_config.tcl)
+
+source $::env(KISYM_CONFIG)
+set res [open $cfg(out)/results.txt w]
+
+define_corners {*}$cfg(corners)
+foreach corner $cfg(corners) {
+    read_liberty -corner $corner $cfg(lib,$corner)
+}
+read_verilog $cfg(verilog)
+link_design $cfg(top)
+foreach corner $cfg(corners) {
+    read_spef -corner $corner $cfg(spef,$corner)
+}
+read_sdc $cfg(sdc)
+# A clock with a source pin reaches the cells through the routed clock net.
+foreach clk [all_clocks] {
+    if {[llength [get_property $clk sources]] > 0} {
+        set_propagated_clock $clk
+    }
+    puts $res "clock_period all [get_property $clk period]"
+}
+set_timing_derate -late $cfg(derate_late)
+set_timing_derate -early $cfg(derate_early)
+puts $res "late all $cfg(derate_late)"
+puts $res "early all $cfg(derate_early)"
+
+foreach corner $cfg(corners) {
+    puts $res "setup_slack $corner [sta::worst_slack -corner $corner -max]"
+    puts $res "hold_slack $corner [sta::worst_slack -corner $corner -min]"
+    set rpt $cfg(out)/sta.$corner.rpt
+    report_checks -scenes $corner -path_delay max -fields {slew capacitance} -digits 4 > $rpt
+    report_checks -scenes $corner -path_delay min -fields {slew capacitance} -digits 4 >> $rpt
+    report_check_types -scenes $corner -max_slew -max_capacitance -violators -digits 4 >> $rpt
+    if {[llength [all_clocks]] > 0} {
+        report_clock_skew -scenes $corner -digits 4 >> $rpt
+    }
+}
+# Slew and capacitance limits are checked over all corners at once by these counters; the
+# per-corner split is in the reports.
+foreach corner $cfg(corners) {
+    puts $res "max_slew_violations $corner [sta::max_slew_violation_count]"
+    puts $res "max_cap_violations $corner [sta::max_capacitance_violation_count]"
+}
+close $res

@@ -1,0 +1,350 @@
+"""Symbolic description + width map -> cell geometry in microns -> GDS.
+
+The translation is the paper's two-step one: MOSGRID labels are first placed on the cell grid
+from the transistor widths of the map, then the cell grid is turned into microns with the
+pitches of kisym.rules.  Pins are then moved onto met1 tracks (paper, section 2.4).
+"""
+from __future__ import annotations
+
+import datetime
+import itertools
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import gdstk
+
+from kisym import primitives as P
+from kisym import spec as SPEC
+from kisym.rules import LAYERS, RULES as R, Grid, make_grid, snap
+from kisym.symbolic import CELLS_DIR, Description, SymbolicError, parse, read_map
+
+GDS_STAMP = datetime.datetime(2026, 1, 1)   # fixed, so that a rebuild is byte-identical
+EPS = 1e-6
+
+
+@dataclass
+class Pin:
+    name: str
+    rects: list          # met1 (or nwell/pwell for body pins) Rects that make the port
+    use: str = "SIGNAL"
+    direction: str = "INPUT"
+    layer: str = "met1"
+
+
+@dataclass
+class Cell:
+    name: str
+    width: float
+    height: float
+    shapes: P.Shapes
+    pins: dict = field(default_factory=dict)
+    welltap: bool = False
+    objects: list = field(default_factory=list)   # (line, kind, Rects) for tests and errors
+
+    @property
+    def sites(self) -> int:
+        return round(self.width / SPEC.load()["frame"]["site"]["width"])
+
+
+def names() -> list[str]:
+    return list(read_map())
+
+
+class _Translator:
+    def __init__(self, desc: Description, widths: dict, grid: Grid, cell_name: str):
+        self.d, self.w, self.g, self.name = desc, widths, grid, cell_name
+        fr = SPEC.load()["frame"]
+        self.site, self.height = fr["site"]["width"], fr["row_height"]
+        self.rail_w = fr["rail_width"]
+        self.L = SPEC.load()["process"]["lmin"]
+        (bx1, by1), (bx2, by2) = desc.of("BOUNDARY")[0].args
+        self.bx1, self.bx2 = bx1.value, bx2.value
+        if abs(by2.value * grid.y - self.height) > EPS or by1.value != 0:
+            raise SymbolicError(desc.path, desc.of("BOUNDARY")[0].line,
+                                f"row must span 0..{self.height / grid.y:g} grid units")
+        span = (self.bx2 - self.bx1 - 1) * grid.x + 2 * grid.edge
+        self.W = round(math.ceil(span / self.site - 1e-6) * self.site, 6)
+        self.labels: dict[str, float] = {}
+        self.s = P.Shapes()
+        self.objects = []
+
+    # grid -> um ---------------------------------------------------------------------------
+    def X(self, c) -> float:
+        v = c.value if hasattr(c, "value") else c
+        if abs(v - self.bx1) < EPS:
+            return 0.0
+        if abs(v - self.bx2) < EPS:
+            return self.W
+        return snap(self.W / 2 + (v - (self.bx1 + self.bx2) / 2) * self.g.x)
+
+    def Y(self, c, line) -> float:
+        if c.label is not None:
+            if c.label not in self.labels:
+                raise SymbolicError(self.d.path, line, f"unknown MOSGRID label {c.label}")
+            return self.labels[c.label]
+        return snap(c.value * self.g.y)
+
+    # objects ------------------------------------------------------------------------------
+    def run(self) -> Cell:
+        for o in self.d.objects:
+            if o.kind == "MOSGRID":
+                self._mosgrid(o)
+        pins = {}
+        for o in self.d.objects:
+            before = len(self.s.rects)
+            fn = getattr(self, "_" + o.kind.lower(), None)
+            if o.kind in ("MOSGRID",):
+                continue
+            if o.kind == "PIN":
+                continue
+            fn(o, pins)
+            self.objects.append((o.line, o.kind, self.s.rects[before:]))
+        for o in self.d.of("PIN"):
+            before = len(self.s.rects)
+            self._pin(o, pins)
+            self.objects.append((o.line, o.kind, self.s.rects[before:]))
+        self._frame(pins)
+        return Cell(self.name, self.W, self.height, self.s, pins,
+                    welltap=not (self.d.of("PMOS") or self.d.of("NMOS")), objects=self.objects)
+
+    def _mosgrid(self, o):
+        name, anchor, side, key = o.args
+        if key not in self.w:
+            raise SymbolicError(self.d.path, o.line, f"width {key} of region {name} is not in the map")
+        w = self.w[key]
+        a = snap(anchor * self.g.y)
+        top, bot = (a, snap(a - w)) if side == "TOP" else (snap(a + w), a) if side == "BOTTOM" \
+            else (None, None)
+        if top is None:
+            raise SymbolicError(self.d.path, o.line, f"anchor must be TOP or BOTTOM, not {side}")
+        self.labels.update({f"{name}_TOP": top, f"{name}_BOTTOM": bot,
+                            f"{name}_MIDDLE": snap((top + bot) / 2)})
+
+    def _boundary(self, o, pins):
+        pass   # drawn in _frame
+
+    def _rect(self, o, layer):
+        (x1, y1), (x2, y2) = o.args
+        self.s.add(layer, self.X(x1), self.Y(y1, o.line), self.X(x2), self.Y(y2, o.line), o.line)
+
+    def _nwell(self, o, pins):
+        self._rect(o, "nwell")
+
+    def _pselect(self, o, pins):
+        self._rect(o, "psdm")
+
+    def _nselect(self, o, pins):
+        self._rect(o, "nsdm")
+
+    def _hvntm(self, o, pins):
+        (x1, y1), (x2, y2) = o.args
+        e = R["hvntm.3"]
+        self.s.add("hvntm", self.X(x1), self.Y(y1, o.line) - e, self.X(x2), self.Y(y2, o.line) + e,
+                   o.line)
+
+    def _rail(self, o, pins):
+        net, y = o.args
+        yc = snap(y * self.g.y)
+        h = self.rail_w / 2
+        r = self.s.add("met1", 0, yc - h, self.W, yc + h, o.line)
+        self.s.add("li1", 0, yc - R["li.1"] / 2, self.W, yc + R["li.1"] / 2, o.line)
+        c = R["ct.1"]
+        # one mcon per site, on the site centres: rows flipped about this rail then put their
+        # cuts on exactly the same spots, whatever the stagger
+        for k in range(int(round(self.W / self.site))):
+            xc = snap((k + 0.5) * self.site)
+            self.s.add("mcon", xc - c / 2, yc - c / 2, xc + c / 2, yc + c / 2, o.line)
+        pins[net] = Pin(net, [r], use="POWER" if net == "VPWR" else "GROUND", direction="INOUT")
+
+    def _region_of(self, c, line) -> str:
+        if c.label is None or not c.label.endswith("_MIDDLE"):
+            raise SymbolicError(self.d.path, line, "a transistor's y is its region's _MIDDLE label")
+        return c.label[: -len("_MIDDLE")]
+
+    def _mos(self, o):
+        (x, y), = o.args
+        reg = self._region_of(y, o.line)
+        top, bot = self.Y(type(y)(None, reg + "_TOP"), o.line), self.Y(type(y)(None, reg + "_BOTTOM"), o.line)
+        P.fet(self.s, self.X(x), bot, top, self.L, 1, pitch=self.g.x, tag=o.line)
+
+    def _pmos(self, o, pins):
+        self._mos(o)
+
+    def _nmos(self, o, pins):
+        self._mos(o)
+
+    def _poly(self, o, pins):
+        (x1, y1), (x2, y2) = o.args
+        P.wire(self.s, "poly", self.X(x1), self.Y(y1, o.line), self.X(x2), self.Y(y2, o.line),
+               self.L if x1.value == x2.value else R["poly.1a"], o.line)
+
+    def _dcont(self, o, base):
+        (x1, y1), (x2, y2) = o.args
+        if x1.value != x2.value:
+            raise SymbolicError(self.d.path, o.line, "a contact row is vertical")
+        P.contact_row(self.s, self.X(x1), self.Y(y1, o.line), self.Y(y2, o.line), o.line, base)
+
+    def _pdcont(self, o, pins):
+        self._dcont(o, "diff")
+
+    def _ndcont(self, o, pins):
+        self._dcont(o, "diff")
+
+    def _ptap(self, o, pins):
+        self._dcont(o, "tap")
+
+    def _ntap(self, o, pins):
+        self._dcont(o, "tap")
+
+    def _li(self, o, pins):
+        (x1, y1), (x2, y2) = o.args
+        P.wire(self.s, "li1", self.X(x1), self.Y(y1, o.line), self.X(x2), self.Y(y2, o.line),
+               R["li.1"], o.line)
+
+    def _m1w(self, o, pins):
+        (x1, y1), (x2, y2) = o.args
+        P.wire(self.s, "met1", self.X(x1), self.Y(y1, o.line), self.X(x2), self.Y(y2, o.line),
+               R["m1.1"], o.line)
+
+    def _pcont(self, o, pins):
+        (x, y), = o.args
+        P.poly_contact(self.s, self.X(x), self.Y(y, o.line), o.line)
+
+    def _mcon(self, o, pins):
+        (x, y), = o.args
+        P.via_stack(self.s, self.X(x), self.Y(y, o.line), "met1", o.line)
+
+    # pins on tracks (paper, section 2.4) ---------------------------------------------------
+    def _tracks(self, v: float, sfx: str | None, line) -> list[float]:
+        t0, p = self.g.track_offset, self.g.track
+        k = (v - t0) / p
+        lo, hi = snap(t0 + math.floor(k + EPS) * p), snap(t0 + math.ceil(k - EPS) * p)
+        if sfx is None:
+            if abs(lo - v) > EPS and abs(hi - v) > EPS:
+                raise SymbolicError(self.d.path, line, f"pin coordinate {v} is off the tracks and "
+                                    "has no R/L/C or U/D/C suffix")
+            return [lo if abs(lo - v) <= EPS else hi]
+        if sfx in "RU":
+            return [hi]
+        if sfx in "LD":
+            return [lo]
+        near = sorted({lo, hi}, key=lambda t: (abs(t - v), t))
+        return near
+
+    def _pin(self, o, pins):
+        name, (x1, y1), (x2, y2) = o.args
+        if x1.value != x2.value:
+            raise SymbolicError(self.d.path, o.line, "a pin is a vertical stripe on one x track")
+        px = self.X(x1)
+        py1, py2 = self.Y(y1, o.line), self.Y(y2, o.line)
+        mcons = [m for m in self.d.of("MCON") if abs(m.args[0][0].value - x1.value) < EPS]
+        hw = R["m1.1"] / 2
+        obstacles = [r for r in self.s.on("met1")]
+        tried = []
+        for xt, yt1, yt2 in itertools.product(self._tracks(px, x1.suffix, o.line),
+                                              self._tracks(py1, y1.suffix, o.line),
+                                              self._tracks(py2, y2.suffix, o.line)):
+            stripe = P.Rect("met1", snap(xt - hw), snap(min(yt1, yt2) - hw), snap(xt + hw),
+                            snap(max(yt1, yt2) + hw), o.line)
+            own = [m for m in mcons if stripe.y0 <= self.Y(m.args[0][1], m.line) <= stripe.y1]
+            if not own:
+                tried.append(f"x={xt} y={yt1}..{yt2}: no MCON of column {x1} under the stripe")
+                continue
+            ym = self.Y(own[0].args[0][1], own[0].line)
+            pad = [r for r in obstacles if r.x0 <= px <= r.x1 and r.y0 <= ym <= r.y1]
+            jh = (pad[0].y1 - pad[0].y0) / 2 if pad else hw
+            jog = P.Rect("met1", snap(min(xt, px) - hw), snap(ym - jh), snap(max(xt, px) + hw),
+                         snap(ym + jh), o.line)
+            mine = [stripe, jog]
+            others = [r for r in obstacles if r not in pad]
+            bad = [(m, r) for m in mine for r in others if P.spacing(m, r) < R["m1.2"] - EPS]
+            inside = stripe.x0 >= 0 and stripe.x1 <= self.W
+            if bad or not inside:
+                why = "outside the cell" if not inside else \
+                    f"m1.2 {P.spacing(*bad[0]):.3f} < {R['m1.2']} to line {bad[0][1].tag}"
+                tried.append(f"x={xt} y={yt1}..{yt2}: {why}")
+                continue
+            for m in mine:
+                self.s.rects.append(m)
+            pins[name] = Pin(name, mine + pad, use="SIGNAL",
+                             direction="OUTPUT" if name in ("Y", "Q", "X", "QN") else "INPUT")
+            return
+        raise SymbolicError(self.d.path, o.line, f"pin {name} cannot be placed: " + "; ".join(tried))
+
+    # frame: boundary layers and body pins ---------------------------------------------------
+    def _frame(self, pins):
+        W, H = self.W, self.height
+        for layer in ("hvi", "areaid_sc", "prbound"):
+            self.s.add(layer, 0, 0, W, H, 0)
+        if self.d.of("PMOS"):
+            nw = [r for r in self.s.on("nwell")]
+            pins["VPB"] = Pin("VPB", nw, use="POWER", direction="INOUT", layer="nwell")
+        if self.d.of("NMOS"):
+            nw_bot = min([r.y0 for r in self.s.on("nwell")] or [H])
+            pw = P.Rect("pwell", 0, 0, W, nw_bot, 0)
+            pins["VNB"] = Pin("VNB", [pw], use="GROUND", direction="INOUT", layer="pwell")
+
+
+def build(name: str, widths: dict | None = None, grid: Grid | None = None) -> Cell:
+    """The cell ``name`` of the width map (``widths`` overrides its widths, for the tests)."""
+    cmap = read_map()
+    if name not in cmap:
+        raise KeyError(f"no cell {name} in {CELLS_DIR / 'widths.map'}")
+    entry = cmap[name]
+    desc = parse(CELLS_DIR / f"{entry.description}.sym")
+    w = dict(entry.widths)
+    w.update(widths or {})
+    return _Translator(desc, w, grid or make_grid(), name).run()
+
+
+def _merged(rects, layer):
+    polys = [gdstk.rectangle((r.x0, r.y0), (r.x1, r.y1)) for r in rects]
+    # the union gives one clean outline per net of shapes, as a drawn cell would have
+    return gdstk.boolean(polys, [], "or", precision=1e-4, layer=layer[0], datatype=layer[1])
+
+
+def to_library(cell: Cell) -> gdstk.Library:
+    lib = gdstk.Library(name=SPEC.library(), unit=1e-6, precision=1e-9)
+    c = lib.new_cell(cell.name)
+    for layer in sorted({r.layer for r in cell.shapes.rects}):
+        if layer == "pwell":
+            continue
+        rs = [r for r in cell.shapes.rects if r.layer == layer]
+        if layer in ("licon", "mcon", "via"):
+            # cuts stay single squares; overlapping duplicates collapse
+            for r in sorted(set((r.x0, r.y0, r.x1, r.y1) for r in rs)):
+                c.add(gdstk.rectangle(r[:2], r[2:], layer=LAYERS[layer][0], datatype=LAYERS[layer][1]))
+        else:
+            c.add(*_merged(rs, LAYERS[layer]))
+    for name, pin in sorted(cell.pins.items()):
+        if pin.layer == "met1":
+            lp, ll = LAYERS["met1_pin"], LAYERS["met1_label"]
+            main = max(pin.rects, key=lambda r: (r.y1 - r.y0) * (r.x1 - r.x0))
+            for r in pin.rects:
+                c.add(gdstk.rectangle((r.x0, r.y0), (r.x1, r.y1), layer=lp[0], datatype=lp[1]))
+            c.add(gdstk.Label(name, ((main.x0 + main.x1) / 2, (main.y0 + main.y1) / 2),
+                              layer=ll[0], texttype=ll[1]))
+        elif pin.layer == "nwell":
+            r = pin.rects[0]
+            lp, ll = LAYERS["nwell_pin"], LAYERS["nwell_label"]
+            c.add(gdstk.rectangle((r.x0, r.y0), (r.x1, r.y1), layer=lp[0], datatype=lp[1]))
+            c.add(gdstk.Label(name, (snap((r.x0 + r.x1) / 2), snap((r.y0 + r.y1) / 2)),
+                              layer=ll[0], texttype=ll[1]))
+        elif pin.layer == "pwell":
+            r = pin.rects[0]
+            # body label of the substrate under the n-region: text 64/59 with a 122/16 pin
+            y = snap(min(r.y1, 4 * R["li.1"]) / 2)
+            x = snap(cell.width / 2)
+            lp, ll = LAYERS["pwell_pin"], LAYERS["pwell_label"]
+            c.add(gdstk.rectangle((x - 0.085, y - 0.085), (x + 0.085, y + 0.085), layer=lp[0],
+                                  datatype=lp[1]))
+            c.add(gdstk.Label(name, (x, y), layer=ll[0], texttype=ll[1]))
+    return lib
+
+
+def write_gds(cell: Cell, path: Path) -> Path:
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    to_library(cell).write_gds(str(path), timestamp=GDS_STAMP)
+    return path

@@ -1,0 +1,510 @@
+"""Liberty (NLDM) views: a small data model, a deterministic writer, a reader, and the boolean
+function strings that Liberty, the characterizer and the Verilog writer share.
+
+Units (the header says the same): time 1 ns, capacitance 1 pF, voltage 1 V, current 1 mA,
+leakage power 1 nW. Internal-power tables hold energy per transition in capacitive_load_unit *
+voltage_unit^2 = 1 pF * 1 V^2 = 1 pJ (how OpenSTA and the kit's libraries read them).
+Numbers are rounded to SIG significant digits and printed without exponents, so a rebuild from
+the same simulation gives the same bytes.
+"""
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass, field
+from decimal import Decimal
+from pathlib import Path
+
+SIG = 6
+
+
+def fmt(x: float, sig: int = SIG) -> str:
+    """x rounded to `sig` significant digits, fixed notation, no trailing zeros."""
+    x = float(x)
+    if x == 0.0:
+        return "0"
+    d = Decimal(f"{x:.{sig - 1}e}")
+    s = format(d, "f")
+    if "." in s:
+        s = s.rstrip("0").rstrip(".")
+    return "0" if s in ("-0", "") else s
+
+
+def round_sig(x: float, sig: int = SIG) -> float:
+    """The value the writer prints, as a float (what a reader of the file gets back)."""
+    return float(fmt(x, sig))
+
+
+# ---------------------------------------------------------------- boolean functions
+
+_TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_\[\]]*)|([01])|(.))")
+
+
+def parse_function(text: str):
+    """Liberty function string -> tree: ('var', name) | ('const', 0/1) | ('not', t) |
+    ('and', a, b) | ('or', a, b) | ('xor', a, b).
+
+    Operators: ! and postfix ' (not), & * and juxtaposition (and), | + (or), ^ (xor);
+    precedence not > xor > and > or, as in Liberty."""
+    toks = []
+    for m in _TOKEN.finditer(text):
+        name, const, op = m.groups()
+        if name:
+            toks.append(("name", name))
+        elif const:
+            toks.append(("const", int(const)))
+        elif op and not op.isspace():
+            toks.append(("op", op))
+    pos = 0
+
+    def peek():
+        return toks[pos] if pos < len(toks) else (None, None)
+
+    def take():
+        nonlocal pos
+        pos += 1
+        return toks[pos - 1]
+
+    def expr():
+        node = term()
+        while peek() in (("op", "|"), ("op", "+")):
+            take()
+            node = ("or", node, term())
+        return node
+
+    def term():
+        node = xterm()
+        while True:
+            k, v = peek()
+            if (k, v) in (("op", "&"), ("op", "*")):
+                take()
+                node = ("and", node, xterm())
+            elif k in ("name", "const") or (k, v) in (("op", "!"), ("op", "(")):
+                node = ("and", node, xterm())     # juxtaposition means and
+            else:
+                return node
+
+    def xterm():
+        node = factor()
+        while peek() == ("op", "^"):
+            take()
+            node = ("xor", node, factor())
+        return node
+
+    def factor():
+        k, v = take() if pos < len(toks) else (None, None)
+        if (k, v) == ("op", "!"):
+            node = ("not", factor())
+        elif (k, v) == ("op", "("):
+            node = expr()
+            if take() != ("op", ")"):
+                raise ValueError(f"unbalanced parentheses in {text!r}")
+        elif k == "name":
+            node = ("var", v)
+        elif k == "const":
+            node = ("const", v)
+        else:
+            raise ValueError(f"bad function {text!r} at token {pos}")
+        while peek() == ("op", "'"):
+            take()
+            node = ("not", node)
+        return node
+
+    tree = expr()
+    if pos != len(toks):
+        raise ValueError(f"trailing text in function {text!r}")
+    return tree
+
+
+def eval_function(tree, env: dict[str, int]) -> int:
+    op = tree[0]
+    if op == "var":
+        return int(env[tree[1]])
+    if op == "const":
+        return tree[1]
+    if op == "not":
+        return 1 - eval_function(tree[1], env)
+    a, b = eval_function(tree[1], env), eval_function(tree[2], env)
+    return {"and": a & b, "or": a | b, "xor": a ^ b}[op]
+
+
+def function_vars(tree) -> set[str]:
+    if tree[0] == "var":
+        return {tree[1]}
+    if tree[0] == "const":
+        return set()
+    return set().union(*(function_vars(t) for t in tree[1:]))
+
+
+# ---------------------------------------------------------------- data model
+
+@dataclass
+class Table:
+    index_1: list[float]
+    index_2: list[float]
+    values: list[list[float]]      # values[i1][i2]
+
+
+@dataclass
+class Timing:
+    related_pin: str
+    timing_sense: str               # positive_unate | negative_unate | non_unate
+    timing_type: str = "combinational"
+    tables: dict[str, Table] = field(default_factory=dict)   # cell_rise, cell_fall, ...
+
+
+@dataclass
+class Power:
+    related_pin: str
+    tables: dict[str, Table] = field(default_factory=dict)   # rise_power, fall_power
+
+
+@dataclass
+class Pin:
+    name: str
+    direction: str
+    function: str | None = None
+    capacitance: float | None = None
+    rise_capacitance: float | None = None
+    fall_capacitance: float | None = None
+    max_capacitance: float | None = None
+    max_transition: float | None = None
+    timing: list[Timing] = field(default_factory=list)
+    internal_power: list[Power] = field(default_factory=list)
+
+
+@dataclass
+class Cell:
+    name: str
+    area: float
+    pg_pins: list[tuple[str, str]]             # (name, pg_type)
+    pins: list[Pin] = field(default_factory=list)
+    leakage: list[tuple[str, float]] = field(default_factory=list)   # (when, nW)
+    cell_leakage_power: float | None = None
+    footprint: str | None = None
+    dont_use: bool = False
+    dont_touch: bool = False
+    comment: str | None = None
+
+
+@dataclass
+class Library:
+    name: str
+    corner: str
+    process: float
+    temperature: float
+    voltage: float
+    slews: list[float]
+    loads: list[float]
+    delay_threshold: float          # fraction of vdd
+    slew_lower: float
+    slew_upper: float
+    default_max_transition: float
+    cells: list[Cell] = field(default_factory=list)
+    comment: str = ""
+
+
+PG_VOLTAGE = {"primary_power": "vdd", "primary_ground": "gnd", "nwell": "vdd", "pwell": "gnd"}
+
+DELAY_TEMPLATE = "del_{n1}x{n2}"
+POWER_TEMPLATE = "pwr_{n1}x{n2}"
+TIMING_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+POWER_TABLES = ("rise_power", "fall_power")
+
+
+# ---------------------------------------------------------------- writer
+
+def _q(s: str) -> str:
+    return f'"{s}"'
+
+
+def _list(xs) -> str:
+    return _q(", ".join(fmt(x) for x in xs))
+
+
+def _table(out: list[str], ind: str, kind: str, template: str, t: Table) -> None:
+    out.append(f"{ind}{kind} ({_q(template)}) {{")
+    out.append(f"{ind}    index_1 ({_list(t.index_1)});")
+    out.append(f"{ind}    index_2 ({_list(t.index_2)});")
+    rows = [_list(r) for r in t.values]
+    out.append(f"{ind}    values ({(', ' + chr(92) + chr(10) + ind + '            ').join(rows)});")
+    out.append(f"{ind}}}")
+
+
+def dumps(lib: Library) -> str:
+    n1, n2 = len(lib.slews), len(lib.loads)
+    dt, pt = DELAY_TEMPLATE.format(n1=n1, n2=n2), POWER_TEMPLATE.format(n1=n1, n2=n2)
+    pct = lambda f: fmt(100.0 * f)                                   # noqa: E731
+    o: list[str] = []
+    o.append(f"library ({_q(lib.name)}) {{")
+    if lib.comment:
+        o.append(f"    comment : {_q(lib.comment)};")
+    o += [
+        '    technology ("cmos");',
+        '    delay_model : "table_lookup";',
+        '    time_unit : "1ns";',
+        '    voltage_unit : "1V";',
+        '    current_unit : "1mA";',
+        '    pulling_resistance_unit : "1kohm";',
+        '    leakage_power_unit : "1nW";',
+        '    capacitive_load_unit (1, "pf");',
+        "    revision : 1;",
+        f"    nom_process : {fmt(lib.process)};",
+        f"    nom_temperature : {fmt(lib.temperature)};",
+        f"    nom_voltage : {fmt(lib.voltage)};",
+        f"    operating_conditions ({_q(lib.corner)}) {{",
+        f"        process : {fmt(lib.process)};",
+        f"        temperature : {fmt(lib.temperature)};",
+        f"        voltage : {fmt(lib.voltage)};",
+        '        tree_type : "balanced_tree";',
+        "    }",
+        f"    default_operating_conditions : {_q(lib.corner)};",
+        f"    voltage_map (VPWR, {fmt(lib.voltage)});",
+        "    voltage_map (VGND, 0);",
+        f"    voltage_map (VPB, {fmt(lib.voltage)});",
+        "    voltage_map (VNB, 0);",
+        f"    input_threshold_pct_rise : {pct(lib.delay_threshold)};",
+        f"    input_threshold_pct_fall : {pct(lib.delay_threshold)};",
+        f"    output_threshold_pct_rise : {pct(lib.delay_threshold)};",
+        f"    output_threshold_pct_fall : {pct(lib.delay_threshold)};",
+        f"    slew_lower_threshold_pct_rise : {pct(lib.slew_lower)};",
+        f"    slew_lower_threshold_pct_fall : {pct(lib.slew_lower)};",
+        f"    slew_upper_threshold_pct_rise : {pct(lib.slew_upper)};",
+        f"    slew_upper_threshold_pct_fall : {pct(lib.slew_upper)};",
+        "    slew_derate_from_library : 1;",
+        f"    default_max_transition : {fmt(lib.default_max_transition)};",
+        "    default_cell_leakage_power : 0;",
+        "    default_fanout_load : 1;",
+        "    default_input_pin_cap : 0;",
+        "    default_inout_pin_cap : 0;",
+        "    default_output_pin_cap : 0;",
+        "    default_leakage_power_density : 0;",
+        f"    lu_table_template ({_q(dt)}) {{",
+        '        variable_1 : "input_net_transition";',
+        '        variable_2 : "total_output_net_capacitance";',
+        f"        index_1 ({_list(lib.slews)});",
+        f"        index_2 ({_list(lib.loads)});",
+        "    }",
+        f"    power_lut_template ({_q(pt)}) {{",
+        '        variable_1 : "input_transition_time";',
+        '        variable_2 : "total_output_net_capacitance";',
+        f"        index_1 ({_list(lib.slews)});",
+        f"        index_2 ({_list(lib.loads)});",
+        "    }",
+    ]
+    for c in lib.cells:
+        o.append(f"    cell ({_q(c.name)}) {{")
+        if c.comment:
+            o.append(f"        comment : {_q(c.comment)};")
+        o.append(f"        area : {fmt(c.area)};")
+        if c.footprint:
+            o.append(f"        cell_footprint : {_q(c.footprint)};")
+        if c.dont_use:
+            o.append("        dont_use : true;")
+        if c.dont_touch:
+            o.append("        dont_touch : true;")
+        if c.cell_leakage_power is not None:
+            o.append(f"        cell_leakage_power : {fmt(c.cell_leakage_power)};")
+        for when, val in c.leakage:
+            o += ["        leakage_power () {", f"            when : {_q(when)};",
+                  f"            value : {fmt(val)};", "        }"]
+        for name, typ in c.pg_pins:
+            o += [f"        pg_pin ({_q(name)}) {{", f"            pg_type : {_q(typ)};",
+                  f"            voltage_name : {_q(name)};"]
+            if typ in ("nwell", "pwell"):
+                o.append('            physical_connection : "device_layer";')
+            o.append("        }")
+        power = next((n for n, t in c.pg_pins if t == "primary_power"), None)
+        ground = next((n for n, t in c.pg_pins if t == "primary_ground"), None)
+        for p in c.pins:
+            o.append(f"        pin ({_q(p.name)}) {{")
+            o.append(f"            direction : {_q(p.direction)};")
+            if power and ground:
+                o.append(f"            related_power_pin : {_q(power)};")
+                o.append(f"            related_ground_pin : {_q(ground)};")
+            for attr in ("capacitance", "rise_capacitance", "fall_capacitance",
+                         "max_capacitance", "max_transition"):
+                v = getattr(p, attr)
+                if v is not None:
+                    o.append(f"            {attr} : {fmt(v)};")
+            if p.function:
+                o.append(f"            function : {_q(p.function)};")
+                if power and ground:
+                    o.append(f"            power_down_function : {_q(f'(!{power} + {ground})')};")
+            for pw in p.internal_power:
+                o += ["            internal_power () {", f"                related_pin : {_q(pw.related_pin)};"]
+                for kind in POWER_TABLES:
+                    if kind in pw.tables:
+                        _table(o, " " * 16, kind, pt, pw.tables[kind])
+                o.append("            }")
+            for t in p.timing:
+                o += ["            timing () {", f"                related_pin : {_q(t.related_pin)};",
+                      f"                timing_sense : {_q(t.timing_sense)};",
+                      f"                timing_type : {_q(t.timing_type)};"]
+                for kind in TIMING_TABLES:
+                    if kind in t.tables:
+                        _table(o, " " * 16, kind, dt, t.tables[kind])
+                o.append("            }")
+            o.append("        }")
+        o.append("    }")
+    o.append("}")
+    return "\n".join(o) + "\n"
+
+
+def write(lib: Library, path: str | Path) -> Path:
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(dumps(lib))
+    return path
+
+
+# ---------------------------------------------------------------- reader
+
+_LEX = re.compile(r'\s+|/\*.*?\*/|//[^\n]*|\\\n|"(?:[^"\\]|\\.)*"|[{}();:,]|[^\s{}();:,"]+', re.S)
+
+
+# Complex attributes that may appear more than once in a group: kept as a list of argument lists.
+_REPEATED = ("voltage_map", "define")
+
+
+def _tokens(text: str):
+    for m in _LEX.finditer(text):
+        t = m.group(0)
+        if t.isspace() or t.startswith("/*") or t.startswith("//") or t == "\\\n":
+            continue
+        yield t
+
+
+def _unq(t: str) -> str:
+    return t[1:-1] if len(t) >= 2 and t[0] == '"' and t[-1] == '"' else t
+
+
+def parse(text: str) -> dict:
+    """Generic Liberty parse: {'type', 'args', 'attrs': {name: value}, 'groups': [...]}.
+    Simple attributes map to a string; complex ones (`name (a, b);`) to a list of strings."""
+    toks = list(_tokens(text))
+    pos = 0
+
+    def group(gtype: str, args: list[str]) -> dict:
+        nonlocal pos
+        g = {"type": gtype, "args": args, "attrs": {}, "groups": []}
+        while pos < len(toks):
+            t = toks[pos]
+            if t == "}":
+                pos += 1
+                return g
+            name = t
+            pos += 1
+            nxt = toks[pos]
+            if nxt == ":":
+                pos += 1
+                val = []
+                while toks[pos] != ";":
+                    val.append(toks[pos])
+                    pos += 1
+                pos += 1
+                g["attrs"][name] = _unq(" ".join(val))
+            elif nxt == "(":
+                pos += 1
+                args2: list[str] = []
+                while toks[pos] != ")":
+                    if toks[pos] != ",":
+                        args2.append(_unq(toks[pos]))
+                    pos += 1
+                pos += 1
+                if pos < len(toks) and toks[pos] == "{":
+                    pos += 1
+                    g["groups"].append(group(name, args2))
+                else:
+                    if pos < len(toks) and toks[pos] == ";":
+                        pos += 1
+                    if name in _REPEATED:
+                        g["attrs"].setdefault(name, []).append(args2)
+                    else:
+                        g["attrs"][name] = args2
+            else:
+                raise ValueError(f"liberty: unexpected {nxt!r} after {name!r} (token {pos})")
+        raise ValueError("liberty: unexpected end of file (missing '}')")
+
+    if len(toks) < 4 or toks[0] != "library" or toks[1] != "(":
+        raise ValueError("liberty: file does not start with library (...)")
+    pos = 2
+    args: list[str] = []
+    while toks[pos] != ")":
+        if toks[pos] != ",":
+            args.append(_unq(toks[pos]))
+        pos += 1
+    pos += 1
+    if toks[pos] != "{":
+        raise ValueError("liberty: library group has no body")
+    pos += 1
+    lib = group("library", args)
+    if pos != len(toks):
+        raise ValueError("liberty: text after the library group")
+    return lib
+
+
+def _floats(s: str) -> list[float]:
+    return [float(x) for x in s.replace(",", " ").split()]
+
+
+def _table_of(g: dict, templates: dict) -> dict:
+    tmpl = templates.get(g["args"][0] if g["args"] else "", {})
+    i1 = g["attrs"].get("index_1", tmpl.get("index_1"))
+    i2 = g["attrs"].get("index_2", tmpl.get("index_2"))
+    vals = g["attrs"]["values"]
+    return {"template": g["args"][0] if g["args"] else None,
+            "index_1": _floats(i1[0]) if i1 else [],
+            "index_2": _floats(i2[0]) if i2 else [],
+            "values": [_floats(r) for r in vals]}
+
+
+def _num(v):
+    try:
+        return float(v)
+    except (TypeError, ValueError):
+        return v
+
+
+def read(path: str | Path) -> dict:
+    """The parts of a Liberty file the tests use, as plain dicts:
+    {'name', 'attrs', 'templates': {name: {'index_1', 'index_2'}},
+     'cells': {cell: {'area', 'attrs', 'pg_pins': {name: attrs}, 'leakage': [{'when', 'value'}],
+                      'pins': {pin: {'direction', 'capacitance', ..., 'function',
+                                     'timing': [{'related_pin', 'timing_sense', 'timing_type',
+                                                 'cell_rise': {'index_1', 'index_2', 'values'}, ...}],
+                                     'internal_power': [{'related_pin', 'rise_power': {...}, ...}]}}}}}
+    Numeric attributes come back as floats."""
+    tree = parse(Path(path).read_text())
+    templates = {}
+    for g in tree["groups"]:
+        if g["type"] in ("lu_table_template", "power_lut_template"):
+            templates[g["args"][0]] = {k: g["attrs"][k] for k in ("index_1", "index_2") if k in g["attrs"]}
+    out = {"name": tree["args"][0], "attrs": {k: _num(v) if isinstance(v, str) else v
+                                              for k, v in tree["attrs"].items()},
+           "templates": {k: {kk: _floats(vv[0]) for kk, vv in v.items()} for k, v in templates.items()},
+           "operating_conditions": {g["args"][0]: {k: _num(v) for k, v in g["attrs"].items()}
+                                    for g in tree["groups"] if g["type"] == "operating_conditions"},
+           "cells": {}}
+    for cg in tree["groups"]:
+        if cg["type"] != "cell":
+            continue
+        cell = {"attrs": {k: _num(v) for k, v in cg["attrs"].items()},
+                "area": _num(cg["attrs"].get("area")),
+                "pg_pins": {}, "leakage": [], "pins": {}}
+        for g in cg["groups"]:
+            if g["type"] == "pg_pin":
+                cell["pg_pins"][g["args"][0]] = dict(g["attrs"])
+            elif g["type"] == "leakage_power":
+                cell["leakage"].append({"when": g["attrs"].get("when"), "value": _num(g["attrs"].get("value"))})
+            elif g["type"] == "pin":
+                pin = {k: _num(v) if k != "function" else v for k, v in g["attrs"].items()}
+                pin["timing"], pin["internal_power"] = [], []
+                for sg in g["groups"]:
+                    if sg["type"] in ("timing", "internal_power"):
+                        arc = {k: v for k, v in sg["attrs"].items()}
+                        for tg in sg["groups"]:
+                            arc[tg["type"]] = _table_of(tg, templates)
+                        pin[sg["type"]].append(arc)
+                cell["pins"][g["args"][0]] = pin
+        out["cells"][cg["args"][0]] = cell
+    return out

@@ -1,0 +1,202 @@
+"""ngspice, two ways: libngspice through ctypes (load a deck once, alter, run many times) and
+plain ``ngspice -b`` batch runs.
+
+The shared library keeps one circuit database per process, so a ``Shared`` session is a
+per-process singleton: run one process per corner to simulate corners in parallel.
+Nothing here prints; errors raise ``NgspiceError`` with the lines ngspice wrote.
+"""
+from __future__ import annotations
+
+import ctypes
+import ctypes.util
+import os
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+LIBNAMES = ("libngspice.so.0", "libngspice.so")
+
+# ngspice writes these on stderr for harmless things (model binning notes, the banner).
+_BENIGN = (
+    re.compile(r"^\s*$"),
+    re.compile(r"^Note:", re.I),
+    re.compile(r"^Warning:", re.I),
+    re.compile(r"^Using SPARSE", re.I),
+    re.compile(r"^Using KLU", re.I),
+)
+_ERROR = re.compile(r"(^|\s)(error|fatal|cannot|can't|unknown|not found|too small)", re.I)
+
+
+# The kit's models want the HSPICE compatibility mode; one thread per run (shared machine).
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
+
+class NgspiceError(RuntimeError):
+    def __init__(self, what: str, lines: list[str]):
+        tail = "\n".join(lines[-30:])
+        super().__init__(f"ngspice: {what}\n{tail}")
+        self.lines = lines
+
+
+class _VectorInfo(ctypes.Structure):
+    _fields_ = [
+        ("v_name", ctypes.c_char_p),
+        ("v_type", ctypes.c_int),
+        ("v_flags", ctypes.c_short),
+        ("v_realdata", ctypes.POINTER(ctypes.c_double)),
+        ("v_compdata", ctypes.c_void_p),
+        ("v_length", ctypes.c_int),
+    ]
+
+
+_SendChar = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+_SendStat = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+_ControlledExit = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool,
+                                   ctypes.c_int, ctypes.c_void_p)
+
+
+def _load_library() -> ctypes.CDLL:
+    last = None
+    for name in (os.environ.get("KISYM_LIBNGSPICE"), *LIBNAMES, ctypes.util.find_library("ngspice")):
+        if not name:
+            continue
+        try:
+            return ctypes.CDLL(name)
+        except OSError as e:
+            last = e
+    raise NgspiceError(f"libngspice not found ({last})", [])
+
+
+class Shared:
+    """The process's libngspice session.
+
+    Typical use: ``s = Shared.get(); s.source(deck); s.cmd("alter cl 10f");
+    s.cmd("tran 10p 5n"); t = s.vector("time"); ...; s.cmd("destroy all")``.
+    """
+
+    _instance: "Shared | None" = None
+
+    @classmethod
+    def get(cls, run_dir: str | Path | None = None) -> "Shared":
+        if cls._instance is None:
+            cls._instance = cls(run_dir)
+        return cls._instance
+
+    def __init__(self, run_dir: str | Path | None = None):
+        self.lib = _load_library()
+        self.out: list[str] = []      # stdout lines since the last command
+        self.err: list[str] = []      # stderr lines since the last command
+        self.exited: int | None = None
+        # Keep the callbacks referenced: ngspice calls them long after ngSpice_Init returns.
+        self._cb_char = _SendChar(self._on_char)
+        self._cb_stat = _SendStat(lambda *_: 0)
+        self._cb_exit = _ControlledExit(self._on_exit)
+        self.lib.ngSpice_Command.argtypes = [ctypes.c_char_p]
+        self.lib.ngSpice_Command.restype = ctypes.c_int
+        self.lib.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]
+        self.lib.ngGet_Vec_Info.restype = ctypes.POINTER(_VectorInfo)
+        self.lib.ngSpice_CurPlot.restype = ctypes.c_char_p
+        # ngspice reads .spiceinit from the working folder before $HOME: give it ours there, so
+        # that a user's ~/.spiceinit cannot change the results. (ngSpice_nospiceinit crashes
+        # this build when called before ngSpice_Init.)
+        init_dir = Path(run_dir or os.environ.get("TMPDIR", "/tmp")) / f"ngspice-init-{os.getpid()}"
+        init_dir.mkdir(parents=True, exist_ok=True)
+        (init_dir / ".spiceinit").write_text(SPICEINIT)
+        here = os.getcwd()
+        os.chdir(init_dir)
+        try:
+            rc = self.lib.ngSpice_Init(self._cb_char, self._cb_stat, self._cb_exit,
+                                       None, None, None, None)
+        finally:
+            os.chdir(here)
+            shutil.rmtree(init_dir, ignore_errors=True)
+        if rc != 0:
+            raise NgspiceError(f"ngSpice_Init returned {rc}", self.err)
+        self.cmd("set num_threads=1")
+
+    def _on_char(self, text: bytes, ident: int, user) -> int:
+        s = text.decode(errors="replace")
+        if s.startswith("stderr "):
+            self.err.append(s[7:])
+        elif s.startswith("stdout "):
+            self.out.append(s[7:])
+        else:
+            self.out.append(s)
+        return 0
+
+    def _on_exit(self, status: int, unload: bool, quit_: bool, ident: int, user) -> int:
+        self.exited = status
+        return status
+
+    def cmd(self, command: str, check: bool = True) -> list[str]:
+        """Run one ngspice command; return its stdout lines. Raise on an error line."""
+        self.out, self.err = [], []
+        rc = self.lib.ngSpice_Command(command.encode())
+        if self.exited is not None:
+            raise NgspiceError(f"ngspice exited ({self.exited}) on {command!r}", self.err)
+        bad = [ln for ln in self.err if not any(p.search(ln) for p in _BENIGN) and _ERROR.search(ln)]
+        if check and (rc != 0 or bad):
+            raise NgspiceError(f"{command!r} failed (rc={rc})", self.err + self.out)
+        return list(self.out)
+
+    def source(self, deck: str | Path) -> None:
+        """Load a deck (models and all); its analyses are not run."""
+        self.cmd(f"source {Path(deck).resolve()}")
+
+    def vector(self, name: str) -> list[float]:
+        """A real vector of the current plot, copied out of ngspice."""
+        p = self.lib.ngGet_Vec_Info(name.encode())
+        if not p:
+            raise NgspiceError(f"no vector {name!r} in plot {self.cur_plot()}", self.err)
+        v = p.contents
+        if not v.v_realdata:
+            raise NgspiceError(f"vector {name!r} is not real", self.err)
+        return v.v_realdata[: v.v_length]
+
+    def cur_plot(self) -> str:
+        r = self.lib.ngSpice_CurPlot()
+        return r.decode() if r else ""
+
+    def destroy_all(self) -> None:
+        """Drop every result plot; without it plots pile up across many runs."""
+        self.cmd("destroy all")
+
+
+@dataclass
+class BatchResult:
+    returncode: int
+    stdout: Path
+    stderr: Path
+    meas: dict[str, float] = field(default_factory=dict)
+    errors: list[str] = field(default_factory=list)
+
+
+_MEAS = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)(\s|$)")
+
+
+def run_batch(deck: str | Path, run_dir: str | Path, name: str | None = None) -> BatchResult:
+    """``ngspice -b deck`` in run_dir; stdout and stderr kept apart (a `.meas` line can be split
+    when both go to one file). ``meas`` holds every `name = number` line of stdout."""
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    deck = Path(deck).resolve()
+    stem = name or deck.stem
+    out, err = run_dir / f"{stem}.out", run_dir / f"{stem}.err"
+    (run_dir / ".spiceinit").write_text(SPICEINIT)
+    env = dict(os.environ, OMP_NUM_THREADS="1", TMPDIR=os.environ.get("TMPDIR", "/tmp"))
+    with open(out, "w") as fo, open(err, "w") as fe:
+        rc = subprocess.run(["ngspice", "-b", str(deck)], cwd=run_dir, stdout=fo, stderr=fe,
+                            stdin=subprocess.DEVNULL, env=env).returncode
+    meas: dict[str, float] = {}
+    for ln in out.read_text(errors="replace").splitlines():
+        m = _MEAS.match(ln)
+        if m:
+            try:
+                meas[m.group(1).lower()] = float(m.group(2))
+            except ValueError:
+                pass
+    errors = [ln for ln in err.read_text(errors="replace").splitlines()
+              if _ERROR.search(ln) and not any(p.search(ln) for p in _BENIGN)]
+    return BatchResult(rc, out, err, meas, errors)
