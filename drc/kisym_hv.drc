@@ -93,7 +93,7 @@ gate_sd_edges = gate_hv.edges.inside_part(diff)
 gate_sd_edges.width(0.50, projection).output("hvpoly.13", "hvpoly.13 : min. gate length (along the channel) inside hvi : 0.50um")
 (gate.overlapping(hvi) - gate.inside(hvi)).output("hvpoly.14", "hvpoly.14 : poly and diff cannot straddle hvi")
 # kisym has no 1.8 V device: a gate outside hvi is a thin-oxide transistor the CDL does not have.
-gate.outside(hvi).output("kisym.gate_hvi", "kisym.gate_hvi : every gate lies inside hvi (5 V devices only)")
+gate.not(hvi).output("kisym.gate_hvi", "kisym.gate_hvi : every gate lies inside hvi (5 V devices only)")
 
 # ---- licon / npc ------------------------------------------------------------------------------
 poly_licon = licon.interacting(poly).not_interacting(difftap)

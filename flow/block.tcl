@@ -39,7 +39,7 @@ stamp floorplan
 tapcell -tapcell_master $cfg(tap) -endcap_master $cfg(tap) -distance $cfg(tap_distance)
 stamp tapcell
 
-place_pins -hor_layers $cfg(pin_hor) -ver_layers $cfg(pin_ver) -random_seed $cfg(seed)
+place_pins -hor_layers $cfg(pin_hor) -ver_layers $cfg(pin_ver)
 
 global_connect
 set_voltage_domain -power VPWR -ground VGND

@@ -32,7 +32,22 @@ foreach corner $cfg(corners) {
     puts $res "setup_slack $corner [sta::worst_slack -corner $corner -max]"
     puts $res "hold_slack $corner [sta::worst_slack -corner $corner -min]"
     set rpt $cfg(out)/sta.$corner.rpt
-    report_checks -scenes $corner -path_delay max -fields {slew capacitance} -digits 4 > $rpt
+    # Drivers without parasitics from this corner's SPEF: the STA must not fall back to none.
+    sta::redirect_string_begin
+    report_parasitic_annotation -report_unannotated
+    set ann [sta::redirect_string_end]
+    set fh [open $rpt w]
+    puts $fh $ann
+    close $fh
+    # Listed drivers, less the supply ports (they carry no signal parasitics).
+    set unann 0
+    foreach line [split $ann "\n"] {
+        set w [string trim $line]
+        if {$w eq "" || [string match "Found *" $w]} { continue }
+        if {[lsearch -exact $cfg(supplies) $w] < 0} { incr unann }
+    }
+    puts $res "unannotated $corner $unann"
+    report_checks -scenes $corner -path_delay max -fields {slew capacitance} -digits 4 >> $rpt
     report_checks -scenes $corner -path_delay min -fields {slew capacitance} -digits 4 >> $rpt
     report_check_types -scenes $corner -max_slew -max_capacitance -violators -digits 4 >> $rpt
     if {[llength [all_clocks]] > 0} {

@@ -223,7 +223,7 @@ def build(out_dir: Path, lef_files: list[Path] = (), s: dict | None = None) -> P
     pitch = pitches(s)
     src = (root / TECH_LEF_SRC).read_text()
     tech = derive_tech_lef(src, s["frame"]["site"], pitch)
-    tech_lef = out_dir / f"{s['library']}.tlef"
+    tech_lef = out_dir / f"{s['library']}_tech.tlef"
     tech_lef.write_text(tech)
     rc_files, layer_rc = {}, {}
     for corner, c in s["corners"].items():

@@ -12,8 +12,9 @@ order the labels stand in the file, not the schematic's.  Benches must take the 
 from __future__ import annotations
 
 import re
-import time
 from pathlib import Path
+
+import gdstk
 
 from kisym import kit
 from kisym.signoff import DrcResult, ExtractResult, run_tool, tcl_quote
@@ -34,12 +35,13 @@ expand
 status BBOX {{*}}[box values]
 """
 
-# Magic's flatten writes into a new cell; renaming it back keeps the .subckt name the cell name.
+# Magic's flatten writes a new cell.  Deleting the original and renaming the copy back crashes
+# Magic 8.3 in the DRC that follows (segfault), and a rename onto a deleted or renamed name
+# fails ("already exists"), so the copy keeps its suffix and the netlist is renamed afterwards.
+# Subcell labels come through as <inst>.<label> nets, not ports; ports are the top's labels.
+FLAT = "__kflat"
 _FLATTEN = """flatten {top}__kflat
 load {top}__kflat
-cellname delete {top}
-cellname rename {top}__kflat {top}
-load {top}
 """
 
 _SCRIPT = """\
@@ -126,18 +128,28 @@ def _parse_status(status: Path) -> dict:
     return st
 
 
+def _gds_cells(gds: Path) -> dict:
+    """Cell name -> raw cell of a GDS, read independently of Magic (no geometry parsing)."""
+    try:
+        return gdstk.read_rawcells(str(gds))
+    except Exception:                    # unreadable GDS: Magic's own message says more
+        return {}
+
+
 def _load_failure(st: dict, top: str, gds: Path) -> str:
     """Why the cell was not (fully) loaded and checked, or '' when it was."""
     if not gds.is_file():
         return f"GDS {gds} does not exist"
-    if "TCLERROR" in st:
-        return "magic script error: " + " ".join(st["TCLERROR"])
     if "NOCELL" in st:
         return f"cell {top} not in {gds}"
-    if "CELLS" not in st or int(st["CELLS"][0]) < 1:
-        return f"magic read no cell from {gds}"
+    if "TCLERROR" in st:
+        return "magic script error: " + " ".join(st["TCLERROR"])
+    ncells = len(_gds_cells(gds))
+    if "CELLS" not in st or int(st["CELLS"][0]) < max(1, ncells):
+        return f"magic read {st.get('CELLS', ['no'])[0]} cells of the {ncells} in {gds}"
     bb = [int(v) for v in st.get("BBOX", [])]
-    if len(bb) != 4 or bb[2] <= bb[0] or bb[3] <= bb[1]:
+    # An empty cell (a failed read that Magic replaced by a new cell) has the box 0 0 1 1.
+    if len(bb) != 4 or (bb[2] - bb[0]) * (bb[3] - bb[1]) <= 1:
         return f"cell {top} loaded empty (box {bb})"
     if "DONE" not in st:
         return "magic stopped before the end of its script"
@@ -226,8 +238,9 @@ def extract(gds: Path, top: str, run_dir: Path, mode: str = "lvs",
     (cthresh 0); 'rc': plus resistor networks from extresist (tolerance 10) and capacitances.
     Devices come out as X instances of sky130_fd_pr__{n,p}fet_g5v0d10v5 with w/l in um (the kit's
     models set scale=1u), simulable with the kit's combined library.  ``flatten`` extracts a
-    flattened copy (one .subckt; for the routed block); otherwise each subcell gets its own
-    .subckt."""
+    flattened copy (one .subckt named ``top``; for the routed block: subcell nets keep names as
+    ``<instance>.<label>``); otherwise each subcell gets its own .subckt and the substrate of
+    the top is the node VSUBS."""
     if mode not in MODES:
         raise ValueError(f"mode {mode!r} not in {MODES}")
     gds, run_dir = Path(gds).resolve(), Path(run_dir).resolve()
@@ -248,6 +261,8 @@ def extract(gds: Path, top: str, run_dir: Path, mode: str = "lvs",
     st, log, secs = _run_magic(script, work, f"extract_{mode}")
     why = _load_failure(st, top, gds)
     ports, n = [], 0
+    if flatten and out.is_file():
+        out.write_text(re.sub(rf"\b{re.escape(top + FLAT)}\b", top, out.read_text()))
     if not why:
         if not out.is_file():
             why = f"magic wrote no netlist {out}"

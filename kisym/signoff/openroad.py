@@ -118,7 +118,7 @@ class CornerTiming:
     hold_slack: float | None           # ns (early)
     max_slew_violations: int | None
     max_cap_violations: int | None
-    spef_nets: int | None              # nets annotated from the corner's SPEF
+    unannotated: int | None            # signal drivers the corner's SPEF left without parasitics
     report: Path
 
 
@@ -169,7 +169,7 @@ def sta(config: Path, run_dir: Path, script: Path = STA_TCL) -> StaResult:
             corner=corner, setup_slack=g("setup_slack"), hold_slack=g("hold_slack"),
             max_slew_violations=g("max_slew_violations", int),
             max_cap_violations=g("max_cap_violations", int),
-            spef_nets=g("spef_nets", int), report=run_dir / f"sta.{corner}.rpt")
+            unannotated=g("unannotated", int), report=run_dir / f"sta.{corner}.rpt")
     derate = {k: float(vals[(k, "all")]) for k in ("late", "early") if (k, "all") in vals}
     period = vals.get(("clock_period", "all"))
     ran = code == 0 and bool(corners)

@@ -1,0 +1,64 @@
+"""Test placements for sign-off: a cell between taps, and a three-row abutment array.
+
+The array has rows flipped alternately so that both rails are shared, cell edges staggered from
+row to row, and every neighbour order of the library's cells (a|b for every pair of logic cells,
+a|TAP and TAP|a).  Rows begin and end with a TAP: a logic cell's nwell stops at its own edge, so a
+row must end in a cell that encloses the last PMOS (the flow's tapcell does the same).
+"""
+from __future__ import annotations
+
+from pathlib import Path
+
+import gdstk
+
+from kisym import cells as C
+from kisym import spec as SPEC
+from kisym.cells import GDS_STAMP
+
+
+def _tap() -> str:
+    taps = [n for n in C.names() if C.build(n).welltap]
+    return taps[0]
+
+
+def between_taps(cell: str) -> list[list[str]]:
+    t = _tap()
+    return [[t, cell, t]]
+
+
+def array_rows(names: list[str] | None = None) -> list[list[str]]:
+    t = _tap()
+    logic = [n for n in (names or C.names()) if not C.build(n).welltap]
+    seq = [t]
+    for a in logic:
+        for b in logic:
+            seq += [a, b, t]
+    # the second row starts one tap later and the third three taps later and backwards, so that
+    # cell edges of one row fall mid-cell in the next
+    return [seq, [t] + seq, [t, t, t] + list(reversed(seq))[1:]]
+
+
+def write(rows: list[list[str]], gds_dir: Path, out: Path, top: str = "ARRAY") -> Path:
+    """Place ``rows`` (bottom-up; odd rows mirrored about their bottom edge) into ``out``."""
+    lib = gdstk.Library(unit=1e-6, precision=1e-9)
+    topc = lib.new_cell(top)
+    have: dict[str, tuple] = {}
+    h = SPEC.load()["frame"]["row_height"]
+    for i, row in enumerate(rows):
+        x = 0.0
+        for n in row:
+            if n not in have:
+                src = gdstk.read_gds(str(Path(gds_dir) / f"{n}.gds"))
+                c = [c for c in src.cells if c.name == n][0]
+                lib.add(c)
+                have[n] = (c, C.build(n).width)
+            c, w = have[n]
+            if i % 2 == 0:
+                topc.add(gdstk.Reference(c, (x, i * h)))
+            else:
+                topc.add(gdstk.Reference(c, (x, (i + 1) * h), x_reflection=True))
+            x = round(x + w, 6)
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    lib.write_gds(str(out), timestamp=GDS_STAMP)
+    return out

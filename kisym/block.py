@@ -1,0 +1,350 @@
+"""The routed test block (R8.4): every row cell of the library placed and routed by OpenROAD,
+the DEF merged with the cells' GDS, and the merged GDS signed off (Magic DRC, the kit's KLayout
+deck, the supplementary deck, Magic + Netgen LVS) and timed with OpenSTA at every spec corner.
+
+The design is written from the cell list of the Liberty file: inverter-like chains from input
+pins to output pins in which every logic cell appears; every other input of a cell is tied to
+the chain signal; clock pins go to the SDC's clock port.  The TAP cell is placed by tapcell.
+Everything is built in a run folder; nothing here goes into git.
+"""
+from __future__ import annotations
+
+import re
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from kisym import ROOT, kit, spec
+from kisym import platform as plat
+from kisym.signoff import openroad
+
+TOP = "kisym_block"
+# Block size: a few dozen cells so that the whole flow runs in a few minutes on 2 cores.
+CHAINS = 4
+DEPTH = 8
+THREADS = 2
+# Power straps tie the rows' met1 rails into one VPWR and one VGND net (LVS sees one net each).
+STRAP = {"layer": "met4", "width": 1.6, "pitch": 20.0, "offset": 2.0}
+PIN_LAYERS = {"hor": "met3", "ver": "met2"}
+
+
+@dataclass
+class CellInfo:
+    name: str
+    inputs: list[str]
+    outputs: list[str]
+    clocks: list[str]
+
+    @property
+    def logic(self) -> bool:
+        return bool(self.outputs) and bool(self.inputs or self.clocks)
+
+
+def lib_cells(lib: Path) -> dict[str, CellInfo]:
+    """Cell name -> signal pins, read from a Liberty file (pg_pins are not signal pins)."""
+    text = Path(lib).read_text()
+    cells: dict[str, CellInfo] = {}
+    for m in re.finditer(r"\bcell\s*\(\s*\"?([\w$]+)\"?\s*\)\s*\{", text):
+        start, depth, i = m.end(), 1, m.end()
+        while depth and i < len(text):
+            depth += {"{": 1, "}": -1}.get(text[i], 0)
+            i += 1
+        body = text[start:i]
+        info = CellInfo(m.group(1), [], [], [])
+        for p in re.finditer(r"(?<![\w_])pin\s*\(\s*\"?([\w\[\]]+)\"?\s*\)\s*\{", body):
+            j, d = p.end(), 1
+            while d and j < len(body):
+                d += {"{": 1, "}": -1}.get(body[j], 0)
+                j += 1
+            pb = body[p.end():j]
+            # Only the pin's own attributes, not those of nested timing groups.
+            own = re.sub(r"\{[^{}]*\}", "", pb)
+            own = re.sub(r"\{[^{}]*\}", "", own)
+            dm = re.search(r"direction\s*:\s*\"?(\w+)", own)
+            if not dm:
+                continue
+            if dm.group(1) == "output":
+                info.outputs.append(p.group(1))
+            elif re.search(r"\bclock\s*:\s*\"?true", own):
+                info.clocks.append(p.group(1))
+            elif dm.group(1) == "input":
+                info.inputs.append(p.group(1))
+        cells[info.name] = info
+    return cells
+
+
+def block_verilog(cells: list[CellInfo], clock_port: str, chains: int = CHAINS,
+                  depth: int = DEPTH, top: str = TOP) -> str:
+    """Chains in<k> -> cell -> ... -> out<k>; the logic cells take turns along the chains so
+    that each appears (at least once per chain when depth allows)."""
+    logic = [c for c in cells if c.logic]
+    if not logic:
+        raise ValueError("no logic cell in the library")
+    has_clock = any(c.clocks for c in logic)
+    ports = [f"in{k}" for k in range(chains)] + [f"out{k}" for k in range(chains)]
+    if has_clock:
+        ports.insert(0, clock_port)
+    lines = [f"module {top} ({', '.join(ports)});"]
+    if has_clock:
+        lines.append(f"  input {clock_port};")
+    lines += [f"  input in{k};" for k in range(chains)]
+    lines += [f"  output out{k};" for k in range(chains)]
+    body, n = [], 0
+    for k in range(chains):
+        prev = f"in{k}"
+        for d in range(depth):
+            cell = logic[(k + d) % len(logic)]
+            out = f"out{k}" if d == depth - 1 else f"n{k}_{d}"
+            if d < depth - 1:
+                lines.append(f"  wire {out};")
+            conns = [f".{p}({prev})" for p in cell.inputs]
+            conns += [f".{p}({clock_port})" for p in cell.clocks]
+            conns.append(f".{cell.outputs[0]}({out})")
+            # Further outputs are left open (a flop's QN, say).
+            body.append(f"  {cell.name} u{n} ({', '.join(conns)});")
+            n += 1
+            prev = out
+    return "\n".join(lines + body + ["endmodule", ""])
+
+
+def sdc_text(s: dict, has_clock_port: bool, inputs: list[str], outputs: list[str]) -> str:
+    """The block's SDC, every value from spec.yaml's sdc section."""
+    c = s["sdc"]
+    clk = c["clock_port"]
+    src = f" [get_ports {clk}]" if has_clock_port else ""
+    return "\n".join([
+        f"create_clock -name {clk} -period {c['clock_period']}{src}",
+        f"set_clock_transition {c['clock_transition']} [get_clocks {clk}]",
+        f"set_input_delay {c['input_delay']} -clock {clk} [get_ports {{{' '.join(inputs)}}}]",
+        f"set_output_delay {c['output_delay']} -clock {clk} [get_ports {{{' '.join(outputs)}}}]",
+        f"set_load {c['load']} [get_ports {{{' '.join(outputs)}}}]",
+        f"set_driving_cell -lib_cell {c['driving_cell']} -pin {c['driving_pin']} "
+        f"[get_ports {{{' '.join(inputs)}}}]",
+        "",
+    ])
+
+
+@dataclass
+class Views:
+    lef: Path
+    libs: dict[str, Path]          # spec corner -> Liberty
+    cdl: list[Path]
+
+
+def default_views(s: dict | None = None) -> Views:
+    s = s or spec.load()
+    lib = s["library"]
+    return Views(lef=ROOT / "views/lef" / f"{lib}.lef",
+                 libs={c: ROOT / "views/lib" / f"{lib}__{c}.lib" for c in s["corners"]},
+                 cdl=sorted((ROOT / "views/cdl").glob("*.cdl")))
+
+
+@dataclass
+class MergeResult:
+    gds: Path
+    ran: bool
+    why: str
+    log: Path
+    empty_cells: list[str] = field(default_factory=list)
+    seconds: float = 0.0
+
+
+# Run by the klayout binary (pya): DEF through the LEF/DEF reader with the generated layer map,
+# LEF macro contents dropped and replaced by the cells' GDS, top tree copied to a clean layout.
+MERGE_SCRIPT = r'''
+import pya, sys
+tech = pya.Technology()
+tech.load(lyt)
+opts = tech.load_layout_options
+ly = pya.Layout()
+ly.read(in_def, opts)
+top = ly.cell(design)
+for c in ly.each_cell():
+    if c.cell_index() != top.cell_index() and not c.name.startswith("VIA_"):
+        c.clear()
+for f in in_gds.split():
+    ly.read(f)
+out = pya.Layout()
+out.dbu = ly.dbu
+t = out.create_cell(design)
+t.copy_tree(ly.cell(design))
+empty = [c.name for c in out.each_cell() if c.is_empty()]
+orphans = [c.name for c in out.each_cell() if c.name != design and c.parent_cells() == 0]
+out.write(out_gds)
+with open(out_gds + ".merge.txt", "w") as f:
+    f.write("empty %s\n" % " ".join(empty))
+    f.write("orphans %s\n" % " ".join(orphans))
+'''
+
+
+def merge_gds(def_file: Path, gds_files: list[Path], platform: plat.Platform, top: str,
+              out_gds: Path) -> MergeResult:
+    run = out_gds.parent
+    script = run / "merge_gds.py"
+    script.write_text(MERGE_SCRIPT)
+    log = run / "merge.log"
+    cmd = ["klayout", "-b", "-r", str(script), "-rd", f"lyt={platform.lyt}",
+           "-rd", f"in_def={def_file}", "-rd", f"design={top}",
+           "-rd", f"in_gds={' '.join(str(g) for g in gds_files)}", "-rd", f"out_gds={out_gds}"]
+    out_gds.unlink(missing_ok=True)
+    code, secs = openroad.run_tool(cmd, run, log)
+    summary = Path(str(out_gds) + ".merge.txt")
+    empty: list[str] = []
+    if summary.is_file():
+        for line in summary.read_text().splitlines():
+            if line.startswith("empty"):
+                empty = line.split()[1:]
+    ok = code == 0 and out_gds.is_file() and summary.is_file() and not empty
+    why = "" if ok else (f"cells without GDS: {' '.join(empty)}" if empty
+                         else f"klayout exit {code}: see {log}")
+    return MergeResult(gds=out_gds, ran=ok, why=why, log=log, empty_cells=empty, seconds=secs)
+
+
+@dataclass
+class BlockResult:
+    ran: bool
+    why: str
+    run_dir: Path
+    cells: list[str]                                   # logic cells placed by the design
+    instances: dict[str, int]                          # master -> count in the routed DEF
+    flow: openroad.FlowResult | None = None
+    merge: MergeResult | None = None
+    drc: dict = field(default_factory=dict)            # 'magic'/'kit'/'supp' -> DrcResult
+    extract: object | None = None
+    lvs: object | None = None
+    sta: openroad.StaResult | None = None
+    sdc: Path | None = None
+    seconds: dict[str, float] = field(default_factory=dict)   # step -> wall seconds
+
+
+def def_instances(def_file: Path) -> dict[str, int]:
+    """Master -> instance count in the DEF's COMPONENTS section."""
+    text = Path(def_file).read_text()
+    m = re.search(r"^COMPONENTS\s+\d+\s*;(.*?)^END COMPONENTS", text, re.M | re.S)
+    out: dict[str, int] = {}
+    for c in re.finditer(r"^\s*-\s+\S+\s+(\S+)", m.group(1) if m else "", re.M):
+        out[c.group(1)] = out.get(c.group(1), 0) + 1
+    return out
+
+
+def flow_config(s: dict, p: plat.Platform, views: Views, run: Path, verilog: Path, sdc: Path,
+                tap: str, corners: list[str]) -> dict:
+    b = s["block"]
+    first = corners[0]
+    rc_tcl = run / "layer_rc.tcl"
+    rc_tcl.write_text(p.rc_tcl())
+    tracks_tcl = run / "tracks.tcl"
+    tracks_tcl.write_text(p.tcl())
+    return {
+        "out": run, "top": TOP, "threads": THREADS, "seed": b["seed"],
+        "tech_lef": p.tech_lef, "cell_lef": views.lef, "lib": views.libs[first],
+        "verilog": verilog, "sdc": sdc, "rc_tcl": rc_tcl, "tracks_tcl": tracks_tcl,
+        "site": p.site, "utilization": b["utilization"], "core_space": b["core_space"],
+        "tap": tap, "tap_distance": b["tap_distance"], "remove_cells": [tap],
+        "pin_hor": PIN_LAYERS["hor"], "pin_ver": PIN_LAYERS["ver"],
+        "rail_width": s["frame"]["rail_width"], "strap_layer": STRAP["layer"],
+        "strap_width": STRAP["width"], "strap_pitch": STRAP["pitch"],
+        "strap_offset": STRAP["offset"], "routing_layers": b["routing_layers"],
+        "rc_pairs": [x for c in corners for x in (c, p.rc_files[c])],
+    }
+
+
+def sta_config(s: dict, views: Views, run: Path, flow: openroad.FlowResult, sdc: Path,
+               corners: list[str]) -> dict:
+    cfg = {"out": run, "top": TOP, "corners": corners, "verilog": flow.sta_netlist,
+           "sdc": sdc, "derate_late": s["derate"]["late"], "derate_early": s["derate"]["early"],
+           "supplies": ["VPWR", "VGND"]}
+    for c in corners:
+        cfg[f"lib,{c}"] = views.libs[c]
+        cfg[f"spef,{c}"] = flow.spef[c]
+    return cfg
+
+
+def run(out_dir: Path, gds_dir: Path, views: Views | None = None,
+        signoff: bool = True) -> BlockResult:
+    """Build, route, merge, sign off and time the block in out_dir.  gds_dir holds
+    <CELL>.gds for every cell (``kisym gds -o DIR``)."""
+    out_dir = Path(out_dir).resolve()
+    out_dir.mkdir(parents=True, exist_ok=True)
+    s = spec.load()
+    corners = list(s["corners"])
+    secs: dict[str, float] = {}
+    try:
+        p = plat.build(out_dir / "platform", [])
+    except kit.NoKit as e:
+        return BlockResult(False, str(e), out_dir, [], {})
+    views = views or default_views(s)
+    missing = [str(f) for f in [views.lef, *views.libs.values()] if not Path(f).is_file()]
+    if missing:
+        return BlockResult(False, f"missing views: {' '.join(missing)}", out_dir, [], {})
+    p = plat.build(out_dir / "platform", [views.lef])
+
+    cells = lib_cells(views.libs[corners[0]])
+    logic = [c for c in cells.values() if c.logic]
+    physical = [c.name for c in cells.values() if not c.logic]
+    taps = [n for n in physical if n.upper().startswith("TAP")]
+    if not taps:
+        return BlockResult(False, "no TAP cell in the library", out_dir, [], {})
+    tap = taps[0]
+    clk = s["sdc"]["clock_port"]
+    verilog = out_dir / f"{TOP}_in.v"
+    verilog.write_text(block_verilog(logic, clk))
+    has_clock = any(c.clocks for c in logic)
+    sdc = out_dir / f"{TOP}.sdc"
+    sdc.write_text(sdc_text(s, has_clock, [f"in{k}" for k in range(CHAINS)],
+                            [f"out{k}" for k in range(CHAINS)]))
+    res = BlockResult(False, "", out_dir, [c.name for c in logic], {}, sdc=sdc, seconds=secs)
+
+    cfg = openroad.write_config(out_dir / "config.tcl",
+                                flow_config(s, p, views, out_dir, verilog, sdc, tap, corners))
+    res.flow = openroad.flow(cfg, out_dir, TOP, corners, threads=THREADS)
+    secs.update({f"openroad.{k}": v for k, v in res.flow.steps.items()})
+    secs["openroad"] = res.flow.seconds
+    if not res.flow.ran:
+        res.why = res.flow.why
+        return res
+    res.instances = def_instances(res.flow.def_file)
+
+    t0 = time.monotonic()
+    scfg = openroad.write_config(out_dir / "sta_config.tcl",
+                                 sta_config(s, views, out_dir, res.flow, sdc, corners))
+    res.sta = openroad.sta(scfg, out_dir)
+    secs["sta"] = time.monotonic() - t0
+
+    gds_dir = Path(gds_dir).resolve()
+    masters = sorted(res.instances)
+    gds_files = [gds_dir / f"{m}.gds" for m in masters]
+    absent = [str(g) for g in gds_files if not g.is_file()]
+    if absent:
+        res.why = f"cell GDS missing: {' '.join(absent)}"
+        return res
+    res.merge = merge_gds(res.flow.def_file, gds_files, p, TOP, out_dir / f"{TOP}.gds")
+    secs["merge"] = res.merge.seconds
+    if not res.merge.ran:
+        res.why = res.merge.why
+        return res
+    if signoff:
+        _signoff(res, views)
+    res.ran = res.flow.ran and res.sta.ran and res.merge.ran and (
+        not signoff or (res.lvs is not None and all(d is not None for d in res.drc.values())))
+    return res
+
+
+def _signoff(res: BlockResult, views: Views) -> None:
+    from kisym.signoff import klayout, magic, netgen
+    gds = res.merge.gds
+    secs = res.seconds
+    for key, fn in (("magic", magic.drc), ("kit", klayout.kit_drc), ("supp", klayout.supp_drc)):
+        d = res.run_dir / f"drc_{key}"
+        d.mkdir(exist_ok=True)
+        t0 = time.monotonic()
+        res.drc[key] = fn(gds, TOP, d)
+        secs[f"drc_{key}"] = time.monotonic() - t0
+    d = res.run_dir / "lvs"
+    d.mkdir(exist_ok=True)
+    t0 = time.monotonic()
+    res.extract = magic.extract(gds, TOP, d, mode="lvs")
+    secs["extract"] = time.monotonic() - t0
+    t0 = time.monotonic()
+    res.lvs = netgen.lvs(res.extract, TOP, [*views.cdl, res.flow.netlist], d)
+    secs["lvs"] = time.monotonic() - t0

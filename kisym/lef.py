@@ -1,0 +1,127 @@
+"""LEF abstract of the library (one file, with the site), written from the same geometry as the
+GDS, and a reader plus a check that every LEF pin lies on its own shape in the GDS."""
+from __future__ import annotations
+
+import re
+from pathlib import Path
+
+import gdstk
+
+from kisym import ROOT
+from kisym import cells as C
+from kisym import spec as SPEC
+from kisym.rules import LAYERS
+
+LEF_FILE = ROOT / "views" / "lef" / f"{SPEC.library()}.lef"
+
+
+def _f(v: float) -> str:
+    return f"{v:.3f}"
+
+
+def _rect(r) -> str:
+    return f"        RECT {_f(r.x0)} {_f(r.y0)} {_f(r.x1)} {_f(r.y1)} ;"
+
+
+def _gate_area(cell: C.Cell) -> float:
+    # every gate poly is driven by the cell's single input for the cells so far; multi-input
+    # cells will need the gate-to-pin map of the description
+    return sum((r.x1 - r.x0) * (r.y1 - r.y0 - 2 * 0.13) for r in cell.shapes.on("poly")
+               if any(d.y0 <= r.y0 + 0.13 + 1e-6 and r.y1 - 0.13 <= d.y1 + 1e-6 and d.x0 <= r.x0
+                      and r.x1 <= d.x1 for d in cell.shapes.on("diff")))
+
+
+def macro(cell: C.Cell) -> str:
+    fr = SPEC.load()["frame"]
+    out = [f"MACRO {cell.name}",
+           f"  CLASS {'CORE WELLTAP' if cell.welltap else 'CORE'} ;",
+           f"  FOREIGN {cell.name} 0 0 ;",
+           "  ORIGIN 0 0 ;",
+           f"  SIZE {_f(cell.width)} BY {_f(cell.height)} ;",
+           "  SYMMETRY X Y ;",
+           f"  SITE {fr['site']['name']} ;"]
+    order = sorted(cell.pins, key=lambda n: (cell.pins[n].use != "SIGNAL", n))
+    for name in order:
+        p = cell.pins[name]
+        out += [f"  PIN {name}", f"    DIRECTION {p.direction} ;", f"    USE {p.use} ;"]
+        if p.use in ("POWER", "GROUND") and p.layer == "met1":
+            out.append("    SHAPE ABUTMENT ;")
+        if p.direction == "INPUT":
+            out.append(f"    ANTENNAGATEAREA {_f(_gate_area(cell))} ;")
+        out += ["    PORT", f"      LAYER {p.layer} ;"]
+        out += [_rect(r) for r in sorted(set(p.rects), key=lambda r: r.box)]
+        out += ["    END", f"  END {name}"]
+    obs = sorted({r.box for r in cell.shapes.on("li1")})
+    if obs:
+        out += ["  OBS", "      LAYER li1 ;"]
+        out += [f"        RECT {' '.join(_f(v) for v in b)} ;" for b in obs]
+        out += ["  END"]
+    out.append(f"END {cell.name}")
+    return "\n".join(out) + "\n"
+
+
+def text(names: list[str] | None = None) -> str:
+    fr = SPEC.load()["frame"]
+    site = fr["site"]
+    head = ["VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
+            f"SITE {site['name']}", "  CLASS CORE ;", "  SYMMETRY Y ;",
+            f"  SIZE {_f(site['width'])} BY {_f(site['height'])} ;", f"END {site['name']}", ""]
+    body = [macro(C.build(n)) for n in (names or C.names())]
+    return "\n".join(head) + "\n".join(body) + "\nEND LIBRARY\n"
+
+
+def write(path: Path = LEF_FILE) -> Path:
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text())
+    return path
+
+
+def read_pins(path: Path) -> dict[str, dict[str, list[tuple]]]:
+    """macro -> pin -> [(layer, x0, y0, x1, y1)], from a LEF file."""
+    out: dict = {}
+    macro_name = pin = layer = None
+    for line in Path(path).read_text().splitlines():
+        t = line.split()
+        if not t:
+            continue
+        if t[0] == "MACRO":
+            macro_name = t[1]
+            out[macro_name] = {}
+        elif t[0] == "PIN" and macro_name:
+            pin = t[1]
+            out[macro_name][pin] = []
+        elif t[0] == "END" and len(t) > 1 and t[1] == pin:
+            pin = None
+        elif t[0] == "LAYER" and pin:
+            layer = t[1]
+        elif t[0] == "RECT" and pin:
+            out[macro_name][pin].append((layer, *map(float, t[1:5])))
+    return out
+
+
+def pins_off_shape(lef_path: Path, gds_dir: Path) -> list[str]:
+    """LEF pin rectangles that do not lie on the GDS shape carrying that pin's label.
+
+    A rectangle passes when it is inside the union of the cell's drawn met1 and the met1
+    polygon under it holds the pin's label (so a pin moved onto another net also fails)."""
+    bad = []
+    for mname, pins in read_pins(lef_path).items():
+        lib = gdstk.read_gds(str(Path(gds_dir) / f"{mname}.gds"))
+        cell = [c for c in lib.cells if c.name == mname][0]
+        m1 = [p for p in cell.polygons if (p.layer, p.datatype) == LAYERS["met1"]]
+        labels = {lb.text: lb.origin for lb in cell.labels
+                  if (lb.layer, lb.texttype) == LAYERS["met1_label"]}
+        for pname, rects in pins.items():
+            for layer, x0, y0, x1, y1 in rects:
+                if layer != "met1":
+                    continue
+                box = gdstk.rectangle((x0, y0), (x1, y1))
+                outside = gdstk.boolean(box, m1, "not", precision=1e-4)
+                if outside and sum(abs(p.area()) for p in outside) > 1e-6:
+                    bad.append(f"{mname}/{pname} rect {x0},{y0} {x1},{y1} is off the met1 shapes")
+                    continue
+                holder = [p for p in m1 if gdstk.inside([((x0 + x1) / 2, (y0 + y1) / 2)], p)[0]]
+                if pname in labels and not any(gdstk.inside([labels[pname]], p)[0] for p in holder):
+                    bad.append(f"{mname}/{pname} rect {x0},{y0} {x1},{y1} is on another net's shape")
+    return bad
