@@ -21,10 +21,12 @@ Measurement conventions (the Liberty header states the same units):
 from __future__ import annotations
 
 import itertools
-import multiprocessing
+import os
+import pickle
 import re
+import subprocess
+import sys
 import time
-from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -239,10 +241,7 @@ class Bench:
         self.deck.write_text(self._deck_text())
         self.ng = Shared.get(self.run_dir)
         t = time.monotonic()
-        if self.ng.cur_plot() or getattr(self.ng, "_kisym_loaded", False):
-            self.ng.cmd("remcirc", check=False)
         self.ng.source(self.deck)
-        self.ng._kisym_loaded = True
         self.load_seconds = time.monotonic() - t
         self.runs = 0
 
@@ -513,9 +512,47 @@ class ViewsReport:
     netlists: dict[str, str]
 
 
-def _corner_worker(args):
-    corner, jobs, run_dir = args
-    return characterize_corner(corner, jobs, run_dir)
+def run_corners(corners: list[str], jobs: list[Job], run_dir: Path, parallel: int = 2) -> list[CornerResult]:
+    """characterize_corner for each corner, each in its own Python process (libngspice holds
+    one circuit per process), at most `parallel` at a time. Plain subprocesses rather than
+    multiprocessing: nothing re-imports the caller's __main__, nothing forks a loaded ngspice."""
+    run_dir = Path(run_dir).resolve()
+    pending = list(corners)
+    running: list[tuple[str, subprocess.Popen, Path]] = []
+    done: dict[str, CornerResult] = {}
+    while pending or running:
+        while pending and len(running) < parallel:
+            cn = pending.pop(0)
+            d = Path(run_dir) / cn
+            d.mkdir(parents=True, exist_ok=True)
+            with open(d / "job.pkl", "wb") as f:
+                pickle.dump((cn, jobs, str(d)), f)
+            err = open(d / "worker.err", "w")
+            proc = subprocess.Popen([sys.executable, "-m", "kisym.char", str(d / "job.pkl"),
+                                     str(d / "result.pkl")], stdout=err, stderr=err,
+                                    stdin=subprocess.DEVNULL, cwd=d,
+                                    env=dict(os.environ, OMP_NUM_THREADS="1"))
+            err.close()
+            running.append((cn, proc, d))
+        cn, proc, d = running.pop(0)
+        if proc.wait() != 0 or not (d / "result.pkl").is_file():
+            for _, p2, _ in running:
+                p2.wait()
+            tail = (d / "worker.err").read_text(errors="replace")[-3000:]
+            raise CharError(f"characterization of corner {cn} failed (exit {proc.returncode}):\n{tail}")
+        with open(d / "result.pkl", "rb") as f:
+            done[cn] = pickle.load(f)
+    return [done[c] for c in corners]
+
+
+def _worker_main(argv: list[str]) -> int:
+    with open(argv[0], "rb") as f:
+        corner, jobs, run_dir = pickle.load(f)
+    res = characterize_corner(corner, jobs, run_dir)
+    with open(argv[1] + ".tmp", "wb") as f:
+        pickle.dump(res, f)
+    os.replace(argv[1] + ".tmp", argv[1])
+    return 0
 
 
 def netlists_for(cells: list[str], gds_dir: str | Path | None, run_dir: Path) -> tuple[list[Job], str]:
@@ -544,8 +581,8 @@ def build_views(out_dir: str | Path, gds_dir: str | Path | None = None, run_dir:
     out_dir/verilog/<library>.v. With gds_dir the cells are extracted from gds_dir/<cell>.gds
     with parasitics (the views to commit); without it the hand CDL is used."""
     from kisym import verilog
-    out_dir = Path(out_dir)
-    run_dir = Path(run_dir) if run_dir else ROOT / "build" / "char"
+    out_dir = Path(out_dir).resolve()
+    run_dir = (Path(run_dir) if run_dir else ROOT / "build" / "char").resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     cells = list(cells) if cells else list(CELLS)
     unknown = [c for c in cells if c not in CELLS]
@@ -555,10 +592,7 @@ def build_views(out_dir: str | Path, gds_dir: str | Path | None = None, run_dir:
     corners = corners or list(spec.corners())
     jobs, source = netlists_for(cells, gds_dir, run_dir)
     w = {c: (widths or {}).get(c) or cell_width(c, gds_dir) for c in cells}
-    args = [(cn, jobs, str(run_dir / cn)) for cn in corners]
-    ctx = multiprocessing.get_context("spawn")
-    with ProcessPoolExecutor(max_workers=min(2, len(args)), mp_context=ctx) as ex:
-        results = list(ex.map(_corner_worker, args))
+    results = run_corners(corners, jobs, run_dir)
     libs = {}
     lname = spec.library()
     for cr in results:
@@ -569,3 +603,10 @@ def build_views(out_dir: str | Path, gds_dir: str | Path | None = None, run_dir:
     return ViewsReport(libs, vpath, {r.corner: r.seconds for r in results},
                        {r.corner: r.load_seconds for r in results}, source,
                        {j.cell: j.netlist for j in jobs})
+
+
+if __name__ == "__main__":
+    # Worker entry (run_corners): python -m kisym.char JOB.pkl RESULT.pkl
+    # (through the imported module, so the pickled results name kisym.char classes, not __main__)
+    from kisym.char import _worker_main as _main
+    raise SystemExit(_main(sys.argv[1:]))

@@ -26,3 +26,32 @@ def gds_dir(tmp_path_factory) -> Path:
 @pytest.fixture
 def run_dir(tmp_path) -> Path:
     return tmp_path
+
+
+_STAGE_TIME: dict[str, float] = {}
+
+
+def pytest_runtest_logreport(report):
+    # wall time per test file (a CI stage), setup and teardown included
+    stage = report.nodeid.split("::")[0]
+    _STAGE_TIME[stage] = _STAGE_TIME.get(stage, 0.0) + report.duration
+
+
+def pytest_terminal_summary(terminalreporter):
+    tr = terminalreporter
+    tr.write_sep("-", "time per stage (test file)")
+    for stage, t in _STAGE_TIME.items():
+        tr.write_line(f"{t:8.1f} s  {stage}")
+    gaps = Path(__file__).resolve().parent.parent / "GAPS.md"
+    if gaps.exists():
+        tr.write_sep("-", "GAPS.md")
+        tr.write_line(gaps.read_text())
+
+
+def pytest_sessionstart(session):
+    # an unknown kit stops the whole run with one clear word, not with a crash per test
+    from kisym import kit
+    try:
+        kit.root()
+    except kit.NoKit as e:
+        pytest.exit(str(e), returncode=3)

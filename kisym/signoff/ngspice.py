@@ -89,6 +89,7 @@ class Shared:
         self.out: list[str] = []      # stdout lines since the last command
         self.err: list[str] = []      # stderr lines since the last command
         self.exited: int | None = None
+        self.loaded = False
         # Keep the callbacks referenced: ngspice calls them long after ngSpice_Init returns.
         self._cb_char = _SendChar(self._on_char)
         self._cb_stat = _SendStat(lambda *_: 0)
@@ -142,8 +143,13 @@ class Shared:
         return list(self.out)
 
     def source(self, deck: str | Path) -> None:
-        """Load a deck (models and all); its analyses are not run."""
+        """Load a deck (models and all); its analyses are not run. A deck loaded before is
+        removed first (each holds its own copy of the models)."""
+        if self.loaded:
+            self.cmd("destroy all", check=False)
+            self.cmd("remcirc", check=False)
         self.cmd(f"source {Path(deck).resolve()}")
+        self.loaded = True
 
     def vector(self, name: str) -> list[float]:
         """A real vector of the current plot, copied out of ngspice."""
