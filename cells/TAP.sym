@@ -11,8 +11,8 @@ NSELECT 0.50,0.00 1.50,1.03
 PSELECT 0.50,1.03 1.50,3.50
 NSELECT 0.50,3.50 1.50,9.97
 PSELECT 0.50,9.97 1.50,11.00
-PTAP 1.00,1.365 1.00,3.162
-NTAP 1.00,5.541 1.00,9.635
+PTAP 1.00,1.379 1.00,3.149
+NTAP 1.00,5.541 1.00,9.622
 LI 1.00,0.00 1.00,2.40
 LI 1.00,7.60 1.00,11.00
 @END

@@ -84,7 +84,9 @@ ndiff_hv.separation(nwell, 0.43, euclidian).output("hvdifftap.24", "hvdifftap.24
 
 # HV nwell to any other nwell.  Nets are not traced here, so two nwells on the same net closer
 # than 2.0 um are flagged too (rows of kisym cells merge their nwells; none should be close).
-hv_nwell.separation(nwell, 2.0, euclidian).output("hvnwell.8", "hvnwell.8 : min. space of hv nwell to any other nwell (nets not traced) : 2.0um")
+# (isolated: between different polygons only; a notch of one nwell is one net.)
+hv_nwell.isolated(2.0, euclidian).output("hvnwell.8", "hvnwell.8 : min. space of hv nwell to any other nwell (nets not traced) : 2.0um")
+hv_nwell.separation(nwell.not_interacting(hvi), 2.0, euclidian).output("hvnwell.8", "hvnwell.8 : min. space of hv nwell to any other nwell (nets not traced) : 2.0um")
 
 # ---- hvpoly -----------------------------------------------------------------------------------
 # Gate length measured along the channel only: between the two gate edges that border source and

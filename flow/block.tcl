@@ -53,6 +53,12 @@ stamp pdn
 
 global_placement
 detailed_placement
+# Every site must end up covered (an empty site breaks the nwell).  kisym places the fillers
+# itself (python -m kisym.block gapfix): with even-width fillers only (the 2-site TAP) it first
+# makes every gap even, which OpenROAD's filler_placement cannot do.
+write_def $cfg(out)/placed.def
+exec {*}$cfg(gapfix) $cfg(out)/placed.def $cfg(out)/gapfix.tcl $cfg(fillers) {*}$cfg(lefs)
+source $cfg(out)/gapfix.tcl
 check_placement -verbose
 stamp place
 

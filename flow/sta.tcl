@@ -49,15 +49,18 @@ foreach corner $cfg(corners) {
     puts $res "unannotated $corner $unann"
     report_checks -scenes $corner -path_delay max -fields {slew capacitance} -digits 4 >> $rpt
     report_checks -scenes $corner -path_delay min -fields {slew capacitance} -digits 4 >> $rpt
-    report_check_types -scenes $corner -max_slew -max_capacitance -violators -digits 4 >> $rpt
+    report_check_types -scenes $corner -max_slew -max_capacitance -digits 4 >> $rpt
     if {[llength [all_clocks]] > 0} {
         report_clock_skew -scenes $corner -digits 4 >> $rpt
     }
 }
-# Slew and capacitance limits are checked over all corners at once by these counters; the
-# per-corner split is in the reports.
+# Slew and capacitance limits (the Liberty's) per corner: violators listed by the report.
 foreach corner $cfg(corners) {
-    puts $res "max_slew_violations $corner [sta::max_slew_violation_count]"
-    puts $res "max_cap_violations $corner [sta::max_capacitance_violation_count]"
+    foreach {key flag} {max_slew_violations -max_slew max_cap_violations -max_capacitance} {
+        sta::redirect_string_begin
+        report_check_types -scenes $corner $flag -violators -digits 4
+        set txt [sta::redirect_string_end]
+        puts $res "$key $corner [regexp -all {\(VIOLATED\)} $txt]"
+    }
 }
 close $res

@@ -14,6 +14,7 @@ import gdstk
 from kisym import cells as C
 from kisym import spec as SPEC
 from kisym.cells import GDS_STAMP
+from kisym.rules import LAYERS
 
 
 def _tap() -> str:
@@ -38,8 +39,12 @@ def array_rows(names: list[str] | None = None) -> list[list[str]]:
     return [seq, [t] + seq, [t, t, t] + list(reversed(seq))[1:]]
 
 
-def write(rows: list[list[str]], gds_dir: Path, out: Path, top: str = "ARRAY") -> Path:
-    """Place ``rows`` (bottom-up; odd rows mirrored about their bottom edge) into ``out``."""
+def write(rows: list[list[str]], gds_dir: Path, out: Path, top: str = "ARRAY",
+          pins: bool = False) -> Path:
+    """Place ``rows`` (bottom-up; odd rows mirrored about their bottom edge) into ``out``.
+
+    ``pins`` copies the met1 pin labels of the first row's cells to the top, so that the
+    placement extracts with ports (netgen cannot match a portless top cell)."""
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
     topc = lib.new_cell(top)
     have: dict[str, tuple] = {}
@@ -57,6 +62,16 @@ def write(rows: list[list[str]], gds_dir: Path, out: Path, top: str = "ARRAY") -
                 topc.add(gdstk.Reference(c, (x, i * h)))
             else:
                 topc.add(gdstk.Reference(c, (x, (i + 1) * h), x_reflection=True))
+            if pins and i == 0:
+                for lb in c.labels:
+                    if (lb.layer, lb.texttype) == LAYERS["met1_label"]:
+                        ox, oy = lb.origin
+                        topc.add(gdstk.Label(lb.text, (round(x + ox, 6), oy), layer=lb.layer,
+                                             texttype=lb.texttype))
+                        pl = LAYERS["met1_pin"]
+                        topc.add(gdstk.rectangle((round(x + ox - 0.005, 6), oy - 0.005),
+                                                 (round(x + ox + 0.005, 6), oy + 0.005),
+                                                 layer=pl[0], datatype=pl[1]))
             x = round(x + w, 6)
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)

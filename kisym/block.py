@@ -10,6 +10,7 @@ Everything is built in a run folder; nothing here goes into git.
 from __future__ import annotations
 
 import re
+import sys
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -75,8 +76,8 @@ def lib_cells(lib: Path) -> dict[str, CellInfo]:
 
 def block_verilog(cells: list[CellInfo], clock_port: str, chains: int = CHAINS,
                   depth: int = DEPTH, top: str = TOP) -> str:
-    """Chains in<k> -> cell -> ... -> out<k>; the logic cells take turns along the chains so
-    that each appears (at least once per chain when depth allows)."""
+    """Chains in<k> -> cell -> ... -> out<k>; the logic cells take turns along the chains and
+    each chain is at least as long as the cell list, so every cell appears in every chain."""
     logic = [c for c in cells if c.logic]
     if not logic:
         raise ValueError("no logic cell in the library")
@@ -84,6 +85,7 @@ def block_verilog(cells: list[CellInfo], clock_port: str, chains: int = CHAINS,
     ports = [f"in{k}" for k in range(chains)] + [f"out{k}" for k in range(chains)]
     if has_clock:
         ports.insert(0, clock_port)
+    depth = max(depth, len(logic))
     lines = [f"module {top} ({', '.join(ports)});"]
     if has_clock:
         lines.append(f"  input {clock_port};")
@@ -122,6 +124,206 @@ def sdc_text(s: dict, has_clock_port: bool, inputs: list[str], outputs: list[str
         f"[get_ports {{{' '.join(inputs)}}}]",
         "",
     ])
+
+
+# ---- rows without holes -------------------------------------------------------------------
+# A gap between cells breaks the nwell (the cells' pdiff relies on the neighbour's nwell for its
+# 0.33 um enclosure), so every site of every row must be covered by a cell or a filler.  When
+# the only fillers are even-width (the 2-site TAP), every gap must be even: the placement is
+# touched up here, and the fillers placed, between detailed placement and routing.
+
+@dataclass
+class RowInst:
+    name: str
+    master: str
+    x: int                 # site index from the row start
+    w: int                 # width in sites
+    fixed: bool
+    orient: str
+
+
+@dataclass
+class Row:
+    name: str
+    x0: int                # dbu
+    y: int                 # dbu
+    orient: str
+    sites: int
+    step: int              # dbu
+    insts: list[RowInst] = field(default_factory=list)
+
+
+def lef_widths(lef_text: str) -> dict[str, float]:
+    """Macro -> width in um from a LEF's SIZE statements."""
+    return {m.group(1): float(m.group(2)) for m in re.finditer(
+        r"^MACRO\s+(\S+)\s*\n(?:(?!^END\s).*\n)*?\s*SIZE\s+([0-9.]+)\s+BY", lef_text, re.M)}
+
+
+def def_rows(def_text: str, widths_um: dict[str, float]) -> list[Row]:
+    """Rows of a placed DEF with the instances standing in each (site units)."""
+    dbu = int(re.search(r"UNITS\s+DISTANCE\s+MICRONS\s+(\d+)", def_text).group(1))
+    rows = [Row(m.group(1), int(m.group(2)), int(m.group(3)), m.group(4), int(m.group(5)),
+                int(m.group(6)))
+            for m in re.finditer(r"^ROW\s+(\S+)\s+\S+\s+(-?\d+)\s+(-?\d+)\s+(\S+)\s+DO\s+(\d+)"
+                                 r"\s+BY\s+1\s+STEP\s+(\d+)\s+0", def_text, re.M)]
+    by_y = {r.y: r for r in rows}
+    comp = re.search(r"^COMPONENTS.*?^END COMPONENTS", def_text, re.M | re.S)
+    for m in re.finditer(r"^\s*-\s+(\S+)\s+(\S+)\s+.*?\+\s+(PLACED|FIXED)\s+\(\s*(-?\d+)\s+"
+                         r"(-?\d+)\s*\)\s+(\S+)", comp.group(0) if comp else "", re.M):
+        name, master, status, x, y, orient = m.groups()
+        row = by_y.get(int(y))
+        if row is None or master not in widths_um:
+            continue
+        w = round(widths_um[master] * dbu / row.step)
+        row.insts.append(RowInst(name, master, (int(x) - row.x0) // row.step, w,
+                                 status == "FIXED", orient))
+    for r in rows:
+        r.insts.sort(key=lambda i: i.x)
+    return rows
+
+
+def _segments(row: Row) -> list[tuple[int, int, list[RowInst]]]:
+    """(start, end, movable instances) between the row's fixed instances."""
+    segs, start, cur = [], 0, []
+    for i in row.insts:
+        if i.fixed:
+            segs.append((start, i.x, cur))
+            start, cur = i.x + i.w, []
+        else:
+            cur.append(i)
+    segs.append((start, row.sites, cur))
+    return [s for s in segs if s[1] > s[0]]
+
+
+def _gaps(start: int, end: int, cells: list[RowInst]) -> list[int]:
+    cells = sorted(cells, key=lambda i: i.x)
+    edges = [start] + [e for c in cells for e in (c.x, c.x + c.w)] + [end]
+    return [edges[k + 1] - edges[k] for k in range(0, len(edges), 2)]
+
+
+def uncovered_sites(rows: list[Row]) -> int:
+    """Sites of the rows that no instance covers."""
+    return sum(r.sites - sum(i.w for i in r.insts) for r in rows)
+
+
+def _fill(gap: int, widths: list[int]) -> list[int] | None:
+    """Filler widths (widest first) that sum to gap, or None."""
+    best: dict[int, list[int]] = {0: []}
+    for g in range(1, gap + 1):
+        for w in sorted(widths, reverse=True):
+            if g - w in best:
+                best[g] = best[g - w] + [w]
+                break
+    return best.get(gap)
+
+
+def plan_rows(rows: list[Row], fill_widths: list[int]) -> tuple[list, list, list[str]]:
+    """Touch up a legal placement so that each gap can be filled with the given filler widths
+    (in sites), and place the fillers.  With even widths only, every gap is made even: a
+    segment (between fixed cells) whose free space is odd gives an odd-width cell to another
+    such segment or takes one; within a segment, the cells between two odd gaps shift one
+    site left.  Returns (moved cells as (inst, row), fillers as (row, site, width), problems)."""
+    problems: list[str] = []
+    moved: dict[str, tuple[RowInst, Row]] = {}
+    segs = [(r, s, e, list(cells)) for r in rows for (s, e, cells) in _segments(r)]
+    even_only = all(w % 2 == 0 for w in fill_widths)
+
+    def free(seg):
+        return (seg[2] - seg[1]) - sum(c.w for c in seg[3])
+
+    def donors(seg):
+        return [c for c in seg[3] if c.w % 2]
+
+    # Segments with nothing to give are served first, each by the nearest one that can give.
+    odd = [g for g in segs if free(g) % 2] if even_only else []
+    odd.sort(key=lambda g: bool(donors(g)))
+    while len(odd) >= 2:
+        a = odd.pop(0)
+        best = None
+        for b in odd:
+            for donor, recv in ((a, b), (b, a)):
+                gaps = _gaps(recv[1], recv[2], recv[3])
+                for c in donors(donor):
+                    if max(gaps) >= c.w:
+                        dist = (abs(donor[0].y - recv[0].y)
+                                + abs(donor[0].x0 + c.x * donor[0].step
+                                      - recv[0].x0 - recv[1] * recv[0].step))
+                        if best is None or dist < best[0]:
+                            best = (dist, donor, recv, c, b)
+        if best is None:
+            problems.append(f"{a[0].name} sites {a[1]}-{a[2]}: odd free space, no cell can move")
+            continue
+        _, donor, recv, c, b = best
+        odd.remove(b)
+        donor[3].remove(c)
+        rr, rs, re_, rc = recv
+        prev = rs
+        for n in sorted(rc, key=lambda i: i.x) + [None]:
+            if (n.x if n else re_) - prev >= c.w:
+                break
+            prev = n.x + n.w
+        c.x = prev
+        if rr is not donor[0]:
+            mirrored = c.orient in ("FN", "S")
+            c.orient = {("N", False): "N", ("N", True): "FN", ("FS", False): "FS",
+                        ("FS", True): "S"}[(rr.orient, mirrored)]
+        rc.append(c)
+        moved[c.name] = (c, rr)
+    for g in odd:
+        problems.append(f"{g[0].name} sites {g[1]}-{g[2]}: odd free space left over")
+
+    fillers = []
+    for r, s, e, cells in segs:
+        cells.sort(key=lambda i: i.x)
+        if even_only:
+            gaps = _gaps(s, e, cells)
+            odd_at = [k for k, g in enumerate(gaps) if g % 2]
+            for k1, k2 in zip(odd_at[0::2], odd_at[1::2]):
+                for c in cells[k1:k2]:
+                    c.x -= 1
+                    moved[c.name] = (c, r)
+        pos = s
+        for c, g in zip(cells + [None], _gaps(s, e, cells)):
+            ws = _fill(g, fill_widths)
+            if ws is None:
+                problems.append(f"{r.name} sites {pos}-{pos + g}: gap of {g} cannot be filled")
+            else:
+                x = pos
+                for w in ws:
+                    fillers.append((r, x, w))
+                    x += w
+            if c is not None:
+                pos = c.x + c.w
+    return list(moved.values()), fillers, problems
+
+
+def gapfix_tcl(def_file: Path, lef_files: list[Path], fillers: list[str], out_tcl: Path
+               ) -> list[str]:
+    """Write place_inst commands: cells moved so that every gap can be filled, then fillers
+    in every gap.  Returns the problems found (also written as messages in the Tcl)."""
+    widths: dict[str, float] = {}
+    for f in lef_files:
+        widths.update(lef_widths(Path(f).read_text()))
+    text = Path(def_file).read_text()
+    rows = def_rows(text, widths)
+    dbu = int(re.search(r"UNITS\s+DISTANCE\s+MICRONS\s+(\d+)", text).group(1))
+    step = rows[0].step if rows else 1
+    by_w = {round(widths[f] * dbu / step): f for f in reversed(fillers)}
+    moves, fills, problems = plan_rows(rows, sorted(by_w))
+    lines = [f"place_inst -name {c.name} -location {{{(r.x0 + c.x * r.step) / dbu} {r.y / dbu}}} "
+             f"-orientation {_ODB_ORIENT[c.orient]} -status PLACED" for c, r in moves]
+    for k, (r, x, w) in enumerate(fills):
+        lines.append(f"place_inst -name FILLER_{k} -cell {by_w[w]} -location "
+                     f"{{{(r.x0 + x * r.step) / dbu} {r.y / dbu}}} "
+                     f"-orientation {_ODB_ORIENT[r.orient]} -status FIRM")
+    lines += [f"puts \"kisym gapfix problem: {p}\"" for p in problems]
+    out_tcl.write_text("\n".join(lines) + "\n")
+    return problems
+
+
+# DEF orientation -> OpenDB name.
+_ODB_ORIENT = {"N": "R0", "S": "R180", "FN": "MY", "FS": "MX", "W": "R90", "E": "R270",
+               "FW": "MX90", "FE": "MY90"}
 
 
 @dataclass
@@ -208,12 +410,15 @@ class BlockResult:
     cells: list[str]                                   # logic cells placed by the design
     instances: dict[str, int]                          # master -> count in the routed DEF
     flow: openroad.FlowResult | None = None
+    drt_check: openroad.DrtCheck | None = None
     merge: MergeResult | None = None
     drc: dict = field(default_factory=dict)            # 'magic'/'kit'/'supp' -> DrcResult
     extract: object | None = None
     lvs: object | None = None
     sta: openroad.StaResult | None = None
     sdc: Path | None = None
+    views: Views | None = None
+    uncovered_sites: int | None = None                 # row sites no cell or filler covers
     seconds: dict[str, float] = field(default_factory=dict)   # step -> wall seconds
 
 
@@ -227,9 +432,18 @@ def def_instances(def_file: Path) -> dict[str, int]:
     return out
 
 
+def lef_classes(lef_text: str) -> dict[str, str]:
+    """Macro -> its CLASS ('CORE', 'CORE WELLTAP', 'CORE SPACER', ...)."""
+    return {m.group(1): " ".join(m.group(2).split()) for m in re.finditer(
+        r"^MACRO\s+(\S+)\s*\n\s*CLASS\s+([^;]+);", lef_text, re.M)}
+
+
 def flow_config(s: dict, p: plat.Platform, views: Views, run: Path, verilog: Path, sdc: Path,
                 tap: str, corners: list[str]) -> dict:
     b = s["block"]
+    lef = views.lef.read_text()
+    fillers = [m for m, c in lef_classes(lef).items() if c == "CORE SPACER"] + [tap]
+    gapfix = [sys.executable, "-m", "kisym.block", "gapfix"]
     first = corners[0]
     rc_tcl = run / "layer_rc.tcl"
     rc_tcl.write_text(p.rc_tcl())
@@ -246,6 +460,7 @@ def flow_config(s: dict, p: plat.Platform, views: Views, run: Path, verilog: Pat
         "strap_width": STRAP["width"], "strap_pitch": STRAP["pitch"],
         "strap_offset": STRAP["offset"], "routing_layers": b["routing_layers"],
         "rc_pairs": [x for c in corners for x in (c, p.rc_files[c])],
+        "fillers": ",".join(fillers), "gapfix": gapfix, "lefs": [views.lef],
     }
 
 
@@ -269,23 +484,22 @@ def run(out_dir: Path, gds_dir: Path, views: Views | None = None,
     s = spec.load()
     corners = list(s["corners"])
     secs: dict[str, float] = {}
-    try:
-        p = plat.build(out_dir / "platform", [])
-    except kit.NoKit as e:
-        return BlockResult(False, str(e), out_dir, [], {})
     views = views or default_views(s)
     missing = [str(f) for f in [views.lef, *views.libs.values()] if not Path(f).is_file()]
     if missing:
         return BlockResult(False, f"missing views: {' '.join(missing)}", out_dir, [], {})
-    p = plat.build(out_dir / "platform", [views.lef])
+    try:
+        p = plat.build(out_dir / "platform", [views.lef])
+    except kit.NoKit as e:
+        return BlockResult(False, str(e), out_dir, [], {})
 
-    cells = lib_cells(views.libs[corners[0]])
-    logic = [c for c in cells.values() if c.logic]
-    physical = [c.name for c in cells.values() if not c.logic]
-    taps = [n for n in physical if n.upper().startswith("TAP")]
+    classes = lef_classes(views.lef.read_text())
+    taps = [m for m, c in classes.items() if c == "CORE WELLTAP"]
     if not taps:
-        return BlockResult(False, "no TAP cell in the library", out_dir, [], {})
+        return BlockResult(False, "no CORE WELLTAP cell in the library LEF", out_dir, [], {})
     tap = taps[0]
+    cells = lib_cells(views.libs[corners[0]])
+    logic = [c for c in cells.values() if c.logic and classes.get(c.name) == "CORE"]
     clk = s["sdc"]["clock_port"]
     verilog = out_dir / f"{TOP}_in.v"
     verilog.write_text(block_verilog(logic, clk))
@@ -293,7 +507,8 @@ def run(out_dir: Path, gds_dir: Path, views: Views | None = None,
     sdc = out_dir / f"{TOP}.sdc"
     sdc.write_text(sdc_text(s, has_clock, [f"in{k}" for k in range(CHAINS)],
                             [f"out{k}" for k in range(CHAINS)]))
-    res = BlockResult(False, "", out_dir, [c.name for c in logic], {}, sdc=sdc, seconds=secs)
+    res = BlockResult(False, "", out_dir, [c.name for c in logic], {}, sdc=sdc, views=views,
+                      seconds=secs)
 
     cfg = openroad.write_config(out_dir / "config.tcl",
                                 flow_config(s, p, views, out_dir, verilog, sdc, tap, corners))
@@ -304,11 +519,13 @@ def run(out_dir: Path, gds_dir: Path, views: Views | None = None,
         res.why = res.flow.why
         return res
     res.instances = def_instances(res.flow.def_file)
+    res.drt_check = openroad.drt_check(res.flow.odb, out_dir / "drt_check")
+    secs["drt_check"] = res.drt_check.seconds
+    res.uncovered_sites = uncovered_sites(def_rows(res.flow.def_file.read_text(),
+                                                   lef_widths(views.lef.read_text())))
 
     t0 = time.monotonic()
-    scfg = openroad.write_config(out_dir / "sta_config.tcl",
-                                 sta_config(s, views, out_dir, res.flow, sdc, corners))
-    res.sta = openroad.sta(scfg, out_dir)
+    res.sta = restat(res, sdc, out_dir / "sta")
     secs["sta"] = time.monotonic() - t0
 
     gds_dir = Path(gds_dir).resolve()
@@ -326,25 +543,71 @@ def run(out_dir: Path, gds_dir: Path, views: Views | None = None,
     if signoff:
         _signoff(res, views)
     res.ran = res.flow.ran and res.sta.ran and res.merge.ran and (
-        not signoff or (res.lvs is not None and all(d is not None for d in res.drc.values())))
+        not signoff or (res.lvs is not None and res.lvs.ran
+                        and all(d.ran for d in res.drc.values())))
+    if not res.ran:
+        res.why = "; ".join(x.why for x in [res.sta, res.lvs, *res.drc.values()]
+                            if x is not None and not x.ran) or "did not run"
     return res
 
 
+def restat(res: BlockResult, sdc: Path, run_dir: Path) -> openroad.StaResult:
+    """OpenSTA at every spec corner on the routed block, with the given SDC (the block's own,
+    or a twin's)."""
+    s = spec.load()
+    run_dir = Path(run_dir).resolve()
+    run_dir.mkdir(parents=True, exist_ok=True)
+    cfg = openroad.write_config(run_dir / "sta_config.tcl",
+                                sta_config(s, res.views, run_dir, res.flow, Path(sdc).resolve(),
+                                           list(s["corners"])))
+    return openroad.sta(cfg, run_dir)
+
+
+def _deck(module: str, fn: str):
+    """A sign-off function by name; None when that module or function is not there yet."""
+    import importlib
+    try:
+        return getattr(importlib.import_module(f"kisym.signoff.{module}"), fn)
+    except (ImportError, AttributeError):
+        return None
+
+
 def _signoff(res: BlockResult, views: Views) -> None:
-    from kisym.signoff import klayout, magic, netgen
+    from kisym.signoff import DrcResult
     gds = res.merge.gds
     secs = res.seconds
-    for key, fn in (("magic", magic.drc), ("kit", klayout.kit_drc), ("supp", klayout.supp_drc)):
+    for key, module, fn in (("magic", "magic", "drc"), ("kit", "klayout", "kit_drc"),
+                            ("supp", "klayout", "supp_drc")):
         d = res.run_dir / f"drc_{key}"
         d.mkdir(exist_ok=True)
+        f = _deck(module, fn)
         t0 = time.monotonic()
-        res.drc[key] = fn(gds, TOP, d)
+        if f is None:
+            res.drc[key] = DrcResult(key, None, {}, d, False,
+                                     why=f"kisym.signoff.{module}.{fn} is not available")
+        else:
+            res.drc[key] = f(gds, TOP, d)
         secs[f"drc_{key}"] = time.monotonic() - t0
+    from kisym.signoff import magic, netgen
     d = res.run_dir / "lvs"
     d.mkdir(exist_ok=True)
     t0 = time.monotonic()
     res.extract = magic.extract(gds, TOP, d, mode="lvs")
     secs["extract"] = time.monotonic() - t0
     t0 = time.monotonic()
-    res.lvs = netgen.lvs(res.extract, TOP, [*views.cdl, res.flow.netlist], d)
+    res.lvs = netgen.lvs(res.extract.netlist, TOP, [*views.cdl, res.flow.netlist], TOP, d)
     secs["lvs"] = time.monotonic() - t0
+
+
+def _main(argv: list[str]) -> int:
+    """python -m kisym.block gapfix PLACED.def OUT.tcl FILLERS LEF...  (run by flow/block.tcl;
+    FILLERS is a comma-separated list of masters)."""
+    if len(argv) >= 5 and argv[0] == "gapfix":
+        gapfix_tcl(Path(argv[1]), [Path(a) for a in argv[4:]], argv[3].split(","), Path(argv[2]))
+        return 0
+    print("usage: python -m kisym.block gapfix PLACED.def OUT.tcl FILLERS LEF...", file=sys.stderr)
+    return 2
+
+
+if __name__ == "__main__":
+    raise SystemExit(_main(sys.argv[1:]))

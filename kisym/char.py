@@ -15,8 +15,8 @@ Measurement conventions (the Liberty header states the same units):
 - Input capacitance: charge the input source delivers over one full edge / vdd, at the spec's
   figure point (char.figure_slew, char.figure_load) on the related output; rise_ and
   fall_capacitance from the rising and falling edge, capacitance = the larger.
-- Leakage per input state from a DC operating point: vdd * current out of VPWR+VPB, in nW;
-  cell_leakage_power is the mean over the states.
+- Leakage per input state from a DC operating point at gmin = LEAK_GMIN (see there): vdd *
+  current out of VPWR+VPB, in nW; cell_leakage_power is the mean over the states.
 """
 from __future__ import annotations
 
@@ -36,6 +36,14 @@ PG_LOGIC = (("VPWR", "primary_power"), ("VGND", "primary_ground"),
             ("VPB", "nwell"), ("VNB", "pwell"))
 POWER_NETS = ("VPWR", "VPB")      # both draw from the one supply source
 GROUND_NETS = ("VGND", "VNB")
+
+
+# ngspice's default gmin (S) sits across every reverse-biased junction: at 3.3 V it alone draws
+# gmin*V^2 = 0.011 nW per junction, more than the 5 V devices really leak at 25 C (INV010 with
+# A=1: 2e-5 nW). Leakage operating points therefore run at LEAK_GMIN, where the figures no longer
+# move with gmin; transients keep the default (their static current is subtracted at GMIN).
+GMIN = 1e-12
+LEAK_GMIN = 1e-18
 
 
 class CharError(RuntimeError):
@@ -244,6 +252,7 @@ class Bench:
         self.ng.source(self.deck)
         self.load_seconds = time.monotonic() - t
         self.runs = 0
+        self._istatic: dict = {}
 
     # -- deck
     def _n(self, k: int, pin: str) -> str:
@@ -306,8 +315,8 @@ class Bench:
 
     def _edge(self, k: int, d: CellDef, inp: str, out: str, side: dict[str, int],
               rising_in: bool, slew: float, load: float, out_rises: bool) -> dict[str, float]:
-        """One input edge at (slew ns, load pF): delay, transition (ns), energy (pJ), input
-        charge (pC) of the edge."""
+        """One input edge at (slew ns, load pF): delay and output transition (ns), internal
+        energy (pJ), and the input's charge over the edge as a capacitance (pF)."""
         vdd = self.c["vdd"]
         ramp = slew * 1e-9 / (self.hi - self.lo)
         v0, v1 = (0.0, vdd) if rising_in else (vdd, 0.0)
@@ -316,6 +325,8 @@ class Bench:
         for p, lv in side.items():
             self._set_const(k, p, lv)
         self._set_input(k, inp, [0, v0, self.T0, v0, self.T0 + ramp, v1])
+        # Time after the ramp: a generous first guess (200 ns per pF), doubled until the output
+        # has settled, so that the supply charge of the whole event is integrated.
         tail = 1e-9 + load * 1e-12 * 2e5
         target = vdd if out_rises else 0.0
         nin, nout = self._n(k, inp), self._n(k, out)
@@ -343,9 +354,13 @@ class Bench:
             raise CharError(f"{d.name} {self.c['name']}: {out} did not cross its thresholds")
         delay = tout[-1] - tin[-1]
         trans = abs(thi[-1] - tlo[-1])
-        # Supply charge during the event, less the static current before and after it.
+        # Supply charge during the event, less the static current before and after it. The
+        # static currents come from operating points: a sample of the transient current is
+        # no estimate of it (trapezoidal integration rings point to point; the integral is
+        # right, single samples are not).
+        final = {**side, inp: 1 if rising_in else 0}
         q_dd = -_integral(t, idd)
-        q_static = -(idd[0] * (tin[-1] - t[0]) + idd[-1] * (t[-1] - tin[-1]))
+        q_static = -(idd[0] * (tin[-1] - t[0]) + self._static(k, final) * (t[-1] - tin[-1]))
         q_load = max(0.0, load * 1e-12 * (vo[-1] - vo[0]))
         energy = vdd * (q_dd - q_static - q_load)
         q_in = abs(_integral(t, iin))
@@ -394,18 +409,30 @@ class Bench:
         res.runs = self.runs - runs0
         return res
 
+    def _static(self, k: int, env: dict[str, int], gmin: float = GMIN) -> float:
+        """Supply branch current (A, ngspice sign) of cell k at rest in input state env."""
+        key = (k, tuple(sorted(env.items())), gmin)
+        if key not in self._istatic:
+            for p, lv in env.items():
+                self._set_const(k, p, lv)
+            if gmin != GMIN:
+                self.ng.cmd(f"option gmin={gmin:g}")
+            try:
+                self.ng.cmd("op")
+            finally:
+                if gmin != GMIN:
+                    self.ng.cmd(f"option gmin={GMIN:g}")
+            self.runs += 1
+            self._istatic[key] = self.ng.vector(f"vdd_{k}#branch")[0]
+            self.ng.destroy_all()
+        return self._istatic[key]
+
     def leakage(self, k: int) -> list[tuple[str, float]]:
         d = self.defs[k]
         out = []
         for bits in itertools.product((0, 1), repeat=len(d.inputs)):
             env = dict(zip(d.inputs, bits))
-            for p, lv in env.items():
-                self._set_const(k, p, lv)
-            self.ng.cmd("op")
-            self.runs += 1
-            i = self.ng.vector(f"vdd_{k}#branch")[0]
-            self.ng.destroy_all()
-            out.append((_when(env), -i * self.c["vdd"] * 1e9))
+            out.append((_when(env), -self._static(k, env, LEAK_GMIN) * self.c["vdd"] * 1e9))
         return out
 
 
@@ -564,7 +591,10 @@ def netlists_for(cells: list[str], gds_dir: str | Path | None, run_dir: Path) ->
             continue
         if gds_dir:
             from kisym.signoff import magic
-            net = Path(magic.extract(Path(gds_dir) / f"{c}.gds", c, run_dir / "extract" / c, "rc"))
+            ex = magic.extract(Path(gds_dir) / f"{c}.gds", c, run_dir / "extract" / c, "rc")
+            if not getattr(ex, "ran", True):
+                raise CharError(f"{c}: extraction with parasitics did not run: {ex.why}")
+            net = Path(ex)
             names = subckt_names(net)
             sub = next((n for n in names if n.lower() == c.lower()), names[-1] if names else c)
         else:

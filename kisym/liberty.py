@@ -508,3 +508,88 @@ def read(path: str | Path) -> dict:
                 cell["pins"][g["args"][0]] = pin
         out["cells"][cg["args"][0]] = cell
     return out
+
+
+# ---------------------------------------------------------------- comparison
+
+TIME_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+def _close(a, b, rel: float, abs_: float) -> bool:
+    return abs(a - b) <= max(rel * abs(b), abs_)
+
+
+def compare(committed: dict, fresh: dict, rel: float, abs_time: float) -> list[str]:
+    """Every figure of `committed` against `fresh` (both from read()); returns the differences,
+    empty when each lies within rel (fraction of the fresh value) or, for time figures (ns:
+    delay and transition tables), within abs_time. Structure (cells, pins, arcs, senses,
+    functions, table indices) must be the same."""
+    bad: list[str] = []
+
+    def num(where, a, b, is_time=False):
+        if a is None or b is None or isinstance(a, str) or isinstance(b, str):
+            if a != b:
+                bad.append(f"{where}: {a!r} vs fresh {b!r}")
+            return
+        if not _close(float(a), float(b), rel, abs_time if is_time else 0.0):
+            bad.append(f"{where}: {a} vs fresh {b} ({(a - b) / b * 100 if b else float('inf'):+.3g} %)")
+
+    def table(where, ta, tb, is_time):
+        for k in ("index_1", "index_2"):
+            if len(ta[k]) != len(tb[k]) or any(not _close(x, y, 1e-9, 0) for x, y in zip(ta[k], tb[k])):
+                bad.append(f"{where} {k}: {ta[k]} vs fresh {tb[k]}")
+                return
+        if len(ta["values"]) != len(tb["values"]):
+            bad.append(f"{where}: {len(ta['values'])} rows vs fresh {len(tb['values'])}")
+            return
+        for i, (ra, rb) in enumerate(zip(ta["values"], tb["values"])):
+            if len(ra) != len(rb):
+                bad.append(f"{where} row {i}: {len(ra)} values vs fresh {len(rb)}")
+                continue
+            for j, (a, b) in enumerate(zip(ra, rb)):
+                num(f"{where}[{i}][{j}]", a, b, is_time)
+
+    for k in ("nom_voltage", "nom_temperature", "nom_process", "default_max_transition"):
+        num(f"library {k}", committed["attrs"].get(k), fresh["attrs"].get(k))
+    if set(committed["cells"]) != set(fresh["cells"]):
+        bad.append(f"cells {sorted(committed['cells'])} vs fresh {sorted(fresh['cells'])}")
+    for cn in sorted(set(committed["cells"]) & set(fresh["cells"])):
+        ca, cb = committed["cells"][cn], fresh["cells"][cn]
+        num(f"{cn} area", ca["area"], cb["area"])
+        num(f"{cn} cell_leakage_power", ca["attrs"].get("cell_leakage_power"),
+            cb["attrs"].get("cell_leakage_power"))
+        la = {x["when"]: x["value"] for x in ca["leakage"]}
+        lb = {x["when"]: x["value"] for x in cb["leakage"]}
+        if set(la) != set(lb):
+            bad.append(f"{cn} leakage states {sorted(la)} vs fresh {sorted(lb)}")
+        for w in sorted(set(la) & set(lb)):
+            num(f"{cn} leakage_power when {w}", la[w], lb[w])
+        if list(ca["pg_pins"]) != list(cb["pg_pins"]):
+            bad.append(f"{cn} pg_pins {list(ca['pg_pins'])} vs fresh {list(cb['pg_pins'])}")
+        if set(ca["pins"]) != set(cb["pins"]):
+            bad.append(f"{cn} pins {sorted(ca['pins'])} vs fresh {sorted(cb['pins'])}")
+        for pn in sorted(set(ca["pins"]) & set(cb["pins"])):
+            pa, pb = ca["pins"][pn], cb["pins"][pn]
+            for k in ("direction", "function"):
+                if pa.get(k) != pb.get(k):
+                    bad.append(f"{cn}/{pn} {k}: {pa.get(k)!r} vs fresh {pb.get(k)!r}")
+            for k in ("capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance",
+                      "max_transition"):
+                num(f"{cn}/{pn} {k}", pa.get(k), pb.get(k))
+            for group, kinds in (("timing", TIME_TABLES), ("internal_power", ("rise_power", "fall_power"))):
+                key = lambda t: (t.get("related_pin"), t.get("timing_type"), t.get("when"))  # noqa: E731
+                ga = {key(t): t for t in pa[group]}
+                gb = {key(t): t for t in pb[group]}
+                if set(ga) != set(gb) or len(ga) != len(pa[group]) or len(gb) != len(pb[group]):
+                    bad.append(f"{cn}/{pn} {group} arcs {sorted(map(str, ga))} vs fresh {sorted(map(str, gb))}")
+                for arc in sorted(set(ga) & set(gb), key=str):
+                    ta, tb = ga[arc], gb[arc]
+                    where = f"{cn}/{pn} {group} from {arc[0]}"
+                    if ta.get("timing_sense") != tb.get("timing_sense"):
+                        bad.append(f"{where} timing_sense {ta.get('timing_sense')} vs fresh {tb.get('timing_sense')}")
+                    for kind in kinds:
+                        if (kind in ta) != (kind in tb):
+                            bad.append(f"{where}: {kind} only in {'committed' if kind in ta else 'fresh'}")
+                        elif kind in ta:
+                            table(f"{where} {kind}", ta[kind], tb[kind], group == "timing")
+    return bad

@@ -45,7 +45,12 @@ def _vexpr(tree) -> str:
     return f"({_vexpr(tree[1])} {sym} {_vexpr(tree[2])})"
 
 
-POLARITY = {"positive_unate": "+=>", "negative_unate": "-=>", "non_unate": "=>"}
+# Plain `=>` paths: Yosys reading without -specify rejects the polarity forms (-=>, +=>);
+# the sense is written as a comment instead.
+
+
+def _path(rel: str, out: str, sense: str, rise: float, fall: float) -> str:
+    return f"        ({rel} => {out}) = ({liberty.fmt(rise)}, {liberty.fmt(fall)});  // {sense}"
 
 
 def figure_point() -> tuple[float, float]:
@@ -119,11 +124,11 @@ def dumps(libs: dict[str, dict]) -> str:
                     continue
                 o.append(f"`{'ifdef' if k == 1 else 'elsif'} {corner_macro(c)}")
                 for rel, out, sense, r, f in specify_delays(libs[c], cname):
-                    o.append(f"        ({rel} {POLARITY[sense]} {out}) = ({liberty.fmt(r)}, {liberty.fmt(f)});")
+                    o.append(_path(rel, out, sense, r, f))
             if len(corners) > 1:
                 o.append("`else")
             for rel, out, sense, r, f in arcs:
-                o.append(f"        ({rel} {POLARITY[sense]} {out}) = ({liberty.fmt(r)}, {liberty.fmt(f)});")
+                o.append(_path(rel, out, sense, r, f))
             if len(corners) > 1:
                 o.append("`endif")
             o.append("    endspecify")
@@ -168,3 +173,24 @@ def read_specify(path: str | Path) -> dict[str, dict[str, list[tuple[str, str, f
             out.setdefault(branch, {}).setdefault(cell, []).append(
                 (m.group(1), m.group(2), float(m.group(3)), float(m.group(4))))
     return out
+
+
+def check(vpath: str | Path, lib_paths: dict[str, Path]) -> list[str]:
+    """Differences between the specify delays of a Verilog file and its Liberty files (corner ->
+    path): the default branch against the first spec corner, each KISYM_<CORNER> branch
+    against its corner. Empty when every delay equals the Liberty's."""
+    order = [c for c in spec.corners() if c in lib_paths]
+    got = read_specify(vpath)
+    bad = []
+    for k, c in enumerate(order):
+        branch = "default" if k == 0 else corner_macro(c)
+        lib = liberty.read(lib_paths[c])
+        have = got.get(branch, {})
+        for cell in lib["cells"]:
+            want = sorted((rel, out, r, f) for rel, out, _, r, f in specify_delays(lib, cell))
+            seen = sorted(have.get(cell, []))
+            if want != seen:
+                bad.append(f"{cell} [{branch}]: Verilog {seen} vs Liberty {want}")
+        for cell in set(have) - set(lib["cells"]):
+            bad.append(f"{cell} [{branch}]: in the Verilog, not in the Liberty")
+    return bad

@@ -14,26 +14,41 @@ def _load(src: Path, cell: str):
     return lib, top
 
 
+def _vertical_edges(poly, at_x: float) -> list[tuple[float, float]]:
+    pts = list(poly.points)
+    out = []
+    for (x0, y0), (x1, y1) in zip(pts, pts[1:] + pts[:1]):
+        if abs(x0 - x1) < 1e-9 and abs(x0 - at_x) < 1e-9:
+            out.append((min(y0, y1), max(y0, y1)))
+    return out
+
+
 def cut_spacing(src: Path, dst: Path, cell: str, layer: str, rule: float, short: float = 0.005) -> float:
-    """Widen the left one of the closest horizontally facing pair of shapes on ``layer`` so the
-    gap becomes ``rule - short``; returns the new gap."""
+    """Push the right edge of one shape on ``layer`` toward the closest shape facing it, over
+    the span where their edges face, until the gap is ``rule - short``; returns the new gap.
+    Only the spacing changes: the added piece continues the edge it extends."""
     lib, top = _load(src, cell)
     lay = LAYERS[layer]
     polys = [p for p in top.polygons if (p.layer, p.datatype) == lay]
     best = None
     for a in polys:
-        (ax0, ay0), (ax1, ay1) = a.bounding_box()
+        ax1 = a.bounding_box()[1][0]
         for b in polys:
-            (bx0, by0), (bx1, by1) = b.bounding_box()
-            ov0, ov1 = max(ay0, by0), min(ay1, by1)
+            bx0 = b.bounding_box()[0][0]
             gap = bx0 - ax1
-            if a is not b and ov1 - ov0 > 0.1 and 0 < gap and (best is None or gap < best[0]):
-                best = (gap, ax1, bx0, ov0, ov1)
-    assert best, f"no facing pair on {layer}"
-    gap, ax1, bx0, ov0, ov1 = best
+            if a is b or gap <= 0:
+                continue
+            for ey0, ey1 in _vertical_edges(a, ax1):
+                for fy0, fy1 in _vertical_edges(b, bx0):
+                    o0, o1 = max(ey0, fy0), min(ey1, fy1)
+                    if o1 - o0 > 0.1 and (best is None or gap < best[0]):
+                        best = (gap, ax1, bx0, o0, o1)
+    assert best, f"no facing pair of edges on {layer}"
+    gap, ax1, bx0, o0, o1 = best
     new_edge = round(bx0 - (rule - short), 3)
-    assert new_edge > ax1 - 1e-9, f"gap {gap} is already below {rule - short}"
-    top.add(gdstk.rectangle((ax1 - 0.01, ov0 + 0.01), (new_edge, ov1 - 0.01), layer=lay[0], datatype=lay[1]))
+    assert new_edge >= ax1 - 1e-9, f"gap {gap} is already below {rule - short}"
+    if new_edge > ax1:
+        top.add(gdstk.rectangle((ax1, o0), (new_edge, o1), layer=lay[0], datatype=lay[1]))
     lib.write_gds(str(dst))
     return round(bx0 - new_edge, 3)
 

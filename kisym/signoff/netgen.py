@@ -19,16 +19,19 @@ MATCH = "Circuits match uniquely"
 FAILURES = ("Property errors were found", "Netlists do not match", "failed pin matching")
 
 
-def _script(layout: Path, lcell: str, schematic: list[Path], scell: str,
-            verilog: Path | None, setup: Path, report: Path) -> str:
+VERILOG = (".v", ".sv")
+
+
+def _script(layout: Path, lcell: str, schematic: list[Path], scell: str, setup: Path,
+            report: Path) -> str:
     # readnet, not file names on the lvs line: netgen guesses a file's type from its name and
     # first line and refuses a .cdl that starts with .subckt.  All schematic files go into one
-    # netlist so a Verilog block finds its cells' subcircuits.
+    # netlist, SPICE first, so a Verilog block finds its cells' subcircuits already defined.
+    order = sorted(schematic, key=lambda p: p.suffix.lower() in VERILOG)
+    kind = ["verilog" if p.suffix.lower() in VERILOG else "spice" for p in order]
     lines = [f"set h1 [readnet spice {tcl_quote(layout)}]",
-             f"set h2 [readnet spice {tcl_quote(schematic[0])}]"]
-    lines += [f"readnet spice {tcl_quote(s)} $h2" for s in schematic[1:]]
-    if verilog is not None:
-        lines.append(f"readnet verilog {tcl_quote(verilog)} $h2")
+             f"set h2 [readnet {kind[0]} {tcl_quote(order[0])}]"]
+    lines += [f"readnet {k} {tcl_quote(p)} $h2" for k, p in zip(kind[1:], order[1:])]
     lines.append(f'lvs "$h1 {lcell}" "$h2 {scell}" {tcl_quote(setup)} {tcl_quote(report)} -json')
     return "\n".join(lines) + "\n"
 
@@ -62,9 +65,13 @@ def _pin_errors(report_text: str) -> int:
 
 def lvs(layout_netlist: Path, layout_cell: str, schematic: list[Path] | Path, schematic_cell: str,
         run_dir: Path, extra_verilog: Path | None = None) -> LvsResult:
-    """Compare ``layout_cell`` of the extracted netlist with ``schematic_cell`` of the schematic
-    (one or more SPICE/CDL files, plus optionally a Verilog netlist read into the same
-    netlist).  Writes ``run_dir/<layout_cell>.lvs.txt`` (+ .json, and a netgen log)."""
+    """Compare ``layout_cell`` of the extracted netlist with ``schematic_cell`` of the schematic:
+    one or more SPICE/CDL files, and Verilog netlists (``.v`` in ``schematic``, or
+    ``extra_verilog``) read into the same netlist after them.  Writes
+    ``run_dir/<layout_cell>.lvs.txt`` (+ .json, and a netgen log).
+
+    A cell with no devices (TAP) is not compared by netgen ("has no elements and/or nodes.
+    Not checked."): that is reported as not run, never as a match."""
     run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     report = run_dir / f"{layout_cell}.lvs.txt"
@@ -91,8 +98,9 @@ def lvs(layout_netlist: Path, layout_cell: str, schematic: list[Path] | Path, sc
     if missing:
         return failed("missing input " + ", ".join(map(str, missing)))
     tcl = run_dir / f"{layout_cell}.lvs.tcl"
-    tcl.write_text(_script(layout_netlist, layout_cell, sch, schematic_cell,
-                           Path(extra_verilog).resolve() if extra_verilog else None, setup, report))
+    if extra_verilog is not None:
+        sch.append(Path(extra_verilog).resolve())
+    tcl.write_text(_script(layout_netlist, layout_cell, sch, schematic_cell, setup, report))
     log = run_dir / f"{layout_cell}.netgen.log"
     _, secs = run_tool(["netgen", "-batch", "source", str(tcl)], run_dir, log)
     if not report.is_file():
@@ -105,6 +113,9 @@ def lvs(layout_netlist: Path, layout_cell: str, schematic: list[Path] | Path, sc
             entry = _top_entry(json.loads(jsn.read_text()), layout_cell, schematic_cell)
         except json.JSONDecodeError:
             entry = None
+    if "Not checked" in final:
+        return LvsResult(False, None, None, None, None, report, final, ran=False,
+                         why=f"netgen did not compare: {final}", seconds=secs)
     if entry is None:
         # Without the top pair in the JSON nothing below can be counted: not a pass.
         return LvsResult(False, None, None, None, _pin_errors(text), report,

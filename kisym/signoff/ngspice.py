@@ -184,7 +184,8 @@ _MEAS = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)(\s|$)")
 
 def run_batch(deck: str | Path, run_dir: str | Path, name: str | None = None) -> BatchResult:
     """``ngspice -b deck`` in run_dir; stdout and stderr kept apart (a `.meas` line can be split
-    when both go to one file). ``meas`` holds every `name = number` line of stdout."""
+    when both go to one file). ``meas`` holds the value of each of the deck's `.meas` names
+    (a failed measurement is absent)."""
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     deck = Path(deck).resolve()
@@ -195,10 +196,13 @@ def run_batch(deck: str | Path, run_dir: str | Path, name: str | None = None) ->
     with open(out, "w") as fo, open(err, "w") as fe:
         rc = subprocess.run(["ngspice", "-b", str(deck)], cwd=run_dir, stdout=fo, stderr=fe,
                             stdin=subprocess.DEVNULL, env=env).returncode
+    # Only the deck's own .meas names: ngspice's statistics also print `name = number` lines.
+    names = {w[2].lower() for w in (ln.split() for ln in deck.read_text(errors="replace").splitlines())
+             if len(w) > 2 and w[0].lower() in (".meas", ".measure")}
     meas: dict[str, float] = {}
     for ln in out.read_text(errors="replace").splitlines():
         m = _MEAS.match(ln)
-        if m:
+        if m and m.group(1).lower() in names:
             try:
                 meas[m.group(1).lower()] = float(m.group(2))
             except ValueError:

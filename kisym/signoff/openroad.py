@@ -17,6 +17,7 @@ from kisym import ROOT
 FLOW_DIR = ROOT / "flow"
 BLOCK_TCL = FLOW_DIR / "block.tcl"
 STA_TCL = FLOW_DIR / "sta.tcl"
+DRT_CHECK_TCL = FLOW_DIR / "drt_check.tcl"
 
 
 def run_tool(cmd: list[str], cwd: Path, log: Path, env: dict | None = None) -> tuple[int, float]:
@@ -72,6 +73,7 @@ class FlowResult:
     drt_violations: int | None         # detailed_route_num_drvs after the last iteration
     drt_report: Path
     def_file: Path
+    odb: Path
     netlist: Path                      # with power pins, taps removed (LVS)
     sta_netlist: Path                  # without power pins (STA)
     spef: dict[str, Path]              # corner -> SPEF
@@ -105,7 +107,7 @@ def flow(config: Path, run_dir: Path, top: str, corners: list[str], threads: int
     ran = code == 0 and drvs is not None and all(p.is_file() for p in spef.values())
     return FlowResult(ran=ran, why="" if ran else f"openroad exit {code}: see {log}",
                       exit_code=code, drt_violations=drvs, drt_report=run_dir / "drt.rpt",
-                      def_file=run_dir / f"{top}.def", netlist=run_dir / f"{top}.v",
+                      def_file=run_dir / f"{top}.def", odb=run_dir / f"{top}.odb", netlist=run_dir / f"{top}.v",
                       sta_netlist=run_dir / f"{top}.sta.v", spef=spef, rc_pairs=pairs,
                       log=log, steps=_steps(run_dir / "steps.log"), seconds=secs,
                       errors=errors)
@@ -178,8 +180,40 @@ def sta(config: Path, run_dir: Path, script: Path = STA_TCL) -> StaResult:
                      clock_period=float(period) if period else None, log=log, seconds=secs)
 
 
-_SPEF_NAME = re.compile(r"^\*D_NET\s", re.M)
+@dataclass
+class DrtCheck:
+    ran: bool
+    why: str
+    violations: int | None             # markers of the router's DRC checker
+    by_type: dict[str, int]
+    report: Path
+    log: Path
+    seconds: float = 0.0
 
 
-def spef_net_count(path: Path) -> int:
-    return len(_SPEF_NAME.findall(Path(path).read_text()))
+def drt_check(odb: Path, run_dir: Path, damage_pin: str | None = None,
+              damage_layer: str = "met2", script: Path = DRT_CHECK_TCL) -> DrtCheck:
+    """drt::check_drc on a routed database.  ``damage_pin`` lays a box of a new net across
+    that top-level pin first (the failing twin)."""
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    tag = "damaged" if damage_pin else "clean"
+    report = run_dir / f"drt_check.{tag}.rpt"
+    log = run_dir / f"drt_check.{tag}.log"
+    report.unlink(missing_ok=True)
+    cfg = write_config(run_dir / f"drt_check.{tag}.tcl", {
+        "odb": Path(odb).resolve(), "report": report.resolve(), "damage": int(bool(damage_pin)),
+        "damage_pin": damage_pin or "", "damage_layer": damage_layer})
+    code, secs = run_tool(["openroad", "-no_init", "-exit", str(script)], run_dir, log,
+                          env={"KISYM_CONFIG": str(cfg.resolve())})
+    # The checker writes its report only when it has something to say, so a clean run is
+    # proven by the log's end, not by the file.
+    text = log.read_text(errors="replace") if log.is_file() else ""
+    ok = code == 0 and "Error" not in text
+    types: dict[str, int] = {}
+    if report.is_file():
+        for m in re.finditer(r"^violation type:\s*(.+?)\s*$", report.read_text(), re.M):
+            types[m.group(1)] = types.get(m.group(1), 0) + 1
+    return DrtCheck(ran=ok, why="" if ok else f"openroad exit {code}: see {log}",
+                    violations=sum(types.values()) if ok else None, by_type=types,
+                    report=report, log=log, seconds=secs)

@@ -2,18 +2,20 @@
 
 Shares no code with the characterizer (kisym/char.py, kisym/signoff/ngspice.py,
 kisym/liberty.py): it writes plain decks, runs `ngspice -b` as a subprocess and reads the
-`.meas` lines from stdout.  Many instances go in one deck, so that the kit's models (about 3 s)
-load once per corner.
+`.meas` lines from stdout.  Every table point and edge is its own instance with its own supply
+in one deck per corner, so that the kit's models (about 3 s) load once per corner; the
+corners run as two processes side by side.
 
-Measurement definitions (the Liberty conventions this bench holds the views to):
-- input: a linear ramp whose 10-90 % time (spec char.slew_lower/upper) is the table slew.
-- delay: input 50 % to output 50 % (char.delay_threshold); transition: output 10-90 %.
-- input capacitance per edge (charge method): the charge the input source delivers from the
-  start of its ramp until the output has crossed its 50 % point, divided by vdd.
-- internal energy per edge: energy drawn from VPWR (and VPB, tied to it) over the whole edge
-  and its settling, minus the part the tool books as switching energy, 1/2 C_load vdd^2 per
-  edge (the convention of the kit's own libraries); the fall edge therefore goes negative.
-- leakage per input state: vdd times the DC current from VPWR (+VPB) with A held at 0 or vdd.
+What it measures (the definitions the Liberty header and the characterizer's doc state):
+- input: a linear ramp whose 10-90 % time (spec char.slew_lower/upper) is the table slew;
+- delay: input 50 % to output 50 % (char.delay_threshold); transition: output 10-90 %;
+- the output edge that follows each input edge, found from the waveform, not assumed;
+- input capacitance per input edge (charge method): the charge the input source delivers over
+  the whole edge and its settling, divided by vdd;
+- internal energy per output edge: vdd times the charge drawn from VPWR (+VPB, one source)
+  over the edge and its settling, less C_load * vdd^2 when the output rose (that charge went
+  into the external load, and the STA tool adds the load's switching energy itself);
+- leakage per input state: vdd times the DC current out of VPWR (+VPB), input held at a rail.
 """
 from __future__ import annotations
 
@@ -28,6 +30,7 @@ from kisym import kit, spec
 
 _NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 _MEAS = re.compile(rf"^\s*([a-z_][a-z0-9_]*)\s*=\s*({_NUM})(?:\s|$)", re.I)
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 
 @dataclass(frozen=True)
@@ -62,166 +65,203 @@ def subckt_ports(netlist: Path, name: str) -> list[str]:
     raise KeyError(f"{netlist}: no .subckt {name}")
 
 
-def _header(c: Corner, netlists: list[Path], title: str) -> list[str]:
+def header(c: Corner, netlists: list[Path], title: str) -> list[str]:
     lib = kit.path("libs.tech/combined/sky130.lib.spice")
     out = [f"* {title}", ".option num_threads=1",
-           # tighter than the defaults: 50 % crossings must hold to well under 1 ps
-           ".option reltol=1e-4", ".option klu",
-           f".lib {lib} {c.process}", f".temp {c.temp:g}", ".option seed=1"]
-    out += [f".include {Path(n).resolve()}" for n in netlists]
-    return out
+           # tighter than the default: 50 % crossings hold to well under 1 ps
+           ".option reltol=1e-4", ".option klu", ".option seed=1",
+           f".lib {lib} {c.process}", f".temp {c.temp:g}"]
+    return out + [f".include {Path(n).resolve()}" for n in netlists]
 
 
-def run_deck(lines: list[str], run_dir: Path, name: str) -> dict[str, float]:
-    """Write `name`.sp, run ngspice -b, return every `.meas` result by (lower-case) name.
+@dataclass
+class Deck:
+    lines: list
+    run_dir: Path
+    name: str
 
-    A measurement that failed is absent from the dict; the caller decides what that means."""
-    run_dir = Path(run_dir)
-    run_dir.mkdir(parents=True, exist_ok=True)
-    (run_dir / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-    deck = run_dir / f"{name}.sp"
-    deck.write_text("\n".join(lines + [".end", ""]))
-    env = dict(os.environ, OMP_NUM_THREADS="1", TMPDIR="/tmp", HOME=str(run_dir))
-    p = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, env=env,
-                       capture_output=True, text=True)
-    (run_dir / f"{name}.out").write_text(p.stdout)
-    (run_dir / f"{name}.err").write_text(p.stderr)
-    if p.returncode != 0:
-        raise RuntimeError(f"ngspice failed on {deck} (rc {p.returncode}): {p.stderr[-800:]}")
+
+def _parse(stdout: str) -> dict[str, float]:
     res = {}
-    for line in p.stdout.splitlines():
+    for line in stdout.splitlines():
         m = _MEAS.match(line)
         if m:
             res[m.group(1).lower()] = float(m.group(2))
     return res
 
 
-def _instance(subckt: str, ports: list[str], nets: dict[str, str], inst: str) -> str:
+def run_decks(decks: list[Deck], parallel: int = 2) -> list[dict[str, float]]:
+    """Run each deck with `ngspice -b` (at most `parallel` at once); every `.meas` result by
+    lower-case name.  A measurement that failed is absent; callers decide what that means."""
+    env = dict(os.environ, OMP_NUM_THREADS="1", TMPDIR="/tmp")
+    procs, results = [], [None] * len(decks)
+
+    def start(k):
+        d = decks[k]
+        d.run_dir.mkdir(parents=True, exist_ok=True)
+        # ngspice reads .spiceinit from its cwd; HOME points there too so a user's file cannot
+        (d.run_dir / ".spiceinit").write_text(SPICEINIT)
+        (d.run_dir / f"{d.name}.sp").write_text("\n".join(d.lines + [".end", ""]))
+        out = open(d.run_dir / f"{d.name}.out", "w")
+        err = open(d.run_dir / f"{d.name}.err", "w")
+        p = subprocess.Popen(["ngspice", "-b", f"{d.name}.sp"], cwd=d.run_dir, stdout=out,
+                             stderr=err, stdin=subprocess.DEVNULL,
+                             env=dict(env, HOME=str(d.run_dir)))
+        procs.append((k, p, out, err))
+
+    pending = list(range(len(decks)))
+    while pending or procs:
+        while pending and len(procs) < parallel:
+            start(pending.pop(0))
+        k, p, out, err = procs.pop(0)
+        rc = p.wait()
+        out.close()
+        err.close()
+        d = decks[k]
+        if rc != 0:
+            tail = (d.run_dir / f"{d.name}.err").read_text(errors="replace")[-1500:]
+            for _, p2, o2, e2 in procs:
+                p2.wait()
+                o2.close()
+                e2.close()
+            raise RuntimeError(f"ngspice failed on {d.run_dir / d.name}.sp (rc {rc}): {tail}")
+        results[k] = _parse((d.run_dir / f"{d.name}.out").read_text(errors="replace"))
+    return results
+
+
+def instance(subckt: str, ports: list[str], nets: dict[str, str], inst: str) -> str:
     up = {k.upper(): v for k, v in nets.items()}
-    try:
-        conn = [up[p.upper()] for p in ports]
-    except KeyError as e:
-        raise KeyError(f"{subckt}: port {e} has no net in the bench") from None
-    return f"X{inst} {' '.join(conn)} {subckt}"
+    missing = [p for p in ports if p.upper() not in up]
+    if missing:
+        raise KeyError(f"{subckt}: ports {missing} have no net in the bench")
+    return f"X{inst} {' '.join(up[p.upper()] for p in ports)} {subckt}"
+
+
+def ramp_time(slew: float) -> float:
+    """0-100 % ramp (s) of a linear input whose 10-90 % time is `slew` ns."""
+    ch = spec.load()["char"]
+    return slew * 1e-9 / (ch["slew_upper"] - ch["slew_lower"])
 
 
 @dataclass
-class Point:
-    slew: float     # ns, 10-90 %
-    load: float     # pF
+class Edge:
+    """One input edge at one table point."""
+    out_edge: str          # 'rise' / 'fall' / 'none'
+    delay: float           # ns
+    transition: float      # ns
+    energy: float          # pJ, internal (module doc)
+    cin: float             # pF, charge method
+    settled: bool
 
 
 @dataclass
-class ArcResult:
-    """One table point of a one-input inverting or non-inverting cell, both input edges."""
-    slew: float
-    load: float
-    # keyed by the output edge: 'rise' / 'fall'
-    delay: dict = field(default_factory=dict)        # ns
-    transition: dict = field(default_factory=dict)   # ns
-    energy: dict = field(default_factory=dict)       # pJ, internal (see module doc)
-    # keyed by the input edge
-    out_edge: dict = field(default_factory=dict)     # input edge -> output edge seen
-    cin: dict = field(default_factory=dict)          # pF
+class Measured:
+    corner: Corner
+    points: dict = field(default_factory=dict)    # (slew, load) -> {'rise'|'fall' (input): Edge}
+    leakage: dict = field(default_factory=dict)   # '!A' / 'A' -> W
+    dc: dict = field(default_factory=dict)        # '!A' / 'A' -> output volts
+
+    def by_output(self, slew: float, load: float, out_edge: str) -> Edge:
+        hits = [e for e in self.points[(slew, load)].values() if e.out_edge == out_edge]
+        if len(hits) != 1:
+            raise KeyError(f"{self.corner.name} ({slew}, {load}): {len(hits)} input edges "
+                           f"give an output {out_edge}")
+        return hits[0]
 
 
-def _pwl(t0: float, ramp: float, t1: float, v: float) -> str:
-    """0 -> v ramp at t0, v -> 0 ramp at t1 (seconds)."""
-    pts = [(0, 0), (t0, 0), (t0 + ramp, v), (t1, v), (t1 + ramp, 0)]
-    return "PWL(" + " ".join(f"{t:.6e} {x:.6g}" for t, x in pts) + ")"
+SETTLE_NS = 12.0     # after the ramp: > 10 output time constants at 80 fF in the slow corner
 
 
-def arc_bench(netlist: Path, subckt: str, c: Corner, points: list[Point], run_dir: Path,
-              inp: str = "A", out: str = "Y", settle: float = 12.0,
-              extra_ports: dict | None = None, tag: str = "arc") -> list[ArcResult]:
-    """Simulate every point (own instance, own supply) with an input rise then an input fall.
-
-    The output edge direction is found, not assumed: the bench measures whichever way the
-    output crossed its 50 % point after each input edge."""
-    sp = spec.load()["char"]
-    lo, hi, mid = sp["slew_lower"], sp["slew_upper"], sp["delay_threshold"]
+def cell_deck(netlist: Path, subckt: str, c: Corner, points: list[tuple[float, float]],
+              run_dir: Path, inp: str = "A", out: str = "Y", tag: str = "lib") -> Deck:
+    """Every point twice (input rise, input fall), each its own instance and supply."""
+    ch = spec.load()["char"]
+    lo, hi, mid = ch["slew_lower"], ch["slew_upper"], ch["delay_threshold"]
     v = c.vdd
     ports = subckt_ports(netlist, subckt)
-    L = _header(c, [netlist], f"independent arc bench {subckt} {c.name}")
-    t0 = 1e-9
-    meas = []
-    tstop = 0.0
-    for k, p in enumerate(points):
-        ramp = p.slew * 1e-9 / (hi - lo)
-        t1 = t0 + ramp + settle * 1e-9
-        tend = t1 + ramp + settle * 1e-9
+    L = header(c, [netlist], f"independent bench {subckt} {c.name}")
+    meas, saves, tstop = [], [], 0.0
+    t0 = 0.5e-9
+    for k, (slew, load) in enumerate(points):
+        ramp = ramp_time(slew)
+        tend = t0 + ramp + SETTLE_NS * 1e-9
         tstop = max(tstop, tend)
-        a, y, vp = f"a{k}", f"y{k}", f"vp{k}"
-        nets = {inp: a, out: y, "VPWR": vp, "VPB": vp, "VGND": "0", "VNB": "0"}
-        nets.update(extra_ports or {})
-        L += [f"VA{k} {a} 0 {_pwl(t0, ramp, t1, v)}", f"VP{k} {vp} 0 {v:g}",
-              _instance(subckt, ports, nets, f"u{k}"), f"CL{k} {y} 0 {p.load:g}p"]
-        for e, (ts, te) in (("r", (t0, t1)), ("f", (t1, tend))):
-            # output at the end of the window, and which way it went
-            meas += [f".meas tran yend_{e}{k} FIND v({y}) AT={te - 0.05e-9:.6e}",
-                     f".meas tran ystart_{e}{k} FIND v({y}) AT={ts:.6e}"]
-            tr_in = "RISE=1" if e == "r" else "FALL=1"
-            for oe, cross in (("r", "RISE=1"), ("f", "FALL=1")):
-                meas.append(f".meas tran d_{e}{oe}{k} TRIG v({a}) VAL={mid * v:g} {tr_in} "
+        for e, (v0, v1) in (("r", (0, v)), ("f", (v, 0))):
+            n = f"{e}{k}"
+            a, y, vp = f"a{n}", f"y{n}", f"vp{n}"
+            nets = {inp: a, out: y, "VPWR": vp, "VPB": vp, "VGND": "0", "VNB": "0"}
+            pwl = f"PWL(0 {v0:g} {t0:.6e} {v0:g} {t0 + ramp:.6e} {v1:g})"
+            L += [f"VA{n} {a} 0 {pwl}", f"VP{n} {vp} 0 {v:g}",
+                  instance(subckt, ports, nets, f"u{n}"), f"CL{n} {y} 0 {load:g}p"]
+            trig = "RISE=1" if e == "r" else "FALL=1"
+            meas += [f".meas tran y0_{n} FIND v({y}) AT={t0:.6e}",
+                     f".meas tran y1_{n} FIND v({y}) AT={tend:.6e}"]
+            for oe, cross in (("r", "RISE=LAST"), ("f", "FALL=LAST")):
+                meas.append(f".meas tran d{oe}_{n} TRIG v({a}) VAL={mid * v:g} {trig} "
                             f"TARG v({y}) VAL={mid * v:g} {cross}")
-            meas += [f".meas tran tr_{e}{k} TRIG v({y}) VAL={lo * v:g} RISE=1 "
-                     f"TARG v({y}) VAL={hi * v:g} RISE=1",
-                     f".meas tran tf_{e}{k} TRIG v({y}) VAL={hi * v:g} FALL=1 "
-                     f"TARG v({y}) VAL={lo * v:g} FALL=1",
-                     f".meas tran qp_{e}{k} INTEG i(VP{k}) FROM={ts:.6e} TO={te - 0.05e-9:.6e}",
-                     ]
-        # input charge per edge, from the ramp start to the output's 50 % crossing: a
-        # current-controlled integrator (1e3 * i(VA) into 1 pF: 10 fC reads as 10 V), since a
-        # .meas window cannot end at another measurement's time under ngbehavior=hsa
-        L += [f"FQ{k} 0 q{k} VA{k} 1e3", f"CQ{k} q{k} 0 1p", f"RQ{k} q{k} 0 1e15"]
-        meas += [f".meas tran qa0_r{k} FIND v(q{k}) AT={t0:.6e}",
-                 f".meas tran qa1_r{k} FIND v(q{k}) WHEN v({y})={mid * v:g} CROSS=1",
-                 f".meas tran qa0_f{k} FIND v(q{k}) AT={t1:.6e}",
-                 f".meas tran qa1_f{k} FIND v(q{k}) WHEN v({y})={mid * v:g} CROSS=2"]
-    step = spec.load()["char"]["tran_step_ps"]
-    # a finer max step than the characterizer's, so that the two are not held to one grid
-    L += meas + [f".tran {step / 5:g}p {tstop:.6e}", ".save " + " ".join(
-        [f"v(a{k}) v(y{k}) v(q{k}) i(VP{k})" for k in range(len(points))])]
-    r = run_deck(L, run_dir, f"{tag}_{subckt}_{c.name}")
-    out_res = []
-    for k, p in enumerate(points):
-        ar = ArcResult(p.slew, p.load)
+            meas += [f".meas tran tr_{n} TRIG v({y}) VAL={lo * v:g} RISE=LAST "
+                     f"TARG v({y}) VAL={hi * v:g} RISE=LAST",
+                     f".meas tran tf_{n} TRIG v({y}) VAL={hi * v:g} FALL=LAST "
+                     f"TARG v({y}) VAL={lo * v:g} FALL=LAST",
+                     f".meas tran qp_{n} INTEG i(VP{n}) FROM=0 TO={tend:.6e}",
+                     f".meas tran qa_{n} INTEG i(VA{n}) FROM=0 TO={tend:.6e}"]
+            saves += [f"v({a})", f"v({y})", f"i(VP{n})", f"i(VA{n})"]
+            # leakage and static levels: the transient starts from the DC operating point,
+            # so t=0 of the first point's two instances holds the input at each rail
+            if k == 0:
+                meas += [f".meas tran il_{e} FIND i(VP{n}) AT=0",
+                         f".meas tran yl_{e} FIND v({y}) AT=0"]
+    step = ch["tran_step_ps"] / 5       # finer than the characterizer's own step
+    L += meas + [f".tran {step:g}p {tstop + 0.2e-9:.6e}", ".save " + " ".join(saves)]
+    return Deck(L, Path(run_dir), f"{tag}_{subckt}_{c.name}")
+
+
+def read_cell(r: dict[str, float], c: Corner, points: list[tuple[float, float]],
+              inp: str = "A") -> Measured:
+    ch = spec.load()["char"]
+    lo, hi = ch["slew_lower"], ch["slew_upper"]
+    v = c.vdd
+    m = Measured(c)
+    for k, (slew, load) in enumerate(points):
+        m.points[(slew, load)] = {}
         for e, ie in (("r", "rise"), ("f", "fall")):
-            y0, y1 = r[f"ystart_{e}{k}"], r[f"yend_{e}{k}"]
+            n = f"{e}{k}"
+            y0, y1 = r.get(f"y0_{n}", math.nan), r.get(f"y1_{n}", math.nan)
             if y0 < lo * v and y1 > hi * v:
                 oe = "rise"
             elif y0 > hi * v and y1 < lo * v:
                 oe = "fall"
             else:
-                raise RuntimeError(f"{subckt} {c.name} point {k}: output went {y0:.3f} -> "
-                                   f"{y1:.3f} V after an input {ie}; no full swing")
-            ar.out_edge[ie] = oe
-            ar.delay[oe] = r[f"d_{e}{oe[0]}{k}"] * 1e9
-            ar.transition[oe] = r[f"t{oe[0]}_{e}{k}"] * 1e9
-            e_vdd = -r[f"qp_{e}{k}"] * v * 1e12                  # pJ from VPWR
-            ar.energy[oe] = e_vdd - 0.5 * p.load * v * v           # pF * V^2 = pJ
-            q = (r[f"qa1_{e}{k}"] - r[f"qa0_{e}{k}"]) * 1e-3 * 1e-12  # C
-            ar.cin[ie] = abs(q) / v * 1e12                         # pF
-        out_res.append(ar)
-    return out_res
+                oe = "none"
+            rail = v if oe == "rise" else 0.0
+            settled = oe != "none" and abs(y1 - rail) <= 0.01 * v
+            d = r.get(f"d{oe[0]}_{n}", math.nan) * 1e9
+            tt = r.get(f"t{oe[0]}_{n}", math.nan) * 1e9
+            e_vdd = -r.get(f"qp_{n}", math.nan) * v
+            e_int = e_vdd - (load * 1e-12 * v * v if oe == "rise" else 0.0)
+            cin = abs(r.get(f"qa_{n}", math.nan)) / v
+            m.points[(slew, load)][ie] = Edge(oe, d, tt, e_int * 1e12, cin * 1e12, settled)
+    # the 'r' instances start with the input low, the 'f' ones with it high
+    m.leakage = {f"!{inp}": -r.get("il_r", math.nan) * v, inp: -r.get("il_f", math.nan) * v}
+    m.dc = {f"!{inp}": r.get("yl_r", math.nan), inp: r.get("yl_f", math.nan)}
+    return m
 
 
-def leakage_bench(netlist: Path, subckt: str, c: Corner, run_dir: Path, inp: str = "A",
-                  out: str = "Y", tag: str = "leak") -> dict[str, float]:
-    """Leakage power (W) with the input held low ('!A') and high ('A'), by a DC sweep."""
-    ports = subckt_ports(netlist, subckt)
-    v = c.vdd
-    L = _header(c, [netlist], f"independent leakage bench {subckt} {c.name}")
-    nets = {inp: "a", out: "y", "VPWR": "vp", "VPB": "vp", "VGND": "0", "VNB": "0"}
-    L += [f"VA a 0 0", f"VP vp 0 {v:g}", _instance(subckt, ports, nets, "u0"),
-          f".dc VA 0 {v:g} {v:g}",
-          f".meas dc i_lo FIND i(VP) AT=0", f".meas dc i_hi FIND i(VP) AT={v:g}",
-          f".meas dc y_lo FIND v(y) AT=0", f".meas dc y_hi FIND v(y) AT={v:g}"]
-    r = run_deck(L, run_dir, f"{tag}_{subckt}_{c.name}")
-    return {f"!{inp}": -r["i_lo"] * v, inp: -r["i_hi"] * v,
-            "y_lo": r["y_lo"], "y_hi": r["y_hi"]}
+def measure_cell(netlist: Path, subckt: str, corner_names: list[str], run_dir: Path,
+                 points: list[tuple[float, float]] | None = None, inp: str = "A",
+                 out: str = "Y", tag: str = "lib") -> dict[str, Measured]:
+    """Every table point (default: all of spec char.slews x char.loads) at each corner."""
+    ch = spec.load()["char"]
+    if points is None:
+        points = [(float(s), float(ld)) for s in ch["slews"] for ld in ch["loads"]]
+    cs = [corner(n) for n in corner_names]
+    decks = [cell_deck(netlist, subckt, c, points, Path(run_dir) / c.name, inp, out, tag)
+             for c in cs]
+    res = run_decks(decks)
+    return {c.name: read_cell(r, c, points, inp=inp) for c, r in zip(cs, res)}
 
 
 def within(measured: float, ref: float, rel: float, abs_: float) -> bool:
     """The re-simulation gate: |ref - measured| <= max(rel * |measured|, abs)."""
-    return math.isfinite(ref) and abs(ref - measured) <= max(rel * abs(measured), abs_)
+    return (math.isfinite(ref) and math.isfinite(measured)
+            and abs(ref - measured) <= max(rel * abs(measured), abs_))

@@ -115,8 +115,8 @@ MACRO TAP
         RECT 0.000 -0.085 0.960 0.085 ;
         RECT 0.000 3.985 0.960 4.155 ;
         RECT 0.395 0.000 0.565 0.890 ;
-        RECT 0.395 0.670 0.565 1.000 ;
-        RECT 0.395 2.135 0.565 3.485 ;
+        RECT 0.395 0.675 0.565 1.005 ;
+        RECT 0.395 2.130 0.565 3.480 ;
         RECT 0.395 2.810 0.565 4.070 ;
   END
 END TAP

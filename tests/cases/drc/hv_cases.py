@@ -224,6 +224,14 @@ def _hvnwell_8(c, d):
     rect(c, "nwell", 1 + s, 0, 2 + s, 1)
 
 
+def _hvnwell_8_lv(c, d):
+    # an HV nwell and an nwell outside hvi (a 1.8 V one)
+    hvi(c, -1, -1, 2, 2)
+    s = limit("hvnwell.8") - d
+    rect(c, "nwell", 0, 0, 1, 1)
+    rect(c, "nwell", 1 + s, 0, 2 + s, 1)
+
+
 def _hvpoly_13(c, d):
     # W = 0.42 < L: the gate is narrower across than along the channel; only L may be flagged.
     hvi(c, -1, -1, 3, 2)
@@ -326,6 +334,7 @@ CASES: dict[str, tuple[str, object]] = {
     "hvdifftap.23": ("hvdifftap.23", _hvdifftap_23),
     "hvdifftap.24": ("hvdifftap.24", _hvdifftap_24),
     "hvnwell.8": ("hvnwell.8", _hvnwell_8),
+    "hvnwell.8-lv": ("hvnwell.8", _hvnwell_8_lv),
     "hvpoly.13": ("hvpoly.13", _hvpoly_13),
     "hvpoly.14": ("hvpoly.14", _gate_outside),
     "kisym.gate_hvi": ("kisym.gate_hvi", _gate_outside),

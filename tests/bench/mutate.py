@@ -1,0 +1,131 @@
+"""Damaged copies of a Liberty text, each the kind of fault the independent check must catch.
+
+Edits replace the text of one attribute value in place (spans from libread), so everything
+else in the file stays byte for byte as the characterizer wrote it.
+"""
+from __future__ import annotations
+
+from . import libread
+
+
+def _apply(text: str, edits: list[tuple[tuple[int, int], str]]) -> str:
+    for (s, e), new in sorted(edits, key=lambda x: -x[0][0]):
+        text = text[:s] + new + text[e:]
+    return text
+
+
+def _fmt(x: float) -> str:
+    return f"{x:.6g}"
+
+
+def _values_text(rows: list[list[float]]) -> str:
+    return ", ".join('"' + ", ".join(_fmt(x) for x in r) + '"' for r in rows)
+
+
+def _cell(lib, cell):
+    return libread.cell(lib, cell)
+
+
+def _out_pin(c):
+    return [p for p in c.all("pin") if p.get("direction") == "output"][0]
+
+
+def _in_pin(c, pin=None):
+    return [p for p in c.all("pin") if p.get("direction") == "input"
+            and (pin is None or p.args[0] == pin)][0]
+
+
+def _table_group(lib, cell, kind):
+    y = _out_pin(_cell(lib, cell))
+    holder = y.one("internal_power") if kind.endswith("_power") else y.one("timing")
+    return holder.one(kind)
+
+
+def _values(g) -> tuple[list[list[float]], tuple[int, int]]:
+    a = g.attr("values")
+    return [libread.floats(r) for r in a.values], a.span
+
+
+def map_table(text: str, cell: str, kind: str, fn) -> str:
+    """Replace every entry v[i][j] of one table by fn(i, j, v)."""
+    lib = libread.parse(text)
+    vals, span = _values(_table_group(lib, cell, kind))
+    new = [[fn(i, j, v) for j, v in enumerate(r)] for i, r in enumerate(vals)]
+    return _apply(text, [(span, _values_text(new))])
+
+
+def scale_table(text: str, cell: str, kind: str, factor: float) -> str:
+    return map_table(text, cell, kind, lambda i, j, v: v * factor)
+
+
+def set_entry(text: str, cell: str, kind: str, i: int, j: int, value: float) -> str:
+    return map_table(text, cell, kind, lambda a, b, v: value if (a, b) == (i, j) else v)
+
+
+def halve_entry(text: str, cell: str, kind: str, i: int, j: int) -> str:
+    return map_table(text, cell, kind, lambda a, b, v: v / 2 if (a, b) == (i, j) else v)
+
+
+def swap_tables(text: str, cell: str, k1: str, k2: str) -> str:
+    lib = libread.parse(text)
+    v1, s1 = _values(_table_group(lib, cell, k1))
+    v2, s2 = _values(_table_group(lib, cell, k2))
+    return _apply(text, [(s1, _values_text(v2)), (s2, _values_text(v1))])
+
+
+def swap_edges(text: str, cell: str) -> str:
+    """cell_rise <-> cell_fall and rise_transition <-> fall_transition."""
+    text = swap_tables(text, cell, "cell_rise", "cell_fall")
+    return swap_tables(text, cell, "rise_transition", "fall_transition")
+
+
+def flip_sense(text: str, cell: str) -> str:
+    lib = libread.parse(text)
+    t = _out_pin(_cell(lib, cell)).one("timing")
+    a = t.attr("timing_sense")
+    flip = {"negative_unate": "positive_unate", "positive_unate": "negative_unate"}
+    return _apply(text, [(a.span, f'"{flip[a.values[0]]}"')])
+
+
+def capacitance_min_for_max(text: str, cell: str, pin: str | None = None) -> str:
+    """capacitance := min(rise_capacitance, fall_capacitance) (the max belongs there)."""
+    lib = libread.parse(text)
+    p = _in_pin(_cell(lib, cell), pin)
+    lo = min(p.num("rise_capacitance"), p.num("fall_capacitance"))
+    return _apply(text, [(p.attr("capacitance").span, _fmt(lo))])
+
+
+def transition_min_for_max(text: str, cell: str) -> str:
+    """rise_transition := min(rise_transition, fall_transition), entry by entry: the smaller
+    edge written where the larger one belongs."""
+    lib = libread.parse(text)
+    r, _ = _values(_table_group(lib, cell, "rise_transition"))
+    f, _ = _values(_table_group(lib, cell, "fall_transition"))
+    return map_table(text, cell, "rise_transition", lambda i, j, v: min(r[i][j], f[i][j]))
+
+
+def max_transition_min(text: str, cell: str) -> str:
+    """The output pin's and the library's max_transition := the smallest table slew."""
+    lib = libread.parse(text)
+    y = _out_pin(_cell(lib, cell))
+    smallest = min(libread.table(y.one("timing").one("cell_rise"), lib).index_1)
+    edits = [(y.attr("max_transition").span, _fmt(smallest))]
+    if lib.attr("default_max_transition"):
+        edits.append((lib.attr("default_max_transition").span, _fmt(smallest)))
+    return _apply(text, edits)
+
+
+def scale_power(text: str, cell: str, factor: float) -> str:
+    text = scale_table(text, cell, "rise_power", factor)
+    return scale_table(text, cell, "fall_power", factor)
+
+
+def scale_leakage(text: str, cell: str, factor: float) -> str:
+    lib = libread.parse(text)
+    c = _cell(lib, cell)
+    edits = [(g.attr("value").span, _fmt(float(g.get("value")) * factor))
+             for g in c.all("leakage_power")]
+    a = c.attr("cell_leakage_power")
+    if a:
+        edits.append((a.span, _fmt(float(a.values[0]) * factor)))
+    return _apply(text, edits)

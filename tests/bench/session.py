@@ -1,0 +1,47 @@
+"""Work shared by the independent-bench test files within one pytest session: the Magic
+extraction (with R and C) of the built cells and the bench's measurement of them, each done
+once.  Keyed by the GDS folder, so a second session (or a damaged copy) never sees stale data.
+"""
+from __future__ import annotations
+
+from pathlib import Path
+
+from kisym import ROOT, spec
+from kisym.signoff import magic
+
+from . import indep
+
+VIEWS = ROOT / "views"
+_extract: dict = {}
+_measure: dict = {}
+
+
+def lib_path(corner: str) -> Path:
+    return VIEWS / "lib" / f"{spec.library()}__{corner}.lib"
+
+
+def model_path() -> Path:
+    return VIEWS / "verilog" / f"{spec.library()}.v"
+
+
+def extracted(gds_dir: Path, cell: str, run_root: Path):
+    """magic.extract(mode='rc') of gds_dir/<cell>.gds; raises when Magic did not run."""
+    key = (str(gds_dir), cell)
+    if key not in _extract:
+        r = magic.extract(Path(gds_dir) / f"{cell}.gds", cell, Path(run_root) / "extract" / cell,
+                          mode="rc")
+        if not r.ran:
+            raise RuntimeError(f"extraction of {cell} did not run: {r.why}")
+        _extract[key] = r
+    return _extract[key]
+
+
+def measured(gds_dir: Path, cell: str, run_root: Path) -> dict[str, indep.Measured]:
+    """The bench's measurement of every table point of `cell` at every spec corner, on its
+    extraction with parasitics (the netlist the committed Liberty files come from)."""
+    key = (str(gds_dir), cell)
+    if key not in _measure:
+        net = extracted(gds_dir, cell, run_root).netlist
+        _measure[key] = indep.measure_cell(net, cell, list(spec.corners()),
+                                           Path(run_root) / "bench" / cell)
+    return _measure[key]

@@ -1,0 +1,175 @@
+"""The TAP cell's stated DC test: what it ties to what, and through how much resistance.
+
+- Ties: a copy of the cell gets two probe labels, one on its nwell (NW) and one on the
+  p-substrate beside it (PSUB), and is extracted by Magic.  A probe on a node that already
+  carries a port merges into that port, so the copy must still extract with exactly two ports:
+  one of {NW, VPWR} and one of {PSUB, VGND}.  A well whose tap contacts are gone comes out as a
+  third port.
+- Nothing else: the plain cell's extraction with parasitics has no device and no net but
+  VPWR and VGND.
+- Resistance from each rail to its tap diffusion: Magic's extresist gives no network for a
+  net without devices, so the chain is summed from the layout with the kit's own extraction
+  values (the sky130A Magic tech file, worst of its resistance variants):
+  R = R_mcon / n_mcon + rho_li1 * L / W + R_licon(tap) / n_licon, where L is the longest li1
+  path from a tap contact to the nearest rail contact and W the li1 strip width.  This
+  bounds the true resistance from above (all current is taken through the whole strip).
+"""
+from __future__ import annotations
+
+import math
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import gdstk
+
+from kisym import kit
+
+L_NWELL, L_TAP, L_LICON, L_LI, L_MCON, L_MET1 = (64, 20), (65, 44), (66, 44), (67, 20), \
+    (67, 44), (68, 20)
+
+
+@dataclass
+class TapPath:
+    kind: str           # 'ntap' (in the nwell) or 'ptap'
+    rail: str           # the rail it must reach: VPWR or VGND
+    n_licon: int
+    n_mcon: int
+    li_length: float    # um
+    li_width: float     # um
+    ohms: float         # math.inf when no contact chain reaches the rail
+
+
+def kit_values() -> dict[str, float]:
+    """Ohms per contact and per square from the kit's Magic extraction section, the largest
+    over its variants (nominal and high-resistance corners)."""
+    tech = kit.path("libs.tech/magic/sky130A.tech").read_text()
+    ext = tech[tech.index("\nextract"):]
+    ext = ext[:ext.index("\nend")]
+    out = {"mcon": 0.0, "mvnsc": 0.0, "mvpsc": 0.0, "li": 0.0}
+    for line in ext.splitlines():
+        w = line.split()
+        if len(w) >= 3 and w[0] == "contact":
+            names = w[1].split(",")
+            for k in ("mcon", "mvnsc", "mvpsc"):
+                if k in names:
+                    out[k] = max(out[k], float(w[2]) / 1000)
+        if len(w) >= 3 and w[0] == "resist" and w[1].startswith("(allli)"):
+            out["li"] = max(out["li"], float(w[2]) / 1000)
+    missing = [k for k, v in out.items() if v <= 0]
+    if missing:
+        raise ValueError(f"kit tech file gives no extraction value for {missing}")
+    return out
+
+
+def _top(gds: Path, cell: str):
+    lib = gdstk.read_gds(str(gds))
+    return lib, next(c for c in lib.cells if c.name == cell)
+
+
+def _polys(top, layer):
+    return [p for p in top.polygons if (p.layer, p.datatype) == layer]
+
+
+def _centre(p):
+    (x0, y0), (x1, y1) = p.bounding_box()
+    return ((x0 + x1) / 2, (y0 + y1) / 2)
+
+
+def _inside(pt, polys):
+    return any(gdstk.inside([pt], q)[0] for q in polys)
+
+
+def rail_to_tap(gds: Path, cell: str) -> list[TapPath]:
+    """One path per tap diffusion shape of `cell`."""
+    kv = kit_values()
+    lib, top = _top(gds, cell)
+    nwell = _polys(top, L_NWELL)
+    li = gdstk.boolean(_polys(top, L_LI), [], "or")
+    met1 = _polys(top, L_MET1)
+    rails = {}
+    for lab in top.labels:
+        if (lab.layer, lab.texttype) == (68, 5) and lab.text in ("VPWR", "VGND"):
+            rails[lab.text] = [q for q in met1 if gdstk.inside([lab.origin], q)[0]]
+    licons = [_centre(p) for p in _polys(top, L_LICON)]
+    mcons = [_centre(p) for p in _polys(top, L_MCON)]
+    out = []
+    for tap in _polys(top, L_TAP):
+        ntap = _inside(_centre(tap), nwell)
+        kind, rail = ("ntap", "VPWR") if ntap else ("ptap", "VGND")
+        on_tap = [c for c in licons if gdstk.inside([c], tap)[0]]
+        best = TapPath(kind, rail, len(on_tap), 0, math.nan, math.nan, math.inf)
+        branches = []
+        for strip in li:
+            lc = [c for c in on_tap if gdstk.inside([c], strip)[0]]
+            mc = [c for c in mcons if gdstk.inside([c], strip)[0] and _inside(c, rails.get(rail, []))]
+            if not lc or not mc:
+                continue
+            (x0, y0), (x1, y1) = strip.bounding_box()
+            width = min(x1 - x0, y1 - y0)
+            length = max(min(abs(a[0] - b[0]) + abs(a[1] - b[1]) for b in mc) for a in lc)
+            r_lic = kv["mvnsc" if ntap else "mvpsc"]
+            ohms = kv["mcon"] / len(mc) + kv["li"] * length / width + r_lic / len(lc)
+            branches.append((ohms, len(lc), len(mc), length, width))
+        if branches:
+            g = sum(1 / b[0] for b in branches)
+            best = TapPath(kind, rail, sum(b[1] for b in branches), sum(b[2] for b in branches),
+                           max(b[3] for b in branches), min(b[4] for b in branches), 1 / g)
+        out.append(best)
+    return out
+
+
+def probe_copy(gds: Path, dst: Path, cell: str) -> Path:
+    """A copy with a probe port NW on the nwell and PSUB on the p-substrate below it."""
+    lib, top = _top(gds, cell)
+    nw = _polys(top, L_NWELL)
+    (nx0, ny0), (nx1, ny1) = nw[0].bounding_box()
+    cx, cy = (nx0 + nx1) / 2, (ny0 + ny1) / 2
+    top.add(gdstk.rectangle((cx - 0.05, cy - 0.05), (cx + 0.05, cy + 0.05), layer=64, datatype=16))
+    top.add(gdstk.Label("NW", (cx, cy), layer=64, texttype=5))
+    py = ny0 / 2                       # half way between the cell's bottom edge and the nwell
+    top.add(gdstk.rectangle((cx - 0.05, py - 0.05), (cx + 0.05, py + 0.05), layer=122, datatype=16))
+    top.add(gdstk.Label("PSUB", (cx, py), layer=64, texttype=59))
+    lib.write_gds(str(dst))
+    return Path(dst)
+
+
+def add_stray_net(gds: Path, dst: Path, cell: str) -> Path:
+    """A copy with a floating li1 island between the two tap strips: a net the cell must not
+    have."""
+    lib, top = _top(gds, cell)
+    li = sorted((p.bounding_box() for p in _polys(top, L_LI)), key=lambda b: b[0][1])
+    gap0, gap1 = li[0][1][1], li[-1][0][1]
+    x0, x1 = li[0][0][0], li[0][1][0]
+    mid = (gap0 + gap1) / 2
+    top.add(gdstk.rectangle((x0 + 0.2, mid - 0.1), (x1 - 0.2, mid + 0.1), layer=L_LI[0],
+                            datatype=L_LI[1]))
+    lib.write_gds(str(dst))
+    return Path(dst)
+
+
+def netlist_nets(netlist: Path, cell: str) -> tuple[set[str], int]:
+    """Net names (extresist sub-nodes folded into their net) and device count of `cell`."""
+    nets, devices, inside = set(), 0, False
+    for ln in Path(netlist).read_text().splitlines():
+        w = ln.split()
+        if not w:
+            continue
+        if w[0].lower() == ".subckt" and len(w) > 1 and w[1] == cell:
+            inside = True
+            nets.update(t for t in w[2:] if "=" not in t)
+            continue
+        if w[0].lower() == ".ends":
+            inside = False
+        if not inside or w[0].startswith("*"):
+            continue
+        kind = w[0][0].upper()
+        if kind in "XMDQ":
+            devices += 1
+            nodes = [t for t in w[1:] if "=" not in t][:-1]
+        elif kind in "RCL":
+            nodes = w[1:3]
+        else:
+            continue
+        nets.update(re.sub(r"\.[tn]\d+$", "", n) for n in nodes)
+    return nets, devices

@@ -1,0 +1,331 @@
+"""Liberty and Verilog views (R5, R8.4, R8.5): the committed files read in OpenSTA, match a fresh
+characterization of the extracted-with-parasitics cells within the spec's tolerances, and the
+Verilog's specify delays are the Liberty's. Each gate has a twin just past its limit."""
+from __future__ import annotations
+
+import copy
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from kisym import ROOT, char, kit, liberty, spec, verilog
+
+S = spec.load()
+CORNERS = list(S["corners"])
+LIBNAME = S["library"]
+REL = float(S["tolerances"]["liberty_rel"])
+ABS = float(S["tolerances"]["liberty_abs"])
+CASES = ROOT / "tests" / "cases" / "char"
+
+
+def committed_lib(corner: str) -> Path:
+    return ROOT / "views" / "lib" / f"{LIBNAME}__{corner}.lib"
+
+
+COMMITTED_V = ROOT / "views" / "verilog" / f"{LIBNAME}.v"
+
+
+@pytest.fixture(scope="module")
+def fresh(gds_dir, tmp_path_factory):
+    """Both corners characterized anew from the GDS built from source (extraction with RC)."""
+    out = tmp_path_factory.mktemp("views")
+    rep = char.build_views(out, gds_dir, out / "run")
+    print(f"\nfresh characterization: {rep.seconds} s per corner "
+          f"(models load {rep.load_seconds} s), netlist: {rep.source}")
+    return rep
+
+
+# ------------------------------------------------------------------ OpenSTA reads the files
+
+def sta_read(libs: list[Path], run_dir: Path) -> tuple[int, list[str], str]:
+    """Read Liberty files in OpenSTA; (exit code, error and warning lines, log text).
+    A read counts only when the script reached its last line (the marker)."""
+    tcl = run_dir / "read.tcl"
+    tcl.write_text("".join(f"read_liberty {{{p}}}\n" for p in libs) + "puts KISYM_READ_DONE\nexit\n")
+    p = subprocess.run(["sta", "-no_init", "-exit", str(tcl)], cwd=run_dir, capture_output=True,
+                       text=True, stdin=subprocess.DEVNULL)
+    log = p.stdout + p.stderr
+    bad = [ln for ln in log.splitlines() if re.match(r"\s*(Error|Warning)\b", ln)]
+    if "KISYM_READ_DONE" not in p.stdout:
+        bad.append("script did not reach its end")
+    return p.returncode, bad, log
+
+
+def test_sta_reads_committed_liberty(tmp_path):
+    rc, bad, log = sta_read([committed_lib(c) for c in CORNERS], tmp_path)
+    assert rc == 0 and bad == [], log
+
+
+@pytest.mark.parametrize("damage", ["drop_brace", "bad_number", "missing_table"])
+def test_sta_rejects_damaged_liberty(tmp_path, damage):
+    text = committed_lib(CORNERS[0]).read_text()
+    if damage == "drop_brace":
+        k = text.index("timing () {")
+        text = text[:k] + text[k:].replace("}", "", 1)
+    elif damage == "bad_number":
+        text = re.sub(r"(cell_rise \(\"\w+\"\) \{\s*index_1 \(\")[0-9.]+", r"\1x0.05", text, count=1)
+    else:
+        text = re.sub(r"cell_rise \(\"\w+\"\) \{.*?\n\s*\}\n", "", text, count=1, flags=re.S)
+    bad_lib = tmp_path / "damaged.lib"
+    bad_lib.write_text(text)
+    assert text != committed_lib(CORNERS[0]).read_text()
+    rc, bad, log = sta_read([bad_lib], tmp_path)
+    assert rc != 0 or bad, f"OpenSTA read a damaged Liberty ({damage}) cleanly:\n{log}"
+
+
+# ------------------------------------------------------------------ what the header says
+
+def header_diffs(lib: dict, corner: str) -> list[str]:
+    """The committed header against spec.yaml: corner, thresholds, limits, table indices."""
+    c, ch, lim = S["corners"][corner], S["char"], S["limits"]
+    want = {
+        ("operating_conditions", "temperature"): float(c["temp"]),
+        ("operating_conditions", "voltage"): float(c["vdd"]),
+        ("attrs", "nom_temperature"): float(c["temp"]),
+        ("attrs", "nom_voltage"): float(c["vdd"]),
+        ("attrs", "default_max_transition"): float(lim["max_transition"]),
+        ("attrs", "input_threshold_pct_rise"): 100 * float(ch["delay_threshold"]),
+        ("attrs", "output_threshold_pct_fall"): 100 * float(ch["delay_threshold"]),
+        ("attrs", "slew_lower_threshold_pct_rise"): 100 * float(ch["slew_lower"]),
+        ("attrs", "slew_upper_threshold_pct_fall"): 100 * float(ch["slew_upper"]),
+    }
+    bad = []
+    for (where, key), v in want.items():
+        got = lib["operating_conditions"].get(corner, {}).get(key) if where == "operating_conditions" \
+            else lib["attrs"].get(key)
+        if got is None or abs(float(got) - v) > 1e-9 * max(1.0, abs(v)):
+            bad.append(f"{where} {key}: {got} vs spec {v}")
+    for name, t in lib["templates"].items():
+        if t.get("index_1") != [float(x) for x in ch["slews"]] or \
+                t.get("index_2") != [float(x) for x in ch["loads"]]:
+            bad.append(f"template {name}: {t} vs spec slews/loads")
+    if len(ch["slews"]) < 5 or len(ch["loads"]) < 5:
+        bad.append("spec tables smaller than 5 x 5")
+    for cn, cell in lib["cells"].items():
+        for pn, pin in cell["pins"].items():
+            if pin.get("direction") == "output" and pin.get("max_capacitance") != float(lim["max_capacitance"]):
+                bad.append(f"{cn}/{pn} max_capacitance {pin.get('max_capacitance')} vs spec")
+    if "magic extraction with parasitics" not in str(lib["attrs"].get("comment")):
+        bad.append(f"not characterized from the extracted netlist: {lib['attrs'].get('comment')}")
+    return bad
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_liberty_header_matches_spec(corner):
+    assert header_diffs(liberty.read(committed_lib(corner)), corner) == []
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_liberty_header_twin(corner):
+    lib = liberty.read(committed_lib(corner))
+    other = [c for c in CORNERS if c != corner][0]
+    wrong_v = copy.deepcopy(lib)
+    wrong_v["operating_conditions"][corner]["voltage"] = float(S["corners"][other]["vdd"])
+    assert header_diffs(wrong_v, corner)
+    hand = copy.deepcopy(lib)
+    hand["attrs"]["comment"] = hand["attrs"]["comment"].replace(
+        "magic extraction with parasitics (rc)", "hand CDL")
+    assert header_diffs(hand, corner)
+
+
+# ------------------------------------------------------------------ committed vs fresh
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_committed_liberty_matches_fresh(fresh, corner):
+    bad = liberty.compare(liberty.read(committed_lib(corner)), liberty.read(fresh.libs[corner]), REL, ABS)
+    assert bad == [], "\n".join(bad[:40])
+
+
+def _entry(lib: dict, pick: str):
+    """(table, row, column) of the first arc's largest cell_rise entry ('large'), or of its
+    delay/transition entry nearest zero ('small', where 0.5 ps is more than 1 %)."""
+    cell = next(c for c in lib["cells"].values() if any(p["timing"] for p in c["pins"].values()))
+    arc = next(p for p in cell["pins"].values() if p["timing"])["timing"][0]
+    if pick == "large":
+        vals = arc["cell_rise"]["values"]
+        _, i, j = max((v, i, j) for i, r in enumerate(vals) for j, v in enumerate(r))
+        return arc["cell_rise"], i, j
+    _, kind, i, j = min((abs(v), k, i, j) for k in liberty.TIME_TABLES
+                        for i, r in enumerate(arc[k]["values"]) for j, v in enumerate(r))
+    return arc[kind], i, j
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("change,fails", [
+    ("rel +1.1%", True), ("rel -1.1%", True), ("rel +0.9%", False), ("rel -0.9%", False),
+    ("abs +0.6ps", True), ("abs -0.6ps", True), ("abs +0.4ps", False), ("abs -0.4ps", False),
+    ("halved", True),
+])
+def test_compare_twins(fresh, corner, change, fails):
+    """One figure moved just past (or just inside) the tolerance, on each side: the same
+    comparison that passes the committed file must fail (pass) the copy."""
+    ref = liberty.read(fresh.libs[corner])
+    lib = copy.deepcopy(ref)
+    kind, _, amount = change.partition(" ")
+    tab, i, j = _entry(lib, "small" if kind == "abs" else "large")
+    v = tab["values"][i][j]
+    if kind == "rel":
+        f = float(amount.strip("%")) / 100
+        assert abs(f) * v > ABS              # the relative tolerance is the one that binds
+        tab["values"][i][j] = v * (1 + f)
+    elif kind == "abs":
+        # A figure small enough that 0.5 ps is more than 1 % of it (the extracted cells have
+        # none below 45 ps), set in both files; the copy then moves by the amount.
+        small = ABS / REL / 2
+        ref_tab, _, _ = _entry(ref, "small")
+        ref_tab["values"][i][j] = small
+        tab["values"][i][j] = small + float(amount.strip("ps")) * 1e-3
+    else:
+        tab["values"][i][j] = v / 2
+    bad = liberty.compare(lib, ref, REL, ABS)
+    assert bool(bad) == fails, bad
+
+
+def test_halved_delay_in_file_fails(fresh, tmp_path):
+    """A Liberty delay halved in a copy of the file (R8.7): OpenSTA still reads it, the
+    committed-vs-fresh comparison does not pass it."""
+    corner = CORNERS[0]
+    text = committed_lib(corner).read_text()
+    m = re.search(r"cell_fall \(\"\w+\"\) \{.*?values \(\"([0-9.]+)", text, re.S)
+    v = float(m.group(1))
+    bad_text = text[:m.start(1)] + liberty.fmt(v / 2) + text[m.end(1):]
+    p = tmp_path / "halved.lib"
+    p.write_text(bad_text)
+    rc, errs, log = sta_read([p], tmp_path)
+    assert rc == 0 and errs == [], log
+    bad = liberty.compare(liberty.read(p), liberty.read(fresh.libs[corner]), REL, ABS)
+    assert any("cell_fall[0][0]" in b for b in bad), bad
+
+
+# ------------------------------------------------------------------ Verilog from the Liberty
+
+def test_verilog_delays_are_liberty():
+    libs = {c: committed_lib(c) for c in CORNERS}
+    assert verilog.check(COMMITTED_V, libs) == []
+    assert COMMITTED_V.read_text() == verilog.dumps({c: liberty.read(p) for c, p in libs.items()})
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_verilog_twin(tmp_path, corner):
+    """A Verilog copy with one specify delay 1 ps off (in one corner's branch) fails."""
+    libs = {c: committed_lib(c) for c in CORNERS}
+    text = COMMITTED_V.read_text()
+    spans = [m for m in re.finditer(r"\(\w+ => \w+\) = \(([0-9.]+), ", text)]
+    # the default (first corner) branch is the last path line of a cell; the others precede it
+    m = spans[-1] if corner == CORNERS[0] else spans[CORNERS.index(corner) - 1]
+    v = float(m.group(1))
+    p = tmp_path / "twin.v"
+    p.write_text(text[:m.start(1)] + liberty.fmt(v + 0.001) + text[m.end(1):])
+    assert verilog.check(p, libs) != []
+
+
+def _simulate(vfile: Path, run_dir: Path, defines: list[str]) -> list[tuple[int, int]]:
+    """iverilog with specify delays: (time in ps, new Y) of INV010 for A 0->1 at 5 ns, back at 10 ns."""
+    tb = run_dir / "tb.v"
+    tb.write_text("`timescale 1ns/1ps\nmodule tb; reg a; wire y;\nINV010 u (.Y(y), .A(a));\n"
+                  "initial begin a = 0; #5 a = 1; #5 a = 0; #5 $finish; end\n"
+                  "always @(y) $display(\"T %0t %b\", $realtime, y);\nendmodule\n")
+    vvp = run_dir / "tb.vvp"
+    subprocess.run(["iverilog", "-gspecify", *[f"-D{d}" for d in defines], "-o", str(vvp),
+                    str(vfile), str(tb)], check=True, cwd=run_dir)
+    out = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True, check=True,
+                         cwd=run_dir).stdout
+    return [(int(t), int(v)) for t, v in re.findall(r"^T (\d+) ([01])$", out, re.M)]
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_verilog_simulates_liberty_delays(tmp_path, corner):
+    """Icarus applies the specify delays: Y falls at 5 ns + cell_fall and rises at 10 ns +
+    cell_rise (the Liberty figures at the figure point, to the 1 ps time precision)."""
+    k = CORNERS.index(corner)
+    defines = [] if k == 0 else [verilog.corner_macro(corner)]
+    lib = liberty.read(committed_lib(corner))
+    (_, _, _, rise, fall), = verilog.specify_delays(lib, "INV010")
+    ev = _simulate(COMMITTED_V, tmp_path, defines)
+    want = [(round(5000 + fall * 1000), 0), (round(10000 + rise * 1000), 1)]
+    assert ev[-2:] == want, (ev, want)
+    # twin: the other corner's model does not give this corner's times
+    other = [] if k != 0 else [verilog.corner_macro(CORNERS[1])]
+    assert _simulate(COMMITTED_V, tmp_path, other)[-2:] != want
+
+
+def test_verilog_reads_in_yosys(tmp_path):
+    for extra in ([], ["-DUSE_POWER_PINS"]):
+        p = subprocess.run(["yosys", "-q", "-p", f"read_verilog {' '.join(extra)} {COMMITTED_V}; "
+                            "hierarchy -check -top INV010"], capture_output=True, text=True,
+                           cwd=tmp_path, env={**os.environ, "TMPDIR": "/tmp"})
+        assert p.returncode == 0, p.stdout + p.stderr
+
+
+# ------------------------------------------------------------------ reader, functions, data
+
+def test_reader_on_case_file():
+    lib = liberty.read(CASES / "mini.lib")
+    nand = lib["cells"]["NAND2X"]
+    assert nand["area"] == 7.8144
+    assert nand["pins"]["A"]["capacitance"] == 0.004
+    y = nand["pins"]["Y"]
+    assert y["function"] == "!(A&B)"
+    assert [t["related_pin"] for t in y["timing"]] == ["A", "B"]
+    assert y["timing"][0]["timing_sense"] == "negative_unate"
+    assert y["timing"][1]["cell_fall"]["index_1"] == [0.1, 1.0]      # from the template
+    assert y["timing"][1]["cell_fall"]["index_2"] == [0.01, 0.05]    # given in the table
+    assert y["timing"][0]["cell_rise"]["values"] == [[0.1, 0.2], [0.3, 0.4]]
+    assert [x["when"] for x in nand["leakage"]] == ["!A&!B", "A&B"]
+
+
+def test_reader_rejects_broken_case(tmp_path):
+    text = (CASES / "mini.lib").read_text()
+    p = tmp_path / "broken.lib"
+    p.write_text(text[: text.rindex("}")])
+    with pytest.raises(ValueError):
+        liberty.read(p)
+
+
+def test_cell_data_is_consistent():
+    """Each combinational arc's stated timing_sense is the one its function gives, and each
+    function reads only the cell's inputs; a wrong sense is caught (twin)."""
+    for d in char.CELLS.values():
+        for out, fn in d.outputs:
+            assert liberty.function_vars(liberty.parse_function(fn)) <= set(d.inputs), d.name
+        for inp, out, sense in d.senses:
+            assert char.derived_sense(d, inp, out) == sense, (d.name, inp, out)
+    nand = char.CellDef("NAND2T", inputs=("A", "B"), outputs=(("Y", "!(A&B)"),),
+                        senses=(("A", "Y", "positive_unate"),))
+    assert char.derived_sense(nand, "A", "Y") != "positive_unate"
+    assert char.sensitizing_states(nand, "A", "Y") == [{"B": 1}]
+    assert char.derived_sense(char.CellDef("X", inputs=("A", "B"), outputs=(("Y", "A^B"),)),
+                              "A", "Y") == "non_unate"
+
+
+def test_nokit(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(kit.NoKit, match="^nokit: "):
+        char.build_views(tmp_path / "v", None, tmp_path / "run", widths={"INV010": 1.44, "TAP": 0.96})
+
+
+def test_ngspice_wrapper(tmp_path):
+    """libngspice through ctypes: a loaded deck answers op and tran; an error in a deck raises
+    instead of leaving an empty result (twin)."""
+    from kisym.signoff.ngspice import NgspiceError, Shared, run_batch
+    ng = Shared.get(tmp_path)
+    ng.source(CASES / "divider.sp")
+    ng.cmd("op")
+    assert abs(ng.vector("mid")[0] - 1.65) < 1e-9
+    ng.destroy_all()
+    ng.cmd("alter r2 = 3k")
+    ng.cmd("tran 10p 20n")
+    t, v = ng.vector("time"), ng.vector("mid")
+    assert t[-1] >= 20e-9 and abs(v[-1] - 3.3 * 0.75) < 1e-3
+    ng.destroy_all()
+    with pytest.raises(NgspiceError):
+        ng.source(CASES / "divider_broken.sp")
+    # the batch runner keeps only the deck's .meas names
+    deck = tmp_path / "m.sp"
+    deck.write_text((CASES / "divider.sp").read_text().replace(
+        ".end", ".tran 10p 10n\n.meas tran vmid find v(mid) at=9n\n.end"))
+    r = run_batch(deck, tmp_path / "batch")
+    assert r.returncode == 0 and set(r.meas) == {"vmid"} and abs(r.meas["vmid"] - 1.65) < 1e-3

@@ -1,0 +1,130 @@
+"""Every cell, rebuilt from source: DRC in three decks between taps and in the abutment array,
+LVS of the Magic extraction against the hand CDL, and the damaged copies that must be caught."""
+from __future__ import annotations
+
+from pathlib import Path
+
+import pytest
+
+from kisym import abut, cells as C, spec
+from kisym.signoff import klayout, magic, netgen
+
+import damage
+
+ROOT = Path(__file__).resolve().parent.parent
+CDL = ROOT / "views" / "cdl"
+LIM = spec.load()["limits"]
+DECKS = {"magic": magic.drc, "kit": klayout.kit_drc, "supp": klayout.supp_drc}
+
+
+def _count(res):
+    assert res.ran, f"{res.tool} did not run: {res.why}"
+    return res.count
+
+
+@pytest.fixture(scope="module")
+def array_gds(gds_dir, tmp_path_factory):
+    return abut.write(abut.array_rows(), gds_dir, tmp_path_factory.mktemp("arr") / "ARRAY.gds")
+
+
+@pytest.mark.parametrize("deck", DECKS)
+def test_drc_between_taps(cell, deck, gds_dir, run_dir):
+    gds = abut.write(abut.between_taps(cell), gds_dir, run_dir / f"T_{cell}.gds", top=f"T_{cell}")
+    res = DECKS[deck](gds, f"T_{cell}", run_dir)
+    assert _count(res) <= LIM["drc_errors"], res.by_rule
+
+
+@pytest.mark.parametrize("deck", DECKS)
+def test_drc_abutment_array(deck, array_gds, run_dir):
+    rows = abut.array_rows()
+    # every neighbour order is in it, and the rows are staggered
+    pairs = {(a, b) for r in rows for a, b in zip(r, r[1:])}
+    logic = [n for n in C.names() if not C.build(n).welltap]
+    tap = abut.between_taps(logic[0])[0][0]
+    assert {(a, b) for a in logic for b in logic} | {(a, tap) for a in logic} | {(tap, a) for a in logic} <= pairs
+    res = DECKS[deck](array_gds, "ARRAY", run_dir)
+    assert _count(res) <= LIM["drc_errors"], res.by_rule
+
+
+def _composite_cdl(cell: str, path: Path) -> Path:
+    """A schematic of TAP|cell|TAP from the hand CDLs, bodies tied as the taps tie them."""
+    t = abut.between_taps(cell)[0][0]
+    import re
+    head = (CDL / f"{cell}.cdl").read_text()
+    ports = re.search(rf"^\.SUBCKT\s+{cell}\s+(.*)$", head, re.M | re.I).group(1).split()
+    tie = {"VPB": "VPWR", "VNB": "VGND"}
+    conn = " ".join(tie.get(p, p) for p in ports)
+    outer = [p for p in ports if p not in tie]
+    text = "".join((CDL / f"{n}.cdl").read_text() for n in sorted({t, cell}))
+    text += (f".SUBCKT T_{cell} {' '.join(outer)}\nXT0 VGND VPWR {t}\nX1 {conn} {cell}\n"
+             f"XT2 VGND VPWR {t}\n.ENDS\n")
+    path.write_text(text)
+    return path
+
+
+def test_lvs(cell, gds_dir, run_dir):
+    c = C.build(cell)
+    if c.welltap:
+        # netgen does not compare a cell without devices: sign the tap off in TAP|INV|TAP, where
+        # an n-tap that misses VPWR splits VPB from VPWR and fails
+        other = next(n for n in C.names() if not C.build(n).welltap)
+        gds = abut.write(abut.between_taps(other), gds_dir, run_dir / "T.gds", top=f"T_{other}",
+                         pins=True)
+        ext = magic.extract(gds, f"T_{other}", run_dir, mode="lvs")
+        res = netgen.lvs(ext.netlist, f"T_{other}", _composite_cdl(other, run_dir / "t.cdl"),
+                         f"T_{other}", run_dir)
+    else:
+        ext = magic.extract(gds_dir / f"{cell}.gds", cell, run_dir, mode="lvs")
+        res = netgen.lvs(ext.netlist, cell, CDL / f"{cell}.cdl", cell, run_dir)
+    assert res.ran, res.why
+    assert res.mismatches <= LIM["lvs_mismatches"], res.verdict_text
+
+
+# ---- damaged copies: each must be caught --------------------------------------------------
+
+def test_twin_spacing_5nm_short_is_caught(gds_dir, run_dir):
+    from kisym.rules import RULES
+    bad = run_dir / "bad" / "INV010.gds"
+    bad.parent.mkdir()
+    for n in C.names():
+        if n != "INV010":
+            (bad.parent / f"{n}.gds").write_bytes((gds_dir / f"{n}.gds").read_bytes())
+    gap = damage.cut_spacing(gds_dir / "INV010.gds", bad, "INV010", "met1", RULES["m1.2"])
+    assert gap == pytest.approx(RULES["m1.2"] - 0.005)
+    gds = abut.write(abut.between_taps("INV010"), bad.parent, run_dir / "T.gds", top="T_INV010")
+    for deck in ("magic", "kit"):
+        res = DECKS[deck](gds, "T_INV010", run_dir / deck)
+        assert _count(res) > LIM["drc_errors"], f"{deck} missed a met1 spacing of {gap}"
+
+
+def test_twin_spacing_at_rule_passes(gds_dir, run_dir):
+    from kisym.rules import RULES
+    bad = run_dir / "ok" / "INV010.gds"
+    bad.parent.mkdir()
+    for n in C.names():
+        if n != "INV010":
+            (bad.parent / f"{n}.gds").write_bytes((gds_dir / f"{n}.gds").read_bytes())
+    damage.cut_spacing(gds_dir / "INV010.gds", bad, "INV010", "met1", RULES["m1.2"], short=0.0)
+    gds = abut.write(abut.between_taps("INV010"), bad.parent, run_dir / "T.gds", top="T_INV010")
+    for deck in ("magic", "kit"):
+        res = DECKS[deck](gds, "T_INV010", run_dir / deck)
+        assert _count(res) <= LIM["drc_errors"], res.by_rule
+
+
+def test_twin_only_contact_removed_is_caught(gds_dir, run_dir):
+    bad = run_dir / "INV010.gds"
+    assert damage.remove_gate_contact(gds_dir / "INV010.gds", bad, "INV010") == 1
+    ext = magic.extract(bad, "INV010", run_dir, mode="lvs")
+    res = netgen.lvs(ext.netlist, "INV010", CDL / "INV010.cdl", "INV010", run_dir)
+    assert res.ran and res.mismatches > LIM["lvs_mismatches"]
+
+
+def test_twin_tap_without_ntap_contacts_is_caught(gds_dir, run_dir):
+    d = run_dir / "bad"
+    d.mkdir()
+    (d / "INV010.gds").write_bytes((gds_dir / "INV010.gds").read_bytes())
+    assert damage.remove_tap_contacts(gds_dir / "TAP.gds", d / "TAP.gds", "TAP", "nwell") > 0
+    gds = abut.write(abut.between_taps("INV010"), d, run_dir / "T.gds", top="T_INV010", pins=True)
+    ext = magic.extract(gds, "T_INV010", run_dir, mode="lvs")
+    res = netgen.lvs(ext.netlist, "T_INV010", _composite_cdl("INV010", run_dir / "t.cdl"), "T_INV010", run_dir)
+    assert res.ran and res.mismatches > LIM["lvs_mismatches"]

@@ -1,0 +1,323 @@
+"""The Magic and Netgen wrappers on structures drawn here with gdstk (one 5 V nfet with its p-tap,
+two met1 bars, a two-cell block), each gate beside a copy just past it that must fail."""
+from __future__ import annotations
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import gdstk
+import pytest
+
+from kisym import kit, rules, spec
+from kisym.signoff import magic, netgen
+
+CASES = Path(__file__).parent / "cases" / "signoff"
+LIM = spec.load()["limits"]
+GRID = spec.load()["frame"]["grid"]
+L = rules.LAYERS
+
+
+def _rect(cell, layer, x0, y0, x1, y1):
+    ly, dt = L[layer]
+    cell.add(gdstk.rectangle((round(x0, 4), round(y0, 4)), (round(x1, 4), round(y1, 4)),
+                             layer=ly, datatype=dt))
+
+
+def _pin(cell, net, x0, y0, x1, y1):
+    """A met1 port: shape, pin shape (68/16) and text (68/5), as the cells draw them."""
+    _rect(cell, "met1", x0, y0, x1, y1)
+    _rect(cell, "met1_pin", x0, y0, x1, y1)
+    cell.add(gdstk.Label(net, ((x0 + x1) / 2, (y0 + y1) / 2), layer=L["met1_label"][0],
+                         texttype=L["met1_label"][1]))
+
+
+def nfet_cell(name="NFET", w=0.75, contacts=("S", "D", "G")) -> gdstk.Cell:
+    """nfet_g5v0d10v5, L = 0.5, source | gate | drain along x, gate contact above the channel, a
+    p-tap (VNB) on the left; every node brought up to a met1 pin.  ``contacts`` lists the
+    nodes whose licon is drawn (leave one out to cut the only contact of a node)."""
+    c = gdstk.Cell(name)
+    yc, gy = w / 2, w + rules.RULES["licon.14"]          # channel centre, gate licon bottom
+    lic = rules.RULES["licon.1"]
+    _rect(c, "diff", 0, 0, 1.075, w)
+    _rect(c, "poly", 0.29, -rules.RULES["poly.8"], 0.79, gy + lic + 0.08)
+    for x0, net in ((0.06, "S"), (0.845, "D")):
+        if net in contacts:
+            _rect(c, "licon", x0, yc - lic / 2, x0 + lic, yc + lic / 2)
+        _rect(c, "li1", x0, yc - 0.165, x0 + lic, yc + 0.165)
+        _rect(c, "mcon", x0, yc - lic / 2, x0 + lic, yc + lic / 2)
+        _pin(c, net, x0 - 0.03, yc - 0.185, x0 + 0.2, yc + 0.185)
+    if "G" in contacts:
+        _rect(c, "licon", 0.455, gy, 0.625, gy + lic)
+    _rect(c, "npc", 0.355, gy - 0.1, 0.725, gy + lic + 0.1)
+    _rect(c, "li1", 0.375, gy, 0.705, gy + lic)
+    _rect(c, "mcon", 0.455, gy, 0.625, gy + lic)
+    _pin(c, "G", 0.425, gy - 0.1, 0.655, gy + 0.27)
+    # p-tap 0.42 from the n+diff (hvdifftap.15b 0.37), implants meeting between them
+    _rect(c, "tap", -0.83, yc - 0.215, -0.42, yc + 0.215)
+    _rect(c, "psdm", -0.955, yc - 0.34, -0.21, yc + 0.34)
+    _rect(c, "nsdm", -0.21, -0.125, 1.2, w + 0.125)
+    _rect(c, "licon", -0.71, yc - lic / 2, -0.54, yc + lic / 2)
+    _rect(c, "li1", -0.71, yc - 0.165, -0.54, yc + 0.165)
+    _rect(c, "mcon", -0.71, yc - lic / 2, -0.54, yc + lic / 2)
+    _pin(c, "VNB", -0.74, yc - 0.185, -0.51, yc + 0.185)
+    _rect(c, "hvntm", -0.185, -0.185, 1.26, w + 0.185)
+    _rect(c, "hvi", -1.01, -0.4, 1.5, gy + 0.45)
+    c.add(gdstk.Label("VNB", (0.54, -0.3), layer=L["pwell_label"][0], texttype=L["pwell_label"][1]))
+    _rect(c, "pwell_pin", 0.5, -0.35, 0.58, -0.25)
+    return c
+
+
+def met1_bars(space: float) -> gdstk.Cell:
+    """Two minimum-width met1 bars ``space`` apart."""
+    c = gdstk.Cell("M1SPACE")
+    wd = rules.RULES["m1.1"]
+    _rect(c, "met1", 0, 0, wd, 1.0)
+    _rect(c, "met1", wd + space, 0, 2 * wd + space, 1.0)
+    return c
+
+
+def pair_block() -> tuple[gdstk.Cell, gdstk.Cell]:
+    """Top PAIR: two NFET placements, gates strapped on met1 to the top pin GG."""
+    nf = nfet_cell()
+    top = gdstk.Cell("PAIR")
+    top.add(gdstk.Reference(nf, (0, 0)), gdstk.Reference(nf, (4, 0)))
+    gy = 0.75 + rules.RULES["licon.14"]
+    _rect(top, "met1", 0.425, gy - 0.1, 4.655, gy + 0.27)
+    _pin(top, "GG", 2.0, gy - 0.1, 2.3, gy + 0.27)
+    return top, nf
+
+
+def write_gds(path: Path, *cells: gdstk.Cell) -> Path:
+    lib = gdstk.Library("kisym_test", unit=1e-6, precision=1e-9)
+    lib.add(*cells)
+    lib.write_gds(str(path))
+    return path
+
+
+@pytest.fixture(scope="module")
+def work(tmp_path_factory) -> Path:
+    return tmp_path_factory.mktemp("signoff")
+
+
+@pytest.fixture(scope="module")
+def nfet_gds(work) -> Path:
+    return write_gds(work / "NFET.gds", nfet_cell())
+
+
+@pytest.fixture(scope="module")
+def nfet_lvs(work, nfet_gds):
+    return magic.extract(nfet_gds, "NFET", work / "clean", "lvs")
+
+
+# ---------------------------------------------------------------- Magic DRC
+
+def test_drc_clean_structure(work, nfet_gds):
+    r = magic.drc(nfet_gds, "NFET", work / "drc_clean")
+    assert r.ran, r.why
+    assert r.count <= LIM["drc_errors"], r.report.read_text()
+    assert "drc(full)" in r.report.read_text()
+
+
+def test_drc_met1_space_at_rule_passes(work):
+    g = write_gds(work / "m1_ok.gds", met1_bars(rules.RULES["m1.2"]))
+    r = magic.drc(g, "M1SPACE", work / "m1_ok")
+    assert r.ran, r.why
+    assert r.count <= LIM["drc_errors"], r.report.read_text()
+
+
+def test_drc_met1_space_one_grid_below_rule_fails(work):
+    space = round(rules.RULES["m1.2"] - GRID, 4)
+    g = write_gds(work / "m1_bad.gds", met1_bars(space))
+    r = magic.drc(g, "M1SPACE", work / "m1_bad")
+    assert r.ran, r.why
+    assert r.count > LIM["drc_errors"]
+    assert r.by_rule.get("met1.2", 0) >= 1, r.by_rule
+    # Magic marks the offending edges: slivers on the bars at the two sides of the gap
+    wd = rules.RULES["m1.1"]
+    edges = {round(x, 3) for b in r.boxes if b[0] == "met1.2" for x in (b[1], b[3])}
+    assert {round(wd, 3), round(wd + space, 3)} <= edges, r.boxes
+
+
+def test_drc_missing_cell_is_not_a_silent_zero(work, nfet_gds):
+    r = magic.drc(nfet_gds, "NOSUCHCELL", work / "drc_missing")
+    assert not r.ran and r.count is None
+    assert "NOSUCHCELL" in r.why and "DID NOT RUN" in r.report.read_text()
+
+
+def test_drc_hierarchical_block_flattened(work):
+    top, nf = pair_block()
+    g = write_gds(work / "PAIR.gds", top, nf)
+    r = magic.drc(g, "PAIR", work / "drc_pair")
+    assert r.ran, r.why
+    assert r.count <= LIM["drc_errors"], r.report.read_text()
+
+
+def test_drc_nokit(work, nfet_gds, monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "no_kit_here"))
+    r = magic.drc(nfet_gds, "NFET", work / "drc_nokit")
+    assert not r.ran and r.count is None and r.why.startswith("nokit")
+    assert "nokit" in r.report.read_text()
+
+
+# ---------------------------------------------------------------- extraction
+
+def test_extract_ports_follow_gds_label_order(work):
+    cell = nfet_cell()
+    labels = [lb for lb in cell.labels if (lb.layer, lb.texttype) == L["met1_label"]]
+    assert [lb.text for lb in labels] == ["S", "D", "G", "VNB"]
+    e = magic.extract(write_gds(work / "fwd.gds", cell), "NFET", work / "fwd", "lvs")
+    cell.remove(*labels)
+    cell.add(*reversed(labels))
+    e2 = magic.extract(write_gds(work / "rev.gds", cell), "NFET", work / "rev", "lvs")
+    assert e.ran and e2.ran, (e.why, e2.why)
+    assert e.ports == ["S", "D", "G", "VNB"]
+    assert e2.ports == ["VNB", "G", "D", "S"]
+    assert e.devices == 1
+
+
+def _rc_bench(work: Path, nets: dict[str, magic.ExtractResult]) -> dict[str, float]:
+    """ngspice .op: each extracted NFET pulls its drain down through a 100 k load; returns
+    V(drain) per case, with the gate at vdd ('on') or 0 ('off')."""
+    corner = spec.load()["corners"]["tt_025C_3v30"]
+    vdd = corner["vdd"]
+    lines = ["* extracted RC nfet pulling down a resistor load",
+             f".lib {kit.path('libs.tech/combined/sky130.lib.spice')} {corner['process']}",
+             ".option num_threads=1", f".temp {corner['temp']}", f"VDD vdd 0 {vdd}"]
+    for name, ex in nets.items():
+        sub = f"NFET_{name}"
+        text = re.sub(r"\bNFET\b", sub, Path(ex.netlist).read_text())
+        (work / f"{sub}.spice").write_text(text)
+        lines.append(f".include {work / (sub + '.spice')}")
+        for gate in ("on", "off"):
+            node = {"S": "0", "VNB": "0", "D": f"d_{name}_{gate}",
+                    "G": "vdd" if gate == "on" else "0"}
+            lines.append(f"X{name}_{gate} " + " ".join(node[p] for p in ex.ports) + f" {sub}")
+            lines.append(f"R{name}_{gate} vdd d_{name}_{gate} 100k")
+    probes = [f"v(d_{n}_{g})" for n in nets for g in ("on", "off")]
+    lines += [".control", "op", "print " + " ".join(probes), ".endc", ".end"]
+    (work / "bench.sp").write_text("\n".join(lines) + "\n")
+    (work / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
+    out = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=work, capture_output=True, text=True,
+                         env=dict(os.environ, HOME=str(work), TMPDIR="/tmp",
+                                  OMP_NUM_THREADS="1")).stdout
+    got = {m.group(1): float(m.group(2))
+           for m in re.finditer(r"v\((d_\w+)\)\s*=\s*([-+0-9.eE]+)", out)}
+    assert len(got) == len(probes), out[-2000:]
+    return got
+
+
+def test_extract_rc_simulates_and_catches_a_cut_contact(work):
+    good = magic.extract(write_gds(work / "rc_good.gds", nfet_cell()), "NFET", work / "rc", "rc")
+    cut = magic.extract(write_gds(work / "rc_cut.gds", nfet_cell(contacts=("S", "G"))), "NFET",
+                        work / "rc_cut", "rc")
+    assert good.ran and cut.ran, (good.why, cut.why)
+    text = Path(good.netlist).read_text()
+    assert re.search(r"^R\d+ ", text, re.M) and re.search(r"^C\d+ ", text, re.M)
+    assert re.search(r"^X\S* .*sky130_fd_pr__nfet_g5v0d10v5 .*w=0\.75 l=0\.5", text, re.M)
+    assert good.ports == ["S", "D", "G", "VNB"]
+    v = _rc_bench(work / "rc", {"good": good, "cut": cut})
+    t = spec.load()["tolerances"]
+    vdd = spec.load()["corners"]["tt_025C_3v30"]["vdd"]
+    assert v["d_good_on"] <= t["function_vlow"] * vdd, v
+    assert v["d_good_off"] >= t["function_vhigh"] * vdd, v
+    # the drain's only licon removed: the drain no longer pulls down
+    assert v["d_cut_on"] > t["function_vlow"] * vdd, v
+
+
+def test_extract_c_mode_and_flattened_block(work):
+    top, nf = pair_block()
+    g = write_gds(work / "PAIRx.gds", top, nf)
+    c = magic.extract(g, "PAIR", work / "pair_c", "c", flatten=True)
+    assert c.ran, c.why
+    text = Path(c.netlist).read_text()
+    assert c.ports == ["GG"] and c.devices == 2
+    assert "__kflat" not in text and re.search(r"^C\d+ ", text, re.M)
+    assert not re.search(r"^R\d+ ", text, re.M)
+
+
+def test_extract_missing_gds(work):
+    e = magic.extract(work / "absent.gds", "NFET", work / "absent", "lvs")
+    assert not e.ran and "does not exist" in e.why
+
+
+# ---------------------------------------------------------------- Netgen LVS
+
+def test_lvs_clean_matches(work, nfet_lvs):
+    assert nfet_lvs.ran, nfet_lvs.why
+    r = netgen.lvs(nfet_lvs, "NFET", CASES / "NFET.cdl", "NFET", work / "lvs_clean")
+    assert r.ran and r.match, r.verdict_text
+    assert r.mismatches <= LIM["lvs_mismatches"]
+    assert r.devices == (1, 1)
+
+
+def test_lvs_only_contact_of_a_node_removed_fails(work):
+    for node in ("D", "G"):
+        kept = tuple(n for n in ("S", "D", "G") if n != node)
+        g = write_gds(work / f"cut_{node}.gds", nfet_cell(contacts=kept))
+        e = magic.extract(g, "NFET", work / f"cut_{node}", "lvs")
+        assert e.ran, e.why
+        r = netgen.lvs(e, "NFET", CASES / "NFET.cdl", "NFET", work / f"cut_{node}")
+        assert not r.match and r.mismatches > LIM["lvs_mismatches"], (node, r)
+
+
+@pytest.mark.parametrize("w", [0.75 - 2 * 0.005, 0.75 + 2 * 0.005])
+def test_lvs_width_just_off_fails(work, w):
+    # two grid steps (1.3 %) is the smallest change past netgen's 1 % property tolerance
+    w = round(w, 3)
+    g = write_gds(work / f"w{w}.gds", nfet_cell(w=w))
+    e = magic.extract(g, "NFET", work / f"w{w}", "lvs")
+    assert e.ran, e.why
+    r = netgen.lvs(e, "NFET", CASES / "NFET.cdl", "NFET", work / f"w{w}")
+    assert not r.match and r.property_errors >= 1, r.verdict_text
+    assert r.mismatches > LIM["lvs_mismatches"]
+
+
+def test_lvs_device_missing_fails(work, nfet_lvs):
+    r = netgen.lvs(nfet_lvs, "NFET", CASES / "NFET_extra.cdl", "NFET", work / "lvs_extra")
+    assert not r.match and r.device_delta == 1, r
+    assert r.mismatches > LIM["lvs_mismatches"]
+
+
+def test_lvs_block_verilog_over_cell_cdl(work):
+    top, nf = pair_block()
+    g = write_gds(work / "PAIRh.gds", top, nf)
+    e = magic.extract(g, "PAIR", work / "pair_lvs", "lvs")
+    assert e.ran, e.why
+    ok = netgen.lvs(e, "PAIR", [CASES / "NFET.cdl"], "PAIR", work / "pair_ok",
+                    extra_verilog=CASES / "PAIR.v")
+    assert ok.match and ok.mismatches <= LIM["lvs_mismatches"], ok.verdict_text
+    # the Verilog may also stand in the schematic list (read after the CDL whatever its place)
+    bad = netgen.lvs(e, "PAIR", [CASES / "PAIR_bad.v", CASES / "NFET.cdl"], "PAIR",
+                     work / "pair_bad")
+    assert not bad.match and bad.mismatches > LIM["lvs_mismatches"], bad.verdict_text
+
+
+def test_lvs_stale_report_and_missing_input(work, nfet_lvs):
+    d = work / "lvs_stale"
+    ok = netgen.lvs(nfet_lvs, "NFET", CASES / "NFET.cdl", "NFET", d)
+    assert ok.match
+    r = netgen.lvs(nfet_lvs, "NFET", work / "absent.cdl", "NFET", d)
+    assert not r.ran and not r.match and r.mismatches is None
+    assert "missing input" in r.report.read_text()
+
+
+def test_lvs_cell_without_devices_is_not_a_match(work):
+    """netgen does not compare a cell with no devices: that must not read as a pass."""
+    c = gdstk.Cell("EMPTYTAP")
+    _rect(c, "met1", 0, 0, 0.96, 0.48)
+    _pin(c, "VGND", 0.2, 0.1, 0.6, 0.38)
+    e = magic.extract(write_gds(work / "notap.gds", c), "EMPTYTAP", work / "notap", "lvs")
+    assert e.ran and e.devices == 0, e.why
+    cdl = work / "notap" / "EMPTYTAP.cdl"
+    cdl.write_text(".SUBCKT EMPTYTAP VGND\n.ENDS EMPTYTAP\n")
+    r = netgen.lvs(e, "EMPTYTAP", cdl, "EMPTYTAP", work / "notap")
+    assert not r.match and r.mismatches is None and "Not checked" in r.why
+
+
+def test_lvs_nokit(work, nfet_lvs, monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "no_kit_here"))
+    r = netgen.lvs(nfet_lvs, "NFET", CASES / "NFET.cdl", "NFET", work / "lvs_nokit")
+    assert not r.ran and not r.match and r.why.startswith("nokit")
+    assert "nokit" in r.report.read_text()

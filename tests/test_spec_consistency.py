@@ -1,0 +1,258 @@
+"""R8.8: what the flow actually used equals spec.yaml.
+
+Read back from the block run (the one test_block builds): the SDC file written, the derates the
+STA script applied (as it logged them), the corner -> RC rules pairs extract_parasitics was
+given (as the flow logged them), the corner -> Liberty pairs the STA read, the block settings in
+the flow's config, and the limits the tests compare against.  Each comparison has a twin: a
+copy with one wrong value must be caught by the same function.
+"""
+from __future__ import annotations
+
+import re
+from pathlib import Path
+
+import pytest
+
+import test_block
+from kisym import spec
+
+S = spec.load()
+
+
+@pytest.fixture(scope="module")
+def blk(gds_dir, tmp_path_factory):
+    return test_block.routed_block(gds_dir, tmp_path_factory)
+
+
+def _close(a, b) -> bool:
+    return a is not None and abs(float(a) - float(b)) <= 1e-9 * max(1.0, abs(float(b)))
+
+
+# ---- SDC -----------------------------------------------------------------------------------
+
+def read_sdc(text: str) -> dict:
+    """The SDC values kisym writes, read back from the file."""
+    def num(pat):
+        m = re.search(pat, text, re.M)
+        return float(m.group(1)) if m else None
+    clk = re.search(r"^create_clock\s+-name\s+(\S+)", text, re.M)
+    drv = re.search(r"^set_driving_cell\s+-lib_cell\s+(\S+)\s+-pin\s+(\S+)", text, re.M)
+    return {
+        "clock_port": clk.group(1) if clk else None,
+        "clock_period": num(r"^create_clock\b.*-period\s+([0-9.eE+-]+)"),
+        "clock_transition": num(r"^set_clock_transition\s+([0-9.eE+-]+)"),
+        "input_delay": num(r"^set_input_delay\s+([0-9.eE+-]+)"),
+        "output_delay": num(r"^set_output_delay\s+([0-9.eE+-]+)"),
+        "load": num(r"^set_load\s+([0-9.eE+-]+)"),
+        "driving_cell": drv.group(1) if drv else None,
+        "driving_pin": drv.group(2) if drv else None,
+    }
+
+
+def sdc_mismatches(text: str, s: dict = S) -> list[str]:
+    got = read_sdc(text)
+    out = []
+    for k, want in s["sdc"].items():
+        v = got.get(k)
+        ok = _close(v, want) if isinstance(want, (int, float)) else v == want
+        if not ok:
+            out.append(f"sdc {k}: flow {v}, spec {want}")
+    return out
+
+
+def test_sdc_matches_spec(blk):
+    assert blk.sdc is not None and blk.sdc.is_file(), blk.why
+    assert sdc_mismatches(blk.sdc.read_text()) == []
+
+
+def test_sdc_twin(blk):
+    text = blk.sdc.read_text()
+    period = S["sdc"]["clock_period"]
+    bad = re.sub(r"-period\s+\S+", f"-period {period * 1.01}", text)
+    assert sdc_mismatches(bad)
+    bad = re.sub(r"^set_load\s+\S+", f"set_load {S['sdc']['load'] * 2}", text, flags=re.M)
+    assert sdc_mismatches(bad)
+
+
+# ---- derates -----------------------------------------------------------------------------
+
+def derate_mismatches(used: dict, s: dict = S) -> list[str]:
+    return [f"derate {k}: STA {used.get(k)}, spec {v}" for k, v in s["derate"].items()
+            if not _close(used.get(k), v)]
+
+
+def test_derates_match_spec(blk):
+    assert blk.sta is not None and blk.sta.ran, blk.why
+    assert derate_mismatches(blk.sta.derate) == []
+
+
+def test_derates_twin(blk):
+    d = blk.sta.derate
+    assert derate_mismatches({"late": d["early"], "early": d["late"]})
+
+
+# ---- corners: RC rules and Liberty ---------------------------------------------------------
+
+def rc_mismatches(pairs: dict[str, str], s: dict = S) -> list[str]:
+    out = []
+    for corner, c in s["corners"].items():
+        used = pairs.get(corner)
+        if used is None or Path(used).name != c["rc_file"]:
+            out.append(f"{corner}: extract_parasitics got {used}, spec {c['rc_file']}")
+    extra = set(pairs) - set(s["corners"])
+    out += [f"{c}: not a spec corner" for c in sorted(extra)]
+    return out
+
+
+def test_rc_pairs_match_spec(blk):
+    assert blk.flow is not None and blk.flow.ran, blk.why
+    assert rc_mismatches(blk.flow.rc_pairs) == []
+
+
+def test_rc_pairs_twin(blk):
+    p = blk.flow.rc_pairs
+    a, b = list(S["corners"])[:2]
+    assert rc_mismatches({**p, a: p[b], b: p[a]})
+
+
+def lib_mismatches(libs: dict[str, Path], s: dict = S) -> list[str]:
+    """Each corner's Liberty, as the STA read it, states that corner's temperature and supply."""
+    out = []
+    for corner, c in s["corners"].items():
+        f = libs.get(corner)
+        if f is None or not Path(f).is_file():
+            out.append(f"{corner}: no Liberty")
+            continue
+        text = Path(f).read_text()
+        t = re.search(r"nom_temperature\s*:\s*([-0-9.eE+]+)", text)
+        v = re.search(r"nom_voltage\s*:\s*([-0-9.eE+]+)", text)
+        if not t or not _close(t.group(1), c["temp"]):
+            out.append(f"{corner}: {Path(f).name} nom_temperature {t and t.group(1)}, spec {c['temp']}")
+        if not v or not _close(v.group(1), c["vdd"]):
+            out.append(f"{corner}: {Path(f).name} nom_voltage {v and v.group(1)}, spec {c['vdd']}")
+    return out
+
+
+def _sta_libs(blk) -> dict[str, Path]:
+    cfg = (blk.run_dir / "sta" / "sta_config.tcl").read_text()
+    return {m.group(1): Path(m.group(2)) for m in
+            re.finditer(r"^set cfg\(lib,(\S+)\)\s+\{([^}]*)\}", cfg, re.M)}
+
+
+def test_sta_libs_match_corners(blk):
+    assert blk.sta is not None, blk.why
+    libs = _sta_libs(blk)
+    assert set(libs) == set(S["corners"])
+    assert lib_mismatches(libs) == []
+
+
+def test_sta_libs_twin(blk):
+    libs = _sta_libs(blk)
+    a, b = list(S["corners"])[:2]
+    assert lib_mismatches({**libs, a: libs[b], b: libs[a]})
+
+
+# ---- limits the STA checks against (in the Liberty) and the tests compare against ---------
+
+def liberty_limit_mismatches(text: str, s: dict = S) -> list[str]:
+    lim = s["limits"]
+    out = []
+    m = re.search(r"default_max_transition\s*:\s*([0-9.eE+-]+)", text)
+    if not m or not _close(m.group(1), lim["max_transition"]):
+        out.append(f"default_max_transition {m and m.group(1)}, spec {lim['max_transition']}")
+    inv = re.search(r"\bcell\s*\(\s*\"?INV010\"?\s*\).*?max_capacitance\s*:\s*([0-9.eE+-]+)",
+                    text, re.S)
+    if not inv or not _close(inv.group(1), lim["max_capacitance"]):
+        out.append(f"INV010 max_capacitance {inv and inv.group(1)}, spec {lim['max_capacitance']}")
+    return out
+
+
+def test_liberty_limits_match_spec(blk):
+    for corner, f in _sta_libs(blk).items():
+        assert liberty_limit_mismatches(Path(f).read_text()) == [], corner
+
+
+def test_liberty_limits_twin(blk):
+    f = next(iter(_sta_libs(blk).values()))
+    bad = re.sub(r"(default_max_transition\s*:\s*)([0-9.eE+-]+)",
+                 lambda m: f"{m.group(1)}{float(m.group(2)) * 2}", Path(f).read_text())
+    assert liberty_limit_mismatches(bad)
+
+
+def limit_mismatches(used: dict, s: dict = S) -> list[str]:
+    return [f"limit {k}: tests {used.get(k)}, spec {v}" for k, v in s["limits"].items()
+            if used.get(k) != v]
+
+
+def test_test_limits_match_spec():
+    assert limit_mismatches(test_block.LIMITS) == []
+
+
+def test_test_limits_twin():
+    assert limit_mismatches({**test_block.LIMITS, "drc_errors": S["limits"]["drc_errors"] + 1})
+
+
+# ---- the platform the flow read ------------------------------------------------------------
+
+def tech_lef_mismatches(text: str, s: dict = S) -> list[str]:
+    site = s["frame"]["site"]
+    out = []
+    m = re.search(rf"^SITE\s+{re.escape(site['name'])}\s*\n(.*?)^END", text, re.M | re.S)
+    size = m and re.search(r"SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)", m.group(1))
+    if not size or not (_close(size.group(1), site["width"]) and _close(size.group(2), site["height"])):
+        out.append(f"site {site['name']}: {size and size.groups()}, spec {site['width']} x {site['height']}")
+    m1 = re.search(r"^LAYER\s+met1\s*\n(.*?)^END", text, re.M | re.S)
+    pitch = m1 and re.search(r"PITCH\s+([0-9.]+)", m1.group(1))
+    off = m1 and re.search(r"OFFSET\s+([0-9.]+)", m1.group(1))
+    if not pitch or not _close(pitch.group(1), s["frame"]["met1_pitch"]):
+        out.append(f"met1 pitch {pitch and pitch.group(1)}, spec {s['frame']['met1_pitch']}")
+    if not off or not _close(off.group(1), s["frame"]["met1_offset"]):
+        out.append(f"met1 offset {off and off.group(1)}, spec {s['frame']['met1_offset']}")
+    return out
+
+
+def _tech_lef(blk) -> Path:
+    return Path(read_config((blk.run_dir / "config.tcl").read_text())["tech_lef"])
+
+
+def test_tech_lef_matches_spec(blk):
+    assert tech_lef_mismatches(_tech_lef(blk).read_text()) == []
+
+
+def test_tech_lef_twin(blk):
+    text = _tech_lef(blk).read_text()
+    bad = re.sub(r"(LAYER met1\s*\n(?:.*\n)*?\s*PITCH\s+)[0-9.]+", r"\g<1>0.34", text, count=1)
+    assert bad != text
+    assert tech_lef_mismatches(bad)
+
+
+# ---- block settings the flow was given -------------------------------------------------------
+
+def read_config(text: str) -> dict[str, str]:
+    return {m.group(1): m.group(2) for m in
+            re.finditer(r"^set cfg\((\w+)\)\s+\{([^}]*)\}", text, re.M)}
+
+
+def block_mismatches(cfg: dict[str, str], s: dict = S) -> list[str]:
+    out = []
+    for k in ("utilization", "core_space", "tap_distance", "routing_layers", "seed"):
+        want = s["block"][k]
+        v = cfg.get(k)
+        ok = _close(v, want) if isinstance(want, (int, float)) else v == str(want)
+        if not ok:
+            out.append(f"block {k}: flow {v}, spec {want}")
+    if not _close(cfg.get("rail_width"), s["frame"]["rail_width"]):
+        out.append(f"rail_width: flow {cfg.get('rail_width')}, spec {s['frame']['rail_width']}")
+    if cfg.get("site") != s["frame"]["site"]["name"]:
+        out.append(f"site: flow {cfg.get('site')}, spec {s['frame']['site']['name']}")
+    return out
+
+
+def test_block_settings_match_spec(blk):
+    cfg = read_config((blk.run_dir / "config.tcl").read_text())
+    assert block_mismatches(cfg) == []
+
+
+def test_block_settings_twin(blk):
+    cfg = read_config((blk.run_dir / "config.tcl").read_text())
+    assert block_mismatches({**cfg, "tap_distance": str(S["block"]["tap_distance"] * 2)})

@@ -1,0 +1,53 @@
+// kisym cell models, written by kisym.verilog from the Liberty files.
+// Specify delays: Liberty cell_rise/cell_fall at input transition 0.1 ns and
+// output load 0.01 pF. Default corner tt_025C_3v30; `define KISYM_SS_100C_3V00 for ss_100C_3v00.
+`timescale 1ns / 1ps
+`default_nettype none
+
+`celldefine
+module INV010 (Y, A
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    output wire Y;
+    input wire A;
+`ifdef USE_POWER_PINS
+    inout wire VPWR;
+    inout wire VGND;
+    inout wire VPB;
+    inout wire VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    assign Y = ~A;
+    specify
+`ifdef KISYM_SS_100C_3V00
+        (A => Y) = (0.179167, 0.159317);  // negative_unate
+`else
+        (A => Y) = (0.139909, 0.120343);  // negative_unate
+`endif
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module TAP (
+`ifdef USE_POWER_PINS
+    VPWR, VGND
+`endif
+);
+`ifdef USE_POWER_PINS
+    inout wire VPWR;
+    inout wire VGND;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+`endif
+endmodule
+`endcelldefine
+
+`default_nettype wire
