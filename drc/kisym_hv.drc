@@ -5,12 +5,13 @@
 #
 # Rule names are the kit's (periphery rules); "kisym.*" names are the project's own.  Values are
 # the ones in kisym/rules.py (tests/test_klayout_deck.py checks that the two agree).
-# Why each rule is here: Magic regenerates hvntm and npc on GDS input and checks n+diff/p+tap to
-# nwell at 0.34/0.13; the kit's deck checks no hv* rule except hvi.1/2a and hvntm.1/2, measures
-# no gate length and no implant.  Butted taps are not exempted anywhere (kisym draws none):
-# where a rule excepts a butting edge this deck is the stricter one.
-
-require "rexml/document"
+# Why each rule is here: Magic regenerates hvntm, npc and the implants on GDS input (so it checks
+# none of them as drawn) and checks n+diff/p+tap to nwell at 0.34/0.13; the kit's deck checks no
+# hv* rule except hvi.1/2a and hvntm.1/2, measures no gate length and checks implant width and
+# spacing only (not enclosure, coverage or spacing to the opposite diff).  hvntm.1/2 and
+# nsd/psd.1/2 are repeated here so that this deck alone covers every drawn 5 V layer.
+# Butted taps (kisym draws none) are exempted only by hvdifftap.15b; where another rule excepts a
+# butting edge this deck is the stricter one.
 
 raise "kisym_hv.drc: -rd input=GDS is required" unless $input
 raise "kisym_hv.drc: -rd report=FILE is required" unless $report

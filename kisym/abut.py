@@ -29,6 +29,7 @@ def between_taps(cell: str) -> list[list[str]]:
 
 def array_rows(names: list[str] | None = None) -> list[list[str]]:
     t = _tap()
+    # fillers take part: a gap the router's filler closes must abut everything too
     logic = [n for n in (names or C.names()) if not C.build(n).welltap]
     seq = [t]
     for a in logic:

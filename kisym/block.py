@@ -2,10 +2,12 @@
 the DEF merged with the cells' GDS, and the merged GDS signed off (Magic DRC, the kit's KLayout
 deck, the supplementary deck, Magic + Netgen LVS) and timed with OpenSTA at every spec corner.
 
-The design is written from the cell list of the Liberty file: inverter-like chains from input
-pins to output pins in which every logic cell appears; every other input of a cell is tied to
-the chain signal; clock pins go to the SDC's clock port.  The TAP cell is placed by tapcell.
-Everything is built in a run folder; nothing here goes into git.
+The design is written from the cell list (Liberty cells whose LEF class is CORE): chains from
+input pins to output pins in which every logic cell appears; every other input of a cell is
+tied to the chain signal; clock pins go to the SDC's clock port (a virtual clock of that name
+when no cell has one).  The well-tap cell (LEF CLASS CORE WELLTAP) ends every row, stands every
+tap_distance, and fills every gap (``plan_rows``).  Everything is built in a run folder; nothing
+here goes into git.
 """
 from __future__ import annotations
 
@@ -542,11 +544,12 @@ def run(out_dir: Path, gds_dir: Path, views: Views | None = None,
         return res
     if signoff:
         _signoff(res, views)
-    res.ran = res.flow.ran and res.sta.ran and res.merge.ran and (
+    res.ran = res.flow.ran and res.drt_check.ran and res.sta.ran and res.merge.ran and (
         not signoff or (res.lvs is not None and res.lvs.ran
                         and all(d.ran for d in res.drc.values())))
     if not res.ran:
-        res.why = "; ".join(x.why for x in [res.sta, res.lvs, *res.drc.values()]
+        res.why = "; ".join(x.why for x in [res.drt_check, res.sta, res.extract, res.lvs,
+                                            *res.drc.values()]
                             if x is not None and not x.ran) or "did not run"
     return res
 

@@ -40,6 +40,7 @@ class Cell:
     shapes: P.Shapes
     pins: dict = field(default_factory=dict)
     welltap: bool = False
+    spacer: bool = False      # no device and no tap: a filler
     objects: list = field(default_factory=list)   # (line, kind, Rects) for tests and errors
 
     @property
@@ -105,8 +106,10 @@ class _Translator:
             self._pin(o, pins)
             self.objects.append((o.line, o.kind, self.s.rects[before:]))
         self._frame(pins)
-        return Cell(self.name, self.W, self.height, self.s, pins,
-                    welltap=not (self.d.of("PMOS") or self.d.of("NMOS")), objects=self.objects)
+        devices = bool(self.d.of("PMOS") or self.d.of("NMOS"))
+        taps = bool(self.d.of("PTAP") or self.d.of("NTAP"))
+        return Cell(self.name, self.W, self.height, self.s, pins, welltap=taps and not devices,
+                    spacer=not (taps or devices), objects=self.objects)
 
     def _mosgrid(self, o):
         name, anchor, side, key = o.args
@@ -140,7 +143,11 @@ class _Translator:
     def _hvntm(self, o, pins):
         (x1, y1), (x2, y2) = o.args
         e = R["hvntm.3"]
-        self.s.add("hvntm", self.X(x1), self.Y(y1, o.line) - e, self.X(x2), self.Y(y2, o.line) + e,
+        xa, xb = self.X(x1), self.X(x2)
+        # a band narrower than hvntm.1 (a one-site filler) grows past the cell edges to it; it
+        # then merges with the neighbours' bands, and stays hvntm.6a clear of a tap's p+tap
+        grow = max(0.0, (R["hvntm.1"] - (xb - xa)) / 2)
+        self.s.add("hvntm", xa - grow, self.Y(y1, o.line) - e, xb + grow, self.Y(y2, o.line) + e,
                    o.line)
 
     def _rail(self, o, pins):

@@ -82,6 +82,7 @@ CELLS: dict[str, CellDef] = {
     # Sequential cells (SDFFR, EDFF) take kind="seq" and get their own arcs (CK->Q, setup/hold,
     # recovery/removal) in characterize_sequential().
     "TAP": CellDef("TAP", kind="physical", pg_pins=(("VPWR", "primary_power"), ("VGND", "primary_ground"))),
+    "FILL": CellDef("FILL", kind="physical", pg_pins=(("VPWR", "primary_power"), ("VGND", "primary_ground"))),
 }
 
 
@@ -442,12 +443,24 @@ def characterize_sequential(bench: Bench, k: int) -> CellResult:
     raise CharError(f"{bench.defs[k].name}: sequential characterization is not written yet")
 
 
-def characterize_corner(corner: str, jobs: list[Job], run_dir: str | Path) -> CornerResult:
-    """Every job's cell at one corner, in this process (models loaded once)."""
+# Cells per deck. Every point simulates every cell of its deck (the others sit static, but
+# their devices are still evaluated), so a deck of many cells makes each point slower; each
+# new deck loads the models again (about 4.5 s). Measured with hand netlists: INV alone 13 ms
+# a point, INV+NAND2+BUF in one deck 33 ms a point. Four is a first choice; measure again
+# when the flops come.
+CELLS_PER_DECK = 4
+
+
+def characterize_corner(corner: str, jobs: list[Job], run_dir: str | Path,
+                        per_deck: int = CELLS_PER_DECK) -> CornerResult:
+    """Every job's cell at one corner, in this process."""
     t = time.monotonic()
-    b = Bench(corner, jobs, Path(run_dir))
-    cells = [b.cell(k) for k in range(len(jobs))]
-    return CornerResult(corner, cells, time.monotonic() - t, b.load_seconds)
+    cells, load = [], 0.0
+    for g in range(0, len(jobs), per_deck):
+        b = Bench(corner, jobs[g:g + per_deck], Path(run_dir) / f"deck{g // per_deck}")
+        load += b.load_seconds
+        cells += [b.cell(k) for k in range(len(b.jobs))]
+    return CornerResult(corner, cells, time.monotonic() - t, load)
 
 
 def characterize(cell: str, corner: str, netlist_path: str | Path, subckt_name: str | None = None,
@@ -477,9 +490,8 @@ def cell_width(cell: str, gds_dir: str | Path | None) -> float:
             boxes = [p.bounding_box() for p in top.get_polygons(layer=lay, datatype=dt)]
             if boxes:
                 return round(max(b[1][0] for b in boxes) - min(b[0][0] for b in boxes), 6)
-    lef = ROOT / "views" / "lef" / f"{cell}.lef"
-    if lef.is_file():
-        m = re.search(r"MACRO\s+" + re.escape(cell) + r"\b.*?SIZE\s+([\d.]+)\s+BY\s+([\d.]+)",
+    for lef in sorted((ROOT / "views" / "lef").glob("*.lef")):
+        m = re.search(r"MACRO\s+" + re.escape(cell) + r"\s.*?SIZE\s+([\d.]+)\s+BY\s+([\d.]+)",
                       lef.read_text(), re.S)
         if m:
             return float(m.group(1))

@@ -34,7 +34,7 @@ def _gate_area(cell: C.Cell) -> float:
 def macro(cell: C.Cell) -> str:
     fr = SPEC.load()["frame"]
     out = [f"MACRO {cell.name}",
-           f"  CLASS {'CORE WELLTAP' if cell.welltap else 'CORE'} ;",
+           f"  CLASS {'CORE WELLTAP' if cell.welltap else 'CORE SPACER' if cell.spacer else 'CORE'} ;",
            f"  FOREIGN {cell.name} 0 0 ;",
            "  ORIGIN 0 0 ;",
            f"  SIZE {_f(cell.width)} BY {_f(cell.height)} ;",

@@ -100,6 +100,61 @@ def test_rows_fully_covered(blk):
     assert blk.uncovered_sites == 0
 
 
+def test_rows_covered_twin(blk):
+    # the same count on the placement before kisym placed the fillers
+    _need(blk, "flow")
+    placed = blk.run_dir / "placed.def"
+    rows = block.def_rows(placed.read_text(), block.lef_widths(blk.views.lef.read_text()))
+    assert block.uncovered_sites(rows) > 0
+
+
+def _row(name, y, sites, insts):
+    r = block.Row(name, 0, y, "N", sites, 480)
+    r.insts = [block.RowInst(n, "X", x, w, fixed, "N") for n, x, w, fixed in insts]
+    return r
+
+
+def _covered(rows, fills) -> bool:
+    for r in rows:
+        used = [0] * r.sites
+        for i in r.insts:
+            for k in range(i.x, i.x + i.w):
+                used[k] += 1
+        for fr, x, w in fills:
+            if fr is r:
+                for k in range(x, x + w):
+                    used[k] += 1
+        if any(u != 1 for u in used):
+            return False
+    return True
+
+
+def test_gap_plan_even_fillers():
+    # two odd gaps in one segment, and two rows whose segments each have odd free space
+    a = _row("A", 0, 12, [("ta", 0, 2, True), ("i1", 3, 3, False), ("i2", 7, 3, False),
+                          ("tb", 10, 2, True)])
+    b = _row("B", 4070, 12, [("tc", 0, 2, True), ("i3", 4, 3, False), ("td", 10, 2, True)])
+    c = _row("C", 8140, 12, [("te", 0, 2, True), ("tf", 10, 2, True), ("i4", 2, 3, False)])
+    c.insts.sort(key=lambda i: i.x)
+    moved, fills, problems = block.plan_rows([a, b, c], [2])
+    assert problems == []
+    assert all(w == 2 for _, _, w in fills)
+    for inst, row in moved:                 # rows as the flow will see them after the moves
+        for r in (a, b, c):
+            if inst in r.insts and r is not row:
+                r.insts.remove(inst)
+        if inst not in row.insts:
+            row.insts.append(inst)
+    assert _covered([a, b, c], fills)
+
+
+def test_gap_plan_twin():
+    # odd free space and no other segment to trade with: reported, not hidden
+    a = _row("A", 0, 10, [("ta", 0, 2, True), ("i1", 2, 3, False), ("tb", 8, 2, True)])
+    moved, fills, problems = block.plan_rows([a], [2])
+    assert problems
+
+
 def test_detailed_route_violations(blk):
     _need(blk, "flow", "drt_check")
     assert drt_ok(blk.flow.drt_violations), f"{blk.flow.drt_violations} ({blk.flow.drt_report})"

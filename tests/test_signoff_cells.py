@@ -46,33 +46,40 @@ def test_drc_abutment_array(deck, array_gds, run_dir):
     assert _count(res) <= LIM["drc_errors"], res.by_rule
 
 
-def _composite_cdl(cell: str, path: Path) -> Path:
-    """A schematic of TAP|cell|TAP from the hand CDLs, bodies tied as the taps tie them."""
+def _composite(cell: str) -> tuple[list[str], str]:
+    """A row that signs off a cell with no device (netgen does not compare an empty cell):
+    TAP|cell|LOGIC|TAP, or TAP|LOGIC|TAP for the tap itself.  Returns the row and its top name."""
     t = abut.between_taps(cell)[0][0]
+    logic = next(n for n in C.names() if not (C.build(n).welltap or C.build(n).spacer))
+    row = [t, logic, t] if cell == t else [t, cell, logic, t]
+    return row, "R_" + "_".join(row)
+
+
+def _composite_cdl(row: list[str], top: str, path: Path) -> Path:
+    """The schematic of a row from the hand CDLs, bodies tied as the taps tie them."""
     import re
-    head = (CDL / f"{cell}.cdl").read_text()
-    ports = re.search(rf"^\.SUBCKT\s+{cell}\s+(.*)$", head, re.M | re.I).group(1).split()
     tie = {"VPB": "VPWR", "VNB": "VGND"}
-    conn = " ".join(tie.get(p, p) for p in ports)
-    outer = [p for p in ports if p not in tie]
-    text = "".join((CDL / f"{n}.cdl").read_text() for n in sorted({t, cell}))
-    text += (f".SUBCKT T_{cell} {' '.join(outer)}\nXT0 VGND VPWR {t}\nX1 {conn} {cell}\n"
-             f"XT2 VGND VPWR {t}\n.ENDS\n")
+    text, inst, outer = "", [], []
+    for n in sorted(set(row)):
+        text += (CDL / f"{n}.cdl").read_text()
+    for i, n in enumerate(row):
+        ports = re.search(rf"^\.SUBCKT\s+{n}\s+(.*)$", (CDL / f"{n}.cdl").read_text(),
+                          re.M | re.I).group(1).split()
+        inst.append(f"X{i} {' '.join(tie.get(p, p) for p in ports)} {n}")
+        outer += [p for p in ports if p not in tie and p not in outer]
+    text += f".SUBCKT {top} {' '.join(outer)}\n" + "\n".join(inst) + "\n.ENDS\n"
     path.write_text(text)
     return path
 
 
 def test_lvs(cell, gds_dir, run_dir):
     c = C.build(cell)
-    if c.welltap:
-        # netgen does not compare a cell without devices: sign the tap off in TAP|INV|TAP, where
-        # an n-tap that misses VPWR splits VPB from VPWR and fails
-        other = next(n for n in C.names() if not C.build(n).welltap)
-        gds = abut.write(abut.between_taps(other), gds_dir, run_dir / "T.gds", top=f"T_{other}",
-                         pins=True)
-        ext = magic.extract(gds, f"T_{other}", run_dir, mode="lvs")
-        res = netgen.lvs(ext.netlist, f"T_{other}", _composite_cdl(other, run_dir / "t.cdl"),
-                         f"T_{other}", run_dir)
+    if c.welltap or c.spacer:
+        # an n-tap that misses VPWR splits VPB from VPWR, a broken rail splits VGND: both fail
+        row, top = _composite(cell)
+        gds = abut.write([row], gds_dir, run_dir / "R.gds", top=top, pins=True)
+        ext = magic.extract(gds, top, run_dir, mode="lvs")
+        res = netgen.lvs(ext.netlist, top, _composite_cdl(row, top, run_dir / "r.cdl"), top, run_dir)
     else:
         ext = magic.extract(gds_dir / f"{cell}.gds", cell, run_dir, mode="lvs")
         res = netgen.lvs(ext.netlist, cell, CDL / f"{cell}.cdl", cell, run_dir)
@@ -124,7 +131,8 @@ def test_twin_tap_without_ntap_contacts_is_caught(gds_dir, run_dir):
     d.mkdir()
     (d / "INV010.gds").write_bytes((gds_dir / "INV010.gds").read_bytes())
     assert damage.remove_tap_contacts(gds_dir / "TAP.gds", d / "TAP.gds", "TAP", "nwell") > 0
-    gds = abut.write(abut.between_taps("INV010"), d, run_dir / "T.gds", top="T_INV010", pins=True)
-    ext = magic.extract(gds, "T_INV010", run_dir, mode="lvs")
-    res = netgen.lvs(ext.netlist, "T_INV010", _composite_cdl("INV010", run_dir / "t.cdl"), "T_INV010", run_dir)
+    row, top = _composite("TAP")
+    gds = abut.write([row], d, run_dir / "R.gds", top=top, pins=True)
+    ext = magic.extract(gds, top, run_dir, mode="lvs")
+    res = netgen.lvs(ext.netlist, top, _composite_cdl(row, top, run_dir / "r.cdl"), top, run_dir)
     assert res.ran and res.mismatches > LIM["lvs_mismatches"]

@@ -13,9 +13,9 @@ write the report.
 """
 from __future__ import annotations
 
-import json
 import math
 import re
+import time
 import xml.etree.ElementTree as ET
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -36,10 +36,6 @@ KIT_GROUP_SENTINELS = {
     "beol": ("li.1", "pad.2"),
     "offgrid": ("dnwell_OFFGRID", "areaid_re_OFFGRID"),
 }
-
-# The XOR compares these layers (R8.6): diff, poly, met1 drawing.
-XOR_LAYERS = ((65, 20), (66, 20), (68, 20))
-XOR_SIZE_TOL = 0.005        # um: bbox width/height difference still called "the same size"
 
 
 # ---- report reading -------------------------------------------------------------------------------
@@ -216,162 +212,204 @@ def supp_drc(gds: Path, top: str, run_dir: Path, thr: int = 1) -> DrcResult:
 
 
 # ---- XOR against the kit's cells -----------------------------------------------------------------
+# R8.6: no library cell may be a kit cell, however it was placed or repainted.  Each of our cells is
+# XORed against every kit cell (no size filter: a copy with wider rails or a moved shape must still
+# be compared), per layer set, in two alignments and four orientations.  {diff, poly} alone is
+# the transistor placement: a copy whose metal was redrawn must still be caught.
+XOR_LAYERS = {"diff": (65, 20), "poly": (66, 20), "met1": (68, 20)}
+XOR_SETS = (("diff", "poly", "met1"), ("diff", "poly"))
+# The placement boundary: prBoundary as the hd and hvl GDS draw it (236/0), as ours does (235/4),
+# else areaid.standardc (81/4: the hd fill cells have only that).
+_BOUNDARY = ((236, 0), (235, 4), (81, 4))
+# "cell origin": both libraries put the lower-left of the placement boundary at 0,0 (each kit
+# cell's boundary is the box mirrored in);  "bbox": lower-left corners of the diff+poly boxes.
+_ALIGNS = ("origin", "bbox")
+# MX flips y (mirror across the x axis), MY flips x, R180 both; standard cells are never turned 90.
+_ORIENTS = ("R0", "MX", "MY", "R180")
+_NM = 0.001                 # um: every region is brought to a 1 nm grid, so areas are exact integers
+
+_KIT_CACHE: dict[tuple, list[dict]] = {}
+
+
 @dataclass
 class XorResult:
-    identical: list[str]                   # kit cells whose diff/poly/met1 equal ours
-    compared: int                          # kit cells of our size actually XORed
+    # "kit cell: set/alignment/orientation, ..." for every kit cell whose XOR with ours is empty in
+    # some layer set; None when the check did not run (a silent empty list would pass a limit)
+    identical: list[str] | None
+    compared: int                          # kit cells XORed: every kit cell read, or 0
     report: Path
+    closest: tuple[str, float] | None = None  # kit cell with the smallest xor/union area, ratio
+    closest_where: str = ""                # its layer set/alignment/orientation
     ran: bool = True
     why: str = ""
-    scanned: int = 0                       # kit cells read (their bbox looked at)
-    size: tuple[float, float] | None = None  # our diff/poly/met1 bbox (w, h), um
+    sets: tuple[str, ...] = ()             # layer sets compared (a set empty in our cell is not)
     seconds: float = 0.0
-    details: list[dict] = field(default_factory=list)  # per compared cell: xor area per orientation
+    details: list[dict] = field(default_factory=list)  # per kit cell: best ratio per layer set
+
+    @property
+    def identical_cells(self) -> list[str]:
+        return [s.split(":")[0] for s in self.identical or []]
 
 
-# Runs inside KLayout (klayout -b -r): the klayout binary is on PATH everywhere the checks run,
-# its Python module is not a dependency of the package.
-_XOR_SCRIPT = r'''
-import json, glob, os
-import pya as db
-
-DBU = 0.001
-LAYERS = [tuple(map(int, s.split("/"))) for s in layers.split(",")]
-TOL = int(round(float(tol) / DBU))
-
-
-def regions(layout, cell):
-    """The XOR layers of a cell, flattened, in DBU units; None when the cell has none of them."""
-    mag = layout.dbu / DBU
-    out = []
-    for (l, d) in LAYERS:
+def _cell_layers(db, layout, cell) -> dict:
+    """The XOR layers of ``cell`` flattened and merged on a 1 nm grid, its diff+poly box, the box
+    of all three layers and its placement boundary."""
+    mag = layout.dbu / _NM
+    regs = {}
+    for name, (l, d) in XOR_LAYERS.items():
         li = layout.find_layer(l, d)
-        r = db.Region()
-        if li is not None:
-            r = db.Region(cell.begin_shapes_rec(li))
-            if abs(mag - 1) > 1e-9:
-                r = r.transformed(db.ICplxTrans(mag))
-        out.append(r.merged())
-    box = db.Box()
-    for r in out:
-        box += r.bbox()
-    return (out, box) if not box.empty() else (None, box)
+        r = db.Region(cell.begin_shapes_rec(li)) if li is not None else db.Region()
+        if abs(mag - 1) > 1e-9:
+            r = r.transformed(db.ICplxTrans(mag))
+        regs[name] = r.merged()
+    boundary = db.Box()
+    for l, d in _BOUNDARY:
+        li = layout.find_layer(l, d)
+        if li is not None and not cell.bbox_per_layer(li).empty():
+            boundary = cell.bbox_per_layer(li).transformed(db.ICplxTrans(mag))
+            break
+    dp = regs["diff"].bbox() + regs["poly"].bbox()
+    dpm = dp + regs["met1"].bbox()
+    # A set's anchor for the "bbox" alignment: the diff+poly box, or (a cell with neither) the
+    # box of the set itself.  Equal regions have equal anchors, so the rule cannot hide a match.
+    return {"regs": regs, "area": {k: r.area() for k, r in regs.items()},
+            "anchor": {"origin": boundary if not boundary.empty() else db.Box(0, 0, 0, 0),
+                       "bbox": dp if not dp.empty() else dpm}}
 
 
-def moved(regs, t):
-    return [r.transformed(t) for r in regs]
+def _orient(db, box, o: str):
+    """The transformation that puts ``box``'s lower-left at 0,0 after flipping within it."""
+    l, b, r, t = box.left, box.bottom, box.right, box.top
+    return {"R0": db.Trans(0, False, -l, -b), "MX": db.Trans(0, True, -l, t),
+            "MY": db.Trans(2, True, r, -b), "R180": db.Trans(2, False, r, t)}[o]
 
 
-def to_origin(regs, box):
-    return moved(regs, db.Trans(-box.left, -box.bottom))
+def _kit_cells(db, files: list[Path]) -> list[dict]:
+    """Every cell of the kit's files with its XOR layers in all alignments and orientations.
+    Read once per process: a pytest session XORs every library cell against the same kit."""
+    key = tuple((str(f), f.stat().st_mtime_ns, f.stat().st_size) for f in files)
+    if key not in _KIT_CACHE:
+        _KIT_CACHE.clear()
+        cells = []
+        for f in files:
+            ly = db.Layout()
+            ly.read(str(f))
+            for c in ly.each_cell():
+                k = _cell_layers(db, ly, c)
+                k.update(name=c.name, file=f.name, placed={})
+                for a in _ALIGNS:
+                    box = k["anchor"][a]
+                    # "origin" keeps the kit cell where it is drawn and flips it in its boundary
+                    for o in _ORIENTS:
+                        t = _orient(db, box, o)
+                        if a == "origin":
+                            t = db.Trans(db.Vector(box.left, box.bottom)) * t
+                        k["placed"][a, o] = {n: r.transformed(t) for n, r in k["regs"].items()}
+                del k["regs"]
+                cells.append(k)
+        _KIT_CACHE[key] = cells
+    return _KIT_CACHE[key]
 
 
-# Mirrors about the bbox: x (left-right), y (top-bottom) and both (180 degrees).
-def orientations(box):
-    w, h = box.width(), box.height()
-    return {"R0": db.Trans(0, False, 0, 0), "MY": db.Trans(2, True, w, 0),
-            "MX": db.Trans(0, True, 0, h), "R180": db.Trans(2, False, w, h)}
-
-
-ly = db.Layout()
-ly.read(ours)
-top_cell = ly.cell(top)
-ours_regs, ours_box = regions(ly, top_cell) if top_cell is not None else (None, None)
-res = {"size": None, "scanned": 0, "compared": []}
-if ours_regs is not None:
-    ours_regs = to_origin(ours_regs, ours_box)
-    res["size"] = [ours_box.width() * DBU, ours_box.height() * DBU]
-    kits = []
-    if hd:
-        kits.append((hd, "sky130_fd_sc_hd__"))
-    for f in sorted(glob.glob(os.path.join(hvl, "*.gds"))) if hvl else []:
-        kits.append((f, "sky130_fd_sc_hvl__"))
-    for path, prefix in kits:
-        kl = db.Layout()
-        kl.read(path)
-        for cell in kl.each_cell():
-            if not cell.name.startswith(prefix):
-                continue
-            res["scanned"] += 1
-            # Quick size test on the per-layer bboxes before any flattening.
-            box = db.Box()
-            mag = kl.dbu / DBU
-            for (l, d) in LAYERS:
-                li = kl.find_layer(l, d)
-                if li is not None:
-                    box += cell.bbox_per_layer(li).transformed(db.ICplxTrans(mag))
-            if box.empty() or abs(box.width() - ours_box.width()) > TOL \
-                    or abs(box.height() - ours_box.height()) > TOL:
-                continue
-            regs, kbox = regions(kl, cell)
-            base = to_origin(regs, kbox)
-            areas = {}
-            for name, t in orientations(kbox).items():
-                cand = moved(base, t)
-                areas[name] = sum((a ^ b).area() for a, b in zip(ours_regs, cand)) * DBU * DBU
-            res["compared"].append({"cell": cell.name, "file": path, "xor_area": areas,
-                                    "identical": any(v == 0 for v in areas.values())})
-with open(out, "w") as fh:
-    json.dump(res, fh, indent=1)
-'''
+def _compare(ours: dict, kitc: dict, sets: list[tuple[str, ...]]) -> dict:
+    """Per layer set: the smallest xor/union area over alignments and orientations, where it
+    occurs, and every placement where the XOR is empty.  One AND per layer and placement gives
+    both: xor = A + B - 2 (A and B), union = A + B - (A and B), exact integers in nm^2."""
+    best = {"+".join(s): (math.inf, 0, "") for s in sets}
+    equal = []
+    for a in _ALIGNS:
+        mine = ours["placed"][a]
+        for o in _ORIENTS:
+            theirs = kitc["placed"][a, o]
+            inter = {}
+            for n in XOR_LAYERS:
+                x, y = mine[n], theirs[n]
+                inter[n] = (x & y).area() if x.bbox().overlaps(y.bbox()) else 0
+            for s in sets:
+                sn = "+".join(s)
+                xor = sum(ours["area"][n] + kitc["area"][n] - 2 * inter[n] for n in s)
+                union = sum(ours["area"][n] + kitc["area"][n] - inter[n] for n in s)
+                ratio = xor / union
+                if xor == 0:
+                    equal.append(f"{sn}/{a}/{o}")
+                if ratio < best[sn][0]:
+                    best[sn] = (ratio, xor, f"{a}/{o}")
+    return {"best": best, "equal": equal}
 
 
 def xor_against_kit(gds: Path, top: str, run_dir: Path) -> XorResult:
-    """XOR diff (65/20), poly (66/20) and met1 (68/20) of cell ``top`` against every kit cell
-    (hd under $PDK_ROOT, hvl beside the project) of the same size.
+    """XOR diff (65/20), poly (66/20) and met1 (68/20) of cell ``top`` against every kit cell:
+    every cell of the hd GDS under $PDK_ROOT and of each hvl GDS beside the project.
 
-    The two cells are aligned at the lower-left corners of the bounding boxes of those three
-    layers and compared as drawn, mirrored left-right, mirrored top-bottom and turned 180
-    degrees; a kit cell is "identical" when the XOR is empty in one of them.  Only kit cells
-    whose three-layer bbox has our width and height within 5 nm are XORed: cells with equal
-    diff/poly/met1 necessarily have equal three-layer bboxes (mirroring keeps the size), so the
-    filter loses no match.  Turned by 90 degrees is not tried (standard cells are not turned)."""
+    Layer sets {diff, poly, met1} and {diff, poly}; a set that is empty in our cell is not
+    compared (empty equals empty says nothing).  Alignments: cell origins (the kit cell flipped
+    within its placement boundary) and the lower-left corners of the diff+poly boxes (the kit
+    cell flipped within that box); orientations as drawn, MX, MY, R180.  A kit cell is identical
+    when the XOR of a set is empty in one of these placements.  No kit cell is skipped, so
+    ``closest`` (smallest XOR area over union area) shows a near-copy as well."""
+    t0 = time.perf_counter()
     gds, run_dir = Path(gds).resolve(), Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     report = run_dir / f"{top}.xor.txt"
-    raw = run_dir / f"{top}.xor.json"
+
+    def fail(why: str) -> XorResult:
+        report.write_text(f"XOR of {top} against the kit: DID NOT RUN: {why}\n")
+        return XorResult(None, 0, report, ran=False, why=why, seconds=time.perf_counter() - t0)
+
     try:
         hd = kit.path(HD_GDS)
-        hvl = kit.hvl_gds_dir()
         if not hd.is_file():
             raise kit.NoKit(f"{hd} does not exist")
+        hvl = sorted(kit.hvl_gds_dir().glob("*.gds"))
+        if not hvl:
+            raise kit.NoKit(f"no GDS in {kit.hvl_gds_dir()}")
     except kit.NoKit as e:
-        report.write_text(f"XOR of {top} against the kit: {e}\n")
-        return XorResult([], 0, report, ran=False, why=str(e))
+        return fail(str(e))
+    try:
+        import klayout.db as db     # the pip module; imported here so the DRC wrappers need none
+    except ImportError as e:
+        return fail(f"the klayout Python module is not installed ({e})")
     if not gds.is_file():
-        report.write_text(f"XOR of {top}: GDS {gds} does not exist\n")
-        return XorResult([], 0, report, ran=False, why=f"GDS {gds} does not exist")
-    script = run_dir / "kisym_xor.py"
-    script.write_text(_XOR_SCRIPT)
-    raw.unlink(missing_ok=True)
-    log = run_dir / f"{top}.xor.log"
-    layers = ",".join(f"{l}/{d}" for l, d in XOR_LAYERS)
-    rc, secs = run_tool(["klayout", "-b", "-r", str(script), "-rd", f"ours={gds}",
-                         "-rd", f"top={top}", "-rd", f"hd={hd}", "-rd", f"hvl={hvl}",
-                         "-rd", f"layers={layers}", "-rd", f"tol={XOR_SIZE_TOL}",
-                         "-rd", f"out={raw}"], run_dir, log)
-    why = ""
-    if rc != 0 or not raw.is_file():
-        why = f"klayout exited {rc} without a result (log {log})"
-    else:
-        res = json.loads(raw.read_text())
-        if res["size"] is None:
-            why = f"cell {top} has no diff, poly or met1 (or is not in {gds})"
-        elif res["scanned"] == 0:
-            why = "no kit cell was read"
-    if why:
-        report.write_text(f"XOR of {top}: DID NOT RUN: {why}\n")
-        return XorResult([], 0, report, ran=False, why=why, seconds=secs)
-    identical = [c["cell"] for c in res["compared"] if c["identical"]]
-    w, h = res["size"]
-    lines = [f"XOR of diff/poly/met1 of {top} ({gds}) against the kit's hd and hvl cells",
-             f"three-layer bbox {w:.3f} x {h:.3f} um; kit cells read {res['scanned']}, "
-             f"of the same size (+-{XOR_SIZE_TOL} um) and XORed {len(res['compared'])}; "
-             f"{secs:.1f} s",
-             f"identical: {', '.join(identical) if identical else 'none'}"]
-    for c in res["compared"]:
-        areas = " ".join(f"{k}={v:.4f}" for k, v in c["xor_area"].items())
-        lines.append(f"  {c['cell']:<44} xor area um2: {areas}")
+        return fail(f"GDS {gds} does not exist")
+    ly = db.Layout()
+    ly.read(str(gds))
+    if not ly.has_cell(top):
+        return fail(f"cell {top} is not in {gds}")
+    ours = _cell_layers(db, ly, ly.cell(top))
+    sets = [s for s in XOR_SETS if any(ours["area"][n] for n in s)]
+    if not sets:
+        return fail(f"cell {top} has no diff, poly or met1")
+    # ours stays as drawn for "origin" and is only moved for "bbox": the kit cell is the one flipped
+    box = ours["anchor"]["bbox"]
+    ours["placed"] = {"origin": ours["regs"],
+                      "bbox": {n: r.transformed(db.Trans(db.Vector(-box.left, -box.bottom)))
+                               for n, r in ours["regs"].items()}}
+    kits = _kit_cells(db, [hd, *hvl])
+
+    identical, details = [], []
+    for k in kits:
+        c = _compare(ours, k, sets)
+        ratio, sn = min((v[0], sn) for sn, v in c["best"].items())
+        details.append({"cell": k["name"], "file": k["file"], "ratio": ratio,
+                        "where": f"{sn}/{c['best'][sn][2]}", "equal": c["equal"],
+                        "best": {sn: {"ratio": v[0], "xor_um2": v[1] * _NM * _NM, "where": v[2]}
+                                 for sn, v in c["best"].items()}})
+        if c["equal"]:
+            identical.append(f"{k['name']}: {', '.join(c['equal'])}")
+    details.sort(key=lambda d: (d["ratio"], d["cell"]))
+    secs = time.perf_counter() - t0
+    near = details[0]
+    lines = [f"XOR of {'; '.join('{' + ', '.join(s) + '}' for s in sets)} of {top} ({gds})",
+             f"against every kit cell: {len(kits)} ({hd} and {len(hvl)} hvl files); "
+             f"alignments {', '.join(_ALIGNS)}; orientations {', '.join(_ORIENTS)}; {secs:.2f} s",
+             f"identical: {'; '.join(identical) if identical else 'none'}",
+             f"closest: {near['cell']} xor/union {near['ratio']:.4f} at {near['where']}",
+             "", f"{'kit cell':<48} " + "  ".join(f"{'+'.join(s):>28}" for s in sets)]
+    for d in details:
+        cols = "  ".join(f"{d['best'][sn]['ratio']:6.4f} {d['best'][sn]['where']:>21}"
+                         for sn in ("+".join(s) for s in sets))
+        lines.append(f"{d['cell']:<48} {cols}" + ("  EQUAL" if d["equal"] else ""))
     report.write_text("\n".join(lines) + "\n")
-    return XorResult(identical, len(res["compared"]), report, ran=True, scanned=res["scanned"],
-                     size=(w, h), seconds=secs, details=res["compared"])
+    return XorResult(identical, len(kits), report, closest=(near["cell"], near["ratio"]),
+                     closest_where=near["where"], ran=True, sets=tuple("+".join(s) for s in sets),
+                     seconds=secs, details=details)

@@ -173,3 +173,59 @@ def netlist_nets(netlist: Path, cell: str) -> tuple[set[str], int]:
             continue
         nets.update(re.sub(r"\.[tn]\d+$", "", n) for n in nodes)
     return nets, devices
+
+
+def ties(probe_ports: list[str]) -> list[str]:
+    """Findings on the probe copy's extracted ports (see the module doc)."""
+    groups = {"nwell to VPWR": {"NW", "VPWR"}, "substrate to VGND": {"PSUB", "VGND"}}
+    out = []
+    for what, names in groups.items():
+        hits = [p for p in probe_ports if p in names]
+        if len(hits) != 1:
+            out.append(f"{what}: ports {hits} (one port expected: the probe merged into the rail)")
+    extra = [p for p in probe_ports if not any(p in g for g in groups.values())]
+    if extra:
+        out.append(f"other ports {extra}")
+    return out
+
+
+def nothing_else(nets: set[str], devices: int) -> list[str]:
+    out = []
+    if devices:
+        out.append(f"{devices} devices (none expected)")
+    if nets != {"VPWR", "VGND"}:
+        out.append(f"nets {sorted(nets)} (only VPWR and VGND expected)")
+    return out
+
+
+def resistance_ok(ohms: float, limit: float) -> bool:
+    return ohms <= limit
+
+
+def resistance(paths: list[TapPath], limit: float) -> list[str]:
+    out = []
+    for kind in ("ntap", "ptap"):
+        ps = [p for p in paths if p.kind == kind]
+        if not ps:
+            out.append(f"no {kind} diffusion")
+        for p in ps:
+            if not resistance_ok(p.ohms, limit):
+                out.append(f"{kind} to {p.rail}: {p.ohms:.1f} ohm > {limit:g} ohm "
+                           f"({p.n_licon} licon, {p.n_mcon} mcon)")
+    return out
+
+
+def findings(gds: Path, cell: str, run_dir: Path, limit: float) -> dict[str, list[str]]:
+    """The three parts of the stated DC test on `cell` in `gds`."""
+    from kisym.signoff import magic
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    probe = probe_copy(gds, run_dir / f"{cell}_probe.gds", cell)
+    rp = magic.extract(probe, cell, run_dir / "probe", mode="lvs")
+    rc = magic.extract(gds, cell, run_dir / "plain", mode="rc")
+    for r in (rp, rc):
+        if not r.ran:
+            raise RuntimeError(f"extraction of {cell} did not run: {r.why}")
+    nets, devices = netlist_nets(rc.netlist, cell)
+    return {"ties": ties(rp.ports), "nothing_else": nothing_else(nets, devices),
+            "resistance": resistance(rail_to_tap(gds, cell), limit)}

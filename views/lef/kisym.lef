@@ -121,4 +121,36 @@ MACRO TAP
   END
 END TAP
 
+MACRO FILL
+  CLASS CORE SPACER ;
+  FOREIGN FILL 0 0 ;
+  ORIGIN 0 0 ;
+  SIZE 0.480 BY 4.070 ;
+  SYMMETRY X Y ;
+  SITE kisym_site ;
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 0.480 0.240 ;
+    END
+  END VGND
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.830 0.480 4.310 ;
+    END
+  END VPWR
+  OBS
+      LAYER li1 ;
+        RECT 0.000 -0.085 0.480 0.085 ;
+        RECT 0.000 3.985 0.480 4.155 ;
+  END
+END FILL
+
 END LIBRARY

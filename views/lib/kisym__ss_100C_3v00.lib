@@ -174,4 +174,17 @@ library ("kisym__ss_100C_3v00") {
             voltage_name : "VGND";
         }
     }
+    cell ("FILL") {
+        area : 1.9536;
+        dont_use : true;
+        dont_touch : true;
+        pg_pin ("VPWR") {
+            pg_type : "primary_power";
+            voltage_name : "VPWR";
+        }
+        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+            voltage_name : "VGND";
+        }
+    }
 }

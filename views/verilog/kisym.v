@@ -50,4 +50,20 @@ module TAP (
 endmodule
 `endcelldefine
 
+`celldefine
+module FILL (
+`ifdef USE_POWER_PINS
+    VPWR, VGND
+`endif
+);
+`ifdef USE_POWER_PINS
+    inout wire VPWR;
+    inout wire VGND;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+`endif
+endmodule
+`endcelldefine
+
 `default_nettype wire

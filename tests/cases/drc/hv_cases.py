@@ -286,11 +286,13 @@ def _sd_corner(layer, rule):
     return f
 
 
-def _sd_touch(layer):
-    """Corner touch: two boxes sharing only a vertex (no clean twin: that is the 0.38 case)."""
+def _sd_touch(layer, rule):
+    """Corner touch: two boxes sharing only a vertex (failing); the clean side is the corner
+    case at the limit."""
     def f(c, d):
         rect(c, layer, 0, 0, 0.5, 0.5)
-        rect(c, layer, 0.5, 0.5, 1, 1) if d else rect(c, layer, 0.5 + 0.38, 0.5, 1.38, 1)
+        s = 0 if d else limit(rule)
+        rect(c, layer, 0.5 + s, 0.5, 1 + s, 1)
     return f
 
 
@@ -344,11 +346,11 @@ CASES: dict[str, tuple[str, object]] = {
     "nsd.1": ("nsd.1", _sd_width("nsdm", "nsd.1")),
     "nsd.2": ("nsd.2", _sd_space("nsdm", "nsd.2")),
     "nsd.2-corner": ("nsd.2", _sd_corner("nsdm", "nsd.2")),
-    "nsd.2-touch": ("nsd.2", _sd_touch("nsdm")),
+    "nsd.2-touch": ("nsd.2", _sd_touch("nsdm", "nsd.2")),
     "psd.1": ("psd.1", _sd_width("psdm", "psd.1")),
     "psd.2": ("psd.2", _sd_space("psdm", "psd.2")),
     "psd.2-corner": ("psd.2", _sd_corner("psdm", "psd.2")),
-    "psd.2-touch": ("psd.2", _sd_touch("psdm")),
+    "psd.2-touch": ("psd.2", _sd_touch("psdm", "psd.2")),
     "nsd.5a": ("nsd.5a", _sd_encl("diff", "nsd.5a")),
     "psd.5a": ("psd.5a", _sd_encl("diff", "psd.5a")),
     "nsd.5b": ("nsd.5b", _sd_encl("tap", "nsd.5b")),
