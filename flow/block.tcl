@@ -13,6 +13,25 @@ proc stamp {step} {
     close $fh
 }
 
+# Supply pins (LEF USE POWER/GROUND) of placed instances that are on no net, logged per stage
+# as "stage count": before global_connect the new fillers' pins are open (the twin), after it
+# there must be none (Netgen would see _noconnect_ nets, the router unconnected rails).
+proc unpowered {stage} {
+    global cfg
+    set n 0
+    foreach inst [[ord::get_db_block] getInsts] {
+        foreach it [$inst getITerms] {
+            set type [[$it getMTerm] getSigType]
+            if {($type eq "POWER" || $type eq "GROUND") && [$it getNet] eq "NULL"} {
+                incr n
+            }
+        }
+    }
+    set fh [open $cfg(out)/unpowered.log a]
+    puts $fh "$stage $n"
+    close $fh
+}
+
 stamp start
 read_lef $cfg(tech_lef)
 read_lef $cfg(cell_lef)
@@ -53,16 +72,18 @@ stamp pdn
 
 global_placement
 detailed_placement
-# Every site must end up covered (an empty site breaks the nwell).  kisym places the fillers
-# itself (python -m kisym.block gapfix): with even-width fillers only (the 2-site TAP) it first
-# makes every gap even, which OpenROAD's filler_placement cannot do.
 write_def $cfg(out)/placed.def
-exec {*}$cfg(gapfix) $cfg(out)/placed.def $cfg(out)/gapfix.tcl $cfg(fillers) {*}$cfg(lefs)
-source $cfg(out)/gapfix.tcl
-check_placement -verbose
 stamp place
+# Every site must end up covered: an empty site breaks the nwell that a cell's pdiff shares
+# with its neighbour.  The library's one-site spacer (LEF CLASS CORE SPACER) fills any gap.
+filler_placement $cfg(fillers)
+check_placement -verbose
+unpowered filled
+stamp fill
 
+# The fillers came after the first global_connect: their supply pins join the rails here.
 global_connect
+unpowered routing
 set_routing_layers -signal $cfg(routing_layers)
 global_route
 stamp global_route
@@ -74,7 +95,10 @@ close $fh
 stamp detailed_route
 
 global_connect
+unpowered written
 write_def $cfg(out)/$cfg(top).def
+# Taps and fillers hold no device, and Magic's extraction drops device-less subcells: the
+# block netlist leaves them out too (cfg(remove_cells)), so both sides of LVS agree.
 write_verilog -include_pwr_gnd -remove_cells $cfg(remove_cells) $cfg(out)/$cfg(top).v
 write_verilog -remove_cells $cfg(remove_cells) $cfg(out)/$cfg(top).sta.v
 write_db $cfg(out)/$cfg(top).odb

@@ -5,14 +5,14 @@ deck, the supplementary deck, Magic + Netgen LVS) and timed with OpenSTA at ever
 The design is written from the cell list (Liberty cells whose LEF class is CORE): chains from
 input pins to output pins in which every logic cell appears; every other input of a cell is
 tied to the chain signal; clock pins go to the SDC's clock port (a virtual clock of that name
-when no cell has one).  The well-tap cell (LEF CLASS CORE WELLTAP) ends every row, stands every
-tap_distance, and fills every gap (``plan_rows``).  Everything is built in a run folder; nothing
+when no cell has one).  The well-tap cell (LEF CLASS CORE WELLTAP) ends every row and stands every
+tap_distance; OpenROAD's filler_placement puts the spacer cells (CLASS CORE SPACER) into every
+gap left after detailed placement.  Everything is built in a run folder; nothing
 here goes into git.
 """
 from __future__ import annotations
 
 import re
-import sys
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -130,9 +130,9 @@ def sdc_text(s: dict, has_clock_port: bool, inputs: list[str], outputs: list[str
 
 # ---- rows without holes -------------------------------------------------------------------
 # A gap between cells breaks the nwell (the cells' pdiff relies on the neighbour's nwell for its
-# 0.33 um enclosure), so every site of every row must be covered by a cell or a filler.  When
-# the only fillers are even-width (the 2-site TAP), every gap must be even: the placement is
-# touched up here, and the fillers placed, between detailed placement and routing.
+# 0.33 um enclosure), so every site of every row must be covered by a cell or a filler.
+# OpenROAD's filler_placement puts the library's one-site spacer into every gap; these readers
+# count what it left.
 
 @dataclass
 class RowInst:
@@ -170,7 +170,7 @@ def def_rows(def_text: str, widths_um: dict[str, float]) -> list[Row]:
                                  r"\s+BY\s+1\s+STEP\s+(\d+)\s+0", def_text, re.M)]
     by_y = {r.y: r for r in rows}
     comp = re.search(r"^COMPONENTS.*?^END COMPONENTS", def_text, re.M | re.S)
-    for m in re.finditer(r"^\s*-\s+(\S+)\s+(\S+)\s+.*?\+\s+(PLACED|FIXED)\s+\(\s*(-?\d+)\s+"
+    for m in re.finditer(r"^\s*-\s+(\S+)\s+(\S+)\s+.*?\+\s+(PLACED|FIXED|FIRM)\s+\(\s*(-?\d+)\s+"
                          r"(-?\d+)\s*\)\s+(\S+)", comp.group(0) if comp else "", re.M):
         name, master, status, x, y, orient = m.groups()
         row = by_y.get(int(y))
@@ -184,148 +184,15 @@ def def_rows(def_text: str, widths_um: dict[str, float]) -> list[Row]:
     return rows
 
 
-def _segments(row: Row) -> list[tuple[int, int, list[RowInst]]]:
-    """(start, end, movable instances) between the row's fixed instances."""
-    segs, start, cur = [], 0, []
-    for i in row.insts:
-        if i.fixed:
-            segs.append((start, i.x, cur))
-            start, cur = i.x + i.w, []
-        else:
-            cur.append(i)
-    segs.append((start, row.sites, cur))
-    return [s for s in segs if s[1] > s[0]]
-
-
-def _gaps(start: int, end: int, cells: list[RowInst]) -> list[int]:
-    cells = sorted(cells, key=lambda i: i.x)
-    edges = [start] + [e for c in cells for e in (c.x, c.x + c.w)] + [end]
-    return [edges[k + 1] - edges[k] for k in range(0, len(edges), 2)]
-
-
 def uncovered_sites(rows: list[Row]) -> int:
-    """Sites of the rows that no instance covers."""
-    return sum(r.sites - sum(i.w for i in r.insts) for r in rows)
-
-
-def _fill(gap: int, widths: list[int]) -> list[int] | None:
-    """Filler widths (widest first) that sum to gap, or None."""
-    best: dict[int, list[int]] = {0: []}
-    for g in range(1, gap + 1):
-        for w in sorted(widths, reverse=True):
-            if g - w in best:
-                best[g] = best[g - w] + [w]
-                break
-    return best.get(gap)
-
-
-def plan_rows(rows: list[Row], fill_widths: list[int]) -> tuple[list, list, list[str]]:
-    """Touch up a legal placement so that each gap can be filled with the given filler widths
-    (in sites), and place the fillers.  With even widths only, every gap is made even: a
-    segment (between fixed cells) whose free space is odd gives an odd-width cell to another
-    such segment or takes one; within a segment, the cells between two odd gaps shift one
-    site left.  Returns (moved cells as (inst, row), fillers as (row, site, width), problems)."""
-    problems: list[str] = []
-    moved: dict[str, tuple[RowInst, Row]] = {}
-    segs = [(r, s, e, list(cells)) for r in rows for (s, e, cells) in _segments(r)]
-    even_only = all(w % 2 == 0 for w in fill_widths)
-
-    def free(seg):
-        return (seg[2] - seg[1]) - sum(c.w for c in seg[3])
-
-    def donors(seg):
-        return [c for c in seg[3] if c.w % 2]
-
-    # Segments with nothing to give are served first, each by the nearest one that can give.
-    odd = [g for g in segs if free(g) % 2] if even_only else []
-    odd.sort(key=lambda g: bool(donors(g)))
-    while len(odd) >= 2:
-        a = odd.pop(0)
-        best = None
-        for b in odd:
-            for donor, recv in ((a, b), (b, a)):
-                gaps = _gaps(recv[1], recv[2], recv[3])
-                for c in donors(donor):
-                    if max(gaps) >= c.w:
-                        dist = (abs(donor[0].y - recv[0].y)
-                                + abs(donor[0].x0 + c.x * donor[0].step
-                                      - recv[0].x0 - recv[1] * recv[0].step))
-                        if best is None or dist < best[0]:
-                            best = (dist, donor, recv, c, b)
-        if best is None:
-            problems.append(f"{a[0].name} sites {a[1]}-{a[2]}: odd free space, no cell can move")
-            continue
-        _, donor, recv, c, b = best
-        odd.remove(b)
-        donor[3].remove(c)
-        rr, rs, re_, rc = recv
-        prev = rs
-        for n in sorted(rc, key=lambda i: i.x) + [None]:
-            if (n.x if n else re_) - prev >= c.w:
-                break
-            prev = n.x + n.w
-        c.x = prev
-        if rr is not donor[0]:
-            mirrored = c.orient in ("FN", "S")
-            c.orient = {("N", False): "N", ("N", True): "FN", ("FS", False): "FS",
-                        ("FS", True): "S"}[(rr.orient, mirrored)]
-        rc.append(c)
-        moved[c.name] = (c, rr)
-    for g in odd:
-        problems.append(f"{g[0].name} sites {g[1]}-{g[2]}: odd free space left over")
-
-    fillers = []
-    for r, s, e, cells in segs:
-        cells.sort(key=lambda i: i.x)
-        if even_only:
-            gaps = _gaps(s, e, cells)
-            odd_at = [k for k, g in enumerate(gaps) if g % 2]
-            for k1, k2 in zip(odd_at[0::2], odd_at[1::2]):
-                for c in cells[k1:k2]:
-                    c.x -= 1
-                    moved[c.name] = (c, r)
-        pos = s
-        for c, g in zip(cells + [None], _gaps(s, e, cells)):
-            ws = _fill(g, fill_widths)
-            if ws is None:
-                problems.append(f"{r.name} sites {pos}-{pos + g}: gap of {g} cannot be filled")
-            else:
-                x = pos
-                for w in ws:
-                    fillers.append((r, x, w))
-                    x += w
-            if c is not None:
-                pos = c.x + c.w
-    return list(moved.values()), fillers, problems
-
-
-def gapfix_tcl(def_file: Path, lef_files: list[Path], fillers: list[str], out_tcl: Path
-               ) -> list[str]:
-    """Write place_inst commands: cells moved so that every gap can be filled, then fillers
-    in every gap.  Returns the problems found (also written as messages in the Tcl)."""
-    widths: dict[str, float] = {}
-    for f in lef_files:
-        widths.update(lef_widths(Path(f).read_text()))
-    text = Path(def_file).read_text()
-    rows = def_rows(text, widths)
-    dbu = int(re.search(r"UNITS\s+DISTANCE\s+MICRONS\s+(\d+)", text).group(1))
-    step = rows[0].step if rows else 1
-    by_w = {round(widths[f] * dbu / step): f for f in reversed(fillers)}
-    moves, fills, problems = plan_rows(rows, sorted(by_w))
-    lines = [f"place_inst -name {c.name} -location {{{(r.x0 + c.x * r.step) / dbu} {r.y / dbu}}} "
-             f"-orientation {_ODB_ORIENT[c.orient]} -status PLACED" for c, r in moves]
-    for k, (r, x, w) in enumerate(fills):
-        lines.append(f"place_inst -name FILLER_{k} -cell {by_w[w]} -location "
-                     f"{{{(r.x0 + x * r.step) / dbu} {r.y / dbu}}} "
-                     f"-orientation {_ODB_ORIENT[r.orient]} -status FIRM")
-    lines += [f"puts \"kisym gapfix problem: {p}\"" for p in problems]
-    out_tcl.write_text("\n".join(lines) + "\n")
-    return problems
-
-
-# DEF orientation -> OpenDB name.
-_ODB_ORIENT = {"N": "R0", "S": "R180", "FN": "MY", "FS": "MX", "W": "R90", "E": "R270",
-               "FW": "MX90", "FE": "MY90"}
+    """Sites of the rows that no instance covers (an overlap does not hide a gap)."""
+    n = 0
+    for r in rows:
+        used = set()
+        for i in r.insts:
+            used.update(range(max(i.x, 0), min(i.x + i.w, r.sites)))
+        n += r.sites - len(used)
+    return n
 
 
 @dataclass
@@ -422,6 +289,81 @@ class BlockResult:
     views: Views | None = None
     uncovered_sites: int | None = None                 # row sites no cell or filler covers
     seconds: dict[str, float] = field(default_factory=dict)   # step -> wall seconds
+    library: list[str] = field(default_factory=list)   # every macro of the library LEF
+
+    DECKS = ("magic", "kit", "supp")
+
+    def _unpowered(self) -> dict[str, int | None]:
+        u = self.flow.unpowered if self.flow else {}
+        return {k: u.get(k) for k in ("routing", "written")}
+
+    def gates(self) -> list[tuple[str, str, bool]]:
+        """(figure, measured text, met) for every gate, limits from spec.yaml; a figure that
+        was never measured is not met."""
+        lim = spec.load()["limits"]
+        out: list[tuple[str, str, bool]] = []
+        missing = [m for m in self.library if m not in self.instances]
+        cells = ", ".join(f"{m} {n}" for m, n in sorted(self.instances.items()))
+        out.append(("cells by master", f"{cells or '-'}"
+                    + (f"; not placed: {' '.join(missing)}" if missing else ""),
+                    bool(self.instances) and not missing))
+        u = self.uncovered_sites
+        out.append(("uncovered row sites", f"{u} (limit 0)", u == 0))
+        up = self._unpowered()
+        out.append(("supply pins on no net", f"{up['routing']} before routing, {up['written']} "
+                    "at the netlists (limit 0)", all(v == 0 for v in up.values())))
+        f = self.flow.drt_violations if self.flow else None
+        c = self.drt_check.violations if self.drt_check else None
+        lim_drt = lim["drt_violations"]
+        out.append(("DRT violations", f"router {f}, checker {c} (limit {lim_drt})",
+                    all(v is not None and v <= lim_drt for v in (f, c))))
+        for deck in self.DECKS:
+            d = self.drc.get(deck)
+            n = d.count if d is not None and d.ran else None
+            why = f" ({d.why})" if d is not None and not d.ran and d.why else ""
+            out.append((f"DRC {deck}", f"{n}{why} (limit {lim['drc_errors']})",
+                        n is not None and n <= lim["drc_errors"]))
+        r = self.lvs
+        mm = r.mismatches if r is not None else None
+        verdict = "-" if r is None else ("match" if r.ran and r.match else "no match")
+        out.append(("LVS", f"{verdict}, {mm} mismatches (limit {lim['lvs_mismatches']})",
+                    r is not None and r.ran and r.match and mm is not None
+                    and mm <= lim["lvs_mismatches"]))
+        for corner in spec.load()["corners"]:
+            tm = self.sta.corners.get(corner) if self.sta is not None and self.sta.ran else None
+            if tm is None:
+                out.append((f"slack {corner}", "no timing", False))
+                continue
+            met = (tm.setup_slack is not None and tm.setup_slack >= 0
+                   and tm.hold_slack is not None and tm.hold_slack >= 0
+                   and tm.unannotated == 0 and tm.max_slew_violations == 0
+                   and tm.max_cap_violations == 0)
+            out.append((f"slack {corner}", f"setup {_ns(tm.setup_slack)}, hold {_ns(tm.hold_slack)};"
+                        f" slew/cap violators {tm.max_slew_violations}/{tm.max_cap_violations};"
+                        f" drivers without SPEF {tm.unannotated}", met))
+        return out
+
+    @property
+    def ok(self) -> bool:
+        """Every gate met (and the whole flow ran)."""
+        return self.ran and all(met for _, _, met in self.gates())
+
+    def summary(self) -> str:
+        """One line per figure, then the time per step."""
+        head = f"block {TOP}: {'ok' if self.ok else 'FAILED'}"
+        if self.why:
+            head += f" ({self.why})"
+        lines = [head]
+        lines += [f"  {'ok  ' if met else 'FAIL'} {name}: {text}"
+                  for name, text, met in self.gates()]
+        steps = ", ".join(f"{k} {v:.1f}" for k, v in self.seconds.items())
+        lines.append(f"  time (s): {steps}")
+        lines.append(f"  run folder: {self.run_dir}")
+        return "\n".join(lines)
+
+
+def _ns(v: float | None) -> str:
+    return "None" if v is None else f"{v:.4f} ns"
 
 
 def def_instances(def_file: Path) -> dict[str, int]:
@@ -441,11 +383,8 @@ def lef_classes(lef_text: str) -> dict[str, str]:
 
 
 def flow_config(s: dict, p: plat.Platform, views: Views, run: Path, verilog: Path, sdc: Path,
-                tap: str, corners: list[str]) -> dict:
+                tap: str, fillers: list[str], corners: list[str]) -> dict:
     b = s["block"]
-    lef = views.lef.read_text()
-    fillers = [m for m, c in lef_classes(lef).items() if c == "CORE SPACER"] + [tap]
-    gapfix = [sys.executable, "-m", "kisym.block", "gapfix"]
     first = corners[0]
     rc_tcl = run / "layer_rc.tcl"
     rc_tcl.write_text(p.rc_tcl())
@@ -456,13 +395,13 @@ def flow_config(s: dict, p: plat.Platform, views: Views, run: Path, verilog: Pat
         "tech_lef": p.tech_lef, "cell_lef": views.lef, "lib": views.libs[first],
         "verilog": verilog, "sdc": sdc, "rc_tcl": rc_tcl, "tracks_tcl": tracks_tcl,
         "site": p.site, "utilization": b["utilization"], "core_space": b["core_space"],
-        "tap": tap, "tap_distance": b["tap_distance"], "remove_cells": [tap],
+        "tap": tap, "tap_distance": b["tap_distance"], "remove_cells": [tap, *fillers],
         "pin_hor": PIN_LAYERS["hor"], "pin_ver": PIN_LAYERS["ver"],
         "rail_width": s["frame"]["rail_width"], "strap_layer": STRAP["layer"],
         "strap_width": STRAP["width"], "strap_pitch": STRAP["pitch"],
         "strap_offset": STRAP["offset"], "routing_layers": b["routing_layers"],
         "rc_pairs": [x for c in corners for x in (c, p.rc_files[c])],
-        "fillers": ",".join(fillers), "gapfix": gapfix, "lefs": [views.lef],
+        "fillers": fillers,
     }
 
 
@@ -500,6 +439,9 @@ def run(out_dir: Path, gds_dir: Path, views: Views | None = None,
     if not taps:
         return BlockResult(False, "no CORE WELLTAP cell in the library LEF", out_dir, [], {})
     tap = taps[0]
+    fillers = [m for m, c in classes.items() if c == "CORE SPACER"]
+    if not fillers:
+        return BlockResult(False, "no CORE SPACER cell in the library LEF", out_dir, [], {})
     cells = lib_cells(views.libs[corners[0]])
     logic = [c for c in cells.values() if c.logic and classes.get(c.name) == "CORE"]
     clk = s["sdc"]["clock_port"]
@@ -510,10 +452,11 @@ def run(out_dir: Path, gds_dir: Path, views: Views | None = None,
     sdc.write_text(sdc_text(s, has_clock, [f"in{k}" for k in range(CHAINS)],
                             [f"out{k}" for k in range(CHAINS)]))
     res = BlockResult(False, "", out_dir, [c.name for c in logic], {}, sdc=sdc, views=views,
-                      seconds=secs)
+                      seconds=secs, library=sorted(classes))
 
     cfg = openroad.write_config(out_dir / "config.tcl",
-                                flow_config(s, p, views, out_dir, verilog, sdc, tap, corners))
+                                flow_config(s, p, views, out_dir, verilog, sdc, tap, fillers,
+                                            corners))
     res.flow = openroad.flow(cfg, out_dir, TOP, corners, threads=THREADS)
     secs.update({f"openroad.{k}": v for k, v in res.flow.steps.items()})
     secs["openroad"] = res.flow.seconds
@@ -600,17 +543,3 @@ def _signoff(res: BlockResult, views: Views) -> None:
     t0 = time.monotonic()
     res.lvs = netgen.lvs(res.extract.netlist, TOP, [*views.cdl, res.flow.netlist], TOP, d)
     secs["lvs"] = time.monotonic() - t0
-
-
-def _main(argv: list[str]) -> int:
-    """python -m kisym.block gapfix PLACED.def OUT.tcl FILLERS LEF...  (run by flow/block.tcl;
-    FILLERS is a comma-separated list of masters)."""
-    if len(argv) >= 5 and argv[0] == "gapfix":
-        gapfix_tcl(Path(argv[1]), [Path(a) for a in argv[4:]], argv[3].split(","), Path(argv[2]))
-        return 0
-    print("usage: python -m kisym.block gapfix PLACED.def OUT.tcl FILLERS LEF...", file=sys.stderr)
-    return 2
-
-
-if __name__ == "__main__":
-    raise SystemExit(_main(sys.argv[1:]))

@@ -7,6 +7,7 @@ failing twin: the same comparison on a copy damaged just past the limit.
 """
 from __future__ import annotations
 
+import copy
 import re
 from pathlib import Path
 
@@ -101,58 +102,25 @@ def test_rows_fully_covered(blk):
 
 
 def test_rows_covered_twin(blk):
-    # the same count on the placement before kisym placed the fillers
+    # the same count on the placement before filler_placement
     _need(blk, "flow")
     placed = blk.run_dir / "placed.def"
     rows = block.def_rows(placed.read_text(), block.lef_widths(blk.views.lef.read_text()))
     assert block.uncovered_sites(rows) > 0
 
 
-def _row(name, y, sites, insts):
-    r = block.Row(name, 0, y, "N", sites, 480)
-    r.insts = [block.RowInst(n, "X", x, w, fixed, "N") for n, x, w, fixed in insts]
-    return r
+def test_fillers_powered(blk):
+    # fillers come after the first global_connect: their supply pins must be on the rails
+    # before routing and in the netlists
+    _need(blk, "flow")
+    assert blk.flow.unpowered.get("routing") == 0, blk.flow.unpowered
+    assert blk.flow.unpowered.get("written") == 0, blk.flow.unpowered
 
 
-def _covered(rows, fills) -> bool:
-    for r in rows:
-        used = [0] * r.sites
-        for i in r.insts:
-            for k in range(i.x, i.x + i.w):
-                used[k] += 1
-        for fr, x, w in fills:
-            if fr is r:
-                for k in range(x, x + w):
-                    used[k] += 1
-        if any(u != 1 for u in used):
-            return False
-    return True
-
-
-def test_gap_plan_even_fillers():
-    # two odd gaps in one segment, and two rows whose segments each have odd free space
-    a = _row("A", 0, 12, [("ta", 0, 2, True), ("i1", 3, 3, False), ("i2", 7, 3, False),
-                          ("tb", 10, 2, True)])
-    b = _row("B", 4070, 12, [("tc", 0, 2, True), ("i3", 4, 3, False), ("td", 10, 2, True)])
-    c = _row("C", 8140, 12, [("te", 0, 2, True), ("tf", 10, 2, True), ("i4", 2, 3, False)])
-    c.insts.sort(key=lambda i: i.x)
-    moved, fills, problems = block.plan_rows([a, b, c], [2])
-    assert problems == []
-    assert all(w == 2 for _, _, w in fills)
-    for inst, row in moved:                 # rows as the flow will see them after the moves
-        for r in (a, b, c):
-            if inst in r.insts and r is not row:
-                r.insts.remove(inst)
-        if inst not in row.insts:
-            row.insts.append(inst)
-    assert _covered([a, b, c], fills)
-
-
-def test_gap_plan_twin():
-    # odd free space and no other segment to trade with: reported, not hidden
-    a = _row("A", 0, 10, [("ta", 0, 2, True), ("i1", 2, 3, False), ("tb", 8, 2, True)])
-    moved, fills, problems = block.plan_rows([a], [2])
-    assert problems
+def test_fillers_powered_twin(blk):
+    # the same count right after filler_placement, before global_connect
+    _need(blk, "flow")
+    assert blk.flow.unpowered.get("filled", 0) > 0, blk.flow.unpowered
 
 
 def test_detailed_route_violations(blk):
@@ -277,3 +245,45 @@ def test_sta_slew_twin(blk, tmp_path):
                      tmp_path)
     assert r.ran, r.why
     assert all(t.max_slew_violations > 0 for t in r.corners.values()), r.corners
+
+
+# ---- the block's own verdict (kisym block prints summary() and exits 0 only when ok) ----------
+
+def test_block_ok(blk):
+    assert blk.ok, blk.summary()
+    assert len(blk.summary().splitlines()) >= len(blk.gates()) + 1
+
+
+def _past(blk, what: str):
+    """A copy of the result with one figure just past its limit."""
+    b = copy.deepcopy(blk)
+    c0 = CORNERS[0]
+    if what == "drt":
+        b.flow.drt_violations = LIMITS["drt_violations"] + 1
+    elif what == "drt_check":
+        b.drt_check.violations = LIMITS["drt_violations"] + 1
+    elif what == "uncovered":
+        b.uncovered_sites = 1
+    elif what == "unpowered":
+        b.flow.unpowered["written"] = 1
+    elif what == "missing":
+        b.instances.pop(cells.names()[-1])
+    elif what in DECKS:
+        b.drc[what].count = LIMITS["drc_errors"] + 1
+    elif what == "lvs":
+        b.lvs.match = False
+    elif what in ("setup_slack", "hold_slack"):
+        setattr(b.sta.corners[c0], what, -0.001)
+    else:
+        setattr(b.sta.corners[c0], what, 1)
+    return b
+
+
+@pytest.mark.parametrize("what", ["drt", "drt_check", "uncovered", "unpowered", "missing",
+                                  *DECKS, "lvs", "setup_slack", "hold_slack",
+                                  "max_slew_violations", "max_cap_violations", "unannotated"])
+def test_block_ok_twin(blk, what):
+    _need(blk, "lvs", "sta")
+    b = _past(blk, what)
+    assert not b.ok
+    assert "FAIL" in b.summary()

@@ -51,8 +51,9 @@ def meas(gds_dir, root):
 @pytest.fixture(scope="module")
 def ctx(gds_dir, root, meas):
     areas, ports = {}, {}
-    for c in libcheck.CELLS:
-        areas[c] = libcheck.gds_area(gds_dir / f"{c}.gds", c)
+    for gds in sorted(gds_dir.glob("*.gds")):        # every cell the generator built
+        c = gds.stem
+        areas[c] = libcheck.gds_area(gds, c)
         ports[c] = session.extracted(gds_dir, c, root).ports
     return {"areas": areas, "ports": ports}
 

@@ -82,6 +82,9 @@ class FlowResult:
     steps: dict[str, float] = field(default_factory=dict)
     seconds: float = 0.0
     errors: list[str] = field(default_factory=list)   # [ERROR ...] lines of the log
+    # stage -> instance supply pins on no net ('filled': after filler_placement, before
+    # global_connect; 'routing' and 'written': after it, before routing / the netlists)
+    unpowered: dict[str, int] = field(default_factory=dict)
 
 
 def flow(config: Path, run_dir: Path, top: str, corners: list[str], threads: int = 2,
@@ -89,7 +92,7 @@ def flow(config: Path, run_dir: Path, top: str, corners: list[str], threads: int
     """Run flow/block.tcl with config.tcl; outputs land in run_dir (cfg(out) must be run_dir)."""
     run_dir = Path(run_dir)
     log = run_dir / "openroad.log"
-    for stale in ("steps.log", "rcx_pairs.log", "drt_count.txt"):
+    for stale in ("steps.log", "rcx_pairs.log", "drt_count.txt", "unpowered.log"):
         (run_dir / stale).unlink(missing_ok=True)
     code, secs = run_tool(["openroad", "-no_init", "-exit", "-threads", str(threads),
                            str(script)], run_dir, log, env={"KISYM_CONFIG": str(config)})
@@ -103,6 +106,12 @@ def flow(config: Path, run_dir: Path, top: str, corners: list[str], threads: int
         for line in pl.read_text().splitlines():
             c, f = line.split(None, 1)
             pairs[c] = f.strip()
+    unpowered = {}
+    up = run_dir / "unpowered.log"
+    if up.is_file():
+        for line in up.read_text().splitlines():
+            stage, n = line.split()
+            unpowered[stage] = int(n)
     spef = {c: run_dir / f"{top}.{c}.spef" for c in corners}
     ran = code == 0 and drvs is not None and all(p.is_file() for p in spef.values())
     return FlowResult(ran=ran, why="" if ran else f"openroad exit {code}: see {log}",
@@ -110,7 +119,7 @@ def flow(config: Path, run_dir: Path, top: str, corners: list[str], threads: int
                       def_file=run_dir / f"{top}.def", odb=run_dir / f"{top}.odb", netlist=run_dir / f"{top}.v",
                       sta_netlist=run_dir / f"{top}.sta.v", spef=spef, rc_pairs=pairs,
                       log=log, steps=_steps(run_dir / "steps.log"), seconds=secs,
-                      errors=errors)
+                      errors=errors, unpowered=unpowered)
 
 
 @dataclass

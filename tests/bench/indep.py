@@ -15,7 +15,8 @@ What it measures (the definitions the Liberty header and the characterizer's doc
 - internal energy per output edge: vdd times the charge drawn from VPWR (+VPB, one source)
   over the edge and its settling, less C_load * vdd^2 when the output rose (that charge went
   into the external load, and the STA tool adds the load's switching energy itself);
-- leakage per input state: vdd times the DC current out of VPWR (+VPB), input held at a rail.
+- leakage per input state: vdd times the DC current out of VPWR (+VPB), input held at a rail,
+  at a gmin far below the default (see header()).
 """
 from __future__ import annotations
 
@@ -70,6 +71,10 @@ def header(c: Corner, netlists: list[Path], title: str) -> list[str]:
     out = [f"* {title}", ".option num_threads=1",
            # tighter than the default: 50 % crossings hold to well under 1 ps
            ".option reltol=1e-4", ".option klu", ".option seed=1",
+           # the default gmin (1e-12 S) across each reverse-biased junction alone draws
+           # 3.3 pA at 3.3 V, more than the devices leak; leakage stops moving below 1e-18
+           # (checked down to 1e-21, equal to 6 digits), and the timing does not notice it
+           ".option gmin=1e-21",
            f".lib {lib} {c.process}", f".temp {c.temp:g}"]
     return out + [f".include {Path(n).resolve()}" for n in netlists]
 

@@ -7,7 +7,6 @@ bench measured, a condition with spec.yaml, the area with the GDS.
 """
 from __future__ import annotations
 
-import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -16,17 +15,18 @@ from kisym import spec
 
 from . import indep, libread
 
-# The cells the bench knows how to drive: input pins, output pins, and which pins are power.
+# The logic cells the bench knows how to drive: input pins, output pins.  A cell with no
+# signal pin at all (TAP, FILL) is a physical cell: area, pg_pins and dont_use only.
 CELLS = {
     "INV010": {"inputs": ["A"], "outputs": ["Y"]},
-    "TAP": {"inputs": [], "outputs": []},
 }
+PHYSICAL = {"inputs": [], "outputs": []}
 PG_TYPES = {"VPWR": "primary_power", "VGND": "primary_ground", "VPB": "nwell", "VNB": "pwell"}
 TIMING_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 POWER_TABLES = ("rise_power", "fall_power")
 # Attributes that carry no figure or condition (free text, bookkeeping).
 INFORMATIONAL = {"comment", "revision", "cell_footprint", "tree_type", "nom_process",
-                 "process", "dont_touch"}
+                 "process"}
 
 
 @dataclass
@@ -236,9 +236,9 @@ class _Walker:
             else:
                 self.bad("unchecked", f"library group {g.kind}", g.args, "a rule")
         names = [g.args[0] for g in lib.all("cell")]
-        for cname in self.meas:
+        for cname in sorted(set(self.meas) | set(self.areas)):
             if cname not in names:
-                self.bad("cell", "library", names, f"a cell {cname}")
+                self.bad("cell", "library", names, f"a cell {cname} (built or measured)")
 
     def _unit_ok(self, n, val):
         try:
@@ -273,10 +273,13 @@ class _Walker:
     def cell(self, g):
         name = g.args[0]
         where = f"{self.c.name} {name}"
-        if name not in CELLS:
-            self.bad("cell", where, name, f"a cell the bench knows ({sorted(CELLS)})")
+        if name in CELLS:
+            info = CELLS[name]
+        elif not g.all("pin"):
+            info = PHYSICAL
+        else:
+            self.bad("cell", where, name, f"a logic cell the bench knows ({sorted(CELLS)})")
             return
-        info = CELLS[name]
         m = self.meas.get(name)
         logic = bool(info["outputs"])
         if logic and m is None:
@@ -294,8 +297,9 @@ class _Walker:
             elif n == "cell_leakage_power" and logic:
                 mean = sum(m.leakage.values()) / len(m.leakage)
                 self.close(n, where, float(val) * self.punit, mean, abs_=0.0)
-            elif n == "dont_use":
-                # a cell with no logic must be kept away from synthesis; a logic cell must not
+            elif n in ("dont_use", "dont_touch"):
+                # a cell with no logic is kept away from synthesis and the resizer; a logic
+                # cell is not
                 self.eq(n, where, val, "false" if logic else "true")
             elif n in INFORMATIONAL:
                 pass
@@ -481,8 +485,10 @@ class _Walker:
         for a in p.attrs:
             if a.name != "related_pin":
                 self.bad("unchecked", f"{w} internal_power {a.name}", a.values, "a rule")
-        # energies near zero: 5 % of the load's switching energy at the figure load is the floor
-        floor = self.t["rel"] * float(self.ch["figure_load"]) * self.c.vdd ** 2
+        # energies pass through zero, where 5 % of the value means nothing: the floor is 5 % of
+        # the switching energy of the smallest table load (0.5 fJ at 1 fF, 3.3 V; the bench and
+        # the characterizer agree to about 0.08 fJ)
+        floor = self.t["rel"] * min(float(x) for x in self.ch["loads"]) * self.c.vdd ** 2
         for kind in POWER_TABLES:
             grps = p.all(kind)
             if len(grps) != 1:
@@ -523,8 +529,9 @@ def check(text: str, corner: indep.Corner, measured: dict, areas: dict | None = 
           ports: dict | None = None) -> list[Finding]:
     """Every entry of the Liberty `text` for `corner`.
 
-    measured: cell -> indep.Measured (logic cells); areas: cell -> um^2 of the built GDS;
-    ports: cell -> ports of its extracted netlist.  Returns the findings (empty: all agree)."""
+    measured: cell -> indep.Measured (logic cells); areas: cell -> um^2 of each built GDS
+    (every built cell must be in the file); ports: cell -> ports of its extracted netlist.
+    Returns the findings (empty: all agree)."""
     try:
         lib = libread.parse(text)
     except (ValueError, IndexError) as e:

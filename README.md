@@ -17,7 +17,7 @@ On a fresh machine of this kind (the EDA tools are on PATH, the kit in `$PDK_ROO
   sign-off suite (`pytest tests`).  `.ci/run` calls exactly this command after installing what
   it needs, and prints `GAPS.md`.
 
-The only packages fetched are `gdstk`, `PyYAML` and `pytest` from PyPI, and Debian's `make`.
+The only packages fetched are `gdstk`, `PyYAML`, `klayout` (the Python module, for the XOR) and `pytest` from PyPI, and Debian's `make`.
 
 ## How a cell is made
 
