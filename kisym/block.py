@@ -338,7 +338,8 @@ class BlockResult:
                    and tm.hold_slack is not None and tm.hold_slack >= 0
                    and tm.unannotated == 0 and tm.max_slew_violations == 0
                    and tm.max_cap_violations == 0)
-            out.append((f"slack {corner}", f"setup {_ns(tm.setup_slack)}, hold {_ns(tm.hold_slack)};"
+            out.append((f"slack {corner}",
+                        f"setup {_ns(tm.setup_slack)}, hold {_ns(tm.hold_slack)};"
                         f" slew/cap violators {tm.max_slew_violations}/{tm.max_cap_violations};"
                         f" drivers without SPEF {tm.unannotated}", met))
         return out
@@ -356,7 +357,7 @@ class BlockResult:
         lines = [head]
         lines += [f"  {'ok  ' if met else 'FAIL'} {name}: {text}"
                   for name, text, met in self.gates()]
-        steps = ", ".join(f"{k} {v:.1f}" for k, v in self.seconds.items())
+        steps = ", ".join(f"{k} {v:.2f}" for k, v in self.seconds.items())
         lines.append(f"  time (s): {steps}")
         lines.append(f"  run folder: {self.run_dir}")
         return "\n".join(lines)

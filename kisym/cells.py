@@ -220,7 +220,8 @@ class _Translator:
 
     def _mcon(self, o, pins):
         (x, y), = o.args
-        P.via_stack(self.s, self.X(x), self.Y(y, o.line), "met1", o.line)
+        # the pin stripe joins this pad: the merged shape carries the minimum area
+        P.via_stack(self.s, self.X(x), self.Y(y, o.line), "met1", tag=o.line, min_area=False)
 
     # pins on tracks (paper, section 2.4) ---------------------------------------------------
     def _tracks(self, v: float, sfx: str | None, line) -> list[float]:

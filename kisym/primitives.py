@@ -105,18 +105,59 @@ def poly_contact(s: Shapes, x: float, y: float, tag=0) -> None:
           x + c / 2 + R["licon.15"], y + c / 2 + R["licon.15"], tag)
 
 
-def via_stack(s: Shapes, x: float, y: float, top: str = "met1", tag=0) -> Rect:
-    """li1 -> mcon -> met1 (-> via -> met2); returns the top metal's pad."""
-    c = R["ct.1"]
-    s.add("li1", x - c / 2, y - c / 2 - R["li.5"], x + c / 2, y + c / 2 + R["li.5"], tag)
-    s.add("mcon", x - c / 2, y - c / 2, x + c / 2, y + c / 2, tag)
-    pad = s.add("met1", x - c / 2 - R["m1.4"], y - c / 2 - R["m1.5"],
-                x + c / 2 + R["m1.4"], y + c / 2 + R["m1.5"], tag)
-    if top == "met2":
-        v = R["via.1a"]
-        s.add("via", x - v / 2, y - v / 2, x + v / 2, y + v / 2, tag)
-        pad = s.add("met2", x - v / 2 - R["via.4a"], y - v / 2 - R["via.5a"],
-                    x + v / 2 + R["via.4a"], y + v / 2 + R["via.5a"], tag)
+def _cut(s: Shapes, layer, x, y, size, tag):
+    s.add(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2, tag)
+
+
+def _pad(s: Shapes, layer, x, y, size, enc, enc_dir, tag) -> Rect:
+    # enclosure ``enc`` across, ``enc_dir`` along y: the one-direction rules of the kit
+    return s.add(layer, x - size / 2 - enc, y - size / 2 - enc_dir, x + size / 2 + enc,
+                 y + size / 2 + enc_dir, tag)
+
+
+# (cut, its size, pad below: (layer, enclosure, enclosure along y), pad above: (...))
+_STACK = [
+    ("licon", "licon.1", None, ("li1", 0.0, "li.5")),
+    ("mcon", "ct.1", ("li1", 0.0, "li.5"), ("met1", "m1.4", "m1.5")),
+    ("via", "via.1a", ("met1", "via.4a", "via.5a"), ("met2", "m2.4", "m2.5")),
+    ("via2", "via2.1a", ("met2", "via2.4", "via2.4a"), ("met3", "m3.4", "m3.4")),
+]
+_ORDER = ["poly", "li1", "met1", "met2", "met3"]
+
+
+def _v(k):
+    return R[k] if isinstance(k, str) else k
+
+
+MIN_AREA = {"met1": "m1.6", "met2": "m2.6", "met3": "m3.6"}
+
+
+def via_stack(s: Shapes, x: float, y: float, top: str = "met1", bottom: str = "li1", tag=0,
+              min_area: bool = True) -> Rect:
+    """A stack of cuts from ``bottom`` (poly or li1) up to ``top`` (met1, met2 or met3), each
+    metal padded with its kit enclosure; returns the top metal's pad.  A poly bottom is a full
+    poly contact (licon with its poly pad and npc)."""
+    lo, hi = _ORDER.index(bottom), _ORDER.index(top)
+    if not lo < hi:
+        raise ValueError(f"via stack {bottom} -> {top}")
+    pad = None
+    for cut, size, below, above in _STACK[lo:hi]:
+        if cut == "licon":
+            poly_contact(s, x, y, tag)
+            pad = [r for r in s.rects if r.layer == "li1"][-1]
+            continue
+        c = R[size]
+        _cut(s, cut, x, y, c, tag)
+        _pad(s, below[0], x, y, c, _v(below[1]), _v(below[2]), tag)
+        pad = _pad(s, above[0], x, y, c, _v(above[1]), _v(above[2]), tag)
+    if min_area:
+        # a lone stack's top pad grows along y to the layer's minimum area; a caller whose pad
+        # joins a wire (a pin stripe) passes min_area=False, the merged shape being the one
+        # the rule sees
+        need = R[MIN_AREA[top]] / (pad.x1 - pad.x0)
+        if need > pad.y1 - pad.y0:
+            grow = snap((need - (pad.y1 - pad.y0)) / 2 + R["grid"] / 2)
+            pad = s.add(top, pad.x0, pad.y0 - grow, pad.x1, pad.y1 + grow, tag)
     return pad
 
 

@@ -127,16 +127,17 @@ def test_resim_gate_twins(meas, ctx, corner, side):
             assert bool(hits) is caught, (point, kind, m, value, hits)
 
 
-@pytest.mark.parametrize("m,off,ok", [(0.010, 0.0022, False), (0.010, 0.0018, True),
-                                      (0.010, -0.0022, False), (0.010, -0.0018, True),
-                                      (0.200, 0.011, False), (0.200, 0.009, True),
-                                      (0.200, -0.011, False), (0.200, -0.009, True)])
-def test_resim_gate_function(m, off, ok):
-    """The gate itself: 2 ps governs a 10 ps delay, 5 % a 200 ps one (spec resim_abs,
-    resim_rel)."""
+@pytest.mark.parametrize("scale", [0.25, 4.0])
+@pytest.mark.parametrize("frac,ok", [(1.1, False), (0.9, True), (-1.1, False), (-0.9, True)])
+def test_resim_gate_function(scale, frac, ok):
+    """The gate itself, on both of its limits: for a delay a quarter of resim_abs/resim_rel
+    the absolute floor governs, for four times that the relative limit does; 10 % past the
+    governing limit fails, 10 % inside passes, on each side."""
     t = libcheck.tol()
-    assert (t["rel"], t["abs"]) == (0.05, 0.002), "the cases above are written for 5 % / 2 ps"
-    assert indep.within(m, m + off, t["rel"], t["abs"]) is ok
+    m = scale * t["abs"] / t["rel"]
+    limit = max(t["rel"] * m, t["abs"])
+    assert (limit == t["abs"]) is (scale < 1)
+    assert indep.within(m, m + frac * limit, t["rel"], t["abs"]) is ok
 
 
 # ------------------------------------------------------------------ R8.9: every entry
@@ -175,6 +176,9 @@ def _mutations():
         ("internal_power_x2", lambda t: MU.scale_power(t, CELL, 2.0), {"rise_power", "fall_power"}),
         ("leakage_x2", lambda t: MU.scale_leakage(t, CELL, 2.0),
          {"leakage_power", "cell_leakage_power"}),
+        # the walk itself: an entry type with no rule, and a built cell left out
+        ("unknown_entry", lambda t: MU.add_entry(t, CELL, "drive_strength : 2;"), {"unchecked"}),
+        ("tap_cell_missing", lambda t: MU.drop_cell(t, "TAP"), {"cell"}),
     ]
     return out
 

@@ -129,3 +129,16 @@ def scale_leakage(text: str, cell: str, factor: float) -> str:
     if a:
         edits.append((a.span, _fmt(float(a.values[0]) * factor)))
     return _apply(text, edits)
+
+
+def drop_cell(text: str, cell: str) -> str:
+    """The whole cell group removed."""
+    g = libread.cell(libread.parse(text), cell)
+    return _apply(text, [(g.span, "")])
+
+
+def add_entry(text: str, cell: str, line: str) -> str:
+    """An attribute the checker has no rule for, written into the cell group."""
+    g = libread.cell(libread.parse(text), cell)
+    brace = text.index("{", g.span[0]) + 1
+    return _apply(text, [((brace, brace), "\n        " + line)])
