@@ -53,35 +53,33 @@ def cut_spacing(src: Path, dst: Path, cell: str, layer: str, rule: float, short:
     return round(bx0 - new_edge, 3)
 
 
-def remove_gate_contact(src: Path, dst: Path, cell: str) -> int:
-    """Remove the licons that sit inside npc: the poly contacts, each the only contact of its
-    gate node.  Returns how many were removed."""
+def _remove_licons(src: Path, dst: Path, cell: str, where) -> int:
+    """Remove the licons whose centre satisfies ``where(centre, top_cell)``; returns how many."""
     lib, top = _load(src, cell)
-    npc = [p for p in top.polygons if (p.layer, p.datatype) == LAYERS["npc"]]
     gone = 0
     for p in list(top.polygons):
-        if (p.layer, p.datatype) != LAYERS["licon"]:
-            continue
-        c = [sum(v) / len(p.points) for v in zip(*p.points)]
-        if any(gdstk.inside([tuple(c)], n)[0] for n in npc):
-            top.remove(p)
-            gone += 1
+        if (p.layer, p.datatype) == LAYERS["licon"]:
+            c = tuple(sum(v) / len(p.points) for v in zip(*p.points))
+            if where(c, top):
+                top.remove(p)
+                gone += 1
     lib.write_gds(str(dst))
     return gone
+
+
+def _inside(layer: str):
+    def test(c, top):
+        return any(gdstk.inside([c], p)[0] for p in top.polygons
+                   if (p.layer, p.datatype) == LAYERS[layer])
+    return test
+
+
+def remove_gate_contact(src: Path, dst: Path, cell: str) -> int:
+    """Remove the licons inside npc: the poly contacts, each the only contact of its gate."""
+    return _remove_licons(src, dst, cell, _inside("npc"))
 
 
 def remove_tap_contacts(src: Path, dst: Path, cell: str, kind: str = "nwell") -> int:
     """Remove the licons of the tap inside (kind='nwell') or outside the nwell."""
-    lib, top = _load(src, cell)
-    nw = [p for p in top.polygons if (p.layer, p.datatype) == LAYERS["nwell"]]
-    gone = 0
-    for p in list(top.polygons):
-        if (p.layer, p.datatype) != LAYERS["licon"]:
-            continue
-        c = tuple(sum(v) / len(p.points) for v in zip(*p.points))
-        inside = any(gdstk.inside([c], n)[0] for n in nw)
-        if inside == (kind == "nwell"):
-            top.remove(p)
-            gone += 1
-    lib.write_gds(str(dst))
-    return gone
+    inside = _inside("nwell")
+    return _remove_licons(src, dst, cell, lambda c, top: inside(c, top) == (kind == "nwell"))

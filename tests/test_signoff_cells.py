@@ -89,30 +89,29 @@ def test_lvs(cell, gds_dir, run_dir):
 
 # ---- damaged copies: each must be caught --------------------------------------------------
 
-def test_twin_spacing_5nm_short_is_caught(gds_dir, run_dir):
+def _spacing_cut(gds_dir: Path, run_dir: Path, short: float) -> tuple[Path, float]:
+    """TAP|INV010|TAP with INV010's closest met1 pair brought to m1.2 - short."""
     from kisym.rules import RULES
-    bad = run_dir / "bad" / "INV010.gds"
-    bad.parent.mkdir()
+    d = run_dir / "cut"
+    d.mkdir()
     for n in C.names():
         if n != "INV010":
-            (bad.parent / f"{n}.gds").write_bytes((gds_dir / f"{n}.gds").read_bytes())
-    gap = damage.cut_spacing(gds_dir / "INV010.gds", bad, "INV010", "met1", RULES["m1.2"])
-    assert gap == pytest.approx(RULES["m1.2"] - 0.005)
-    gds = abut.write(abut.between_taps("INV010"), bad.parent, run_dir / "T.gds", top="T_INV010")
+            (d / f"{n}.gds").write_bytes((gds_dir / f"{n}.gds").read_bytes())
+    gap = damage.cut_spacing(gds_dir / "INV010.gds", d / "INV010.gds", "INV010", "met1",
+                             RULES["m1.2"], short=short)
+    assert gap == pytest.approx(RULES["m1.2"] - short)
+    return abut.write(abut.between_taps("INV010"), d, run_dir / "T.gds", top="T_INV010"), gap
+
+
+def test_twin_spacing_5nm_short_is_caught(gds_dir, run_dir):
+    gds, gap = _spacing_cut(gds_dir, run_dir, 0.005)
     for deck in ("magic", "kit"):
         res = DECKS[deck](gds, "T_INV010", run_dir / deck)
         assert _count(res) > LIM["drc_errors"], f"{deck} missed a met1 spacing of {gap}"
 
 
 def test_twin_spacing_at_rule_passes(gds_dir, run_dir):
-    from kisym.rules import RULES
-    bad = run_dir / "ok" / "INV010.gds"
-    bad.parent.mkdir()
-    for n in C.names():
-        if n != "INV010":
-            (bad.parent / f"{n}.gds").write_bytes((gds_dir / f"{n}.gds").read_bytes())
-    damage.cut_spacing(gds_dir / "INV010.gds", bad, "INV010", "met1", RULES["m1.2"], short=0.0)
-    gds = abut.write(abut.between_taps("INV010"), bad.parent, run_dir / "T.gds", top="T_INV010")
+    gds, _ = _spacing_cut(gds_dir, run_dir, 0.0)
     for deck in ("magic", "kit"):
         res = DECKS[deck](gds, "T_INV010", run_dir / deck)
         assert _count(res) <= LIM["drc_errors"], res.by_rule
