@@ -26,7 +26,7 @@ def test_gaps_rows_are_figure_limit_measured():
 
 
 def test_no_skip_outside_gaps():
-    pat = re.compile(r"pytest\.skip|mark\.skip|skipif|xfail|unittest\.skip")
+    pat = re.compile(r"pytest\.skip|mark\.skip|skipif|xfail|unittest\.skip")  # only GAPS.md may list
     for f in (ROOT / "tests").rglob("*.py"):
         if f.name == "test_gaps.py":
             continue
