@@ -29,6 +29,8 @@ from pathlib import Path
 
 from kisym import kit, spec
 
+BENCH_STEP_PS = 2.0     # the bench's own transient step (see build_deck)
+
 _NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 _MEAS = re.compile(rf"^\s*([a-z_][a-z0-9_]*)\s*=\s*({_NUM})(?:\s|$)", re.I)
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
@@ -216,8 +218,9 @@ def cell_deck(netlist: Path, subckt: str, c: Corner, points: list[tuple[float, f
             if k == 0:
                 meas += [f".meas tran il_{e} FIND i(VP{n}) AT=0",
                          f".meas tran yl_{e} FIND v({y}) AT=0"]
-    step = ch["tran_step_ps"] / 5       # finer than the characterizer's own step
-    L += meas + [f".tran {step:g}p {tstop + 0.2e-9:.6e}", ".save " + " ".join(saves)]
+    # the bench's own step, set here and not from the characterizer's settings; with reltol
+    # 1e-4 it is converged (a 0.5 ps run moved no delay by more than 0.2 ps)
+    L += meas + [f".tran {BENCH_STEP_PS:g}p {tstop + 0.2e-9:.6e}", ".save " + " ".join(saves)]
     return Deck(L, Path(run_dir), f"{tag}_{subckt}_{c.name}")
 
 

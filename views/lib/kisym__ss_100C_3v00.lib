@@ -85,9 +85,9 @@ library ("kisym__ss_100C_3v00") {
             direction : "input";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.0049004;
-            rise_capacitance : 0.00490035;
-            fall_capacitance : 0.0049004;
+            capacitance : 0.00490056;
+            rise_capacitance : 0.00490056;
+            fall_capacitance : 0.00490026;
         }
         pin ("Y") {
             direction : "output";
@@ -102,20 +102,20 @@ library ("kisym__ss_100C_3v00") {
                 rise_power ("pwr_5x5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
                     index_2 ("0.001, 0.005, 0.01, 0.03, 0.08");
-                    values ("0.037235, 0.0386826, 0.0393694, 0.0400838, 0.0403692", \
-                            "0.0366524, 0.037859, 0.0386623, 0.0397117, 0.0402052", \
-                            "0.0382721, 0.0380976, 0.0382996, 0.0391316, 0.0398587", \
-                            "0.0465788, 0.0444804, 0.0431082, 0.0412564, 0.0406093", \
-                            "0.0703291, 0.0657755, 0.0620646, 0.0545162, 0.0481416");
+                    values ("0.0371869, 0.0386483, 0.039345, 0.0400699, 0.0403588", \
+                            "0.0366292, 0.037835, 0.0386443, 0.0397033, 0.0401981", \
+                            "0.0382592, 0.038084, 0.0382876, 0.0391212, 0.0398483", \
+                            "0.0465762, 0.0444777, 0.0431041, 0.041249, 0.040601", \
+                            "0.0703264, 0.0657738, 0.062062, 0.0545112, 0.0481376");
                 }
                 fall_power ("pwr_5x5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
                     index_2 ("0.001, 0.005, 0.01, 0.03, 0.08");
-                    values ("-0.00757107, -0.00619202, -0.00556656, -0.00494168, -0.00470089", \
-                            "-0.00841819, -0.00704632, -0.00623744, -0.00526784, -0.0048413", \
-                            "-0.00759045, -0.00735156, -0.00688273, -0.00583887, -0.00514021", \
-                            "0.000143656, -0.00182387, -0.00295061, -0.00417706, -0.00449804", \
-                            "0.0236651, 0.0189131, 0.0150749, 0.00779687, 0.0022091");
+                    values ("-0.00762784, -0.00622731, -0.00559205, -0.00495465, -0.00470971", \
+                            "-0.00844649, -0.0070703, -0.00625631, -0.00527574, -0.00484572", \
+                            "-0.00760252, -0.0073621, -0.00689184, -0.00584156, -0.00514196", \
+                            "0.000144931, -0.00182366, -0.00295389, -0.00418006, -0.00449859", \
+                            "0.0236665, 0.0189197, 0.0150789, 0.00779831, 0.00220962");
                 }
             }
             timing () {
@@ -125,38 +125,38 @@ library ("kisym__ss_100C_3v00") {
                 cell_rise ("del_5x5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
                     index_2 ("0.001, 0.005, 0.01, 0.03, 0.08");
-                    values ("0.0684057, 0.113602, 0.167581, 0.378896, 0.90367", \
-                            "0.0805074, 0.124997, 0.179167, 0.391149, 0.916352", \
-                            "0.11868, 0.176282, 0.230386, 0.441706, 0.967356", \
-                            "0.175347, 0.258831, 0.340982, 0.575508, 1.09819", \
-                            "0.270659, 0.390115, 0.505029, 0.846123, 1.424");
+                    values ("0.0683733, 0.113713, 0.167745, 0.379101, 0.903907", \
+                            "0.0803804, 0.125004, 0.179212, 0.391235, 0.916471", \
+                            "0.118688, 0.176278, 0.230364, 0.441721, 0.967388", \
+                            "0.175363, 0.258853, 0.341001, 0.575505, 1.0982", \
+                            "0.270696, 0.390143, 0.505031, 0.846132, 1.424");
                 }
                 rise_transition ("del_5x5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
                     index_2 ("0.001, 0.005, 0.01, 0.03, 0.08");
-                    values ("0.0846424, 0.176267, 0.291065, 0.750446, 1.89912", \
-                            "0.0902946, 0.176416, 0.291058, 0.750433, 1.89911", \
-                            "0.144734, 0.21646, 0.31736, 0.753724, 1.89912", \
-                            "0.232906, 0.337486, 0.437075, 0.832632, 1.91579", \
-                            "0.412553, 0.546118, 0.685662, 1.11465, 2.11032");
+                    values ("0.0845232, 0.176179, 0.290973, 0.750404, 1.8991", \
+                            "0.0898624, 0.17628, 0.290974, 0.750404, 1.8991", \
+                            "0.144321, 0.216207, 0.317125, 0.753582, 1.8991", \
+                            "0.232581, 0.337135, 0.436891, 0.832508, 1.91575", \
+                            "0.412281, 0.545884, 0.685467, 1.11453, 2.11028");
                 }
                 cell_fall ("del_5x5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
                     index_2 ("0.001, 0.005, 0.01, 0.03, 0.08");
-                    values ("0.0630617, 0.102345, 0.149215, 0.332813, 0.789062", \
-                            "0.0729685, 0.112151, 0.159317, 0.34356, 0.800163", \
-                            "0.0975718, 0.152559, 0.203529, 0.387681, 0.844727", \
-                            "0.120527, 0.201448, 0.280073, 0.504221, 0.958883", \
-                            "0.132272, 0.250089, 0.362913, 0.691348, 1.24354");
+                    values ("0.063056, 0.102448, 0.149357, 0.333001, 0.78927", \
+                            "0.0729155, 0.11215, 0.159364, 0.343644, 0.800263", \
+                            "0.0975819, 0.152607, 0.203534, 0.387707, 0.844766", \
+                            "0.120666, 0.201532, 0.28014, 0.504231, 0.95889", \
+                            "0.132379, 0.250158, 0.362957, 0.691379, 1.24355");
                 }
                 fall_transition ("del_5x5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
                     index_2 ("0.001, 0.005, 0.01, 0.03, 0.08");
-                    values ("0.0645152, 0.13639, 0.226832, 0.589185, 1.49527", \
-                            "0.070306, 0.137767, 0.226871, 0.58919, 1.49527", \
-                            "0.120568, 0.179933, 0.257053, 0.595929, 1.49527", \
-                            "0.214096, 0.300827, 0.387564, 0.687808, 1.52452", \
-                            "0.40721, 0.527209, 0.643702, 1.00438, 1.75522");
+                    values ("0.0639199, 0.136193, 0.226731, 0.589125, 1.49526", \
+                            "0.069656, 0.137283, 0.226726, 0.589127, 1.49526", \
+                            "0.119648, 0.179502, 0.256742, 0.595776, 1.49526", \
+                            "0.213717, 0.300405, 0.387384, 0.687719, 1.52449", \
+                            "0.406934, 0.527051, 0.643595, 1.00427, 1.75518");
                 }
             }
         }

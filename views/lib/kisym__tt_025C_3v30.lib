@@ -85,9 +85,9 @@ library ("kisym__tt_025C_3v30") {
             direction : "input";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.00498745;
-            rise_capacitance : 0.00498705;
-            fall_capacitance : 0.00498745;
+            capacitance : 0.00498772;
+            rise_capacitance : 0.00498772;
+            fall_capacitance : 0.00498693;
         }
         pin ("Y") {
             direction : "output";
@@ -102,20 +102,20 @@ library ("kisym__tt_025C_3v30") {
                 rise_power ("pwr_5x5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
                     index_2 ("0.001, 0.005, 0.01, 0.03, 0.08");
-                    values ("0.0445024, 0.0462717, 0.0472899, 0.0484902, 0.0490136", \
-                            "0.0445007, 0.0455009, 0.0464213, 0.0479185, 0.048741", \
-                            "0.0496262, 0.0484123, 0.0479028, 0.0479149, 0.0485119", \
-                            "0.0676764, 0.0637357, 0.0607897, 0.0555189, 0.0521045", \
-                            "0.115638, 0.108519, 0.102219, 0.0879773, 0.0733602");
+                    values ("0.0444439, 0.0462184, 0.0472479, 0.0484678, 0.0490007", \
+                            "0.0444628, 0.0454649, 0.0463897, 0.0479001, 0.0487322", \
+                            "0.0496102, 0.0483932, 0.0478849, 0.0479002, 0.0485004", \
+                            "0.0676697, 0.0637305, 0.0607851, 0.0555096, 0.0520957", \
+                            "0.115634, 0.108518, 0.102218, 0.0879764, 0.0733518");
                 }
                 fall_power ("pwr_5x5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
                     index_2 ("0.001, 0.005, 0.01, 0.03, 0.08");
-                    values ("-0.0104688, -0.00874627, -0.00787324, -0.00693335, -0.00655048", \
-                            "-0.0109584, -0.00960391, -0.00865272, -0.0073651, -0.00674331", \
-                            "-0.00704362, -0.00781162, -0.00789902, -0.00741313, -0.00685517", \
-                            "0.0102274, 0.00605803, 0.00319386, -0.00119637, -0.00378635", \
-                            "0.057757, 0.0498967, 0.0429223, 0.0279928, 0.0146011");
+                    values ("-0.0105468, -0.00880525, -0.00791644, -0.00695513, -0.00655952", \
+                            "-0.0110137, -0.0096481, -0.0086871, -0.00738225, -0.00675062", \
+                            "-0.00705978, -0.00782728, -0.0079134, -0.00742205, -0.00685869", \
+                            "0.0102253, 0.00605706, 0.00319034, -0.00120117, -0.00378867", \
+                            "0.0577575, 0.0499047, 0.0429298, 0.0279931, 0.0145996");
                 }
             }
             timing () {
@@ -125,38 +125,38 @@ library ("kisym__tt_025C_3v30") {
                 cell_rise ("del_5x5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
                     index_2 ("0.001, 0.005, 0.01, 0.03, 0.08");
-                    values ("0.0534589, 0.087494, 0.128462, 0.288256, 0.68425", \
-                            "0.0661952, 0.0991532, 0.139909, 0.300039, 0.696414", \
-                            "0.0989429, 0.146525, 0.191961, 0.349918, 0.745886", \
-                            "0.157251, 0.223523, 0.288798, 0.483857, 0.875164", \
-                            "0.262219, 0.358996, 0.450994, 0.721476, 1.20023");
+                    values ("0.0533971, 0.0875871, 0.128591, 0.288442, 0.684464", \
+                            "0.0661692, 0.0991346, 0.139929, 0.30011, 0.696514", \
+                            "0.0989588, 0.14653, 0.191946, 0.349918, 0.745908", \
+                            "0.157308, 0.223543, 0.288813, 0.483857, 0.875168", \
+                            "0.262253, 0.359027, 0.451017, 0.721476, 1.20022");
                 }
                 rise_transition ("del_5x5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
                     index_2 ("0.001, 0.005, 0.01, 0.03, 0.08");
-                    values ("0.06235, 0.131047, 0.216986, 0.561682, 1.42348", \
-                            "0.0729343, 0.135092, 0.217487, 0.561676, 1.42348", \
-                            "0.121815, 0.179369, 0.252642, 0.572191, 1.42346", \
-                            "0.202254, 0.284339, 0.370866, 0.663804, 1.45971", \
-                            "0.376758, 0.481722, 0.588834, 0.942083, 1.68079");
+                    values ("0.0621103, 0.130819, 0.216943, 0.561622, 1.42345", \
+                            "0.0726321, 0.134552, 0.217303, 0.561621, 1.42345", \
+                            "0.121225, 0.178923, 0.252457, 0.572031, 1.42345", \
+                            "0.201682, 0.28402, 0.370664, 0.663679, 1.45965", \
+                            "0.376561, 0.48153, 0.588625, 0.942025, 1.68075");
                 }
                 cell_fall ("del_5x5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
                     index_2 ("0.001, 0.005, 0.01, 0.03, 0.08");
-                    values ("0.0476849, 0.0765591, 0.111152, 0.246183, 0.581335", \
-                            "0.05634, 0.0857279, 0.120343, 0.255756, 0.591178", \
-                            "0.0688268, 0.1146, 0.158802, 0.295861, 0.631081", \
-                            "0.0736526, 0.140209, 0.204434, 0.393788, 0.73502", \
-                            "0.0502638, 0.146752, 0.239304, 0.507827, 0.973488");
+                    values ("0.0476581, 0.0766642, 0.11126, 0.246347, 0.581515", \
+                            "0.0563418, 0.0857401, 0.120371, 0.255831, 0.591267", \
+                            "0.0688904, 0.114662, 0.158834, 0.295878, 0.631114", \
+                            "0.0737525, 0.140306, 0.20448, 0.393813, 0.735034", \
+                            "0.0503716, 0.146813, 0.239355, 0.507841, 0.973496");
                 }
                 fall_transition ("del_5x5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
                     index_2 ("0.001, 0.005, 0.01, 0.03, 0.08");
-                    values ("0.0459256, 0.0964981, 0.160752, 0.419027, 1.06477", \
-                            "0.0571599, 0.102014, 0.162774, 0.419013, 1.06477", \
-                            "0.103529, 0.1536, 0.20471, 0.436355, 1.06475", \
-                            "0.194957, 0.262606, 0.331654, 0.550774, 1.12332", \
-                            "0.382942, 0.482579, 0.575628, 0.859048, 1.40403");
+                    values ("0.045145, 0.0961388, 0.160655, 0.418918, 1.06473", \
+                            "0.0559632, 0.101409, 0.162494, 0.418918, 1.06473", \
+                            "0.102377, 0.152916, 0.204251, 0.436194, 1.06473", \
+                            "0.19456, 0.262171, 0.331322, 0.550576, 1.12326", \
+                            "0.382609, 0.482411, 0.575458, 0.858912, 1.40397");
                 }
             }
         }
