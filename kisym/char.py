@@ -31,6 +31,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from kisym import ROOT, kit, liberty, spec
+from kisym.netlist import subckt_blocks, subckt_names, subckt_ports
 
 PG_LOGIC = (("VPWR", "primary_power"), ("VGND", "primary_ground"),
             ("VPB", "nwell"), ("VNB", "pwell"))
@@ -111,47 +112,7 @@ def derived_sense(cdef: CellDef, inp: str, out: str) -> str:
 
 # ---------------------------------------------------------------- netlists
 
-def _logical_lines(text: str) -> list[str]:
-    """SPICE lines with '+' continuations joined and comments dropped."""
-    out: list[str] = []
-    for raw in text.splitlines():
-        ln = raw.rstrip()
-        if not ln.strip() or ln.lstrip().startswith("*"):
-            continue
-        if ln.lstrip().startswith("+") and out:
-            out[-1] += " " + ln.lstrip()[1:].strip()
-        else:
-            out.append(ln.strip())
-    return out
-
-
-def subckt_ports(netlist: str | Path, name: str) -> list[str]:
-    """Port names of .subckt `name` (case-insensitive), in the file's order."""
-    for ln in _logical_lines(Path(netlist).read_text()):
-        w = ln.split()
-        if w[0].lower() == ".subckt" and len(w) > 1 and w[1].lower() == name.lower():
-            return [p for p in w[2:] if "=" not in p]
-    raise CharError(f"{netlist}: no .subckt {name}")
-
-
-def subckt_names(netlist: str | Path) -> list[str]:
-    return [ln.split()[1] for ln in _logical_lines(Path(netlist).read_text())
-            if ln.split()[0].lower() == ".subckt"]
-
-
-def subckt_blocks(netlist: str | Path) -> str:
-    """The .subckt ... .ends blocks of a netlist (and its .option/.param lines): top-level
-    elements and .end of an extraction file must not land in the bench."""
-    keep, depth = [], 0
-    for ln in _logical_lines(Path(netlist).read_text()):
-        w0 = ln.split()[0].lower()
-        if w0 == ".subckt":
-            depth += 1
-        if depth > 0 or w0 in (".option", ".options", ".param", ".global"):
-            keep.append(ln)
-        if w0 == ".ends":
-            depth -= 1
-    return "\n".join(keep) + "\n"
+# netlist reading lives in kisym.netlist (shared with the extraction wrapper)
 
 
 # ---------------------------------------------------------------- results

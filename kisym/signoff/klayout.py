@@ -168,6 +168,14 @@ def _run_deck(tool: str, deck: Path, gds: Path, top: str, run_dir: Path, extra: 
     return DrcResult(tool, len(items), by_rule, report, True, boxes=boxes, seconds=secs)
 
 
+def _not_run(tool: str, what: str, top: str, run_dir: Path, e: Exception) -> DrcResult:
+    """A result that cannot pass a limit, with a report saying why the deck did not run."""
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    (run_dir / f"{top}.{tool}.txt").write_text(f"{what} of {top}: {e}\n")
+    return DrcResult(tool, None, {}, run_dir / f"{top}.{tool}.lyrdb", False, why=str(e))
+
+
 def kit_drc(gds: Path, top: str, run_dir: Path, thr: int = 1,
             groups: tuple[str, ...] = ("feol", "beol", "offgrid")) -> DrcResult:
     """The kit's KLayout deck (sky130A_mr.drc) on cell ``top`` of ``gds``, with the FEOL, BEOL
@@ -178,11 +186,7 @@ def kit_drc(gds: Path, top: str, run_dir: Path, thr: int = 1,
         if not deck.is_file():
             raise kit.NoKit(f"{deck} does not exist")
     except kit.NoKit as e:
-        run_dir = Path(run_dir)
-        run_dir.mkdir(parents=True, exist_ok=True)
-        report = run_dir / f"{top}.klayout_kit.lyrdb"
-        (run_dir / f"{top}.klayout_kit.txt").write_text(f"kit KLayout DRC of {top}: {e}\n")
-        return DrcResult("klayout_kit", None, {}, report, False, why=str(e))
+        return _not_run("klayout_kit", "kit KLayout DRC", top, run_dir, e)
     extra = {g: "1" for g in groups}
     extra["thr"] = str(thr)
     required = tuple(c for g in KIT_GROUP_SENTINELS for c in KIT_GROUP_SENTINELS[g])
@@ -202,11 +206,7 @@ def supp_drc(gds: Path, top: str, run_dir: Path, thr: int = 1) -> DrcResult:
     try:
         kit.root()
     except kit.NoKit as e:
-        run_dir = Path(run_dir)
-        run_dir.mkdir(parents=True, exist_ok=True)
-        report = run_dir / f"{top}.klayout_hv.lyrdb"
-        (run_dir / f"{top}.klayout_hv.txt").write_text(f"kisym 5 V DRC of {top}: {e}\n")
-        return DrcResult("klayout_hv", None, {}, report, False, why=str(e))
+        return _not_run("klayout_hv", "kisym 5 V DRC", top, run_dir, e)
     return _run_deck("klayout_hv", SUPP_DECK, gds, top, run_dir, {"thr": str(thr)},
                      tuple(supp_rules()))
 

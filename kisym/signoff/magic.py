@@ -17,6 +17,7 @@ from pathlib import Path
 import gdstk
 
 from kisym import kit
+from kisym.netlist import instance_count, subckt_ports
 from kisym.signoff import DrcResult, ExtractResult, run_tool, tcl_quote
 
 MAGICRC = "libs.tech/magic/sky130A.magicrc"
@@ -206,30 +207,6 @@ def drc(gds: Path, top: str, run_dir: Path, flatten: bool = True) -> DrcResult:
                      boxes=[(_rule(w), *xy) for w, *xy in st["errors"]], seconds=secs)
 
 
-def subckt_ports(netlist: Path, cell: str) -> tuple[list[str], int]:
-    """Port order of ``.subckt cell`` in a SPICE file, and the number of X instances in it."""
-    lines, joined = Path(netlist).read_text().splitlines(), []
-    for ln in lines:
-        if ln.startswith("+") and joined:
-            joined[-1] += " " + ln[1:]
-        else:
-            joined.append(ln)
-    ports, n, inside = None, 0, False
-    for ln in joined:
-        tok = ln.split()
-        if not tok:
-            continue
-        if tok[0].lower() == ".subckt" and len(tok) > 1 and tok[1] == cell:
-            ports, inside = [t for t in tok[2:] if "=" not in t], True
-        elif inside and tok[0].lower() == ".ends":
-            inside = False
-        elif inside and tok[0][0] in "xX":
-            n += 1
-    if ports is None:
-        raise ValueError(f"no .subckt {cell} in {netlist}")
-    return ports, n
-
-
 def extract(gds: Path, top: str, run_dir: Path, mode: str = "lvs",
             flatten: bool = False) -> ExtractResult:
     """Extract cell ``top`` of ``gds`` into ``run_dir/<top>_<mode>.spice``.
@@ -268,7 +245,7 @@ def extract(gds: Path, top: str, run_dir: Path, mode: str = "lvs",
             why = f"magic wrote no netlist {out}"
         else:
             try:
-                ports, n = subckt_ports(out, top)
+                ports, n = subckt_ports(out, top), instance_count(out, top)
             except ValueError as e:
                 why = str(e)
     return ExtractResult(out, mode, ports, n, not why, why=why, log=log, seconds=secs)

@@ -33,6 +33,7 @@ Data flows one way: symbolic source -> geometry -> views -> checks.
 | `kisym/char.py`, `kisym/liberty.py`, `kisym/verilog.py` | NLDM characterization of the extracted netlist with parasitics, Liberty, Verilog with specify delays read from the Liberty |
 | `kisym/signoff/` | one module per tool: `magic`, `klayout`, `netgen`, `ngspice`, `openroad`; each returns counts and reports |
 | `kisym/platform.py`, `kisym/block.py`, `flow/` | the project's own OpenROAD platform (tech LEF derived at build time from the kit's) and the routed test block |
+| `kisym/netlist.py` | reading SPICE netlists (subcircuit ports, bodies), for the extraction wrapper and the characterizer |
 | `kisym/abut.py` | the sign-off placements: a cell between taps, and the three-row staggered abutment array |
 | `drc/kisym_hv.drc` | supplementary KLayout deck for the 5 V rules neither Magic nor the kit's deck checks |
 
