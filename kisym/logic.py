@@ -120,10 +120,35 @@ def function_vars(tree) -> set[str]:
 
 # ---------------------------------------------------------------- a cell's logic
 
+# Sequential arcs (ARC lines whose third word is a Liberty timing_type) and the sense each has.
+EDGE_TYPES = ("rising_edge", "falling_edge")
+ASYNC_TYPES = ("clear", "preset")
+TIMING_TYPES = EDGE_TYPES + ASYNC_TYPES
+# Constraint checks against the clock's active edge (Liberty timing_type prefixes; Verilog
+# $setuphold and $recrem)
+CHECKS = {"SETUPHOLD": ("setup", "hold"), "RECREM": ("recovery", "removal")}
+
+
+@dataclass(frozen=True)
+class Seq:
+    """A flop's storage, as the Liberty ff group states it: ff (STATE, STATE N) { clocked_on;
+    next_state; clear; preset }.  Functions are Liberty strings over the inputs and the state."""
+    state: str                          # IQ
+    next_state: str                     # e.g. (D&E)|(IQ&!E)
+    clocked_on: str                     # CK, or !CK for a falling edge
+    clear: str | None = None            # e.g. !RN: the state is 0 while it is true
+    preset: str | None = None
+
+    @property
+    def state_n(self) -> str:
+        return self.state + "N"
+
+
 @dataclass(frozen=True)
 class Logic:
-    """What a cell does.  kind: 'comb' (timing arcs from outputs and senses) or 'physical' (no
-    signal pin: TAP, FILL; Liberty gets area and pg_pins only)."""
+    """What a cell does.  kind: 'comb' (timing arcs from outputs and senses), 'seq' (a flop: an
+    ff group, edge and asynchronous arcs, constraint checks) or 'physical' (no signal pin: TAP,
+    FILL; Liberty gets area and pg_pins only)."""
     name: str
     kind: str = "comb"
     inputs: tuple[str, ...] = ()
@@ -134,6 +159,18 @@ class Logic:
     max_capacitance: float | None = None                # pF; None: spec limits.max_capacitance
     drive: float = 1.0          # the name's drive code /10 (010 -> 1, 040 -> 4): load axis scale
     clock_cell: bool = False    # a clock buffer: Liberty is_clock_cell, CTS's buffer list
+    # sequential cells only
+    seq: Seq | None = None
+    clock: str | None = None                            # the clock pin (also in inputs)
+    edge: str | None = None                             # rising | falling
+    timing: tuple[tuple[str, str, str, str], ...] = ()  # (related, output, timing_type, sense)
+    checks: tuple[tuple[str, str, str], ...] = ()       # (pin, clock, SETUPHOLD | RECREM)
+    pulses: tuple[tuple[str, str], ...] = ()            # (pin, high | low): min_pulse_width
+
+    @property
+    def data_inputs(self) -> tuple[str, ...]:
+        """Inputs other than the clock."""
+        return tuple(p for p in self.inputs if p != self.clock)
 
     def function(self, out: str) -> str:
         return dict(self.outputs)[out]
@@ -167,3 +204,27 @@ def derived_sense(lg: Logic, inp: str, out: str) -> str | None:
         return None
     return {frozenset({1}): "positive_unate", frozenset({0}): "negative_unate"}.get(
         frozenset(dirs), "non_unate")
+
+
+def next_state(lg: Logic, env: dict[str, int]) -> int:
+    """The flop's state after its active clock edge, from the inputs and the present state
+    (env holds both, the state under lg.seq.state); the asynchronous clear and preset are not
+    looked at here (see async_state)."""
+    return eval_function(parse_function(lg.seq.next_state), env)
+
+
+def async_state(lg: Logic, env: dict[str, int]) -> int | None:
+    """0 while the clear holds, 1 while the preset holds, else None (the clock decides)."""
+    if lg.seq.clear and eval_function(parse_function(lg.seq.clear), env):
+        return 0
+    if lg.seq.preset and eval_function(parse_function(lg.seq.preset), env):
+        return 1
+    return None
+
+
+def async_sense(kind: str, function: str, pin: str) -> str:
+    """Timing sense of an asynchronous arc (kind clear or preset) from `pin` to the output:
+    an active-low clear (!RN) is positive_unate (RN falls, Q falls), an active-low preset
+    negative_unate (SN falls, Q rises)."""
+    on_when_low = eval_function(parse_function(function), {pin: 0}) == 1
+    return "positive_unate" if on_when_low == (kind == "clear") else "negative_unate"

@@ -12,7 +12,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from kisym import ROOT
-from kisym.logic import PG_TYPES, SENSES, Logic, derived_sense, function_vars, parse_function
+from kisym.logic import (ASYNC_TYPES, CHECKS, EDGE_TYPES, PG_TYPES, SENSES, TIMING_TYPES, Logic, Seq,
+                         async_sense, derived_sense, function_vars, parse_function)
 from kisym.rules import RULES
 
 CELLS_DIR = ROOT / "cells"
@@ -79,9 +80,19 @@ SYNTAX: dict[str, str] = {
     "ARC": "WWW",           # related input, output, timing sense
     "FOOTPRINT": "W",
     "CLOCKCELL": "",        # the cell is a clock buffer (CTS may use it; Liberty says so)
+    # flops: the clock pin and its active edge; the stored state and its next_state; the
+    # asynchronous clear/preset; the constraint checks and the pulse widths
+    "CLOCK": "WW",          # pin, rising | falling (the pin is an input: no INPUT line)
+    "STATE": "W=F",         # state = next_state function over the inputs and the state
+    "CLEAR": "F",           # Liberty function under which the state is 0 (e.g. !RN)
+    "PRESET": "F",
+    "SETUPHOLD": "WW",      # data pin, clock pin
+    "RECREM": "WW",         # asynchronous pin, clock pin
+    "PULSE": "WWW?",        # pin, HIGH and/or LOW: min_pulse_width_high/_low
 }
 WIRES = ("POLY", "LI", "M1W", "M2W")
-LOGIC = ("INPUT", "OUTPUT", "ARC", "FOOTPRINT", "CLOCKCELL")
+LOGIC = ("INPUT", "OUTPUT", "ARC", "FOOTPRINT", "CLOCKCELL", "CLOCK", "STATE", "CLEAR", "PRESET",
+         "SETUPHOLD", "RECREM", "PULSE")
 
 _NUM = re.compile(r"^-?\d+(\.\d+)?$")
 _XCOORD = re.compile(r"^(-?\d+(?:\.\d+)?)([RLC]?)$")
@@ -133,7 +144,12 @@ def parse_text(text: str, path: str | Path = "<text>") -> Description:
         if kind not in SYNTAX:
             raise SymbolicError(path, n, f"unknown object {kind!r}")
         pat = SYNTAX[kind]
-        if pat.endswith("F"):
+        if pat == "F":
+            # the whole rest of the line is a function
+            if len(toks) < 2:
+                raise SymbolicError(path, n, f"{kind} wants: {kind} FUNCTION")
+            toks = [kind, " ".join(toks[1:])]
+        elif pat.endswith("F"):
             # the function is free text: everything after the '=' field
             head = len(pat) - 1
             if len(toks) < head + 2 or toks[head] != "=":
@@ -246,13 +262,14 @@ def read_map(path: str | Path | None = None) -> dict[str, MapEntry]:
 
 
 def logic(desc: Description, cell: str) -> Logic:
-    """The logic the description states (INPUT, OUTPUT, ARC, FOOTPRINT lines), checked against
-    its own PIN objects and devices; errors name the file and line."""
+    """The logic the description states (INPUT, OUTPUT, ARC, FOOTPRINT lines; for a flop also
+    CLOCK, STATE, CLEAR/PRESET, SETUPHOLD, RECREM, PULSE), checked against its own PIN objects
+    and devices; errors name the file and line."""
     err = lambda line, msg: SymbolicError(desc.path, line, msg)          # noqa: E731
     devices = desc.of("PMOS") + desc.of("NMOS")
-    ins, outs = desc.of("INPUT"), desc.of("OUTPUT")
+    ins, outs, clk = desc.of("INPUT"), desc.of("OUTPUT"), desc.of("CLOCK")
     names: dict[str, int] = {}
-    for o in ins + outs:
+    for o in clk + ins + outs:
         nm = o.args[0]
         if nm in names:
             raise err(o.line, f"pin {nm} is already stated at line {names[nm]}")
@@ -264,41 +281,78 @@ def logic(desc: Description, cell: str) -> Logic:
                   "INPUT, OUTPUT = FUNCTION and ARC lines")
     if outs and not devices:
         raise err(outs[0].line, f"{desc.name} states logic but draws no transistor")
-    inputs = tuple(o.args[0] for o in ins)
+    inputs = tuple(o.args[0] for o in sorted(clk + ins, key=lambda o: o.line))
+    seq, clock, edge = _seq(desc, inputs, err)
+    if seq is not None:
+        clock, edge = clk[0].args
+    known = set(inputs) | ({seq.state} if seq else set())
     outputs = []
     for o in outs:
         try:
             tree = parse_function(o.args[1])
         except ValueError as e:
             raise err(o.line, str(e)) from None
-        unknown = function_vars(tree) - set(inputs)
+        unknown = function_vars(tree) - known
         if unknown:
             raise err(o.line, f"function of {o.args[0]} uses {', '.join(sorted(unknown))}, which "
-                      "is no INPUT")
+                      "is no INPUT" + (f" nor the state {seq.state}" if seq else ""))
         outputs.append((o.args[0], o.args[1]))
-    lg = Logic(cell, "comb" if outs else "physical", inputs, tuple(outputs))
-    senses, seen = [], {}
+    kind = "seq" if seq else ("comb" if outs else "physical")
+    lg = Logic(cell, kind, inputs, tuple(outputs))
+    senses, timing, seen = [], [], {}
+    stored = {o: seq is not None and seq.state in function_vars(parse_function(f))
+              for o, f in outputs}
     for o in desc.of("ARC"):
         rel, out, sense = o.args
         if rel not in inputs:
             raise err(o.line, f"ARC from {rel}, which is no INPUT")
         if out not in dict(outputs):
             raise err(o.line, f"ARC to {out}, which is no OUTPUT")
-        if sense not in SENSES:
-            raise err(o.line, f"timing sense {sense} is not one of {', '.join(SENSES)}")
         if (rel, out) in seen:
             raise err(o.line, f"ARC {rel} {out} is already stated at line {seen[rel, out]}")
         seen[rel, out] = o.line
+        if sense in TIMING_TYPES:
+            if not stored[out]:
+                raise err(o.line, f"ARC {rel} {out} {sense}: {out} is no function of a stored state")
+            if sense in EDGE_TYPES:
+                want = f"{edge}_edge"
+                if rel != clock or sense != want:
+                    raise err(o.line, f"ARC {rel} {out} {sense}: the clock is {clock}, its edge "
+                              f"{want}")
+                timing.append((rel, out, sense, "non_unate"))
+            else:
+                fn = getattr(seq, sense)
+                if not fn or rel not in function_vars(parse_function(fn)):
+                    raise err(o.line, f"ARC {rel} {out} {sense}: no {sense.upper()} function of {rel}")
+                timing.append((rel, out, sense, async_sense(sense, fn, rel)))
+            continue
+        if sense not in SENSES:
+            raise err(o.line, f"timing sense {sense} is not one of {', '.join(SENSES + TIMING_TYPES)}")
+        if stored[out]:
+            raise err(o.line, f"ARC {rel} {out} {sense}: {out} holds a state; its arcs are "
+                      f"{', '.join(TIMING_TYPES)}")
         want = derived_sense(lg, rel, out)
         if want != sense:
             raise err(o.line, f"ARC {rel} {out} states {sense}, but the function of {out} "
                       + (f"makes it {want}" if want else f"does not depend on {rel}"))
         senses.append((rel, out, sense))
     for o in outs:
+        if stored[o.args[0]]:
+            if (clock, o.args[0]) not in seen:
+                raise err(o.line, f"{o.args[0]} holds the state but no ARC {clock} {o.args[0]} "
+                          f"{edge}_edge is stated")
+            for fkind in ASYNC_TYPES:
+                fn = getattr(seq, fkind)
+                for rel in sorted(function_vars(parse_function(fn)) if fn else ()):
+                    if (rel, o.args[0]) not in seen:
+                        raise err(o.line, f"{o.args[0]} is {fkind}ed by {rel} but no ARC {rel} "
+                                  f"{o.args[0]} {fkind} is stated")
+            continue
         for rel in inputs:
             if (rel, o.args[0]) not in seen and derived_sense(lg, rel, o.args[0]):
                 raise err(o.line, f"{o.args[0]} depends on {rel} but no ARC {rel} {o.args[0]} is "
                           "stated")
+    checks, pulses = _checks(desc, seq, inputs, clock, err)
     pins = {o.args[0]: o.line for o in desc.of("PIN")}
     for nm, line in pins.items():
         if nm not in names:
@@ -316,9 +370,98 @@ def logic(desc: Description, cell: str) -> Logic:
     pg.sort(key=lambda p: order.index(p[0]) if p[0] in order else len(order))
     # the paper's drive code ends the name (INV010, CLKBUF040): the load axis scales with it
     m = re.search(r"(\d{3})$", cell)
-    drive = int(m.group(1)) / 10 if m and lg.kind == "comb" else 1.0
+    drive = int(m.group(1)) / 10 if m and lg.kind in ("comb", "seq") else 1.0
     if drive <= 0:
         raise err(1, f"{cell}: drive code {m.group(1)} is no drive")
     return Logic(cell, lg.kind, inputs, tuple(outputs), tuple(senses), tuple(pg),
                  footprint=fp[0].args[0] if fp else desc.name.lower(), drive=drive,
-                 clock_cell=bool(desc.of("CLOCKCELL")))
+                 clock_cell=bool(desc.of("CLOCKCELL")), seq=seq, clock=clock, edge=edge,
+                 timing=tuple(timing), checks=checks, pulses=pulses)
+
+
+def _seq(desc: Description, inputs: tuple, err):
+    """The flop's ff group from its CLOCK, STATE, CLEAR and PRESET lines (None for a cell with
+    no STATE); (seq, clock, edge)."""
+    clk, st = desc.of("CLOCK"), desc.of("STATE")
+    flop_lines = [o for k in ("CLEAR", "PRESET", "SETUPHOLD", "RECREM", "PULSE") for o in desc.of(k)]
+    if not st:
+        if clk or flop_lines:
+            o = (clk or flop_lines)[0]
+            raise err(o.line, f"{o.kind} belongs to a flop: state its STATE line")
+        return None, None, None
+    if len(st) > 1:
+        raise err(st[1].line, f"one STATE a cell (the first is at line {st[0].line})")
+    if len(clk) != 1:
+        raise err(st[0].line, "a flop states exactly one CLOCK pin and its edge")
+    pin, edge = clk[0].args
+    if edge not in ("rising", "falling"):
+        raise err(clk[0].line, f"a clock edge is rising or falling, not {edge}")
+    state, nxt = st[0].args
+    if state in inputs:
+        raise err(st[0].line, f"the state {state} is also a pin name")
+    try:
+        tree = parse_function(nxt)
+    except ValueError as e:
+        raise err(st[0].line, str(e)) from None
+    unknown = function_vars(tree) - set(inputs) - {state}
+    if unknown:
+        raise err(st[0].line, f"next_state uses {', '.join(sorted(unknown))}, which is no INPUT")
+    if pin in function_vars(tree):
+        raise err(st[0].line, f"next_state uses the clock {pin}")
+    fns = {}
+    for kind in ("CLEAR", "PRESET"):
+        lines = desc.of(kind)
+        if len(lines) > 1:
+            raise err(lines[1].line, f"one {kind} a flop")
+        if lines:
+            try:
+                t = parse_function(lines[0].args[0])
+            except ValueError as e:
+                raise err(lines[0].line, str(e)) from None
+            bad = function_vars(t) - (set(inputs) - {pin})
+            if bad:
+                raise err(lines[0].line, f"{kind} uses {', '.join(sorted(bad))}, which is no "
+                          "data INPUT")
+            fns[kind.lower()] = lines[0].args[0]
+    on = pin if edge == "rising" else f"!{pin}"
+    return Seq(state, nxt, on, fns.get("clear"), fns.get("preset")), pin, edge
+
+
+def _checks(desc: Description, seq, inputs: tuple, clock, err):
+    """SETUPHOLD / RECREM lines -> (pin, clock, kind); PULSE lines -> (pin, high|low)."""
+    checks, seen = [], {}
+    asyncs = set()
+    if seq:
+        for fn in (seq.clear, seq.preset):
+            if fn:
+                asyncs |= function_vars(parse_function(fn))
+    for kind in CHECKS:
+        for o in desc.of(kind):
+            pin, rel = o.args
+            if pin in seen:
+                raise err(o.line, f"{pin} is already checked at line {seen[pin]}")
+            if rel != clock:
+                raise err(o.line, f"{kind} {pin} {rel}: the clock is {clock}")
+            if pin not in inputs or pin == clock:
+                raise err(o.line, f"{kind} of {pin}, which is no data INPUT")
+            if (kind == "RECREM") != (pin in asyncs):
+                raise err(o.line, f"{pin} is {'an asynchronous' if pin in asyncs else 'a synchronous'}"
+                          f" input: its check is {'RECREM' if pin in asyncs else 'SETUPHOLD'}")
+            seen[pin] = o.line
+            checks.append((pin, rel, kind))
+    if seq:
+        for pin in (p for p in inputs if p != clock and p not in seen):
+            raise err(desc.of("STATE")[0].line, f"data input {pin} has no SETUPHOLD or RECREM "
+                      "line")
+    pulses = []
+    for o in desc.of("PULSE"):
+        pin, *levels = o.args
+        if pin not in inputs:
+            raise err(o.line, f"PULSE of {pin}, which is no INPUT")
+        for lv in levels:
+            if lv not in ("HIGH", "LOW"):
+                raise err(o.line, f"a pulse is HIGH or LOW, not {lv}")
+            if (pin, lv.lower()) in pulses:
+                raise err(o.line, f"PULSE {pin} {lv} is stated twice")
+            pulses.append((pin, lv.lower()))
+    return tuple(checks), tuple(pulses)
