@@ -72,8 +72,24 @@ stamp pdn
 
 global_placement
 detailed_placement
-write_def $cfg(out)/placed.def
 stamp place
+
+# The clock tree: OpenROAD CTS built from the library's clock buffers (cells whose description
+# says CLOCKCELL, weakest first, the strongest as the root buffer) and nothing else (no dummy
+# loads), long wires from the clock port repaired, the clock propagated from here on, the new
+# buffers legalized into the rows.  The resizer takes the clock cells as data buffers too (its
+# longest-wire estimate needs one): no cell name is a clock-buffer pattern, and this run's
+# Liberty has no is_clock_cell (kisym/block.py pnr_liberty).
+if {$cfg(cts)} {
+    set_cts_config -clock_buffer_string $cfg(no_cell)
+    clock_tree_synthesis -buf_list $cfg(cts_buffers) -root_buf $cfg(cts_root) -dont_use_dummy_load
+    repair_clock_nets
+    set_propagated_clock [all_clocks]
+    detailed_placement
+    report_cts -out_file $cfg(out)/cts.rpt
+    stamp cts
+}
+write_def $cfg(out)/placed.def
 # Every site must end up covered: an empty site breaks the nwell that a cell's pdiff shares
 # with its neighbour.  The library's one-site spacer (LEF CLASS CORE SPACER) fills any gap.
 filler_placement $cfg(fillers)

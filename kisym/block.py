@@ -2,16 +2,23 @@
 the DEF merged with the cells' GDS, and the merged GDS signed off (Magic DRC, the kit's KLayout
 deck, the supplementary deck, Magic + Netgen LVS) and timed with OpenSTA at every spec corner.
 
-The design is written from the cell list (Liberty cells whose LEF class is CORE): chains from
-input pins to output pins in which every logic cell appears; every other input of a cell is
-tied to the chain signal; clock pins go to the SDC's clock port (a virtual clock of that name
-when no cell has one).  The well-tap cell (LEF CLASS CORE WELLTAP) ends every row and stands every
-tap_distance; OpenROAD's filler_placement puts the spacer cells (CLASS CORE SPACER) into every
-gap left after detailed placement.  Everything is built in a run folder; nothing
-here goes into git.
+The design is written from the cells' logic (kisym.logic.Logic), never from their names:
+- chains from input pins to output pins in which every combinational cell appears; every other
+  input of a cell is tied to the chain signal;
+- a register of spec block.register flops (the library's flops take turns), each clocked from
+  the SDC's clock port through OpenROAD's clock tree (CTS with the library's clock cells): a
+  flop's data inputs that its next state follows (positive unate in next_state: EDFF's D, a scan
+  flop's SI) take the previous flop's state output, the first flop's come from reg_d; its other
+  inputs (enables, selects, asynchronous clear/preset) come from pins reg_<pin><group>, shared
+  by spec block.enable_groups groups along the chain; the last state output of each group goes
+  to reg_q<group>.
+The well-tap cell (LEF CLASS CORE WELLTAP) ends every row and stands every tap_distance;
+OpenROAD's filler_placement puts the spacer cells (CLASS CORE SPACER) into every gap left after
+detailed placement.  Everything is built in a run folder; nothing here goes into git.
 """
 from __future__ import annotations
 
+import itertools
 import re
 import time
 from dataclasses import dataclass, field
@@ -19,30 +26,67 @@ from pathlib import Path
 
 from kisym import ROOT, kit, spec
 from kisym import platform as plat
+from kisym.logic import eval_function, function_vars, parse_function
 from kisym.signoff import openroad
 
 TOP = "kisym_block"
 # Block size: a few dozen cells so that the whole flow runs in a few minutes on 2 cores.
 CHAINS = 16          # default chains; run() takes spec block.fanout (one chain per fan-out load)
 DEPTH = 6
+REGISTER = 12        # default flops; run() takes spec block.register
+GROUPS = 4           # default control-pin groups; run() takes spec block.enable_groups
 THREADS = 2
 # Power straps tie the rows' met1 rails into one VPWR and one VGND net (LVS sees one net each).
 STRAP = {"layer": "met4", "width": 1.6, "pitch": 20.0, "offset": 2.0}
 PIN_LAYERS = {"hor": "met3", "ver": "met2"}
+REG_IN, REG_OUT = "reg_d", "reg_q"
 
 
 @dataclass
 class CellInfo:
     name: str
-    inputs: list[str]
+    inputs: list[str]               # signal inputs other than the clock
     outputs: list[str]
     clocks: list[str]
     drive: float = 1.0
     clock_cell: bool = False
+    # flops only (Logic kind 'seq'): see register_roles
+    chain: list[str] = field(default_factory=list)
+    control: list[str] = field(default_factory=list)
+    state_out: str | None = None
 
     @property
     def logic(self) -> bool:
         return bool(self.outputs) and bool(self.inputs or self.clocks)
+
+    @property
+    def flop(self) -> bool:
+        return bool(self.clocks) and self.state_out is not None
+
+
+def register_roles(lg) -> tuple[list[str], list[str], str | None]:
+    """(chain, control, state output) of a flop, from its next_state and outputs: the data inputs
+    the next state follows positively whatever the others and the state hold (EDFF's D, a scan
+    flop's D and SI) take the previous flop's state in the register; every other data input
+    (an enable or select, on which the next state is not unate, or an asynchronous pin absent
+    from next_state) comes from a block pin.  The state output is the one whose function is the
+    state itself."""
+    tree = parse_function(lg.seq.next_state)
+    names = sorted(function_vars(tree))
+    chain = []
+    for p in lg.data_inputs:
+        if p not in names:
+            continue
+        others = [v for v in names if v != p]
+        moves = set()
+        for bits in itertools.product((0, 1), repeat=len(others)):
+            env = dict(zip(others, bits))
+            moves.add(eval_function(tree, {**env, p: 1}) - eval_function(tree, {**env, p: 0}))
+        if 1 in moves and -1 not in moves:
+            chain.append(p)
+    control = [p for p in lg.data_inputs if p not in chain]
+    state = [o for o, f in lg.outputs if parse_function(f) == ("var", lg.seq.state)]
+    return chain, control, (state[0] if state else None)
 
 
 def logic_cells(names: list[str] | None = None) -> dict[str, CellInfo]:
@@ -51,8 +95,22 @@ def logic_cells(names: list[str] | None = None) -> dict[str, CellInfo]:
     out = {}
     for n in names or C.names():
         lg = C.logic(n)
-        out[n] = CellInfo(n, list(lg.inputs), [o for o, _ in lg.outputs], [], lg.drive, lg.clock_cell)
+        outs = [o for o, _ in lg.outputs]
+        if lg.kind == "seq":
+            chain, control, q = register_roles(lg)
+            out[n] = CellInfo(n, list(lg.data_inputs), outs, [lg.clock], lg.drive, lg.clock_cell,
+                              chain=chain, control=control, state_out=q)
+        else:
+            out[n] = CellInfo(n, list(lg.inputs), outs, [], lg.drive, lg.clock_cell)
     return out
+
+
+def clock_buffers(cells: list[CellInfo]) -> list[CellInfo]:
+    """The library's clock buffers (Logic clock_cell, one input, one output): CTS's buffer
+    list, weakest first."""
+    return sorted((c for c in cells if c.logic and c.clock_cell and not c.clocks
+                   and len(c.inputs) == 1 and len(c.outputs) == 1),
+                  key=lambda c: (c.drive, c.name))
 
 
 FAN_IN = "fan_in"
@@ -65,31 +123,63 @@ def fanout_driver(cells: list[CellInfo]) -> CellInfo | None:
     return max(clk, key=lambda c: (c.drive, c.name)) if clk else None
 
 
-def input_ports(cells: list[CellInfo], chains: int = CHAINS) -> list[str]:
-    return [FAN_IN] if fanout_driver(cells) else [f"in{k}" for k in range(chains)]
+def _comb(cells: list[CellInfo]) -> list[CellInfo]:
+    return [c for c in cells if c.logic and not c.clocks]
+
+
+def _flops(cells: list[CellInfo]) -> list[CellInfo]:
+    return [c for c in cells if c.flop]
+
+
+def register_ports(cells: list[CellInfo], register: int = REGISTER, groups: int = GROUPS
+                   ) -> tuple[list[str], list[str]]:
+    """(inputs, outputs) of the register: reg_d, one reg_<pin><k> per control pin and group,
+    and reg_q<k> per group."""
+    flops = _flops(cells)
+    if not flops or register < 1:
+        return [], []
+    groups = max(1, min(groups, register))
+    control = sorted({p for c in flops for p in c.control})
+    ins = [REG_IN] + [f"reg_{p}{k}" for p in control for k in range(groups)]
+    return ins, [f"{REG_OUT}{k}" for k in range(groups)]
+
+
+def input_ports(cells: list[CellInfo], chains: int = CHAINS, register: int = REGISTER,
+                groups: int = GROUPS) -> list[str]:
+    """The block's data inputs (not the clock): the chains' first, then the register's."""
+    chain_ins = [FAN_IN] if fanout_driver(cells) else [f"in{k}" for k in range(chains)]
+    return chain_ins + register_ports(cells, register, groups)[0]
+
+
+def output_ports(cells: list[CellInfo], chains: int = CHAINS, register: int = REGISTER,
+                 groups: int = GROUPS) -> list[str]:
+    return [f"out{k}" for k in range(chains)] + register_ports(cells, register, groups)[1]
 
 
 def block_verilog(cells: list[CellInfo], clock_port: str, chains: int = CHAINS,
-                  depth: int = DEPTH, top: str = TOP) -> str:
-    """Chains -> cell -> ... -> out<k>; the logic cells take turns along the chains (drives mix)
-    and each chain is at least as long as the cell list, so every cell appears in every chain.
-    With a clock buffer in the library, its strongest drive takes fan_in to the head of every
-    chain; otherwise each chain starts at its own port in<k>."""
-    logic = [c for c in cells if c.logic]
-    if not logic:
-        raise ValueError("no logic cell in the library")
-    has_clock = any(c.clocks for c in logic)
-    fan = fanout_driver(logic)
-    ins = input_ports(logic, chains)
-    ports = ins + [f"out{k}" for k in range(chains)]
-    if has_clock:
+                  depth: int = DEPTH, top: str = TOP, register: int = REGISTER,
+                  groups: int = GROUPS) -> str:
+    """Chains -> cell -> ... -> out<k>; the combinational cells take turns along the chains
+    (drives mix) and each chain is at least as long as their list, so every cell appears in
+    every chain.  With a clock buffer in the library, its strongest drive takes fan_in to the
+    head of every chain; otherwise each chain starts at its own port in<k>.  With flops in the
+    library, the register (see the module's doc) clocked from clock_port."""
+    comb = _comb(cells)
+    if not comb:
+        raise ValueError("no combinational logic cell in the library")
+    flops = _flops(cells)
+    fan = fanout_driver(comb)
+    ins = input_ports(cells, chains, register, groups)
+    outs = output_ports(cells, chains, register, groups)
+    ports = ins + outs
+    if flops:
         ports.insert(0, clock_port)
-    depth = max(depth, len(logic))
+    depth = max(depth, len(comb))
     lines = [f"module {top} ({', '.join(ports)});"]
-    if has_clock:
+    if flops:
         lines.append(f"  input {clock_port};")
     lines += [f"  input {p};" for p in ins]
-    lines += [f"  output out{k};" for k in range(chains)]
+    lines += [f"  output {p};" for p in outs]
     body, n = [], 0
     if fan:
         lines.append("  wire fanout;")
@@ -97,17 +187,32 @@ def block_verilog(cells: list[CellInfo], clock_port: str, chains: int = CHAINS,
     for k in range(chains):
         prev = "fanout" if fan else f"in{k}"
         for d in range(depth):
-            cell = logic[(k + d) % len(logic)]
+            cell = comb[(k + d) % len(comb)]
             out = f"out{k}" if d == depth - 1 else f"n{k}_{d}"
             if d < depth - 1:
                 lines.append(f"  wire {out};")
             conns = [f".{p}({prev})" for p in cell.inputs]
-            conns += [f".{p}({clock_port})" for p in cell.clocks]
             conns.append(f".{cell.outputs[0]}({out})")
-            # Further outputs are left open (a flop's QN, say).
             body.append(f"  {cell.name} u{n} ({', '.join(conns)});")
             n += 1
             prev = out
+    if flops and register > 0:
+        groups = max(1, min(groups, register))
+        prev = REG_IN
+        for i in range(register):
+            cell = flops[i % len(flops)]
+            g = i * groups // register
+            last_of_group = (i + 1) * groups // register != g or i == register - 1
+            q = f"{REG_OUT}{g}" if last_of_group else f"q{i}"
+            if not last_of_group:
+                lines.append(f"  wire {q};")
+            conns = [f".{p}({prev})" for p in cell.chain]
+            conns += [f".{p}(reg_{p}{g})" for p in cell.control]
+            conns += [f".{p}({clock_port})" for p in cell.clocks]
+            conns.append(f".{cell.state_out}({q})")
+            # Further outputs (a flop's QN, say) are left open.
+            body.append(f"  {cell.name} r{i} ({', '.join(conns)});")
+            prev = q
     return "\n".join(lines + body + ["endmodule", ""])
 
 
@@ -388,8 +493,27 @@ def lef_classes(lef_text: str) -> dict[str, str]:
         r"^MACRO\s+(\S+)\s*\n\s*CLASS\s+([^;]+);", lef_text, re.M)}
 
 
+# OpenROAD's CTS (26Q2) asks its resizer for the longest wire a data buffer drives well before it
+# builds a tree, and the resizer never takes a Liberty is_clock_cell buffer (nor, by default, a
+# cell whose name says clock buffer) as a data buffer.  kisym's only buffers are its clock cells,
+# so the place-and-route run reads its Liberty with is_clock_cell dropped and a clock-buffer name
+# pattern that no cell matches; the tree is still built from the clock cells alone (cfg cts_buffers,
+# from the cells' Logic), and sign-off STA reads the Liberty files unchanged.
+CLOCK_CELL_ATTR = re.compile(r"^[ \t]*is_clock_cell[ \t]*:[ \t]*true[ \t]*;[ \t]*\n", re.M)
+NO_CELL = "<no cell>"
+
+
+def pnr_liberty(src: Path, dst: Path) -> Path:
+    """The Liberty the place-and-route run reads: ``src`` without its is_clock_cell lines."""
+    dst.write_text(CLOCK_CELL_ATTR.sub("", Path(src).read_text()))
+    return dst
+
+
 def flow_config(s: dict, p: plat.Platform, views: Views, run: Path, verilog: Path, sdc: Path,
-                tap: str, fillers: list[str], corners: list[str]) -> dict:
+                tap: str, fillers: list[str], corners: list[str],
+                cts: list[CellInfo] = ()) -> dict:
+    """The flow's config.tcl values.  cts: the clock buffers the clock tree is built from
+    (weakest first; the strongest is the root buffer); none, no clock tree."""
     b = s["block"]
     first = corners[0]
     # the platform's own files: the block routes with what `kisym platform` gives a user
@@ -397,7 +521,8 @@ def flow_config(s: dict, p: plat.Platform, views: Views, run: Path, verilog: Pat
     tracks_tcl = p.tracks_tcl
     return {
         "out": run, "top": TOP, "threads": THREADS, "seed": b["seed"],
-        "tech_lef": p.tech_lef, "cell_lef": views.lef, "lib": views.libs[first],
+        "tech_lef": p.tech_lef, "cell_lef": views.lef,
+        "lib": pnr_liberty(views.libs[first], Path(run) / f"pnr_{Path(views.libs[first]).name}"),
         "verilog": verilog, "sdc": sdc, "rc_tcl": rc_tcl, "tracks_tcl": tracks_tcl,
         "site": p.site, "utilization": b["utilization"], "core_space": b["core_space"],
         "tap": tap, "tap_distance": b["tap_distance"], "remove_cells": [tap, *fillers],
@@ -407,6 +532,8 @@ def flow_config(s: dict, p: plat.Platform, views: Views, run: Path, verilog: Pat
         "strap_offset": STRAP["offset"], "routing_layers": b["routing_layers"],
         "rc_pairs": [x for c in corners for x in (c, p.rc_files[c])],
         "fillers": fillers,
+        "cts": int(bool(cts)), "cts_buffers": [c.name for c in cts],
+        "cts_root": cts[-1].name if cts else "", "no_cell": NO_CELL,
     }
 
 
@@ -467,17 +594,20 @@ def run(out_dir: Path, gds_dir: Path, views: Views | None = None,
     logic = [c for c in cells.values() if c.logic and classes.get(c.name) == "CORE"]
     clk = s["sdc"]["clock_port"]
     verilog = out_dir / f"{TOP}_in.v"
-    chains = int(s["block"]["fanout"])
-    verilog.write_text(block_verilog(logic, clk, chains=chains))
+    b = s["block"]
+    shape = {"chains": int(b["fanout"]), "register": int(b["register"]),
+             "groups": int(b["enable_groups"])}
+    verilog.write_text(block_verilog(logic, clk, **shape))
     has_clock = any(c.clocks for c in logic)
     sdc = out_dir / f"{TOP}.sdc"
-    sdc.write_text(sdc_text(s, has_clock, input_ports(logic, chains), [f"out{k}" for k in range(chains)]))
+    sdc.write_text(sdc_text(s, has_clock, input_ports(logic, **shape),
+                            output_ports(logic, **shape)))
     res = BlockResult(False, "", out_dir, [c.name for c in logic], {}, sdc=sdc, views=views,
                       seconds=secs, library=sorted(classes))
 
     cfg = openroad.write_config(out_dir / "config.tcl",
                                 flow_config(s, p, views, out_dir, verilog, sdc, tap, fillers,
-                                            corners))
+                                            corners, clock_buffers(logic) if has_clock else []))
     res.flow = openroad.flow(cfg, out_dir, TOP, corners, threads=THREADS)
     secs.update({f"openroad.{k}": v for k, v in res.flow.steps.items()})
     secs["openroad"] = res.flow.seconds
