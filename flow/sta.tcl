@@ -50,8 +50,18 @@ foreach corner $cfg(corners) {
     report_checks -scenes $corner -path_delay max -fields {slew capacitance} -digits 4 >> $rpt
     report_checks -scenes $corner -path_delay min -fields {slew capacitance} -digits 4 >> $rpt
     report_check_types -scenes $corner -max_slew -max_capacitance -digits 4 >> $rpt
-    if {[llength [all_clocks]] > 0} {
-        report_clock_skew -scenes $corner -digits 4 >> $rpt
+    # The skew the sign-off sees (derates applied): worst launch/capture pair of the setup and
+    # of the hold checks, as report_clock_skew prints it.
+    foreach kind {setup hold} {
+        sta::redirect_string_begin
+        report_clock_skew -$kind -scenes $corner -digits 4
+        set txt [sta::redirect_string_end]
+        set fh [open $rpt a]
+        puts $fh $txt
+        close $fh
+        if {[regexp "(\\S+) $kind skew" $txt -> v]} {
+            puts $res "skew_$kind $corner $v"
+        }
     }
 }
 # Slew and capacitance limits (the Liberty's) per corner: violators listed by the report.
@@ -70,6 +80,23 @@ foreach corner $cfg(corners) {
             if {[regexp {\(VIOLATED\)} $worst]} { set n 1 }
         }
         puts $res "$key $corner $n"
+    }
+}
+# The clock tree's own spread at each corner: latest less earliest clock arrival over the
+# clock pins of the sequential cells, rising edge, with no derate (the spread of the tree as
+# built, the figure R7.1 measures on a macro).
+set_timing_derate -late 1.0
+set_timing_derate -early 1.0
+foreach corner $cfg(corners) {
+    sta::redirect_string_begin
+    report_clock_latency -scenes $corner -digits 4
+    set txt [sta::redirect_string_end]
+    set fh [open $cfg(out)/sta.$corner.rpt a]
+    puts $fh "no derate:\n$txt"
+    close $fh
+    if {[regexp {rise -> rise.*?\n-+\n\s*(\S+)\s+(\S+) latency} $txt -> lo hi]} {
+        puts $res "latency_min $corner $lo"
+        puts $res "latency_max $corner $hi"
     }
 }
 close $res

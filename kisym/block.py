@@ -89,20 +89,20 @@ def register_roles(lg) -> tuple[list[str], list[str], str | None]:
     return chain, control, (state[0] if state else None)
 
 
+def cell_info(lg) -> CellInfo:
+    """A cell's signal pins (and a flop's register roles) from its Logic."""
+    outs = [o for o, _ in lg.outputs]
+    if lg.kind == "seq":
+        chain, control, q = register_roles(lg)
+        return CellInfo(lg.name, list(lg.data_inputs), outs, [lg.clock], lg.drive,
+                        lg.clock_cell, chain=chain, control=control, state_out=q)
+    return CellInfo(lg.name, list(lg.inputs), outs, [], lg.drive, lg.clock_cell)
+
+
 def logic_cells(names: list[str] | None = None) -> dict[str, CellInfo]:
     """Cell name -> signal pins, as each cell's symbolic description states them."""
     from kisym import cells as C
-    out = {}
-    for n in names or C.names():
-        lg = C.logic(n)
-        outs = [o for o, _ in lg.outputs]
-        if lg.kind == "seq":
-            chain, control, q = register_roles(lg)
-            out[n] = CellInfo(n, list(lg.data_inputs), outs, [lg.clock], lg.drive, lg.clock_cell,
-                              chain=chain, control=control, state_out=q)
-        else:
-            out[n] = CellInfo(n, list(lg.inputs), outs, [], lg.drive, lg.clock_cell)
-    return out
+    return {n: cell_info(C.logic(n)) for n in names or C.names()}
 
 
 def clock_buffers(cells: list[CellInfo]) -> list[CellInfo]:
@@ -168,6 +168,11 @@ def block_verilog(cells: list[CellInfo], clock_port: str, chains: int = CHAINS,
     if not comb:
         raise ValueError("no combinational logic cell in the library")
     flops = _flops(cells)
+    for c in flops:
+        if not c.chain:
+            raise ValueError(f"{c.name}: its next state follows none of its data inputs "
+                             f"({', '.join(c.inputs)}) whatever the others hold: it cannot "
+                             "stand in the block's shift register")
     fan = fanout_driver(comb)
     ins = input_ports(cells, chains, register, groups)
     outs = output_ports(cells, chains, register, groups)
@@ -400,6 +405,7 @@ class BlockResult:
     uncovered_sites: int | None = None                 # row sites no cell or filler covers
     seconds: dict[str, float] = field(default_factory=dict)   # step -> wall seconds
     library: list[str] = field(default_factory=list)   # every macro of the library LEF
+    clocked: bool = False                              # the design has a clock (flops)
 
     DECKS = ("magic", "kit", "supp")
 
@@ -439,19 +445,35 @@ class BlockResult:
         out.append(("LVS", f"{verdict}, {mm} mismatches (limit {lim['lvs_mismatches']})",
                     r is not None and r.ran and r.match and mm is not None
                     and mm <= lim["lvs_mismatches"]))
-        for corner in spec.load()["corners"]:
+        s = spec.load()
+        setup, hold = s["block"]["setup_corners"], s["block"]["hold_corners"]
+        for corner in s["corners"]:
             tm = self.sta.corners.get(corner) if self.sta is not None and self.sta.ran else None
             if tm is None:
-                out.append((f"slack {corner}", "no timing", False))
+                out.append((f"timing {corner}", "no timing", False))
                 continue
-            met = (tm.setup_slack is not None and tm.setup_slack >= 0
-                   and tm.hold_slack is not None and tm.hold_slack >= 0
-                   and tm.unannotated == 0 and tm.max_slew_violations == 0
+            # setup where spec block.setup_corners says, hold where block.hold_corners says
+            for kind, corners, v in (("setup", setup, tm.setup_slack), ("hold", hold, tm.hold_slack)):
+                if corner in corners:
+                    out.append((f"{kind} {corner}", f"slack {_ns(v)} (limit 0)",
+                                v is not None and v >= 0))
+            other = [f"{kind} slack {_ns(v)}" for kind, corners, v in
+                     (("setup", setup, tm.setup_slack), ("hold", hold, tm.hold_slack))
+                     if corner not in corners]
+            met = (tm.unannotated == 0 and tm.max_slew_violations == 0
                    and tm.max_cap_violations == 0)
-            out.append((f"slack {corner}",
-                        f"setup {_ns(tm.setup_slack)}, hold {_ns(tm.hold_slack)};"
-                        f" slew/cap violators {tm.max_slew_violations}/{tm.max_cap_violations};"
-                        f" drivers without SPEF {tm.unannotated}", met))
+            out.append((f"limits {corner}",
+                        f"slew/cap violators {tm.max_slew_violations}/{tm.max_cap_violations};"
+                        f" drivers without SPEF {tm.unannotated}"
+                        + (f" (not signed off here: {', '.join(other)})" if other else ""), met))
+            if self.clocked:
+                # recorded for the closing note; limits.leaf_skew is the macro's (R7.1), not the
+                # block's, so the gate is only that the clock tree was timed
+                spread = tm.latency_spread
+                out.append((f"clock {corner}",
+                            f"skew setup {_ns(tm.skew_setup)}, hold {_ns(tm.skew_hold)} (derated);"
+                            f" arrival spread {_ns(spread)} (no derate)",
+                            None not in (tm.skew_setup, tm.skew_hold, spread)))
         return out
 
     @property
@@ -603,7 +625,7 @@ def run(out_dir: Path, gds_dir: Path, views: Views | None = None,
     sdc.write_text(sdc_text(s, has_clock, input_ports(logic, **shape),
                             output_ports(logic, **shape)))
     res = BlockResult(False, "", out_dir, [c.name for c in logic], {}, sdc=sdc, views=views,
-                      seconds=secs, library=sorted(classes))
+                      seconds=secs, library=sorted(classes), clocked=has_clock)
 
     cfg = openroad.write_config(out_dir / "config.tcl",
                                 flow_config(s, p, views, out_dir, verilog, sdc, tap, fillers,

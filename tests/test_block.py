@@ -9,6 +9,7 @@ twins on the routed block: the same comparison on a copy moved a fixed step just
 from __future__ import annotations
 
 import copy
+import itertools
 import re
 from pathlib import Path
 
@@ -24,6 +25,9 @@ import damage
 S = spec.load()
 LIMITS = S["limits"]
 CORNERS = list(S["corners"])
+# the corners each check signs off at (spec block.setup_corners / hold_corners)
+CHECK_CORNERS = {"setup": list(S["block"]["setup_corners"]),
+                 "hold": list(S["block"]["hold_corners"])}
 DECKS = ("magic", "kit", "supp")
 
 _BUILT: dict[str, block.BlockResult] = {}
@@ -63,15 +67,15 @@ def lvs_ok(r) -> bool:
 
 
 def corner_problems(c: str, t) -> list[str]:
-    """Why one corner fails the timing gate: a driver without parasitics, a negative slack, or
-    a slew/capacitance violator (the limits are the Liberty's, set from spec
-    limits.max_transition / max_capacitance)."""
+    """Why one corner fails the timing gate: a driver without parasitics, a negative setup slack
+    at a setup corner or hold slack at a hold corner, or a slew/capacitance violator (the limits
+    are the Liberty's, set from spec limits.max_transition / max_capacitance)."""
     out = []
     if t.unannotated != 0:
         out.append(f"{c}: {t.unannotated} drivers without SPEF parasitics")
-    for what, v in (("setup slack", t.setup_slack), ("hold slack", t.hold_slack)):
-        if v is None or v < 0:
-            out.append(f"{c}: {what} {v}")
+    for kind, v in (("setup", t.setup_slack), ("hold", t.hold_slack)):
+        if c in CHECK_CORNERS[kind] and (v is None or v < 0):
+            out.append(f"{c}: {kind} slack {v}")
     for what, v in (("max slew violators", t.max_slew_violations),
                     ("max cap violators", t.max_cap_violations)):
         if v != 0:
@@ -236,7 +240,8 @@ def test_lvs_twin(blk, tmp_path):
     assert not lvs_ok(r), r.verdict_text
 
 
-def test_sta_both_corners(blk):
+def test_sta_every_corner(blk):
+    # setup at the setup corners, hold at the hold corners, slew/cap and parasitics everywhere
     _need(blk, "sta")
     assert set(blk.sta.corners) == set(CORNERS), blk.sta.why
     assert not sta_problems(blk.sta)
@@ -252,6 +257,7 @@ SIDES = {"past": -1, "inside": 1}   # sign of the twin's slack to its limit
 LANDED = {"ns": 0.0002, "pF": 0.0002}   # the report prints 4 digits: how near a twin must land
 KIND_PROBLEM = {"setup": "setup slack", "hold": "hold slack", "cap": "max cap violators",
                 "slew": "max slew violators"}
+GATE_ROW = {"setup": "setup", "hold": "hold"}      # the block's gate row of a kind ('limits {c}')
 
 
 def _sdc_ports(blk) -> tuple[list[str], list[str]]:
@@ -309,7 +315,7 @@ def _judge(blk, r, c: str, kind: str, side: str, unit: str = "ns") -> None:
     probs = corner_problems(c, r.corners[c])
     b = copy.copy(blk)
     b.sta = r
-    row = {name: met for name, _, met in b.gates()}[f"slack {c}"]
+    row = {name: met for name, _, met in b.gates()}[f"{GATE_ROW.get(kind, 'limits')} {c}"]
     if side == "past":
         assert any(KIND_PROBLEM[kind] in p for p in probs), \
             f"{c}: {kind} slack {got}, past the limit; the gate: {probs} ({r.corners[c].report})"
@@ -317,11 +323,11 @@ def _judge(blk, r, c: str, kind: str, side: str, unit: str = "ns") -> None:
         return
     assert probs == [] and row, probs
     # where this corner binds the figure, every corner is inside and the whole gate passes
-    if all(got <= _slack(r, o, kind) for o in CORNERS):
+    if all(got <= _slack(r, o, kind) for o in CHECK_CORNERS.get(kind, CORNERS)):
         assert sta_problems(r) == [] and b.ok, sta_problems(r)
 
 
-@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("corner", CHECK_CORNERS["setup"])
 @pytest.mark.parametrize("side", SIDES)
 def test_sta_setup_twin(blk, tmp_path, side, corner):
     # the clock period cut by the corner's setup slack, less or more 5 ps
@@ -331,18 +337,36 @@ def test_sta_setup_twin(blk, tmp_path, side, corner):
     _judge(blk, block.restat(blk, sdc, tmp_path), corner, "setup", side)
 
 
-@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("corner", CHECK_CORNERS["hold"])
 @pytest.mark.parametrize("side", SIDES)
 def test_sta_hold_twin(blk, tmp_path, side, corner):
-    # the earliest input arrival moved earlier by the corner's hold slack, less or more 5 ps
+    # a hold uncertainty of the corner's hold slack, less or more 5 ps: every hold check (flop to
+    # flop, input to flop, to an output) loses the same amount, so the worst lands 5 ps past or
+    # inside
     _need(blk, "sta")
-    delay = _sdc_value(blk, r"^set_input_delay (\S+) ")
-    early = delay - (blk.sta.corners[corner].hold_slack - SIDES[side] * STEP_NS)
-    ins, _ = _sdc_ports(blk)
-    extra = (f"set_input_delay -min {early:.6f} -clock {S['sdc']['clock_port']} "
-             f"[get_ports {{{' '.join(ins)}}}]\n")
+    margin = blk.sta.corners[corner].hold_slack - SIDES[side] * STEP_NS
+    extra = f"set_clock_uncertainty -hold {margin:.6f} [get_clocks {S['sdc']['clock_port']}]\n"
     _judge(blk, block.restat(blk, _twin_sdc(blk, tmp_path / "twin.sdc", extra), tmp_path),
            corner, "hold", side)
+
+
+def test_sta_hold_twin_corner(blk, tmp_path):
+    # the same hold uncertainty, aimed 5 ps past at the hold corner, leaves a corner that signs
+    # off setup only untouched by the gate: hold is judged where spec block.hold_corners says
+    _need(blk, "sta")
+    c = CHECK_CORNERS["hold"][0]
+    others = [o for o in CORNERS if o not in CHECK_CORNERS["hold"]]
+    assert others, "every corner is a hold corner"
+    margin = max(blk.sta.corners[o].hold_slack for o in CORNERS) + STEP_NS
+    extra = f"set_clock_uncertainty -hold {margin:.6f} [get_clocks {S['sdc']['clock_port']}]\n"
+    r = block.restat(blk, _twin_sdc(blk, tmp_path / "twin.sdc", extra), tmp_path)
+    assert r.ran, r.why
+    assert all(r.corners[o].hold_slack < 0 for o in CORNERS)
+    b = copy.copy(blk)
+    b.sta = r
+    rows = {name: met for name, _, met in b.gates()}
+    assert not rows[f"hold {c}"] and not b.ok
+    assert all(f"hold {o}" not in rows and rows[f"limits {o}"] for o in others), rows
 
 
 def instances(text: str) -> list[tuple[str, str, dict[str, str]]]:
@@ -428,6 +452,16 @@ def _fanout_driver(blk) -> tuple[str, str, str, list]:
     return m, inst, pin, loads[net]
 
 
+def _fanout_port(blk) -> str:
+    """The one input port that drives the fan-out driver (and nothing else)."""
+    _, inst, _, _ = _fanout_driver(blk)
+    ins, _ = _sdc_ports(blk)
+    loads = net_loads(blk.flow.sta_netlist.read_text())
+    ports = [p for p in ins if [i for i, _ in loads.get(p, [])] == [inst]]
+    assert len(ports) == 1, f"ports driving only {inst}: {ports}"
+    return ports[0]
+
+
 @pytest.fixture(scope="module")
 def slew_sta(blk, tmp_path_factory):
     """STA of the block with its input port driven by an edge of transition T (ns) instead of
@@ -437,13 +471,15 @@ def slew_sta(blk, tmp_path_factory):
     ins, _ = _sdc_ports(blk)
     period = blk.sta.clock_period * SLEW_PERIODS
 
+    port = _fanout_port(blk)
+
     def run(t: float):
         t = round(t, 6)
         if t not in runs:
             d = root / f"T{t}"
             sdc = _twin_sdc(blk, d / "twin.sdc",
-                            f"set_input_transition {t} [get_ports {ins[0]}]\n", driven=ins[1:],
-                            clock_period=f"{period:.6f}")
+                            f"set_input_transition {t} [get_ports {port}]\n",
+                            driven=[p for p in ins if p != port], clock_period=f"{period:.6f}")
             runs[t] = block.restat(blk, sdc, d)
         return runs[t]
     return run
@@ -456,9 +492,7 @@ def test_sta_slew_twin(blk, slew_sta, side, corner):
     # STA applied to it (its Liberty max_transition), by secant steps from two slow edges
     _need(blk, "sta")
     master, inst, opin, _ = _fanout_driver(blk)
-    ins, _ = _sdc_ports(blk)
-    assert len(ins) == 1 and any(i == inst for i, _ in net_loads(
-        blk.flow.sta_netlist.read_text()).get(ins[0], [])), f"{ins} does not drive {inst}"
+    _fanout_port(blk)                   # one input port drives the fan-out driver and nothing else
     target = SIDES[side] * STEP_NS
     x0, x1 = 10.0, 40.0        # ns: the slew tables end at 2 ns, beyond it OpenSTA extrapolates
     f0, f1 = (_slack(slew_sta(x), corner, "slew") for x in (x0, x1))
@@ -518,6 +552,269 @@ def test_fanout_net_twin(blk):
     assert fanout_problems(bad)
 
 
+# ---- the register: flops chained state output -> data input, controls from pins ------------
+
+CASES = Path(__file__).parent / "cases" / "block"
+
+
+def _stub(name: str) -> block.CellInfo:
+    """A flop's CellInfo from a stub description in tests/cases/block."""
+    from kisym import symbolic
+    return block.cell_info(symbolic.logic(symbolic.parse(CASES / f"{name}.sym"), name))
+
+
+def test_register_roles():
+    # written from next_state, not from names: EDFF's D is the chain pin and E an enable; a
+    # scan flop chains D and SI, and takes SE (a select) and RN (its clear) from pins
+    assert (_stub("EDFF_STUB").chain, _stub("EDFF_STUB").control) == (["D"], ["E"])
+    scan = _stub("SCAN_STUB")
+    assert (scan.chain, scan.control, scan.state_out) == (["D", "SI"], ["SE", "RN"], "Q")
+
+
+def test_register_roles_twin():
+    # a flop whose next state follows no data input whatever the others hold (a toggle) has
+    # no chain pin, and the block refuses it with its name
+    tog = _stub("TOGGLE_STUB")
+    assert tog.chain == [] and tog.control == ["T"]
+    inv = block.logic_cells(["INV010"])["INV010"]
+    with pytest.raises(ValueError, match="TOGGLE_STUB"):
+        block.block_verilog([inv, tog], "clk", chains=1, register=2, groups=1)
+
+
+def test_register_verilog_scan():
+    # a scan flop joins the same way: SI and D from the previous state output, SE and RN from
+    # one pin each per group, the last state output of each group on reg_q<k>
+    inv = block.logic_cells(["INV010"])["INV010"]
+    text = block.block_verilog([inv, _stub("SCAN_STUB")], "clk", chains=1, register=4,
+                               groups=2)
+    r = {i: conns for m, i, conns in instances(text) if m == "SCAN_STUB"}
+    assert [r[f"r{k}"]["SI"] for k in range(4)] == ["reg_d", "q0", "reg_q0", "q2"]
+    assert all(r[i]["D"] == r[i]["SI"] and r[i]["CK"] == "clk" for i in r)
+    assert [(r[f"r{k}"]["SE"], r[f"r{k}"]["RN"]) for k in range(4)] == [
+        ("reg_SE0", "reg_RN0"), ("reg_SE0", "reg_RN0"), ("reg_SE1", "reg_RN1"),
+        ("reg_SE1", "reg_RN1")]
+    assert [r[f"r{k}"]["Q"] for k in range(4)] == ["q0", "reg_q0", "q2", "reg_q1"]
+    assert "QN" not in r["r0"]
+
+
+def register_chain(text: str) -> tuple[list[str], list[str]]:
+    """(flop instances in chain order, problems) of a netlist: from reg_d, each flop's chain pins
+    (the data inputs its next state follows, from its description) on one net, its state
+    output on the next flop's; every flop of the design on the chain, spec block.register of
+    them; each control pin on a port reg_<pin>..., spec block.enable_groups ports a pin, each
+    shared by consecutive flops; a group's last flop driving a port reg_q..."""
+    logic = block.logic_cells()
+    insts = instances(text)
+    flops = {i: (m, conns) for m, i, conns in insts if m in logic and logic[m].flop}
+    order, probs, net = [], [], block.REG_IN
+    while True:
+        heads = sorted({i for i, (m, conns) in flops.items()
+                        if any(conns.get(p) == net for p in logic[m].chain)})
+        if not heads:
+            break
+        if len(heads) > 1 or heads[0] in order:
+            probs.append(f"net {net} feeds the chain pins of {heads}")
+            break
+        i = heads[0]
+        m, conns = flops[i]
+        off = [p for p in logic[m].chain if conns.get(p) != net]
+        if off:
+            probs.append(f"{i}: chain pins {off} not on {net}")
+        order.append(i)
+        net = conns.get(logic[m].state_out)
+    want = int(S["block"]["register"])
+    if len(order) != want:
+        probs.append(f"{len(order)} flops chained from {block.REG_IN}, spec block.register {want}")
+    stray = sorted(set(flops) - set(order))
+    if stray:
+        probs.append(f"flops off the chain: {stray}")
+    groups = int(S["block"]["enable_groups"])
+    pins = sorted({p for i in order for p in logic[flops[i][0]].control})
+    for p in pins:
+        ports = [flops[i][1].get(p) for i in order if p in logic[flops[i][0]].control]
+        runs = [k for k, _ in itertools.groupby(ports)]
+        if any(not str(x).startswith(f"reg_{p}") for x in ports) or len(set(ports)) != groups \
+                or len(runs) != len(set(runs)):
+            probs.append(f"control {p} on {ports}: not {groups} ports reg_{p}... shared by "
+                         "consecutive flops")
+    taps = [flops[i][1].get(logic[flops[i][0]].state_out) for i in order]
+    outs = [q for q in taps if str(q).startswith(block.REG_OUT)]
+    if len(outs) != groups or (taps and taps[-1] not in outs):
+        probs.append(f"state outputs on ports {outs}: not {groups} with the last flop's")
+    return order, probs
+
+
+def test_register_chain(blk):
+    _need(blk, "flow")
+    order, probs = register_chain(blk.flow.netlist.read_text())
+    assert probs == [], probs
+    assert {blk.instances.get(m, 0) for m in {n for n, c in block.logic_cells().items()
+                                               if c.flop}} != {0}
+
+
+def test_register_chain_twin(blk):
+    # one flop's chain pin moved to a net of its own: the chain stops there
+    _need(blk, "flow")
+    text = blk.flow.netlist.read_text()
+    order, _ = register_chain(text)
+    logic = block.logic_cells()
+    k = len(order) // 2
+    m, conns = next((m, c) for m, i, c in instances(text) if i == order[k])
+    pin = logic[m].chain[0]
+    bad, n = re.subn(rf"(\b{re.escape(order[k])}\s*\((?:[^;]*?))\.{pin}\s*\(\s*"
+                     rf"{re.escape(conns[pin])}\s*\)", rf"\1.{pin}(broken)", text, count=1,
+                     flags=re.S)
+    assert n == 1
+    got, probs = register_chain(bad)
+    assert got == order[:k] and probs
+
+
+# ---- the clock tree: OpenROAD CTS from the library's clock cells ----------------------------
+
+def clock_tree(text: str) -> tuple[dict[str, int], list[tuple[str, str]], list[str]]:
+    """(flop -> clock buffers between the clock port and its clock pin, (instance, master) of
+    every cell on the clock network, problems): only the library's clock buffers (Logic
+    clock_cell) and flop clock pins on the clock network, at least one buffer, every flop
+    reached, each through the same number of buffers."""
+    logic = block.logic_cells()
+    bufs = {c.name for c in block.clock_buffers(list(logic.values()))}
+    insts = instances(text)
+    depth, cells_on, probs = {}, [], []
+    front, seen = [(S["sdc"]["clock_port"], 0)], set()
+    while front:
+        net, d = front.pop()
+        if net in seen:
+            continue
+        seen.add(net)
+        for m, i, conns in insts:
+            lc = logic.get(m)
+            pins = [p for p, n in conns.items() if n == net and lc and p in lc.inputs + lc.clocks]
+            if not pins:
+                continue
+            cells_on.append((i, m))
+            if lc.flop and pins == lc.clocks:
+                depth[i] = d
+            elif m in bufs:
+                front.append((conns[lc.outputs[0]], d + 1))
+            else:
+                probs.append(f"{m} {i} ({', '.join(pins)}) on the clock network is no clock buffer")
+    flops = {i for m, i, _ in insts if m in logic and logic[m].flop}
+    if flops - set(depth):
+        probs.append(f"flops the clock does not reach: {sorted(flops - set(depth))}")
+    if not any(m in bufs for _, m in cells_on):
+        probs.append("no clock buffer on the clock network")
+    if len(set(depth.values())) > 1:
+        probs.append(f"flops at different buffer depths: {sorted(set(depth.values()))}")
+    return depth, cells_on, probs
+
+
+def test_clock_tree(blk):
+    _need(blk, "flow")
+    depth, on, probs = clock_tree(blk.flow.netlist.read_text())
+    assert probs == [] and depth, probs
+
+
+@pytest.mark.parametrize("fault", ["inverter", "unreached", "no_tree"])
+def test_clock_tree_twin(blk, fault):
+    # a clock buffer's master swapped for the inverter, one flop's clock pin on a net of its own,
+    # the block's netlist as written before CTS (the port straight onto every clock pin)
+    _need(blk, "flow")
+    text = blk.flow.netlist.read_text()
+    depth, on, _ = clock_tree(text)
+    logic = block.logic_cells()
+    if fault == "inverter":
+        inst, master = next((i, m) for i, m in on if not logic[m].flop)
+        bad = re.sub(rf"^(\s*){master}(\s+{re.escape(inst)}\s*\()", r"\1INV010\2", text,
+                     count=1, flags=re.M)
+        bad = re.sub(rf"(\b{re.escape(inst)}\s*\([^;]*?)\.A\(", r"\1.A(", bad, count=1)
+    elif fault == "unreached":
+        inst = sorted(depth)[0]
+        ck = logic[next(m for m, i, _ in instances(text) if i == inst)].clocks[0]
+        bad = re.sub(rf"(\b{re.escape(inst)}\s*\((?:[^;]*?))\.{ck}\s*\(\s*[^)\s]+\s*\)",
+                     rf"\1.{ck}(clk_cut)", text, count=1, flags=re.S)
+    else:
+        bad = (blk.run_dir / f"{block.TOP}_in.v").read_text()
+    assert bad != text
+    assert clock_tree(bad)[2]
+
+
+def test_clock_figures(blk):
+    # the clock skew OpenSTA reports and the arrival spread are recorded at every corner (no
+    # gate on their size: limits.leaf_skew is the macro's figure, R7.1), and printed
+    _need(blk, "sta")
+    text = blk.summary()
+    for c in CORNERS:
+        t = blk.sta.corners[c]
+        assert None not in (t.skew_setup, t.skew_hold, t.latency_spread), c
+        assert t.latency_spread >= 0 and t.latency_min > 0, c
+        assert re.search(rf"ok   clock {c}: skew setup {t.skew_setup:.4f} ns", text), text
+
+
+def test_cts_buffers_from_logic(blk):
+    # CTS was given the library's clock cells (their descriptions' CLOCKCELL), the strongest as
+    # the root, and used nothing else
+    _need(blk, "flow")
+    cfg = _config(blk)
+    want = [c.name for c in block.clock_buffers(list(block.logic_cells().values()))]
+    assert cts_list_problems(cfg, want) == []
+    used = re.findall(r"^\s+(\S+): \d+$", (blk.run_dir / "cts.rpt").read_text(), re.M)
+    assert used and set(used) <= set(want), used
+
+
+def _words(v: str) -> list[str]:
+    """The words of a config.tcl value ({x} or [list {a} {b}])."""
+    return re.sub(r"\[list|[\[\]{}]", " ", v).split()
+
+
+def cts_list_problems(cfg: dict[str, str], want: list[str]) -> list[str]:
+    got, root = _words(cfg.get("cts_buffers", "")), _words(cfg.get("cts_root", ""))
+    out = []
+    if sorted(got) != sorted(want):
+        out.append(f"cts_buffers {got}, clock cells {want}")
+    if root != want[-1:]:
+        out.append(f"cts_root {root}, strongest clock cell {want[-1]}")
+    return out
+
+
+def test_cts_buffers_twin(blk):
+    cfg = _config(blk)
+    want = [c.name for c in block.clock_buffers(list(block.logic_cells().values()))]
+    assert cts_list_problems({**cfg, "cts_buffers": cfg["cts_buffers"] + " INV010"}, want)
+    assert cts_list_problems({**cfg, "cts_root": f"{{{want[0]}}}"}, want)
+
+
+def _config(blk) -> dict[str, str]:
+    text = (blk.run_dir / "config.tcl").read_text()
+    return {m.group(1): m.group(2) for m in re.finditer(r"^set cfg\((\w+)\)\s+(.*)$", text, re.M)}
+
+
+def test_pnr_liberty(blk):
+    # the place-and-route run's Liberty is the first corner's, less its is_clock_cell lines
+    # (one per clock cell) and nothing else; sign-off STA reads the files unchanged
+    _need(blk, "flow")
+    lib = Path(_words(_config(blk)["lib"])[0])
+    src = blk.views.libs[CORNERS[0]]
+    assert pnr_liberty_problems(lib.read_text(), src.read_text()) == []
+
+
+def pnr_liberty_problems(pnr: str, src: str) -> list[str]:
+    n = len(block.clock_buffers(list(block.logic_cells().values())))
+    dropped = [ln for ln in src.splitlines() if ln not in set(pnr.splitlines())]
+    out = []
+    if len(dropped) != n or any("is_clock_cell" not in ln for ln in dropped):
+        out.append(f"lines dropped: {dropped}, want one is_clock_cell line for each of {n}")
+    if block.CLOCK_CELL_ATTR.sub("", src) != pnr:
+        out.append("the P&R Liberty differs from the source in more than is_clock_cell")
+    return out
+
+
+def test_pnr_liberty_twin(blk):
+    lib = Path(_words(_config(blk)["lib"])[0])
+    src = blk.views.libs[CORNERS[0]].read_text()
+    assert pnr_liberty_problems(lib.read_text().replace("cell_rise", "cell_fall", 1), src)
+    assert pnr_liberty_problems(src, src)
+
+
 # ---- the block's own verdict (kisym block prints summary() and exits 0 only when ok) ----------
 
 def test_block_ok(blk):
@@ -544,7 +841,11 @@ def _past(blk, what: str):
     elif what == "lvs":
         b.lvs.match = False
     elif what in ("setup_slack", "hold_slack"):
-        setattr(b.sta.corners[c0], what, -0.001)
+        # at the last corner that signs the check off
+        setattr(b.sta.corners[CHECK_CORNERS[what.split("_")[0]][-1]], what, -0.001)
+    elif what in ("skew_setup", "skew_hold", "latency_min"):
+        # a clock figure that was not measured at the last corner
+        setattr(b.sta.corners[CORNERS[-1]], what, None)
     else:
         setattr(b.sta.corners[c0], what, 1)
     return b
@@ -552,7 +853,8 @@ def _past(blk, what: str):
 
 @pytest.mark.parametrize("what", ["drt", "drt_check", "uncovered", "unpowered", "missing",
                                   *DECKS, "lvs", "setup_slack", "hold_slack",
-                                  "max_slew_violations", "max_cap_violations", "unannotated"])
+                                  "max_slew_violations", "max_cap_violations", "unannotated",
+                                  "skew_setup", "skew_hold", "latency_min"])
 def test_block_ok_twin(blk, what):
     _need(blk, "lvs", "sta")
     b = _past(blk, what)

@@ -131,6 +131,20 @@ class CornerTiming:
     max_cap_violations: int | None
     unannotated: int | None            # signal drivers the corner's SPEF left without parasitics
     report: Path
+    # clock tree: report_clock_skew's worst pair of the setup and the hold checks (derated), and
+    # the earliest and latest clock arrival at the sequential cells' clock pins (no derate); None
+    # with no clock
+    skew_setup: float | None = None
+    skew_hold: float | None = None
+    latency_min: float | None = None
+    latency_max: float | None = None
+
+    @property
+    def latency_spread(self) -> float | None:
+        """Latest less earliest clock arrival over the clock pins, no derate (ns)."""
+        if self.latency_min is None or self.latency_max is None:
+            return None
+        return self.latency_max - self.latency_min
 
 
 @dataclass
@@ -180,7 +194,9 @@ def sta(config: Path, run_dir: Path, script: Path = STA_TCL) -> StaResult:
             corner=corner, setup_slack=g("setup_slack"), hold_slack=g("hold_slack"),
             max_slew_violations=g("max_slew_violations", int),
             max_cap_violations=g("max_cap_violations", int),
-            unannotated=g("unannotated", int), report=run_dir / f"sta.{corner}.rpt")
+            unannotated=g("unannotated", int), report=run_dir / f"sta.{corner}.rpt",
+            skew_setup=g("skew_setup"), skew_hold=g("skew_hold"),
+            latency_min=g("latency_min"), latency_max=g("latency_max"))
     derate = {k: float(vals[(k, "all")]) for k in ("late", "early") if (k, "all") in vals}
     period = vals.get(("clock_period", "all"))
     ran = code == 0 and bool(corners)
@@ -201,9 +217,9 @@ class DrtCheck:
 
 
 def drt_check(odb: Path, run_dir: Path, damage_pin: str | None = None,
-              damage_layer: str = "met2", script: Path = DRT_CHECK_TCL) -> DrtCheck:
+              damage_layer: str | None = None, script: Path = DRT_CHECK_TCL) -> DrtCheck:
     """drt::check_drc on a routed database.  ``damage_pin`` lays a box of a new net across
-    that top-level pin first (the failing twin)."""
+    that top-level pin first (the failing twin), on ``damage_layer`` or else the pin's own."""
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     tag = "damaged" if damage_pin else "clean"
@@ -212,7 +228,7 @@ def drt_check(odb: Path, run_dir: Path, damage_pin: str | None = None,
     report.unlink(missing_ok=True)
     cfg = write_config(run_dir / f"drt_check.{tag}.tcl", {
         "odb": Path(odb).resolve(), "report": report.resolve(), "damage": int(bool(damage_pin)),
-        "damage_pin": damage_pin or "", "damage_layer": damage_layer})
+        "damage_pin": damage_pin or "", "damage_layer": damage_layer or ""})
     code, secs = run_tool(["openroad", "-no_init", "-exit", str(script)], run_dir, log,
                           env={"KISYM_CONFIG": str(cfg.resolve())})
     # The checker writes its report only when it has something to say, so a clean run is
