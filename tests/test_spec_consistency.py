@@ -154,6 +154,59 @@ def test_sta_libs_twin(blk):
     assert lib_mismatches({**libs, a: libs[b], b: libs[a]})
 
 
+# ---- which corner each check signs off at (spec block.setup_corners / hold_corners) ---------
+
+def check_corners_in_use(gates) -> dict[str, list[str]]:
+    """check -> the corners the block's verdict judged it at, read from its gate rows
+    ('setup <corner>', 'hold <corner>')."""
+    out: dict[str, list[str]] = {"setup": [], "hold": []}
+    for name, _, _ in gates:
+        kind, _, corner = name.partition(" ")
+        if kind in out:
+            out[kind].append(corner)
+    return out
+
+
+def check_corner_mismatches(used: dict[str, list[str]], s: dict = S) -> list[str]:
+    """The corners in use are the spec's; setup is signed off at the slow corner (process ss,
+    RC max) among others, hold only at fast ones (process ff, RC min: R2.4's ff_n40C_3v60)."""
+    b, corners = s["block"], s["corners"]
+    out = []
+    for k in ("setup", "hold"):
+        want = b[f"{k}_corners"]
+        if sorted(used.get(k, [])) != sorted(want):
+            out.append(f"{k} judged at {sorted(used.get(k, []))}, spec block.{k}_corners "
+                       f"{sorted(want)}")
+        out += [f"block.{k}_corners: {c} is no spec corner" for c in want if c not in corners]
+    if not any(corners.get(c, {}).get("process") == "ss" and corners[c].get("rc") == "max"
+               for c in b["setup_corners"]):
+        out.append("no setup corner is the slow one (process ss, RC max)")
+    fast = [c for c in b["hold_corners"]
+            if not (corners.get(c, {}).get("process") == "ff" and corners[c].get("rc") == "min")]
+    if not b["hold_corners"] or fast:
+        out.append(f"hold corners {b['hold_corners']}: each must be fast (process ff, RC min)")
+    return out
+
+
+def test_check_corners_match_spec(blk):
+    used = check_corners_in_use(blk.gates())
+    assert used["setup"] and used["hold"], used
+    assert check_corner_mismatches(used) == []
+
+
+def test_check_corners_twin(blk):
+    import copy
+    used = check_corners_in_use(blk.gates())
+    # a verdict that judged hold at a setup corner too, or setup nowhere slow
+    assert check_corner_mismatches({**used, "hold": used["hold"] + used["setup"][:1]})
+    assert check_corner_mismatches({**used, "setup": used["hold"]})
+    # a spec whose hold corner is a slow one, or names no corner of the spec
+    for bad in (S["block"]["setup_corners"][-1:], ["ff_n40C_3v30"]):
+        s = copy.deepcopy(S)
+        s["block"]["hold_corners"] = bad
+        assert check_corner_mismatches({**used, "hold": bad}, s), bad
+
+
 # ---- limits the STA checks against (in the Liberty) and the tests compare against ---------
 
 def liberty_limit_mismatches(text: str, s: dict = S) -> list[str]:

@@ -12,7 +12,7 @@ On a fresh machine of this kind (the EDA tools are on PATH, the kit in `$PDK_ROO
 - BUILD: `make` — installs the package (pip, editable), builds every cell's GDS from
   `cells/*.sym` into `build/gds`, regenerates the views (LEF, Liberty at both corners, Verilog)
   into `views/`, and places and routes the test block into `build/block` with merged-GDS DRC,
-  LVS and STA at both corners.
+  LVS and STA (setup at spec `block.setup_corners`, hold at `block.hold_corners`).
 - TEST: `make test` — installs the package and its test dependencies, then runs the whole
   sign-off suite (`pytest tests`) in the stages R8 asks for: 1. the central cells (INV, CLKBUF,
   SDFFR, EDFF, TAP: spec `release.central`) and the routed block; 2. the sequential cells' Liberty
@@ -138,6 +138,33 @@ kit's 5 V (hvl) cells, looked for in this order: `$PDK_ROOT/sky130A/libs.ref/sky
 (a full kit install), `../shared/kit/sky130_fd_sc_hvl/gds` beside the project, and, for a clone,
 beside the repository it was cloned from (`git remote get-url origin`); otherwise the check says
 `nokit` and lists where it looked.
+
+## The routed block
+
+`kisym block` (R8.4) writes the design from the cells' logic lines, never from their names:
+
+- chains of every combinational cell from input pins to output pins, the strongest clock buffer
+  fanning `fan_in` out to every chain head (spec `block.fanout`);
+- a shift register of spec `block.register` flops clocked from the SDC clock port.  A flop's data
+  inputs that its next state follows positively whatever the others hold (EDFF's `D`; a scan
+  flop's `D` and `SI`) take the previous flop's state output, the first from `reg_d`; its other
+  inputs (enables, selects, an asynchronous clear or preset) come from pins `reg_<PIN><k>`,
+  shared by spec `block.enable_groups` groups of consecutive flops; each group's last state
+  output drives `reg_q<k>`.
+
+OpenROAD places it, builds the clock tree with `clock_tree_synthesis` from the library's clock
+cells (those whose description says `CLOCKCELL`, the strongest as the root buffer, no dummy
+loads), `repair_clock_nets`, propagates the clock, legalizes, fills and routes.  OpenROAD 26Q2's
+CTS first asks its resizer for a data buffer (to estimate the longest wire a buffer drives) and
+the resizer never takes a Liberty `is_clock_cell` cell, nor a cell named like a clock buffer:
+kisym has no data buffer yet, so the place-and-route run alone reads its Liberty without the
+`is_clock_cell` lines and sets a clock-buffer name pattern that no cell matches.  Sign-off STA
+reads the Liberty files unchanged, with each corner's SPEF: setup at `block.setup_corners`, hold
+at `block.hold_corners` (ff_n40C_3v60, RC min), slew, capacitance and annotation at every
+corner.  No hold repair runs: the register meets hold at ff through the flop's own CK->Q.  The
+summary records, per corner, the clock skew OpenSTA reports (`report_clock_skew`, setup and
+hold, derated) and the spread of clock arrival over the flops' clock pins (no derate); neither is
+judged against `limits.leaf_skew`, which is the macro's figure (R7.1).
 
 ## Gaps
 
