@@ -207,7 +207,9 @@ class _Translator:
     def _columns(self):
         """Virtual column -> um.  Neighbouring columns stand the pitch their objects need:
         half a DCONT|GATE|DCONT pitch per half column, except two gate columns with no contact
-        between them (series gates on one diffusion), which stand GATE|GATE apart.  The cell is
+        between them (series gates on one diffusion), which stand GATE|GATE apart, and two
+        contact columns with no gate between them (a diffusion break), which stand at least
+        DCONT||DCONT apart: a break written half a column wide takes that pitch.  The cell is
         the smallest whole number of sites holding the columns and the edge margins; the columns
         sit in its middle."""
         skip = ("BOUNDARY", "MOSGRID", "FINGERS", "RAIL", "NWELL", "PSELECT", "NSELECT", "HVNTM")
@@ -228,12 +230,16 @@ class _Translator:
         # neighbour) stands poly.4 clear of that gate's poly, not under it
         overhang = snap_up(self.L / 2 + R["poly.4"] + R["licon.1"] / 2 + R["licon.5c"])
         wide = self._overhangs()
+        # two contact rows on separate diffusions: each row's diffusion and hvdifftap.15a
+        brk = snap_up(R["licon.1"] + 2 * R["licon.5c"] + R["hvdifftap.15a"])
         pos, p = {}, 0.0
         for k, v in enumerate(xs):
             if k:
                 a = xs[k - 1]
                 both_gates = a in gates and v in gates and not ({a, v} & contacts)
                 step = series if both_gates else (v - a) * self.g.x
+                if a in contacts and v in contacts:
+                    step = max(step, brk)
                 if (a, v) in wide or (v, a) in wide:
                     step = max(step, overhang + (v - a - 0.5) * self.g.x)
                 p += step
@@ -521,7 +527,26 @@ class _Translator:
 
     def _pcont(self, o, pins):
         (x, y), = o.args
-        P.poly_contact(self.s, self.X(x), self.Y(y, o.line), o.line)
+        yc = self.Y(y, o.line)
+        P.poly_contact(self.s, self.X(x), yc, o.line)
+        # a split gate (P and N gates of one column on two nets) has two poly contacts in the
+        # column, one over the other: they stand PCONT|PCONT apart (their li1 pads li.3 clear,
+        # which also holds their poly pads poly.2 clear), and the npc between them, narrower
+        # than npc.2, is filled (the kit: "should be manually merged")
+        pitch = snap_up(R["licon.1"] + 2 * R["li.5"] + R["li.3"])
+        half = R["licon.1"] / 2 + R["licon.15"]
+        for other in self.of("PCONT"):
+            if other is o or abs(other.args[0][0].value - x.value) > EPS:
+                continue
+            yo = self.Y(other.args[0][1], other.line)
+            if abs(yo - yc) < pitch - EPS:
+                raise SymbolicError(self.d.path, o.line, f"PCONT at {x},{y} stands "
+                                    f"{abs(yo - yc):.3f} um from the PCONT of line {other.line} in "
+                                    f"its column; two poly contacts of a column stand PCONT|PCONT "
+                                    f"= {pitch:.2f} um apart (li.3 between their li1 pads)")
+            gap = abs(yo - yc) - 2 * half
+            if yo > yc and gap < R["npc.2"] - EPS:
+                self.s.add("npc", self.X(x) - half, yc + half, self.X(x) + half, yo - half, o.line)
 
     def _mcon(self, o, pins):
         (x, y), = o.args
