@@ -148,13 +148,16 @@ def test_twin_only_contact_removed_is_caught(gds_dir, run_dir, mcell):
 
 @pytest.mark.parametrize("mcell", DAMAGED)
 def test_twin_inner_node_cut_is_caught(gds_dir, run_dir, mcell):
-    """Each inner node (a net between two stages, no label: a CLKBUF's X) cut in two by
-    damage.cut_inner_net: LVS against the hand CDL fails.  A cell with no inner node (INV010)
-    has nothing to cut, and its CDL has no inner net either."""
+    """Each inner node (a net between two stages, no label: a CLKBUF's X, an EDFF's CKN or BB)
+    cut in two by damage.cut_inner_net: LVS against the hand CDL fails.  An inner node drives a
+    gate from a source/drain, on both sides: the middle of a series stack (an EDFF's FAP) and a
+    node that meets no gate (its mux output M) are no stage's output.  A cell with no inner node
+    (INV010) has nothing to cut, and its CDL has no inner net either."""
     nodes = damage.inner_nets(gds_dir / f"{mcell}.gds", mcell)
     cdl = (CDL / f"{mcell}.cdl").read_text()
     ports = set(re.search(rf"^\.SUBCKT\s+{mcell}\s+(.*)$", cdl, re.M | re.I).group(1).split())
-    inner = {t for ln in cdl.splitlines() if ln[:1] in "XxMm" for t in ln.split()[1:5]} - ports
+    devs = [ln.split()[1:4] for ln in cdl.splitlines() if ln[:1] in "XxMm"]
+    inner = ({g for _, g, _ in devs} & {t for d, _, s in devs for t in (d, s)}) - ports
     assert len(nodes) == len(inner), (nodes, inner)
     for k, node in enumerate(nodes):
         bad = run_dir / str(k) / f"{mcell}.gds"

@@ -452,4 +452,263 @@ MACRO CLKBUF040
   END
 END CLKBUF040
 
+MACRO EDFF010
+  CLASS CORE ;
+  FOREIGN EDFF010 0 0 ;
+  ORIGIN 0 0 ;
+  SIZE 13.440 BY 4.070 ;
+  SYMMETRY X Y ;
+  SITE kisym_site ;
+  PIN CK
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.750 ;
+    PORT
+      LAYER met1 ;
+        RECT 12.595 1.455 12.825 1.745 ;
+        RECT 12.640 1.455 12.790 1.745 ;
+        RECT 12.650 1.225 12.790 2.475 ;
+    END
+  END CK
+  PIN D
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met1 ;
+        RECT 3.315 1.520 3.545 1.810 ;
+        RECT 3.360 1.520 3.670 1.810 ;
+        RECT 3.530 1.225 3.670 2.105 ;
+    END
+  END D
+  PIN E
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 1.210 ;
+    PORT
+      LAYER met1 ;
+        RECT 0.615 1.455 0.845 1.745 ;
+        RECT 0.650 1.225 0.790 2.475 ;
+        RECT 0.650 1.455 0.800 1.745 ;
+    END
+  END E
+  PIN Q
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.641 ;
+    PORT
+      LAYER met1 ;
+        RECT 10.835 1.890 11.065 2.180 ;
+        RECT 10.880 1.890 11.350 2.180 ;
+        RECT 11.210 1.225 11.350 2.845 ;
+    END
+  END Q
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 13.440 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 13.440 1.720 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 1.720 13.440 4.070 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.830 13.440 4.310 ;
+    END
+  END VPWR
+  OBS
+      LAYER li1 ;
+        RECT 0.000 -0.085 13.440 0.085 ;
+        RECT 0.000 3.985 13.440 4.155 ;
+        RECT 0.255 0.580 0.425 0.910 ;
+        RECT 0.255 0.745 0.425 3.175 ;
+        RECT 0.255 0.760 0.425 1.090 ;
+        RECT 0.255 2.840 0.425 3.510 ;
+        RECT 0.255 3.350 0.425 3.680 ;
+        RECT 0.645 0.390 0.815 0.720 ;
+        RECT 0.645 0.555 0.815 3.145 ;
+        RECT 0.645 1.435 0.815 1.765 ;
+        RECT 0.645 2.980 0.815 3.310 ;
+        RECT 1.035 0.000 1.205 0.745 ;
+        RECT 1.035 0.580 1.205 0.910 ;
+        RECT 1.035 2.840 1.205 3.510 ;
+        RECT 1.035 3.175 1.205 4.070 ;
+        RECT 1.425 1.435 1.595 1.765 ;
+        RECT 1.425 1.600 1.595 2.775 ;
+        RECT 1.425 2.610 1.595 2.940 ;
+        RECT 1.895 0.620 2.065 0.950 ;
+        RECT 1.895 0.785 2.065 3.175 ;
+        RECT 1.895 2.240 2.065 2.570 ;
+        RECT 1.895 2.840 2.065 3.510 ;
+        RECT 2.365 0.760 2.535 1.090 ;
+        RECT 2.365 0.925 2.535 1.425 ;
+        RECT 2.365 1.260 2.535 1.590 ;
+        RECT 2.365 1.760 2.535 2.090 ;
+        RECT 2.365 1.925 2.535 3.145 ;
+        RECT 2.365 2.980 2.535 3.310 ;
+        RECT 2.755 0.620 2.925 0.950 ;
+        RECT 2.755 0.785 2.925 3.175 ;
+        RECT 2.755 2.840 2.925 3.510 ;
+        RECT 2.755 2.980 2.925 3.310 ;
+        RECT 3.345 0.620 3.515 0.950 ;
+        RECT 3.345 0.785 3.515 3.175 ;
+        RECT 3.345 1.500 3.515 1.830 ;
+        RECT 3.345 2.840 3.515 3.510 ;
+        RECT 3.735 0.390 3.905 0.720 ;
+        RECT 3.735 0.555 3.905 1.425 ;
+        RECT 3.735 1.260 3.905 1.590 ;
+        RECT 3.735 1.760 3.905 2.090 ;
+        RECT 3.735 1.925 3.905 3.515 ;
+        RECT 3.735 3.350 3.905 3.680 ;
+        RECT 4.125 0.620 4.295 0.950 ;
+        RECT 4.125 0.785 4.295 3.175 ;
+        RECT 4.125 2.840 4.295 3.510 ;
+        RECT 4.125 2.980 4.295 3.310 ;
+        RECT 4.515 0.390 4.685 0.720 ;
+        RECT 4.515 0.555 4.685 1.425 ;
+        RECT 4.515 1.260 4.685 1.590 ;
+        RECT 4.515 1.760 4.685 2.090 ;
+        RECT 4.515 1.925 4.685 3.145 ;
+        RECT 4.515 2.980 4.685 3.310 ;
+        RECT 4.985 0.620 5.155 0.950 ;
+        RECT 4.985 0.785 5.155 3.175 ;
+        RECT 4.985 1.870 5.155 2.200 ;
+        RECT 4.985 2.840 5.155 3.510 ;
+        RECT 5.455 0.760 5.625 1.090 ;
+        RECT 5.455 0.925 5.625 1.425 ;
+        RECT 5.455 1.260 5.625 1.590 ;
+        RECT 5.455 1.760 5.625 2.090 ;
+        RECT 5.455 1.925 5.625 3.515 ;
+        RECT 5.455 3.350 5.625 3.680 ;
+        RECT 6.165 1.435 6.335 1.765 ;
+        RECT 6.165 1.500 6.335 1.830 ;
+        RECT 6.165 1.600 6.335 1.665 ;
+        RECT 6.555 0.000 6.725 0.745 ;
+        RECT 6.555 0.580 6.725 0.910 ;
+        RECT 6.555 3.175 6.725 3.505 ;
+        RECT 6.555 3.340 6.725 4.070 ;
+        RECT 6.945 1.435 7.115 1.765 ;
+        RECT 6.945 1.600 7.115 2.405 ;
+        RECT 6.945 2.240 7.115 2.570 ;
+        RECT 7.655 0.390 7.825 0.720 ;
+        RECT 7.655 0.555 7.825 1.425 ;
+        RECT 7.655 1.260 7.825 1.590 ;
+        RECT 7.655 1.760 7.825 2.090 ;
+        RECT 7.655 1.925 7.825 3.145 ;
+        RECT 7.655 2.980 7.825 3.310 ;
+        RECT 8.125 0.620 8.295 0.950 ;
+        RECT 8.125 0.785 8.295 3.175 ;
+        RECT 8.125 2.610 8.295 2.940 ;
+        RECT 8.125 2.840 8.295 3.510 ;
+        RECT 8.595 0.760 8.765 1.090 ;
+        RECT 8.595 0.925 8.765 1.425 ;
+        RECT 8.595 1.260 8.765 1.590 ;
+        RECT 8.595 1.760 8.765 2.090 ;
+        RECT 8.595 1.925 8.765 3.515 ;
+        RECT 8.595 3.350 8.765 3.680 ;
+        RECT 9.065 0.620 9.235 0.950 ;
+        RECT 9.065 0.785 9.235 3.050 ;
+        RECT 9.065 1.500 9.235 1.830 ;
+        RECT 9.065 2.545 9.235 3.555 ;
+        RECT 9.535 1.435 9.705 1.765 ;
+        RECT 9.535 1.600 9.705 2.035 ;
+        RECT 9.535 1.870 9.705 2.200 ;
+        RECT 10.005 0.000 10.175 0.785 ;
+        RECT 10.005 0.575 10.175 1.245 ;
+        RECT 10.005 2.125 10.175 3.475 ;
+        RECT 10.005 3.050 10.175 4.070 ;
+        RECT 10.475 1.435 10.645 1.765 ;
+        RECT 10.475 1.600 10.645 2.775 ;
+        RECT 10.475 2.610 10.645 2.940 ;
+        RECT 10.865 0.575 11.035 1.245 ;
+        RECT 10.865 0.910 11.035 2.800 ;
+        RECT 10.865 1.870 11.035 2.200 ;
+        RECT 10.865 2.125 11.035 3.475 ;
+        RECT 11.455 0.620 11.625 0.950 ;
+        RECT 11.455 0.760 11.625 1.090 ;
+        RECT 11.455 0.785 11.625 3.050 ;
+        RECT 11.455 2.545 11.625 3.555 ;
+        RECT 11.455 2.980 11.625 3.310 ;
+        RECT 11.845 1.435 12.015 1.765 ;
+        RECT 11.845 1.600 12.015 3.515 ;
+        RECT 11.845 3.350 12.015 3.680 ;
+        RECT 12.235 0.000 12.405 0.785 ;
+        RECT 12.235 0.620 12.405 0.950 ;
+        RECT 12.235 2.545 12.405 3.555 ;
+        RECT 12.235 3.050 12.405 4.070 ;
+        RECT 12.625 1.435 12.795 1.765 ;
+        RECT 13.015 0.390 13.185 0.720 ;
+        RECT 13.015 0.620 13.185 0.950 ;
+        RECT 13.015 0.785 13.185 3.050 ;
+        RECT 13.015 2.545 13.185 3.555 ;
+        RECT 13.015 3.350 13.185 3.680 ;
+      LAYER met1 ;
+        RECT 0.225 0.780 0.455 1.070 ;
+        RECT 0.225 3.370 0.455 3.660 ;
+        RECT 0.340 0.855 2.450 0.995 ;
+        RECT 0.340 3.445 3.820 3.585 ;
+        RECT 0.615 0.410 0.845 0.700 ;
+        RECT 0.615 3.000 0.845 3.290 ;
+        RECT 0.730 0.485 3.820 0.625 ;
+        RECT 0.730 3.075 2.450 3.215 ;
+        RECT 1.395 2.630 1.625 2.920 ;
+        RECT 1.510 2.705 10.560 2.845 ;
+        RECT 1.865 2.260 2.095 2.550 ;
+        RECT 1.980 2.335 7.030 2.475 ;
+        RECT 2.335 0.780 2.565 1.070 ;
+        RECT 2.335 3.000 2.565 3.290 ;
+        RECT 2.725 3.000 2.955 3.290 ;
+        RECT 2.840 3.075 4.210 3.215 ;
+        RECT 3.705 0.410 3.935 0.700 ;
+        RECT 3.705 3.370 3.935 3.660 ;
+        RECT 4.095 3.000 4.325 3.290 ;
+        RECT 4.485 0.410 4.715 0.700 ;
+        RECT 4.485 3.000 4.715 3.290 ;
+        RECT 4.600 0.485 13.100 0.625 ;
+        RECT 4.600 3.075 11.540 3.215 ;
+        RECT 4.955 1.890 5.185 2.180 ;
+        RECT 5.070 1.965 9.620 2.105 ;
+        RECT 5.425 0.780 5.655 1.070 ;
+        RECT 5.425 3.370 5.655 3.660 ;
+        RECT 5.540 0.855 11.540 0.995 ;
+        RECT 5.540 3.445 13.100 3.585 ;
+        RECT 6.135 1.520 6.365 1.810 ;
+        RECT 6.250 1.595 9.150 1.735 ;
+        RECT 6.915 2.260 7.145 2.550 ;
+        RECT 7.625 0.410 7.855 0.700 ;
+        RECT 7.625 3.000 7.855 3.290 ;
+        RECT 8.095 2.630 8.325 2.920 ;
+        RECT 8.565 0.780 8.795 1.070 ;
+        RECT 8.565 3.370 8.795 3.660 ;
+        RECT 9.035 1.520 9.265 1.810 ;
+        RECT 9.505 1.890 9.735 2.180 ;
+        RECT 10.445 2.630 10.675 2.920 ;
+        RECT 11.425 0.780 11.655 1.070 ;
+        RECT 11.425 3.000 11.655 3.290 ;
+        RECT 11.815 3.370 12.045 3.660 ;
+        RECT 12.985 0.410 13.215 0.700 ;
+        RECT 12.985 3.370 13.215 3.660 ;
+  END
+END EDFF010
+
 END LIBRARY
