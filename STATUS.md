@@ -25,6 +25,10 @@ one column (a split gate) stand PCONT|PCONT (0.50 um) apart with their npc merge
   setup_corners [tt, ss], hold_corners [ff].
 - STA: setup gated at setup corners, hold at hold corners, slew/cap/SPEF at all; skew (derated, setup
   and hold) and arrival spread (no derate) recorded per corner.
-- Developed on stand-in EDFF010 views (scratch, /tmp/blk/views, stub Logic): route 0 violations, STA
-  met at all corners (hold ff +0.23 ns), CTS 3x CLKBUF040.  DRC/LVS wait for the real EDFF010 GDS.
-- Waiting: real EDFF010 (cells/EDFF.sym, GDS) and its Liberty at tt/ss/ff in main.
+- On the real EDFF010 layout (main, merged) with a stand-in EDFF010 Liberty cell (scratch): block ok,
+  0 route violations, DRC 0/0/0, LVS match, setup tt +4.02 ns / ss +3.23 ns, hold ff +0.23 ns,
+  CTS 3x CLKBUF040 (root + 2 leaves, 5/7 flops), skew setup 55/77/38 ps (tt/ss/ff, derated), arrival
+  spread 21/29/15 ps (no derate); flow 91 s (extraction 43 s, CTS 17 s); tests/test_block.py +
+  test_spec_consistency.py 106 passed in 157 s.
+- Hold repair: none needed (hand-CDL estimate at ff: CK->Q ~0.28 ns, hold ~ -0.04 ns).
+- Waiting: EDFF010's Liberty at tt/ss/ff (char helper) in main, then rerun on the committed views.
