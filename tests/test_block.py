@@ -647,9 +647,7 @@ def register_chain(text: str) -> tuple[list[str], list[str]]:
 def test_register_chain(blk):
     _need(blk, "flow")
     order, probs = register_chain(blk.flow.netlist.read_text())
-    assert probs == [], probs
-    assert {blk.instances.get(m, 0) for m in {n for n, c in block.logic_cells().items()
-                                               if c.flop}} != {0}
+    assert probs == [] and order, probs
 
 
 def test_register_chain_twin(blk):
@@ -726,7 +724,6 @@ def test_clock_tree_twin(blk, fault):
         inst, master = next((i, m) for i, m in on if not logic[m].flop)
         bad = re.sub(rf"^(\s*){master}(\s+{re.escape(inst)}\s*\()", r"\1INV010\2", text,
                      count=1, flags=re.M)
-        bad = re.sub(rf"(\b{re.escape(inst)}\s*\([^;]*?)\.A\(", r"\1.A(", bad, count=1)
     elif fault == "unreached":
         inst = sorted(depth)[0]
         ck = logic[next(m for m, i, _ in instances(text) if i == inst)].clocks[0]
