@@ -102,6 +102,105 @@ def test_twin_stack_lvs_sees_the_met2_path(cases, tmp_path):
     assert r["lvs"].mismatches is None or r["lvs"].mismatches > LIM["lvs_mismatches"]
 
 
+# ------------------------------------------------------------------ split gates, half-column break
+
+def _pieces(c: C.Cell, layer: str, band: str) -> list[tuple]:
+    """Bounding boxes of the merged shapes of ``layer`` in the upper ('P') or lower ('N') half."""
+    import gdstk
+    polys = gdstk.boolean([gdstk.rectangle((r.x0, r.y0), (r.x1, r.y1)) for r in c.shapes.on(layer)],
+                          [], "or", precision=1e-4)
+    boxes = [tuple(round(v, 4) for xy in p.bounding_box() for v in xy) for p in polys]
+    return sorted(b for b in boxes if (b[1] > c.height / 2) == (band == "P"))
+
+
+def test_half_column_break_stands_dcont_dcont_apart(cases):
+    """SPLIT's break is written half a column wide (2.00 | 2.50): its two rows stand
+    DCONT||DCONT apart, so the diffusions on either side are exactly hvdifftap.15a apart."""
+    c = C.build("SPLIT")
+    for band in ("P", "N"):
+        d = _pieces(c, "diff", band)
+        assert len(d) == 2, d
+        assert d[1][0] - d[0][2] == pytest.approx(rules.RULES["hvdifftap.15a"]), (band, d)
+
+
+def test_split_gate_contacts_share_one_npc(cases):
+    """Each split column's two poly contacts stand PCONT|PCONT apart, one npc around both; the
+    whole gate's contact has its own."""
+    c = C.build("SPLIT")
+    pc = sorted({((r.x0 + r.x1) / 2, (r.y0 + r.y1) / 2) for r in c.shapes.on("licon")
+                 if any(n.x0 <= r.x0 and r.x1 <= n.x1 and n.y0 <= r.y0 and r.y1 <= n.y1
+                        for n in c.shapes.on("npc"))})
+    cols: dict = {}
+    for x, y in pc:
+        cols.setdefault(round(x, 4), []).append(y)
+    split = {x: ys for x, ys in cols.items() if len(ys) == 2}
+    assert len(split) == 2 and len(pc) == 5, cols
+    pitch = rules.RULES["licon.1"] + 2 * rules.RULES["li.5"] + rules.RULES["li.3"]
+    for ys in split.values():
+        assert ys[1] - ys[0] == pytest.approx(pitch)
+    import gdstk
+    npc = gdstk.boolean([gdstk.rectangle((r.x0, r.y0), (r.x1, r.y1)) for r in c.shapes.on("npc")],
+                        [], "or", precision=1e-4)
+    assert len(npc) == 3, [p.bounding_box() for p in npc]
+
+
+def test_split_signs_off(cases, tmp_path):
+    r = _signoff(cases, tmp_path, "SPLIT")
+    for k in ("magic.drc", "klayout.kit_drc", "klayout.supp_drc"):
+        assert r[k].ran and r[k].count == LIM["drc_errors"], (k, r[k].by_rule)
+    assert r["lvs"].mismatches == LIM["lvs_mismatches"], r["lvs"].verdict_text
+
+
+def test_twin_break_one_step_short_fails(cases, tmp_path, monkeypatch):
+    """The break step is the rule's: one grid step less is a diffusion spacing error in Magic
+    and in our deck (the kit's deck has no 5 V diffusion spacing)."""
+    monkeypatch.setitem(rules.RULES, "hvdifftap.15a", rules.RULES["hvdifftap.15a"] - GRID)
+    r = _signoff(cases, tmp_path, "SPLIT")
+    assert r["magic.drc"].by_rule.get("diff/tap.15a", 0) > 0, r["magic.drc"].by_rule
+    assert r["klayout.supp_drc"].by_rule.get("hvdifftap.15a", 0) > 0, r["klayout.supp_drc"].by_rule
+
+
+def test_twin_split_npc_not_merged_fails(cases, tmp_path, monkeypatch):
+    """Without the merge (the translator told the npc gap between the stacked contacts is
+    already npc.2) the kit's deck reports npc.2."""
+    pitch = rules.RULES["licon.1"] + 2 * rules.RULES["li.5"] + rules.RULES["li.3"]
+    gap = round(pitch - rules.RULES["licon.1"] - 2 * rules.RULES["licon.15"], 4)
+    assert gap < rules.RULES["npc.2"]
+    monkeypatch.setitem(rules.RULES, "npc.2", gap)
+    r = _signoff(cases, tmp_path, "SPLIT")
+    assert r["klayout.kit_drc"].by_rule.get("npc.2", 0) > 0, r["klayout.kit_drc"].by_rule
+
+
+def _closer(cases, steps: int) -> int:
+    """SPLIT with the upper contact of the split column at x=3.00 moved ``steps`` hundredths of a
+    track down (its poly and li1 with it); returns its line."""
+    sym = cases / "SPLIT.sym"
+    y = f"{5.20 - steps / 100:.2f}"
+    for old in ("PCONT 3.00,5.20", "POLY 3.00,P_BOTTOM 3.00,5.20", "LI 3.00,5.20 3.00,9.50"):
+        project.edit(sym, old, old.replace("5.20", y))
+    return next(n for n, ln in enumerate(sym.read_text().splitlines(), 1)
+                if ln.startswith(f"PCONT 3.00,{y}"))
+
+
+def test_twin_split_contacts_one_step_close_are_refused(cases):
+    line = _closer(cases, 1)            # 0.37 um / 100 rounds to one 5 nm grid step
+    with pytest.raises(symbolic.SymbolicError) as e:
+        C.build("SPLIT")
+    msg = str(e.value)
+    assert msg.startswith(f"{cases / 'SPLIT.sym'}:") and "PCONT|PCONT" in msg, msg
+    assert int(msg.split(":")[1]) in (line - 1, line), msg
+
+
+def test_twin_split_pitch_one_step_short_fails(cases, tmp_path, monkeypatch):
+    """The PCONT|PCONT pitch is the rule's: with li.3 one grid step less the translator takes
+    the contacts one step closer, and Magic and the kit's deck report li.3."""
+    monkeypatch.setitem(rules.RULES, "li.3", rules.RULES["li.3"] - GRID)
+    _closer(cases, 1)
+    r = _signoff(cases, tmp_path, "SPLIT")
+    assert r["magic.drc"].by_rule.get("li.3", 0) > 0, r["magic.drc"].by_rule
+    assert r["klayout.kit_drc"].by_rule.get("li.3", 0) > 0, r["klayout.kit_drc"].by_rule
+
+
 # ------------------------------------------------------------------ fingers
 
 def test_fingers_share_alternate_rows():

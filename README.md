@@ -66,7 +66,9 @@ need, the largest rule winning (paper, section 2.1.1): half the DCONT|GATE|DCONT
 L = 0.5) per half column; GATE|GATE (L + poly.2 = 0.71 um) between two gates with no contact between
 them (series gates on one diffusion); L/2 + poly.4 + the contact's half width (0.47 um) between a
 gate and a row shared with a region of another width key, decided by the regions' names so that
-no width moves a column.  The cell's width is the smallest whole number of 0.48 um sites that
+no width moves a column; DCONT||DCONT (two rows' diffusion and hvdifftap.15a, 0.59 um) between
+two contact columns with no gate between them (a diffusion break), so a break is written half a
+column wide (`4.00 | 4.50`).  The cell's width is the smallest whole number of 0.48 um sites that
 keeps the outermost column its edge margin; the columns sit in its middle.
 
 Multi-stage cells (`cells/CLKBUF.sym`): several MOSGRID regions a band (P1, P2, N1, N2), each
@@ -82,6 +84,15 @@ met2.  Drives come from the same description with another line of
 region grows from its anchor towards the library's fixed nwell edge and must stop short of it
 (hvdifftap.17 inside the nwell, hvdifftap.18 below it): the error names the largest width, and a
 larger drive takes fingers.  A width is at least 0.42 um (difftap.2).
+
+Split gates (`cells/EDFF.sym`, the flop): a gate column whose P and N gates are on two nets (a
+transmission gate, a clocked feedback) is two `POLY` stubs, each from its band to its own
+`PCONT` in the gap, the P gate's contact over the N gate's.  Two PCONTs of one column stand
+PCONT|PCONT apart (their li1 pads li.3 clear, 0.50 um; closer is an error at the line) and share
+one npc (npc.2 would forbid the sliver between them).  Each contact's li1 then runs over its own
+transistor to a met1 track in its band, so the two nets every split gate carries (CKN/CKP,
+E/EN) run on two tracks above and two below the gap, and the nets between stages on the
+middle tracks.
 
 The logic lines (`INPUT`, `OUTPUT PIN = FUNCTION`, `ARC IN OUT SENSE`, optional `FOOTPRINT` and
 `CLOCKCELL`, which marks a clock buffer `is_clock_cell` in the Liberty) are
