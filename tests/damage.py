@@ -376,3 +376,101 @@ def gate_contacts(src: Path, cell: str) -> int:
     inside = _inside("npc")
     return sum(1 for p in top.polygons if (p.layer, p.datatype) == LAYERS["licon"]
                and inside(tuple(sum(v) / len(p.points) for v in zip(*p.points)), top))
+
+
+# ------------------------------------------------------------------ R7.3: the flop's recirculation cut
+
+@dataclass
+class FeedbackCut:
+    slots: list                 # diffusion boxes (x0, y0, x1, y1) taken out
+    gates: list                 # centres of the mux leg's gates whose far side lost its contact
+    mux_net: tuple              # a point (layer, x, y) on the mux output
+
+
+def _gates(top, pieces, merged):
+    """Each gate (poly over diffusion) as (box, poly piece index, [diffusion piece indices on
+    its two sides])."""
+    out = []
+    for g in gdstk.boolean(merged["poly"], merged["diff"], "and", precision=_P):
+        gb = _box(g)
+        poly = next(i for i, (pl, p) in enumerate(pieces)
+                    if pl == "poly" and _area(gdstk.boolean(p, g, "and", precision=_P)) > 1e-6)
+        sides = []
+        for i, (pl, p) in enumerate(pieces):
+            if pl != "diff":
+                continue
+            b = _box(p)
+            touches_x = abs(b[2] - gb[0]) < 1e-3 or abs(b[0] - gb[2]) < 1e-3
+            if touches_x and b[1] < gb[3] and b[3] > gb[1]:
+                sides.append(i)
+        out.append((gb, poly, sides))
+    return out
+
+
+def edff_feedback_cut(src: Path, dst: Path, cell: str = "EDFF010", sliver: float = 0.05,
+                      slot: float = 0.05, leave: float = 0.0) -> FeedbackCut:
+    """Cut the flop's recirculation from the stored bit BB to its enable mux and write the copy.
+
+    Found from the layout's connectivity, not from coordinates: the mux output M is the unlabelled
+    net that only meets source/drains, three transistor pairs wide (the D leg, the BB leg and
+    the master's gate); the D leg is the pair on M whose far side is the pin D; the BB leg is the
+    other pair on M switched by the same two gate nets.  Each BB-leg transistor's far side is a
+    diffusion it shares with the BB inverter's drain: a ``slot`` of diffusion is taken out of it
+    ``sliver`` from the gate, so the mux leg's terminal is left an uncontacted island and BB no
+    longer reaches M.  ``leave`` > 0 stops each slot that far short of the diffusion's top edge
+    (the twin: the same rewrite, nothing cut).  Raises ValueError when the cell has no such
+    mux."""
+    lib, top = _load(src, cell)
+    top.flatten()
+    pieces, cuts, merged = _pieces(top)
+    comp = _components(len(pieces), [c[2] for c in cuts])
+    label_net = {}
+    for lb in top.labels:
+        for i, (pl, p) in enumerate(pieces):
+            if (lb.layer, lb.texttype) == LAYERS.get(f"{pl}_label") and gdstk.inside([lb.origin], p)[0]:
+                label_net[lb.text] = comp[i]
+    gates = _gates(top, pieces, merged)
+    gate_net = {comp[poly] for _, poly, _ in gates}
+
+    def far(sides, net):
+        return [comp[i] for i in sides if comp[i] != net]
+
+    by_net: dict[int, list] = {}
+    for g in gates:
+        for i in g[2]:
+            by_net.setdefault(comp[i], []).append(g)
+    muxes = [n for n, gs in by_net.items() if n not in gate_net and n not in label_net.values()
+             and len(gs) == 6]
+    if "D" not in label_net or len(muxes) != 1:
+        raise ValueError(f"{cell}: no enable mux (a gateless node of three transistor pairs with "
+                         f"a leg to D) found: {len(muxes)} candidates")
+    m = muxes[0]
+    d_leg = [g for g in by_net[m] if far(g[2], m) == [label_net["D"]]]
+    selects = {comp[g[1]] for g in d_leg}
+    bb_leg = [g for g in by_net[m] if g not in d_leg and comp[g[1]] in selects]
+    if len(d_leg) != 2 or len(bb_leg) != 2:
+        raise ValueError(f"{cell}: the mux legs are not two transmission gates ({len(d_leg)}, "
+                         f"{len(bb_leg)} transistors)")
+    slots = []
+    lay = LAYERS["diff"]
+    diffs = [p for p in top.polygons if (p.layer, p.datatype) == lay]
+    for gb, _, sides in bb_leg:
+        i = next(i for i in sides if comp[i] != m)
+        b = _box(pieces[i][1])
+        if abs(b[2] - gb[0]) < 1e-3:           # the far side is left of the gate
+            x1 = round(gb[0] - sliver, 3)
+            box = (round(x1 - slot, 3), b[1], x1, round(b[3] - leave, 3))
+        else:
+            x0 = round(gb[2] + sliver, 3)
+            box = (x0, b[1], round(x0 + slot, 3), round(b[3] - leave, 3))
+        slots.append(box)
+        hole = gdstk.rectangle(box[:2], box[2:])
+        cut = gdstk.boolean(diffs, hole, "not", precision=_P, layer=lay[0], datatype=lay[1])
+        top.remove(*diffs)
+        top.add(*cut)
+        diffs = cut
+    lib.write_gds(str(dst))
+    mp = next(i for i in range(len(pieces)) if comp[i] == m and pieces[i][0] in _BRIDGES)
+    return FeedbackCut(sorted(slots), sorted(((g[0] + g[2]) / 2, (g[1] + g[3]) / 2)
+                                              for g, _, _ in bb_leg),
+                       (pieces[mp][0], *_interior(pieces[mp][1])))

@@ -178,3 +178,30 @@ def test_twin_tap_without_ntap_contacts_is_caught(gds_dir, run_dir):
     ext = magic.extract(gds, top, run_dir, mode="lvs")
     res = netgen.lvs(ext.netlist, top, _composite_cdl(row, top, run_dir / "r.cdl"), top, run_dir)
     assert res.ran and res.mismatches > LIM["lvs_mismatches"]
+
+
+# ---- R7.3: the flop's recirculation from BB to its enable mux cut (damage.edff_feedback_cut,
+# which the function test reuses for its hold check)
+
+EDFFS = [n for n in C.names() if C.read_map()[n].description == "EDFF"]
+
+
+@pytest.mark.parametrize("mcell", EDFFS)
+def test_twin_edff_feedback_cut_is_caught(gds_dir, run_dir, mcell):
+    bad = run_dir / "cut" / f"{mcell}.gds"
+    bad.parent.mkdir()
+    cut = damage.edff_feedback_cut(gds_dir / f"{mcell}.gds", bad, mcell)
+    assert len(cut.slots) == 2 and len(cut.gates) == 2, cut      # the mux leg's P and N
+    res = _lvs(bad, mcell, bad.parent)
+    assert res.mismatches > LIM["lvs_mismatches"], (cut, res.verdict_text)
+
+
+@pytest.mark.parametrize("mcell", EDFFS)
+def test_twin_edff_feedback_slot_short_of_a_cut_matches(gds_dir, run_dir, mcell):
+    """The same slots stopped 0.1 um short of the diffusion's edge cut nothing: the copy still
+    matches, so the mismatch above is the cut's.  (The intact cell matches in test_lvs.)"""
+    bad = run_dir / "slot" / f"{mcell}.gds"
+    bad.parent.mkdir()
+    damage.edff_feedback_cut(gds_dir / f"{mcell}.gds", bad, mcell, leave=0.1)
+    res = _lvs(bad, mcell, bad.parent)
+    assert res.mismatches <= LIM["lvs_mismatches"], res.verdict_text
