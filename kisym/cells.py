@@ -528,6 +528,7 @@ class _Translator:
     def _pcont(self, o, pins):
         (x, y), = o.args
         yc = self.Y(y, o.line)
+        self._pcont_clear(o, yc)
         P.poly_contact(self.s, self.X(x), yc, o.line)
         # a split gate (P and N gates of one column on two nets) has two poly contacts in the
         # column, one over the other: they stand PCONT|PCONT apart (their li1 pads li.3 clear,
@@ -547,6 +548,31 @@ class _Translator:
             gap = abs(yo - yc) - 2 * half
             if yo > yc and gap < R["npc.2"] - EPS:
                 self.s.add("npc", self.X(x) - half, yc + half, self.X(x) + half, yo - half, o.line)
+
+    def _pcont_clear(self, o, yc: float):
+        """A poly contact in a gate column stands licon.14 above its NMOS and licon.9 below its
+        PMOS: a width that brings a region's diffusion closer is refused at the map line, with
+        the largest width that keeps the contact clear (the contacts do not move with widths)."""
+        x = o.args[0][0].value
+        half = R["licon.1"] / 2
+        for g in self.of("PMOS") + self.of("NMOS"):
+            if abs(g.args[0][0].value - x) > EPS:
+                continue
+            reg = self._region_of(g.args[0][1], g.line)
+            mg = next(m for m in self.d.of("MOSGRID") if m.args[0] == reg)
+            key, anchor = mg.args[3], snap(mg.args[1] * self.g.y)
+            if g.kind == "NMOS":
+                rule, room = "licon.14", snap(yc - half - self.labels[reg + "_TOP"])
+                largest = snap(yc - half - R["licon.14"] - anchor)
+            else:
+                rule, room = "licon.9", snap(self.labels[reg + "_BOTTOM"] - (yc + half))
+                largest = snap(anchor - (yc + half + R["licon.9"]))
+            if room < R[rule] - EPS:
+                raise SymbolicError(self.entry.path, self.entry.line,
+                                    f"{self.name}: {key}={self.w[key]:g} brings region {reg} "
+                                    f"{room:.3f} um from the poly contact of {self.d.path.name}:"
+                                    f"{o.line} ({rule} {R[rule]:g}); the largest {key} is "
+                                    f"{largest:g} um")
 
     def _mcon(self, o, pins):
         (x, y), = o.args

@@ -87,6 +87,36 @@ def test_map_width_at_the_band_limit_builds(cdir, key, width):
     C.build("INV010")
 
 
+def set_width(d, cell: str, key: str, width: str) -> None:
+    """The map line of ``cell`` with ``key`` set to ``width`` (whatever it was)."""
+    lines = (d / MAP).read_text().splitlines()
+    n = map_line(d, cell) - 1
+    new = re.sub(rf"\b{key}=[0-9.]+", f"{key}={width}", lines[n])
+    assert new != lines[n], (cell, key)
+    lines[n] = new
+    (d / MAP).write_text("\n".join(lines) + "\n")
+
+
+# A split gate's two poly contacts sit in the gap at fixed heights (no width moves them): the
+# regions of its column stop licon.14 below them (NMOS) and licon.9 above them (PMOS).  Past
+# that, the width is refused at its map line, with the largest one; one grid step inside builds.
+SPLIT_LIMITS = [("WNT", "0.62", "licon.14", "0.615"), ("WNF", "0.62", "licon.14", "0.615"),
+                ("WPT", "1.31", "licon.9", "1.305"), ("WPF", "1.31", "licon.9", "1.305")]
+
+
+@pytest.mark.parametrize("key,width,rule,largest", SPLIT_LIMITS)
+def test_map_width_onto_a_split_gate_contact_is_refused(cdir, key, width, rule, largest):
+    set_width(cdir, "EDFF010", key, width)
+    refused(lambda: C.build("EDFF010"), cdir / MAP, map_line(cdir, "EDFF010"), rule,
+            f"largest {key} is {largest} um", "EDFF.sym:")
+
+
+@pytest.mark.parametrize("key,width,rule,largest", SPLIT_LIMITS)
+def test_map_width_at_a_split_gate_contact_builds(cdir, key, width, rule, largest):
+    set_width(cdir, "EDFF010", key, largest)
+    C.build("EDFF010")
+
+
 def test_map_unknown_key_is_refused(cdir):
     project.edit(cdir / MAP, "WN=0.75", "WN=0.75 WQ=1.0")
     refused(lambda: C.build("INV010"), cdir / MAP, map_line(cdir, "INV010"), "WQ", "WN, WP")

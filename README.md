@@ -89,7 +89,9 @@ Split gates (`cells/EDFF.sym`, the flop): a gate column whose P and N gates are 
 transmission gate, a clocked feedback) is two `POLY` stubs, each from its band to its own
 `PCONT` in the gap, the P gate's contact over the N gate's.  Two PCONTs of one column stand
 PCONT|PCONT apart (their li1 pads li.3 clear, 0.50 um; closer is an error at the line) and share
-one npc (npc.2 would forbid the sliver between them).  Each contact's li1 then runs over its own
+one npc (npc.2 would forbid the sliver between them).  The contacts sit at fixed heights, so a
+region of the column stops licon.14 below them (NMOS) or licon.9 above them (PMOS): a wider one
+is refused at its map line with the largest width.  Each contact's li1 then runs over its own
 transistor to a met1 track in its band, so the two nets every split gate carries (CKN/CKP,
 E/EN) run on two tracks above and two below the gap, and the nets between stages on the
 middle tracks.
