@@ -11,7 +11,8 @@
 # 9.5), the lower one's down over the NMOS to a track in the N band (1.5, 2.5).  So the two
 # nets every split gate carries (E/EN in chain 1 and the mux, CKN/CKP in chain 2) run on those
 # four tracks, and the nets between stages (BB, B, A, AB) on the middle tracks 4.5 to 7.5,
-# above and below the short pin stripes.  No met2.
+# above and below the short pin stripes.  No met2.  Poly contacts: a whole gate's in the gap at
+# 4.32, a split gate's lower one (N gate) at 3.85 and upper one (P gate) at 5.20.
 # Regions, one key each (a column's shared row takes the region of each neighbour):
 #   PC/NC clock inverters; PQ/NQ output inverter; PT/NT mux and transmission gates (PT also the
 #   EN and BB inverters' PMOS, NT the AB inverter's NMOS); PA the AB inverter's PMOS; PF/NF the
@@ -43,6 +44,7 @@ LI 1.00,NF_MIDDLE 1.00,PT_MIDDLE
 PMOS 1.50,PT_MIDDLE
 NMOS 1.50,NF_MIDDLE
 POLY 1.50,NF_TOP 1.50,PT_BOTTOM
+PCONT 1.50,4.32
 PDCONT 2.00,PT_BOTTOM 2.00,PT_TOP
 NDCONT 2.00,NF_BOTTOM 2.00,NF_TOP
 LI 2.00,PT_MIDDLE 2.00,11.00
@@ -50,6 +52,7 @@ LI 2.00,0.00 2.00,NF_MIDDLE
 PMOS 2.50,PT_MIDDLE
 NMOS 2.50,NF_MIDDLE
 POLY 2.50,NF_TOP 2.50,PT_BOTTOM
+PCONT 2.50,4.32
 PDCONT 3.00,PT_BOTTOM 3.00,PT_TOP
 NDCONT 3.00,NF_BOTTOM 3.00,NF_TOP
 NDCONT 3.00,NT_BOTTOM 3.00,NT_TOP
@@ -58,6 +61,8 @@ PMOS 3.50,PT_MIDDLE
 NMOS 3.50,NT_MIDDLE
 POLY 3.50,PT_BOTTOM 3.50,5.20
 POLY 3.50,NT_TOP 3.50,3.85
+PCONT 3.50,3.85
+PCONT 3.50,5.20
 PDCONT 4.00,PT_BOTTOM 4.00,PT_TOP
 NDCONT 4.00,NT_BOTTOM 4.00,NT_TOP
 LI 4.00,NT_MIDDLE 4.00,PT_MIDDLE
@@ -72,6 +77,8 @@ PMOS 5.00,PT_MIDDLE
 NMOS 5.00,NT_MIDDLE
 POLY 5.00,PT_BOTTOM 5.00,5.20
 POLY 5.00,NT_TOP 5.00,3.85
+PCONT 5.00,3.85
+PCONT 5.00,5.20
 PDCONT 5.50,PT_BOTTOM 5.50,PT_TOP
 NDCONT 5.50,NT_BOTTOM 5.50,NT_TOP
 LI 5.50,NT_MIDDLE 5.50,PT_MIDDLE
@@ -79,6 +86,8 @@ PMOS 6.00,PT_MIDDLE
 NMOS 6.00,NT_MIDDLE
 POLY 6.00,PT_BOTTOM 6.00,5.20
 POLY 6.00,NT_TOP 6.00,3.85
+PCONT 6.00,3.85
+PCONT 6.00,5.20
 PDCONT 6.50,PT_BOTTOM 6.50,PT_TOP
 PDCONT 6.50,PF_BOTTOM 6.50,PF_TOP
 NDCONT 6.50,NT_BOTTOM 6.50,NT_TOP
@@ -88,9 +97,12 @@ PMOS 7.00,PF_MIDDLE
 NMOS 7.00,NF_MIDDLE
 POLY 7.00,PF_BOTTOM 7.00,5.20
 POLY 7.00,NF_TOP 7.00,3.85
+PCONT 7.00,3.85
+PCONT 7.00,5.20
 PMOS 8.00,PF_MIDDLE
 NMOS 8.00,NF_MIDDLE
 POLY 8.00,NF_TOP 8.00,PF_BOTTOM
+PCONT 8.00,4.32
 PDCONT 8.50,PF_BOTTOM 8.50,PF_TOP
 NDCONT 8.50,NF_BOTTOM 8.50,NF_TOP
 LI 8.50,PF_MIDDLE 8.50,11.00
@@ -98,10 +110,13 @@ LI 8.50,0.00 8.50,NF_MIDDLE
 PMOS 9.00,PF_MIDDLE
 NMOS 9.00,NF_MIDDLE
 POLY 9.00,NF_TOP 9.00,PF_BOTTOM
+PCONT 9.00,4.32
 PMOS 10.00,PF_MIDDLE
 NMOS 10.00,NF_MIDDLE
 POLY 10.00,PF_BOTTOM 10.00,5.20
 POLY 10.00,NF_TOP 10.00,3.85
+PCONT 10.00,3.85
+PCONT 10.00,5.20
 PDCONT 10.50,PF_BOTTOM 10.50,PF_TOP
 PDCONT 10.50,PT_BOTTOM 10.50,PT_TOP
 NDCONT 10.50,NF_BOTTOM 10.50,NF_TOP
@@ -111,6 +126,8 @@ PMOS 11.00,PT_MIDDLE
 NMOS 11.00,NT_MIDDLE
 POLY 11.00,PT_BOTTOM 11.00,5.20
 POLY 11.00,NT_TOP 11.00,3.85
+PCONT 11.00,3.85
+PCONT 11.00,5.20
 PDCONT 11.50,PT_BOTTOM 11.50,PT_TOP
 PDCONT 11.50,PA_BOTTOM 11.50,PA_TOP
 NDCONT 11.50,NT_BOTTOM 11.50,NT_TOP
@@ -118,6 +135,7 @@ LI 11.50,NT_MIDDLE 11.50,PA_MIDDLE
 PMOS 12.00,PA_MIDDLE
 NMOS 12.00,NT_MIDDLE
 POLY 12.00,NT_TOP 12.00,PA_BOTTOM
+PCONT 12.00,4.32
 PDCONT 12.50,PA_BOTTOM 12.50,PA_TOP
 PDCONT 12.50,PQ_BOTTOM 12.50,PQ_TOP
 NDCONT 12.50,NT_BOTTOM 12.50,NT_TOP
@@ -127,6 +145,7 @@ LI 12.50,0.00 12.50,NT_MIDDLE
 PMOS 13.00,PQ_MIDDLE
 NMOS 13.00,NQ_MIDDLE
 POLY 13.00,NQ_TOP 13.00,PQ_BOTTOM
+PCONT 13.00,4.32
 PDCONT 13.50,PQ_BOTTOM 13.50,PQ_TOP
 NDCONT 13.50,NQ_BOTTOM 13.50,NQ_TOP
 LI 13.50,NQ_MIDDLE 13.50,PQ_MIDDLE
@@ -138,6 +157,7 @@ LI 14.00,NC_MIDDLE 14.00,PC_MIDDLE
 PMOS 14.50,PC_MIDDLE
 NMOS 14.50,NC_MIDDLE
 POLY 14.50,NC_TOP 14.50,PC_BOTTOM
+PCONT 14.50,4.32
 PDCONT 15.00,PC_BOTTOM 15.00,PC_TOP
 NDCONT 15.00,NC_BOTTOM 15.00,NC_TOP
 LI 15.00,PC_MIDDLE 15.00,11.00
@@ -145,32 +165,10 @@ LI 15.00,0.00 15.00,NC_MIDDLE
 PMOS 15.50,PC_MIDDLE
 NMOS 15.50,NC_MIDDLE
 POLY 15.50,NC_TOP 15.50,PC_BOTTOM
+PCONT 15.50,4.32
 PDCONT 16.00,PC_BOTTOM 16.00,PC_TOP
 NDCONT 16.00,NC_BOTTOM 16.00,NC_TOP
 LI 16.00,NC_MIDDLE 16.00,PC_MIDDLE
-#
-# ---- poly contacts: a whole gate's in the gap at 4.32; a split gate's lower (N gate) at 3.85
-# and upper (P gate) at 5.20
-PCONT 1.50,4.32
-PCONT 2.50,4.32
-PCONT 3.50,3.85
-PCONT 3.50,5.20
-PCONT 5.00,3.85
-PCONT 5.00,5.20
-PCONT 6.00,3.85
-PCONT 6.00,5.20
-PCONT 7.00,3.85
-PCONT 7.00,5.20
-PCONT 8.00,4.32
-PCONT 9.00,4.32
-PCONT 10.00,3.85
-PCONT 10.00,5.20
-PCONT 11.00,3.85
-PCONT 11.00,5.20
-PCONT 12.00,4.32
-PCONT 13.00,4.32
-PCONT 14.50,4.32
-PCONT 15.50,4.32
 #
 # ---- E and EN (tracks 8.5/9.5 above, 1.5/2.5 below, left of the clocks)
 # E: the pin's gate (1.50) up to track 8.5 (mux P gate 3.50) and down to 1.5 (mux N gate 5.00)
