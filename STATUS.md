@@ -1,12 +1,15 @@
 # i8-layout status (EDFF010)
 
-DRC clean, LVS clean: cells/EDFF.sym builds EDFF010 at 28 sites (13.44 um), 28 transistors, map
-line `EDFF010 EDFF WPC WNC WPQ WNQ WPT WNT WPA WPF WNF` in cells/widths.map. Magic full DRC, the
-kit's KLayout deck and drc/kisym_hv.drc: 0 errors between taps; Netgen: circuits match uniquely
-against the hand CDL (unchanged). views/lef/kisym.lef regenerated. The EDFF cases of
-test_signoff_cells, test_cells, test_lef, test_xor, test_antenna, test_vocabulary pass
-(test_twin_inner_node_cut_is_caught now counts as inner nodes the CDL nets that join a gate to a
-source/drain, as damage.inner_nets does). Still to do: the abutment array and the whole files,
-the vocabulary tests, the feedback-cut helper. Vocabulary: contact columns with no gate between
-stand at least DCONT||DCONT (0.59 um) apart (a break written half a column wide), two PCONTs of
-one column (a split gate) stand PCONT|PCONT (0.50 um) apart with their npc merged.
+All cell tests green. cells/EDFF.sym builds EDFF010 at 28 sites (13.44 um; 29.9 with the TAP
+share at 14 um), 28 transistors, three diffusion chains (two half-column breaks), six split
+gates, no met2; map line `EDFF010 EDFF WPC=1.00 WNC=0.50 WPQ=1.50 WNQ=0.75 WPT=0.75 WNT=0.50
+WPA=1.00 WPF=0.42 WNF=0.42`; hand CDL unchanged. Magic full DRC, the kit's KLayout deck and
+drc/kisym_hv.drc at 0 between taps and in the abutment array; Netgen matches uniquely (28
+devices, 20 nets); LEF regenerated, pins on shapes, antenna figures match Magic; XOR finds no
+equal kit cell. test_signoff_cells, test_cells, test_lef, test_antenna, test_vocabulary,
+test_inputs: 291 passed; test_xor: 16 passed (run from a copy beside /work/shared, since
+../shared/kit is not beside a worktree under /work/wt). R7.3: tests/damage.py
+edff_feedback_cut writes the copy with BB's recirculation to the mux cut; LVS catches it, a slot
+short of a cut still matches. Vocabulary: half-column diffusion break (DCONT||DCONT), split
+gates (two PCONTs a column, PCONT|PCONT, npc merged), widths onto a split gate's contact refused
+at the map line.
