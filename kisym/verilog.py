@@ -347,14 +347,16 @@ def _seq_checks(lg: Logic, checks: list[tuple]) -> list[str]:
 
 
 def _icarus_checks(lg: Logic, checks: list[tuple]) -> list[str]:
-    """The timing checks by hand, for Icarus (which does not run them): the violation window
-    of a check is (t_clock - first, t_clock + second) around each active clock edge, as the
-    standard defines $setuphold and $recrem (negative limits included); a data edge inside it,
-    with the check armed, toggles notifier.  The toggle waits for #0 so that it lands after
-    the clock edge's own capture and the X wins."""
+    """The timing checks by hand, for Icarus (which does not run them).  The violation window
+    of a check is (t_clock - first, t_clock + second) around an active clock edge at which the
+    check was armed, as the standard defines $setuphold and $recrem with a conditioned clock
+    event (negative limits included); a data edge inside it toggles notifier.  The arm is read
+    at the clock edge, before the capture: a data edge after the clock is judged against the
+    last armed clock edge of its check.  The toggle waits for #0 so that it lands after the
+    clock edge's own capture and the X wins."""
     clk, ce = lg.clock, ("rise" if lg.edge == "rising" else "fall")
-    times = {(clk, "rise"), (clk, "fall")}
-    at_clock, at_data = [], {}
+    times = {f"t_{clk}_rise", f"t_{clk}_fall"}
+    at_clock, at_data, armed = [], {}, []
     at_pulse = {"rise": [], "fall": []}
     for chk, pin, which, _, _ in checks:
         if chk == "$width":
@@ -366,28 +368,30 @@ def _icarus_checks(lg: Logic, checks: list[tuple]) -> list[str]:
         kind = next(k for k, v in VERILOG_CHECK.items() if v == chk)
         first, second = CHECK_TYPES[kind]
         a, b = spec_name(first, pin, which), spec_name(second, pin, which)
-        times.add((pin, which))
-        t_d, t_c = f"t_{pin}_{which}", f"t_{clk}_{ce}"
-        # at the clock edge: the last data edge; at the data edge: the last clock edge
+        t_d, t_c = f"t_{pin}_{which}", f"t_{clk}_for_{pin}"
+        times |= {t_d, t_c}
+        if pin not in armed:
+            armed.append(pin)
         at_clock.append(f"arm_{pin} && $realtime - {t_d} < {a} && $realtime - {t_d} > -{b}")
         at_data.setdefault((pin, which), []).append(
-            f"arm_{pin} && $realtime - {t_c} < {b} && $realtime - {t_c} > -{a}")
+            f"$realtime - {t_c} < {b} && $realtime - {t_c} > -{a}")
     o = ["`ifdef __ICARUS__",
          "    // Icarus reads the timing checks above but does not run them: the same checks on",
          "    // the same specparams, by hand",
-         "    real " + ", ".join(f"t_{p}_{e}" for p, e in sorted(times)) + ";",
+         "    real " + ", ".join(sorted(times)) + ";",
          "    initial begin"]
-    o += [f"        t_{p}_{e} = -1.0e9;" for p, e in sorted(times)]
+    o += [f"        {t} = -1.0e9;" for t in sorted(times)]
     o += ["    end",
           "    task violation;",
           "        #0 notifier = (notifier === 1'b1) ? 1'b0 : 1'b1;",
           "    endtask"]
 
-    def block(edge_kw, pin, which, conds):
+    def block(edge_kw, pin, which, conds, extra=()):
         blk = [f"    always @({edge_kw} {pin}) begin : at_{pin}_{which}",
                "        reg bad;",
                "        bad = 1'b0;"]
         blk += [f"        if ({c}) bad = 1'b1;" for c in conds]
+        blk += list(extra)
         blk += [f"        t_{pin}_{which} = $realtime;",
                 "        if (bad) violation;",
                 "    end"]
@@ -395,7 +399,9 @@ def _icarus_checks(lg: Logic, checks: list[tuple]) -> list[str]:
 
     for e in ("rise", "fall"):
         conds = list(at_pulse[e]) + (at_clock if e == ce else [])
-        o += block("posedge" if e == "rise" else "negedge", clk, e, conds)
+        extra = [f"        t_{clk}_for_{p} = (arm_{p} === 1'b1) ? $realtime : -1.0e9;" for p in armed] \
+            if e == ce else []
+        o += block("posedge" if e == "rise" else "negedge", clk, e, conds, extra)
     for (pin, which), conds in sorted(at_data.items()):
         o += block("posedge" if which == "rise" else "negedge", pin, which, conds)
     o.append("`endif")
