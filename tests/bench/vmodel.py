@@ -82,3 +82,80 @@ def corner_defines(corner: str, corners: list[str]) -> tuple[str, ...]:
     """The model's corner switch (stated in its header): the spec's first corner is the
     default, another is selected with `define KISYM_<CORNER>."""
     return () if corner == corners[0] else (f"KISYM_{corner.upper()}",)
+
+
+# ---------------------------------------------------------------- flops: waveforms in, events out
+
+@dataclass
+class Run:
+    """One instance of a model simulation: its outputs at the sample times ('0' / '1' / 'x' /
+    'z'), and every change of each output as (ns, new value)."""
+    samples: dict = field(default_factory=dict)     # (output, sample index) -> value
+    changes: dict = field(default_factory=dict)     # output -> [(ns, value)]
+
+
+def _ns(t: float) -> str:
+    return f"{t:.6f}"
+
+
+def simulate_waves(vfile: Path, cell: str, inputs: list[str], outputs: list[str],
+                   instances: dict[str, dict[str, list[tuple[float, int]]]],
+                   samples: list[float], t_end: float, run_dir: Path,
+                   defines: tuple[str, ...] = (), tag: str = "waves") -> dict[str, Run]:
+    """Drive each instance of `cell` with its own waveforms (instance -> pin -> [(ns, 0/1)],
+    the first entry at 0 ns is the initial value) in one Icarus run with specify delays; read
+    every output at each sample time (ns) and every output change.  The testbench's time
+    precision is 1 ps, the model's own."""
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    L = ["`timescale 1ns/1ps", "module kisym_seq_tb;"]
+    for name, waves in instances.items():
+        missing = [p for p in inputs if p not in waves]
+        if missing:
+            raise KeyError(f"{name}: no waveform for {missing}")
+        L += [f"  reg {name}_{p};" for p in inputs] + [f"  wire {name}_{p};" for p in outputs]
+        conns = ", ".join(f".{p}({name}_{p})" for p in inputs + outputs)
+        L.append(f"  {cell} {name} ({conns});")
+        for p in inputs:
+            w = sorted(waves[p])
+            if not w or w[0][0] != 0:
+                raise ValueError(f"{name}.{p}: a waveform starts at 0 ns")
+            body = [f"{name}_{p} = 1'b{w[0][1]};"]
+            t = 0.0
+            for tk, v in w[1:]:
+                body.append(f"#({_ns(tk - t)}) {name}_{p} = 1'b{v};")
+                t = tk
+            L.append(f"  initial begin {' '.join(body)} end")
+        for p in outputs:
+            L.append(f"  always @({name}_{p}) $display(\"CHG {name} {p} %b %.6f\", {name}_{p}, "
+                     "$realtime);")
+    body, t = [], 0.0
+    for k, ts in enumerate(samples):
+        body.append(f"#({_ns(ts - t)});")
+        t = ts
+        for name in instances:
+            for p in outputs:
+                body.append(f"$display(\"SMP {name} {p} {k} %b\", {name}_{p});")
+    body.append(f"#({_ns(t_end - t)}); $finish;")
+    L += ["  initial begin", *("    " + b for b in body), "  end", "endmodule", ""]
+    dtag = "_".join([tag] + [d.lower() for d in defines])
+    tb = run_dir / f"tb_{dtag}.v"
+    tb.write_text("\n".join(L))
+    vvp = run_dir / f"tb_{dtag}.vvp"
+    cmd = ["iverilog", "-g2012", "-gspecify", "-o", str(vvp)] + \
+          [f"-D{d}" for d in defines] + [str(tb), str(Path(vfile).resolve())]
+    p = subprocess.run(cmd, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    if p.returncode != 0:
+        raise RuntimeError(f"iverilog failed on {vfile}: {p.stderr[-1500:]}")
+    p = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True,
+                       stdin=subprocess.DEVNULL, cwd=run_dir)
+    if p.returncode != 0:
+        raise RuntimeError(f"vvp failed: {p.stderr[-1500:]}")
+    runs = {name: Run() for name in instances}
+    for line in p.stdout.splitlines():
+        w = line.split()
+        if w[:1] == ["SMP"] and w[1] in runs:
+            runs[w[1]].samples[(w[2], int(w[3]))] = w[4]
+        elif w[:1] == ["CHG"] and w[1] in runs:
+            runs[w[1]].changes.setdefault(w[2], []).append((float(w[4]), w[3]))
+    return runs
