@@ -456,6 +456,11 @@ def dumps(libs: dict[str, dict], logic_of=None) -> str:
          f"// output load {liberty.fmt(fl)} pF. Default corner {corners[0]}; "
          + ", ".join(f"`define {corner_macro(c)} for {c}" for c in corners[1:]) + ".",
          "`timescale 1ns / 1ps", "`default_nettype none", ""]
+    if any((lg := logic_of(n)) is not None and lg.kind == "seq" for n in base["cells"]):
+        o[3:3] = [f"// Flops: timing-check limits are the Liberty's constraints at data and clock "
+                  f"transition {liberty.fmt(fs)} ns",
+                  "// and its min_pulse_width; a violation makes the stored bit X (Icarus: the "
+                  "checks run by hand, `__ICARUS__)."]
     for cname, cell in base["cells"].items():
         pins = cell["pins"]
         outs = [p for p, d in pins.items() if d.get("direction") == "output"]

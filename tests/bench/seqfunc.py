@@ -91,53 +91,57 @@ def _pwl(w: list[tuple[float, int]], vdd: float, ramp_ns: float) -> str:
     return "PWL(" + " ".join(f"{t * 1e-9:.9e} {v:g}" for t, v in pts) + ")"
 
 
-def deck(jobs: list[tuple[Path, str, str]], corner: indep.Corner, wv: Waves, run_dir: Path,
-         name: str) -> indep.Deck:
-    """One ngspice deck with every job (netlist, subckt, prefix) on the same waveforms, each
-    with its own sources and output loads, so that the kit's models load once."""
+def deck(groups: list[tuple[Waves, list[tuple[Path, str, str]]]], corner: indep.Corner,
+         run_dir: Path, name: str) -> indep.Deck:
+    """One ngspice deck for every group (waveforms, jobs): each job (netlist, subckt, prefix)
+    runs on its group's waveforms with its own sources and output loads, so that the kit's
+    models load once for all."""
     ch = spec.load()["char"]
     v = corner.vdd
     mid = float(ch["delay_threshold"]) * v
     ramp = indep.ramp_time(float(ch["figure_slew"])) * 1e9
     load = float(ch["figure_load"])
-    outs = [o for o, _ in wv.lg.outputs]
-    L = indep.header(corner, list(dict.fromkeys(j[0] for j in jobs)), f"flop function {name}")
+    nets_all = list(dict.fromkeys(j[0] for _, jobs in groups for j in jobs))
+    L = indep.header(corner, nets_all, f"flop function {name}")
     # the bench's gmin is set for leakage; a damaged flop's open node (joined to nothing but
-    # off devices) needs the default to stay solvable, and over a 10 ns period the 3 pA it
-    # lets through moves a few fF by under a millivolt
+    # off devices) needs the default to stay solvable, and over a period the 3 pA it lets
+    # through moves a few fF by under a millivolt
     L = [ln for ln in L if not ln.startswith(".option gmin")] + [f".option gmin={GMIN:g}"]
     # trapezoidal integration stalled ("timestep too small") at an enable edge of the good hand
     # CDL under some step limits and not others; gear holds every deck, and moves a CK->Q by
     # under 1 ps, far inside function_delay_rel
     L.append(".option method=gear")
     meas, saves = [], []
-    period = wv.edges[1] - wv.edges[0] if len(wv.edges) > 1 else PERIOD_NS
-    clk = wv.lg.clock
-    cross = "RISE" if wv.lg.edge == "rising" else "FALL"
-    for netlist, subckt, pre in jobs:
-        ports = indep.subckt_ports(netlist, subckt)
-        nets = {"VPWR": f"{pre}vp", "VPB": f"{pre}vp", "VGND": "0", "VNB": "0"}
-        L.append(f"V{pre}vp {pre}vp 0 {v:g}")
-        for p, w in wv.pins.items():
-            nets[p] = f"{pre}{p.lower()}"
-            L.append(f"V{pre}{p.lower()} {nets[p]} 0 {_pwl(w, v, ramp)}")
-        for o in outs:
-            nets[o] = f"{pre}{o.lower()}"
-            L.append(f"C{pre}{o.lower()} {nets[o]} 0 {load:g}p")
-        L.append(indep.instance(subckt, ports, nets, f"{pre}dut"))
-        for o in outs:
-            y = nets[o]
-            for k, ts in enumerate(wv.samples):
-                meas.append(f".meas tran {pre}{o.lower()}_s{k} FIND v({y}) AT={ts * 1e-9:.9e}")
-            for k, tk in enumerate(wv.edges):
-                td = (tk - period / 4) * 1e-9
-                for oe, kw in (("r", "RISE"), ("f", "FALL")):
-                    meas.append(f".meas tran {pre}{o.lower()}_d{oe}{k} TRIG v({nets[clk]}) "
-                                f"VAL={mid:g} TD={td:.9e} {cross}=1 TARG v({y}) VAL={mid:g} "
-                                f"TD={td:.9e} {kw}=1")
-            saves.append(f"v({y})")
-        saves.append(f"v({nets[clk]})")
-    L += meas + [f".tran {indep.BENCH_STEP_PS:g}p {wv.t_end * 1e-9:.9e} 0 {TMAX_PS:g}p",
+    for wv, jobs in groups:
+        outs = [o for o, _ in wv.lg.outputs]
+        period = wv.edges[1] - wv.edges[0] if len(wv.edges) > 1 else PERIOD_NS
+        clk = wv.lg.clock
+        cross = "RISE" if wv.lg.edge == "rising" else "FALL"
+        for netlist, subckt, pre in jobs:
+            ports = indep.subckt_ports(netlist, subckt)
+            nets = {"VPWR": f"{pre}vp", "VPB": f"{pre}vp", "VGND": "0", "VNB": "0"}
+            L.append(f"V{pre}vp {pre}vp 0 {v:g}")
+            for p, w in wv.pins.items():
+                nets[p] = f"{pre}{p.lower()}"
+                L.append(f"V{pre}{p.lower()} {nets[p]} 0 {_pwl(w, v, ramp)}")
+            for o in outs:
+                nets[o] = f"{pre}{o.lower()}"
+                L.append(f"C{pre}{o.lower()} {nets[o]} 0 {load:g}p")
+            L.append(indep.instance(subckt, ports, nets, f"{pre}dut"))
+            for o in outs:
+                y = nets[o]
+                for k, ts in enumerate(wv.samples):
+                    meas.append(f".meas tran {pre}{o.lower()}_s{k} FIND v({y}) AT={ts * 1e-9:.9e}")
+                for k, tk in enumerate(wv.edges):
+                    td = (tk - period / 4) * 1e-9
+                    for oe, kw in (("r", "RISE"), ("f", "FALL")):
+                        meas.append(f".meas tran {pre}{o.lower()}_d{oe}{k} TRIG v({nets[clk]}) "
+                                    f"VAL={mid:g} TD={td:.9e} {cross}=1 TARG v({y}) VAL={mid:g} "
+                                    f"TD={td:.9e} {kw}=1")
+                saves.append(f"v({y})")
+            saves.append(f"v({nets[clk]})")
+    t_end = max(wv.t_end for wv, _ in groups)
+    L += meas + [f".tran {indep.BENCH_STEP_PS:g}p {t_end * 1e-9:.9e} 0 {TMAX_PS:g}p",
                  ".save " + " ".join(saves)]
     return indep.Deck(L, Path(run_dir), name)
 
