@@ -299,12 +299,7 @@ def test_stimulus_from_logic():
     seq = seqstim.function_steps(lg)
     assert seq.kind.count("hold") == 2 * seqstim.N_HOLD and len(seq.excursions) == 4
     assert [s["D"] for s, k in zip(seq.steps, seq.kind) if k == "hold"] == [1, 0, 1, 0, 0, 1, 0, 1]
-    text = (CASES / "edff_stub.sym").read_text()
-    text = text.replace("INPUT E\n", "INPUT SI\nINPUT SE\nINPUT RN\n").replace(
-        "STATE IQ = (D&E)|(IQ&!E)", "STATE IQ = (D&!SE)|(SI&SE)\nCLEAR !RN\nARC RN Q clear").replace(
-        "SETUPHOLD E CK", "SETUPHOLD SI CK\nSETUPHOLD SE CK\nRECREM RN CK").replace(
-        "PIN E ", "PIN SI 1.50C,3.50C 1.50C,6.50C\nPIN SE 1.50C,3.50C 1.50C,6.50C\nPIN RN ")
-    sd = symbolic.logic(symbolic.parse_text(text), "SDFFR010")
+    sd = symbolic.logic(symbolic.parse_text((CASES / "sdffr_stub.sym").read_text()), "SDFFR010")
     assert seqstim.async_idle(sd) == {"RN": 1}
     assert seqstim.holds(sd) == []
     assert {"D": 0, "SI": 1, "SE": 1} in seqstim.loads(sd, 1)
@@ -312,3 +307,40 @@ def test_stimulus_from_logic():
     assert seqstim.arming(sd, "RN")[0] == {"D": 0, "SI": 1, "SE": 1}
     steps = seqstim.function_steps(sd)
     assert all(s in steps.steps for v in (0, 1) for s in seqstim.loads(sd, v))
+
+
+# ------------------------------------------------------------------ a second flop, from its Logic
+
+def test_second_flop_from_logic(tmp_path):
+    """SDFFR's logic on a stub (a scan mux and an active-low clear) with a hand Liberty at the
+    first corner: the writer makes its model from the Logic alone (no EDFF in it), the
+    independent reading finds every path and check the Liberty's ($recrem on the clear's
+    release), and in Icarus every window holds, CK->Q and the clear's RN->Q are the
+    Liberty's to the ps."""
+    from bench import vmodel
+    lg = symbolic.logic(symbolic.parse_text((CASES / "sdffr_stub.sym").read_text(),
+                                            CASES / "sdffr_stub.sym"), "SDFFR010")
+    c0 = CORNERS[0]
+    lib = CASES / f"sdffr010__{c0}.lib"
+    v = tmp_path / "sdffr010.v"
+    verilog.write({c0: lib}, v, lambda n: lg)
+    text, libs = v.read_text(), {c0: lib.read_text()}
+    assert "$recrem(posedge RN, posedge CK" in text and "negedge RN" in text
+    assert vread.findings(text, libs, VERILOG_ABS) == []
+    assert vread.check_findings(text, libs, VERILOG_ABS) == []
+    fig = vread.liberty_checks(libs[c0])["SDFFR010"]
+    res = seqchecks.run(v, lg, fig, tmp_path / "checks")
+    assert len(res.cases) == 2 * 2 * 2 * 3 + 2 * 2 + 2 * 2    # D SI SE, RN release, CK widths
+    assert seqchecks.findings(res) == []
+    arcs = vread.liberty_arcs(libs[c0])["SDFFR010"]
+    d = seqchecks.delays(res)["Q"]
+    assert round(d["rise"] * 1e3) == round(arcs[("CK", "Q")].rise * 1e3)
+    assert round(d["fall"] * 1e3) == round(arcs[("CK", "Q")].fall * 1e3)
+    # the clear: load 1, then RN low at 20 ns: Q falls the clear arc's cell_fall later
+    wv = {"CK": [(0.0, 0), (10.0, 1), (15.0, 0)], "D": [(0.0, 1)], "SI": [(0.0, 0)],
+          "SE": [(0.0, 0)], "RN": [(0.0, 1), (20.0, 0)]}
+    run = vmodel.simulate_waves(v, "SDFFR010", list(wv), ["Q"], {"u": wv}, [18.0, 25.0], 30.0,
+                                tmp_path / "clear")["u"]
+    assert run.samples[("Q", 0)] == "1" and run.samples[("Q", 1)] == "0", run
+    t_fall = [t for t, val in run.changes["Q"] if val == "0" and t >= 20.0]
+    assert round((t_fall[0] - 20.0) * 1e3) == round(arcs[("RN", "Q")].fall * 1e3), run.changes
