@@ -162,21 +162,3 @@ def rename_subckt(path: Path, name: str) -> str:
     Path(path).write_text("\n".join(lines) + "\n")
     return name
 
-
-def cut_terminals(src: Path, dst: Path, net: str, devices: list[str]) -> Path:
-    """A copy of a netlist whose named devices no longer touch `net`: each of their terminals on
-    it moves to one new net that nothing else reaches (left floating).  EDFF010's hand CDL with
-    XMP_MF/XMN_MF cut from BB is the enable mux with its recirculation input open."""
-    lines, hit = [], set()
-    for ln in Path(src).read_text().splitlines():
-        w = ln.split()
-        if w and w[0] in devices:
-            w = [f"{net}_open" if 0 < k < 5 and t == net else t for k, t in enumerate(w)]
-            if f"{net}_open" in w:
-                hit.add(w[0])
-            ln = " ".join(w)
-        lines.append(ln)
-    if hit != set(devices):
-        raise ValueError(f"{src}: {sorted(set(devices) - hit)} have no terminal on {net}")
-    Path(dst).write_text("\n".join(lines) + "\n")
-    return Path(dst)
