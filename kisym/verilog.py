@@ -100,7 +100,8 @@ def specify_delays(lib: dict, cell: str) -> list[tuple[str, str, str, float, flo
                                  "cell_rise or cell_fall")
             rise = have.get("cell_rise", have.get("cell_fall"))
             fall = have.get("cell_fall", rise)
-            sense = t["timing_sense"] if kind == "combinational" else f"{kind} {t['timing_sense']}"
+            sense = t.get("timing_sense", "")
+            sense = sense if kind == "combinational" else f"{kind} {sense}".strip()
             out.append((t["related_pin"], pname, sense, rise, fall))
     return out
 
@@ -408,6 +409,28 @@ def _icarus_checks(lg: Logic, checks: list[tuple]) -> list[str]:
     return o
 
 
+def _same_fn(a: str, b: str) -> bool:
+    ta, tb = logic.parse_function(a), logic.parse_function(b)
+    names = sorted(logic.function_vars(ta) | logic.function_vars(tb))
+    return all(logic.eval_function(ta, dict(zip(names, bits))) ==
+               logic.eval_function(tb, dict(zip(names, bits)))
+               for bits in __import__("itertools").product((0, 1), repeat=len(names)))
+
+
+def _same_ff(ff: dict | None, lg: Logic, where: str) -> None:
+    """The Liberty's ff group, where its reader gives one, states the description's flop: the
+    model is written from the Logic, and a Liberty of another flop would time it wrongly."""
+    if not ff:
+        return
+    sq = lg.seq
+    for k, mine in (("clocked_on", sq.clocked_on), ("next_state", sq.next_state),
+                    ("clear", sq.clear), ("preset", sq.preset)):
+        theirs = ff.get(k)
+        if (theirs is None) != (mine is None) or (mine is not None and not _same_fn(mine, theirs)):
+            raise ValueError(f"{where}: the Liberty's ff {k} {theirs!r} is not the description's "
+                             f"{mine!r}")
+
+
 def _header(cname: str, sig: list[str], pg: list[str], cell: dict, pins: dict,
             outs: list[str], ins: list[str]) -> list[str]:
     o = ["`celldefine"]
@@ -475,6 +498,8 @@ def dumps(libs: dict[str, dict], logic_of=None) -> str:
                              "but the cell's description states no flop (STATE, CLOCK)")
         o += _header(cname, outs + ins, pg, cell, pins, outs, ins)
         if seq:
+            for c in corners:
+                _same_ff(libs[c]["cells"][cname].get("ff"), lg, f"{cname} [{c}]")
             checks = {c: specify_checks(libs[c], cname, lg) for c in corners}
             o += _seq_body(lg, cname, outs, pins, checks, corners)
         else:

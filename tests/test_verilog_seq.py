@@ -344,3 +344,20 @@ def test_second_flop_from_logic(tmp_path):
     assert run.samples[("Q", 0)] == "1" and run.samples[("Q", 1)] == "0", run
     t_fall = [t for t, val in run.changes["Q"] if val == "0" and t >= 20.0]
     assert round((t_fall[0] - 20.0) * 1e3) == round(arcs[("RN", "Q")].fall * 1e3), run.changes
+
+
+def test_writer_holds_the_ff_group_to_the_description():
+    """Where the Liberty reader gives the ff group, it must state the description's flop (the
+    same functions, however written): a Liberty of another flop is refused."""
+    lg = stub_logic()
+    trees = {c: liberty.loads(t) for c, t in hand_texts().items()}
+    good = {"clocked_on": "CK", "next_state": "(E&D)|(!E&IQ)"}
+    for t in trees.values():
+        t["cells"][CELL]["ff"] = dict(good)
+    verilog.dumps(trees, lambda n: lg)
+    trees[CORNERS[-1]]["cells"][CELL]["ff"]["next_state"] = "D"
+    with pytest.raises(ValueError, match=f"{CELL} \\[{CORNERS[-1]}\\].*next_state"):
+        verilog.dumps(trees, lambda n: lg)
+    trees[CORNERS[-1]]["cells"][CELL]["ff"] = dict(good, clear="!E")
+    with pytest.raises(ValueError, match="clear"):
+        verilog.dumps(trees, lambda n: lg)
