@@ -21,13 +21,23 @@ at the map line.
 - [x] kisym/verilog.py writes a flop (Logic kind 'seq') from its Logic: stored bit, notifier,
       clear/preset; CK->Q paths, $setuphold/$recrem/$width limits as specparams per corner from
       the Liberty at the figure point; checks armed where the pin decides the state; the same
-      checks by hand under `__ICARUS__` (Icarus parses timing checks but does not run them).
-      No change to kisym/liberty.py was needed: its reader already keeps constraint tables and
-      pin attributes (min_pulse_width_*).
-- [x] hand Liberty of EDFF010 (tests/cases/verilog/edff010__<corner>.lib, tt/ss/ff) + stub sym.
-- [x] tests/bench: vread reads checks/specparams and the Liberty's constraints; seqstim (stimulus
-      from the Logic), seqchecks (model in Icarus: windows, delays), seqfunc (spice vs model).
-- [x] tests/test_verilog_seq.py (stage 2, `sequential`): 57 tests, ~2 s.
-- [ ] tests/test_function_seq.py: function after extraction at every corner; R7.3 feedback cut.
-      Developed on the hand CDL (intact passes, cut fails the hold check at tt/ss/ff).
-- waiting for: cells/EDFF.sym (layout), char's Liberty with EDFF (views), GDS damage.
+      checks by hand under `__ICARUS__` (Icarus 13 parses timing checks but does not run them);
+      the Liberty's ff group (when the reader gives it) must equal the description's.
+      kisym/liberty.py untouched: its reader already keeps constraint tables and pin attributes.
+- [x] hand Liberty cases: tests/cases/verilog/edff010__<corner>.lib (tt/ss/ff), sdffr010 (tt),
+      stubs edff_stub.sym / sdffr_stub.sym.
+- [x] tests/bench: vread (checks, specparams, Liberty constraints), seqstim (stimulus from the
+      Logic), seqchecks (model in Icarus: windows, delays), seqfunc (spice vs model).
+- [x] tests/test_verilog_seq.py (stage 2): 59 tests, ~3 s.  test_committed_model_holds_the_liberty
+      is red until the committed views carry EDFF010 (char's Liberty, lead's regeneration).
+- [x] tests/test_function_seq.py (stage 1): extracted EDFF010 (R+C) vs the committed model at every
+      corner; R7.3 on damage.edff_feedback_cut extracted: fails the hold check (held 1 and held 0)
+      at tt/ss/ff; delay twins.  ~30 s.  Red until views carry EDFF010 (model module missing).
+      Checked against a scratch model with the extracted CK->Q: 12 passed.
+- Hold check: a plain hold does not catch the cut (the floating mux/master keep the bit as charge
+  for ms: 10 ms at tt, 1 ms at ss lose it; ff -40 C not in 3 s); excursions (the inputs load the
+  other value between edges and return in time) catch it at every corner within ns.
+- ngspice-45 trapezoidal stalls ("timestep too small") at enable edges of EDFF (hand CDL, even
+  intact) under some step limits; the function deck uses method=gear.
+- Extracted EDFF010 CK->Q at 0.1 ns/10 fF: tt 638/647 ps, ss 901/924, ff 473/474 (rise/fall);
+  the hand CDL without parasitics gives 368/389 at tt.
