@@ -90,7 +90,7 @@ if SEQ_CELLS:
         model = _model(wv, corner, root / "model" / mcell / corner)
         sp = sp_runs[(mcell.lower(), corner)]
         _report(mcell, corner, sp, model, wv)
-        assert len(seqfunc.model_edges(model, wv)) >= 2
+        assert {e for _, _, e, _ in seqfunc.model_edges(model, wv)} == {"rise", "fall"}
         assert seqfunc.findings(sp, model, wv) == []
 
     @pytest.mark.parametrize("corner", CORNERS)
