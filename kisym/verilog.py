@@ -542,7 +542,8 @@ def text(libs: dict[str, dict | str | Path], logic_of=None) -> str:
     or a Liberty file as a Path), corners in spec order (the first is the default); logic_of as
     for dumps()."""
     order = [c for c in spec.corners() if c in libs] + [c for c in libs if c not in spec.corners()]
-    return dumps({c: _tree(c, libs[c]) for c in order}, logic_of)
+    trees = {c: _tree(c, libs[c]) for c in order}
+    return dumps(trees) if logic_of is None else dumps(trees, logic_of)
 
 
 def write(libs: dict[str, dict | str | Path], path: str | Path, logic_of=None) -> Path:
