@@ -161,3 +161,4 @@ def rename_subckt(path: Path, name: str) -> str:
     lines[hits[0]] = " ".join([w[0], name] + w[2:])
     Path(path).write_text("\n".join(lines) + "\n")
     return name
+
