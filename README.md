@@ -12,7 +12,7 @@ On a fresh machine of this kind (the EDA tools are on PATH, the kit in `$PDK_ROO
 - BUILD: `make` — installs the package (pip, editable), builds every cell's GDS from
   `cells/*.sym` into `build/gds`, regenerates the views (LEF, Liberty at both corners, Verilog)
   into `views/`, and places and routes the test block into `build/block` with merged-GDS DRC,
-  LVS and STA (setup at spec `block.setup_corners`, hold at `block.hold_corners`).
+  LVS and STA at the spec's corners.
 - TEST: `make test` — installs the package and its test dependencies, then runs the whole
   sign-off suite (`pytest tests`) in the stages R8 asks for: 1. the central cells (INV, CLKBUF,
   SDFFR, EDFF, TAP: spec `release.central`) and the routed block; 2. the sequential cells' Liberty
