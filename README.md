@@ -140,31 +140,6 @@ Bad input ends in one line `kisym: FILE:LINE: what is wrong` (exit 1) and writes
 Ctrl-C or SIGTERM stops the run and its ngspice workers (exit 130) and leaves the views as they
 were.  With no usable kit every command says `nokit: ...` (exit 3).
 
-## Views
-
-`views/lef/kisym.lef`, `views/lib/kisym__tt_025C_3v30.lib`, `views/lib/kisym__ss_100C_3v00.lib`,
-`views/cdl/<CELL>.cdl` (written by hand), `views/verilog/kisym.v`.  GDS is built, never
-committed.  Corners, SDC values, derates, limits and tolerances live in `spec.yaml` only.
-
-The Verilog model of a flop is written from its logic lines (STATE, CLOCK, CLEAR/PRESET), not
-from its name: the stored bit takes next_state on the clock edge, a clear/preset sets it while it
-holds, and a timing-check violation toggles a notifier that makes it X.  Its CK->Q paths and its
-`$setuphold` (setup/hold per data edge), `$recrem` and `$width` limits are the Liberty's at the
-figure point (constraints at data and clock transition `char.figure_slew`), as specparams per
-corner; a check is armed only where its pin decides the stored bit (D's while E=1).  Icarus
-reads timing checks but does not run them, so under `__ICARUS__` the model runs the same checks
-on the same specparams by hand (`iverilog -gspecify`).  A flop's function test (R8.3) drives the
-extracted cell and the model with one stimulus made from the logic: loads through every load
-path, holds with the free inputs toggling, and excursions (the inputs load the other value
-between two clock edges and return in time); a flop whose recirculation is cut keeps a plain
-hold as charge for milliseconds, but an excursion leaves its floating mux at the wrong value.
-
-The XOR check (R8.6) compares every cell with the kit's hd cells under `$PDK_ROOT` and with the
-kit's 5 V (hvl) cells, looked for in this order: `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hvl/gds`
-(a full kit install), `../shared/kit/sky130_fd_sc_hvl/gds` beside the project, and, for a clone,
-beside the repository it was cloned from (`git remote get-url origin`); otherwise the check says
-`nokit` and lists where it looked.
-
 ## The routed block
 
 `kisym block` (R8.4) writes the design from the cells' logic lines, never from their names:
@@ -191,6 +166,31 @@ corner.  No hold repair runs: the register meets hold at ff through the flop's o
 summary records, per corner, the clock skew OpenSTA reports (`report_clock_skew`, setup and
 hold, derated) and the spread of clock arrival over the flops' clock pins (no derate); neither is
 judged against `limits.leaf_skew`, which is the macro's figure (R7.1).
+
+## Views
+
+`views/lef/kisym.lef`, `views/lib/kisym__tt_025C_3v30.lib`, `views/lib/kisym__ss_100C_3v00.lib`,
+`views/cdl/<CELL>.cdl` (written by hand), `views/verilog/kisym.v`.  GDS is built, never
+committed.  Corners, SDC values, derates, limits and tolerances live in `spec.yaml` only.
+
+The Verilog model of a flop is written from its logic lines (STATE, CLOCK, CLEAR/PRESET), not
+from its name: the stored bit takes next_state on the clock edge, a clear/preset sets it while it
+holds, and a timing-check violation toggles a notifier that makes it X.  Its CK->Q paths and its
+`$setuphold` (setup/hold per data edge), `$recrem` and `$width` limits are the Liberty's at the
+figure point (constraints at data and clock transition `char.figure_slew`), as specparams per
+corner; a check is armed only where its pin decides the stored bit (D's while E=1).  Icarus
+reads timing checks but does not run them, so under `__ICARUS__` the model runs the same checks
+on the same specparams by hand (`iverilog -gspecify`).  A flop's function test (R8.3) drives the
+extracted cell and the model with one stimulus made from the logic: loads through every load
+path, holds with the free inputs toggling, and excursions (the inputs load the other value
+between two clock edges and return in time); a flop whose recirculation is cut keeps a plain
+hold as charge for milliseconds, but an excursion leaves its floating mux at the wrong value.
+
+The XOR check (R8.6) compares every cell with the kit's hd cells under `$PDK_ROOT` and with the
+kit's 5 V (hvl) cells, looked for in this order: `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hvl/gds`
+(a full kit install), `../shared/kit/sky130_fd_sc_hvl/gds` beside the project, and, for a clone,
+beside the repository it was cloned from (`git remote get-url origin`); otherwise the check says
+`nokit` and lists where it looked.
 
 ## Gaps
 
