@@ -69,7 +69,8 @@ def test_function_matches_model(gds_dir, root, corner, fc):
     vfile = session.model_path()
     assert vfile.is_file(), f"{vfile} is missing"
     CELL, INP, OUT = fc
-    m = session.measured(gds_dir, CELL, root, inp=INP, out=OUT)[corner]
+    # every function cell in one bench run per corner (the kit's models load once for all)
+    m = session.measured_cells(gds_dir, FUNCTION_CELLS, root)[CELL][corner]
     model = _model(vfile, corner, root / "model" / CELL / corner, fc)
     fig = _fig()
     for edge in ("rise", "fall"):
@@ -283,7 +284,7 @@ INNER_CUTS = _inner_cuts()
 @pytest.fixture(scope="module")
 def inner_cut_meas(gds_dir, root):
     """{(cell, k, corner): indep.Measured at the figure point} of each cut copy, all in one
-    bench deck per corner."""
+    bench deck per corner (the kit's models load once per corner for all of them)."""
     import damage
     from kisym.signoff import magic
     jobs, cuts = [], {}
@@ -298,14 +299,13 @@ def inner_cut_meas(gds_dir, root):
         name = funccheck.rename_subckt(ext.netlist, f"{cell}_cut{k}")
         jobs.append((ext.netlist, name, f"{cell.lower()}_cut{k}_"))
     fcs = {c: (i, o) for c, i, o in FUNCTION_CELLS}
+    jobs = [(*j, [_fig()], fcs[cell]) for j, (cell, _) in zip(jobs, INNER_CUTS)]
+    decks = [indep.cells_deck(jobs, indep.corner(c), [], root / "inner_cut" / c,
+                              name=f"inner_{c}") for c in CORNERS]
     out = {}
-    for cell, k in INNER_CUTS:
-        inp, outp = fcs[cell]
-        decks = [indep.cells_deck([j for j in jobs if j[1] == f"{cell}_cut{k}"],
-                                  indep.corner(c), [_fig()], root / "inner_cut" / c / f"{cell}_{k}",
-                                  inp, outp, name=f"inner_{cell}_{k}_{c}") for c in CORNERS]
-        for c, r in zip(CORNERS, indep.run_decks(decks)):
-            out[(cell, k, c)] = indep.read_cell(r, indep.corner(c), [_fig()], inp=inp,
+    for c, r in zip(CORNERS, indep.run_decks(decks)):
+        for cell, k in INNER_CUTS:
+            out[(cell, k, c)] = indep.read_cell(r, indep.corner(c), [_fig()], inp=fcs[cell][0],
                                                 pre=f"{cell.lower()}_cut{k}_")
     return out, cuts
 

@@ -47,18 +47,24 @@ def _ps(text: str) -> float:
 @pytest.fixture(scope="module")
 def bench(gds_dir, tmp_path_factory):
     """(rise, fall, rise transition, fall transition) in ns at the figure point at tt, for each
-    CLKBUF and each kit buffer, from one bench."""
+    CLKBUF and each kit buffer, from one bench: all of them in one deck, the kit's models
+    loaded once."""
     run = tmp_path_factory.mktemp("goals")
-    out = {}
+    jobs = {}
     for ours, theirs in PAIRS.items():
         for name, gds, top, o in ((ours, Path(gds_dir) / f"{ours}.gds", ours, "Y"),
                                   (theirs, kitbench.kit_gds(theirs), kitbench.PREFIX + theirs, "X")):
             ex = magic.extract(gds, top, run / name, mode="rc")
             assert ex.ran, ex.why
-            m = indep.measure_cell(ex.netlist, top, [TT], run / name / "bench", points=[FIG],
-                                   inp="A", out=o)[TT]
-            r, f = m.by_output(*FIG, "rise"), m.by_output(*FIG, "fall")
-            out[name] = (r.delay, f.delay, r.transition, f.transition)
+            jobs[name] = (ex.netlist, top, f"{name.lower()}_", [FIG], ("A", o))
+    c = indep.corner(TT)
+    (res,) = indep.run_decks([indep.cells_deck(list(jobs.values()), c, [], run / "bench",
+                                               name="goals")])
+    out = {}
+    for name, (_, _, pre, pts, (inp, _)) in jobs.items():
+        m = indep.read_cell(res, c, pts, inp=inp, pre=pre)
+        r, f = m.by_output(*FIG, "rise"), m.by_output(*FIG, "fall")
+        out[name] = (r.delay, f.delay, r.transition, f.transition)
     return out
 
 

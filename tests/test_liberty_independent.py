@@ -60,7 +60,8 @@ def root(tmp_path_factory):
 @pytest.fixture(scope="module")
 def meas(gds_dir, root):
     """cell -> corner -> the bench's measurement (shared with test_function in one session)."""
-    return {c: session.measured(gds_dir, c, root) for c in CELLS}
+    return session.measured_cells(gds_dir, [(c, libcheck.CELLS[c]["inputs"][0],
+                                             libcheck.CELLS[c]["outputs"][0]) for c in CELLS], root)
 
 
 def _max_caps(text: str) -> dict[str, float]:

@@ -2,9 +2,11 @@
 
 Shares no code with the characterizer (kisym/char.py, kisym/signoff/ngspice.py,
 kisym/liberty.py): it writes plain decks, runs `ngspice -b` as a subprocess and reads the
-`.meas` lines from stdout.  Every table point and edge is its own instance with its own supply
-in one deck per corner, so that the kit's models (about 3 s) load once per corner; the
-corners run as two processes side by side.
+`meas` lines from stdout.  One deck per corner, so that the kit's models (about 3 s) load once
+per corner; in it each cell is one instance with its own supply and load, and a `.control`
+loop runs one transient per table point and input edge, the cells side by side, point after
+point (cells_deck); the corners run as processes side by side.  Each run covers its point's
+ramp and SETTLE_NS after it, at the bench's own step (BENCH_STEP_PS) and reltol (header()).
 
 What it measures (the definitions the Liberty header and the characterizer's doc state):
 - input: a linear ramp whose 10-90 % time (spec char.slew_lower/upper) is the table slew;
@@ -181,7 +183,7 @@ SETTLE_NS = 12.0     # after the ramp: > 10 output time constants at 80 fF in th
 
 def cell_deck(netlist: Path, subckt: str, c: Corner, points: list[tuple[float, float]],
               run_dir: Path, inp: str = "A", out: str = "Y", tag: str = "lib") -> Deck:
-    """Every point twice (input rise, input fall), each its own instance and supply."""
+    """Every point twice (input rise, input fall), each its own transient."""
     return cells_deck([(netlist, subckt, "")], c, points, run_dir, inp, out,
                       f"{tag}_{subckt}_{c.name}", f"independent bench {subckt} {c.name}")
 
@@ -192,50 +194,71 @@ def cells_deck(jobs: list[tuple], c: Corner, points: list[tuple[float, float]],
     """cell_deck for several cells in one deck, so that the kit's models load once for all:
     jobs are (netlist, subckt, prefix), the prefix (lower case, [a-z0-9_]) set before every
     node and measurement name of that cell (read_cell(..., pre=prefix) reads them back); a job
-    (netlist, subckt, prefix, its_points) is simulated at its own points instead of `points`."""
+    (netlist, subckt, prefix, its_points) is simulated at its own points instead of `points`,
+    and one (netlist, subckt, prefix, its_points, (inp, out)) through its own pins.
+
+    Each cell is one instance with its own input source, supply and load.  A `.control` loop
+    runs one transient per point index and input edge: every cell at its own k-th point, the
+    input PWLs and loads altered in between, each run's results dropped after its `meas` lines
+    (`destroy all`).  All points in one transient as instances of their own would cost far
+    more: the instances share every time step and Newton iteration of all the others."""
     ch = spec.load()["char"]
     lo, hi, mid = ch["slew_lower"], ch["slew_upper"], ch["delay_threshold"]
     v = c.vdd
     names = " ".join(j[1] for j in jobs)
     L = header(c, list(dict.fromkeys(j[0] for j in jobs)),
                title or f"independent bench {names} {c.name}")
-    meas, saves, tstop = [], [], 0.0
     t0 = 0.5e-9
+    cells, saves = [], []
     for job in jobs:
         netlist, subckt, pre = job[:3]
-        ports = subckt_ports(netlist, subckt)
-        for k, (slew, load) in enumerate(job[3] if len(job) > 3 else points):
-            ramp = ramp_time(slew)
-            tend = t0 + ramp + SETTLE_NS * 1e-9
-            tstop = max(tstop, tend)
-            for e, (v0, v1) in (("r", (0, v)), ("f", (v, 0))):
+        pts = job[3] if len(job) > 3 else points
+        ci, co = job[4] if len(job) > 4 else (inp, out)
+        a, y, vp = f"a{pre}", f"y{pre}", f"vp{pre}"
+        nets = {ci: a, co: y, "VPWR": vp, "VPB": vp, "VGND": "0", "VNB": "0"}
+        L += [f"VA{pre} {a} 0 PWL(0 0 1e-9 0)", f"VP{pre} {vp} 0 {v:g}",
+              instance(subckt, subckt_ports(netlist, subckt), nets, f"u{pre}"),
+              f"CL{pre} {y} 0 1f"]
+        saves += [f"v({a})", f"v({y})", f"i(VP{pre})", f"i(VA{pre})"]
+        cells.append((pre, a, y, list(pts)))
+    ctl = [".control", "save " + " ".join(saves)]
+    for k in range(max((len(x[3]) for x in cells), default=0)):
+        for e, (v0, v1) in (("r", (0, v)), ("f", (v, 0))):
+            run, meas, tstop = [], [], 0.0
+            for pre, a, y, pts in cells:
+                if k >= len(pts):
+                    if k == len(pts) and e == "r":     # done: its input held at 0 V from now on
+                        run.append(f"alter @VA{pre}[pwl] = [ 0 0 1e-9 0 ]")
+                    continue
+                slew, load = pts[k]
+                ramp = ramp_time(slew)
+                tend = t0 + ramp + SETTLE_NS * 1e-9
+                tstop = max(tstop, tend)
                 n = f"{pre}{e}{k}"
-                a, y, vp = f"a{n}", f"y{n}", f"vp{n}"
-                nets = {inp: a, out: y, "VPWR": vp, "VPB": vp, "VGND": "0", "VNB": "0"}
-                pwl = f"PWL(0 {v0:g} {t0:.6e} {v0:g} {t0 + ramp:.6e} {v1:g})"
-                L += [f"VA{n} {a} 0 {pwl}", f"VP{n} {vp} 0 {v:g}",
-                      instance(subckt, ports, nets, f"u{n}"), f"CL{n} {y} 0 {load:g}p"]
+                run += [f"alter CL{pre} = {load:g}p",
+                        f"alter @VA{pre}[pwl] = [ 0 {v0:g} {t0:.6e} {v0:g} {t0 + ramp:.6e} {v1:g} ]"]
                 trig = "RISE=1" if e == "r" else "FALL=1"
-                meas += [f".meas tran y0_{n} FIND v({y}) AT={t0:.6e}",
-                         f".meas tran y1_{n} FIND v({y}) AT={tend:.6e}"]
+                meas += [f"meas tran y0_{n} FIND v({y}) AT={t0:.6e}",
+                         f"meas tran y1_{n} FIND v({y}) AT={tend:.6e}"]
                 for oe, cross in (("r", "RISE=LAST"), ("f", "FALL=LAST")):
-                    meas.append(f".meas tran d{oe}_{n} TRIG v({a}) VAL={mid * v:g} {trig} "
+                    meas.append(f"meas tran d{oe}_{n} TRIG v({a}) VAL={mid * v:g} {trig} "
                                 f"TARG v({y}) VAL={mid * v:g} {cross}")
-                meas += [f".meas tran tr_{n} TRIG v({y}) VAL={lo * v:g} RISE=LAST "
+                meas += [f"meas tran tr_{n} TRIG v({y}) VAL={lo * v:g} RISE=LAST "
                          f"TARG v({y}) VAL={hi * v:g} RISE=LAST",
-                         f".meas tran tf_{n} TRIG v({y}) VAL={hi * v:g} FALL=LAST "
+                         f"meas tran tf_{n} TRIG v({y}) VAL={hi * v:g} FALL=LAST "
                          f"TARG v({y}) VAL={lo * v:g} FALL=LAST",
-                         f".meas tran qp_{n} INTEG i(VP{n}) FROM=0 TO={tend:.6e}",
-                         f".meas tran qa_{n} INTEG i(VA{n}) FROM=0 TO={tend:.6e}"]
-                saves += [f"v({a})", f"v({y})", f"i(VP{n})", f"i(VA{n})"]
-                # leakage and static levels: the transient starts from the DC operating point,
-                # so t=0 of the first point's two instances holds the input at each rail
+                         f"meas tran qp_{n} INTEG i(VP{pre}) FROM=0 TO={tend:.6e}",
+                         f"meas tran qa_{n} INTEG i(VA{pre}) FROM=0 TO={tend:.6e}"]
+                # leakage and static levels: each transient starts from the DC operating
+                # point, so t=0 of the first point's two runs holds the input at each rail
                 if k == 0:
-                    meas += [f".meas tran il_{pre}{e} FIND i(VP{n}) AT=0",
-                             f".meas tran yl_{pre}{e} FIND v({y}) AT=0"]
-    # the bench's own step, set here and not from the characterizer's settings; with reltol
-    # 1e-4 it is converged (a 0.5 ps run moved no delay by more than 0.2 ps)
-    L += meas + [f".tran {BENCH_STEP_PS:g}p {tstop + 0.2e-9:.6e}", ".save " + " ".join(saves)]
+                    meas += [f"meas tran il_{pre}{e} FIND i(VP{pre}) AT=0",
+                             f"meas tran yl_{pre}{e} FIND v({y}) AT=0"]
+            # the bench's own step, set here and not from the characterizer's settings; with
+            # reltol 1e-4 it is converged (a 0.5 ps run moved no delay by more than 0.2 ps);
+            # the run ends 0.2 ns past its last measurement
+            ctl += run + [f"tran {BENCH_STEP_PS:g}p {tstop + 0.2e-9:.6e}"] + meas + ["destroy all"]
+    L += ctl + ["quit", ".endc"]
     return Deck(L, Path(run_dir), name or f"bench_{c.name}")
 
 
