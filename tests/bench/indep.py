@@ -235,8 +235,8 @@ def cells_deck(jobs: list[tuple], c: Corner, points: list[tuple[float, float]],
                 tend = t0 + ramp + SETTLE_NS * 1e-9
                 tstop = max(tstop, tend)
                 n = f"{pre}{e}{k}"
-                run += [f"alter CL{pre} = {load:g}p",
-                        f"alter @VA{pre}[pwl] = [ 0 {v0:g} {t0:.6e} {v0:g} {t0 + ramp:.6e} {v1:g} ]"]
+                pwl = f"[ 0 {v0:g} {t0:.6e} {v0:g} {t0 + ramp:.6e} {v1:g} ]"
+                run += [f"alter CL{pre} = {load:g}p", f"alter @VA{pre}[pwl] = {pwl}"]
                 trig = "RISE=1" if e == "r" else "FALL=1"
                 meas += [f"meas tran y0_{n} FIND v({y}) AT={t0:.6e}",
                          f"meas tran y1_{n} FIND v({y}) AT={tend:.6e}"]
