@@ -22,6 +22,8 @@ knows.
 """
 from __future__ import annotations
 
+import functools
+
 import pytest
 from bench import indep, libcheck, libread, session
 from bench import mutate as MU
@@ -120,8 +122,15 @@ def _intact(corner, meas, ctx):
     return _INTACT[corner]
 
 
+@functools.lru_cache(maxsize=4)
+def _parsed(text):
+    """The bench's reading of a Liberty text, read-only: the entry lookups below read the same
+    committed file thousands of times, and one reading of it takes tens of ms."""
+    return libread.parse(text)
+
+
 def _lib_entry(text, cell, kind, point):
-    lib = libread.parse(text)
+    lib = _parsed(text)
     y = [p for p in libread.cell(lib, cell).all("pin") if p.get("direction") == "output"][0]
     holder = y.one("internal_power") if kind.endswith("power") else y.one("timing")
     return libread.table(holder.one(kind), lib).at(*point)
