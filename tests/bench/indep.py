@@ -26,12 +26,13 @@ import math
 import os
 import re
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from kisym import kit, spec
 
-BENCH_STEP_PS = 2.0     # the bench's own transient step (see build_deck)
+BENCH_STEP_PS = 2.0     # the bench's own transient step (see cells_deck)
 
 _NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 _MEAS = re.compile(rf"^\s*([a-z_][a-z0-9_]*)\s*=\s*({_NUM})(?:\s|$)", re.I)
@@ -100,42 +101,33 @@ def _parse(stdout: str) -> dict[str, float]:
 
 
 def run_decks(decks: list[Deck], parallel: int = 2) -> list[dict[str, float]]:
-    """Run each deck with `ngspice -b` (at most `parallel` at once); every `.meas` result by
-    lower-case name.  A measurement that failed is absent; callers decide what that means."""
+    """Run each deck with `ngspice -b` (at most `parallel` at once, the next one started as soon
+    as any ends); every `meas` result by lower-case name.  A measurement that failed is absent;
+    callers decide what that means."""
     env = dict(os.environ, OMP_NUM_THREADS="1", TMPDIR="/tmp")
-    procs, results = [], [None] * len(decks)
 
-    def start(k):
-        d = decks[k]
+    def one(d: Deck) -> dict[str, float]:
         d.run_dir.mkdir(parents=True, exist_ok=True)
         # ngspice reads .spiceinit from its cwd; HOME points there too so a user's file cannot
         (d.run_dir / ".spiceinit").write_text(SPICEINIT)
         (d.run_dir / f"{d.name}.sp").write_text("\n".join(d.lines + [".end", ""]))
-        out = open(d.run_dir / f"{d.name}.out", "w")
-        err = open(d.run_dir / f"{d.name}.err", "w")
-        p = subprocess.Popen(["ngspice", "-b", f"{d.name}.sp"], cwd=d.run_dir, stdout=out,
-                             stderr=err, stdin=subprocess.DEVNULL,
-                             env=dict(env, HOME=str(d.run_dir)))
-        procs.append((k, p, out, err))
-
-    pending = list(range(len(decks)))
-    while pending or procs:
-        while pending and len(procs) < parallel:
-            start(pending.pop(0))
-        k, p, out, err = procs.pop(0)
-        rc = p.wait()
-        out.close()
-        err.close()
-        d = decks[k]
+        with open(d.run_dir / f"{d.name}.out", "w") as out, \
+                open(d.run_dir / f"{d.name}.err", "w") as err:
+            rc = subprocess.run(["ngspice", "-b", f"{d.name}.sp"], cwd=d.run_dir, stdout=out,
+                                stderr=err, stdin=subprocess.DEVNULL,
+                                env=dict(env, HOME=str(d.run_dir))).returncode
         if rc != 0:
             tail = (d.run_dir / f"{d.name}.err").read_text(errors="replace")[-1500:]
-            for _, p2, o2, e2 in procs:
-                p2.wait()
-                o2.close()
-                e2.close()
             raise RuntimeError(f"ngspice failed on {d.run_dir / d.name}.sp (rc {rc}): {tail}")
-        results[k] = _parse((d.run_dir / f"{d.name}.out").read_text(errors="replace"))
-    return results
+        return _parse((d.run_dir / f"{d.name}.out").read_text(errors="replace"))
+
+    with ThreadPoolExecutor(max_workers=max(1, parallel)) as pool:
+        futures = [pool.submit(one, d) for d in decks]
+        try:
+            return [f.result() for f in futures]
+        finally:
+            for f in futures:
+                f.cancel()          # a failure stops the decks not started yet
 
 
 def instance(subckt: str, ports: list[str], nets: dict[str, str], inst: str) -> str:
