@@ -3,10 +3,10 @@ an independent simulation, tight enough to catch a factor of 2, a swapped edge o
 min for max).
 
 The bench (tests/bench/indep.py) shares no code with the characterizer: its own decks, run
-by `ngspice -b`, its own `.meas` lines, its own Liberty reader.  It simulates each logic cell's
+by `ngspice -b`, its own `meas` lines, its own Liberty reader.  It simulates each logic cell's
 Magic extraction with R and C (the netlist the views come from) at every table point of every
 spec corner (the cell's own load axis: the spec's loads times the drive its name states), each
-input edge as its own instance with its own supply:
+point and input edge as its own transient, the cell with its own supply:
 - delay and transition per output edge, and the output edge that follows each input edge
   (the timing sense);
 - input capacitance per input edge by the charge the input source delivers;
