@@ -192,8 +192,10 @@ def cells_deck(jobs: list[tuple], c: Corner, points: list[tuple[float, float]],
     Each cell is one instance with its own input source, supply and load.  A `.control` loop
     runs one transient per point index and input edge: every cell at its own k-th point, the
     input PWLs and loads altered in between, each run's results dropped after its `meas` lines
-    (`destroy all`).  All points in one transient as instances of their own would cost far
-    more: the instances share every time step and Newton iteration of all the others."""
+    (`destroy all`).  A transient's cost grows faster than its instances (each kit transistor
+    carries its own copy of the binned models): all 52 runs of a table as instances of one
+    transient cost about three times as much as the runs one after another.  A cell whose
+    points are done stays in the circuit, its input held, and costs its share of each run."""
     ch = spec.load()["char"]
     lo, hi, mid = ch["slew_lower"], ch["slew_upper"], ch["delay_threshold"]
     v = c.vdd
