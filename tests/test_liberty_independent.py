@@ -3,10 +3,10 @@ an independent simulation, tight enough to catch a factor of 2, a swapped edge o
 min for max).
 
 The bench (tests/bench/indep.py) shares no code with the characterizer: its own decks, run
-by `ngspice -b`, its own `.meas` lines, its own Liberty reader.  It simulates each logic cell's
+by `ngspice -b`, its own `meas` lines, its own Liberty reader.  It simulates each logic cell's
 Magic extraction with R and C (the netlist the views come from) at every table point of every
 spec corner (the cell's own load axis: the spec's loads times the drive its name states), each
-input edge as its own instance with its own supply:
+point and input edge as its own transient, the cell with its own supply:
 - delay and transition per output edge, and the output edge that follows each input edge
   (the timing sense);
 - input capacitance per input edge by the charge the input source delivers;
@@ -21,6 +21,8 @@ finding.  Each mutation below is a damaged copy that must be caught, on every ce
 knows.
 """
 from __future__ import annotations
+
+import functools
 
 import pytest
 from bench import indep, libcheck, libread, session
@@ -60,7 +62,8 @@ def root(tmp_path_factory):
 @pytest.fixture(scope="module")
 def meas(gds_dir, root):
     """cell -> corner -> the bench's measurement (shared with test_function in one session)."""
-    return {c: session.measured(gds_dir, c, root) for c in CELLS}
+    return session.measured_cells(gds_dir, [(c, libcheck.CELLS[c]["inputs"][0],
+                                             libcheck.CELLS[c]["outputs"][0]) for c in CELLS], root)
 
 
 def _max_caps(text: str) -> dict[str, float]:
@@ -119,8 +122,15 @@ def _intact(corner, meas, ctx):
     return _INTACT[corner]
 
 
+@functools.lru_cache(maxsize=4)
+def _parsed(text):
+    """The bench's reading of a Liberty text, read-only: the entry lookups below read the same
+    committed file thousands of times, and one reading of it takes tens of ms."""
+    return libread.parse(text)
+
+
 def _lib_entry(text, cell, kind, point):
-    lib = libread.parse(text)
+    lib = _parsed(text)
     y = [p for p in libread.cell(lib, cell).all("pin") if p.get("direction") == "output"][0]
     holder = y.one("internal_power") if kind.endswith("power") else y.one("timing")
     return libread.table(holder.one(kind), lib).at(*point)
