@@ -1,26 +1,15 @@
-"""Characterizer: NLDM timing, pin capacitance, internal energy and leakage of kisym cells with
-ngspice (libngspice through ctypes), written out as Liberty and Verilog views.
+"""Characterization, orchestrated: which cells, which corners, one worker process per corner and
+deck (libngspice holds one circuit per process), and the views written from the results
+(Liberty, Verilog, LEF) all or none.
 
-One process per corner, the spec's corners in parallel; in each process the kit's models are
-loaded once (one deck holds every cell of the run, each with its own supply, inputs and loads)
-and every point is an `alter` plus a `tran` on that loaded circuit.
-
-Measurement conventions (the Liberty header states the same units):
-- Input ramps are linear; a 10-90 % slew S from spec `char.slews` is a 0-100 % ramp of S/0.8.
-- Delay: input crossing `char.delay_threshold` of vdd to output crossing it (last crossings,
-  so a Miller bump does not count). Transition: output `slew_lower` to `slew_upper` time.
-- Internal energy per output transition, in pJ: vdd * (charge drawn from VPWR+VPB during the
-  event, less the static current, less the charge that went into the external load C*dV when
-  the output rose). Switching energy of the load is the STA tool's to add.
-- Input capacitance: charge the input source delivers over one full edge / vdd, at the spec's
-  figure point (char.figure_slew, char.figure_load) on the related output; rise_ and
-  fall_capacitance from the rising and falling edge, capacitance = the larger.
-- Leakage per input state from a DC operating point at gmin = LEAK_GMIN (see there): vdd *
-  current out of VPWR+VPB, in nW; cell_leakage_power is the mean over the states.
+The jobs are split along the bench's jobs, the flow one way: kisym.bench (the loaded ngspice
+deck: sources, alter, tran, vectors, static currents) <- kisym.comb (combinational arcs) and
+kisym.seq (flops: CK->Q, setup/hold, pulse widths, clock and data pin power, leakage per stored
+state) <- kisym.char (this module: jobs, workers, max_capacitance, Liberty and views).  Their
+measurement conventions are stated in those modules and in the Liberty header.
 """
 from __future__ import annotations
 
-import itertools
 import math
 import os
 import pickle
@@ -29,28 +18,15 @@ import signal
 import subprocess
 import sys
 import time
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
-from kisym import ROOT, files, kit, liberty, spec
-from kisym.logic import Logic, derived_sense, sensitizing_states
-from kisym.netlist import subckt_blocks, subckt_names, subckt_ports
-
-POWER_NETS = ("VPWR", "VPB")      # both draw from the one supply source
-GROUND_NETS = ("VGND", "VNB")
-
-
-# ngspice's default gmin (S) sits across every reverse-biased junction: at 3.3 V it alone draws
-# gmin*V^2 = 0.011 nW per junction, more than the 5 V devices really leak at 25 C (INV010 with
-# A=1: 2e-5 nW). Leakage operating points therefore run at LEAK_GMIN, where the figures no longer
-# move with gmin; transients keep the default (their static current is subtracted at GMIN).
-GMIN = 1e-12
-LEAK_GMIN = 1e-18
-
-
-class CharError(RuntimeError):
-    pass
-
+from kisym import ROOT, bench, comb, files, kit, liberty, seq, spec
+# the bench's names, as callers (tests, sizing scripts) know them from here
+from kisym.bench import (GMIN, LEAK_GMIN, ArcResult, CellResult, CharError,  # noqa: F401
+                         ConstraintResult, Job, PinPower)
+from kisym.logic import Logic, derived_sense, sensitizing_states  # noqa: F401
+from kisym.netlist import subckt_names
 
 # ---------------------------------------------------------------- the cells, as data
 
@@ -65,36 +41,7 @@ def cell_defs(names: list[str] | None = None) -> dict[str, Logic]:
     return {n: cells.logic(n) for n in (names or cells.names())}
 
 
-# ---------------------------------------------------------------- netlists
-
-# netlist reading lives in kisym.netlist (shared with the extraction wrapper)
-
-
 # ---------------------------------------------------------------- results
-
-@dataclass
-class ArcResult:
-    related: str
-    output: str
-    sense: str
-    side: dict[str, int]
-    tables: dict[str, list[list[float]]] = field(default_factory=dict)
-    # cell_rise, cell_fall, rise_transition, fall_transition (ns); rise_power, fall_power (pJ)
-
-
-@dataclass
-class CellResult:
-    cell: str
-    corner: str
-    netlist: str
-    subckt: str
-    slews: list[float]
-    loads: list[float]
-    arcs: list[ArcResult] = field(default_factory=list)
-    caps: dict[str, tuple[float, float]] = field(default_factory=dict)   # pin: (rise, fall) pF
-    leakage: list[tuple[str, float]] = field(default_factory=list)      # (when, nW)
-    runs: int = 0
-
 
 @dataclass
 class CornerResult:
@@ -105,278 +52,25 @@ class CornerResult:
     root: str = ""          # kisym.ROOT of that process: run_corners takes only its own checkout's
 
 
-@dataclass
-class Job:
-    cell: str
-    netlist: str
-    subckt: str
-    logic: Logic            # read in the parent, so a worker never re-reads the description
-
-
 # ---------------------------------------------------------------- the bench
 
-def _corner(name: str) -> dict:
-    c = spec.corners()[name]
-    return {"name": name, "process": c["process"], "temp": float(c["temp"]), "vdd": float(c["vdd"])}
 
-
-def _crossings(t: list[float], v: list[float], level: float, rising: bool) -> list[float]:
-    out = []
-    for k in range(1, len(t)):
-        a, b = v[k - 1] - level, v[k] - level
-        if (rising and a < 0 <= b) or (not rising and a > 0 >= b):
-            out.append(t[k - 1] + (t[k] - t[k - 1]) * (a / (a - b)))
-    return out
-
-
-def _integral(t: list[float], y: list[float], t0: float = float("-inf"), t1: float = float("inf")) -> float:
-    s = 0.0
-    for k in range(1, len(t)):
-        if t[k] <= t0 or t[k - 1] >= t1:
-            continue
-        s += 0.5 * (y[k] + y[k - 1]) * (t[k] - t[k - 1])
-    return s
-
-
-def _when(env: dict[str, int]) -> str:
-    return "&".join(p if v else f"!{p}" for p, v in env.items())
-
-
-class Bench:
-    """One corner's loaded deck with several cells, and the measurements on it."""
-
-    T0 = 0.1e-9              # ramp start: the op point before it is the initial state
-    SETTLE = 1e-3            # output within this fraction of vdd of its rail at tstop
-    MAX_DOUBLINGS = 6
-
-    def __init__(self, corner: str, jobs: list[Job], run_dir: str | Path):
-        from kisym.signoff.ngspice import Shared
-        self.c = _corner(corner)
-        self.s = spec.load()
-        ch = self.s["char"]
-        self.slews = [float(x) for x in ch["slews"]]
-        self.loads = [float(x) for x in ch["loads"]]
-        self.step = float(ch["tran_step_ps"]) * 1e-12
-        self.th = float(ch["delay_threshold"])
-        self.lo, self.hi = float(ch["slew_lower"]), float(ch["slew_upper"])
-        self.fig = (float(ch["figure_slew"]), float(ch["figure_load"]))
-        self.run_dir = Path(run_dir)
-        self.run_dir.mkdir(parents=True, exist_ok=True)
-        self.jobs = jobs
-        self.defs = [j.logic for j in jobs]
-        self.deck = self.run_dir / f"char_{corner}.sp"
-        self.deck.write_text(self._deck_text())
-        self.ng = Shared.get(self.run_dir)
-        t = time.monotonic()
-        self.ng.source(self.deck)
-        self.load_seconds = time.monotonic() - t
-        self.runs = 0
-        self._istatic: dict = {}
-
-    # -- deck
-    def _n(self, k: int, pin: str) -> str:
-        if pin in POWER_NETS:
-            return f"c{k}_vpwr"
-        if pin in GROUND_NETS:
-            return f"c{k}_vgnd"
-        return f"c{k}_{pin.lower()}"
-
-    def _deck_text(self) -> str:
-        kitroot = kit.root()
-        vdd = self.c["vdd"]
-        lines = [f"* kisym characterization bench, corner {self.c['name']}",
-                 f".lib {kitroot}/libs.tech/combined/sky130.lib.spice {self.c['process']}",
-                 ".option num_threads=1",
-                 f".temp {self.c['temp']:g}"]
-        seen: dict[str, str] = {}
-        saves = []
-        for k, (j, d) in enumerate(zip(self.jobs, self.defs)):
-            body = subckt_blocks(j.netlist)
-            for nm in subckt_names(j.netlist):
-                if nm.lower() in seen and seen[nm.lower()] != j.netlist:
-                    raise CharError(f"subckt {nm} defined by both {seen[nm.lower()]} and {j.netlist}")
-            if not any(nm.lower() in seen for nm in subckt_names(j.netlist)):
-                lines.append(f"* from {j.netlist}")
-                lines.append(body.rstrip())
-            for nm in subckt_names(j.netlist):
-                seen[nm.lower()] = j.netlist
-            ports = subckt_ports(j.netlist, j.subckt)
-            known = {p.upper(): p for p in (*d.inputs, *(o for o, _ in d.outputs), *(n for n, _ in d.pg_pins))}
-            nodes = []
-            for p in ports:
-                if p.upper() not in known:
-                    raise CharError(f"{j.netlist}: port {p} of {j.subckt} is not a pin of {d.name}")
-                nodes.append(self._n(k, known[p.upper()]))
-            missing = set(known) - {p.upper() for p in ports}
-            if missing:
-                raise CharError(f"{j.netlist}: {j.subckt} lacks ports {sorted(missing)}")
-            lines += [f"vdd_{k} c{k}_vpwr 0 {vdd:g}", f"vss_{k} c{k}_vgnd 0 0",
-                      f"x_{k} {' '.join(nodes)} {j.subckt}"]
-            for p in d.inputs:
-                lines.append(f"vin_{k}_{p.lower()} {self._n(k, p)} 0 pwl(0 0 1 0)")
-                saves += [f"v({self._n(k, p)})", f"i(vin_{k}_{p.lower()})"]
-            for o, _ in d.outputs:
-                lines.append(f"cl_{k}_{o.lower()} {self._n(k, o)} 0 {self.fig[1] * 1e-12:g}")
-                saves.append(f"v({self._n(k, o)})")
-            saves.append(f"i(vdd_{k})")
-        lines.append(".save " + " ".join(saves))
-        lines.append(".end")
-        return "\n".join(lines) + "\n"
-
-    # -- runs
-    def _set_input(self, k: int, pin: str, pwl: list[float]) -> None:
-        pts = " ".join(f"{x:.6g}" for x in pwl)
-        self.ng.cmd(f"alter @vin_{k}_{pin.lower()}[pwl] = [ {pts} ]")
-
-    def _set_const(self, k: int, pin: str, level: int) -> None:
-        v = self.c["vdd"] * level
-        self._set_input(k, pin, [0, v, 1, v])
-
-    def _edge(self, k: int, d: CellDef, inp: str, out: str, side: dict[str, int],
-              rising_in: bool, slew: float, load: float, out_rises: bool) -> dict[str, float]:
-        """One input edge at (slew ns, load pF): delay and output transition (ns), internal
-        energy (pJ), and the input's charge over the edge as a capacitance (pF)."""
-        vdd = self.c["vdd"]
-        ramp = slew * 1e-9 / (self.hi - self.lo)
-        v0, v1 = (0.0, vdd) if rising_in else (vdd, 0.0)
-        for o, _ in d.outputs:
-            self.ng.cmd(f"alter cl_{k}_{o.lower()} = {(load if o == out else self.fig[1]) * 1e-12:.6g}")
-        for p, lv in side.items():
-            self._set_const(k, p, lv)
-        self._set_input(k, inp, [0, v0, self.T0, v0, self.T0 + ramp, v1])
-        # Time after the ramp: a generous first guess (200 ns per pF), doubled until the output
-        # has settled, so that the supply charge of the whole event is integrated.
-        tail = 1e-9 + load * 1e-12 * 2e5 / d.drive       # a stronger drive settles sooner
-        target = vdd if out_rises else 0.0
-        nin, nout = self._n(k, inp), self._n(k, out)
-        for _ in range(self.MAX_DOUBLINGS + 1):
-            tstop = self.T0 + ramp + tail
-            self.ng.cmd(f"tran {self.step:.6g} {tstop:.6g}")
-            self.runs += 1
-            t = self.ng.vector("time")
-            vi, vo = self.ng.vector(nin), self.ng.vector(nout)
-            idd, iin = self.ng.vector(f"vdd_{k}#branch"), self.ng.vector(f"vin_{k}_{inp.lower()}#branch")
-            self.ng.destroy_all()
-            if abs(vo[-1] - target) <= self.SETTLE * vdd:
-                break
-            tail *= 2
-        else:
-            raise CharError(f"{d.name} {self.c['name']}: {out} did not settle to {target:g} V after "
-                            f"{inp} {'rise' if rising_in else 'fall'} (slew {slew}, load {load}); "
-                            f"last {vo[-1]:.4g} V")
-        lv = self.th * vdd
-        tin = _crossings(t, vi, lv, rising_in)
-        tout = _crossings(t, vo, lv, out_rises)
-        tlo = _crossings(t, vo, self.lo * vdd, out_rises)
-        thi = _crossings(t, vo, self.hi * vdd, out_rises)
-        if not (tin and tout and tlo and thi):
-            raise CharError(f"{d.name} {self.c['name']}: {out} did not cross its thresholds")
-        delay = tout[-1] - tin[-1]
-        trans = abs(thi[-1] - tlo[-1])
-        # Supply charge during the event, less the static current before and after it. The
-        # static currents come from operating points: a sample of the transient current is
-        # no estimate of it (trapezoidal integration rings point to point; the integral is
-        # right, single samples are not).
-        final = {**side, inp: 1 if rising_in else 0}
-        q_dd = -_integral(t, idd)
-        q_static = -(idd[0] * (tin[-1] - t[0]) + self._static(k, final) * (t[-1] - tin[-1]))
-        q_load = max(0.0, load * 1e-12 * (vo[-1] - vo[0]))
-        energy = vdd * (q_dd - q_static - q_load)
-        q_in = abs(_integral(t, iin))
-        return {"delay": delay * 1e9, "trans": trans * 1e9, "energy": energy * 1e12,
-                "cin": q_in / vdd * 1e12}
+class Bench(bench.Bench):
+    """The bench (kisym.bench) with each cell's characterization by its kind: kisym.comb for a
+    combinational cell, kisym.seq for a flop."""
 
     def cell(self, k: int) -> CellResult:
-        d, j = self.defs[k], self.jobs[k]
-        if d.kind == "seq":
-            return characterize_sequential(self, k)
-        # the drive's own load axis: the spec's loads times its drive (as the Liberty prints it)
-        loads = [liberty.round_sig(x * d.drive) for x in self.loads]
-        res = CellResult(d.name, self.c["name"], j.netlist, j.subckt, self.slews, loads)
-        if d.kind == "physical":
-            return res
-        runs0 = self.runs
-        caps: dict[str, list[float]] = {}
-        for inp, out, sense in d.senses:
-            if derived_sense(d, inp, out) != sense:      # the description checks this too
-                raise CharError(f"{d.name}: {inp}->{out} stated {sense}, function says "
-                                f"{derived_sense(d, inp, out)}")
-            if sense == "non_unate":
-                raise CharError(f"{d.name}: non_unate arcs are not characterized yet")
-            side = sensitizing_states(d, inp, out)[0]
-            arc = ArcResult(inp, out, sense, side)
-            for rising_in in (True, False):
-                out_rises = rising_in == (sense == "positive_unate")
-                o = "rise" if out_rises else "fall"
-                tabs = {f"cell_{o}": [], f"{o}_transition": [], f"{o}_power": []}
-                for s in self.slews:
-                    rows = {key: [] for key in tabs}
-                    for ld in loads:
-                        m = self._edge(k, d, inp, out, side, rising_in, s, ld, out_rises)
-                        rows[f"cell_{o}"].append(m["delay"])
-                        rows[f"{o}_transition"].append(m["trans"])
-                        rows[f"{o}_power"].append(m["energy"])
-                    for key in tabs:
-                        tabs[key].append(rows[key])
-                arc.tables.update(tabs)
-                m = self._edge(k, d, inp, out, side, rising_in, self.fig[0], self.fig[1], out_rises)
-                caps.setdefault(inp, [0.0, 0.0])[0 if rising_in else 1] = max(
-                    caps.get(inp, [0.0, 0.0])[0 if rising_in else 1], m["cin"])
-            res.arcs.append(arc)
-        res.caps = {p: (v[0], v[1]) for p, v in caps.items()}
-        res.leakage = self.leakage(k)
-        for p in d.inputs:
-            self._set_const(k, p, 0)
-        res.runs = self.runs - runs0
-        return res
+        if self.defs[k].kind == "seq":
+            return seq.characterize(self, k)
+        return comb.characterize(self, k)
 
     def figure(self, k: int, slew: float | None = None, load: float | None = None) -> dict:
-        """Each arc's output rise and fall at one point (default: the spec's figure point):
-        {(input, output): {'rise': {...}, 'fall': {...}}}, each edge with delay and transition
-        (ns), internal energy (pJ) and the input's capacitance (pF)."""
-        d = self.defs[k]
-        slew = self.fig[0] if slew is None else slew
-        load = self.fig[1] if load is None else load
-        out = {}
-        for inp, o, sense in d.senses:
-            side = sensitizing_states(d, inp, o)[0]
-            for rising_in in (True, False):
-                out_rises = rising_in == (sense == "positive_unate")
-                m = self._edge(k, d, inp, o, side, rising_in, slew, load, out_rises)
-                out.setdefault((inp, o), {})["rise" if out_rises else "fall"] = m
-        return out
-
-    def _static(self, k: int, env: dict[str, int], gmin: float = GMIN) -> float:
-        """Supply branch current (A, ngspice sign) of cell k at rest in input state env."""
-        key = (k, tuple(sorted(env.items())), gmin)
-        if key not in self._istatic:
-            for p, lv in env.items():
-                self._set_const(k, p, lv)
-            if gmin != GMIN:
-                self.ng.cmd(f"option gmin={gmin:g}")
-            try:
-                self.ng.cmd("op")
-            finally:
-                if gmin != GMIN:
-                    self.ng.cmd(f"option gmin={GMIN:g}")
-            self.runs += 1
-            self._istatic[key] = self.ng.vector(f"vdd_{k}#branch")[0]
-            self.ng.destroy_all()
-        return self._istatic[key]
+        if self.defs[k].kind == "seq":
+            return seq.figure(self, k, slew, load)
+        return comb.figure(self, k, slew, load)
 
     def leakage(self, k: int) -> list[tuple[str, float]]:
-        d = self.defs[k]
-        out = []
-        for bits in itertools.product((0, 1), repeat=len(d.inputs)):
-            env = dict(zip(d.inputs, bits))
-            out.append((_when(env), -self._static(k, env, LEAK_GMIN) * self.c["vdd"] * 1e9))
-        return out
-
-
-def characterize_sequential(bench: Bench, k: int) -> CellResult:
-    """Flops: CK->Q tables, setup/hold (bracketing search seeded from the neighbouring entry,
-    a step-count limit), recovery/removal for reset. Comes with SDFFR/EDFF."""
-    raise CharError(f"{bench.defs[k].name}: sequential characterization is not written yet")
+        return comb.leakage(self, k)
 
 
 # Cells per deck. Every point simulates every cell of its deck (the others sit static, but
@@ -399,11 +93,12 @@ def characterize_corner(corner: str, jobs: list[Job], run_dir: str | Path,
 
 
 def characterize(cell: str, corner: str, netlist_path: str | Path, subckt_name: str | None = None,
-                 run_dir: str | Path | None = None) -> CellResult:
+                 run_dir: str | Path | None = None, logic: Logic | None = None) -> CellResult:
     """One cell at one corner in this process. netlist_path: hand CDL or a Magic extraction
-    (with parasitics); subckt_name defaults to the cell name."""
+    (with parasitics); subckt_name defaults to the cell name, logic to its description's."""
     run_dir = Path(run_dir) if run_dir else ROOT / "build" / "char"
-    job = Job(cell, str(Path(netlist_path).resolve()), subckt_name or cell)
+    job = Job(cell, str(Path(netlist_path).resolve()), subckt_name or cell,
+              logic or cell_defs([cell])[cell])
     return characterize_corner(corner, [job], run_dir).cells[0]
 
 
