@@ -262,7 +262,7 @@ class Bench:
             t = []
         # ngspice may give up on the very last step, at tstop itself (a breakpoint rounding: the
         # step shrinks to 1e-24 s there); the waveform up to tstop is whole, so it is kept.
-        ended = bool(t) and t[-1] >= tstop * (1 - 1e-9)
+        ended = bool(t) and t[-1] >= float(f"{tstop:.6g}") * (1 - 1e-9)
         real = [ln for ln in bad if not (ended and ("Timestep too small" in ln or "simulation(s) aborted" in ln))]
         from kisym.signoff.ngspice import NgspiceError, _BENIGN, _ERROR
         real = [ln for ln in real if _ERROR.search(ln) and not any(p.search(ln) for p in _BENIGN)]

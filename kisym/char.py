@@ -128,7 +128,7 @@ def cell_width(cell: str, gds_dir: str | Path | None) -> float:
     raise CharError(f"{cell}: no width (no {cell}.gds with a prBoundary in {gds_dir}, no LEF)")
 
 
-def max_capacitances(results: list[CornerResult]) -> dict[str, float]:
+def max_capacitances(results: list[CornerResult], defs: dict[str, Logic] | None = None) -> dict[str, float]:
     """Each output's max_capacitance: the largest load, up to limits.max_capacitance times the
     drive, at which no output transition of any arc, input slew or corner exceeds
     limits.max_transition (interpolated along the load axis, rounded down to 0.1 fF): the
@@ -136,7 +136,7 @@ def max_capacitances(results: list[CornerResult]) -> dict[str, float]:
     parasitics sees the far end's slew, some 9 % above the table's at the same load.)"""
     s = spec.load()
     tmax = float(s["limits"]["max_transition"])
-    defs = cell_defs()
+    defs = defs or cell_defs()
     out: dict[str, float] = {}
     for cr in results:
         for r in cr.cells:
@@ -156,10 +156,25 @@ def max_capacitances(results: list[CornerResult]) -> dict[str, float]:
     return {k: math.floor(v * 1e4 + 1e-9) / 1e4 for k, v in out.items()}
 
 
+def criterion() -> str:
+    """The flops' constraint criterion as the Liberty header states it (values from spec.yaml)."""
+    ch = spec.load()["char"]
+    return (f"setup, hold and min_pulse_width: a data edge (a clock pulse) passes when the flop "
+            f"captures the value it should and its CK->Q is at most "
+            f"{liberty.fmt(100 * float(ch['constraint_pushout']))} % over its settled value (data far "
+            f"from the clock); where that value leaves Q still, Q moves at most "
+            f"{liberty.fmt(100 * float(ch['constraint_glitch']))} % of vdd; the constraint is the "
+            f"boundary, searched to {liberty.fmt(1000 * float(ch['constraint_resolution']))} ps "
+            f"(its passing end) at the figure load {liberty.fmt(float(ch['figure_load']))} pF")
+
+
 def to_liberty(corner: str, results: list[CellResult], widths: dict[str, float],
-               source: str, max_caps: dict[str, float] | None = None) -> liberty.Library:
+               source: str, max_caps: dict[str, float] | None = None,
+               defs: dict[str, Logic] | None = None) -> liberty.Library:
+    """The Liberty of `results` at `corner`; defs: each cell's logic (default: the
+    descriptions of the width map), cells in the map's order."""
     s = spec.load()
-    c = _corner(corner)
+    c = bench.corner(corner)
     ch = s["char"]
     lib = liberty.Library(
         name=f"{s['library']}__{corner}", corner=corner, process=1.0, temperature=c["temp"],
@@ -167,10 +182,11 @@ def to_liberty(corner: str, results: list[CellResult], widths: dict[str, float],
         delay_threshold=float(ch["delay_threshold"]), slew_lower=float(ch["slew_lower"]),
         slew_upper=float(ch["slew_upper"]), default_max_transition=float(s["limits"]["max_transition"]),
         comment=f"kisym {corner}: process {c['process']}, {c['temp']:g} C, {c['vdd']:g} V; "
-                f"characterized with ngspice on {source}; internal power in pJ")
+                f"characterized with ngspice on {source}; internal power in pJ; " + criterion(),
+        constraint_slews=[float(x) for x in ch["constraint_slews"]])
     height = float(s["frame"]["row_height"])
     byname = {r.cell: r for r in results}
-    defs = cell_defs()
+    defs = defs or cell_defs()
     for name in [n for n in defs if n in byname]:
         d, r = defs[name], byname[name]
         area = widths[name] * height
@@ -183,17 +199,31 @@ def to_liberty(corner: str, results: list[CellResult], widths: dict[str, float],
                             leakage=list(r.leakage),
                             cell_leakage_power=sum(v for _, v in r.leakage) / len(r.leakage),
                             load_scale=d.drive, clock_cell=d.clock_cell)
+        if d.seq is not None:
+            q = d.seq
+            cell.ff = liberty.FF(q.state, q.state_n, q.clocked_on, q.next_state, q.clear, q.preset)
         for p in d.inputs:
             rc, fc = r.caps[p]
-            cell.pins.append(liberty.Pin(p, "input", capacitance=max(rc, fc),
-                                         rise_capacitance=rc, fall_capacitance=fc))
+            pin = liberty.Pin(p, "input", capacitance=max(rc, fc), rise_capacitance=rc,
+                              fall_capacitance=fc, clock=p == d.clock,
+                              min_pulse_width_high=r.pulses.get((p, "high")),
+                              min_pulse_width_low=r.pulses.get((p, "low")))
+            for pw in (w for w in r.pin_power if w.pin == p):
+                pin.internal_power.append(liberty.Power(None, when=pw.when, tables={
+                    "rise_power": liberty.Table(list(r.slews), [], [list(pw.rise)]),
+                    "fall_power": liberty.Table(list(r.slews), [], [list(pw.fall)])}))
+            for cr in (x for x in r.constraints if x.pin == p):
+                pin.timing.append(liberty.Timing(cr.related, None, cr.timing_type, tables={
+                    k: _table(cr.tables[k], r.constraint_slews, r.constraint_slews)
+                    for k in liberty.CONSTRAINT_TABLES}))
+            cell.pins.append(pin)
         for o, fn in d.outputs:
             pin = liberty.Pin(o, "output", function=fn,
                               max_capacitance=(max_caps or {}).get(name) or d.max_capacitance
                               or float(s["limits"]["max_capacitance"]) * d.drive,
                               max_transition=float(s["limits"]["max_transition"]))
             for a in (a for a in r.arcs if a.output == o):
-                pin.timing.append(liberty.Timing(a.related, a.sense, tables={
+                pin.timing.append(liberty.Timing(a.related, a.sense, a.timing_type, tables={
                     k: _table(a.tables[k], r.slews, r.loads) for k in liberty.TIMING_TABLES}))
                 pin.internal_power.append(liberty.Power(a.related, tables={
                     k: _table(a.tables[k], r.slews, r.loads) for k in liberty.POWER_TABLES}))

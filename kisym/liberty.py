@@ -54,15 +54,33 @@ class Table:
 @dataclass
 class Timing:
     related_pin: str
-    timing_sense: str               # positive_unate | negative_unate | non_unate
+    timing_sense: str | None        # positive_unate | negative_unate | non_unate; None on a check
     timing_type: str = "combinational"
-    tables: dict[str, Table] = field(default_factory=dict)   # cell_rise, cell_fall, ...
+    # cell_rise, cell_fall, rise_transition, fall_transition (over input slew x load); on a
+    # constraint check (setup_rising, hold_rising, recovery_rising, removal_rising, ...)
+    # rise_constraint, fall_constraint (over constrained pin slew x related pin slew)
+    tables: dict[str, Table] = field(default_factory=dict)
 
 
 @dataclass
 class Power:
-    related_pin: str
+    related_pin: str | None         # None: an input pin's own edges (a 1-D table over its slew)
     tables: dict[str, Table] = field(default_factory=dict)   # rise_power, fall_power
+    when: str | None = None
+
+
+@dataclass
+class FF:
+    """A flop's storage: ff (STATE, STATE_N) { clocked_on; next_state; clear; preset }."""
+    state: str
+    state_n: str
+    clocked_on: str
+    next_state: str
+    clear: str | None = None
+    preset: str | None = None
+    # both clear and preset true at once: what the state becomes (L, H, N, T, X)
+    clear_preset_var1: str | None = None
+    clear_preset_var2: str | None = None
 
 
 @dataclass
@@ -77,6 +95,9 @@ class Pin:
     max_transition: float | None = None
     timing: list[Timing] = field(default_factory=list)
     internal_power: list[Power] = field(default_factory=list)
+    clock: bool = False                          # a flop's clock pin
+    min_pulse_width_high: float | None = None    # ns
+    min_pulse_width_low: float | None = None
 
 
 @dataclass
@@ -93,6 +114,7 @@ class Cell:
     comment: str | None = None
     load_scale: float = 1.0            # the drive's load axis: the library's loads times this
     clock_cell: bool = False           # a clock buffer (is_clock_cell), for CTS and STA
+    ff: FF | None = None               # a flop's storage
 
 
 @dataclass
@@ -110,14 +132,22 @@ class Library:
     default_max_transition: float
     cells: list[Cell] = field(default_factory=list)
     comment: str = ""
+    # the constraint tables' axis (constrained and related pin slews, ns); used when a cell has
+    # a constraint check
+    constraint_slews: list[float] = field(default_factory=list)
 
 
 PG_VOLTAGE = {"primary_power": "vdd", "primary_ground": "gnd", "nwell": "vdd", "pwell": "gnd"}
 
 DELAY_TEMPLATE = "del_{n1}x{n2}"
 POWER_TEMPLATE = "pwr_{n1}x{n2}"
+CONSTRAINT_TEMPLATE = "cons_{n1}x{n2}"
+INPUT_POWER_TEMPLATE = "pwr_in_{n1}"
 TIMING_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
 POWER_TABLES = ("rise_power", "fall_power")
+# constraint checks a Logic's SETUPHOLD / RECREM lines give, as Liberty timing_type prefixes
+CHECK_TYPES = ("setup", "hold", "recovery", "removal")
 
 
 # ---------------------------------------------------------------- writer
@@ -133,7 +163,8 @@ def _list(xs) -> str:
 def _table(out: list[str], ind: str, kind: str, template: str, t: Table) -> None:
     out.append(f"{ind}{kind} ({_q(template)}) {{")
     out.append(f"{ind}    index_1 ({_list(t.index_1)});")
-    out.append(f"{ind}    index_2 ({_list(t.index_2)});")
+    if t.index_2:                      # a 1-D table (an input pin's power over its slew) has none
+        out.append(f"{ind}    index_2 ({_list(t.index_2)});")
     rows = [_list(r) for r in t.values]
     out.append(f"{ind}    values ({(', ' + chr(92) + chr(10) + ind + '            ').join(rows)});")
     out.append(f"{ind}}}")
@@ -153,29 +184,51 @@ def templates(lib: Library, n1: int, n2: int) -> dict[float, tuple[str, str]]:
     return out
 
 
+def table_axes(lib: Library, cell: Cell, kind: str, one_d: bool = False) -> tuple[list[str], list[str], str]:
+    """The axes (index_1, index_2, as the file prints them) and the template name of a table of
+    `kind` in `cell`: delay and output power tables over the library's slews x the cell's
+    loads, constraint tables over the constraint slews on both axes, an input pin's own power
+    (one_d) over the slews alone."""
+    n1, n2 = len(lib.slews), len(lib.loads)
+    if kind in CONSTRAINT_TABLES:
+        n = len(lib.constraint_slews)
+        return ([fmt(x) for x in lib.constraint_slews], [fmt(x) for x in lib.constraint_slews],
+                CONSTRAINT_TEMPLATE.format(n1=n, n2=n))
+    if one_d:
+        return [fmt(x) for x in lib.slews], [], INPUT_POWER_TEMPLATE.format(n1=n1)
+    dt, pt = templates(lib, n1, n2)[cell.load_scale]
+    return ([fmt(x) for x in lib.slews], [fmt(x) for x in scaled_loads(lib, cell.load_scale)],
+            pt if kind in POWER_TABLES else dt)
+
+
 def _check_axes(lib: Library) -> None:
     """Every table's axes are its template's (the library's slews, and its loads scaled to the
-    cell's drive), compared as the file prints them, and its values are index_1 rows of
-    index_2 numbers. A table's own axes override the template's in a reader, so a table
+    cell's drive; the constraint slews for a constraint; the slews alone for an input pin's own
+    power), compared as the file prints them, and its values are index_1 rows of index_2
+    numbers. A table's own axes override the template's in a reader, so a table
     characterized at other points than the library states (another checkout's spec, say) would
     read cleanly and silently disagree."""
     for c in lib.cells:
-        want = ([fmt(x) for x in lib.slews], [fmt(x) for x in scaled_loads(lib, c.load_scale)])
         for p in c.pins:
-            groups = [(f"timing from {t.related_pin}", t.tables) for t in p.timing]
-            groups += [(f"internal_power from {w.related_pin}", w.tables) for w in p.internal_power]
-            for where, tables in groups:
+            groups = [(f"timing from {t.related_pin}", t.tables, False) for t in p.timing]
+            groups += [(f"internal_power from {w.related_pin}", w.tables, w.related_pin is None)
+                       for w in p.internal_power]
+            for where, tables, one_d in groups:
                 for kind, t in tables.items():
+                    want = table_axes(lib, c, kind, one_d)
                     at = f"cell {c.name} pin {p.name} {where} {kind}"
-                    for axis, got, ref, what in (("index_1", t.index_1, want[0], "slews"),
-                                                 ("index_2", t.index_2, want[1], "loads")):
+                    what = ("constraint slews", "constraint slews") if kind in CONSTRAINT_TABLES \
+                        else ("slews", "loads")
+                    for axis, got, ref, w in (("index_1", t.index_1, want[0], what[0]),
+                                              ("index_2", t.index_2, want[1], what[1])):
                         if [fmt(x) for x in got] != ref:
                             raise ValueError(f"{at}: {axis} ({', '.join(fmt(x) for x in got)}) is not "
-                                             f"its template's, the library's {what} ({', '.join(ref)})")
+                                             f"its template's, the library's {w} ({', '.join(ref)})")
                     shape = [len(r) for r in t.values]
-                    if shape != [len(want[1])] * len(want[0]):
+                    rows = [len(want[1]) or len(want[0])] * (len(want[0]) if want[1] else 1)
+                    if shape != rows:
                         raise ValueError(f"{at}: values are rows of {shape} numbers, not "
-                                         f"{len(want[0])} rows of {len(want[1])}")
+                                         f"{len(rows)} rows of {rows[0]}")
 
 
 def dumps(lib: Library) -> str:
@@ -245,6 +298,24 @@ def dumps(lib: Library) -> str:
             f"        index_2 ({_list(scaled_loads(lib, sc))});",
             "    }",
         ]
+    cons = any(k in CONSTRAINT_TABLES for c in lib.cells for p in c.pins for t in p.timing for k in t.tables)
+    if cons:
+        n = len(lib.constraint_slews)
+        o += [
+            f"    lu_table_template ({_q(CONSTRAINT_TEMPLATE.format(n1=n, n2=n))}) {{",
+            '        variable_1 : "constrained_pin_transition";',
+            '        variable_2 : "related_pin_transition";',
+            f"        index_1 ({_list(lib.constraint_slews)});",
+            f"        index_2 ({_list(lib.constraint_slews)});",
+            "    }",
+        ]
+    if any(w.related_pin is None for c in lib.cells for p in c.pins for w in p.internal_power):
+        o += [
+            f"    power_lut_template ({_q(INPUT_POWER_TEMPLATE.format(n1=n1))}) {{",
+            '        variable_1 : "input_transition_time";',
+            f"        index_1 ({_list(lib.slews)});",
+            "    }",
+        ]
     for c in lib.cells:
         o.append(f"    cell ({_q(c.name)}) {{")
         if c.comment:
@@ -254,7 +325,6 @@ def dumps(lib: Library) -> str:
             o.append(f"        cell_footprint : {_q(c.footprint)};")
         if c.clock_cell:
             o.append("        is_clock_cell : true;")
-        dt, pt = tmpl[c.load_scale]
         if c.dont_use:
             o.append("        dont_use : true;")
         if c.dont_touch:
@@ -270,16 +340,28 @@ def dumps(lib: Library) -> str:
             if typ in ("nwell", "pwell"):
                 o.append('            physical_connection : "device_layer";')
             o.append("        }")
+        if c.ff:
+            f = c.ff
+            o.append(f"        ff ({_q(f.state)}, {_q(f.state_n)}) {{")
+            for attr in ("clocked_on", "next_state", "clear", "preset", "clear_preset_var1",
+                         "clear_preset_var2"):
+                v = getattr(f, attr)
+                if v is not None:
+                    o.append(f"            {attr} : {_q(v)};")
+            o.append("        }")
         power = next((n for n, t in c.pg_pins if t == "primary_power"), None)
         ground = next((n for n, t in c.pg_pins if t == "primary_ground"), None)
         for p in c.pins:
             o.append(f"        pin ({_q(p.name)}) {{")
             o.append(f"            direction : {_q(p.direction)};")
+            if p.clock:
+                o.append("            clock : true;")
             if power and ground:
                 o.append(f"            related_power_pin : {_q(power)};")
                 o.append(f"            related_ground_pin : {_q(ground)};")
             for attr in ("capacitance", "rise_capacitance", "fall_capacitance",
-                         "max_capacitance", "max_transition"):
+                         "max_capacitance", "max_transition", "min_pulse_width_high",
+                         "min_pulse_width_low"):
                 v = getattr(p, attr)
                 if v is not None:
                     o.append(f"            {attr} : {fmt(v)};")
@@ -288,18 +370,24 @@ def dumps(lib: Library) -> str:
                 if power and ground:
                     o.append(f"            power_down_function : {_q(f'(!{power} + {ground})')};")
             for pw in p.internal_power:
-                o += ["            internal_power () {", f"                related_pin : {_q(pw.related_pin)};"]
+                o.append("            internal_power () {")
+                if pw.related_pin is not None:
+                    o.append(f"                related_pin : {_q(pw.related_pin)};")
+                if pw.when is not None:
+                    o.append(f"                when : {_q(pw.when)};")
                 for kind in POWER_TABLES:
                     if kind in pw.tables:
-                        _table(o, " " * 16, kind, pt, pw.tables[kind])
+                        _table(o, " " * 16, kind, table_axes(lib, c, kind, pw.related_pin is None)[2],
+                               pw.tables[kind])
                 o.append("            }")
             for t in p.timing:
-                o += ["            timing () {", f"                related_pin : {_q(t.related_pin)};",
-                      f"                timing_sense : {_q(t.timing_sense)};",
-                      f"                timing_type : {_q(t.timing_type)};"]
-                for kind in TIMING_TABLES:
+                o += ["            timing () {", f"                related_pin : {_q(t.related_pin)};"]
+                if t.timing_sense is not None:
+                    o.append(f"                timing_sense : {_q(t.timing_sense)};")
+                o.append(f"                timing_type : {_q(t.timing_type)};")
+                for kind in TIMING_TABLES + CONSTRAINT_TABLES:
                     if kind in t.tables:
-                        _table(o, " " * 16, kind, dt, t.tables[kind])
+                        _table(o, " " * 16, kind, table_axes(lib, c, kind)[2], t.tables[kind])
                 o.append("            }")
             o.append("        }")
         o.append("    }")
@@ -424,11 +512,15 @@ def read(path: str | Path) -> dict:
     """The parts of a Liberty file the tests use, as plain dicts:
     {'name', 'attrs', 'templates': {name: {'index_1', 'index_2'}},
      'cells': {cell: {'area', 'attrs', 'pg_pins': {name: attrs}, 'leakage': [{'when', 'value'}],
-                      'pins': {pin: {'direction', 'capacitance', ..., 'function',
+                      'ff': None or {'variables': [IQ, IQN], 'clocked_on', 'next_state', ...},
+                      'pins': {pin: {'direction', 'capacitance', ..., 'function', 'clock',
+                                     'min_pulse_width_high', 'min_pulse_width_low',
                                      'timing': [{'related_pin', 'timing_sense', 'timing_type',
-                                                 'cell_rise': {'index_1', 'index_2', 'values'}, ...}],
-                                     'internal_power': [{'related_pin', 'rise_power': {...}, ...}]}}}}}
-    Numeric attributes come back as floats."""
+                                                 'cell_rise': {'index_1', 'index_2', 'values'}, ...,
+                                                 'rise_constraint': {...}, 'fall_constraint': {...}}],
+                                     'internal_power': [{'related_pin', 'when', 'rise_power': {...},
+                                                         ...}]}}}}}
+    Numeric attributes come back as floats; a 1-D table has index_2 [] and one row of values."""
     return loads(Path(path).read_text())
 
 
@@ -450,9 +542,13 @@ def loads(text: str) -> dict:
             continue
         cell = {"attrs": {k: _num(v) for k, v in cg["attrs"].items()},
                 "area": _num(cg["attrs"].get("area")),
-                "pg_pins": {}, "leakage": [], "pins": {}}
+                "pg_pins": {}, "leakage": [], "pins": {}, "ff": None}
         for g in cg["groups"]:
-            if g["type"] == "pg_pin":
+            if g["type"] == "ff":
+                if cell["ff"] is not None:
+                    raise ValueError(f"liberty: cell {cg['args'][0]} has more than one ff group")
+                cell["ff"] = {"variables": list(g["args"]), **g["attrs"]}
+            elif g["type"] == "pg_pin":
                 cell["pg_pins"][g["args"][0]] = dict(g["attrs"])
             elif g["type"] == "leakage_power":
                 cell["leakage"].append({"when": g["attrs"].get("when"), "value": _num(g["attrs"].get("value"))})
@@ -482,8 +578,9 @@ def _close(a, b, rel: float, abs_: float) -> bool:
 def compare(committed: dict, fresh: dict, rel: float, abs_time: float) -> list[str]:
     """Every figure of `committed` against `fresh` (both from read()); returns the differences,
     empty when each lies within rel (fraction of the fresh value) or, for time figures (ns:
-    delay and transition tables), within abs_time. Structure (cells, pins, arcs, senses,
-    functions, table indices) must be the same."""
+    delay, transition and constraint tables, pulse widths), within abs_time. Structure (cells,
+    pins, arcs, senses, timing types, when-conditions, functions, ff groups, clock pins, table
+    indices) must be the same."""
     bad: list[str] = []
 
     def num(where, a, b, is_time=False):
@@ -524,19 +621,29 @@ def compare(committed: dict, fresh: dict, rel: float, abs_time: float) -> list[s
             bad.append(f"{cn} leakage states {sorted(la)} vs fresh {sorted(lb)}")
         for w in sorted(set(la) & set(lb)):
             num(f"{cn} leakage_power when {w}", la[w], lb[w])
+        fa, fb = ca.get("ff"), cb.get("ff")
+        if (fa is None) != (fb is None):
+            bad.append(f"{cn} ff group only in {'committed' if fa else 'fresh'}")
+        elif fa is not None:
+            for k in sorted(set(fa) | set(fb)):
+                if fa.get(k) != fb.get(k):
+                    bad.append(f"{cn} ff {k}: {fa.get(k)!r} vs fresh {fb.get(k)!r}")
         if list(ca["pg_pins"]) != list(cb["pg_pins"]):
             bad.append(f"{cn} pg_pins {list(ca['pg_pins'])} vs fresh {list(cb['pg_pins'])}")
         if set(ca["pins"]) != set(cb["pins"]):
             bad.append(f"{cn} pins {sorted(ca['pins'])} vs fresh {sorted(cb['pins'])}")
         for pn in sorted(set(ca["pins"]) & set(cb["pins"])):
             pa, pb = ca["pins"][pn], cb["pins"][pn]
-            for k in ("direction", "function"):
+            for k in ("direction", "function", "clock"):
                 if pa.get(k) != pb.get(k):
                     bad.append(f"{cn}/{pn} {k}: {pa.get(k)!r} vs fresh {pb.get(k)!r}")
             for k in ("capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance",
                       "max_transition"):
                 num(f"{cn}/{pn} {k}", pa.get(k), pb.get(k))
-            for group, kinds in (("timing", TIME_TABLES), ("internal_power", ("rise_power", "fall_power"))):
+            for k in ("min_pulse_width_high", "min_pulse_width_low"):
+                num(f"{cn}/{pn} {k}", pa.get(k), pb.get(k), True)
+            for group, kinds in (("timing", TIME_TABLES + CONSTRAINT_TABLES),
+                                 ("internal_power", POWER_TABLES)):
                 key = lambda t: (t.get("related_pin"), t.get("timing_type"), t.get("when"))  # noqa: E731
                 ga = {key(t): t for t in pa[group]}
                 gb = {key(t): t for t in pb[group]}
@@ -544,7 +651,9 @@ def compare(committed: dict, fresh: dict, rel: float, abs_time: float) -> list[s
                     bad.append(f"{cn}/{pn} {group} arcs {sorted(map(str, ga))} vs fresh {sorted(map(str, gb))}")
                 for arc in sorted(set(ga) & set(gb), key=str):
                     ta, tb = ga[arc], gb[arc]
-                    where = f"{cn}/{pn} {group} from {arc[0]}"
+                    where = f"{cn}/{pn} {group} from {arc[0]}" + \
+                        (f" {arc[1]}" if arc[1] not in (None, "combinational") else "") + \
+                        (f" when {arc[2]}" if arc[2] else "")
                     if ta.get("timing_sense") != tb.get("timing_sense"):
                         bad.append(f"{where} timing_sense {ta.get('timing_sense')} vs fresh {tb.get('timing_sense')}")
                     for kind in kinds:

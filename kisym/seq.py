@@ -1,12 +1,749 @@
-"""Sequential arcs (flops) on the bench (kisym.bench)."""
+"""Sequential arcs of a flop (a Logic of kind 'seq': EDFF, SDFFR) on the bench (kisym.bench).
+
+Every transient starts with a preamble that puts the flop into a known stored bit q0 whatever
+state the initial operating point left it in (a latch's operating point is any of its three
+solutions): the data inputs take levels whose next_state is q0 for either stored bit, the clock
+makes one active edge at T0, and returns to its inactive level PRE_ACTIVE later.  The test's
+own input levels are applied PRE_HOLD after the preamble edge; the test's clock and data edges
+come after BASE, when the master has loaded them.  The side states come from the Logic
+(next_state, clear, preset), never from pin names.
+
+What is measured (times threshold to threshold, `char.delay_threshold`; ramps as kisym.bench):
+- CK->Q (timing_type from the Logic, e.g. rising_edge, non_unate): cell_rise/fall and
+  rise/fall_transition over the clock's slew x the drive's loads, with the data set up at the
+  preamble (1.4 ns ahead and more); rise_power/fall_power: vdd * (supply charge from just before
+  the clock edge until Q has settled, less the static current and the charge into the load), pJ.
+- Constraints (SETUPHOLD: setup_<edge> and hold_<edge>): for each constrained-pin edge,
+  rise_constraint / fall_constraint over the pin's slew (rows) x the clock's slew (columns), both
+  from `char.constraint_slews`, at the figure load.  Criterion (`char.constraint_pushout`,
+  `char.constraint_glitch`): a data edge passes when the flop captures the value it should
+  (setup: the new one; hold: the old one) and Q reaches it no more than constraint_pushout over
+  its settled CK->Q (the same capture with the data edge far away); when that value leaves Q
+  where it was (E falling before the clock: the flop keeps its bit), Q must not move more than
+  constraint_glitch * vdd from its rail.  The constraint is the boundary between passing and
+  failing edges, searched from the neighbouring table entry (bracketing, then bisection to
+  `char.constraint_resolution`, each at most `char.constraint_steps` steps), reported at its
+  passing end.  The other inputs are set so that the pin decides the captured value; where
+  several such states exist, the largest constraint of them is reported.
+- min_pulse_width_high/low of the clock (PULSE): the shortest pulse (50 % to 50 %) at the
+  figure slew after which the flop still captures within the same criterion; the pulse at the
+  active level follows the capturing edge, the one at the inactive level precedes it.
+- Pin capacitance: the charge the pin's source delivers over its edge / vdd at the figure slew
+  (clock: the largest over the states that keep Q still; data pins: as their power below).
+- Clock internal power: per clock edge, over the clock's slew, in each state that keeps Q still
+  (a `when` condition over the data inputs and Q each); data pins' internal power: per edge,
+  over the pin's slew, with the clock at its inactive level (the master open) and the other
+  inputs where the pin decides the next state (no `when`: the largest case, for every state).
+- Leakage per state of the inputs and the stored bit: the state set by a preamble, then held
+  for 1 s by a transient at gmin = LEAK_GMIN (Gear integration: no trapezoidal ringing), whose
+  last point is the static current: an operating point cannot be told which bit a latch holds,
+  and with the clock active it may settle on the master's metastable point (0.35 mW at tt).
+"""
 from __future__ import annotations
 
-from kisym.bench import Bench, CellResult, CharError
+import itertools
+import math
+from dataclasses import dataclass
 
+from kisym import liberty
+from kisym.bench import (GMIN, LEAK_GMIN, ArcResult, Bench, CellResult, CharError, ConstraintResult,
+                         PinPower, crossings, integral)
+from kisym.logic import async_state, eval_function, function_vars, next_state, parse_function
+
+# The preamble and the test's timeline (s); see the module docstring.  PRE_ACTIVE lets the slave
+# latch the preamble's bit (CK->Q is under 0.7 ns at every corner at the figure load; the
+# slave's loop closes well before Q settles); PRE_HOLD is past any hold time of the preamble
+# edge; SETTLE_T lets the opened master load the test's levels before anything is timed.
+T0 = 0.1e-9
+PRE_HOLD = 0.4e-9
+PRE_ACTIVE = 0.6e-9
+SETTLE_T = 0.6e-9
+QUIET_W = 0.2e-9            # the window before BASE whose mean current is the static current
+LEAK_TSTOP = 1.0            # s: the leakage transient's hold; the current then within 1e-4 of DC
+LEAK_TMAX = 1e-2
+# A trial runs TAIL settled CK->Q past its deadline: long enough for a Q that crossed in time to
+# show that it stays (it would fall back through the threshold), or for a still Q to glitch.
+TAIL = 0.4
+FIRST_BRACKET = 0.1e-9      # a search's first step with no neighbouring entry to start from
+NEXT_BRACKET = 0.01e-9      # ... and from its neighbours (extrapolated: within this, mostly)
+
+
+@dataclass(frozen=True)
+class Case:
+    """One way to exercise a check: the side inputs `env` (every data input but the pin), the
+    stored bit q0, and the value the flop must end with when the edge passes (`expect`) or when
+    it fails (`wrong`)."""
+    env: tuple[tuple[str, int], ...]
+    q0: int
+    expect: int
+    wrong: int
+
+    @property
+    def toggles(self) -> bool:
+        """True when a passing edge moves Q (the CK->Q push-out criterion applies), False when
+        it leaves Q still (the glitch criterion)."""
+        return self.expect != self.q0
+
+
+class Flop:
+    """The flop k of bench b, and its transients."""
+
+    def __init__(self, b: Bench, k: int):
+        self.b, self.k, self.lg = b, k, b.defs[k]
+        lg = self.lg
+        if lg.kind != "seq" or lg.seq is None:
+            raise CharError(f"{lg.name}: not a flop")
+        ch = b.s["char"]
+        self.cslews = [float(x) for x in ch["constraint_slews"]]
+        self.pushout = float(ch["constraint_pushout"])
+        self.glitch = float(ch["constraint_glitch"])
+        self.steps = int(ch["constraint_steps"])
+        self.resolution = float(ch["constraint_resolution"]) * 1e-9
+        self.cstep = float(ch["constraint_step_ps"]) * 1e-12
+        self.clock = lg.clock
+        self.act = 1 if lg.edge == "rising" else 0
+        self.ns_tree = parse_function(lg.seq.next_state)
+        asyncs: set[str] = set()
+        for fn in (lg.seq.clear, lg.seq.preset):
+            if fn:
+                asyncs |= function_vars(parse_function(fn))
+        self.asyncs = sorted(asyncs, key=lg.inputs.index)
+        self.sync = [p for p in lg.data_inputs if p not in asyncs]
+        # the asynchronous inputs' levels that leave the clock in charge
+        self.idle = next((dict(zip(self.asyncs, bits))
+                          for bits in itertools.product((1, 0), repeat=len(self.asyncs))
+                          if async_state(lg, {**dict(zip(self.asyncs, bits)), **{p: 0 for p in self.sync},
+                                              lg.seq.state: 0}) is None), None)
+        if self.idle is None:
+            raise CharError(f"{lg.name}: no level of {', '.join(self.asyncs)} lets the clock decide")
+        # the output watched: one whose function is the state or its complement
+        self.out, self.out_inv = None, False
+        for o, fn in lg.outputs:
+            t = parse_function(fn)
+            if function_vars(t) == {lg.seq.state}:
+                self.out = o
+                self.out_inv = eval_function(t, {lg.seq.state: 1}) == 0
+                break
+        if self.out is None:
+            raise CharError(f"{lg.name}: no output is the stored state or its complement")
+        self.r0 = b.ramp(min(b.slews))
+        self.base = T0 + self.r0 + PRE_ACTIVE + self.r0 + SETTLE_T
+        self.pre = {q: self._preamble_env(q) for q in (0, 1)}
+        self._ref: dict = {}
+        self._wait: dict = {}
+
+    # ------------------------------------------------------------ states from the Logic
+    def ns(self, env: dict[str, int], q: int) -> int:
+        return eval_function(self.ns_tree, {**env, self.lg.seq.state: q})
+
+    def q_level(self, q: int) -> int:
+        """The watched output's logic level when the stored bit is q."""
+        return 1 - q if self.out_inv else q
+
+    def _preamble_env(self, q0: int) -> dict[str, int]:
+        for bits in itertools.product((0, 1), repeat=len(self.sync)):
+            env = {**dict(zip(self.sync, bits)), **self.idle}
+            if self.ns(env, 0) == q0 and self.ns(env, 1) == q0:
+                return env
+        raise CharError(f"{self.lg.name}: no input state stores {q0} whatever the stored bit")
+
+    def toggle_case(self, q0: int) -> dict[str, int]:
+        """The first data-input state (product order) whose next_state is not q0."""
+        for bits in itertools.product((0, 1), repeat=len(self.sync)):
+            env = {**dict(zip(self.sync, bits)), **self.idle}
+            if self.ns(env, q0) != q0:
+                return env
+        raise CharError(f"{self.lg.name}: no input state changes a stored {q0}")
+
+    def still_states(self) -> list[tuple[dict[str, int], int]]:
+        """Every (data-input state, stored bit) whose next_state keeps the bit."""
+        out = []
+        for bits in itertools.product((0, 1), repeat=len(self.sync)):
+            env = {**dict(zip(self.sync, bits)), **self.idle}
+            for q in (0, 1):
+                if self.ns(env, q) == q:
+                    out.append((env, q))
+        return out
+
+    def check_cases(self, pin: str, kind: str, p0: int, p1: int) -> list[Case]:
+        """How to exercise `kind` (setup: the edge p0->p1 before the clock must be captured;
+        hold: the one after it must not) of `pin`: every side state in which the pin decides
+        the next state; those whose passing edge moves Q when there are any."""
+        others = [p for p in self.sync if p != pin]
+        cases = []
+        for bits in itertools.product((0, 1), repeat=len(others)):
+            env = {**dict(zip(others, bits)), **self.idle}
+            for q0 in (0, 1):
+                n0, n1 = self.ns({**env, pin: p0}, q0), self.ns({**env, pin: p1}, q0)
+                if n0 == n1:
+                    continue
+                exp, wrong = (n1, n0) if kind == "setup" else (n0, n1)
+                cases.append(Case(tuple(sorted(env.items())), q0, exp, wrong))
+        if not cases:
+            raise CharError(f"{self.lg.name}: {pin} never decides the next state")
+        moving = [c for c in cases if c.toggles]
+        return moving or cases
+
+    # ------------------------------------------------------------ waveforms and runs
+    def _frac(self, rising: bool) -> float:
+        """Where on its ramp an edge crosses the delay threshold."""
+        return self.b.th if rising else 1.0 - self.b.th
+
+    def run(self, q0: int, levels: dict[str, int], data_edges=(), clock_edges=(),
+            tstop: float = 0.0, fine: bool = False, keep_active: bool = False,
+            pins: tuple[str, ...] = ()) -> dict[str, list[float]]:
+        """One transient: the preamble storing q0, `levels` on the data inputs from PRE_HOLD
+        after it, then data_edges [(pin, crossing time, ramp, level)] and clock_edges
+        [(crossing time, ramp, level)].  keep_active leaves the clock at its active level
+        after the preamble edge.  fine: the spec's tran step (tables), else the searches'."""
+        b, vdd = self.b, self.b.vdd
+        ta = T0 + self.r0 + PRE_HOLD
+        for p in self.lg.inputs:
+            if p == self.clock:
+                continue
+            cur = self.pre[q0][p]
+            pts = [0.0, cur * vdd]
+            lv = levels.get(p, cur)
+            if lv != cur:
+                pts += [ta, cur * vdd, ta + self.r0, lv * vdd]
+                cur = lv
+            for pin, tx, r, new in sorted((e for e in data_edges if e[0] == p), key=lambda e: e[1]):
+                if new == cur:
+                    continue
+                start = tx - self._frac(new > cur) * r
+                pts += [start, cur * vdd, start + r, new * vdd]
+                cur = new
+            self._set(p, pts)
+        ina, act = 1 - self.act, self.act
+        pts = [0.0, ina * vdd, T0, ina * vdd, T0 + self.r0, act * vdd]
+        cur = act
+        if not keep_active:
+            tpf = T0 + self.r0 + PRE_ACTIVE
+            pts += [tpf, act * vdd, tpf + self.r0, ina * vdd]
+            cur = ina
+        for tx, r, new in clock_edges:
+            start = tx - self._frac(new > cur) * r
+            pts += [start, cur * vdd, start + r, new * vdd]
+            cur = new
+        self._set(self.clock, pts)
+        if fine:
+            return b.tran(self.k, tstop, pins=pins)
+        return b.tran(self.k, tstop, step=self.cstep, tmax=self.cstep, pins=pins)
+
+    def _set(self, pin: str, pts: list[float]) -> None:
+        times = pts[0::2]
+        if any(t1 <= t0 for t0, t1 in zip(times, times[1:])):
+            raise CharError(f"{self.lg.name}: the waveform of {pin} goes back in time: {pts}")
+        self.b.set_input(self.k, pin, pts)
+
+    def _state_ok(self, res: dict, q: int, t: float, what: str) -> None:
+        """The watched output holds bit q at time t (the preamble did its job)."""
+        v = _at(res["time"], res[self.out], t) / self.b.vdd
+        want = self.q_level(q)
+        if abs(v - want) > 0.1:
+            raise CharError(f"{self.lg.name} {self.b.c['name']}: {what}: {self.out} is at "
+                            f"{v:.3f} vdd at {t * 1e9:.3f} ns, not {want}")
+
+    # ------------------------------------------------------------ CK->Q
+    def clock_edge(self, slew: float, load: float, q0: int, env: dict[str, int] | None = None,
+                   fine: bool = True) -> dict[str, float]:
+        """The capturing clock edge at (slew ns, load pF) with the data set up at the preamble:
+        CK->Q delay and Q transition (ns), internal energy (pJ), the clock's charge as a
+        capacitance (pF)."""
+        b, vdd = self.b, self.b.vdd
+        env = env if env is not None else self.toggle_case(q0)
+        q1 = self.ns(env, q0)
+        if q1 == q0:
+            raise CharError(f"{self.lg.name}: {env} keeps the stored {q0}")
+        rc = b.ramp(slew)
+        rising_out = self.q_level(q1) == 1
+        for o, _ in self.lg.outputs:
+            b.set_load(self.k, o, load if o == self.out else b.fig[1])
+        # The preamble may have moved Q (from the bit the initial operating point chose) into
+        # this load: the clock edge waits until that has settled (a wait doubled until Q sits
+        # within SETTLE of its rail QUIET_W before the edge, kept for the next slews), and the
+        # run goes on until the edge's own Q transition has settled (the tail, doubled).
+        wait = self._wait.get((q0, load), 0.0)
+        tail = 1e-9 + load * 1e-12 * 2e5 / self.lg.drive
+        target = vdd * self.q_level(q1)
+        for _ in range(2 * b.MAX_DOUBLINGS + 1):
+            t0 = self.base + wait
+            tc = t0 + self._frac(self.act == 1) * rc
+            res = self.run(q0, env, clock_edges=[(tc, rc, self.act)], tstop=t0 + rc + tail,
+                           fine=fine, pins=(self.out, self.clock))
+            t, v = res["time"], res[self.out]
+            before = _at(t, v, t0 - QUIET_W)
+            if abs(before - vdd * self.q_level(q0)) > b.SETTLE * vdd:
+                wait = max(2 * wait, 1e-9)
+            elif abs(v[-1] - target) > b.SETTLE * vdd:
+                tail *= 2
+            else:
+                break
+        else:
+            raise CharError(f"{self.lg.name} {b.c['name']}: {self.out} did not settle to {target:g} V "
+                            f"(clock slew {slew}, load {load}); {before:.4g} V before the edge, "
+                            f"last {v[-1]:.4g} V")
+        self._wait[q0, load] = wait
+        b.set_load(self.k, self.out, b.fig[1])
+        tout = crossings(t, v, b.th * vdd, rising_out)
+        tlo = crossings(t, v, b.lo * vdd, rising_out)
+        thi = crossings(t, v, b.hi * vdd, rising_out)
+        if not (tout and tlo and thi):
+            raise CharError(f"{self.lg.name} {b.c['name']}: {self.out} did not cross its thresholds")
+        q_static = _mean(t, res["idd"], t0 - QUIET_W, t0) * (t[-1] - t0)
+        q_dd = integral(t, res["idd"], t0)
+        q_load = max(0.0, load * 1e-12 * (v[-1] - _at(t, v, t0)))
+        energy = vdd * (-(q_dd - q_static) - q_load)
+        q_in = abs(integral(t, res[f"i:{self.clock}"], t0))
+        return {"delay": (tout[-1] - tc) * 1e9, "trans": abs(thi[-1] - tlo[-1]) * 1e9,
+                "energy": energy * 1e12, "cin": q_in / vdd * 1e12}
+
+    def clock_to_q(self, loads: list[float]) -> ArcResult:
+        rel, out, ttype, sense = next(a for a in self.lg.timing if a[2] in ("rising_edge", "falling_edge"))
+        arc = ArcResult(rel, out, sense, {}, timing_type=ttype)
+        for q0 in (0, 1):
+            env = self.toggle_case(q0)
+            o = "rise" if self.q_level(self.ns(env, q0)) == 1 else "fall"
+            tabs = {f"cell_{o}": [], f"{o}_transition": [], f"{o}_power": []}
+            for s in self.b.slews:
+                row = {key: [] for key in tabs}
+                for ld in loads:
+                    m = self.clock_edge(s, ld, q0, env)
+                    row[f"cell_{o}"].append(m["delay"])
+                    row[f"{o}_transition"].append(m["trans"])
+                    row[f"{o}_power"].append(m["energy"])
+                for key in tabs:
+                    tabs[key].append(row[key])
+            arc.tables.update(tabs)
+            arc.side[o] = env
+        return arc
+
+    # ------------------------------------------------------------ the criterion
+    def settled(self, case: Case, value_env: dict[str, int], rc: float) -> float:
+        """CK->Q (s) of the capture the case's stored bit q0 makes into next_state(value_env)
+        with the data set up at the preamble and no edge near (the settled value the
+        criterion pushes out from), at the search's step and the figure load."""
+        key = (tuple(sorted(value_env.items())), case.q0, rc)
+        if key not in self._ref:
+            q1 = self.ns(value_env, case.q0)
+            tc = self.base + self._frac(self.act == 1) * rc
+            res = self.run(case.q0, value_env, clock_edges=[(tc, rc, self.act)],
+                           tstop=tc + rc + 3e-9, pins=(self.out,))
+            self._state_ok(res, case.q0, self.base, "the settled CK->Q's preamble")
+            self._state_ok(res, q1, res["time"][-1], "the settled CK->Q")
+            tq = crossings(res["time"], res[self.out], self.b.th * self.b.vdd, self.q_level(q1) == 1)
+            self._ref[key] = tq[-1] - tc
+        return self._ref[key]
+
+    def verdict(self, res: dict, case: Case, tc: float, d_ref: float) -> bool:
+        """Whether the transient `res` with the capturing clock crossing at tc passes."""
+        t, v, vdd = res["time"], res[self.out], self.b.vdd
+        if case.toggles:
+            rising = self.q_level(case.expect) == 1
+            tq = crossings(t, v, self.b.th * vdd, rising)
+            end_ok = (v[-1] > self.b.th * vdd) == rising
+            return bool(tq) and end_ok and tq[-1] - tc <= (1 + self.pushout) * d_ref
+        rail = self.q_level(case.q0) * vdd
+        k0 = next(i for i, x in enumerate(t) if x >= tc)
+        return max(abs(x - rail) for x in v[k0:]) <= self.glitch * vdd
+
+    def constraint_trial(self, pin: str, kind: str, p0: int, p1: int, case: Case, rd: float,
+                         rc: float, x: float) -> bool:
+        """Does the edge p0->p1 of `pin` (ramp rd) at x (s: setup, before the clock crossing;
+        hold, after it) pass against a clock edge of ramp rc?"""
+        env = dict(case.env)
+        fd, fc = self._frac(p1 > p0), self._frac(self.act == 1)
+        lead = x if kind == "setup" else -x            # how far the data edge leads the clock
+        tc = max(self.base + fc * rc, self.base + fd * rd + lead)
+        td = tc - lead
+        captured = {**env, pin: p1 if kind == "setup" else p0}
+        if case.toggles:
+            d_ref = self.settled(case, captured, rc)
+        else:
+            d_ref = self.settled(case, {**env, pin: p0 if kind == "setup" else p1}, rc)
+        tstop = tc + (1 + self.pushout + TAIL) * d_ref
+        res = self.run(case.q0, {**env, pin: p0}, data_edges=[(pin, td, rd, p1)],
+                       clock_edges=[(tc, rc, self.act)], tstop=tstop, pins=(self.out,))
+        self._state_ok(res, case.q0, self.base, f"{kind} of {pin}, preamble")
+        return self.verdict(res, case, tc, d_ref)
+
+    def boundary(self, passes, seed: float, first: float, lo_limit: float = -math.inf,
+                 what: str = "") -> float:
+        """The smallest x that passes (passes(x) is False below it, True above), searched from
+        `seed`: a first step `first` away, doubled at most constraint_steps times until the
+        boundary is bracketed, then at most constraint_steps halvings, ending early when the
+        bracket is constraint_resolution narrow.  Returns the bracket's passing end."""
+        lo = hi = None
+        x = max(seed, lo_limit)
+        w = first
+        if passes(x):
+            hi = x
+            for _ in range(self.steps):
+                if hi <= lo_limit:
+                    return hi
+                y = max(hi - w, lo_limit)
+                if passes(y):
+                    hi, w = y, 2 * w
+                else:
+                    lo = y
+                    break
+        else:
+            lo = x
+            for _ in range(self.steps):
+                y = lo + w
+                if passes(y):
+                    hi = y
+                    break
+                lo, w = y, 2 * w
+        if lo is None or hi is None:
+            raise CharError(f"{self.lg.name} {self.b.c['name']}: {what}: no boundary within "
+                            f"{self.steps} doublings of {first * 1e9:g} ns from {seed * 1e9:g} ns")
+        for _ in range(self.steps):
+            if hi - lo <= self.resolution:
+                break
+            mid = 0.5 * (lo + hi)
+            if passes(mid):
+                hi = mid
+            else:
+                lo = mid
+        return hi
+
+    def constraint_table(self, pin: str, kind: str, p0: int, p1: int) -> list[list[float]]:
+        """The constraint (ns) of the edge p0->p1 of `pin` over its slew (rows) x the clock's
+        (columns): the largest over the check's cases.  Each case's search starts from its own
+        neighbouring entries (extrapolated along the row and down the column); a case is not
+        searched at an entry where it passes at the largest value found there already (its
+        boundary lies below)."""
+        cases = self.check_cases(pin, kind, p0, p1)
+        n = len(self.cslews)
+        vals = [[[None] * n for _ in range(n)] for _ in cases]
+        tab = [[0.0] * n for _ in range(n)]
+        order = list(range(len(cases)))
+        for i, ds in enumerate(self.cslews):
+            for j, cs in enumerate(self.cslews):
+                rd, rc = self.b.ramp(ds), self.b.ramp(cs)
+                worst = None
+                for c in order:
+                    case = cases[c]
+
+                    def passes(x, case=case):
+                        return self.constraint_trial(pin, kind, p0, p1, case, rd, rc, x)
+                    if worst is not None and passes(worst):
+                        continue
+                    seed = _seed(vals[c], i, j)
+                    if seed is None:
+                        seed = worst if worst is not None else (tab[i][j - 1] if j else
+                                                                 tab[i - 1][0] if i else None)
+                    what = (f"{kind} of {pin} {'rise' if p1 else 'fall'} at slews {ds}/{cs} "
+                            f"({dict(case.env)}, bit {case.q0})")
+                    if seed is None:
+                        v = self.boundary(passes, 0.0, FIRST_BRACKET, what=what)
+                    else:
+                        v = self.boundary(passes, seed, NEXT_BRACKET, what=what)
+                    vals[c][i][j] = v
+                    worst = v if worst is None else max(worst, v)
+                tab[i][j] = worst
+                # the case that set this entry goes first at the next
+                order.sort(key=lambda c: -(vals[c][i][j] if vals[c][i][j] is not None else -math.inf))
+        # to the fs: the bisection's sums leave float dust (1e-18 ns) where a boundary is 0
+        return [[round(v * 1e9, 6) for v in row] for row in tab]
+
+    def constraints(self) -> list[ConstraintResult]:
+        edge = self.lg.edge
+        out = []
+        for pin, rel, check in self.lg.checks:
+            if check != "SETUPHOLD":
+                raise CharError(f"{self.lg.name}: {check} of {pin} is not characterized yet")
+            for kind in ("setup", "hold"):
+                cr = ConstraintResult(pin, rel, f"{kind}_{edge}")
+                cr.tables["rise_constraint"] = self.constraint_table(pin, kind, 0, 1)
+                cr.tables["fall_constraint"] = self.constraint_table(pin, kind, 1, 0)
+                out.append(cr)
+        return out
+
+    # ------------------------------------------------------------ pulse widths
+    def pulse_trial(self, level: str, rc: float, w: float) -> bool:
+        """A clock pulse of width w (s, threshold to threshold) at `level` (high|low): does the
+        flop still capture within the criterion?  The pulse at the active level follows the
+        capturing edge (the slave must latch); the one at the inactive level precedes it
+        (the master must load)."""
+        q0 = 0
+        env = self.toggle_case(q0)
+        case = Case(tuple(sorted(env.items())), q0, self.ns(env, q0), q0)
+        d_ref = self.settled(case, env, rc)
+        active_pulse = (level == "high") == (self.act == 1)
+        fa, fi = self._frac(self.act == 1), self._frac(self.act == 0)
+        if active_pulse:
+            tc = self.base + fa * rc
+            edges = [(tc, rc, self.act), (tc + w, rc, 1 - self.act)]
+            res = self.run(q0, env, clock_edges=edges, pins=(self.out,),
+                           tstop=max(tc + (1 + self.pushout + TAIL) * d_ref, tc + w + rc + TAIL * d_ref))
+        else:
+            tf = self.base + fi * rc
+            tc = tf + w
+            edges = [(tf, rc, 1 - self.act), (tc, rc, self.act)]
+            res = self.run(q0, env, clock_edges=edges, keep_active=True, pins=(self.out,),
+                           tstop=tc + (1 + self.pushout + TAIL) * d_ref)
+        self._state_ok(res, q0, self.base, f"min_pulse_width_{level}, preamble")
+        return self.verdict(res, case, tc, d_ref)
+
+    def pulses(self) -> dict[tuple[str, str], float]:
+        out = {}
+        rc = self.b.ramp(self.b.fig[0])
+        for pin, level in self.lg.pulses:
+            if pin != self.clock:
+                raise CharError(f"{self.lg.name}: PULSE of {pin}: only the clock's is characterized")
+            # no shorter pulse than its own ramps: it would not reach the rail
+            w = self.boundary(lambda w: self.pulse_trial(level, rc, w), 0.3e-9, FIRST_BRACKET,
+                              lo_limit=rc + 1e-12, what=f"min_pulse_width_{level}")
+            out[pin, level] = round(w * 1e9, 6)
+        return out
+
+    # ------------------------------------------------------------ clock and data pin power
+    def clock_cycle(self, slew: float, env: dict[str, int], q: int) -> dict[str, dict[str, float]]:
+        """Both clock edges in state (env, q), which keeps Q still: each edge's internal energy
+        (pJ) and the clock's charge over it as a capacitance (pF)."""
+        b, vdd = self.b, self.b.vdd
+        rc = b.ramp(slew)
+        t1 = self.base + self._frac(self.act == 1) * rc
+        gap = rc + 1.0e-9                   # each edge's window: its ramp and 1 ns to settle
+        t2 = t1 + gap
+        tstop = self.base + 2 * gap
+        # at the searches' step: these energies agree with the 2 ps step's within 0.3 %
+        res = self.run(q, env, clock_edges=[(t1, rc, self.act), (t2, rc, 1 - self.act)],
+                       tstop=tstop, pins=(self.out, self.clock))
+        t = res["time"]
+        self._state_ok(res, q, self.base, "clock power, preamble")
+        self._state_ok(res, q, t[-1], "clock power, Q still")
+        i_s = _mean(t, res["idd"], self.base - QUIET_W, self.base)
+        out = {}
+        for name, a, z in (("active", self.base, self.base + gap), ("inactive", self.base + gap, tstop)):
+            q_dd = -(integral(t, res["idd"], a, z) - i_s * (z - a))
+            q_in = abs(integral(t, res[f"i:{self.clock}"], a, z))
+            out[name] = {"energy": vdd * q_dd * 1e12, "cin": q_in / vdd * 1e12}
+        return out
+
+    def clock_power(self) -> tuple[list[PinPower], tuple[float, float]]:
+        """The clock's internal energy per edge in each Q-still state, and its capacitance
+        (rise, fall: the largest over those states at the figure slew)."""
+        pw, cap = [], [0.0, 0.0]
+        rise_is_active = self.act == 1
+        for env, q in self.still_states():
+            rise, fall = [], []
+            for s in self.b.slews:
+                m = self.clock_cycle(s, env, q)
+                r, f = (m["active"], m["inactive"]) if rise_is_active else (m["inactive"], m["active"])
+                rise.append(r["energy"])
+                fall.append(f["energy"])
+                if s == self.b.fig[0]:
+                    cap = [max(cap[0], r["cin"]), max(cap[1], f["cin"])]
+            pw.append(PinPower(self.clock, self.when({**env, self.lg.seq.state: q}), rise, fall))
+        if cap == [0.0, 0.0]:
+            raise CharError(f"{self.lg.name}: the figure slew {self.b.fig[0]} is not in char.slews")
+        return pw, (cap[0], cap[1])
+
+    def when(self, env: dict[str, int]) -> str:
+        """A state over the data inputs and the stored bit, as a Liberty `when` over pins (the
+        stored bit as the watched output)."""
+        terms = []
+        for p in self.lg.data_inputs:
+            if p in env:
+                terms.append(p if env[p] else f"!{p}")
+        lvl = self.q_level(env[self.lg.seq.state])
+        terms.append(self.out if lvl else f"!{self.out}")
+        return "&".join(terms)
+
+    def data_toggle(self, pin: str, slew: float) -> dict[str, dict[str, float]]:
+        """The pin's rising then falling edge with the clock at rest at its inactive level and
+        the other inputs where the pin decides the next state: energy (pJ) and charge as a
+        capacitance (pF) of each edge."""
+        b, vdd = self.b, self.b.vdd
+        others = [p for p in self.sync if p != pin]
+        env, q = None, 0
+        for bits in itertools.product((0, 1), repeat=len(others)):
+            e = {**dict(zip(others, bits)), **self.idle}
+            for q0 in (0, 1):
+                if self.ns({**e, pin: 0}, q0) != self.ns({**e, pin: 1}, q0):
+                    env, q = e, q0
+                    break
+            if env is not None:
+                break
+        if env is None:
+            raise CharError(f"{self.lg.name}: {pin} never decides the next state")
+        rd = b.ramp(slew)
+        gap = rd + 1.0e-9
+        t1 = self.base + self._frac(True) * rd
+        t2 = self.base + gap + self._frac(False) * rd
+        tstop = self.base + 2 * gap
+        res = self.run(q, {**env, pin: 0}, data_edges=[(pin, t1, rd, 1), (pin, t2, rd, 0)],
+                       tstop=tstop, pins=(pin, self.out))
+        t = res["time"]
+        self._state_ok(res, q, t[-1], f"{pin} power, Q still")
+        i_s = _mean(t, res["idd"], self.base - QUIET_W, self.base)
+        out = {}
+        for name, a, z in (("rise", self.base, self.base + gap), ("fall", self.base + gap, tstop)):
+            q_dd = -(integral(t, res["idd"], a, z) - i_s * (z - a))
+            q_in = abs(integral(t, res[f"i:{pin}"], a, z))
+            out[name] = {"energy": vdd * q_dd * 1e12, "cin": q_in / vdd * 1e12}
+        return out
+
+    def data_power(self, pin: str) -> tuple[PinPower, tuple[float, float]]:
+        rise, fall, cap = [], [], None
+        for s in self.b.slews:
+            m = self.data_toggle(pin, s)
+            rise.append(m["rise"]["energy"])
+            fall.append(m["fall"]["energy"])
+            if s == self.b.fig[0]:
+                cap = (m["rise"]["cin"], m["fall"]["cin"])
+        if cap is None:
+            raise CharError(f"{self.lg.name}: the figure slew {self.b.fig[0]} is not in char.slews")
+        return PinPower(pin, None, rise, fall), cap
+
+    # ------------------------------------------------------------ leakage
+    def leakage(self) -> list[tuple[str, float]]:
+        """Static power (nW) in every state of the inputs and the stored bit that the clear and
+        preset allow."""
+        b, lg = self.b, self.lg
+        out = []
+        b.ng.cmd("option method=gear")
+        b.ng.cmd(f"option gmin={LEAK_GMIN:g}")
+        try:
+            for bits in itertools.product((0, 1), repeat=len(lg.inputs)):
+                env = dict(zip(lg.inputs, bits))
+                forced = async_state(lg, {**env, lg.seq.state: 0})
+                for q in (0, 1):
+                    if forced is not None and forced != q:
+                        continue
+                    out.append((self._leak_when(env, q), self._leak(env, q) * b.vdd * 1e9))
+        finally:
+            b.ng.cmd("option method=trap")
+            b.ng.cmd(f"option gmin={GMIN:g}")
+        return out
+
+    def _leak_when(self, env: dict[str, int], q: int) -> str:
+        terms = [p if env[p] else f"!{p}" for p in self.lg.inputs]
+        terms.append(self.out if self.q_level(q) else f"!{self.out}")
+        return "&".join(terms)
+
+    def _leak(self, env: dict[str, int], q: int) -> float:
+        """Current (A) out of the supply with the flop holding bit q and its inputs at env."""
+        data = {p: v for p, v in env.items() if p != self.clock}
+        keep_active = env[self.clock] == self.act
+        # an asynchronous input in its active state takes its level with the others, after the
+        # preamble edge, which it would otherwise override
+        res = self._leak_run(q, data, keep_active)
+        want = async_state(self.lg, {**env, self.lg.seq.state: q})
+        self._state_ok(res, q if want is None else want, res["time"][-1], f"leakage in {env}")
+        return -res["idd"][-1]
+
+    def _leak_run(self, q: int, data: dict[str, int], keep_active: bool) -> dict:
+        b = self.b
+        ta = T0 + self.r0 + PRE_HOLD
+        vdd = b.vdd
+        for p in self.lg.inputs:
+            if p == self.clock:
+                continue
+            cur, lv = self.pre[q][p], data[p]
+            pts = [0.0, cur * vdd] + ([ta, cur * vdd, ta + self.r0, lv * vdd] if lv != cur else [])
+            self._set(p, pts)
+        ina, act = 1 - self.act, self.act
+        pts = [0.0, ina * vdd, T0, ina * vdd, T0 + self.r0, act * vdd]
+        if not keep_active:
+            tpf = T0 + self.r0 + PRE_ACTIVE
+            pts += [tpf, act * vdd, tpf + self.r0, ina * vdd]
+        self._set(self.clock, pts)
+        return b.tran(self.k, LEAK_TSTOP, step=self.cstep, tmax=LEAK_TMAX, pins=(self.out,))
+
+
+def _seed(v: list[list[float | None]], i: int, j: int) -> float | None:
+    """A search's first guess at entry (i, j) from the entries before it: the row's step
+    carried over from the row above, else a straight line along the row or down the column."""
+    def g(a, b):
+        return v[a][b] if a >= 0 and b >= 0 else None
+    left, up, diag = g(i, j - 1), g(i - 1, j), g(i - 1, j - 1)
+    if None not in (left, up, diag):
+        return left + up - diag
+    for near, far in ((left, g(i, j - 2)), (up, g(i - 2, j))):
+        if near is not None:
+            return 2 * near - far if far is not None else near
+    return None
+
+
+def _at(t: list[float], v: list[float], x: float) -> float:
+    """v at time x, linear between samples."""
+    for i in range(1, len(t)):
+        if t[i] >= x:
+            return v[i - 1] + (v[i] - v[i - 1]) * (x - t[i - 1]) / (t[i] - t[i - 1])
+    return v[-1]
+
+
+def _mean(t: list[float], y: list[float], a: float, z: float) -> float:
+    return integral(t, y, a, z) / (z - a)
+
+
+# ---------------------------------------------------------------- the cell
 
 def characterize(b: Bench, k: int) -> CellResult:
-    raise CharError(f"{b.defs[k].name}: sequential characterization is not written yet")
+    """Flop k of the bench: CK->Q tables, constraint tables, pulse widths, pin capacitances and
+    internal power, leakage per state."""
+    import time
+    t0 = time.monotonic()
+    d, j = b.defs[k], b.jobs[k]
+    f = Flop(b, k)
+    loads = [liberty.round_sig(x * d.drive) for x in b.loads]
+    res = CellResult(d.name, b.c["name"], j.netlist, j.subckt, b.slews, loads,
+                     constraint_slews=list(f.cslews))
+    runs0 = b.runs
+    res.arcs.append(f.clock_to_q(loads))
+    ck_power, ck_cap = f.clock_power()
+    res.pin_power += ck_power
+    res.caps[f.clock] = ck_cap
+    for p in d.data_inputs:
+        pw, cap = f.data_power(p)
+        res.pin_power.append(pw)
+        res.caps[p] = cap
+    res.constraints = f.constraints()
+    res.pulses = f.pulses()
+    res.leakage = f.leakage()
+    res.runs = b.runs - runs0
+    res.seconds = time.monotonic() - t0
+    return res
 
 
-def figure(b: Bench, k: int, slew=None, load=None) -> dict:
-    raise CharError(f"{b.defs[k].name}: sequential characterization is not written yet")
+def figure(b: Bench, k: int, slew: float | None = None, load: float | None = None) -> dict:
+    """The flop's figures at one point (default: the spec's figure point): CK->Q 'rise' and
+    'fall' (delay, trans ns; energy pJ; cin pF of the clock), the clock's capacitance
+    ('ck_cap': rise, fall pF) and energy per cycle with Q still ('ck_energy' pJ, the largest
+    over the Q-still states), and each check's constraint at the slew on both pins
+    ('constraints': {(pin, setup|hold, rise|fall): ns})."""
+    f = Flop(b, k)
+    slew = b.fig[0] if slew is None else slew
+    load = b.fig[1] if load is None else load
+    out = {}
+    for q0 in (0, 1):
+        m = f.clock_edge(slew, load, q0)
+        out["rise" if f.q_level(1 - q0) == 1 else "fall"] = m
+    caps, energy = [0.0, 0.0], 0.0
+    for env, q in f.still_states():
+        m = f.clock_cycle(slew, env, q)
+        caps = [max(caps[0], m["active"]["cin"]), max(caps[1], m["inactive"]["cin"])]
+        energy = max(energy, m["active"]["energy"] + m["inactive"]["energy"])
+    out["ck_cap"] = tuple(caps) if f.act == 1 else (caps[1], caps[0])
+    out["ck_energy"] = energy
+    r = b.ramp(slew)
+    cons = {}
+    for pin, _, check in b.defs[k].checks:
+        if check != "SETUPHOLD":
+            continue
+        for kind in ("setup", "hold"):
+            for p0, p1, e in ((0, 1, "rise"), (1, 0, "fall")):
+                worst = None
+                for case in f.check_cases(pin, kind, p0, p1):
+                    def passes(x, case=case):
+                        return f.constraint_trial(pin, kind, p0, p1, case, r, r, x)
+                    if worst is not None and passes(worst):
+                        continue
+                    worst = f.boundary(passes, worst or 0.0, FIRST_BRACKET, what=f"{kind} {pin}")
+                cons[pin, kind, e] = round(worst * 1e9, 6)
+    out["constraints"] = cons
+    return out
