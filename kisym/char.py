@@ -165,7 +165,8 @@ def criterion() -> str:
             f"from the clock); where that value leaves Q still, Q moves at most "
             f"{liberty.fmt(100 * float(ch['constraint_glitch']))} % of vdd; the constraint is the "
             f"boundary, searched to {liberty.fmt(1000 * float(ch['constraint_resolution']))} ps "
-            f"(its passing end) at the figure load {liberty.fmt(float(ch['figure_load']))} pF")
+            f"(its passing end; at most {int(ch['constraint_steps'])} bracket doublings and as many "
+            f"halvings) at the figure load {liberty.fmt(float(ch['figure_load']))} pF")
 
 
 def to_liberty(corner: str, results: list[CellResult], widths: dict[str, float],
@@ -243,7 +244,11 @@ class ViewsReport:
     lef: Path | None = None
 
 
-def run_corners(corners: list[str], jobs: list[Job], run_dir: Path, parallel: int = 2) -> list[CornerResult]:
+# Workers at once: the CI runner's two cores.
+PARALLEL = 2
+
+
+def run_corners(corners: list[str], jobs: list[Job], run_dir: Path, parallel: int = PARALLEL) -> list[CornerResult]:
     """characterize_corner for each corner, each in its own Python process (libngspice holds
     one circuit per process), at most `parallel` at a time. Plain subprocesses rather than
     multiprocessing: nothing re-imports the caller's __main__, nothing forks a loaded ngspice.

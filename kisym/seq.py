@@ -48,7 +48,7 @@ from dataclasses import dataclass
 from kisym import liberty
 from kisym.bench import (GMIN, LEAK_GMIN, ArcResult, Bench, CellResult, CharError, ConstraintResult,
                          PinPower, crossings, integral)
-from kisym.logic import async_state, eval_function, function_vars, next_state, parse_function
+from kisym.logic import Logic, async_state, eval_function, function_vars, next_state, parse_function
 
 # The preamble and the test's timeline (s); see the module docstring.  PRE_ACTIVE lets the slave
 # latch the preamble's bit (CK->Q is under 0.7 ns at every corner at the figure load; the
@@ -85,24 +85,17 @@ class Case:
         return self.expect != self.q0
 
 
-class Flop:
-    """The flop k of bench b, and its transients."""
+class FlopLogic:
+    """What the Logic of a flop says about exercising it: the next state, the levels that store
+    a bit whatever the stored one, the states that move or keep Q, the side states of a check,
+    and `when` conditions over pins.  No simulation here."""
 
-    def __init__(self, b: Bench, k: int):
-        self.b, self.k, self.lg = b, k, b.defs[k]
-        lg = self.lg
+    def __init__(self, lg: Logic):
+        self.lg = lg
         if lg.kind != "seq" or lg.seq is None:
             raise CharError(f"{lg.name}: not a flop")
-        ch = b.s["char"]
-        self.cslews = [float(x) for x in ch["constraint_slews"]]
-        self.pushout = float(ch["constraint_pushout"])
-        self.glitch = float(ch["constraint_glitch"])
-        self.steps = int(ch["constraint_steps"])
-        self.resolution = float(ch["constraint_resolution"]) * 1e-9
-        self.cstep = float(ch["constraint_step_ps"]) * 1e-12
         self.clock = lg.clock
         self.act = 1 if lg.edge == "rising" else 0
-        self.ns_tree = parse_function(lg.seq.next_state)
         asyncs: set[str] = set()
         for fn in (lg.seq.clear, lg.seq.preset):
             if fn:
@@ -119,22 +112,18 @@ class Flop:
         # the output watched: one whose function is the state or its complement
         self.out, self.out_inv = None, False
         for o, fn in lg.outputs:
-            t = parse_function(fn)
-            if function_vars(t) == {lg.seq.state}:
+            tree = parse_function(fn)
+            if function_vars(tree) == {lg.seq.state}:
                 self.out = o
-                self.out_inv = eval_function(t, {lg.seq.state: 1}) == 0
+                self.out_inv = eval_function(tree, {lg.seq.state: 1}) == 0
                 break
         if self.out is None:
             raise CharError(f"{lg.name}: no output is the stored state or its complement")
-        self.r0 = b.ramp(min(b.slews))
-        self.base = T0 + self.r0 + PRE_ACTIVE + self.r0 + SETTLE_T
         self.pre = {q: self._preamble_env(q) for q in (0, 1)}
-        self._ref: dict = {}
-        self._wait: dict = {}
 
     # ------------------------------------------------------------ states from the Logic
     def ns(self, env: dict[str, int], q: int) -> int:
-        return eval_function(self.ns_tree, {**env, self.lg.seq.state: q})
+        return next_state(self.lg, {**env, self.lg.seq.state: q})
 
     def q_level(self, q: int) -> int:
         """The watched output's logic level when the stored bit is q."""
@@ -183,6 +172,41 @@ class Flop:
             raise CharError(f"{self.lg.name}: {pin} never decides the next state")
         moving = [c for c in cases if c.toggles]
         return moving or cases
+
+    def when(self, env: dict[str, int]) -> str:
+        """A state over the data inputs and the stored bit, as a Liberty `when` over pins (the
+        stored bit as the watched output)."""
+        terms = []
+        for p in self.lg.data_inputs:
+            if p in env:
+                terms.append(p if env[p] else f"!{p}")
+        lvl = self.q_level(env[self.lg.seq.state])
+        terms.append(self.out if lvl else f"!{self.out}")
+        return "&".join(terms)
+
+    def _leak_when(self, env: dict[str, int], q: int) -> str:
+        terms = [p if env[p] else f"!{p}" for p in self.lg.inputs]
+        terms.append(self.out if self.q_level(q) else f"!{self.out}")
+        return "&".join(terms)
+
+
+class Flop(FlopLogic):
+    """The flop k of bench b, and its transients."""
+
+    def __init__(self, b: Bench, k: int):
+        super().__init__(b.defs[k])
+        self.b, self.k = b, k
+        ch = b.s["char"]
+        self.cslews = [float(x) for x in ch["constraint_slews"]]
+        self.pushout = float(ch["constraint_pushout"])
+        self.glitch = float(ch["constraint_glitch"])
+        self.steps = int(ch["constraint_steps"])
+        self.resolution = float(ch["constraint_resolution"]) * 1e-9
+        self.cstep = float(ch["constraint_step_ps"]) * 1e-12
+        self.r0 = b.ramp(min(b.slews))
+        self.base = T0 + self.r0 + PRE_ACTIVE + self.r0 + SETTLE_T
+        self._ref: dict = {}
+        self._wait: dict = {}
 
     # ------------------------------------------------------------ waveforms and runs
     def _frac(self, rising: bool) -> float:
@@ -337,15 +361,8 @@ class Flop:
 
     def verdict(self, res: dict, case: Case, tc: float, d_ref: float) -> bool:
         """Whether the transient `res` with the capturing clock crossing at tc passes."""
-        t, v, vdd = res["time"], res[self.out], self.b.vdd
-        if case.toggles:
-            rising = self.q_level(case.expect) == 1
-            tq = crossings(t, v, self.b.th * vdd, rising)
-            end_ok = (v[-1] > self.b.th * vdd) == rising
-            return bool(tq) and end_ok and tq[-1] - tc <= (1 + self.pushout) * d_ref
-        rail = self.q_level(case.q0) * vdd
-        k0 = next(i for i, x in enumerate(t) if x >= tc)
-        return max(abs(x - rail) for x in v[k0:]) <= self.glitch * vdd
+        return passes_criterion(res["time"], res[self.out], tc, d_ref, self.q_level(case.expect),
+                                case.toggles, self.b.vdd, self.b.th, self.pushout, self.glitch)
 
     def constraint_trial(self, pin: str, kind: str, p0: int, p1: int, case: Case, rd: float,
                          rc: float, x: float) -> bool:
@@ -369,44 +386,8 @@ class Flop:
 
     def boundary(self, passes, seed: float, first: float, lo_limit: float = -math.inf,
                  what: str = "") -> float:
-        """The smallest x that passes (passes(x) is False below it, True above), searched from
-        `seed`: a first step `first` away, doubled at most constraint_steps times until the
-        boundary is bracketed, then at most constraint_steps halvings, ending early when the
-        bracket is constraint_resolution narrow.  Returns the bracket's passing end."""
-        lo = hi = None
-        x = max(seed, lo_limit)
-        w = first
-        if passes(x):
-            hi = x
-            for _ in range(self.steps):
-                if hi <= lo_limit:
-                    return hi
-                y = max(hi - w, lo_limit)
-                if passes(y):
-                    hi, w = y, 2 * w
-                else:
-                    lo = y
-                    break
-        else:
-            lo = x
-            for _ in range(self.steps):
-                y = lo + w
-                if passes(y):
-                    hi = y
-                    break
-                lo, w = y, 2 * w
-        if lo is None or hi is None:
-            raise CharError(f"{self.lg.name} {self.b.c['name']}: {what}: no boundary within "
-                            f"{self.steps} doublings of {first * 1e9:g} ns from {seed * 1e9:g} ns")
-        for _ in range(self.steps):
-            if hi - lo <= self.resolution:
-                break
-            mid = 0.5 * (lo + hi)
-            if passes(mid):
-                hi = mid
-            else:
-                lo = mid
-        return hi
+        return search(passes, seed, first, self.steps, self.resolution, lo_limit,
+                      f"{self.lg.name} {self.b.c['name']}: {what}")
 
     def constraint_table(self, pin: str, kind: str, p0: int, p1: int) -> list[list[float]]:
         """The constraint (ns) of the edge p0->p1 of `pin` over its slew (rows) x the clock's
@@ -542,17 +523,6 @@ class Flop:
             raise CharError(f"{self.lg.name}: the figure slew {self.b.fig[0]} is not in char.slews")
         return pw, (cap[0], cap[1])
 
-    def when(self, env: dict[str, int]) -> str:
-        """A state over the data inputs and the stored bit, as a Liberty `when` over pins (the
-        stored bit as the watched output)."""
-        terms = []
-        for p in self.lg.data_inputs:
-            if p in env:
-                terms.append(p if env[p] else f"!{p}")
-        lvl = self.q_level(env[self.lg.seq.state])
-        terms.append(self.out if lvl else f"!{self.out}")
-        return "&".join(terms)
-
     def data_toggle(self, pin: str, slew: float) -> dict[str, dict[str, float]]:
         """The pin's rising then falling edge with the clock at rest at its inactive level and
         the other inputs where the pin decides the next state: energy (pJ) and charge as a
@@ -620,11 +590,6 @@ class Flop:
             b.ng.cmd(f"option gmin={GMIN:g}")
         return out
 
-    def _leak_when(self, env: dict[str, int], q: int) -> str:
-        terms = [p if env[p] else f"!{p}" for p in self.lg.inputs]
-        terms.append(self.out if self.q_level(q) else f"!{self.out}")
-        return "&".join(terms)
-
     def _leak(self, env: dict[str, int], q: int) -> float:
         """Current (A) out of the supply with the flop holding bit q and its inputs at env."""
         data = {p: v for p, v in env.items() if p != self.clock}
@@ -653,6 +618,64 @@ class Flop:
             pts += [tpf, act * vdd, tpf + self.r0, ina * vdd]
         self._set(self.clock, pts)
         return b.tran(self.k, LEAK_TSTOP, step=self.cstep, tmax=LEAK_TMAX, pins=(self.out,))
+
+
+def passes_criterion(t: list[float], v: list[float], tc: float, d_ref: float, level: int,
+                     moves: bool, vdd: float, th: float, pushout: float, glitch: float) -> bool:
+    """The constraint criterion on the watched output's waveform (t, v) after a capturing clock
+    crossing at tc: when the passing value moves Q (moves), Q must end on the side of `level`
+    and its last crossing of th*vdd towards it come at most (1 + pushout) * d_ref after tc;
+    otherwise Q, at `level`, must stay within glitch * vdd of that rail from tc on."""
+    if moves:
+        rising = level == 1
+        tq = crossings(t, v, th * vdd, rising)
+        end_ok = (v[-1] > th * vdd) == rising
+        return bool(tq) and end_ok and tq[-1] - tc <= (1 + pushout) * d_ref
+    rail = level * vdd
+    k0 = next((i for i, x in enumerate(t) if x >= tc), len(t))
+    return k0 < len(t) and max(abs(x - rail) for x in v[k0:]) <= glitch * vdd
+
+
+def search(passes, seed: float, first: float, steps: int, resolution: float,
+           lo_limit: float = -math.inf, what: str = "") -> float:
+    """The smallest x that passes (passes(x) is False below it, True above), searched from
+    `seed`: a first step `first` away, doubled at most `steps` times until the boundary is
+    bracketed, then at most `steps` halvings, ending early when the bracket is `resolution`
+    narrow; x never below lo_limit.  Returns the bracket's passing end."""
+    lo = hi = None
+    x = max(seed, lo_limit)
+    w = first
+    if passes(x):
+        hi = x
+        for _ in range(steps):
+            if hi <= lo_limit:
+                return hi
+            y = max(hi - w, lo_limit)
+            if passes(y):
+                hi, w = y, 2 * w
+            else:
+                lo = y
+                break
+    else:
+        lo = x
+        for _ in range(steps):
+            y = lo + w
+            if passes(y):
+                hi = y
+                break
+            lo, w = y, 2 * w
+    if lo is None or hi is None:
+        raise CharError(f"{what}: no boundary within {steps} doublings of {first * 1e9:g} ns "
+                        f"from {seed * 1e9:g} ns")
+    for _ in range(steps):
+        if hi - lo <= resolution:
+            break
+        mid = 0.5 * (lo + hi)
+        if passes(mid):
+            hi = mid
+        else:
+            lo = mid
+    return hi
 
 
 def _seed(v: list[list[float | None]], i: int, j: int) -> float | None:

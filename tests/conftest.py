@@ -23,6 +23,18 @@ def gds_dir(tmp_path_factory) -> Path:
     return out
 
 
+@pytest.fixture(scope="session")
+def fresh(gds_dir, tmp_path_factory):
+    """Every corner characterized anew from the GDS built from source (extraction with RC), once
+    a session: the views' tests (test_char.py) and the flops' (test_char_seq.py) share it."""
+    from kisym import char
+    out = tmp_path_factory.mktemp("views")
+    rep = char.build_views(out, gds_dir, out / "run")
+    print(f"\nfresh characterization: {rep.seconds} s per corner "
+          f"(models load {rep.load_seconds} s), netlist: {rep.source}")
+    return rep
+
+
 @pytest.fixture
 def run_dir(tmp_path) -> Path:
     return tmp_path

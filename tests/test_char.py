@@ -31,14 +31,8 @@ def committed_lib(corner: str) -> Path:
 COMMITTED_V = ROOT / "views" / "verilog" / f"{LIBNAME}.v"
 
 
-@pytest.fixture(scope="module")
-def fresh(gds_dir, tmp_path_factory):
-    """Both corners characterized anew from the GDS built from source (extraction with RC)."""
-    out = tmp_path_factory.mktemp("views")
-    rep = char.build_views(out, gds_dir, out / "run")
-    print(f"\nfresh characterization: {rep.seconds} s per corner "
-          f"(models load {rep.load_seconds} s), netlist: {rep.source}")
-    return rep
+# `fresh` (every corner characterized anew from the GDS built from source) is conftest's,
+# shared with the flops' tests (tests/test_char_seq.py).
 
 
 # ------------------------------------------------------------------ OpenSTA reads the files
@@ -135,13 +129,17 @@ def header_diffs(lib: dict, corner: str) -> list[str]:
 
     def axis(scale: float) -> list[float]:
         return [float(x) * scale for x in ch["loads"]]
+    cslews = [float(x) for x in ch["constraint_slews"]]
     logic = {cn: cell for cn, cell in lib["cells"].items()
              if any(p.get("direction") == "output" for p in cell["pins"].values())}
     scales = {_drive(cn) for cn in logic}
     for name, t in lib["templates"].items():
-        if not _same_axis(t.get("index_1", []), slews) or \
-                not any(_same_axis(t.get("index_2", []), axis(sc)) for sc in scales):
-            bad.append(f"template {name}: {t} vs spec slews and loads x a drive of {sorted(scales)}")
+        i1, i2 = t.get("index_1", []), t.get("index_2", [])
+        if _same_axis(i1, cslews) and _same_axis(i2, cslews):
+            continue                                  # a constraint template
+        if not _same_axis(i1, slews) or (i2 and not any(_same_axis(i2, axis(sc)) for sc in scales)):
+            bad.append(f"template {name}: {t} vs spec slews and loads x a drive of {sorted(scales)}, "
+                       f"or constraint slews {cslews}")
     if len(ch["slews"]) < 5 or len(ch["loads"]) < 5:
         bad.append("spec tables smaller than 5 x 5")
     tmax = float(lim["max_transition"])
@@ -154,11 +152,19 @@ def header_diffs(lib: dict, corner: str) -> list[str]:
                     if not isinstance(tab, dict) or "values" not in tab:
                         continue
                     tmpl = lib["templates"].get(tab.get("template"), {})
+                    # constraints over the constraint slews on both axes; an input pin's own
+                    # power over the slews alone; the rest over slews x the drive's loads
+                    if kind in liberty.CONSTRAINT_TABLES:
+                        want, say = (cslews, cslews), "spec constraint slews x constraint slews"
+                    elif pin.get("direction") == "input" and "related_pin" not in arc:
+                        want, say = (slews, []), "spec slews alone"
+                    else:
+                        want, say = (slews, axis(d)), f"spec slews x loads x {d:g}"
                     for what, t in (("table", tab), (f"template {tab.get('template')}", tmpl)):
-                        if not (_same_axis(t.get("index_1", []), slews)
-                                and _same_axis(t.get("index_2", []), axis(d))):
+                        if not (_same_axis(t.get("index_1", []), want[0])
+                                and _same_axis(t.get("index_2", []), want[1])):
                             bad.append(f"{cn}/{pn} {kind} {what}: axes {t.get('index_1')} x "
-                                       f"{t.get('index_2')}, not spec slews x loads x {d:g}")
+                                       f"{t.get('index_2')}, not {say}")
             if pin.get("direction") != "output":
                 continue
             mc = pin.get("max_capacitance")
@@ -296,9 +302,16 @@ def test_max_capacitance_transition_twins(corner, side, fails):
 
 # ------------------------------------------------------------------ committed vs fresh
 
+def without_flops(lib: dict) -> dict:
+    """The library's cells but its flops (theirs are the sequential stage's:
+    tests/test_char_seq.py)."""
+    return {**lib, "cells": {cn: c for cn, c in lib["cells"].items() if c.get("ff") is None}}
+
+
 @pytest.mark.parametrize("corner", CORNERS)
 def test_committed_liberty_matches_fresh(fresh, corner):
-    bad = liberty.compare(liberty.read(committed_lib(corner)), liberty.read(fresh.libs[corner]), REL, ABS)
+    bad = liberty.compare(without_flops(liberty.read(committed_lib(corner))),
+                          without_flops(liberty.read(fresh.libs[corner])), REL, ABS)
     assert bad == [], "\n".join(bad[:40])
 
 

@@ -316,3 +316,89 @@ def test_signoff_goes_on_past_an_unrelated_bad_cell(proj, tmp_path):
         assert f"run folder (reports, GDS): {tmp_path / 'so'}" in r.stdout
     finally:
         sym.write_text(keep)
+
+
+# ------------------------------------------------------------------ the sequential vocabulary
+
+# EDFF's logic lines on a stub layout (the characterizer's stand-in until cells/EDFF.sym is drawn)
+SEQ_STUB = project.ROOT / "tests" / "cases" / "char" / "EDFF_logic.sym"
+RN = "PIN RN 1.50C,3.50C 1.50C,6.50C\nINPUT RN\n"       # an asynchronous clear pin, added
+
+
+def seq_logic(tmp_path, edits):
+    """The stub with `edits` [(old, new)] applied, written to a file and read as EDFF010."""
+    text = SEQ_STUB.read_text()
+    for old, new in edits:
+        assert old in text, old
+        text = text.replace(old, new, 1)
+    path = tmp_path / "EDFF.sym"
+    path.write_text(text)
+    return path, text, lambda: symbolic.logic(symbolic.parse(path), "EDFF010")
+
+
+def line_of(text: str, what: str, nth: int = 1) -> int:
+    return [n for n, ln in enumerate(text.splitlines(), 1) if ln.startswith(what)][nth - 1]
+
+
+@pytest.mark.parametrize("edits,at,needles", [
+    # _seq: the clock, the state, clear/preset
+    ([("STATE IQ = (D&E)|(IQ&!E)\n", "")], ("CLOCK CK",), ("belongs to a flop", "STATE")),
+    ([("STATE IQ = (D&E)|(IQ&!E)\n", "STATE IQ = (D&E)|(IQ&!E)\nSTATE IP = D\n")], ("STATE IP",),
+     ("one STATE a cell", "line 18")),
+    ([("CLOCK CK rising", "INPUT CK")], ("STATE",), ("exactly one CLOCK",)),
+    ([("CLOCK CK rising", "CLOCK CK both")], ("CLOCK",), ("rising or falling, not both",)),
+    ([("STATE IQ = (D&E)|(IQ&!E)", "STATE D = (D&E)|(D&!E)")], ("STATE",), ("the state D is also a pin",)),
+    ([("(D&E)|(IQ&!E)", "(D&E)|(IQ&!E")], ("STATE",), ("unbalanced",)),
+    ([("(D&E)|(IQ&!E)", "(D&X)|(IQ&!E)")], ("STATE",), ("next_state uses X, which is no INPUT",)),
+    ([("(D&E)|(IQ&!E)", "(D&E&CK)|(IQ&!E)")], ("STATE",), ("next_state uses the clock CK",)),
+    ([("OUTPUT Q", "CLEAR !D\nCLEAR !E\nOUTPUT Q")], ("CLEAR", 2), ("one CLEAR a flop",)),
+    ([("OUTPUT Q", "PRESET !(D\nOUTPUT Q")], ("PRESET",), ("unbalanced",)),
+    ([("OUTPUT Q", "CLEAR !RN\nOUTPUT Q")], ("CLEAR",), ("RN, which is no data INPUT",)),
+    ([("OUTPUT Q", "CLEAR !CK\nOUTPUT Q")], ("CLEAR",), ("CK, which is no data INPUT",)),
+    # _checks: SETUPHOLD, RECREM, PULSE
+    ([("SETUPHOLD D CK", "SETUPHOLD D CK\nSETUPHOLD D CK")], ("SETUPHOLD D", 2), ("already checked at line 21",)),
+    ([("SETUPHOLD D CK", "SETUPHOLD D E")], ("SETUPHOLD D",), ("the clock is CK",)),
+    ([("SETUPHOLD D CK", "SETUPHOLD CK CK")], ("SETUPHOLD CK",), ("CK, which is no data INPUT",)),
+    ([("SETUPHOLD E CK", "RECREM E CK")], ("RECREM",), ("E is a synchronous input: its check is SETUPHOLD",)),
+    ([("PIN Q", RN + "PIN Q"), ("OUTPUT Q", "CLEAR !RN\nOUTPUT Q"), ("ARC CK Q rising_edge", "ARC CK Q rising_edge\nARC RN Q clear"),
+      ("SETUPHOLD E CK", "SETUPHOLD E CK\nSETUPHOLD RN CK")], ("SETUPHOLD RN",),
+     ("RN is an asynchronous input: its check is RECREM",)),
+    ([("SETUPHOLD E CK\n", "")], ("STATE",), ("data input E has no SETUPHOLD or RECREM line",)),
+    ([("PULSE CK HIGH LOW", "PULSE X HIGH")], ("PULSE",), ("PULSE of X, which is no INPUT",)),
+    ([("PULSE CK HIGH LOW", "PULSE CK HIGH MID")], ("PULSE",), ("a pulse is HIGH or LOW, not MID",)),
+    ([("PULSE CK HIGH LOW", "PULSE CK HIGH HIGH")], ("PULSE",), ("PULSE CK HIGH is stated twice",)),
+    # the sequential ARC rules
+    ([("PIN Q", "PIN Y 2.00C,3.50C 2.00C,6.50C\nPIN Q"), ("OUTPUT Q = IQ", "OUTPUT Q = IQ\nOUTPUT Y = D"),
+      ("ARC CK Q rising_edge", "ARC CK Q rising_edge\nARC CK Y rising_edge")], ("ARC CK Y",),
+     ("Y is no function of a stored state",)),
+    ([("ARC CK Q rising_edge", "ARC D Q rising_edge")], ("ARC D Q",), ("the clock is CK, its edge rising_edge",)),
+    ([("ARC CK Q rising_edge", "ARC CK Q falling_edge")], ("ARC CK Q",), ("its edge rising_edge",)),
+    ([("ARC CK Q rising_edge", "ARC CK Q rising_edge\nARC D Q clear")], ("ARC D Q",), ("no CLEAR function of D",)),
+    ([("ARC CK Q rising_edge", "ARC CK Q sideways")], ("ARC CK Q",), ("timing sense sideways is not one of",)),
+    ([("ARC CK Q rising_edge", "ARC CK Q rising_edge\nARC D Q positive_unate")], ("ARC D Q",),
+     ("Q holds a state; its arcs are",)),
+    ([("ARC CK Q rising_edge\n", "")], ("OUTPUT Q",), ("Q holds the state but no ARC CK Q rising_edge",)),
+    ([("PIN Q", RN + "PIN Q"), ("OUTPUT Q", "CLEAR !RN\nOUTPUT Q"), ("SETUPHOLD E CK", "SETUPHOLD E CK\nRECREM RN CK")],
+     ("OUTPUT Q",), ("Q is cleared by RN but no ARC RN Q clear",)),
+    ([("OUTPUT Q = IQ", "OUTPUT Q = IP")], ("OUTPUT Q",), ("uses IP, which is no INPUT nor the state IQ",)),
+])
+def test_malformed_sequential_logic_is_refused_at_its_line(tmp_path, edits, at, needles):
+    path, text, read = seq_logic(tmp_path, edits)
+    refused(read, path, line_of(text, *at), *needles)
+
+
+@pytest.mark.parametrize("edits,check", [
+    ([], lambda lg: lg.seq.clocked_on == "CK" and lg.checks == (("D", "CK", "SETUPHOLD"), ("E", "CK", "SETUPHOLD"))),
+    ([("CLOCK CK rising", "CLOCK CK falling"), ("ARC CK Q rising_edge", "ARC CK Q falling_edge")],
+     lambda lg: lg.seq.clocked_on == "!CK" and lg.timing == (("CK", "Q", "falling_edge", "non_unate"),)),
+    ([("PIN Q", RN + "PIN Q"), ("OUTPUT Q", "CLEAR !RN\nOUTPUT Q"),
+      ("ARC CK Q rising_edge", "ARC CK Q rising_edge\nARC RN Q clear"), ("SETUPHOLD E CK", "SETUPHOLD E CK\nRECREM RN CK"),
+      ("PULSE CK HIGH LOW", "PULSE CK HIGH LOW\nPULSE RN LOW")],
+     lambda lg: lg.seq.clear == "!RN" and ("RN", "Q", "clear", "positive_unate") in lg.timing
+     and ("RN", "CK", "RECREM") in lg.checks and ("RN", "low") in lg.pulses),
+])
+def test_sequential_logic_twins_build(tmp_path, edits, check):
+    """Inside the rules: the stub as the issue states it, a falling-edge flop, a flop with an
+    asynchronous clear, its RECREM and its pulse."""
+    _, _, read = seq_logic(tmp_path, edits)
+    assert check(read())

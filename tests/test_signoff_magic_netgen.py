@@ -178,10 +178,15 @@ def test_extract_ports_follow_gds_label_order(work):
     assert e.devices == 1
 
 
+def _tt() -> dict:
+    """The spec's typical corner (process tt)."""
+    return next(c for c in spec.load()["corners"].values() if c["process"] == "tt")
+
+
 def _rc_bench(work: Path, nets: dict[str, magic.ExtractResult]) -> dict[str, float]:
     """ngspice .op: each extracted NFET pulls its drain down through a 100 k load; returns
     V(drain) per case, with the gate at vdd ('on') or 0 ('off')."""
-    corner = spec.load()["corners"]["tt_025C_3v30"]
+    corner = _tt()
     vdd = corner["vdd"]
     lines = ["* extracted RC nfet pulling down a resistor load",
              f".lib {kit.path('libs.tech/combined/sky130.lib.spice')} {corner['process']}",
@@ -220,7 +225,7 @@ def test_extract_rc_simulates_and_catches_a_cut_contact(work):
     assert good.ports == ["S", "D", "G", "VNB"]
     v = _rc_bench(work / "rc", {"good": good, "cut": cut})
     t = spec.load()["tolerances"]
-    vdd = spec.load()["corners"]["tt_025C_3v30"]["vdd"]
+    vdd = _tt()["vdd"]
     assert v["d_good_on"] <= t["function_vlow"] * vdd, v
     assert v["d_good_off"] >= t["function_vhigh"] * vdd, v
     # the drain's only licon removed: the drain no longer pulls down

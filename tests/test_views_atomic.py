@@ -229,8 +229,8 @@ def fail(signum, frame):
     raise exc("injected")
 
 def fire():
-    # once every worker's bench has written its deck (ngspice loading), bounded polls
-    decks = [run / c / "deck0" / f"char_{c}.sp" for c in corners]
+    # once every running worker's bench has written its deck (ngspice loading), bounded polls
+    decks = [run / c / "deck0" / f"char_{c}.sp" for c in corners[:char.PARALLEL]]
     for _ in range(1200):
         if all(d.is_file() for d in decks):
             os.kill(os.getpid(), signal.SIGINT if exc is KeyboardInterrupt else signal.SIGUSR1)
@@ -275,11 +275,12 @@ def test_failing_worker_leaves_views(clone, gds_dir, tmp_path):
     left running."""
     before = _snapshot(clone / "views")
     run = tmp_path / "run"
-    with _edited(clone / "spec.yaml", r"^(\s*ss_100C_3v00: \{process: )ss,", r"\1kisym_nosuch,"):
+    bad = list(spec.corners())[-1]              # the spec's last corner, whichever it is
+    with _edited(clone / "spec.yaml", rf"^(\s*{bad}: \{{process: )\w+,", r"\1kisym_nosuch,"):
         p = subprocess.run(_views_cmd(clone, gds_dir, run), cwd=clone, capture_output=True,
                            text=True, stdin=subprocess.DEVNULL)
     assert p.returncode != 0
-    assert "corner ss_100C_3v00 failed" in p.stderr and "kisym_nosuch" in p.stderr, p.stderr
+    assert f"corner {bad} failed" in p.stderr and "kisym_nosuch" in p.stderr, p.stderr
     assert _snapshot(clone / "views") == before
     assert _gone(run) == []
 
@@ -290,11 +291,14 @@ def test_interrupt_leaves_views_and_stops_workers(clone, gds_dir, tmp_path, sig)
     byte-identical, no process of the run is left, no result file is half written."""
     before = _snapshot(clone / "views")
     run = tmp_path / "run"
-    decks = [run / c / "deck0" / f"char_{c}.sp" for c in CORNERS]
+    # the first wave: char.PARALLEL corners' workers run at once, the others wait their turn
+    first = CORNERS[:char.PARALLEL]
+    decks = [run / c / "deck0" / f"char_{c}.sp" for c in first]
 
     def started() -> bool:
-        # every worker's process is up and its bench has written its deck: ngspice is loading
-        return len(_workers(run)) == len(CORNERS) and all(d.is_file() for d in decks)
+        # every running worker's process is up and its bench has written its deck: ngspice
+        # is loading
+        return len(_workers(run)) == len(first) and all(d.is_file() for d in decks)
 
     p = subprocess.Popen(_views_cmd(clone, gds_dir, run), cwd=clone, stdout=subprocess.PIPE,
                          stderr=subprocess.PIPE, text=True, stdin=subprocess.DEVNULL)

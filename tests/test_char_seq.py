@@ -1,0 +1,613 @@
+"""Flops in the characterizer and the Liberty (issue 8): the ff group, clock pins, CK->Q,
+setup/hold tables, pulse widths, pin power and leakage per stored state, written and read back,
+compared committed vs fresh, read by OpenSTA, and the criterion the Liberty header states.
+
+The tests that simulate are the flops' Liberty arcs (CI stage 2, `sequential`).  The flops are
+the width map's cells whose description states a STATE; until a flop's description is in the
+map, EDFF010 is characterized from its hand CDL with its logic from
+tests/cases/char/EDFF_logic.sym, and that characterization stands for the committed file too
+(no committed flop Liberty exists yet to compare with; the twins still show the comparison
+catches every kind of entry).  Each gate has a twin just past its limit and one just inside."""
+from __future__ import annotations
+
+import copy
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+import pytest
+
+from kisym import ROOT, char, liberty, seq, spec, symbolic
+
+S = spec.load()
+CH = S["char"]
+CORNERS = list(S["corners"])
+LIBNAME = S["library"]
+REL = float(S["tolerances"]["liberty_rel"])
+ABS = float(S["tolerances"]["liberty_abs"])
+CASES = ROOT / "tests" / "cases" / "char"
+STUB = CASES / "EDFF_logic.sym"
+
+
+def stub_logic(text: str | None = None, name: str = "EDFF010", path: Path = STUB):
+    t = STUB.read_text() if text is None else text
+    return symbolic.logic(symbolic.parse_text(t, path), name)
+
+
+def committed_lib(corner: str) -> Path:
+    return ROOT / "views" / "lib" / f"{LIBNAME}__{corner}.lib"
+
+
+def flops_of(lib: dict) -> dict:
+    """The library with its flops only."""
+    return {**lib, "cells": {cn: c for cn, c in lib["cells"].items() if c.get("ff") is not None}}
+
+
+# ------------------------------------------------------------------ a flop library by hand
+
+def _tab(i1, i2, vals):
+    return liberty.Table(list(i1), list(i2), [list(r) for r in vals])
+
+
+def hand_library() -> liberty.Library:
+    """A small library with one flop, every kind of flop entry in it."""
+    slews, loads, cs = [0.05, 0.5], [0.001, 0.05], [0.05, 0.3, 1.0]
+    lib = liberty.Library("hand", "tt", 1.0, 25.0, 3.3, slews, loads, 0.5, 0.1, 0.9, 2.5,
+                          comment="hand", constraint_slews=cs)
+    c = liberty.Cell("FLOP010", 10.0, [("VPWR", "primary_power"), ("VGND", "primary_ground")],
+                     leakage=[("!D&!CK&!Q", 0.01), ("D&CK&Q", 0.03)], cell_leakage_power=0.02,
+                     ff=liberty.FF("IQ", "IQN", "CK", "D"))
+    ck = liberty.Pin("CK", "input", capacitance=0.0025, rise_capacitance=0.0024,
+                     fall_capacitance=0.0025, clock=True, min_pulse_width_high=0.15,
+                     min_pulse_width_low=0.2)
+    for when, base in (("!D&!Q", 0.03), ("D&Q", 0.04)):
+        ck.internal_power.append(liberty.Power(None, when=when, tables={
+            "rise_power": _tab(slews, [], [[base, base + 0.01]]),
+            "fall_power": _tab(slews, [], [[base + 0.02, base + 0.03]])}))
+    d = liberty.Pin("D", "input", capacitance=0.007, rise_capacitance=0.007, fall_capacitance=0.0069)
+    d.internal_power.append(liberty.Power(None, tables={
+        "rise_power": _tab(slews, [], [[-0.014, 0.04]]), "fall_power": _tab(slews, [], [[0.04, 0.09]])}))
+    for kind, v in (("setup_rising", 0.1), ("hold_rising", -0.05)):
+        d.timing.append(liberty.Timing("CK", None, kind, tables={
+            "rise_constraint": _tab(cs, cs, [[v, v + 0.01, v + 0.02], [v + 0.03, v + 0.04, v + 0.05],
+                                             [v + 0.06, v + 0.07, v + 0.08]]),
+            "fall_constraint": _tab(cs, cs, [[v + 0.2, v + 0.21, v + 0.22], [v + 0.23, v + 0.24, v + 0.25],
+                                             [v + 0.26, v + 0.27, v + 0.28]])}))
+    q = liberty.Pin("Q", "output", function="IQ", max_capacitance=0.05, max_transition=2.5)
+    q.timing.append(liberty.Timing("CK", "non_unate", "rising_edge", tables={
+        k: _tab(slews, loads, [[0.3, 0.6], [0.4, 0.7]]) for k in liberty.TIMING_TABLES}))
+    q.internal_power.append(liberty.Power("CK", tables={
+        k: _tab(slews, loads, [[0.1, 0.11], [0.12, 0.13]]) for k in liberty.POWER_TABLES}))
+    c.pins = [d, ck, q]
+    lib.cells.append(c)
+    return lib
+
+
+def test_flop_liberty_round_trip():
+    """Every flop entry written is read back as written, and the bytes are the same twice."""
+    lib = hand_library()
+    text = liberty.dumps(lib)
+    assert text == liberty.dumps(hand_library())
+    got = liberty.loads(text)
+    c = got["cells"]["FLOP010"]
+    assert c["ff"] == {"variables": ["IQ", "IQN"], "clocked_on": "CK", "next_state": "D"}
+    ck, d, q = c["pins"]["CK"], c["pins"]["D"], c["pins"]["Q"]
+    assert ck["clock"] == "true" and "clock" not in d
+    assert (ck["min_pulse_width_high"], ck["min_pulse_width_low"]) == (0.15, 0.2)
+    assert [p["when"] for p in ck["internal_power"]] == ["!D&!Q", "D&Q"]
+    assert all("related_pin" not in p for p in ck["internal_power"] + d["internal_power"])
+    rp = ck["internal_power"][1]["fall_power"]
+    assert rp["index_1"] == [0.05, 0.5] and rp["index_2"] == [] and rp["values"] == [[0.06, 0.07]]
+    assert rp["template"] == "pwr_in_2" and got["templates"]["pwr_in_2"] == {"index_1": [0.05, 0.5]}
+    setup, hold = d["timing"]
+    assert (setup["timing_type"], hold["timing_type"]) == ("setup_rising", "hold_rising")
+    assert "timing_sense" not in setup and setup["related_pin"] == "CK"
+    rc = setup["rise_constraint"]
+    assert rc["template"] == "cons_3x3" and rc["index_1"] == rc["index_2"] == [0.05, 0.3, 1.0]
+    assert rc["values"][1][2] == pytest.approx(0.15) and hold["fall_constraint"]["values"][0][0] == 0.15
+    assert q["timing"][0]["timing_type"] == "rising_edge" and q["timing"][0]["timing_sense"] == "non_unate"
+    assert [x["when"] for x in c["leakage"]] == ["!D&!CK&!Q", "D&CK&Q"]
+    assert re.search(r'lu_table_template \("cons_3x3"\) \{\s*variable_1 : "constrained_pin_transition";'
+                     r'\s*variable_2 : "related_pin_transition";', text)
+    assert liberty.compare(got, liberty.loads(text), REL, ABS) == []
+
+
+@pytest.mark.parametrize("damage,needle", [
+    ("constraint axis", "rise_constraint: index_1 (0.05, 0.3, 2)"),
+    ("1-D power of two rows", "rise_power: values are rows of [2, 2] numbers"),
+    ("1-D power with loads", "rise_power: index_2 (0.001, 0.05) is not"),
+])
+def test_flop_liberty_axes_refused(damage, needle):
+    """A constraint table off the constraint slews, an input pin's power table of two rows or
+    with a load axis: the writer refuses, naming cell, pin, group and table."""
+    lib = hand_library()
+    d, ck = lib.cells[0].pins[0], lib.cells[0].pins[1]
+    if damage == "constraint axis":
+        d.timing[0].tables["rise_constraint"].index_1[2] = 2.0
+    elif damage == "1-D power of two rows":
+        ck.internal_power[0].tables["rise_power"].values = [[0.1, 0.2], [0.1, 0.2]]
+    else:
+        ck.internal_power[0].tables["rise_power"].index_2 = [0.001, 0.05]
+    with pytest.raises(ValueError, match="^cell FLOP010 pin (D|CK) .*" + re.escape(needle)):
+        liberty.dumps(lib)
+
+
+# One figure moved just past / just inside the tolerance: fixed amounts.
+PAST_PS, INSIDE_PS = 0.6e-3, 0.4e-3          # ns, about liberty_abs = 0.5 ps
+PAST_REL, INSIDE_REL = 0.011, 0.009          # about liberty_rel = 1 %
+
+
+def _constraint(lib: dict, cell: str, pick: str):
+    """(table, i, j) of a constraint entry: the largest ('large') or the one nearest zero."""
+    entries = [(t[k], i, j) for p in lib["cells"][cell]["pins"].values() for t in p["timing"]
+               for k in liberty.CONSTRAINT_TABLES if k in t
+               for i, r in enumerate(t[k]["values"]) for j, _ in enumerate(r)]
+    key = (lambda e: -abs(e[0]["values"][e[1]][e[2]])) if pick == "large" else \
+        (lambda e: abs(e[0]["values"][e[1]][e[2]]))
+    return min(entries, key=key)
+
+
+def compare_twin(ref: dict, cell: str, change: str) -> list[str]:
+    """A copy of `ref` with one flop entry changed, compared with `ref`."""
+    lib = copy.deepcopy(ref)
+    c = lib["cells"][cell]
+    ck = next(p for p in c["pins"].values() if p.get("clock") == "true")
+    kind, _, amount = change.partition(" ")
+    if kind in ("abs", "rel", "halved"):
+        tab, i, j = _constraint(lib, cell, "small" if kind == "abs" else "large")
+        v = tab["values"][i][j]
+        if kind == "abs":
+            # an entry small enough that 0.5 ps is more than 1 % of it, set in both copies
+            small = ABS / REL / 2
+            rtab, _, _ = _constraint(ref, cell, "small")
+            rtab["values"][i][j] = small
+            tab["values"][i][j] = small + {"+past": PAST_PS, "-past": -PAST_PS,
+                                          "+inside": INSIDE_PS, "-inside": -INSIDE_PS}[amount]
+        elif kind == "rel":
+            f = {"+past": PAST_REL, "-past": -PAST_REL, "+inside": INSIDE_REL, "-inside": -INSIDE_REL}[amount]
+            assert abs(f * v) > ABS            # the relative tolerance is the one that binds
+            tab["values"][i][j] = v * (1 + f)
+        else:
+            tab["values"][i][j] = v / 2
+    elif kind == "mpw":
+        # a pulse width of 0.15 ns and more: 1 % of it is more than 0.5 ps, the relative
+        # tolerance binds
+        assert ck["min_pulse_width_low"] * INSIDE_REL > ABS
+        ck["min_pulse_width_low"] *= 1 + {"+past": PAST_REL, "+inside": INSIDE_REL}[amount]
+    elif kind == "next_state":
+        c["ff"]["next_state"] = "(D&E)|(IQ&E)"
+    elif kind == "clock":
+        del ck["clock"]
+    elif kind == "when":
+        ck["internal_power"][0]["when"] += "&X"
+    elif kind == "ck_power":
+        t = ck["internal_power"][0]["rise_power"]
+        t["values"][0][0] *= 1 + PAST_REL
+    elif kind == "setup_hold":
+        d = next(p for p in c["pins"].values() if any(t.get("timing_type", "").startswith("setup")
+                                                      for t in p["timing"]))
+        for t in d["timing"]:
+            t["timing_type"] = {"setup_rising": "hold_rising", "hold_rising": "setup_rising"}.get(
+                t["timing_type"], t["timing_type"])
+    elif kind == "rise_fall":
+        d = next(p for p in c["pins"].values() if any("rise_constraint" in t for t in p["timing"]))
+        t = next(t for t in d["timing"] if "rise_constraint" in t)
+        t["rise_constraint"], t["fall_constraint"] = t["fall_constraint"], t["rise_constraint"]
+    elif kind == "leakage_when":
+        c["leakage"][0]["when"] = c["leakage"][0]["when"].replace("!", "", 1)
+    return liberty.compare(lib, ref, REL, ABS)
+
+
+TWINS = [("abs +past", True), ("abs -past", True), ("abs +inside", False), ("abs -inside", False),
+         ("rel +past", True), ("rel -past", True), ("rel +inside", False), ("rel -inside", False),
+         ("mpw +past", True), ("mpw +inside", False), ("halved", True), ("next_state", True),
+         ("clock", True), ("when", True), ("ck_power", True), ("setup_hold", True),
+         ("rise_fall", True), ("leakage_when", True)]
+
+
+@pytest.mark.parametrize("change,fails", TWINS)
+def test_compare_flop_twins_by_hand(change, fails):
+    ref = liberty.loads(liberty.dumps(hand_library()))
+    ref["cells"]["FLOP010"]["ff"]["next_state"] = "(D&E)|(IQ&!E)"
+    assert bool(compare_twin(ref, "FLOP010", change)) is fails
+
+
+# ------------------------------------------------------------------ what the Logic says
+
+SDFFR_LOGIC = """\
+INPUT D
+INPUT SI
+INPUT SE
+INPUT RN
+CLOCK CK rising
+STATE IQ = (D&!SE)|(SI&SE)
+CLEAR !RN
+OUTPUT Q = IQ
+ARC CK Q rising_edge
+ARC RN Q clear
+SETUPHOLD D CK
+SETUPHOLD SI CK
+SETUPHOLD SE CK
+RECREM RN CK
+PULSE CK HIGH LOW
+"""
+
+
+def logic_stub(logic_lines: str, name: str):
+    """A stub description (one PMOS, one NMOS, a PIN per signal) around `logic_lines`."""
+    pins = [ln.split()[1] for ln in logic_lines.splitlines()
+            if ln.split() and ln.split()[0] in ("INPUT", "OUTPUT", "CLOCK")]
+    head = [ln for ln in STUB.read_text().splitlines()
+            if not ln.startswith(("PIN", "INPUT", "OUTPUT", "CLOCK", "STATE", "ARC", "SETUPHOLD",
+                                  "PULSE", "@END", "#"))]
+    text = "\n".join(head + [f"PIN {p} 1.50C,3.50C 1.50C,6.50C" for p in pins]) + "\n" + \
+        logic_lines + "@END\n"
+    return stub_logic(text.replace("@BEGIN EDFF", f"@BEGIN {name[:-3]}"), name)
+
+
+def test_flop_states_come_from_next_state():
+    """The side states of every check, the preamble's levels and the Q-still states follow the
+    Logic's next_state: EDFF (D: E=1; E: D on either side of the stored bit, the passing E
+    edge moving Q where it can) and an SDFFR (D: SE=0, SI: SE=1, SE: D and SI apart, RN off),
+    and the same with every pin renamed."""
+    f = seq.FlopLogic(stub_logic())
+    assert f.pre == {0: {"D": 0, "E": 1}, 1: {"D": 1, "E": 1}}
+    assert [(dict(c.env), c.q0, c.expect) for c in f.check_cases("D", "setup", 0, 1)] == [({"E": 1}, 0, 1)]
+    assert [(dict(c.env), c.q0, c.expect) for c in f.check_cases("D", "hold", 0, 1)] == [({"E": 1}, 1, 0)]
+    assert [(dict(c.env), c.q0) for c in f.check_cases("E", "setup", 0, 1)] == [({"D": 0}, 1), ({"D": 1}, 0)]
+    # E falling before the clock keeps the bit: no case moves Q, both keep it
+    still = f.check_cases("E", "setup", 1, 0)
+    assert [c.toggles for c in still] == [False, False] and [c.expect for c in still] == [1, 0]
+    assert len(f.still_states()) == 6 and f.when({"D": 1, "E": 0, "IQ": 1}) == "D&!E&Q"
+    r = seq.FlopLogic(logic_stub(SDFFR_LOGIC, "SDFFR010"))
+    assert r.sync == ["D", "SI", "SE"] and r.asyncs == ["RN"] and r.idle == {"RN": 1}
+    assert {dict(c.env)["SE"] for c in r.check_cases("D", "setup", 0, 1)} == {0}
+    assert {dict(c.env)["SE"] for c in r.check_cases("SI", "setup", 0, 1)} == {1}
+    assert all(dict(c.env)["D"] != dict(c.env)["SI"] for c in r.check_cases("SE", "hold", 1, 0))
+    assert all(dict(c.env)["RN"] == 1 for c in r.check_cases("D", "hold", 1, 0))
+    # renamed: D->X, E->W, CK->C, Q->Z, IQ->S: the same cases under the new names
+    ren = (STUB.read_text().replace("PIN D ", "PIN X ").replace("PIN E ", "PIN W ")
+           .replace("PIN CK ", "PIN C ").replace("PIN Q ", "PIN Z ").replace("INPUT D", "INPUT X")
+           .replace("INPUT E", "INPUT W").replace("CLOCK CK", "CLOCK C")
+           .replace("STATE IQ = (D&E)|(IQ&!E)", "STATE S = (X&W)|(S&!W)")
+           .replace("OUTPUT Q = IQ", "OUTPUT Z = S").replace("ARC CK Q", "ARC C Z")
+           .replace("SETUPHOLD D CK", "SETUPHOLD X C").replace("SETUPHOLD E CK", "SETUPHOLD W C")
+           .replace("PULSE CK", "PULSE C"))
+    g = seq.FlopLogic(stub_logic(ren))
+    assert [(dict(c.env), c.q0) for c in g.check_cases("W", "setup", 0, 1)] == [({"X": 0}, 1), ({"X": 1}, 0)]
+    assert g.when({"X": 1, "W": 0, "S": 1}) == "X&!W&Z"
+
+
+# ------------------------------------------------------------------ the criterion and the search
+
+VDD, TH = 3.3, 0.5
+PUSH, GLITCH = float(CH["constraint_pushout"]), float(CH["constraint_glitch"])
+
+
+def ramp_wave(t_cross: float, rising: bool, ramp: float = 0.1e-9, tend: float = 3e-9):
+    """Q as a linear ramp crossing vdd/2 at t_cross."""
+    t = [i * 1e-12 for i in range(int(tend / 1e-12) + 1)]
+    a = t_cross - ramp / 2
+    v = [min(1.0, max(0.0, (x - a) / ramp)) * VDD for x in t]
+    return t, (v if rising else [VDD - x for x in v])
+
+
+@pytest.mark.parametrize("late_ps,passes", [(-1, True), (1, False)])
+def test_criterion_pushout_twins(late_ps, passes):
+    """Q crossing 1 ps inside / past (1 + constraint_pushout) x its settled CK->Q."""
+    tc, d_ref = 1e-9, 0.4e-9
+    for rising in (True, False):
+        t, v = ramp_wave(tc + (1 + PUSH) * d_ref + late_ps * 1e-12, rising)
+        assert seq.passes_criterion(t, v, tc, d_ref, int(rising), True, VDD, TH, PUSH, GLITCH) is passes
+
+
+@pytest.mark.parametrize("mv,passes", [(-1, True), (1, False)])
+def test_criterion_glitch_twins(mv, passes):
+    """A Q that must stay still, moved 1 mV inside / past constraint_glitch * vdd."""
+    tc = 1e-9
+    t = [i * 1e-12 for i in range(3001)]
+    for level in (0, 1):
+        bump = GLITCH * VDD + mv * 1e-3
+        v = [(level * VDD + (bump if level == 0 else -bump) * (1.5e-9 <= x <= 1.6e-9)) for x in t]
+        assert seq.passes_criterion(t, v, tc, 0.4e-9, level, False, VDD, TH, PUSH, GLITCH) is passes
+
+
+def test_criterion_wrong_or_returning_value_fails():
+    """A Q that never moves, or moves in time and comes back, fails; the same edge passes."""
+    tc, d_ref = 1e-9, 0.4e-9
+    t, v = ramp_wave(tc + d_ref, True)
+    assert seq.passes_criterion(t, v, tc, d_ref, 1, True, VDD, TH, PUSH, GLITCH)
+    assert not seq.passes_criterion(t, [0.0] * len(t), tc, d_ref, 1, True, VDD, TH, PUSH, GLITCH)
+    back = [x if tt < 2e-9 else 0.0 for tt, x in zip(t, v)]
+    assert not seq.passes_criterion(t, back, tc, d_ref, 1, True, VDD, TH, PUSH, GLITCH)
+    assert not seq.passes_criterion(t, v, tc, d_ref, 0, True, VDD, TH, PUSH, GLITCH)
+
+
+def test_search_finds_the_boundary_within_its_steps():
+    """From any seed the search ends at the passing end, at most constraint_resolution above the
+    boundary, in at most 1 + 2 x constraint_steps trials; with no boundary in reach, it says so."""
+    steps, res = int(CH["constraint_steps"]), float(CH["constraint_resolution"]) * 1e-9
+    for boundary in (-0.31e-9, 0.0, 0.0123e-9, 0.9e-9):
+        for seed in (-1e-9, 0.0, boundary, 2e-9):
+            calls = []
+
+            def passes(x):
+                calls.append(x)
+                return x >= boundary
+            got = seq.search(passes, seed, seq.NEXT_BRACKET, steps, res)
+            assert boundary <= got <= boundary + res, (boundary, seed, got)
+            assert len(calls) <= 1 + 2 * steps
+    with pytest.raises(char.CharError, match="no boundary within 3 doublings"):
+        seq.search(lambda x: x >= 1e-6, 0.0, 1e-11, 3, res, what="far")
+    # a lower limit the boundary lies below: the limit itself passes and is returned
+    assert seq.search(lambda x: x >= -1e-9, 0.5e-9, 1e-10, steps, res, lo_limit=0.2e-9) == 0.2e-9
+
+
+# ------------------------------------------------------------------ the flops, characterized
+
+@dataclass
+class FlopViews:
+    committed: dict[str, Path]     # corner -> Liberty holding the flops as committed
+    fresh: dict[str, Path]         # ... as characterized in this session
+    cells: list[str]
+    logic: dict
+    source: str                    # "views" or "hand CDL"
+
+
+@pytest.fixture(scope="session")
+def flops(request, tmp_path_factory) -> FlopViews:
+    defs = char.cell_defs()
+    cells = [c for c, d in defs.items() if d.kind == "seq"]
+    if cells:
+        fresh = request.getfixturevalue("fresh")
+        return FlopViews({c: committed_lib(c) for c in CORNERS}, dict(fresh.libs), cells,
+                         {c: defs[c] for c in cells}, "views")
+    # no flop in the width map yet: EDFF010 from its hand CDL (see the module docstring)
+    out = tmp_path_factory.mktemp("flops")
+    lg = stub_logic()
+    job = char.Job(lg.name, str((ROOT / "views" / "cdl" / f"{lg.name}.cdl").resolve()), lg.name, lg)
+    res = char.run_corners(CORNERS, [job], out / "run")
+    caps = char.max_capacitances(res, {lg.name: lg})
+    libs = {}
+    for r in res:
+        c = r.cells[0]
+        print(f"\n{lg.name} {r.corner}: {c.seconds:.1f} s, {c.runs} runs (models {r.load_seconds:.1f} s)")
+        lib = char.to_liberty(r.corner, r.cells, {lg.name: 28 * float(S["frame"]["site"]["width"])},
+                              "hand CDL (EDFF010 before its layout)", caps, {lg.name: lg})
+        libs[r.corner] = liberty.write(lib, out / f"{LIBNAME}__{r.corner}.lib")
+    return FlopViews(libs, libs, [lg.name], {lg.name: lg}, "hand CDL")
+
+
+@pytest.mark.sequential
+@pytest.mark.parametrize("corner", CORNERS)
+def test_committed_flop_liberty_matches_fresh(flops, corner):
+    bad = liberty.compare(flops_of(liberty.read(flops.committed[corner])),
+                          flops_of(liberty.read(flops.fresh[corner])), REL, ABS)
+    assert set(flops_of(liberty.read(flops.committed[corner]))["cells"]) == set(flops.cells)
+    assert bad == [], "\n".join(bad[:40])
+
+
+@pytest.mark.sequential
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("change,fails", TWINS)
+def test_compare_flop_twins(flops, corner, change, fails):
+    """Each kind of flop entry of the fresh Liberty moved just past (inside) its tolerance, or
+    damaged: the comparison that passes the committed file fails (passes) the copy."""
+    ref = liberty.read(flops.fresh[corner])
+    for cell in flops.cells:
+        assert bool(compare_twin(ref, cell, change)) is fails, (cell, change)
+
+
+def criterion_diffs(comment: str) -> list[str]:
+    """The constraint criterion the Liberty header states, against spec.yaml's values."""
+    want = {r"CK->Q is at most ([\d.]+) % over its settled value": 100 * float(CH["constraint_pushout"]),
+            r"Q moves at most ([\d.]+) % of vdd": 100 * float(CH["constraint_glitch"]),
+            r"searched to ([\d.]+) ps": 1000 * float(CH["constraint_resolution"]),
+            r"at most (\d+) bracket doublings and as many halvings": int(CH["constraint_steps"]),
+            r"at the figure load ([\d.]+) pF": float(CH["figure_load"])}
+    bad = []
+    for pat, v in want.items():
+        m = re.search(pat, comment or "")
+        if not m or abs(float(m.group(1)) - v) > 1e-9:
+            bad.append(f"{pat}: {m and m.group(1)} vs spec {v}")
+    return bad
+
+
+@pytest.mark.sequential
+@pytest.mark.parametrize("corner", CORNERS)
+def test_flop_header_states_the_criterion(flops, corner):
+    """The header states the criterion with the spec's pushout, glitch, resolution, step count
+    and load; the constraint template's axes are the spec's constraint slews; a header with
+    the pushout at 11 % or the steps at 13 is caught."""
+    lib = liberty.read(flops.committed[corner])
+    assert criterion_diffs(lib["attrs"]["comment"]) == []
+    cslews = [float(x) for x in CH["constraint_slews"]]
+    n = len(cslews)
+    assert lib["templates"][f"cons_{n}x{n}"] == {"index_1": cslews, "index_2": cslews}
+    for pat, new in ((r"(CK->Q is at most )[\d.]+", r"\g<1>11"), (r"(at most )\d+( bracket)", r"\g<1>13\2")):
+        assert criterion_diffs(re.sub(pat, new, lib["attrs"]["comment"]))
+
+
+def logic_diffs(lib: dict, cell: str, lg) -> list[str]:
+    """What the Liberty says of a flop against what its description says: the ff group, the
+    clock pin, a setup and a hold check with rise and fall tables of at least 3 x 3 per
+    SETUPHOLD pin, the pulse widths, the edge arc, leakage per state and the clock's power in
+    each Q-still state."""
+    bad = []
+    c = lib["cells"].get(cell)
+    if c is None:
+        return [f"{cell}: not in the Liberty"]
+    ff = c.get("ff") or {}
+    want = {"variables": [lg.seq.state, lg.seq.state_n], "clocked_on": lg.seq.clocked_on,
+            "next_state": lg.seq.next_state}
+    for k in ("clear", "preset"):
+        if getattr(lg.seq, k):
+            want[k] = getattr(lg.seq, k)
+    if ff != want:
+        bad.append(f"{cell} ff {ff} vs description {want}")
+    pins = c["pins"]
+    if [p for p, x in pins.items() if x.get("clock") == "true"] != [lg.clock]:
+        bad.append(f"{cell}: clock pins {[p for p, x in pins.items() if x.get('clock') == 'true']}")
+    for pin, level in lg.pulses:
+        if not isinstance(pins.get(pin, {}).get(f"min_pulse_width_{level}"), float):
+            bad.append(f"{cell}/{pin}: no min_pulse_width_{level}")
+    n = len(CH["constraint_slews"])
+    for pin, rel, check in lg.checks:
+        kinds = {"SETUPHOLD": ("setup", "hold"), "RECREM": ("recovery", "removal")}[check]
+        for k in kinds:
+            t = [x for x in pins.get(pin, {}).get("timing", []) if x.get("timing_type") == f"{k}_{lg.edge}"]
+            if len(t) != 1 or t[0].get("related_pin") != rel:
+                bad.append(f"{cell}/{pin}: {len(t)} {k}_{lg.edge} checks against {rel}")
+                continue
+            for tab in liberty.CONSTRAINT_TABLES:
+                v = t[0].get(tab, {}).get("values", [])
+                if n < 3 or [len(r) for r in v] != [n] * n:
+                    bad.append(f"{cell}/{pin} {k} {tab}: {[len(r) for r in v]}, not {n} x {n} >= 3 x 3")
+    for rel, out, ttype, sense in lg.timing:
+        t = [x for x in pins.get(out, {}).get("timing", []) if x.get("related_pin") == rel]
+        if [(x.get("timing_type"), x.get("timing_sense")) for x in t] != [(ttype, sense)]:
+            bad.append(f"{cell}/{out}: arcs from {rel} {[(x.get('timing_type'), x.get('timing_sense')) for x in t]}")
+    f = seq.FlopLogic(lg)
+    states = 2 ** (len(lg.inputs) + 1)
+    if len(c["leakage"]) != states or len({x["when"] for x in c["leakage"]}) != states:
+        bad.append(f"{cell}: {len(c['leakage'])} leakage states, not {states}")
+    whens = [x.get("when") for x in pins.get(lg.clock, {}).get("internal_power", [])]
+    if whens != [f.when({**env, lg.seq.state: q}) for env, q in f.still_states()]:
+        bad.append(f"{cell}/{lg.clock}: internal power when {whens}")
+    return bad
+
+
+@pytest.mark.sequential
+@pytest.mark.parametrize("corner", CORNERS)
+def test_flop_liberty_says_what_the_description_says(flops, corner):
+    lib = liberty.read(flops.committed[corner])
+    for cell in flops.cells:
+        assert logic_diffs(lib, cell, flops.logic[cell]) == [], cell
+
+
+@pytest.mark.sequential
+def test_flop_liberty_logic_twins(flops):
+    """A wrong next_state, a hold check dropped, a pulse width dropped, a leakage state dropped,
+    the clock's power of one state dropped: each is found."""
+    lib = liberty.read(flops.committed[CORNERS[0]])
+    for cell in flops.cells:
+        lg = flops.logic[cell]
+        for damage in ("next_state", "hold", "mpw", "leakage", "ck_power"):
+            t = copy.deepcopy(lib)
+            c = t["cells"][cell]
+            if damage == "next_state":
+                c["ff"]["next_state"] = c["ff"]["next_state"].replace("!", "", 1)
+            elif damage == "hold":
+                p = c["pins"][lg.checks[0][0]]
+                p["timing"] = [x for x in p["timing"] if not x["timing_type"].startswith("hold")]
+            elif damage == "mpw":
+                del c["pins"][lg.clock][f"min_pulse_width_{lg.pulses[0][1]}"]
+            elif damage == "leakage":
+                c["leakage"].pop()
+            else:
+                c["pins"][lg.clock]["internal_power"].pop()
+            assert logic_diffs(t, cell, lg), (cell, damage)
+
+
+# ------------------------------------------------------------------ OpenSTA
+
+def sta(script: str, run_dir: Path) -> str:
+    (run_dir / "t.tcl").write_text(script + "\nputs KISYM_STA_DONE\nexit\n")
+    p = subprocess.run(["sta", "-no_init", "-exit", str(run_dir / "t.tcl")], cwd=run_dir,
+                       capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    out = p.stdout + p.stderr
+    assert p.returncode == 0 and "KISYM_STA_DONE" in out, out
+    assert not re.search(r"^\s*(Error|Warning)\b", out, re.M), out
+    return out
+
+
+def flop_checks(lib_path: Path, cell: str, lg, run_dir: Path) -> dict[str, float]:
+    """OpenSTA on a one-flop netlist, data and clock at the first constraint slew: the
+    library setup and hold time of the first SETUPHOLD pin, and the clock's required pulse
+    widths, as it reports them (4 digits)."""
+    pin = next(p for p, _, k in lg.checks if k == "SETUPHOLD")
+    ports = [p for p in lg.inputs] + [o for o, _ in lg.outputs]
+    (run_dir / "net.v").write_text(
+        f"module top ({', '.join(p.lower() for p in ports)});\n"
+        f"  input {', '.join(p.lower() for p in lg.inputs)};\n"
+        f"  output {', '.join(o.lower() for o, _ in lg.outputs)};\n"
+        f"  {cell} u ({', '.join(f'.{p}({p.lower()})' for p in ports)});\nendmodule\n")
+    slew = float(CH["constraint_slews"][0])
+    out = sta(f"read_liberty {{{lib_path}}}\nread_verilog net.v\nlink_design top\n"
+              f"create_clock -name clk -period 10 [get_ports {lg.clock.lower()}]\n"
+              f"set_clock_transition {slew} [get_clocks clk]\n"
+              f"set_input_delay 2 -clock clk [get_ports {pin.lower()}]\n"
+              f"set_input_transition {slew} [all_inputs]\n"
+              f"report_checks -path_delay max -to u/{pin} -digits 4\n"
+              f"report_checks -path_delay min -to u/{pin} -digits 4\n"
+              f"report_check_types -min_pulse_width -verbose -digits 4\n", run_dir)
+    got = {}
+    for what, pat in (("setup", r"(-?[\d.]+)\s+[-\d.]+\s+library setup time"),
+                      ("hold", r"(-?[\d.]+)\s+[-\d.]+\s+library hold time"),
+                      ("high", r"([\d.]+)\s+required pulse width \(high\)"),
+                      ("low", r"([\d.]+)\s+required pulse width \(low\)")):
+        m = re.search(pat, out)
+        if m:
+            got[what] = float(m.group(1))
+    return got
+
+
+@pytest.mark.sequential
+@pytest.mark.parametrize("corner", CORNERS)
+def test_sta_sees_the_flop_checks(flops, corner, tmp_path):
+    """OpenSTA reads the flop's Liberty and checks setup and hold against its tables (the worse
+    of the rise and fall constraint at the first slews; the report gives -setup) and the pulse
+    widths; with the setup group removed from a copy it reports no setup time."""
+    lib = liberty.read(flops.committed[corner])
+    for cell in flops.cells:
+        lg = flops.logic[cell]
+        pin = next(p for p, _, k in lg.checks if k == "SETUPHOLD")
+        got = flop_checks(flops.committed[corner], cell, lg, tmp_path)
+        tim = {t["timing_type"]: t for t in lib["cells"][cell]["pins"][pin]["timing"]}
+        setup = max(tim[f"setup_{lg.edge}"][k]["values"][0][0] for k in liberty.CONSTRAINT_TABLES)
+        hold = max(tim[f"hold_{lg.edge}"][k]["values"][0][0] for k in liberty.CONSTRAINT_TABLES)
+        ck = lib["cells"][cell]["pins"][lg.clock]
+        assert got.get("setup") == pytest.approx(-setup, abs=6e-5), got
+        assert got.get("hold") == pytest.approx(hold, abs=6e-5), got
+        # OpenSTA reports the tighter of the two pulse checks
+        levels = [lv for lv in ("high", "low") if lv in got]
+        assert levels, got
+        for level in levels:
+            assert got[level] == pytest.approx(ck[f"min_pulse_width_{level}"], abs=6e-5), got
+        # twin: no setup group, no setup check
+        text = flops.committed[corner].read_text()
+        cut = drop_group(text, f'timing_type : "setup_{lg.edge}";')
+        (tmp_path / "cut.lib").write_text(cut)
+        assert "setup" not in flop_checks(tmp_path / "cut.lib", cell, lg, tmp_path)
+
+
+def drop_group(text: str, inside: str) -> str:
+    """Liberty text without the first group that holds the line `inside` directly."""
+    k = text.index(inside)
+    start = text.rindex("{", 0, k)
+    start = text.rindex("\n", 0, start) + 1
+    depth, i = 0, text.index("{", start)
+    while True:
+        depth += {"{": 1, "}": -1}.get(text[i], 0)
+        if depth == 0:
+            break
+        i += 1
+    return text[:start] + text[i + 2:]
+
+
+@pytest.mark.sequential
+def test_halved_constraint_in_file_is_caught(flops, tmp_path):
+    """A setup entry halved in a copy of the file: OpenSTA still reads it, the committed-vs-fresh
+    comparison does not pass it."""
+    corner = CORNERS[0]
+    text = flops.committed[corner].read_text()
+    m = re.search(r'timing_type : "setup_\w+";\s*rise_constraint \("\w+"\) \{.*?values \("(-?[0-9.]+)',
+                  text, re.S)
+    v = float(m.group(1))
+    bad = tmp_path / "halved.lib"
+    bad.write_text(text[:m.start(1)] + liberty.fmt(v / 2) + text[m.end(1):])
+    sta(f"read_liberty {{{bad}}}", tmp_path)
+    found = liberty.compare(flops_of(liberty.read(bad)), flops_of(liberty.read(flops.fresh[corner])),
+                            REL, ABS)
+    assert any("rise_constraint[0][0]" in b and "setup_" in b for b in found), found

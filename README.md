@@ -10,9 +10,9 @@ Fujimori and Onodera, *Automatic Generation of Standard Cell Library in VDSM Tec
 On a fresh machine of this kind (the EDA tools are on PATH, the kit in `$PDK_ROOT/sky130A`):
 
 - BUILD: `make` — installs the package (pip, editable), builds every cell's GDS from
-  `cells/*.sym` into `build/gds`, regenerates the views (LEF, Liberty at both corners, Verilog)
+  `cells/*.sym` into `build/gds`, regenerates the views (LEF, Liberty at every spec corner, Verilog)
   into `views/`, and places and routes the test block into `build/block` with merged-GDS DRC,
-  LVS and STA at both corners.
+  LVS and STA at the spec's corners.
 - TEST: `make test` — installs the package and its test dependencies, then runs the whole
   sign-off suite (`pytest tests`) in the stages R8 asks for: 1. the central cells (INV, CLKBUF,
   SDFFR, EDFF, TAP: spec `release.central`) and the routed block; 2. the sequential cells' Liberty
@@ -36,7 +36,9 @@ Data flows one way: symbolic source -> geometry -> views -> checks.
 | `kisym/connect.py` | nets of a cell's drawn shapes, with the gate and source/drain area on each (LEF antenna figures) |
 | `kisym/files.py` | views written to a temporary name and renamed into place, all of a set or none |
 | `kisym/lef.py` | the library LEF (with the 0.48 x 4.07 site) and the LEF-vs-GDS pin check |
-| `kisym/char.py`, `kisym/liberty.py`, `kisym/verilog.py` | NLDM characterization of the extracted netlist with parasitics, Liberty, Verilog with specify delays read from the Liberty |
+| `kisym/bench.py` | the characterization bench: one corner's ngspice deck (libngspice, models loaded once), its sources and loads, `alter`, `tran`, vectors, static currents |
+| `kisym/comb.py`, `kisym/seq.py` | combinational arcs (NLDM delay, transition, energy, pin capacitance, leakage); flops (CK->Q, setup/hold, pulse widths, clock and data pin power, leakage per stored state) |
+| `kisym/char.py`, `kisym/liberty.py`, `kisym/verilog.py` | characterization of the extracted netlist with parasitics, a worker per corner; Liberty (writer, reader, comparison); Verilog with specify delays read from the Liberty |
 | `kisym/signoff/` | one module per tool: `magic`, `klayout`, `netgen`, `ngspice`, `openroad`; each returns counts and reports |
 | `kisym/platform.py`, `kisym/block.py`, `flow/` | the project's own OpenROAD platform (tech LEF derived at build time from the kit's) and the routed test block |
 | `kisym/netlist.py` | reading SPICE netlists (subcircuit ports, bodies), for the extraction wrapper and the characterizer |
@@ -129,7 +131,8 @@ were.  With no usable kit every command says `nokit: ...` (exit 3).
 
 ## Views
 
-`views/lef/kisym.lef`, `views/lib/kisym__tt_025C_3v30.lib`, `views/lib/kisym__ss_100C_3v00.lib`,
+`views/lef/kisym.lef`, `views/lib/kisym__<corner>.lib` for each corner of `spec.yaml` (`tt_025C_3v30`,
+`ss_100C_3v00`, and `ff_n40C_3v60` for hold: the kit's hvl set has no ff corner near 3.3 V),
 `views/cdl/<CELL>.cdl` (written by hand), `views/verilog/kisym.v`.  GDS is built, never
 committed.  Corners, SDC values, derates, limits and tolerances live in `spec.yaml` only.
 
@@ -138,6 +141,26 @@ kit's 5 V (hvl) cells, looked for in this order: `$PDK_ROOT/sky130A/libs.ref/sky
 (a full kit install), `../shared/kit/sky130_fd_sc_hvl/gds` beside the project, and, for a clone,
 beside the repository it was cloned from (`git remote get-url origin`); otherwise the check says
 `nokit` and lists where it looked.
+
+## Flops: what the Liberty's constraints mean
+
+A flop (a description with `CLOCK`, `STATE`, `SETUPHOLD`, `PULSE` lines, e.g. EDFF) gets its ff
+group, CK->Q tables over clock slew x load, setup and hold tables (`rise_constraint` /
+`fall_constraint` over the data pin's slew x the clock's slew, spec `char.constraint_slews`),
+`min_pulse_width_high/low` on the clock, the clock's internal power per edge in each state that
+keeps Q still (`when`), the data pins' internal power, and leakage per state of the inputs and
+the stored bit.  The constraint criterion (spec `char.constraint_pushout` = 0.10,
+`char.constraint_glitch` = 0.10; stated again in every Liberty header): a data edge passes when the
+flop captures the value it should (setup: the new one, hold: the old one) and its CK->Q is at most
+10 % over its settled value, the same capture with the data far from the clock; where that value
+leaves Q still (E falling before the clock: the flop keeps its bit) Q may move at most 10 % of
+vdd.  The setup or hold time is the boundary between passing and failing edges, found by a
+bracketing search seeded from the neighbouring table entry and a bisection to 1 ps
+(`char.constraint_resolution`, at most `char.constraint_steps` steps each), and reported at its
+passing end.  A minimum pulse width is the shortest clock pulse after which the flop still
+captures within the same criterion.  The other inputs are set from the description's
+`next_state` so that the pin decides the captured value; where several such states exist (E: D
+above or below the stored bit), the largest constraint is kept.
 
 ## Gaps
 
