@@ -1,5 +1,5 @@
 library ("kisym__tt_025C_3v30") {
-    comment : "kisym tt_025C_3v30: process tt, 25 C, 3.3 V; characterized with ngspice on magic extraction with parasitics (rc); internal power in pJ";
+    comment : "kisym tt_025C_3v30: process tt, 25 C, 3.3 V; characterized with ngspice on magic extraction with parasitics (rc); internal power in pJ; setup, hold and min_pulse_width: a data edge (a clock pulse) passes when the flop captures the value it should and its CK->Q is at most 10 % over its settled value (data far from the clock); where that value leaves Q still, Q moves at most 10 % of vdd; the constraint is the boundary, searched to 1 ps (its passing end; at most 12 bracket doublings and as many halvings) at the figure load 0.01 pF";
     technology ("cmos");
     delay_model : "table_lookup";
     time_unit : "1ns";
