@@ -11,8 +11,9 @@ come after BASE, when the master has loaded them.  The side states come from the
 What is measured (times threshold to threshold, `char.delay_threshold`; ramps as kisym.bench):
 - CK->Q (timing_type from the Logic, e.g. rising_edge, non_unate): cell_rise/fall and
   rise/fall_transition over the clock's slew x the drive's loads, with the data set up at the
-  preamble (1.4 ns ahead and more); rise_power/fall_power: vdd * (supply charge from just before
-  the clock edge until Q has settled, less the static current and the charge into the load), pJ.
+  preamble (1.5 ns ahead and more); rise_power/fall_power: vdd * (supply charge from just before
+  the clock edge until Q has settled, less the charge into the load), pJ.  The static current is
+  not subtracted (here or below): at the transients' gmin it is under 1e-4 of every event's.
 - Constraints (SETUPHOLD: setup_<edge> and hold_<edge>): for each constrained-pin edge,
   rise_constraint / fall_constraint over the pin's slew (rows) x the clock's slew (columns), both
   from `char.constraint_slews`, at the figure load.  Criterion (`char.constraint_pushout`,
@@ -55,17 +56,21 @@ from kisym.logic import Logic, async_state, eval_function, function_vars, next_s
 # slave's loop closes well before Q settles); PRE_HOLD is past any hold time of the preamble
 # edge; SETTLE_T lets the opened master load the test's levels before anything is timed.
 T0 = 0.1e-9
-PRE_HOLD = 0.4e-9
-PRE_ACTIVE = 0.6e-9
-SETTLE_T = 0.6e-9
-QUIET_W = 0.2e-9            # the window before BASE whose mean current is the static current
+PRE_HOLD = 0.3e-9
+PRE_ACTIVE = 0.4e-9
+SETTLE_T = 1.2e-9
+# Measured on EDFF010 at ss (the slowest corner): a master opened 0.6 ns before the edge moved
+# setup and hold by up to 4 ps and the clock energy by a third against 1.2, 1.5, 3 and 5 ns,
+# which agree within the 1 ps resolution; PRE_ACTIVE from 0.3 to 1.5 ns changed nothing.
+QUIET = 1e-4                # fraction of vdd: Q this close to its rail is at rest
 LEAK_TSTOP = 1.0            # s: the leakage transient's hold; the current then within 1e-4 of DC
 LEAK_TMAX = 1e-2
 # A trial runs TAIL settled CK->Q past its deadline: long enough for a Q that crossed in time to
 # show that it stays (it would fall back through the threshold), or for a still Q to glitch.
 TAIL = 0.4
 FIRST_BRACKET = 0.1e-9      # a search's first step with no neighbouring entry to start from
-NEXT_BRACKET = 0.01e-9      # ... and from its neighbours (extrapolated: within this, mostly)
+NEXT_BRACKET = 0.01e-9      # ... from a neighbour along its row or column
+PLANE_BRACKET = 0.004e-9    # ... from three neighbours (the entry's left, upper, upper-left)
 
 
 @dataclass(frozen=True)
@@ -203,10 +208,12 @@ class Flop(FlopLogic):
         self.steps = int(ch["constraint_steps"])
         self.resolution = float(ch["constraint_resolution"]) * 1e-9
         self.cstep = float(ch["constraint_step_ps"]) * 1e-12
+        self.fstep = float(ch["seq_step_ps"]) * 1e-12
         self.r0 = b.ramp(min(b.slews))
         self.base = T0 + self.r0 + PRE_ACTIVE + self.r0 + SETTLE_T
         self._ref: dict = {}
-        self._wait: dict = {}
+        self._wait: dict = {}       # (bit, load): how long the preamble's Q needs there
+        self._tail: dict = {}       # (bit, load): how long the edge's Q needs to settle
 
     # ------------------------------------------------------------ waveforms and runs
     def _frac(self, rising: bool) -> float:
@@ -219,7 +226,8 @@ class Flop(FlopLogic):
         """One transient: the preamble storing q0, `levels` on the data inputs from PRE_HOLD
         after it, then data_edges [(pin, crossing time, ramp, level)] and clock_edges
         [(crossing time, ramp, level)].  keep_active leaves the clock at its active level
-        after the preamble edge.  fine: the spec's tran step (tables), else the searches'."""
+        after the preamble edge.  fine: the step of the CK->Q tables (char.seq_step_ps), else
+        the searches' (char.constraint_step_ps)."""
         b, vdd = self.b, self.b.vdd
         ta = T0 + self.r0 + PRE_HOLD
         for p in self.lg.inputs:
@@ -250,9 +258,8 @@ class Flop(FlopLogic):
             pts += [start, cur * vdd, start + r, new * vdd]
             cur = new
         self._set(self.clock, pts)
-        if fine:
-            return b.tran(self.k, tstop, pins=pins)
-        return b.tran(self.k, tstop, step=self.cstep, tmax=self.cstep, pins=pins)
+        step = self.fstep if fine else self.cstep
+        return b.tran(self.k, tstop, step=step, tmax=step, pins=pins)
 
     def _set(self, pin: str, pts: list[float]) -> None:
         times = pts[0::2]
@@ -285,10 +292,12 @@ class Flop(FlopLogic):
             b.set_load(self.k, o, load if o == self.out else b.fig[1])
         # The preamble may have moved Q (from the bit the initial operating point chose) into
         # this load: the clock edge waits until that has settled (a wait doubled until Q sits
-        # within SETTLE of its rail QUIET_W before the edge, kept for the next slews), and the
-        # run goes on until the edge's own Q transition has settled (the tail, doubled).
-        wait = self._wait.get((q0, load), 0.0)
-        tail = 1e-9 + load * 1e-12 * 2e5 / self.lg.drive
+        # within QUIET of its rail where the energy's window opens, kept for the next slews:
+        # what is left to charge then is under 1e-4 * C * vdd^2), and the run goes on until the
+        # edge's own Q transition has settled (the tail, doubled, as kisym.comb's).
+        # first guesses: the other bit's wait at this load, else 40 ns per pF
+        wait = self._wait.get((q0, load), self._wait.get((1 - q0, load), load * 1e-12 * 4e4))
+        tail = self._tail.get((q0, load), 1e-9 + load * 1e-12 * 4e4 / self.lg.drive)
         target = vdd * self.q_level(q1)
         for _ in range(2 * b.MAX_DOUBLINGS + 1):
             t0 = self.base + wait
@@ -296,8 +305,8 @@ class Flop(FlopLogic):
             res = self.run(q0, env, clock_edges=[(tc, rc, self.act)], tstop=t0 + rc + tail,
                            fine=fine, pins=(self.out, self.clock))
             t, v = res["time"], res[self.out]
-            before = _at(t, v, t0 - QUIET_W)
-            if abs(before - vdd * self.q_level(q0)) > b.SETTLE * vdd:
+            before = _at(t, v, t0)
+            if abs(before - vdd * self.q_level(q0)) > QUIET * vdd:
                 wait = max(2 * wait, 1e-9)
             elif abs(v[-1] - target) > b.SETTLE * vdd:
                 tail *= 2
@@ -308,16 +317,16 @@ class Flop(FlopLogic):
                             f"(clock slew {slew}, load {load}); {before:.4g} V before the edge, "
                             f"last {v[-1]:.4g} V")
         self._wait[q0, load] = wait
+        self._tail[q0, load] = tail
         b.set_load(self.k, self.out, b.fig[1])
         tout = crossings(t, v, b.th * vdd, rising_out)
         tlo = crossings(t, v, b.lo * vdd, rising_out)
         thi = crossings(t, v, b.hi * vdd, rising_out)
         if not (tout and tlo and thi):
             raise CharError(f"{self.lg.name} {b.c['name']}: {self.out} did not cross its thresholds")
-        q_static = _mean(t, res["idd"], t0 - QUIET_W, t0) * (t[-1] - t0)
-        q_dd = integral(t, res["idd"], t0)
+        q_dd = -integral(t, res["idd"], t0)
         q_load = max(0.0, load * 1e-12 * (v[-1] - _at(t, v, t0)))
-        energy = vdd * (-(q_dd - q_static) - q_load)
+        energy = vdd * (q_dd - q_load)
         q_in = abs(integral(t, res[f"i:{self.clock}"], t0))
         return {"delay": (tout[-1] - tc) * 1e9, "trans": abs(thi[-1] - tlo[-1]) * 1e9,
                 "energy": energy * 1e12, "cin": q_in / vdd * 1e12}
@@ -351,23 +360,30 @@ class Flop(FlopLogic):
         if key not in self._ref:
             q1 = self.ns(value_env, case.q0)
             tc = self.base + self._frac(self.act == 1) * rc
-            res = self.run(case.q0, value_env, clock_edges=[(tc, rc, self.act)],
-                           tstop=tc + rc + 3e-9, pins=(self.out,))
+            tail = 1e-9
+            for _ in range(self.b.MAX_DOUBLINGS + 1):
+                res = self.run(case.q0, value_env, clock_edges=[(tc, rc, self.act)],
+                               tstop=tc + rc + tail, pins=(self.out,))
+                v = res[self.out][-1] / self.b.vdd
+                if abs(v - self.q_level(q1)) <= 0.1:
+                    break
+                tail *= 2
             self._state_ok(res, case.q0, self.base, "the settled CK->Q's preamble")
             self._state_ok(res, q1, res["time"][-1], "the settled CK->Q")
             tq = crossings(res["time"], res[self.out], self.b.th * self.b.vdd, self.q_level(q1) == 1)
             self._ref[key] = tq[-1] - tc
         return self._ref[key]
 
-    def verdict(self, res: dict, case: Case, tc: float, d_ref: float) -> bool:
-        """Whether the transient `res` with the capturing clock crossing at tc passes."""
-        return passes_criterion(res["time"], res[self.out], tc, d_ref, self.q_level(case.expect),
+    def verdict(self, res: dict, case: Case, tc: float, d_ref: float) -> float:
+        """The criterion's margin of the transient `res` with the capturing clock crossing at
+        tc (it passes when <= 0)."""
+        return criterion_margin(res["time"], res[self.out], tc, d_ref, self.q_level(case.expect),
                                 case.toggles, self.b.vdd, self.b.th, self.pushout, self.glitch)
 
     def constraint_trial(self, pin: str, kind: str, p0: int, p1: int, case: Case, rd: float,
-                         rc: float, x: float) -> bool:
-        """Does the edge p0->p1 of `pin` (ramp rd) at x (s: setup, before the clock crossing;
-        hold, after it) pass against a clock edge of ramp rc?"""
+                         rc: float, x: float) -> float:
+        """The criterion's margin of the edge p0->p1 of `pin` (ramp rd) at x (s: setup, before
+        the clock crossing; hold, after it) against a clock edge of ramp rc (<= 0: it passes)."""
         env = dict(case.env)
         fd, fc = self._frac(p1 > p0), self._frac(self.act == 1)
         lead = x if kind == "setup" else -x            # how far the data edge leads the clock
@@ -409,9 +425,9 @@ class Flop(FlopLogic):
 
                     def passes(x, case=case):
                         return self.constraint_trial(pin, kind, p0, p1, case, rd, rc, x)
-                    if worst is not None and passes(worst):
+                    if worst is not None and passes(worst) <= 0:
                         continue
-                    seed = _seed(vals[c], i, j)
+                    seed, first = _seed(vals[c], i, j)
                     if seed is None:
                         seed = worst if worst is not None else (tab[i][j - 1] if j else
                                                                  tab[i - 1][0] if i else None)
@@ -420,7 +436,7 @@ class Flop(FlopLogic):
                     if seed is None:
                         v = self.boundary(passes, 0.0, FIRST_BRACKET, what=what)
                     else:
-                        v = self.boundary(passes, seed, NEXT_BRACKET, what=what)
+                        v = self.boundary(passes, seed, first or NEXT_BRACKET, what=what)
                     vals[c][i][j] = v
                     worst = v if worst is None else max(worst, v)
                 tab[i][j] = worst
@@ -443,7 +459,7 @@ class Flop(FlopLogic):
         return out
 
     # ------------------------------------------------------------ pulse widths
-    def pulse_trial(self, level: str, rc: float, w: float) -> bool:
+    def pulse_trial(self, level: str, rc: float, w: float) -> float:
         """A clock pulse of width w (s, threshold to threshold) at `level` (high|low): does the
         flop still capture within the criterion?  The pulse at the active level follows the
         capturing edge (the slave must latch); the one at the inactive level precedes it
@@ -487,7 +503,7 @@ class Flop(FlopLogic):
         b, vdd = self.b, self.b.vdd
         rc = b.ramp(slew)
         t1 = self.base + self._frac(self.act == 1) * rc
-        gap = rc + 1.0e-9                   # each edge's window: its ramp and 1 ns to settle
+        gap = rc + SETTLE_T                 # each edge's window: its ramp and the settling
         t2 = t1 + gap
         tstop = self.base + 2 * gap
         # at the searches' step: these energies agree with the 2 ps step's within 0.3 %
@@ -496,10 +512,9 @@ class Flop(FlopLogic):
         t = res["time"]
         self._state_ok(res, q, self.base, "clock power, preamble")
         self._state_ok(res, q, t[-1], "clock power, Q still")
-        i_s = _mean(t, res["idd"], self.base - QUIET_W, self.base)
         out = {}
         for name, a, z in (("active", self.base, self.base + gap), ("inactive", self.base + gap, tstop)):
-            q_dd = -(integral(t, res["idd"], a, z) - i_s * (z - a))
+            q_dd = -integral(t, res["idd"], a, z)
             q_in = abs(integral(t, res[f"i:{self.clock}"], a, z))
             out[name] = {"energy": vdd * q_dd * 1e12, "cin": q_in / vdd * 1e12}
         return out
@@ -541,7 +556,7 @@ class Flop(FlopLogic):
         if env is None:
             raise CharError(f"{self.lg.name}: {pin} never decides the next state")
         rd = b.ramp(slew)
-        gap = rd + 1.0e-9
+        gap = rd + SETTLE_T
         t1 = self.base + self._frac(True) * rd
         t2 = self.base + gap + self._frac(False) * rd
         tstop = self.base + 2 * gap
@@ -549,10 +564,9 @@ class Flop(FlopLogic):
                        tstop=tstop, pins=(pin, self.out))
         t = res["time"]
         self._state_ok(res, q, t[-1], f"{pin} power, Q still")
-        i_s = _mean(t, res["idd"], self.base - QUIET_W, self.base)
         out = {}
         for name, a, z in (("rise", self.base, self.base + gap), ("fall", self.base + gap, tstop)):
-            q_dd = -(integral(t, res["idd"], a, z) - i_s * (z - a))
+            q_dd = -integral(t, res["idd"], a, z)
             q_in = abs(integral(t, res[f"i:{pin}"], a, z))
             out[name] = {"energy": vdd * q_dd * 1e12, "cin": q_in / vdd * 1e12}
         return out
@@ -620,76 +634,118 @@ class Flop(FlopLogic):
         return b.tran(self.k, LEAK_TSTOP, step=self.cstep, tmax=LEAK_TMAX, pins=(self.out,))
 
 
-def passes_criterion(t: list[float], v: list[float], tc: float, d_ref: float, level: int,
-                     moves: bool, vdd: float, th: float, pushout: float, glitch: float) -> bool:
-    """The constraint criterion on the watched output's waveform (t, v) after a capturing clock
-    crossing at tc: when the passing value moves Q (moves), Q must end on the side of `level`
-    and its last crossing of th*vdd towards it come at most (1 + pushout) * d_ref after tc;
-    otherwise Q, at `level`, must stay within glitch * vdd of that rail from tc on."""
+def criterion_margin(t: list[float], v: list[float], tc: float, d_ref: float, level: int,
+                     moves: bool, vdd: float, th: float, pushout: float, glitch: float) -> float:
+    """How far the watched output's waveform (t, v) after a capturing clock crossing at tc is
+    from failing the constraint criterion: the trial passes when this is <= 0.
+
+    When the passing value moves Q (moves), Q must end on the side of `level` and its last
+    crossing of th*vdd towards it come at most (1 + pushout) * d_ref after tc: the margin is
+    log((delay/d_ref - 1) / pushout), +inf when Q does not get there (no measure of how far).
+    Otherwise Q, at `level`, must stay within glitch * vdd of that rail from tc on: the margin
+    is log(largest excursion / (glitch * vdd)), +inf once Q has gone over the threshold (the
+    other value captured).  Both grow smoothly towards the boundary (a
+    push-out rises about exponentially as the data edge nears the clock), which lets the
+    search interpolate."""
     if moves:
         rising = level == 1
         tq = crossings(t, v, th * vdd, rising)
-        end_ok = (v[-1] > th * vdd) == rising
-        return bool(tq) and end_ok and tq[-1] - tc <= (1 + pushout) * d_ref
+        if not tq or (v[-1] > th * vdd) != rising:
+            return math.inf
+        return math.log(max((tq[-1] - tc) / d_ref - 1.0, 1e-9) / pushout)
     rail = level * vdd
     k0 = next((i for i, x in enumerate(t) if x >= tc), len(t))
-    return k0 < len(t) and max(abs(x - rail) for x in v[k0:]) <= glitch * vdd
+    if k0 >= len(t):
+        return math.inf
+    worst = max(abs(x - rail) for x in v[k0:])
+    if worst > th * vdd:
+        return math.inf                 # Q went over: no measure of how far
+    return math.log(max(worst, 1e-12) / (glitch * vdd))
 
 
-def search(passes, seed: float, first: float, steps: int, resolution: float,
+def passes_criterion(t: list[float], v: list[float], tc: float, d_ref: float, level: int,
+                     moves: bool, vdd: float, th: float, pushout: float, glitch: float) -> bool:
+    """criterion_margin(...) <= 0."""
+    return criterion_margin(t, v, tc, d_ref, level, moves, vdd, th, pushout, glitch) <= 0
+
+
+def search(trial, seed: float, first: float, steps: int, resolution: float,
            lo_limit: float = -math.inf, what: str = "") -> float:
-    """The smallest x that passes (passes(x) is False below it, True above), searched from
-    `seed`: a first step `first` away, doubled at most `steps` times until the boundary is
-    bracketed, then at most `steps` halvings, ending early when the bracket is `resolution`
-    narrow; x never below lo_limit.  Returns the bracket's passing end."""
-    lo = hi = None
-    x = max(seed, lo_limit)
+    """The smallest x that passes, trial(x) being the criterion's margin at x (the trial
+    passes when it is <= 0; it falls as x grows).  From `seed`, steps of `first` (doubled
+    each time) or the line through the two trials nearest the boundary bracket it in at most
+    `steps` trials; then trials on either side of that line's zero (or mid-bracket) close the
+    bracket to `resolution` in at most `steps` more.  x never goes below lo_limit.  Returns
+    the bracket's passing end."""
+    seen: list[tuple[float, float]] = []
+    lo = hi = None                      # the largest failing x, the smallest passing x
+
+    def ev(x: float) -> None:
+        nonlocal lo, hi
+        m = trial(x)
+        seen.append((x, m))
+        if m <= 0:
+            hi = x if hi is None else min(hi, x)
+        else:
+            lo = x if lo is None else max(lo, x)
+
+    def zero() -> float | None:
+        fin = sorted((p for p in seen if math.isfinite(p[1])), key=lambda p: abs(p[1]))[:2]
+        if len(fin) < 2 or fin[0][1] == fin[1][1] or fin[0][0] == fin[1][0]:
+            return None
+        (x1, m1), (x2, m2) = fin
+        return x1 - m1 * (x2 - x1) / (m2 - m1)
+
+    ev(max(seed, lo_limit))
     w = first
-    if passes(x):
-        hi = x
-        for _ in range(steps):
-            if hi <= lo_limit:
-                return hi
-            y = max(hi - w, lo_limit)
-            if passes(y):
-                hi, w = y, 2 * w
-            else:
-                lo = y
-                break
-    else:
-        lo = x
-        for _ in range(steps):
+    for _ in range(steps):
+        if lo is not None and hi is not None:
+            break
+        if hi is not None and hi <= lo_limit:
+            return hi
+        z = zero()
+        if hi is not None:              # look below the passing end
+            y = hi - w
+            if z is not None and z < hi:
+                y = max(z - resolution, hi - 4 * w)
+            y = max(y, lo_limit)
+        else:                           # look above the failing end
             y = lo + w
-            if passes(y):
-                hi = y
-                break
-            lo, w = y, 2 * w
+            if z is not None and z > lo:
+                y = min(z + resolution, lo + 4 * w)
+        w *= 2
+        ev(y)
     if lo is None or hi is None:
-        raise CharError(f"{what}: no boundary within {steps} doublings of {first * 1e9:g} ns "
-                        f"from {seed * 1e9:g} ns")
+        if hi is not None and hi <= lo_limit:
+            return hi
+        raise CharError(f"{what}: no boundary within {steps} steps from {seed * 1e9:g} ns "
+                        f"(first {first * 1e9:g} ns)")
     for _ in range(steps):
         if hi - lo <= resolution:
             break
-        mid = 0.5 * (lo + hi)
-        if passes(mid):
-            hi = mid
-        else:
-            lo = mid
+        z = zero()
+        if z is None or not lo < z < hi or hi - lo <= 2 * resolution:
+            x = 0.5 * (lo + hi)
+        else:                           # just past the estimate, on the side still far off
+            x = z + 0.5 * resolution if hi - z > z - lo else z - 0.5 * resolution
+            x = min(max(x, lo + 0.25 * resolution), hi - 0.25 * resolution)
+        ev(x)
     return hi
 
 
-def _seed(v: list[list[float | None]], i: int, j: int) -> float | None:
-    """A search's first guess at entry (i, j) from the entries before it: the row's step
-    carried over from the row above, else a straight line along the row or down the column."""
+def _seed(v: list[list[float | None]], i: int, j: int) -> tuple[float | None, float | None]:
+    """A search's first guess at entry (i, j) from the entries before it, and its first step:
+    the row's step carried over from the row above (within a few ps, mostly: PLANE_BRACKET),
+    else a straight line along the row or down the column (NEXT_BRACKET)."""
     def g(a, b):
         return v[a][b] if a >= 0 and b >= 0 else None
     left, up, diag = g(i, j - 1), g(i - 1, j), g(i - 1, j - 1)
     if None not in (left, up, diag):
-        return left + up - diag
+        return left + up - diag, PLANE_BRACKET
     for near, far in ((left, g(i, j - 2)), (up, g(i - 2, j))):
         if near is not None:
-            return 2 * near - far if far is not None else near
-    return None
+            return (2 * near - far if far is not None else near), NEXT_BRACKET
+    return None, None
 
 
 def _at(t: list[float], v: list[float], x: float) -> float:
@@ -698,10 +754,6 @@ def _at(t: list[float], v: list[float], x: float) -> float:
         if t[i] >= x:
             return v[i - 1] + (v[i] - v[i - 1]) * (x - t[i - 1]) / (t[i] - t[i - 1])
     return v[-1]
-
-
-def _mean(t: list[float], y: list[float], a: float, z: float) -> float:
-    return integral(t, y, a, z) / (z - a)
 
 
 # ---------------------------------------------------------------- the cell
@@ -764,7 +816,7 @@ def figure(b: Bench, k: int, slew: float | None = None, load: float | None = Non
                 for case in f.check_cases(pin, kind, p0, p1):
                     def passes(x, case=case):
                         return f.constraint_trial(pin, kind, p0, p1, case, r, r, x)
-                    if worst is not None and passes(worst):
+                    if worst is not None and passes(worst) <= 0:
                         continue
                     worst = f.boundary(passes, worst or 0.0, FIRST_BRACKET, what=f"{kind} {pin}")
                 cons[pin, kind, e] = round(worst * 1e9, 6)

@@ -11,6 +11,7 @@ catches every kind of entry).  Each gate has a twin just past its limit and one 
 from __future__ import annotations
 
 import copy
+import math
 import re
 import subprocess
 from dataclasses import dataclass
@@ -324,24 +325,46 @@ def test_criterion_wrong_or_returning_value_fails():
     assert not seq.passes_criterion(t, v, tc, d_ref, 0, True, VDD, TH, PUSH, GLITCH)
 
 
-def test_search_finds_the_boundary_within_its_steps():
+@pytest.mark.parametrize("shape", ["step", "smooth"])
+def test_search_finds_the_boundary_within_its_steps(shape):
     """From any seed the search ends at the passing end, at most constraint_resolution above the
-    boundary, in at most 1 + 2 x constraint_steps trials; with no boundary in reach, it says so."""
+    boundary, in at most 1 + 2 x constraint_steps trials, whether the trial tells only pass or
+    fail ('step': +inf or -1) or how far it is from the limit ('smooth': a log push-out, as
+    kisym.seq.criterion_margin gives it); with no boundary in reach, it says so."""
     steps, res = int(CH["constraint_steps"]), float(CH["constraint_resolution"]) * 1e-9
     for boundary in (-0.31e-9, 0.0, 0.0123e-9, 0.9e-9):
-        for seed in (-1e-9, 0.0, boundary, 2e-9):
+        for seed in (-1e-9, 0.0, boundary, boundary + 3e-12, 2e-9):
             calls = []
 
-            def passes(x):
+            def trial(x):
                 calls.append(x)
-                return x >= boundary
-            got = seq.search(passes, seed, seq.NEXT_BRACKET, steps, res)
+                if shape == "step":
+                    return -1.0 if x >= boundary else math.inf
+                # delay / settled - 1 = pushout * exp((boundary - x) / 15 ps), captured down
+                # to 40 ps inside the boundary
+                return (boundary - x) / 15e-12 if x > boundary - 40e-12 else math.inf
+            got = seq.search(trial, seed, seq.NEXT_BRACKET, steps, res)
             assert boundary <= got <= boundary + res, (boundary, seed, got)
             assert len(calls) <= 1 + 2 * steps
-    with pytest.raises(char.CharError, match="no boundary within 3 doublings"):
-        seq.search(lambda x: x >= 1e-6, 0.0, 1e-11, 3, res, what="far")
+    with pytest.raises(char.CharError, match="no boundary within 3 steps"):
+        seq.search(lambda x: -1.0 if x >= 1e-6 else math.inf, 0.0, 1e-11, 3, res, what="far")
     # a lower limit the boundary lies below: the limit itself passes and is returned
-    assert seq.search(lambda x: x >= -1e-9, 0.5e-9, 1e-10, steps, res, lo_limit=0.2e-9) == 0.2e-9
+    assert seq.search(lambda x: -1.0 if x >= -1e-9 else 1.0, 0.5e-9, 1e-10, steps, res,
+                      lo_limit=0.2e-9) == 0.2e-9
+
+
+def test_search_interpolates():
+    """With a margin that says how far a trial is from the limit, an entry seeded 10 ps off
+    takes at most 5 trials (pure bisection from there takes 7)."""
+    res = float(CH["constraint_resolution"]) * 1e-9
+    for off in (-10e-12, 10e-12):
+        calls = []
+
+        def trial(x):
+            calls.append(x)
+            return (0.1e-9 - x) / 15e-12
+        assert 0.1e-9 <= seq.search(trial, 0.1e-9 + off, 4e-12, 12, res) <= 0.1e-9 + res
+        assert len(calls) <= 5, calls
 
 
 # ------------------------------------------------------------------ the flops, characterized
