@@ -765,6 +765,9 @@ def characterize(b: Bench, k: int) -> CellResult:
     t0 = time.monotonic()
     d, j = b.defs[k], b.jobs[k]
     f = Flop(b, k)
+    for rel, out, ttype, _ in d.timing:
+        if ttype not in ("rising_edge", "falling_edge"):
+            raise CharError(f"{d.name}: the {ttype} arc {rel}->{out} is not characterized yet")
     loads = [liberty.round_sig(x * d.drive) for x in b.loads]
     res = CellResult(d.name, b.c["name"], j.netlist, j.subckt, b.slews, loads,
                      constraint_slews=list(f.cslews))

@@ -17,3 +17,14 @@ groups with `when` (1-D tables: `index_2 == []`, one row). `liberty.compare()` c
 Sample EDFF010 Liberty from the hand CDL (stub logic tests/cases/char/EDFF_logic.sym, tt, area
 from a nominal 28 sites; not committed): `/tmp/charx/sample/kisym_EDFF010__tt_025C_3v30.lib`.
 OpenSTA reads it and reports the library setup/hold time and the CK pulse-width check.
+
+**ff corner added**: `ff_n40C_3v60 {process ff, -40 C, 3.60 V, rc min, rules.openrcx.sky130A.min.calibre}`
+in spec.yaml (the combined lib has `.lib ff`), `limits.rise_fall_mismatch: 0.03`; views/lib has
+`kisym__ff_n40C_3v60.lib` (INV010, CLKBUF010/020/040 from the extracted layout; tt and ss files
+unchanged but for the header's criterion), views/verilog has the ff branch. Two-corner
+assumptions fixed: tests/test_views_atomic.py (workers run `char.PARALLEL` = 2 at a time: the
+interrupt tests wait for the first wave; the failing-worker test breaks the spec's last corner),
+tests/test_signoff_magic_netgen.py (the spec's tt corner by process), README. Left to their
+owners: sizing/clkbuf.py `CORNER = "tt_025C_3v30"` (sizing), docstrings in
+tests/test_liberty_independent.py and tests/test_function.py ("both corners", "tt and ss").
+Samples from the CDL at all three corners (not committed): /tmp/charx/sample/.
