@@ -11,7 +11,7 @@ come after BASE, when the master has loaded them.  The side states come from the
 What is measured (times threshold to threshold, `char.delay_threshold`; ramps as kisym.bench):
 - CK->Q (timing_type from the Logic, e.g. rising_edge, non_unate): cell_rise/fall and
   rise/fall_transition over the clock's slew x the drive's loads, with the data set up at the
-  preamble (1.5 ns ahead and more); rise_power/fall_power: vdd * (supply charge from just before
+  preamble (1.36 ns ahead of the clock edge's ramp and more); rise_power/fall_power: vdd * (supply charge from just before
   the clock edge until Q has settled, less the charge into the load), pJ.  The static current is
   not subtracted (here or below): at the transients' gmin it is under 1e-4 of every event's.
 - Constraints (SETUPHOLD: setup_<edge> and hold_<edge>): for each constrained-pin edge,
@@ -22,9 +22,10 @@ What is measured (times threshold to threshold, `char.delay_threshold`; ramps as
   its settled CK->Q (the same capture with the data edge far away); when that value leaves Q
   where it was (E falling before the clock: the flop keeps its bit), Q must not move more than
   constraint_glitch * vdd from its rail.  The constraint is the boundary between passing and
-  failing edges, searched from the neighbouring table entry (bracketing, then bisection to
-  `char.constraint_resolution`, each at most `char.constraint_steps` steps), reported at its
-  passing end.  The other inputs are set so that the pin decides the captured value; where
+  failing edges, searched from the neighbouring table entries (bracketing, then trials either
+  side of the boundary interpolated on the criterion's margin, or bisection, until the bracket
+  is `char.constraint_resolution` narrow; each phase at most `char.constraint_steps` trials),
+  reported at its passing end.  The other inputs are set so that the pin decides the captured value; where
   several such states exist, the largest constraint of them is reported.
 - min_pulse_width_high/low of the clock (PULSE): the shortest pulse (50 % to 50 %) at the
   figure slew after which the flop still captures within the same criterion; the pulse at the
@@ -59,9 +60,9 @@ T0 = 0.1e-9
 PRE_HOLD = 0.3e-9
 PRE_ACTIVE = 0.4e-9
 SETTLE_T = 1.2e-9
-# Measured on EDFF010 at ss (the slowest corner): a master opened 0.6 ns before the edge moved
-# setup and hold by up to 4 ps and the clock energy by a third against 1.2, 1.5, 3 and 5 ns,
-# which agree within the 1 ps resolution; PRE_ACTIVE from 0.3 to 1.5 ns changed nothing.
+# Measured on EDFF010 (hand CDL) at ss, the slowest corner: a master opened 0.6 ns before the
+# edge moved setup and hold by up to 4 ps against 1.2, 1.5, 3 and 5 ns, which agree within the
+# 1 ps resolution (tt and ff converge by 0.6 ns); PRE_ACTIVE from 0.3 to 1.5 ns changed nothing.
 QUIET = 1e-4                # fraction of vdd: Q this close to its rail is at rest
 LEAK_TSTOP = 1.0            # s: the leakage transient's hold; the current then within 1e-4 of DC
 LEAK_TMAX = 1e-2
@@ -222,12 +223,13 @@ class Flop(FlopLogic):
 
     def run(self, q0: int, levels: dict[str, int], data_edges=(), clock_edges=(),
             tstop: float = 0.0, fine: bool = False, keep_active: bool = False,
-            pins: tuple[str, ...] = ()) -> dict[str, list[float]]:
+            pins: tuple[str, ...] = (), tmax: float | None = None) -> dict[str, list[float]]:
         """One transient: the preamble storing q0, `levels` on the data inputs from PRE_HOLD
         after it, then data_edges [(pin, crossing time, ramp, level)] and clock_edges
         [(crossing time, ramp, level)].  keep_active leaves the clock at its active level
         after the preamble edge.  fine: the step of the CK->Q tables (char.seq_step_ps), else
-        the searches' (char.constraint_step_ps)."""
+        the searches' (char.constraint_step_ps); tmax, when given, lets the steps grow to it
+        (the leakage's long hold)."""
         b, vdd = self.b, self.b.vdd
         ta = T0 + self.r0 + PRE_HOLD
         for p in self.lg.inputs:
@@ -259,7 +261,7 @@ class Flop(FlopLogic):
             cur = new
         self._set(self.clock, pts)
         step = self.fstep if fine else self.cstep
-        return b.tran(self.k, tstop, step=step, tmax=step, pins=pins)
+        return b.tran(self.k, tstop, step=step, tmax=tmax or step, pins=pins)
 
     def _set(self, pin: str, pts: list[float]) -> None:
         times = pts[0::2]
@@ -610,28 +612,11 @@ class Flop(FlopLogic):
         keep_active = env[self.clock] == self.act
         # an asynchronous input in its active state takes its level with the others, after the
         # preamble edge, which it would otherwise override
-        res = self._leak_run(q, data, keep_active)
+        res = self.run(q, data, keep_active=keep_active, tstop=LEAK_TSTOP, tmax=LEAK_TMAX,
+                       pins=(self.out,))
         want = async_state(self.lg, {**env, self.lg.seq.state: q})
         self._state_ok(res, q if want is None else want, res["time"][-1], f"leakage in {env}")
         return -res["idd"][-1]
-
-    def _leak_run(self, q: int, data: dict[str, int], keep_active: bool) -> dict:
-        b = self.b
-        ta = T0 + self.r0 + PRE_HOLD
-        vdd = b.vdd
-        for p in self.lg.inputs:
-            if p == self.clock:
-                continue
-            cur, lv = self.pre[q][p], data[p]
-            pts = [0.0, cur * vdd] + ([ta, cur * vdd, ta + self.r0, lv * vdd] if lv != cur else [])
-            self._set(p, pts)
-        ina, act = 1 - self.act, self.act
-        pts = [0.0, ina * vdd, T0, ina * vdd, T0 + self.r0, act * vdd]
-        if not keep_active:
-            tpf = T0 + self.r0 + PRE_ACTIVE
-            pts += [tpf, act * vdd, tpf + self.r0, ina * vdd]
-        self._set(self.clock, pts)
-        return b.tran(self.k, LEAK_TSTOP, step=self.cstep, tmax=LEAK_TMAX, pins=(self.out,))
 
 
 def criterion_margin(t: list[float], v: list[float], tc: float, d_ref: float, level: int,
