@@ -266,8 +266,11 @@ def run_corners(corners: list[str], jobs: list[Job], run_dir: Path, parallel: in
     # again more slowly each time (7 s, 18 s, 31 s, 43 s, 68 s for five decks in one process),
     # so each process loads one deck and ends.
     groups = [jobs[g:g + CELLS_PER_DECK] for g in range(0, len(jobs), CELLS_PER_DECK)] or [[]]
-    # corners interleaved: every corner starts at once, so a corner that fails fails early
-    pending = [(cn, k, grp) for k, grp in enumerate(groups) for cn in corners]
+    # corners interleaved: every corner starts at once, so a corner that fails fails early;
+    # the flops' decks first (each takes several times a combinational cell's), so that the
+    # short ones fill the cores at the end
+    order = sorted(range(len(groups)), key=lambda k: not any(j.logic.kind == "seq" for j in groups[k]))
+    pending = [(cn, k, groups[k]) for k in order for cn in corners]
     running: dict[tuple, tuple[subprocess.Popen, Path]] = {}
     done: dict[tuple, CornerResult] = {}
     try:

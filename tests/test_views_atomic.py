@@ -291,14 +291,15 @@ def test_interrupt_leaves_views_and_stops_workers(clone, gds_dir, tmp_path, sig)
     byte-identical, no process of the run is left, no result file is half written."""
     before = _snapshot(clone / "views")
     run = tmp_path / "run"
-    # the first wave: char.PARALLEL corners' workers run at once, the others wait their turn
+    # the first wave: char.PARALLEL corners' workers run at once (on whichever deck comes
+    # first), the others wait their turn
     first = CORNERS[:char.PARALLEL]
-    decks = [run / c / "deck0" / f"char_{c}.sp" for c in first]
 
     def started() -> bool:
         # every running worker's process is up and its bench has written its deck: ngspice
         # is loading
-        return len(_workers(run)) == len(first) and all(d.is_file() for d in decks)
+        return len(_workers(run)) == len(first) and \
+            all(any(run.glob(f"{c}/deck*/char_{c}.sp")) for c in first)
 
     p = subprocess.Popen(_views_cmd(clone, gds_dir, run), cwd=clone, stdout=subprocess.PIPE,
                          stderr=subprocess.PIPE, text=True, stdin=subprocess.DEVNULL)
