@@ -26,9 +26,11 @@ GROUND_NETS = ("VGND", "VNB")
 # ngspice's default gmin (S) sits across every reverse-biased junction: at 3.3 V it alone draws
 # gmin*V^2 = 0.011 nW per junction, more than the 5 V devices really leak at 25 C (INV010 with
 # A=1: 2e-5 nW). Leakage operating points therefore run at LEAK_GMIN, where the figures no longer
-# move with gmin; transients keep the default (their static current is subtracted at GMIN).
+# move with gmin: at ff -40 C INV010 with A=1 leaks 3e-7 nW, which 1e-18 still moved by 17 %;
+# 1e-21 and 1e-24 agree to 6 digits at every corner. Transients keep the default (their static
+# current is subtracted at GMIN).
 GMIN = 1e-12
-LEAK_GMIN = 1e-18
+LEAK_GMIN = 1e-21
 
 
 class CharError(RuntimeError):

@@ -78,14 +78,14 @@ library ("kisym__ff_n40C_3v60") {
     cell ("INV010") {
         area : 5.8608;
         cell_footprint : "inv";
-        cell_leakage_power : 0.000205453;
+        cell_leakage_power : 0.000205468;
         leakage_power () {
             when : "!A";
-            value : 0.000410831;
+            value : 0.000410849;
         }
         leakage_power () {
             when : "A";
-            value : 0.0000000749401;
+            value : 0.0000000874301;
         }
         pg_pin ("VPWR") {
             pg_type : "primary_power";
@@ -215,14 +215,14 @@ library ("kisym__ff_n40C_3v60") {
         area : 9.768;
         cell_footprint : "clkbuf";
         is_clock_cell : true;
-        cell_leakage_power : 0.000454162;
+        cell_leakage_power : 0.000454205;
         leakage_power () {
             when : "!A";
-            value : 0.000447798;
+            value : 0.000447836;
         }
         leakage_power () {
             when : "A";
-            value : 0.000460525;
+            value : 0.000460575;
         }
         pg_pin ("VPWR") {
             pg_type : "primary_power";
@@ -326,14 +326,14 @@ library ("kisym__ff_n40C_3v60") {
         area : 13.6752;
         cell_footprint : "clkbuf";
         is_clock_cell : true;
-        cell_leakage_power : 0.000639851;
+        cell_leakage_power : 0.000639913;
         leakage_power () {
             when : "!A";
-            value : 0.000457628;
+            value : 0.000457684;
         }
         leakage_power () {
             when : "A";
-            value : 0.000822074;
+            value : 0.000822142;
         }
         pg_pin ("VPWR") {
             pg_type : "primary_power";
@@ -437,14 +437,14 @@ library ("kisym__ff_n40C_3v60") {
         area : 19.536;
         cell_footprint : "clkbuf";
         is_clock_cell : true;
-        cell_leakage_power : 0.00121834;
+        cell_leakage_power : 0.00121843;
         leakage_power () {
             when : "!A";
-            value : 0.000505383;
+            value : 0.000505458;
         }
         leakage_power () {
             when : "A";
-            value : 0.00193131;
+            value : 0.00193141;
         }
         pg_pin ("VPWR") {
             pg_type : "primary_power";

@@ -85,7 +85,7 @@ library ("kisym__ss_100C_3v00") {
         }
         leakage_power () {
             when : "A";
-            value : 0.00216196;
+            value : 0.00216197;
         }
         pg_pin ("VPWR") {
             pg_type : "primary_power";
@@ -333,7 +333,7 @@ library ("kisym__ss_100C_3v00") {
         }
         leakage_power () {
             when : "A";
-            value : 0.249458;
+            value : 0.249459;
         }
         pg_pin ("VPWR") {
             pg_type : "primary_power";

@@ -78,14 +78,14 @@ library ("kisym__tt_025C_3v30") {
     cell ("INV010") {
         area : 5.8608;
         cell_footprint : "inv";
-        cell_leakage_power : 0.00595021;
+        cell_leakage_power : 0.0059502;
         leakage_power () {
             when : "!A";
             value : 0.0118799;
         }
         leakage_power () {
             when : "A";
-            value : 0.0000204768;
+            value : 0.0000204711;
         }
         pg_pin ("VPWR") {
             pg_type : "primary_power";
@@ -222,7 +222,7 @@ library ("kisym__tt_025C_3v30") {
         }
         leakage_power () {
             when : "A";
-            value : 0.011346;
+            value : 0.0113461;
         }
         pg_pin ("VPWR") {
             pg_type : "primary_power";
@@ -326,14 +326,14 @@ library ("kisym__tt_025C_3v30") {
         area : 13.6752;
         cell_footprint : "clkbuf";
         is_clock_cell : true;
-        cell_leakage_power : 0.0170716;
+        cell_leakage_power : 0.0170717;
         leakage_power () {
             when : "!A";
-            value : 0.0114824;
+            value : 0.0114825;
         }
         leakage_power () {
             when : "A";
-            value : 0.0226608;
+            value : 0.0226609;
         }
         pg_pin ("VPWR") {
             pg_type : "primary_power";
@@ -440,11 +440,11 @@ library ("kisym__tt_025C_3v30") {
         cell_leakage_power : 0.0290828;
         leakage_power () {
             when : "!A";
-            value : 0.0118819;
+            value : 0.0118818;
         }
         leakage_power () {
             when : "A";
-            value : 0.0462838;
+            value : 0.0462837;
         }
         pg_pin ("VPWR") {
             pg_type : "primary_power";
