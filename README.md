@@ -147,9 +147,12 @@ beside the repository it was cloned from (`git remote get-url origin`); otherwis
 A flop (a description with `CLOCK`, `STATE`, `SETUPHOLD`, `PULSE` lines, e.g. EDFF) gets its ff
 group, CK->Q tables over clock slew x load, setup and hold tables (`rise_constraint` /
 `fall_constraint` over the data pin's slew x the clock's slew, spec `char.constraint_slews`),
-`min_pulse_width_high/low` on the clock, the clock's internal power per edge in each state that
-keeps Q still (`when`), the data pins' internal power, and leakage per state of the inputs and
-the stored bit.  The constraint criterion (spec `char.constraint_pushout` = 0.10,
+`min_pulse_width_high/low` on the clock, the clock's internal power per edge over its slew in each
+state that keeps Q still (`when` over the data pins and Q), the data pins' internal power per
+edge over their slew (no `when`: measured with the clock at rest at its inactive level, the master
+open, and the other inputs where the pin decides the next state, the largest case), pin
+capacitances (the clock's the largest over the Q-still states), and leakage per state of the
+inputs and the stored bit (the bit set by a clock edge, then held 1 s at gmin 1e-21).  The constraint criterion (spec `char.constraint_pushout` = 0.10,
 `char.constraint_glitch` = 0.10; stated again in every Liberty header): a data edge passes when the
 flop captures the value it should (setup: the new one, hold: the old one) and its CK->Q is at most
 10 % over its settled value, the same capture with the data far from the clock; where that value
