@@ -28,3 +28,16 @@ tests/test_signoff_magic_netgen.py (the spec's tt corner by process), README. Le
 owners: sizing/clkbuf.py `CORNER = "tt_025C_3v30"` (sizing), docstrings in
 tests/test_liberty_independent.py and tests/test_function.py ("both corners", "tt and ss").
 Samples from the CDL at all three corners (not committed): /tmp/charx/sample/.
+
+**Tests green** (this worktree): tests/test_char_seq.py + tests/test_inputs.py 171 passed (stage-2
+flop tests on EDFF010 from its hand CDL while no flop is in the width map: the fixture switches to
+the committed views and the session's `fresh` build once EDFF is mapped), tests/test_char.py 99
+passed (three corners), tests/test_views_atomic.py and the changed test_signoff_magic_netgen
+tests pass. EDFF010 characterization per corner on the hand CDL, two workers side by side on
+the shared machine: tt 58 s, ss 58 s, ff 56 s (about 670 runs each: CK->Q 50 at 5 ps, searches
+about 560 at 10 ps); INV010 + 3 CLKBUFs extracted: about 105 s per corner of which 40 s model
+loads (one deck per cell). Known elsewhere: tests/test_liberty_independent.py fails at ff on
+leakage (the independent bench's `.option klu` resolves the supply current at 1e-13 A only to
+about 15 %: KLU and Sparse give 9.81e-14 vs 1.141e-13 A for INV010 A=0 at ff -40 C); kisym/verilog.py
+(specify_delays) assumes every timing group has cell_rise, so `kisym views` fails on a flop until
+the Verilog helper's flop model lands.
