@@ -413,6 +413,16 @@ class BlockResult:
         u = self.flow.unpowered if self.flow else {}
         return {k: u.get(k) for k in ("routing", "written")}
 
+    def untimed(self) -> dict[str, list[str]]:
+        """corner -> the design's logic cells that corner's Liberty lacks."""
+        out = {}
+        for corner, lib in (self.views.libs.items() if self.views else ()):
+            have = set(liberty_cells(Path(lib).read_text())) if Path(lib).is_file() else set()
+            miss = [c for c in self.cells if c not in have]
+            if miss:
+                out[corner] = miss
+        return out
+
     def gates(self) -> list[tuple[str, str, bool]]:
         """(figure, measured text, met) for every gate, limits from spec.yaml; a figure that
         was never measured is not met."""
@@ -423,6 +433,12 @@ class BlockResult:
         out.append(("cells by master", f"{cells or '-'}"
                     + (f"; not placed: {' '.join(missing)}" if missing else ""),
                     bool(self.instances) and not missing))
+        # a placed logic cell without a Liberty cell at some corner is a black box to the STA:
+        # its paths would go untimed
+        untimed = self.untimed()
+        out.append(("Liberty cells", "every placed logic cell at every corner" + (
+            "; missing: " + "; ".join(f"{c} {' '.join(m)}" for c, m in untimed.items())
+            if untimed else ""), bool(self.cells) and self.views is not None and not untimed))
         u = self.uncovered_sites
         out.append(("uncovered row sites", f"{u} (limit 0)", u == 0))
         up = self._unpowered()
@@ -507,6 +523,11 @@ def def_instances(def_file: Path) -> dict[str, int]:
     for c in re.finditer(r"^\s*-\s+\S+\s+(\S+)", m.group(1) if m else "", re.M):
         out[c.group(1)] = out.get(c.group(1), 0) + 1
     return out
+
+
+def liberty_cells(lib_text: str) -> list[str]:
+    """The cell groups of a Liberty file, by name."""
+    return re.findall(r'^\s*cell\s*\(\s*"?([^")\s]+)"?\s*\)\s*\{', lib_text, re.M)
 
 
 def lef_classes(lef_text: str) -> dict[str, str]:

@@ -134,6 +134,32 @@ def test_fillers_powered_twin(blk):
     assert blk.flow.unpowered.get("filled", 0) > 0, blk.flow.unpowered
 
 
+def test_liberty_cells(blk):
+    # every logic cell the block places has a Liberty cell at every corner (else the STA times
+    # it as a black box)
+    _need(blk, "flow")
+    assert blk.untimed() == {}
+    assert {n: met for n, _, met in blk.gates()}["Liberty cells"]
+
+
+def test_liberty_cells_twin(blk, tmp_path):
+    # the last corner's Liberty without the design's last logic cell (a flop where there is one)
+    _need(blk, "flow")
+    c, cell = CORNERS[-1], blk.cells[-1]
+    text = blk.views.libs[c].read_text()
+    i = text.index(f'cell ("{cell}")')
+    j = text.find("\n    cell (", i + 1)
+    bad = text[:i] + (text[j + 1:] if j > 0 else "}\n")
+    assert cell not in block.liberty_cells(bad) and len(block.liberty_cells(bad)) == \
+        len(block.liberty_cells(text)) - 1
+    lib = tmp_path / blk.views.libs[c].name
+    lib.write_text(bad)
+    b = copy.copy(blk)
+    b.views = block.Views(blk.views.lef, {**blk.views.libs, c: lib}, blk.views.cdl)
+    assert b.untimed() == {c: [cell]}
+    assert not {n: met for n, _, met in b.gates()}["Liberty cells"] and not b.ok
+
+
 def test_detailed_route_violations(blk):
     _need(blk, "flow", "drt_check")
     assert drt_ok(blk.flow.drt_violations), f"{blk.flow.drt_violations} ({blk.flow.drt_report})"
