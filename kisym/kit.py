@@ -60,15 +60,33 @@ def _origin() -> Path | None:
     return p.resolve() if url and p.is_dir() else None
 
 
+def _main_checkout() -> Path | None:
+    """For a git worktree, the checkout that holds its repository (the worktree itself may
+    live elsewhere)."""
+    import subprocess
+    try:
+        common = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--path-format=absolute",
+                                 "--git-common-dir"],
+                                capture_output=True, text=True, timeout=30).stdout.strip()
+    except (OSError, subprocess.SubprocessError):
+        return None
+    p = Path(common).parent if common else None
+    return p.resolve() if p is not None and p.is_dir() and p.resolve() != ROOT.resolve() else None
+
+
 def hvl_candidates() -> list[Path]:
     """Where the kit's 5 V (hvl) cells are looked for, in order: a full kit install under
-    $PDK_ROOT; the workplace's shared/ beside the project; and, for a clone, beside the
-    repository it was cloned from."""
+    $PDK_ROOT; the workplace's shared/ beside the project; for a git worktree, beside the
+    checkout that holds its repository; and, for a clone, beside the repository it was cloned
+    from."""
     out = []
     pr = os.environ.get("PDK_ROOT")
     if pr:
         out.append(Path(pr) / "sky130A" / HVL_GDS)
     out.append(ROOT.parent / SHARED_HVL_GDS)
+    m = _main_checkout()
+    if m is not None:
+        out.append(m.parent / SHARED_HVL_GDS)
     o = _origin()
     if o is not None:
         out.append(o.parent / SHARED_HVL_GDS)

@@ -125,7 +125,8 @@ def test_unknown_kit_reports_nokit(run_dir, monkeypatch):
 
 def test_hvl_cells_found_in_order(tmp_path, monkeypatch):
     """A full kit install under $PDK_ROOT comes first; then shared/ beside the project; then,
-    for a clone, beside the repository it came from.  No fixed path of one machine."""
+    for a worktree, beside the checkout holding its repository; then, for a clone, beside the
+    repository it came from.  No fixed path of one machine."""
     import shutil
     fake_kit = tmp_path / "pdk"
     hvl = fake_kit / "sky130A" / kit.HVL_GDS
@@ -133,9 +134,12 @@ def test_hvl_cells_found_in_order(tmp_path, monkeypatch):
     gdstk.Library().write_gds(str(hvl / "x.gds"))
     monkeypatch.setenv("PDK_ROOT", str(fake_kit))
     assert kit.hvl_gds_dir() == hvl
-    # without it, the project's neighbour or the origin's neighbour: never a path of one machine
+    # without it, the neighbour of the project, of its main checkout or of its origin: never a
+    # path of one machine
     shutil.rmtree(hvl)
     assert kit.hvl_gds_dir() in (kit.ROOT.parent / kit.SHARED_HVL_GDS,
+                                 *([kit._main_checkout().parent / kit.SHARED_HVL_GDS]
+                                   if kit._main_checkout() else []),
                                  *([kit._origin().parent / kit.SHARED_HVL_GDS] if kit._origin() else []))
     assert "/work/" not in Path(kit.__file__).read_text().split("def hvl_candidates")[1]
 
@@ -143,6 +147,7 @@ def test_hvl_cells_found_in_order(tmp_path, monkeypatch):
 def test_hvl_cells_missing_is_nokit_naming_the_places(tmp_path, monkeypatch):
     monkeypatch.setattr(kit, "ROOT", tmp_path / "proj")
     monkeypatch.setattr(kit, "_origin", lambda: tmp_path / "elsewhere")
+    monkeypatch.setattr(kit, "_main_checkout", lambda: tmp_path / "main")
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     with pytest.raises(kit.NoKit) as e:
         kit.hvl_gds_dir()
