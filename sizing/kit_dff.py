@@ -1,0 +1,154 @@
+"""EDFF010 and the kit's dfxtp_1 on one bench (sizing/flopbench.py): both extracted by Magic with
+R and C from their GDS, simulated in one deck per corner at every spec corner.
+
+    python3 sizing/kit_dff.py [--cdl]     # writes sizing/EDFF_vs_kit.md
+
+--cdl (or no EDFF010 in cells/widths.map yet): EDFF010 from its hand CDL, without parasitics.
+Used by the sizing report and by tests/test_goals.py (the flop goals of issue 8).
+"""
+from __future__ import annotations
+
+import argparse
+import sys
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent))
+sys.path.insert(0, str(HERE))
+
+import flopbench as fb  # noqa: E402
+import kit as kitbench  # noqa: E402
+
+from kisym import cells, spec  # noqa: E402
+from kisym.netlist import instance_count  # noqa: E402
+from kisym.signoff import magic  # noqa: E402
+
+CELL = "EDFF010"
+KIT = "dfxtp_1"
+RUN = Path("/tmp/kisym_kit_dff")
+
+
+def edff_flop(netlist: str | Path, subckt: str = CELL, tag: str = CELL) -> fb.Flop:
+    # E at 1: D is loaded, the condition that compares with a flop without an enable
+    return fb.Flop(tag, str(netlist), subckt, ck="CK", d="D", q="Q", const={"E": 1})
+
+
+def kit_flop(netlist: str | Path) -> fb.Flop:
+    return fb.Flop(KIT, str(netlist), kitbench.PREFIX + KIT, ck="CLK", d="D", q="Q")
+
+
+def extracted(gds: Path, top: str, run: Path) -> Path:
+    ex = magic.extract(gds, top, run, mode="rc")
+    if not ex.ran:
+        raise RuntimeError(f"{top}: extraction did not run: {ex.why}")
+    return Path(ex.netlist)
+
+
+def kit_netlist(run: Path) -> Path:
+    return extracted(kitbench.kit_gds(KIT), kitbench.PREFIX + KIT, run / "ext" / KIT)
+
+
+def edff_netlist(run: Path, cdl: bool = False, gds_dir: Path | None = None) -> Path:
+    if cdl or CELL not in cells.names():
+        return cells.cdl(CELL) if CELL in cells.names() else kitbench.HERE.parent / "views" / "cdl" / f"{CELL}.cdl"
+    gds = (Path(gds_dir) / f"{CELL}.gds") if gds_dir else cells.write_gds(cells.build(CELL), run / f"{CELL}.gds")
+    return extracted(gds, CELL, run / "ext" / CELL)
+
+
+def figures(corner: str, flops: list[fb.Flop], run: Path, constraints: bool = True) -> list[dict]:
+    """Each flop's figures at one corner, in this process (one deck, every flop in it)."""
+    b = fb.FlopBench(corner, flops, run / corner)
+    q = b.ck_to_q()
+    cyc = b.clock_cycle()
+    out = []
+    for k, f in enumerate(flops):
+        r = {"tag": f.tag, "corner": corner, **q[k], **cyc[k]}
+        r["mismatch"] = fb.mismatch(r["rise"], r["fall"])
+        r["slower"] = max(r["rise"], r["fall"])
+        out.append(r)
+    if constraints:
+        for kind in ("setup", "hold"):
+            for rises in (True, False):
+                for k, x in enumerate(b.constraint(kind, rises)):
+                    out[k][f"{kind}_{'rise' if rises else 'fall'}"] = x
+    for r in out:
+        r["runs"] = b.runs
+    return out
+
+
+def _corner_job(args):
+    corner, flops, run, constraints = args
+    return figures(corner, flops, Path(run), constraints)
+
+
+def all_corners(flops: list[fb.Flop], run: Path, constraints: bool = True, jobs: int = 2) -> list[dict]:
+    """figures() at every spec corner, a fresh process per corner (libngspice keeps one circuit
+    database per process)."""
+    import multiprocessing as mp
+    from concurrent.futures import ProcessPoolExecutor
+    todo = [(c, flops, str(run), constraints) for c in spec.corners()]
+    with ProcessPoolExecutor(max_workers=jobs, mp_context=mp.get_context("spawn"),
+                             max_tasks_per_child=1) as pool:
+        return [r for rs in pool.map(_corner_job, todo) for r in rs]
+
+
+def main() -> int:
+    ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
+    ap.add_argument("--cdl", action="store_true", help="EDFF010 from its hand CDL")
+    ap.add_argument("-j", type=int, default=2)
+    a = ap.parse_args()
+    RUN.mkdir(parents=True, exist_ok=True)
+    knet = kit_netlist(RUN)
+    enet = edff_netlist(RUN, a.cdl)
+    from_cdl = enet.suffix == ".cdl"
+    res = all_corners([edff_flop(enet), kit_flop(knet)], RUN, jobs=a.j)
+    info = {KIT: (kitbench.sites(kitbench.kit_gds(KIT), kitbench.PREFIX + KIT),
+                  instance_count(knet, kitbench.PREFIX + KIT))}
+    if from_cdl:
+        info[CELL] = ("-", instance_count(enet, CELL))
+    else:
+        info[CELL] = (kitbench.sites(RUN / f"{CELL}.gds", CELL), instance_count(enet, CELL))
+    write_report(res, info, from_cdl)
+    return 0
+
+
+def write_report(res: list[dict], info: dict, from_cdl: bool) -> None:
+    ch = spec.load()["char"]
+    src = ("EDFF010 from its hand CDL (no parasitics: the layout is not drawn yet), dfxtp_1 "
+           "extracted by Magic with R and C from the kit's GDS" if from_cdl else
+           "both extracted by Magic with R and C from their GDS")
+    lines = [f"# {CELL} against the kit's {KIT}, on one bench", "",
+             f"Written by `sizing/kit_dff.py`: {src}; one deck per corner holding both, simulated "
+             f"by `sizing/flopbench.py` (libngspice) at {ch['figure_slew']} ns clock and data "
+             f"transition and {float(ch['figure_load']) * 1e3:g} fF on Q. EDFF010 with E = 1.", "",
+             "- CK->Q: CK 50 % to Q 50 %, D set up 4.5 ns ahead (settled); mismatch = |rise - fall| / max.",
+             f"- Setup and hold of D (data 50 % to CK 50 %, CK 50 % to data 50 %): a data edge passes "
+             f"when the flop captures it and CK->Q is at most {100 * float(ch['constraint_pushout']):g} % "
+             "over its settled value; the boundary by a 12-step bisection (0.85 ps). Rise/fall: the "
+             "data edge's direction.",
+             "- CK capacitance: the clock source's charge over its rising (falling) edge / vdd, Miller "
+             "charge included (the characterizer's definition).",
+             "- CK energy per clock cycle with Q still (D = Q): vdd x the supply charge over one clock "
+             "cycle less the static current; the mean of Q = 0 and Q = 1 (each in brackets). The "
+             "clock source's own energy is not counted.",
+             "- The kit's Liberty is no yardstick (see /work/shared/notes/sequential-char.md): its "
+             "simulated layout is.", "",
+             "| cell | corner | sites | transistors | CK->Q rise ps | CK->Q fall ps | mismatch | "
+             "Q rise tr ps | Q fall tr ps | setup D rise / fall ps | hold D rise / fall ps | "
+             "CK cap rise / fall fF | CK energy fJ/cycle (Q=0, Q=1) |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for r in res:
+        s, n = info[r["tag"]]
+        lines.append(
+            f"| {r['tag']} | {r['corner']} | {s} | {n} | {r['rise'] * 1e3:.1f} | {r['fall'] * 1e3:.1f} | "
+            f"{100 * r['mismatch']:.1f} % | {r['trise'] * 1e3:.1f} | {r['tfall'] * 1e3:.1f} | "
+            f"{r['setup_rise'] * 1e3:.0f} / {r['setup_fall'] * 1e3:.0f} | "
+            f"{r['hold_rise'] * 1e3:.0f} / {r['hold_fall'] * 1e3:.0f} | "
+            f"{r['cap_rise'] * 1e3:.2f} / {r['cap_fall'] * 1e3:.2f} | "
+            f"{r['energy'] * 1e3:.1f} ({r['energy_q0'] * 1e3:.1f}, {r['energy_q1'] * 1e3:.1f}) |")
+    (HERE / "EDFF_vs_kit.md").write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
