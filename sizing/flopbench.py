@@ -104,14 +104,16 @@ def renamed_subckt(netlist: str | Path, subckt: str, new: str, out: Path) -> Pat
 
 
 class FlopBench:
-    def __init__(self, corner: str, flops: list[Flop], run_dir: str | Path):
+    def __init__(self, corner: str, flops: list[Flop], run_dir: str | Path,
+                 step: float | None = None):
         from kisym.signoff.ngspice import Shared
         s = spec.load()
         c = s["corners"][corner]
         self.corner, self.process = corner, c["process"]
         self.temp, self.vdd = float(c["temp"]), float(c["vdd"])
         ch = s["char"]
-        self.step = float(ch["tran_step_ps"]) * 1e-12
+        # the characterizer's max step unless told (a sweep may trade 0.2 ps for 5x the speed)
+        self.step = step or float(ch["tran_step_ps"]) * 1e-12
         self.th = float(ch["delay_threshold"])
         self.lo, self.hi = float(ch["slew_lower"]), float(ch["slew_upper"])
         self.slew = float(ch["figure_slew"]) * 1e-9
