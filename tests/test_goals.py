@@ -128,3 +128,151 @@ def test_balance_twins(past):
 
 def test_kit_cells_found():
     assert kitbench.kit_gds("buf_4").is_file(), kit.hvl_candidates()
+
+
+# ---------------------------------------------------------------- EDFF010 against the kit's dfxtp_1
+# Issue 8's goals: EDFF010 takes at most limits.edff_sites sites with its share of the TAP cells
+# at the block's tap distance; its slower CK->Q edge at tt (figure point) is no slower than the
+# kit dfxtp_1's, and its CK energy per cycle with Q still no higher, both flops extracted with R
+# and C and simulated in one deck (sizing/flopbench.py); its CK->Q rise and fall agree within
+# limits.rise_fall_mismatch at every corner (R2.3).
+
+import kit_dff  # noqa: E402  (sizing/kit_dff.py: the flop bench's figures, the kit flop)
+
+FLOP, KFLOP = kit_dff.CELL, kit_dff.KIT
+FLOP_LIM = float(S["limits"]["rise_fall_mismatch"])
+ENERGY_TOL = 0.001          # pJ (1 fJ): GAPS.md prints energies to 0.1 fJ; the bench repeats to 0.01
+
+
+def _fj(text: str) -> float:
+    m = re.findall(r"([0-9]+(?:\.[0-9]+)?) fJ", text)
+    if len(m) != 1:
+        raise ValueError(f"no one figure in fJ in {text!r}")
+    return float(m[0]) / 1e3
+
+
+def _sites(text: str) -> float:
+    m = re.findall(r"([0-9]+(?:\.[0-9]+)?) sites", text)
+    if len(m) != 1:
+        raise ValueError(f"no one figure in sites in {text!r}")
+    return float(m[0])
+
+
+@pytest.fixture(scope="module")
+def flops(gds_dir, tmp_path_factory):
+    """corner -> {EDFF010: figures, dfxtp_1: figures} (CK->Q rise/fall in ns, CK energy in pJ
+    per cycle with Q still), both flops in one deck per corner, corners in two processes."""
+    run = tmp_path_factory.mktemp("goals_flop")
+    from bench import session
+    enet = session.extracted(gds_dir, FLOP, run).netlist
+    knet = kit_dff.kit_netlist(run)
+    res = kit_dff.all_corners([kit_dff.edff_flop(enet), kit_dff.kit_flop(knet)], run,
+                              constraints=False)
+    out: dict = {}
+    for r in res:
+        out.setdefault(r["corner"], {})[r["tag"]] = r
+    return out
+
+
+def sites_with_taps(width: float, tap_width: float, tap_distance: float, site: float) -> float:
+    """A cell's sites plus its share of the TAP columns (one TAP every tap_distance of row)."""
+    return width / site * (1 + tap_width / tap_distance)
+
+
+def sites_finding(mine: float, lim: float, row: list[str] | None) -> str | None:
+    if mine <= lim:
+        return None if row is None else f"met ({mine:.1f} <= {lim:g} sites) but listed in GAPS.md"
+    if row is None:
+        return f"{mine:.1f} sites > {lim:g} and not in GAPS.md"
+    if abs(_sites(row[2]) - mine) > 0.05:
+        return f"GAPS.md says {row[2]}, measured {mine:.1f} sites"
+    return None
+
+
+def test_edff_sites_with_tap_share(gds_dir):
+    from kisym import char
+    site = float(S["frame"]["site"]["width"])
+    w = kitbench.sites(Path(gds_dir) / f"{FLOP}.gds", FLOP) * site
+    mine = sites_with_taps(w, char.cell_width("TAP", None), float(S["block"]["tap_distance"]), site)
+    print(f"{FLOP}: {w / site:.0f} sites, {mine:.2f} with the TAP share")
+    assert sites_finding(mine, float(S["limits"]["edff_sites"]), gap_row(f"{FLOP} sites")) is None
+
+
+def test_sites_twins():
+    # the layout brief's arithmetic: 28 sites count 29.9, 29 sites 31.0 (TAP 0.96 um every 14 um)
+    assert sites_with_taps(28 * 0.48, 0.96, 14.0, 0.48) == pytest.approx(29.92, abs=0.005)
+    assert sites_with_taps(29 * 0.48, 0.96, 14.0, 0.48) == pytest.approx(30.99, abs=0.005)
+    assert sites_finding(29.92, 30, None) is None                       # met, not listed
+    assert sites_finding(30.99, 30, None)                               # missed, not listed
+    row = ["X sites", "<= 30 sites", "31.0 sites"]
+    assert sites_finding(30.99, 30, row) is None                        # missed, listed
+    assert sites_finding(29.92, 30, row)                                # met, still listed
+    assert sites_finding(31.2, 30, row)                                 # listed figure stale
+
+
+def test_twin_tap_width_is_read():
+    from kisym import char
+    assert char.cell_width("TAP", None) == pytest.approx(0.96)          # 2 sites, not 0
+
+
+def test_edff_slower_edge_vs_dfxtp(flops):
+    m, k = flops[TT][FLOP], flops[TT][KFLOP]
+    print(f"{FLOP} {m['rise'] * 1e3:.1f}/{m['fall'] * 1e3:.1f} ps, "
+          f"{KFLOP} {k['rise'] * 1e3:.1f}/{k['fall'] * 1e3:.1f} ps")
+    assert slower_edge_finding(FLOP, m["slower"], k["slower"], gap_row(f"{FLOP} slower CK->Q")) is None
+
+
+def energy_finding(ours: str, mine: float, theirs: float, row: list[str] | None) -> str | None:
+    if mine <= theirs:
+        return None if row is None else f"{ours}: met ({mine * 1e3:.1f} <= {theirs * 1e3:.1f} fJ) but listed in GAPS.md"
+    if row is None:
+        return f"{ours}: CK energy {mine * 1e3:.1f} fJ > kit {theirs * 1e3:.1f} fJ and not in GAPS.md"
+    lim, meas = _fj(row[1]), _fj(row[2])
+    if abs(lim - theirs) > ENERGY_TOL or abs(meas - mine) > ENERGY_TOL:
+        return f"{ours}: GAPS.md says {row[1]} / {row[2]}, measured {theirs * 1e3:.1f} / {mine * 1e3:.1f} fJ"
+    return None
+
+
+def test_edff_ck_energy_vs_dfxtp(flops):
+    m, k = flops[TT][FLOP]["energy"], flops[TT][KFLOP]["energy"]
+    print(f"{FLOP} {m * 1e3:.1f} fJ, {KFLOP} {k * 1e3:.1f} fJ per cycle, Q still")
+    assert energy_finding(FLOP, m, k, gap_row(f"{FLOP} CK energy")) is None
+
+
+def test_energy_twins():
+    row = ["X CK energy", "<= kit on the bench: 170.0 fJ", "180.0 fJ"]
+    assert energy_finding("X", 0.1699, 0.1700, None) is None            # met, not listed
+    assert energy_finding("X", 0.1699, 0.1700, row)                     # met, still listed
+    assert energy_finding("X", 0.1801, 0.1700, None)                    # missed, not listed
+    assert energy_finding("X", 0.1800, 0.1700, row) is None             # missed, listed
+    assert energy_finding("X", 0.1800 + 2 * ENERGY_TOL, 0.1700, row)    # listed figure stale
+
+
+def flop_balance_finding(corner: str, rise: float, fall: float, lim: float) -> str | None:
+    m = abs(rise - fall) / max(rise, fall)
+    return None if m <= lim else (f"{corner}: CK->Q rise {rise * 1e3:.1f} ps, fall {fall * 1e3:.1f} ps: "
+                                  f"{100 * m:.2f} % > {100 * lim:g} %")
+
+
+def test_edff_ck_to_q_balanced_at_every_corner(flops):
+    assert set(flops) == set(S["corners"])
+    bad = [flop_balance_finding(c, f[FLOP]["rise"], f[FLOP]["fall"], FLOP_LIM) for c, f in flops.items()]
+    assert [b for b in bad if b] == []
+
+
+@pytest.mark.parametrize("past", [0.005, -0.005])
+def test_flop_balance_twins(past):
+    fall = 0.4
+    rise = fall / (1 - (FLOP_LIM + past))           # mismatch = lim + past, rise the slower
+    assert bool(flop_balance_finding("c", rise, fall, FLOP_LIM)) == (past > 0)
+    assert bool(flop_balance_finding("c", fall, rise, FLOP_LIM)) == (past > 0)
+
+
+def test_flop_bench_measures_the_kit_flop(flops):
+    # the bench against the figures a separate plain-ngspice bench measured on the same
+    # extraction (/work/shared/notes/sequential-char.md, tt: CK->Q 562.6 / 660.6 ps, CK energy
+    # 176.7 fJ per cycle with Q still): a swapped edge, a factor of 2 or a lost clock edge shows
+    k = flops[TT][KFLOP]
+    assert k["rise"] == pytest.approx(0.5626, rel=0.02)
+    assert k["fall"] == pytest.approx(0.6606, rel=0.02)
+    assert k["energy"] == pytest.approx(0.1767, rel=0.05)
