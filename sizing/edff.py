@@ -135,15 +135,20 @@ def main() -> int:
     ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
     ap.add_argument("--cdl", action="store_true", help="pre-layout: the hand CDL's devices")
     ap.add_argument("-j", type=int, default=2, help="parallel simulations (default 2)")
+    ap.add_argument("--report", action="store_true", help="only rewrite the report from the last sweep")
     a = ap.parse_args()
     s = spec.load()
     lim = float(s["limits"]["rise_fall_mismatch"])
     tt = next(c for c, v in s["corners"].items() if v["process"] == "tt")
-    cands = [dict(zip(KEYS, v)) for v in itertools.product(*(GRID[k] for k in KEYS))]
-    res = sweep(cands, a.cdl, a.j)
-    done = [e for e in res.values() if all(c in e for c in spec.corners())]
+    saved = RUN / ("sweep_cdl.json" if a.cdl else "sweep_rc.json")
+    if a.report:
+        done = json.loads(saved.read_text())
+    else:
+        cands = [dict(zip(KEYS, v)) for v in itertools.product(*(GRID[k] for k in KEYS))]
+        res = sweep(cands, a.cdl, a.j)
+        done = [e for e in res.values() if all(c in e for c in spec.corners())]
+        saved.write_text(json.dumps(done, indent=1))
     best = min(done, key=lambda e: score(e, lim, tt))
-    (RUN / ("sweep_cdl.json" if a.cdl else "sweep_rc.json")).write_text(json.dumps(done, indent=1))
     write_report(done, best, lim, tt, a.cdl)
     print("chosen", best["widths"], f"worst mismatch {100 * worst_mismatch(best):.2f} %")
     return 0
