@@ -37,8 +37,12 @@ KEYS = ("WPC", "WNC", "WPQ", "WNQ")
 # the hand CDL's devices behind each key (pre-layout sweep)
 CDL_DEVICES = {"WPC": ("XMP_CKN", "XMP_CKP"), "WNC": ("XMN_CKN", "XMN_CKP"),
                "WPQ": ("XMP_Q",), "WNQ": ("XMN_Q",)}
-GRID = {"WPC": (0.75, 1.0, 1.25, 1.5), "WNC": (0.42, 0.5, 0.75),
-        "WPQ": (1.0, 1.25, 1.5), "WNQ": (0.5, 0.75)}
+# the map's width bands: 0.42 to 1.5 um (P), 0.42 to 0.75 um (N); the pre-layout sweep (EDFF_cdl.md)
+# put the balance at WPQ/WNQ 1.7-2.0 and the CK energy on the clock inverters
+GRID = {"WPC": (0.42, 0.6, 0.8, 1.0, 1.25), "WNC": (0.42, 0.5, 0.6, 0.75),
+        "WPQ": (1.0, 1.15, 1.3, 1.5), "WNQ": (0.6, 0.75)}
+CDL_GRID = {"WPC": (0.75, 1.0, 1.25, 1.5), "WNC": (0.42, 0.5, 0.75),
+            "WPQ": (1.0, 1.25, 1.5), "WNQ": (0.5, 0.75)}
 CHUNK = 16                  # candidates per deck
 # a 10 ps max step keeps CK->Q within 0.2 ps of the characterizer's 2 ps step (dfxtp_1, tt) at a
 # fifth of the time; the chosen widths are measured again at 2 ps by sizing/kit_dff.py
@@ -144,7 +148,8 @@ def main() -> int:
     if a.report:
         done = json.loads(saved.read_text())
     else:
-        cands = [dict(zip(KEYS, v)) for v in itertools.product(*(GRID[k] for k in KEYS))]
+        grid = CDL_GRID if a.cdl else GRID
+        cands = [dict(zip(KEYS, v)) for v in itertools.product(*(grid[k] for k in KEYS))]
         res = sweep(cands, a.cdl, a.j)
         done = [e for e in res.values() if all(c in e for c in spec.corners())]
         saved.write_text(json.dumps(done, indent=1))

@@ -121,7 +121,13 @@ transition of any input slew or corner exceeds `limits.max_transition`.
 Sizing: `sizing/clkbuf.py` sweeps stage 1 and stage 2's NMOS of each CLKBUF on its extracted
 layout and writes `sizing/CLKBUF.md` with `sizing/CLKBUF.png` (it imports matplotlib, from PyPI:
 `pip install matplotlib`); `sizing/kit.py` puts the kit's hvl buffers on the same bench and writes
-`sizing/CLKBUF_vs_kit.md`.  The chosen widths are copied by hand into `cells/widths.map` and the
+`sizing/CLKBUF_vs_kit.md`.  `sizing/edff.py` sweeps EDFF010's clock inverters (WPC, WNC) and
+output inverter (WPQ, WNQ) on its extracted layout at every corner, all candidates of a corner in
+one libngspice deck (`sizing/flopbench.py`), and writes `sizing/EDFF.md` with `sizing/EDFF.png`
+(`--cdl`: the same sweep on the hand CDL, before the layout existed: `sizing/EDFF_cdl.md`);
+`sizing/kit_dff.py` puts EDFF010 and the kit's dfxtp_1 on that bench (CK->Q, setup and hold of D
+by the characterizer's criterion, CK capacitance, CK energy per cycle with Q still) and writes
+`sizing/EDFF_vs_kit.md`.  The chosen widths are copied by hand into `cells/widths.map` and the
 hand CDLs.
 
 ## Command line
