@@ -37,10 +37,12 @@ KEYS = ("WPC", "WNC", "WPQ", "WNQ")
 # the hand CDL's devices behind each key (pre-layout sweep)
 CDL_DEVICES = {"WPC": ("XMP_CKN", "XMP_CKP"), "WNC": ("XMN_CKN", "XMN_CKP"),
                "WPQ": ("XMP_Q",), "WNQ": ("XMN_Q",)}
-# the map's width bands: 0.42 to 1.5 um (P), 0.42 to 0.75 um (N); the pre-layout sweep (EDFF_cdl.md)
-# put the balance at WPQ/WNQ 1.7-2.0 and the CK energy on the clock inverters
-GRID = {"WPC": (0.42, 0.6, 0.8, 1.0, 1.25), "WNC": (0.42, 0.5, 0.6, 0.75),
-        "WPQ": (1.0, 1.15, 1.3, 1.5), "WNQ": (0.6, 0.75)}
+# the map's width bands: 0.42 to 1.5 um (P), 0.42 to 0.75 um (N).  On the extracted layout Q's
+# rise is the slow edge (B falls through the slave gate's NMOS once CKP has risen, after two
+# inverters); a first grid over WPC 0.42-1.25, WNC 0.42-0.75, WPQ 1.0-1.5, WNQ 0.6-0.75 at tt
+# balanced nothing below WPC 0.8 and put the CK energy 205-225 fJ, so this grid covers the rest
+GRID = {"WPC": (0.8, 1.0, 1.2, 1.5), "WNC": (0.42, 0.5, 0.6),
+        "WPQ": (1.3, 1.5), "WNQ": (0.5, 0.6, 0.7, 0.75)}
 CDL_GRID = {"WPC": (0.75, 1.0, 1.25, 1.5), "WNC": (0.42, 0.5, 0.75),
             "WPQ": (1.0, 1.25, 1.5), "WNQ": (0.5, 0.75)}
 CHUNK = 16                  # candidates per deck

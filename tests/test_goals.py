@@ -270,9 +270,11 @@ def test_flop_balance_twins(past):
 
 def test_flop_bench_measures_the_kit_flop(flops):
     # the bench against the figures a separate plain-ngspice bench measured on the same
-    # extraction (/work/shared/notes/sequential-char.md, tt: CK->Q 562.6 / 660.6 ps, CK energy
-    # 176.7 fJ per cycle with Q still): a swapped edge, a factor of 2 or a lost clock edge shows
+    # extraction (/work/shared/notes/sequential-char.md, tt: CK->Q 562.6 / 660.6 ps, CK 3.05 fF,
+    # CK energy 176.7 fJ per cycle with Q still): a swapped edge, a factor of 2, min for max or a
+    # lost clock edge shows
     k = flops[TT][KFLOP]
     assert k["rise"] == pytest.approx(0.5626, rel=0.02)
     assert k["fall"] == pytest.approx(0.6606, rel=0.02)
     assert k["energy"] == pytest.approx(0.1767, rel=0.05)
+    assert max(k["cap_rise"], k["cap_fall"]) == pytest.approx(0.00305, rel=0.05)
