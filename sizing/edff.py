@@ -43,6 +43,9 @@ CDL_DEVICES = {"WPC": ("XMP_CKN", "XMP_CKP"), "WNC": ("XMN_CKN", "XMN_CKP"),
 # balanced nothing below WPC 0.8 and put the CK energy 205-225 fJ, so this grid covers the rest
 GRID = {"WPC": (0.8, 1.0, 1.2, 1.5), "WNC": (0.42, 0.5, 0.6),
         "WPQ": (1.3, 1.5), "WNQ": (0.5, 0.6, 0.7, 0.75)}
+# second pass around the first pass's choice: these steps each way, inside the bands
+FINE = {"WPC": (0.1,), "WNC": (0.05, 0.1), "WPQ": (0.1,), "WNQ": (0.05,)}
+BAND = {"WP": (0.42, 1.5), "WN": (0.42, 0.75)}
 CDL_GRID = {"WPC": (0.75, 1.0, 1.25, 1.5), "WNC": (0.42, 0.5, 0.75),
             "WPQ": (1.0, 1.25, 1.5), "WNQ": (0.5, 0.75)}
 CHUNK = 16                  # candidates per deck
@@ -96,7 +99,8 @@ def netlist(w: dict, cdl: bool) -> tuple[dict, str]:
 def _measure(args):
     """One corner, one chunk of candidates, in a fresh process: CK->Q and CK energy."""
     corner, nets, run = args
-    flops = [kit_dff.edff_flop(n, f"{CELL}_{tag(w)}", tag(w)) for w, n in nets]
+    flops = [kit_dff.edff_flop(n, f"{CELL}_{tag(w)}", tag(w)) if w is not None
+             else kit_dff.kit_flop(n) for w, n in nets]
     b = fb.FlopBench(corner, flops, Path(run), step=SWEEP_STEP)
     q, cyc = b.ck_to_q(), b.clock_cycle()
     return [{"widths": w, "corner": corner, **q[k], **cyc[k]} for k, (w, _) in enumerate(nets)]
@@ -129,12 +133,25 @@ def worst_mismatch(e: dict) -> float:
     return max(fb.mismatch(e[c]["rise"], e[c]["fall"]) for c in spec.corners())
 
 
-def score(e: dict, lim: float, tt: str) -> tuple:
-    """Balanced at every corner first, lowest CK energy x slower edge at tt among them; else
-    the least unbalanced."""
+def score(e: dict, lim: float, tt: str, kit_slower: float) -> tuple:
+    """Balanced at every corner first; then no slower at tt than the kit's dfxtp_1 on the bench
+    (the issue's goal); then the lowest CK energy x slower edge at tt.  Else the least
+    unbalanced."""
     m = worst_mismatch(e)
     r = e[tt]
-    return (0, r["energy"] * max(r["rise"], r["fall"])) if m <= lim else (1, m)
+    slower = max(r["rise"], r["fall"])
+    return (0, int(slower > kit_slower), r["energy"] * slower) if m <= lim else (1, 1, m)
+
+
+def kit_reference(jobs: int) -> dict:
+    """The kit's dfxtp_1 on the sweep's bench (same step) at every corner."""
+    import multiprocessing as mp
+    from concurrent.futures import ProcessPoolExecutor
+    net = str(kit_dff.kit_netlist(RUN / "kit"))
+    todo = [(c, [(None, net)], str(RUN / "kit" / c)) for c in spec.corners()]
+    with ProcessPoolExecutor(max_workers=jobs, mp_context=mp.get_context("spawn"),
+                             max_tasks_per_child=1) as pool:
+        return {r["corner"]: r for rs in pool.map(_measure, todo) for r in rs}
 
 
 def main() -> int:
@@ -142,12 +159,14 @@ def main() -> int:
     ap.add_argument("--cdl", action="store_true", help="pre-layout: the hand CDL's devices")
     ap.add_argument("-j", type=int, default=2, help="parallel simulations (default 2)")
     ap.add_argument("--report", action="store_true", help="only rewrite the report from the last sweep")
+    ap.add_argument("--fine", action="store_true", help="only the second pass, around the last sweep's choice")
     a = ap.parse_args()
     s = spec.load()
     lim = float(s["limits"]["rise_fall_mismatch"])
     tt = next(c for c, v in s["corners"].items() if v["process"] == "tt")
     saved = RUN / ("sweep_cdl.json" if a.cdl else "sweep_rc.json")
-    if a.report:
+    saved_kit = RUN / "kit.json"
+    if a.report or a.fine:
         done = json.loads(saved.read_text())
     else:
         grid = CDL_GRID if a.cdl else GRID
@@ -155,13 +174,28 @@ def main() -> int:
         res = sweep(cands, a.cdl, a.j)
         done = [e for e in res.values() if all(c in e for c in spec.corners())]
         saved.write_text(json.dumps(done, indent=1))
-    best = min(done, key=lambda e: score(e, lim, tt))
-    write_report(done, best, lim, tt, a.cdl)
+    if not saved_kit.is_file():
+        saved_kit.write_text(json.dumps(kit_reference(a.j), indent=1))
+    kref = json.loads(saved_kit.read_text())
+    kslow = max(kref[tt]["rise"], kref[tt]["fall"])
+    best = min(done, key=lambda e: score(e, lim, tt, kslow))
+    if (a.fine or not a.report) and not a.cdl:
+        seen = {tag(e["widths"]) for e in done}
+        axes = {k: sorted({round(best["widths"][k] + sgn * d, 3) for d in (0, *FINE[k]) for sgn in (-1, 1)
+                           if BAND[k[:2]][0] - 1e-9 <= best["widths"][k] + sgn * d <= BAND[k[:2]][1] + 1e-9})
+                for k in KEYS}
+        fine = [w for w in (dict(zip(KEYS, v)) for v in itertools.product(*(axes[k] for k in KEYS)))
+                if tag(w) not in seen]
+        res = sweep(fine, False, a.j)
+        done += [e for e in res.values() if all(c in e for c in spec.corners())]
+        saved.write_text(json.dumps(done, indent=1))
+        best = min(done, key=lambda e: score(e, lim, tt, kslow))
+    write_report(done, best, lim, tt, a.cdl, kref)
     print("chosen", best["widths"], f"worst mismatch {100 * worst_mismatch(best):.2f} %")
     return 0
 
 
-def write_report(done: list[dict], best: dict, lim: float, tt: str, cdl: bool) -> None:
+def write_report(done: list[dict], best: dict, lim: float, tt: str, cdl: bool, kref: dict) -> None:
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -186,6 +220,10 @@ def write_report(done: list[dict], best: dict, lim: float, tt: str, cdl: bool) -
                    [1e3 * e[tt]["energy"] for e in grp], s=10, c=col, label=lab)
     ax.scatter([1e3 * max(best[tt]["rise"], best[tt]["fall"])], [1e3 * best[tt]["energy"]], s=60,
                facecolors="none", edgecolors="r", label="chosen")
+    k = kref[tt]
+    ax.scatter([1e3 * max(k["rise"], k["fall"])], [1e3 * k["energy"]], s=40, marker="x", c="k",
+               label="kit dfxtp_1")
+    ax.axvline(1e3 * max(k["rise"], k["fall"]), color="k", lw=0.5, ls=":")
     ax.set_xlabel(f"slower CK->Q edge at {tt}, ps")
     ax.set_ylabel(f"CK energy per cycle, Q still, at {tt}, fJ")
     ax.legend(fontsize=7)
@@ -204,23 +242,27 @@ def write_report(done: list[dict], best: dict, lim: float, tt: str, cdl: bool) -
              f", simulated by `sizing/flopbench.py` at {ch['figure_slew']} ns clock transition and "
              f"{float(ch['figure_load']) * 1e3:g} fF at every corner (D set up 4.5 ns ahead, E = 1). "
              f"Balanced: CK->Q rise and fall within limits.rise_fall_mismatch = {lim:g} of the larger "
-             f"at every corner. Chosen: the balanced candidate with the lowest CK energy per cycle "
-             f"(Q still) x slower edge at {tt}.", "",
+             f"at every corner. Chosen: among the balanced candidates no slower at {tt} than the kit's "
+             f"dfxtp_1 on the same bench (the issue's goal), the one with the lowest CK energy per "
+             f"cycle (Q still) x slower edge at {tt}. The sweep's bench runs at a 10 ps max step "
+             f"(within 0.2 ps of the characterizer's 2 ps); `sizing/EDFF_vs_kit.md` has the chosen "
+             f"cell's figures at 2 ps.", "",
              f"![sweep]({name}.png)", "",
              f"Chosen: WPC={w['WPC']:g} WNC={w['WNC']:g} WPQ={w['WPQ']:g} WNQ={w['WNQ']:g} "
              f"(output P/N {w['WPQ'] / w['WNQ']:.2f}, clock inverters P/N {w['WPC'] / w['WNC']:.2f}).", "",
-             "| corner | CK->Q rise ps | CK->Q fall ps | mismatch | CK energy fJ/cycle | CK cap fF |",
+             "| corner, cell | CK->Q rise ps | CK->Q fall ps | mismatch | CK energy fJ/cycle | CK cap fF |",
              "|---|---|---|---|---|---|"]
     for c in corners:
-        r = best[c]
-        lines.append(f"| {c} | {r['rise'] * 1e3:.1f} | {r['fall'] * 1e3:.1f} | "
-                     f"{100 * fb.mismatch(r['rise'], r['fall']):.2f} % | {r['energy'] * 1e3:.1f} | "
-                     f"{max(r['cap_rise'], r['cap_fall']) * 1e3:.2f} |")
+        for who, r in ((CELL, best[c]), ("kit dfxtp_1", kref[c])):
+            lines.append(f"| {c} {who} | {r['rise'] * 1e3:.1f} | {r['fall'] * 1e3:.1f} | "
+                         f"{100 * fb.mismatch(r['rise'], r['fall']):.2f} % | {r['energy'] * 1e3:.1f} | "
+                         f"{max(r['cap_rise'], r['cap_fall']) * 1e3:.2f} |")
     lines += ["", "## Candidates", "",
               "| WPC | WNC | WPQ | WNQ | " + " | ".join(f"{c} rise / fall ps" for c in corners)
               + " | worst mismatch | CK energy fJ at tt |",
               "|---|---|---|---|" + "---|" * len(corners) + "---|---|"]
-    for e in sorted(done, key=lambda e: score(e, lim, tt)):
+    kslow = max(kref[tt]["rise"], kref[tt]["fall"])
+    for e in sorted(done, key=lambda e: score(e, lim, tt, kslow)):
         w = e["widths"]
         lines.append(f"| {w['WPC']:g} | {w['WNC']:g} | {w['WPQ']:g} | {w['WNQ']:g} | "
                      + " | ".join(f"{e[c]['rise'] * 1e3:.1f} / {e[c]['fall'] * 1e3:.1f}" for c in corners)
