@@ -5,11 +5,11 @@
 * E=1, BB when E=0); A: master storage (transparent while CK=0), AB = !A; B: slave storage
 * (transparent while CK=1), BB = !B = the stored bit (the recirculation source); Q = !B.
 .SUBCKT EDFF010 CK D E VGND VNB VPB VPWR Q
-* clock inverters
-XMP_CKN CKN CK VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5
-XMN_CKN CKN CK VGND VNB sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=0.5
-XMP_CKP CKP CKN VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5
-XMN_CKP CKP CKN VGND VNB sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=0.5
+* clock inverters (widths from sizing/edff.py, sizing/EDFF.md)
+XMP_CKN CKN CK VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 W=0.9 L=0.5
+XMN_CKN CKN CK VGND VNB sky130_fd_pr__nfet_g5v0d10v5 W=0.7 L=0.5
+XMP_CKP CKP CKN VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 W=0.9 L=0.5
+XMN_CKP CKP CKN VGND VNB sky130_fd_pr__nfet_g5v0d10v5 W=0.7 L=0.5
 * enable inverter
 XMP_EN EN E VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 W=0.75 L=0.5
 XMN_EN EN E VGND VNB sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5

@@ -462,7 +462,7 @@ MACRO EDFF010
   PIN CK
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.750 ;
+    ANTENNAGATEAREA 0.800 ;
     PORT
       LAYER met1 ;
         RECT 12.595 1.455 12.825 1.745 ;
@@ -644,23 +644,23 @@ MACRO EDFF010
         RECT 10.865 0.910 11.035 2.800 ;
         RECT 10.865 1.870 11.035 2.200 ;
         RECT 10.865 2.125 11.035 3.475 ;
-        RECT 11.455 0.620 11.625 0.950 ;
+        RECT 11.455 0.550 11.625 1.220 ;
         RECT 11.455 0.760 11.625 1.090 ;
-        RECT 11.455 0.785 11.625 3.050 ;
-        RECT 11.455 2.545 11.625 3.555 ;
+        RECT 11.455 0.885 11.625 3.100 ;
+        RECT 11.455 2.765 11.625 3.435 ;
         RECT 11.455 2.980 11.625 3.310 ;
         RECT 11.845 1.435 12.015 1.765 ;
         RECT 11.845 1.600 12.015 3.515 ;
         RECT 11.845 3.350 12.015 3.680 ;
-        RECT 12.235 0.000 12.405 0.785 ;
-        RECT 12.235 0.620 12.405 0.950 ;
-        RECT 12.235 2.545 12.405 3.555 ;
-        RECT 12.235 3.050 12.405 4.070 ;
+        RECT 12.235 0.000 12.405 0.885 ;
+        RECT 12.235 0.550 12.405 1.220 ;
+        RECT 12.235 2.765 12.405 3.435 ;
+        RECT 12.235 3.100 12.405 4.070 ;
         RECT 12.625 1.435 12.795 1.765 ;
         RECT 13.015 0.390 13.185 0.720 ;
-        RECT 13.015 0.620 13.185 0.950 ;
-        RECT 13.015 0.785 13.185 3.050 ;
-        RECT 13.015 2.545 13.185 3.555 ;
+        RECT 13.015 0.550 13.185 1.220 ;
+        RECT 13.015 0.885 13.185 3.100 ;
+        RECT 13.015 2.765 13.185 3.435 ;
         RECT 13.015 3.350 13.185 3.680 ;
       LAYER met1 ;
         RECT 0.225 0.780 0.455 1.070 ;
