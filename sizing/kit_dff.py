@@ -9,6 +9,7 @@ Used by the sizing report and by tests/test_goals.py (the flop goals of issue 8)
 from __future__ import annotations
 
 import argparse
+import json
 import sys
 from pathlib import Path
 
@@ -55,11 +56,13 @@ def edff_netlist(run: Path, cdl: bool = False, gds_dir: Path | None = None) -> P
     return extracted(gds, CELL, run / "ext" / CELL)
 
 
-def figures(corner: str, flops: list[fb.Flop], run: Path, constraints: bool = True) -> list[dict]:
-    """Each flop's figures at one corner, in this process (one deck, every flop in it)."""
+def figures(corner: str, flops: list[fb.Flop], run: Path, constraints: bool = True,
+            cycle: bool = True) -> list[dict]:
+    """Each flop's figures at one corner, in this process (one deck, every flop in it); without
+    `cycle`, no CK capacitance and energy."""
     b = fb.FlopBench(corner, flops, run / corner)
     q = b.ck_to_q()
-    cyc = b.clock_cycle()
+    cyc = b.clock_cycle() if cycle else [{} for _ in flops]
     out = []
     for k, f in enumerate(flops):
         r = {"tag": f.tag, "corner": corner, **q[k], **cyc[k]}
@@ -77,16 +80,18 @@ def figures(corner: str, flops: list[fb.Flop], run: Path, constraints: bool = Tr
 
 
 def _corner_job(args):
-    corner, flops, run, constraints = args
-    return figures(corner, flops, Path(run), constraints)
+    corner, flops, run, constraints, cycle = args
+    return figures(corner, flops, Path(run), constraints, cycle)
 
 
-def all_corners(flops: list[fb.Flop], run: Path, constraints: bool = True, jobs: int = 2) -> list[dict]:
+def all_corners(flops: list[fb.Flop], run: Path, constraints: bool = True, jobs: int = 2,
+                cycle_at: set | None = None) -> list[dict]:
     """figures() at every spec corner, a fresh process per corner (libngspice keeps one circuit
-    database per process)."""
+    database per process); CK capacitance and energy at the corners of cycle_at (default all)."""
     import multiprocessing as mp
     from concurrent.futures import ProcessPoolExecutor
-    todo = [(c, flops, str(run), constraints) for c in spec.corners()]
+    todo = [(c, flops, str(run), constraints, cycle_at is None or c in cycle_at)
+            for c in spec.corners()]
     with ProcessPoolExecutor(max_workers=jobs, mp_context=mp.get_context("spawn"),
                              max_tasks_per_child=1) as pool:
         return [r for rs in pool.map(_corner_job, todo) for r in rs]
@@ -96,8 +101,14 @@ def main() -> int:
     ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
     ap.add_argument("--cdl", action="store_true", help="EDFF010 from its hand CDL")
     ap.add_argument("-j", type=int, default=2)
+    ap.add_argument("--report", action="store_true", help="only rewrite the report from the last run")
     a = ap.parse_args()
     RUN.mkdir(parents=True, exist_ok=True)
+    saved = RUN / "figures.json"
+    if a.report:
+        d = json.loads(saved.read_text())
+        write_report(d["res"], {k: tuple(v) for k, v in d["info"].items()}, d["from_cdl"])
+        return 0
     knet = kit_netlist(RUN)
     enet = edff_netlist(RUN, a.cdl)
     from_cdl = enet.suffix == ".cdl"
@@ -108,8 +119,34 @@ def main() -> int:
         info[CELL] = ("-", instance_count(enet, CELL))
     else:
         info[CELL] = (kitbench.sites(RUN / f"{CELL}.gds", CELL), instance_count(enet, CELL))
+    saved.write_text(json.dumps({"res": res, "info": info, "from_cdl": from_cdl}, indent=1))
     write_report(res, info, from_cdl)
     return 0
+
+
+def goals(res: list[dict], info: dict) -> list[str]:
+    """Issue 8's goals against these figures (tests/test_goals.py checks the same)."""
+    from kisym import char
+    s = spec.load()
+    tt = next(c for c, v in s["corners"].items() if v["process"] == "tt")
+    m = next(r for r in res if r["tag"] == CELL and r["corner"] == tt)
+    k = next(r for r in res if r["tag"] == KIT and r["corner"] == tt)
+    out = ["", "## Goals (issue 8)", "", "| goal | limit | EDFF010 | met |", "|---|---|---|---|"]
+    if info[CELL][0] != "-":
+        tap = char.cell_width("TAP", None) / float(s["block"]["tap_distance"])
+        n = info[CELL][0] * (1 + tap)
+        out.append(f"| sites with the TAP share (TAP {char.cell_width('TAP', None):g} um every "
+                   f"{s['block']['tap_distance']:g} um) | <= {s['limits']['edff_sites']} | "
+                   f"{info[CELL][0]} -> {n:.1f} | {'yes' if n <= float(s['limits']['edff_sites']) else 'no'} |")
+    out.append(f"| slower CK->Q edge at {tt} | <= dfxtp_1's {k['slower'] * 1e3:.1f} ps | "
+               f"{m['slower'] * 1e3:.1f} ps | {'yes' if m['slower'] <= k['slower'] else 'no'} |")
+    out.append(f"| CK energy per cycle, Q still, at {tt} | <= dfxtp_1's {k['energy'] * 1e3:.1f} fJ | "
+               f"{m['energy'] * 1e3:.1f} fJ | {'yes' if m['energy'] <= k['energy'] else 'no (GAPS.md)'} |")
+    lim = float(s["limits"]["rise_fall_mismatch"])
+    worst = max(r["mismatch"] for r in res if r["tag"] == CELL)
+    out.append(f"| CK->Q rise/fall mismatch, every corner | <= {100 * lim:g} % | worst {100 * worst:.1f} % | "
+               f"{'yes' if worst <= lim else 'no'} |")
+    return out
 
 
 def write_report(res: list[dict], info: dict, from_cdl: bool) -> None:
@@ -146,6 +183,7 @@ def write_report(res: list[dict], info: dict, from_cdl: bool) -> None:
             f"{r['hold_rise'] * 1e3:.0f} / {r['hold_fall'] * 1e3:.0f} | "
             f"{r['cap_rise'] * 1e3:.2f} / {r['cap_fall'] * 1e3:.2f} | "
             f"{r['energy'] * 1e3:.1f} ({r['energy_q0'] * 1e3:.1f}, {r['energy_q1'] * 1e3:.1f}) |")
+    lines += goals(res, info)
     (HERE / "EDFF_vs_kit.md").write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
 

@@ -160,14 +160,15 @@ def _sites(text: str) -> float:
 
 @pytest.fixture(scope="module")
 def flops(gds_dir, tmp_path_factory):
-    """corner -> {EDFF010: figures, dfxtp_1: figures} (CK->Q rise/fall in ns, CK energy in pJ
-    per cycle with Q still), both flops in one deck per corner, corners in two processes."""
+    """corner -> {EDFF010: figures, dfxtp_1: figures} (CK->Q rise/fall in ns at every corner; CK
+    energy in pJ per cycle with Q still and CK capacitance at tt), both flops in one deck per
+    corner, corners in two processes."""
     run = tmp_path_factory.mktemp("goals_flop")
     from bench import session
     enet = session.extracted(gds_dir, FLOP, run).netlist
     knet = kit_dff.kit_netlist(run)
     res = kit_dff.all_corners([kit_dff.edff_flop(enet), kit_dff.kit_flop(knet)], run,
-                              constraints=False)
+                              constraints=False, cycle_at={TT})
     out: dict = {}
     for r in res:
         out.setdefault(r["corner"], {})[r["tag"]] = r

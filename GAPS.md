@@ -6,3 +6,4 @@ test is skipped outside it, and no release is cut while it holds a row.
 | figure | limit | measured |
 |---|---|---|
 | CLKBUF040 slower edge at tt, 0.1 ns, 10 fF | <= kit buf_4 on the bench: 255.8 ps | 283.2 ps |
+| EDFF010 CK energy per cycle, Q still, at tt, 0.1 ns | <= kit dfxtp_1 on the bench: 176.8 fJ | 233.0 fJ |

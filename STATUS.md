@@ -17,10 +17,14 @@ at the map line.
 # i8-sizing status
 
 - [x] kit hvl cells found from a git worktree (kisym/kit.py `_main_checkout`, test_xor updated)
-- [x] spec.yaml: ff_n40C_3v60 corner, limits.rise_fall_mismatch 0.03, char.constraint_pushout 0.10
-- [x] sizing/flopbench.py: libngspice flop bench, many flops per deck (CK->Q, setup/hold
-      searches in lockstep, CK cap, CK energy with Q still). dfxtp_1 at tt reproduces the
-      notes (562.6/660.6 ps, 176.8 fJ, 3.05 fF, setup 141/190, hold -75/-60 ps).
-- [ ] sizing/kit_dff.py -> sizing/EDFF_vs_kit.md (hand CDL first, then extracted layout)
-- [ ] sizing/edff.py sweep (pre-layout on the CDL; then extracted) -> EDFF.md, EDFF.png
-- [ ] goals in tests/test_goals.py, GAPS rows if missed
+- [x] spec.yaml: ff_n40C_3v60, limits.rise_fall_mismatch 0.03, char.constraint_pushout 0.10,
+      limits.edff_sites 30
+- [x] sizing/flopbench.py: libngspice flop bench, many flops per deck; dfxtp_1 at tt reproduces
+      the notes (562.6/660.6 ps, 176.8 fJ, 3.05 fF, setup 141/190, hold -75/-60 ps)
+- [x] sizing/EDFF_cdl.md: pre-layout sweep on the hand CDL
+- [x] sizing/edff.py on the extracted layout, 182 candidates (EDFF.md, EDFF.png): chosen
+      WPC=0.90 WNC=0.70 WPQ=1.50 WNQ=0.75; map, CDL, LEF updated; EDFF cell tests green
+- [x] sizing/EDFF_vs_kit.md (extracted, every corner) with the goals
+- [x] tests/test_goals.py: sites (met, 29.9), slower CK->Q (met, 608 vs 661 ps), CK energy
+      (missed: 233.0 vs 176.8 fJ, GAPS row), balance at every corner (met, worst 1.1 %); twins;
+      each broken in a scratch copy goes red

@@ -1,16 +1,19 @@
 # EDFF010 sizing (pre-layout, hand CDL)
 
-Written by `sizing/edff.py --cdl`: 72 candidates over the clock inverters (WPC, WNC: both inverters CK->CKN->CKP) and the output inverter (WPQ, WNQ), each the hand CDL with those devices' W changed (no parasitics), simulated by `sizing/flopbench.py` at 0.1 ns clock transition and 10 fF at every corner (D set up 4.5 ns ahead, E = 1). Balanced: CK->Q rise and fall within limits.rise_fall_mismatch = 0.03 of the larger at every corner. Chosen: the balanced candidate with the lowest CK energy per cycle (Q still) x slower edge at tt_025C_3v30.
+Written by `sizing/edff.py --cdl`: 72 candidates over the clock inverters (WPC, WNC: both inverters CK->CKN->CKP) and the output inverter (WPQ, WNQ), each the hand CDL with those devices' W changed (no parasitics), simulated by `sizing/flopbench.py` at 0.1 ns clock transition and 10 fF at every corner (D set up 4.5 ns ahead, E = 1). Balanced: CK->Q rise and fall within limits.rise_fall_mismatch = 0.03 of the larger at every corner. Chosen: among the balanced candidates no slower at tt_025C_3v30 than the kit's dfxtp_1 on the same bench (the issue's goal), the one with the lowest CK energy per cycle (Q still) x slower edge at tt_025C_3v30. The sweep's bench runs at a 10 ps max step (within 0.2 ps of the characterizer's 2 ps); `sizing/EDFF_vs_kit.md` has the chosen cell's figures at 2 ps.
 
 ![sweep](EDFF_cdl.png)
 
 Chosen: WPC=0.75 WNC=0.42 WPQ=1.25 WNQ=0.75 (output P/N 1.67, clock inverters P/N 1.79).
 
-| corner | CK->Q rise ps | CK->Q fall ps | mismatch | CK energy fJ/cycle | CK cap fF |
+| corner, cell | CK->Q rise ps | CK->Q fall ps | mismatch | CK energy fJ/cycle | CK cap fF |
 |---|---|---|---|---|---|
-| tt_025C_3v30 | 394.1 | 386.4 | 1.95 % | 86.8 | 1.97 |
-| ss_100C_3v00 | 554.8 | 551.2 | 0.65 % | 70.3 | 1.92 |
-| ff_n40C_3v60 | 292.1 | 284.3 | 2.70 % | 107.0 | 2.02 |
+| tt_025C_3v30 EDFF010 | 394.1 | 386.4 | 1.95 % | 86.8 | 1.97 |
+| tt_025C_3v30 kit dfxtp_1 | 562.8 | 660.7 | 14.83 % | 176.8 | 3.05 |
+| ss_100C_3v00 EDFF010 | 554.8 | 551.2 | 0.65 % | 70.3 | 1.92 |
+| ss_100C_3v00 kit dfxtp_1 | 787.6 | 938.3 | 16.06 % | 145.9 | 3.00 |
+| ff_n40C_3v60 EDFF010 | 292.1 | 284.3 | 2.70 % | 107.0 | 2.02 |
+| ff_n40C_3v60 kit dfxtp_1 | 419.8 | 488.1 | 13.99 % | 211.8 | 3.10 |
 
 ## Candidates
 
