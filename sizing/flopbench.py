@@ -46,6 +46,7 @@ T2_SEARCH = 4.5e-9
 SEARCH_AHEAD = 2.5e-9
 SEARCH_STEP = 10e-12
 TAIL = 1.0e-9          # run past the CK->Q limit, so a late flip back is seen
+QUIET = 3.0e-9         # after a clock edge, before the supply current counts as static
 SEARCH_STEPS = 12      # bisection steps per constraint search: 3.5 ns / 2**12 = 0.85 ps
 BRACKET = {"setup": (-1.0e-9, SEARCH_AHEAD), "hold": (-1.5e-9, 2.0e-9)}
 MAX_DOUBLINGS = 4
@@ -306,6 +307,11 @@ class FlopBench:
         t_f = T2 + self.ramp + CYCLE
         t_end = t_f + self.ramp + CYCLE
         res = [dict() for _ in range(n)]
+        # the static current's window (2 ns before the measured cycle) must start QUIET after the
+        # first clock pulse's falling edge: its supply current is still 0.04 uA 1.2 ns after it
+        # (EDFF010, tt), which over the cycle would count as tens of fJ
+        if t_r - 2.0e-9 < T1 + 2 * self.ramp + HIGH + QUIET:
+            raise BenchError(f"T2 {T2 * 1e9:g} ns leaves no quiet stretch before the measured cycle")
         for q in (0, 1):
             ck = self._clock([(T1, 1), (T1 + self.ramp + HIGH, 0), (t_r, 1), (t_f, 0)])
             for k in range(n):

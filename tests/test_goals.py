@@ -1,8 +1,8 @@
-"""The CLKBUF issue's goals, as numbers, against the kit's 5 V buffers on one bench: each CLKBUF no
+"""The goals, as numbers, against the kit's 5 V cells on one bench.  CLKBUF issue: each CLKBUF no
 wider than the kit buffer of its drive, its slower edge at the figure point no slower than that
 buffer's (both extracted by Magic with R and C from their GDS and simulated by the independent
 bench, tests/bench/indep.py), and its rise and fall balanced within
-limits.clock_rise_fall_mismatch at tt.
+limits.clock_rise_fall_mismatch at tt.  Issue 8: EDFF010 against the kit's dfxtp_1 (below).
 
 A goal not met is not skipped: it must stand in GAPS.md (figure | limit | measured) with the
 figures this test measures, and a met goal must not."""
