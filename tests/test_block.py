@@ -433,17 +433,24 @@ def drivers(text: str) -> dict[str, tuple[str, str, str]]:
 @pytest.mark.parametrize("side", SIDES)
 def test_sta_cap_twin(blk, tmp_path, side, corner):
     # The driver the corner's report names worst for capacitance, with the limit the STA applied
-    # to it (its Liberty max_capacitance): the load of the output port it drives changed by its
-    # slack less or more 1 fF; every other port keeps the block's load, so no other driver moves.
+    # to it (its Liberty max_capacitance): a cell pin driving an output port gets that port's
+    # load changed by its slack less or more 1 fF; an input port (the SDC's driving cell drives
+    # its net) gets a load of its own of that size.  Every other port keeps the block's load, so
+    # no other driver moves.
     _need(blk, "sta")
     pin, limit, _, slack = worst_check(blk.sta.corners[corner].report, "max capacitance")
-    inst, opin = pin.rsplit("/", 1)
-    port, master = next(((n, m) for n, (m, i, o) in drivers(blk.flow.sta_netlist.read_text())
-                         .items() if (i, o) == (inst, opin)), (None, None))
-    _, outs = _sdc_ports(blk)
-    assert port in outs, f"{pin} drives no output port ({port}): no load to move it with"
+    ins, outs = _sdc_ports(blk)
+    if "/" in pin:
+        inst, opin = pin.rsplit("/", 1)
+        port, master = next(((n, m) for n, (m, i, o) in drivers(blk.flow.sta_netlist.read_text())
+                             .items() if (i, o) == (inst, opin)), (None, None))
+        assert port in outs, f"{pin} drives no output port ({port}): no load to move it with"
+        load = _sdc_value(blk, r"^set_load (\S+) ")
+    else:
+        assert pin in ins, f"{pin} is neither a cell pin nor an input port"
+        port, master, opin = pin, S["sdc"]["driving_cell"], S["sdc"]["driving_pin"]
+        load = 0.0
     assert limit == pytest.approx(_lib_limit(blk, corner, master, opin, "max_capacitance"))
-    load = _sdc_value(blk, r"^set_load (\S+) ")
     twin = load + slack - SIDES[side] * STEP_PF
     sdc = _twin_sdc(blk, tmp_path / "twin.sdc", f"set_load {twin:.6f} [get_ports {port}]\n")
     r = block.restat(blk, sdc, tmp_path)
