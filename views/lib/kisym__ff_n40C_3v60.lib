@@ -75,6 +75,16 @@ library ("kisym__ff_n40C_3v60") {
         index_1 ("0.05, 0.1, 0.3, 0.8, 2");
         index_2 ("0.004, 0.02, 0.04, 0.12, 0.4");
     }
+    lu_table_template ("cons_3x3") {
+        variable_1 : "constrained_pin_transition";
+        variable_2 : "related_pin_transition";
+        index_1 ("0.05, 0.3, 1");
+        index_2 ("0.05, 0.3, 1");
+    }
+    power_lut_template ("pwr_in_5") {
+        variable_1 : "input_transition_time";
+        index_1 ("0.05, 0.1, 0.3, 0.8, 2");
+    }
     cell ("INV010") {
         area : 5.8608;
         cell_footprint : "inv";
@@ -540,6 +550,353 @@ library ("kisym__ff_n40C_3v60") {
                             "0.0820936, 0.145484, 0.220896, 0.529728, 1.65161", \
                             "0.104295, 0.164685, 0.236875, 0.537641, 1.65261", \
                             "0.148677, 0.206933, 0.275998, 0.562033, 1.65903");
+                }
+            }
+        }
+    }
+    cell ("EDFF010") {
+        area : 54.7008;
+        cell_footprint : "edff";
+        cell_leakage_power : 0.00200153;
+        leakage_power () {
+            when : "!D&!E&!CK&!Q";
+            value : 0.00164211;
+        }
+        leakage_power () {
+            when : "!D&!E&!CK&Q";
+            value : 0.00275448;
+        }
+        leakage_power () {
+            when : "!D&!E&CK&!Q";
+            value : 0.0014641;
+        }
+        leakage_power () {
+            when : "!D&!E&CK&Q";
+            value : 0.00252214;
+        }
+        leakage_power () {
+            when : "!D&E&!CK&!Q";
+            value : 0.00173131;
+        }
+        leakage_power () {
+            when : "!D&E&!CK&Q";
+            value : 0.00259978;
+        }
+        leakage_power () {
+            when : "!D&E&CK&!Q";
+            value : 0.00145104;
+        }
+        leakage_power () {
+            when : "!D&E&CK&Q";
+            value : 0.0031662;
+        }
+        leakage_power () {
+            when : "D&!E&!CK&!Q";
+            value : 0.00160463;
+        }
+        leakage_power () {
+            when : "D&!E&!CK&Q";
+            value : 0.00196404;
+        }
+        leakage_power () {
+            when : "D&!E&CK&!Q";
+            value : 0.00160495;
+        }
+        leakage_power () {
+            when : "D&!E&CK&Q";
+            value : 0.00274347;
+        }
+        leakage_power () {
+            when : "D&E&!CK&!Q";
+            value : 0.00113205;
+        }
+        leakage_power () {
+            when : "D&E&!CK&Q";
+            value : 0.0018365;
+        }
+        leakage_power () {
+            when : "D&E&CK&!Q";
+            value : 0.00141293;
+        }
+        leakage_power () {
+            when : "D&E&CK&Q";
+            value : 0.00239469;
+        }
+        pg_pin ("VPWR") {
+            pg_type : "primary_power";
+            voltage_name : "VPWR";
+        }
+        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+            voltage_name : "VGND";
+        }
+        pg_pin ("VPB") {
+            pg_type : "nwell";
+            voltage_name : "VPB";
+            physical_connection : "device_layer";
+        }
+        pg_pin ("VNB") {
+            pg_type : "pwell";
+            voltage_name : "VNB";
+            physical_connection : "device_layer";
+        }
+        ff ("IQ", "IQN") {
+            clocked_on : "CK";
+            next_state : "(D&E)|(IQ&!E)";
+        }
+        pin ("D") {
+            direction : "input";
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            capacitance : 0.0126116;
+            rise_capacitance : 0.0126116;
+            fall_capacitance : 0.0126017;
+            internal_power () {
+                rise_power ("pwr_in_5") {
+                    index_1 ("0.05, 0.1, 0.3, 0.8, 2");
+                    values ("-0.019621, -0.0190123, -0.0103375, 0.0182907, 0.0872032");
+                }
+                fall_power ("pwr_in_5") {
+                    index_1 ("0.05, 0.1, 0.3, 0.8, 2");
+                    values ("0.0909533, 0.0910278, 0.0953009, 0.116891, 0.183689");
+                }
+            }
+            timing () {
+                related_pin : "CK";
+                timing_type : "setup_rising";
+                rise_constraint ("cons_3x3") {
+                    index_1 ("0.05, 0.3, 1");
+                    index_2 ("0.05, 0.3, 1");
+                    values ("0.048863, 0.013084, -0.016213", \
+                            "0.075406, 0.040549, 0.012891", \
+                            "0.133535, 0.102163, 0.093826");
+                }
+                fall_constraint ("cons_3x3") {
+                    index_1 ("0.05, 0.3, 1");
+                    index_2 ("0.05, 0.3, 1");
+                    values ("0.072336, 0.048275, 0.050509", \
+                            "0.117776, 0.091205, 0.098251", \
+                            "0.263954, 0.234997, 0.253025");
+                }
+            }
+            timing () {
+                related_pin : "CK";
+                timing_type : "hold_rising";
+                rise_constraint ("cons_3x3") {
+                    index_1 ("0.05, 0.3, 1");
+                    index_2 ("0.05, 0.3, 1");
+                    values ("0.033346, 0.072134, 0.101537", \
+                            "0.029149, 0.062627, 0.082979", \
+                            "0.092569, 0.112545, 0.102889");
+                }
+                fall_constraint ("cons_3x3") {
+                    index_1 ("0.05, 0.3, 1");
+                    index_2 ("0.05, 0.3, 1");
+                    values ("-0.031146, -0.006146, -0.006778", \
+                            "-0.069121, -0.049862, -0.055247", \
+                            "-0.088152, -0.08883, -0.164712");
+                }
+            }
+        }
+        pin ("E") {
+            direction : "input";
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            capacitance : 0.00840892;
+            rise_capacitance : 0.00840892;
+            fall_capacitance : 0.00840552;
+            internal_power () {
+                rise_power ("pwr_in_5") {
+                    index_1 ("0.05, 0.1, 0.3, 0.8, 2");
+                    values ("0.0727206, 0.0735981, 0.082761, 0.11802, 0.219779");
+                }
+                fall_power ("pwr_in_5") {
+                    index_1 ("0.05, 0.1, 0.3, 0.8, 2");
+                    values ("0.196183, 0.196696, 0.206715, 0.245227, 0.349902");
+                }
+            }
+            timing () {
+                related_pin : "CK";
+                timing_type : "setup_rising";
+                rise_constraint ("cons_3x3") {
+                    index_1 ("0.05, 0.3, 1");
+                    index_2 ("0.05, 0.3, 1");
+                    values ("0.106509, 0.070295, 0.070376", \
+                            "0.155673, 0.120083, 0.106293", \
+                            "0.208794, 0.170827, 0.136718");
+                }
+                fall_constraint ("cons_3x3") {
+                    index_1 ("0.05, 0.3, 1");
+                    index_2 ("0.05, 0.3, 1");
+                    values ("0.172492, 0.152827, 0.165662", \
+                            "0.235266, 0.215601, 0.228436", \
+                            "0.373041, 0.352376, 0.363211");
+                }
+            }
+            timing () {
+                related_pin : "CK";
+                timing_type : "hold_rising";
+                rise_constraint ("cons_3x3") {
+                    index_1 ("0.05, 0.3, 1");
+                    index_2 ("0.05, 0.3, 1");
+                    values ("-0.078906, -0.055781, -0.026811", \
+                            "-0.117656, -0.092531, -0.075078", \
+                            "-0.141406, -0.113281, -0.113406");
+                }
+                fall_constraint ("cons_3x3") {
+                    index_1 ("0.05, 0.3, 1");
+                    index_2 ("0.05, 0.3, 1");
+                    values ("-0.076702, -0.042635, -0.018568", \
+                            "-0.139474, -0.10478, -0.080039", \
+                            "-0.292247, -0.258445, -0.236102");
+                }
+            }
+        }
+        pin ("CK") {
+            direction : "input";
+            clock : true;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            capacitance : 0.00382195;
+            rise_capacitance : 0.00382195;
+            fall_capacitance : 0.00382142;
+            min_pulse_width_high : 0.200882;
+            min_pulse_width_low : 0.28209;
+            internal_power () {
+                when : "!D&!E&!Q";
+                rise_power ("pwr_in_5") {
+                    index_1 ("0.05, 0.1, 0.3, 0.8, 2");
+                    values ("0.113763, 0.11373, 0.118876, 0.141546, 0.209044");
+                }
+                fall_power ("pwr_in_5") {
+                    index_1 ("0.05, 0.1, 0.3, 0.8, 2");
+                    values ("0.168019, 0.16771, 0.172993, 0.198824, 0.268709");
+                }
+            }
+            internal_power () {
+                when : "!D&!E&Q";
+                rise_power ("pwr_in_5") {
+                    index_1 ("0.05, 0.1, 0.3, 0.8, 2");
+                    values ("0.10927, 0.10924, 0.114331, 0.136881, 0.204219");
+                }
+                fall_power ("pwr_in_5") {
+                    index_1 ("0.05, 0.1, 0.3, 0.8, 2");
+                    values ("0.172428, 0.17213, 0.17753, 0.203426, 0.273381");
+                }
+            }
+            internal_power () {
+                when : "!D&E&!Q";
+                rise_power ("pwr_in_5") {
+                    index_1 ("0.05, 0.1, 0.3, 0.8, 2");
+                    values ("0.113822, 0.113791, 0.118931, 0.141578, 0.209055");
+                }
+                fall_power ("pwr_in_5") {
+                    index_1 ("0.05, 0.1, 0.3, 0.8, 2");
+                    values ("0.168034, 0.167724, 0.173006, 0.198831, 0.268707");
+                }
+            }
+            internal_power () {
+                when : "D&!E&!Q";
+                rise_power ("pwr_in_5") {
+                    index_1 ("0.05, 0.1, 0.3, 0.8, 2");
+                    values ("0.113763, 0.11373, 0.118876, 0.141545, 0.209044");
+                }
+                fall_power ("pwr_in_5") {
+                    index_1 ("0.05, 0.1, 0.3, 0.8, 2");
+                    values ("0.168019, 0.16771, 0.172993, 0.198824, 0.268709");
+                }
+            }
+            internal_power () {
+                when : "D&!E&Q";
+                rise_power ("pwr_in_5") {
+                    index_1 ("0.05, 0.1, 0.3, 0.8, 2");
+                    values ("0.109267, 0.109237, 0.114328, 0.136878, 0.204217");
+                }
+                fall_power ("pwr_in_5") {
+                    index_1 ("0.05, 0.1, 0.3, 0.8, 2");
+                    values ("0.172428, 0.17213, 0.17753, 0.203426, 0.273381");
+                }
+            }
+            internal_power () {
+                when : "D&E&Q";
+                rise_power ("pwr_in_5") {
+                    index_1 ("0.05, 0.1, 0.3, 0.8, 2");
+                    values ("0.111351, 0.111301, 0.116342, 0.138941, 0.206495");
+                }
+                fall_power ("pwr_in_5") {
+                    index_1 ("0.05, 0.1, 0.3, 0.8, 2");
+                    values ("0.164868, 0.164546, 0.169774, 0.195376, 0.265202");
+                }
+            }
+        }
+        pin ("Q") {
+            direction : "output";
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            max_capacitance : 0.1;
+            max_transition : 2.5;
+            function : "IQ";
+            power_down_function : "(!VPWR + VGND)";
+            internal_power () {
+                related_pin : "CK";
+                rise_power ("pwr_5x5") {
+                    index_1 ("0.05, 0.1, 0.3, 0.8, 2");
+                    index_2 ("0.001, 0.005, 0.01, 0.03, 0.1");
+                    values ("0.263198, 0.259642, 0.257625, 0.254769, 0.253075", \
+                            "0.263182, 0.259621, 0.257602, 0.254745, 0.253054", \
+                            "0.268756, 0.265183, 0.26316, 0.260294, 0.25859", \
+                            "0.292762, 0.289174, 0.287144, 0.284257, 0.282535", \
+                            "0.363189, 0.359641, 0.357658, 0.354822, 0.353046");
+                }
+                fall_power ("pwr_5x5") {
+                    index_1 ("0.05, 0.1, 0.3, 0.8, 2");
+                    index_2 ("0.001, 0.005, 0.01, 0.03, 0.1");
+                    values ("0.262021, 0.256836, 0.254061, 0.250883, 0.248953", \
+                            "0.262012, 0.25678, 0.253985, 0.250795, 0.248865", \
+                            "0.267363, 0.26198, 0.259113, 0.255869, 0.253923", \
+                            "0.291574, 0.286003, 0.283012, 0.279592, 0.277532", \
+                            "0.364384, 0.358474, 0.355163, 0.351141, 0.34864");
+                }
+            }
+            timing () {
+                related_pin : "CK";
+                timing_sense : "non_unate";
+                timing_type : "rising_edge";
+                cell_rise ("del_5x5") {
+                    index_1 ("0.05, 0.1, 0.3, 0.8, 2");
+                    index_2 ("0.001, 0.005, 0.01, 0.03, 0.1");
+                    values ("0.366679, 0.40287, 0.441797, 0.575429, 0.997074", \
+                            "0.375516, 0.411694, 0.450621, 0.584251, 1.0059", \
+                            "0.409501, 0.445682, 0.484608, 0.618237, 1.03987", \
+                            "0.445754, 0.481947, 0.520899, 0.654518, 1.07614", \
+                            "0.449646, 0.485807, 0.524728, 0.658331, 1.07989");
+                }
+                rise_transition ("del_5x5") {
+                    index_1 ("0.05, 0.1, 0.3, 0.8, 2");
+                    index_2 ("0.001, 0.005, 0.01, 0.03, 0.1");
+                    values ("0.0963693, 0.150634, 0.214549, 0.46146, 1.34276", \
+                            "0.0962371, 0.150611, 0.214641, 0.461444, 1.34276", \
+                            "0.0962776, 0.150663, 0.214626, 0.461459, 1.34276", \
+                            "0.096359, 0.150705, 0.214604, 0.461512, 1.34277", \
+                            "0.0963636, 0.150566, 0.214591, 0.461463, 1.34283");
+                }
+                cell_fall ("del_5x5") {
+                    index_1 ("0.05, 0.1, 0.3, 0.8, 2");
+                    index_2 ("0.001, 0.005, 0.01, 0.03, 0.1");
+                    values ("0.351813, 0.393989, 0.437055, 0.57565, 0.96324", \
+                            "0.360541, 0.402689, 0.445766, 0.584357, 0.971948", \
+                            "0.393905, 0.436028, 0.47906, 0.617615, 1.00521", \
+                            "0.430346, 0.47242, 0.515357, 0.653845, 1.04141", \
+                            "0.435141, 0.477086, 0.519885, 0.658208, 1.04576");
+                }
+                fall_transition ("del_5x5") {
+                    index_1 ("0.05, 0.1, 0.3, 0.8, 2");
+                    index_2 ("0.001, 0.005, 0.01, 0.03, 0.1");
+                    values ("0.108212, 0.156069, 0.210209, 0.402958, 1.0591", \
+                            "0.108148, 0.155977, 0.210297, 0.402959, 1.05911", \
+                            "0.108352, 0.15619, 0.210316, 0.403006, 1.05912", \
+                            "0.108916, 0.156654, 0.210808, 0.403349, 1.05928", \
+                            "0.111354, 0.158942, 0.212821, 0.404804, 1.06006");
                 }
             }
         }

@@ -75,6 +75,16 @@ library ("kisym__ss_100C_3v00") {
         index_1 ("0.05, 0.1, 0.3, 0.8, 2");
         index_2 ("0.004, 0.02, 0.04, 0.12, 0.4");
     }
+    lu_table_template ("cons_3x3") {
+        variable_1 : "constrained_pin_transition";
+        variable_2 : "related_pin_transition";
+        index_1 ("0.05, 0.3, 1");
+        index_2 ("0.05, 0.3, 1");
+    }
+    power_lut_template ("pwr_in_5") {
+        variable_1 : "input_transition_time";
+        index_1 ("0.05, 0.1, 0.3, 0.8, 2");
+    }
     cell ("INV010") {
         area : 5.8608;
         cell_footprint : "inv";
@@ -540,6 +550,353 @@ library ("kisym__ss_100C_3v00") {
                             "0.148188, 0.270684, 0.414768, 1.00398, 3.13558", \
                             "0.157811, 0.278257, 0.420483, 1.0061, 3.13576", \
                             "0.205499, 0.325106, 0.462551, 1.0304, 3.14054");
+                }
+            }
+        }
+    }
+    cell ("EDFF010") {
+        area : 54.7008;
+        cell_footprint : "edff";
+        cell_leakage_power : 0.530611;
+        leakage_power () {
+            when : "!D&!E&!CK&!Q";
+            value : 0.497707;
+        }
+        leakage_power () {
+            when : "!D&!E&!CK&Q";
+            value : 0.700779;
+        }
+        leakage_power () {
+            when : "!D&!E&CK&!Q";
+            value : 0.423942;
+        }
+        leakage_power () {
+            when : "!D&!E&CK&Q";
+            value : 0.77467;
+        }
+        leakage_power () {
+            when : "!D&E&!CK&!Q";
+            value : 0.382611;
+        }
+        leakage_power () {
+            when : "!D&E&!CK&Q";
+            value : 0.811414;
+        }
+        leakage_power () {
+            when : "!D&E&CK&!Q";
+            value : 0.309155;
+        }
+        leakage_power () {
+            when : "!D&E&CK&Q";
+            value : 0.783964;
+        }
+        leakage_power () {
+            when : "D&!E&!CK&!Q";
+            value : 0.497374;
+        }
+        leakage_power () {
+            when : "D&!E&!CK&Q";
+            value : 0.574972;
+        }
+        leakage_power () {
+            when : "D&!E&CK&!Q";
+            value : 0.423831;
+        }
+        leakage_power () {
+            when : "D&!E&CK&Q";
+            value : 0.648577;
+        }
+        leakage_power () {
+            when : "D&E&!CK&!Q";
+            value : 0.385261;
+        }
+        leakage_power () {
+            when : "D&E&!CK&Q";
+            value : 0.435332;
+        }
+        leakage_power () {
+            when : "D&E&CK&!Q";
+            value : 0.30897;
+        }
+        leakage_power () {
+            when : "D&E&CK&Q";
+            value : 0.531211;
+        }
+        pg_pin ("VPWR") {
+            pg_type : "primary_power";
+            voltage_name : "VPWR";
+        }
+        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+            voltage_name : "VGND";
+        }
+        pg_pin ("VPB") {
+            pg_type : "nwell";
+            voltage_name : "VPB";
+            physical_connection : "device_layer";
+        }
+        pg_pin ("VNB") {
+            pg_type : "pwell";
+            voltage_name : "VNB";
+            physical_connection : "device_layer";
+        }
+        ff ("IQ", "IQN") {
+            clocked_on : "CK";
+            next_state : "(D&E)|(IQ&!E)";
+        }
+        pin ("D") {
+            direction : "input";
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            capacitance : 0.0127688;
+            rise_capacitance : 0.0127688;
+            fall_capacitance : 0.0127577;
+            internal_power () {
+                rise_power ("pwr_in_5") {
+                    index_1 ("0.05, 0.1, 0.3, 0.8, 2");
+                    values ("-0.0152887, -0.0153063, -0.0146202, -0.00767093, 0.0121153");
+                }
+                fall_power ("pwr_in_5") {
+                    index_1 ("0.05, 0.1, 0.3, 0.8, 2");
+                    values ("0.0638209, 0.0638464, 0.0640269, 0.0673384, 0.0804616");
+                }
+            }
+            timing () {
+                related_pin : "CK";
+                timing_type : "setup_rising";
+                rise_constraint ("cons_3x3") {
+                    index_1 ("0.05, 0.3, 1");
+                    index_2 ("0.05, 0.3, 1");
+                    values ("0.162691, 0.110364, 0.013629", \
+                            "0.183055, 0.130728, 0.031151", \
+                            "0.335354, 0.283027, 0.186933");
+                }
+                fall_constraint ("cons_3x3") {
+                    index_1 ("0.05, 0.3, 1");
+                    index_2 ("0.05, 0.3, 1");
+                    values ("0.193718, 0.144328, 0.090846", \
+                            "0.237986, 0.187866, 0.133188", \
+                            "0.427594, 0.372595, 0.315508");
+                }
+            }
+            timing () {
+                related_pin : "CK";
+                timing_type : "hold_rising";
+                rise_constraint ("cons_3x3") {
+                    index_1 ("0.05, 0.3, 1");
+                    index_2 ("0.05, 0.3, 1");
+                    values ("0.027279, 0.078309, 0.170962", \
+                            "0.021127, 0.071252, 0.159906", \
+                            "0.025822, 0.061084, 0.109937");
+                }
+                fall_constraint ("cons_3x3") {
+                    index_1 ("0.05, 0.3, 1");
+                    index_2 ("0.05, 0.3, 1");
+                    values ("-0.078341, -0.037342, 0.008525", \
+                            "-0.123417, -0.079601, -0.030566", \
+                            "-0.222219, -0.192835, -0.191388");
+                }
+            }
+        }
+        pin ("E") {
+            direction : "input";
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            capacitance : 0.00816631;
+            rise_capacitance : 0.00816631;
+            fall_capacitance : 0.00812629;
+            internal_power () {
+                rise_power ("pwr_in_5") {
+                    index_1 ("0.05, 0.1, 0.3, 0.8, 2");
+                    values ("0.0520613, 0.052052, 0.0535548, 0.0608183, 0.0833056");
+                }
+                fall_power ("pwr_in_5") {
+                    index_1 ("0.05, 0.1, 0.3, 0.8, 2");
+                    values ("0.12832, 0.12809, 0.129777, 0.138301, 0.164332");
+                }
+            }
+            timing () {
+                related_pin : "CK";
+                timing_type : "setup_rising";
+                rise_constraint ("cons_3x3") {
+                    index_1 ("0.05, 0.3, 1");
+                    index_2 ("0.05, 0.3, 1");
+                    values ("0.262999, 0.210668, 0.114982", \
+                            "0.322227, 0.269895, 0.171804", \
+                            "0.458964, 0.406632, 0.305293");
+                }
+                fall_constraint ("cons_3x3") {
+                    index_1 ("0.05, 0.3, 1");
+                    index_2 ("0.05, 0.3, 1");
+                    values ("0.373039, 0.332372, 0.301704", \
+                            "0.440539, 0.399872, 0.365204", \
+                            "0.604626, 0.563958, 0.528291");
+                }
+            }
+            timing () {
+                related_pin : "CK";
+                timing_type : "hold_rising";
+                rise_constraint ("cons_3x3") {
+                    index_1 ("0.05, 0.3, 1");
+                    index_2 ("0.05, 0.3, 1");
+                    values ("-0.163281, -0.12238, -0.073353", \
+                            "-0.221406, -0.179153, -0.132615", \
+                            "-0.333281, -0.288028, -0.236377");
+                }
+                fall_constraint ("cons_3x3") {
+                    index_1 ("0.05, 0.3, 1");
+                    index_2 ("0.05, 0.3, 1");
+                    values ("-0.184251, -0.137937, -0.058248", \
+                            "-0.239937, -0.193622, -0.114621", \
+                            "-0.404926, -0.358612, -0.278738");
+                }
+            }
+        }
+        pin ("CK") {
+            direction : "input";
+            clock : true;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            capacitance : 0.00368485;
+            rise_capacitance : 0.00368485;
+            fall_capacitance : 0.00368475;
+            min_pulse_width_high : 0.390169;
+            min_pulse_width_low : 0.547987;
+            internal_power () {
+                when : "!D&!E&!Q";
+                rise_power ("pwr_in_5") {
+                    index_1 ("0.05, 0.1, 0.3, 0.8, 2");
+                    values ("0.079544, 0.079303, 0.0792607, 0.0828745, 0.0974043");
+                }
+                fall_power ("pwr_in_5") {
+                    index_1 ("0.05, 0.1, 0.3, 0.8, 2");
+                    values ("0.115598, 0.115129, 0.114906, 0.118844, 0.134796");
+                }
+            }
+            internal_power () {
+                when : "!D&!E&Q";
+                rise_power ("pwr_in_5") {
+                    index_1 ("0.05, 0.1, 0.3, 0.8, 2");
+                    values ("0.0805089, 0.0803052, 0.0803637, 0.0840417, 0.0985605");
+                }
+                fall_power ("pwr_in_5") {
+                    index_1 ("0.05, 0.1, 0.3, 0.8, 2");
+                    values ("0.11816, 0.117708, 0.117582, 0.121758, 0.137938");
+                }
+            }
+            internal_power () {
+                when : "!D&E&!Q";
+                rise_power ("pwr_in_5") {
+                    index_1 ("0.05, 0.1, 0.3, 0.8, 2");
+                    values ("0.0795546, 0.0793149, 0.079276, 0.0828897, 0.0974088");
+                }
+                fall_power ("pwr_in_5") {
+                    index_1 ("0.05, 0.1, 0.3, 0.8, 2");
+                    values ("0.115607, 0.115138, 0.114916, 0.118853, 0.134801");
+                }
+            }
+            internal_power () {
+                when : "D&!E&!Q";
+                rise_power ("pwr_in_5") {
+                    index_1 ("0.05, 0.1, 0.3, 0.8, 2");
+                    values ("0.0795628, 0.0793222, 0.0792806, 0.0828954, 0.0974255");
+                }
+                fall_power ("pwr_in_5") {
+                    index_1 ("0.05, 0.1, 0.3, 0.8, 2");
+                    values ("0.115599, 0.115129, 0.114906, 0.118844, 0.134796");
+                }
+            }
+            internal_power () {
+                when : "D&!E&Q";
+                rise_power ("pwr_in_5") {
+                    index_1 ("0.05, 0.1, 0.3, 0.8, 2");
+                    values ("0.0795361, 0.0793228, 0.079354, 0.0830055, 0.0975171");
+                }
+                fall_power ("pwr_in_5") {
+                    index_1 ("0.05, 0.1, 0.3, 0.8, 2");
+                    values ("0.11815, 0.117699, 0.117577, 0.121756, 0.137936");
+                }
+            }
+            internal_power () {
+                when : "D&E&Q";
+                rise_power ("pwr_in_5") {
+                    index_1 ("0.05, 0.1, 0.3, 0.8, 2");
+                    values ("0.0785561, 0.0783218, 0.0782743, 0.0818769, 0.0964584");
+                }
+                fall_power ("pwr_in_5") {
+                    index_1 ("0.05, 0.1, 0.3, 0.8, 2");
+                    values ("0.113738, 0.113247, 0.11297, 0.116788, 0.13251");
+                }
+            }
+        }
+        pin ("Q") {
+            direction : "output";
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            max_capacitance : 0.1;
+            max_transition : 2.5;
+            function : "IQ";
+            power_down_function : "(!VPWR + VGND)";
+            internal_power () {
+                related_pin : "CK";
+                rise_power ("pwr_5x5") {
+                    index_1 ("0.05, 0.1, 0.3, 0.8, 2");
+                    index_2 ("0.001, 0.005, 0.01, 0.03, 0.1");
+                    values ("0.178031, 0.176569, 0.175831, 0.174971, 0.174724", \
+                            "0.177731, 0.176288, 0.175563, 0.174713, 0.174468", \
+                            "0.177542, 0.176154, 0.175463, 0.174637, 0.174398", \
+                            "0.181379, 0.180036, 0.179373, 0.178557, 0.178322", \
+                            "0.196712, 0.195376, 0.19472, 0.1939, 0.193679");
+                }
+                fall_power ("pwr_5x5") {
+                    index_1 ("0.05, 0.1, 0.3, 0.8, 2");
+                    index_2 ("0.001, 0.005, 0.01, 0.03, 0.1");
+                    values ("0.177601, 0.175061, 0.1739, 0.172691, 0.172247", \
+                            "0.177374, 0.17482, 0.173663, 0.172441, 0.171996", \
+                            "0.17727, 0.17467, 0.173516, 0.172257, 0.171808", \
+                            "0.180891, 0.178209, 0.177032, 0.175715, 0.17526", \
+                            "0.196112, 0.193325, 0.192076, 0.190616, 0.190089");
+                }
+            }
+            timing () {
+                related_pin : "CK";
+                timing_sense : "non_unate";
+                timing_type : "rising_edge";
+                cell_rise ("del_5x5") {
+                    index_1 ("0.05, 0.1, 0.3, 0.8, 2");
+                    index_2 ("0.001, 0.005, 0.01, 0.03, 0.1");
+                    values ("0.695689, 0.768298, 0.843077, 1.08821, 1.83144", \
+                            "0.706517, 0.779102, 0.853874, 1.09901, 1.84224", \
+                            "0.751364, 0.823903, 0.898662, 1.1438, 1.88704", \
+                            "0.843606, 0.91614, 0.990908, 1.23604, 1.9793", \
+                            "0.945809, 1.01837, 1.09316, 1.33834, 2.08165");
+                }
+                rise_transition ("del_5x5") {
+                    index_1 ("0.05, 0.1, 0.3, 0.8, 2");
+                    index_2 ("0.001, 0.005, 0.01, 0.03, 0.1");
+                    values ("0.191136, 0.291591, 0.406028, 0.83908, 2.38512", \
+                            "0.191121, 0.291581, 0.406012, 0.839078, 2.38512", \
+                            "0.191088, 0.291554, 0.405988, 0.839066, 2.38511", \
+                            "0.191039, 0.291515, 0.405967, 0.839081, 2.38512", \
+                            "0.190991, 0.291452, 0.406033, 0.839149, 2.38517");
+                }
+                cell_fall ("del_5x5") {
+                    index_1 ("0.05, 0.1, 0.3, 0.8, 2");
+                    index_2 ("0.001, 0.005, 0.01, 0.03, 0.1");
+                    values ("0.690282, 0.770229, 0.85076, 1.10404, 1.78792", \
+                            "0.701078, 0.781025, 0.861588, 1.11483, 1.79871", \
+                            "0.745288, 0.82522, 0.905849, 1.15901, 1.8429", \
+                            "0.835603, 0.91544, 0.996048, 1.24911, 1.93307", \
+                            "0.936895, 1.0166, 1.09711, 1.35011, 2.03421");
+                }
+                fall_transition ("del_5x5") {
+                    index_1 ("0.05, 0.1, 0.3, 0.8, 2");
+                    index_2 ("0.001, 0.005, 0.01, 0.03, 0.1");
+                    values ("0.21281, 0.304822, 0.407133, 0.763621, 1.96607", \
+                            "0.212811, 0.304838, 0.407129, 0.763627, 1.96607", \
+                            "0.212824, 0.304876, 0.407169, 0.763649, 1.96608", \
+                            "0.212868, 0.304856, 0.407203, 0.763687, 1.96611", \
+                            "0.213766, 0.305851, 0.408154, 0.764545, 1.96655");
                 }
             }
         }

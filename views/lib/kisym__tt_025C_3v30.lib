@@ -75,6 +75,16 @@ library ("kisym__tt_025C_3v30") {
         index_1 ("0.05, 0.1, 0.3, 0.8, 2");
         index_2 ("0.004, 0.02, 0.04, 0.12, 0.4");
     }
+    lu_table_template ("cons_3x3") {
+        variable_1 : "constrained_pin_transition";
+        variable_2 : "related_pin_transition";
+        index_1 ("0.05, 0.3, 1");
+        index_2 ("0.05, 0.3, 1");
+    }
+    power_lut_template ("pwr_in_5") {
+        variable_1 : "input_transition_time";
+        index_1 ("0.05, 0.1, 0.3, 0.8, 2");
+    }
     cell ("INV010") {
         area : 5.8608;
         cell_footprint : "inv";
@@ -540,6 +550,353 @@ library ("kisym__tt_025C_3v30") {
                             "0.107011, 0.192015, 0.292181, 0.701441, 2.18583", \
                             "0.125305, 0.207458, 0.304304, 0.706688, 2.18631", \
                             "0.16944, 0.25003, 0.343591, 0.731527, 2.19251");
+                }
+            }
+        }
+    }
+    cell ("EDFF010") {
+        area : 54.7008;
+        cell_footprint : "edff";
+        cell_leakage_power : 0.0455562;
+        leakage_power () {
+            when : "!D&!E&!CK&!Q";
+            value : 0.044606;
+        }
+        leakage_power () {
+            when : "!D&!E&!CK&Q";
+            value : 0.0601298;
+        }
+        leakage_power () {
+            when : "!D&!E&CK&!Q";
+            value : 0.0363413;
+        }
+        leakage_power () {
+            when : "!D&!E&CK&Q";
+            value : 0.068494;
+        }
+        leakage_power () {
+            when : "!D&E&!CK&!Q";
+            value : 0.0328234;
+        }
+        leakage_power () {
+            when : "!D&E&!CK&Q";
+            value : 0.0697391;
+        }
+        leakage_power () {
+            when : "!D&E&CK&!Q";
+            value : 0.0247697;
+        }
+        leakage_power () {
+            when : "!D&E&CK&Q";
+            value : 0.0679873;
+        }
+        leakage_power () {
+            when : "D&!E&!CK&!Q";
+            value : 0.0443022;
+        }
+        leakage_power () {
+            when : "D&!E&!CK&Q";
+            value : 0.0488867;
+        }
+        leakage_power () {
+            when : "D&!E&CK&!Q";
+            value : 0.0364106;
+        }
+        leakage_power () {
+            when : "D&!E&CK&Q";
+            value : 0.0569125;
+        }
+        leakage_power () {
+            when : "D&E&!CK&!Q";
+            value : 0.0325081;
+        }
+        leakage_power () {
+            when : "D&E&!CK&Q";
+            value : 0.0355485;
+        }
+        leakage_power () {
+            when : "D&E&CK&!Q";
+            value : 0.0242533;
+        }
+        leakage_power () {
+            when : "D&E&CK&Q";
+            value : 0.0451861;
+        }
+        pg_pin ("VPWR") {
+            pg_type : "primary_power";
+            voltage_name : "VPWR";
+        }
+        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+            voltage_name : "VGND";
+        }
+        pg_pin ("VPB") {
+            pg_type : "nwell";
+            voltage_name : "VPB";
+            physical_connection : "device_layer";
+        }
+        pg_pin ("VNB") {
+            pg_type : "pwell";
+            voltage_name : "VNB";
+            physical_connection : "device_layer";
+        }
+        ff ("IQ", "IQN") {
+            clocked_on : "CK";
+            next_state : "(D&E)|(IQ&!E)";
+        }
+        pin ("D") {
+            direction : "input";
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            capacitance : 0.0127032;
+            rise_capacitance : 0.0127032;
+            fall_capacitance : 0.0126913;
+            internal_power () {
+                rise_power ("pwr_in_5") {
+                    index_1 ("0.05, 0.1, 0.3, 0.8, 2");
+                    values ("-0.0175626, -0.0174771, -0.0141729, 0.00110269, 0.0379492");
+                }
+                fall_power ("pwr_in_5") {
+                    index_1 ("0.05, 0.1, 0.3, 0.8, 2");
+                    values ("0.0766792, 0.0766867, 0.0776898, 0.0864079, 0.116659");
+                }
+            }
+            timing () {
+                related_pin : "CK";
+                timing_type : "setup_rising";
+                rise_constraint ("cons_3x3") {
+                    index_1 ("0.05, 0.3, 1");
+                    index_2 ("0.05, 0.3, 1");
+                    values ("0.088915, 0.046249, -0.011541", \
+                            "0.114615, 0.070467, 0.01212", \
+                            "0.221266, 0.181118, 0.140059");
+                }
+                fall_constraint ("cons_3x3") {
+                    index_1 ("0.05, 0.3, 1");
+                    index_2 ("0.05, 0.3, 1");
+                    values ("0.115862, 0.08042, 0.060579", \
+                            "0.161131, 0.12469, 0.105553", \
+                            "0.331162, 0.289128, 0.278217");
+                }
+            }
+            timing () {
+                related_pin : "CK";
+                timing_type : "hold_rising";
+                rise_constraint ("cons_3x3") {
+                    index_1 ("0.05, 0.3, 1");
+                    index_2 ("0.05, 0.3, 1");
+                    values ("0.030097, 0.075329, 0.131244", \
+                            "0.022016, 0.064769, 0.114639", \
+                            "0.066344, 0.094284, 0.107515");
+                }
+                fall_constraint ("cons_3x3") {
+                    index_1 ("0.05, 0.3, 1");
+                    index_2 ("0.05, 0.3, 1");
+                    values ("-0.053336, -0.019155, -0.000029", \
+                            "-0.095743, -0.06232, -0.043193", \
+                            "-0.152229, -0.137921, -0.183765");
+                }
+            }
+        }
+        pin ("E") {
+            direction : "input";
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            capacitance : 0.00830004;
+            rise_capacitance : 0.00830004;
+            fall_capacitance : 0.00828128;
+            internal_power () {
+                rise_power ("pwr_in_5") {
+                    index_1 ("0.05, 0.1, 0.3, 0.8, 2");
+                    values ("0.0614769, 0.0615255, 0.0646857, 0.0800237, 0.128126");
+                }
+                fall_power ("pwr_in_5") {
+                    index_1 ("0.05, 0.1, 0.3, 0.8, 2");
+                    values ("0.162387, 0.16207, 0.16569, 0.183122, 0.234203");
+                }
+            }
+            timing () {
+                related_pin : "CK";
+                timing_type : "setup_rising";
+                rise_constraint ("cons_3x3") {
+                    index_1 ("0.05, 0.3, 1");
+                    index_2 ("0.05, 0.3, 1");
+                    values ("0.16195, 0.118592, 0.08246", \
+                            "0.216458, 0.173099, 0.128011", \
+                            "0.306119, 0.261797, 0.198832");
+                }
+                fall_constraint ("cons_3x3") {
+                    index_1 ("0.05, 0.3, 1");
+                    index_2 ("0.05, 0.3, 1");
+                    values ("0.251783, 0.222388, 0.215783", \
+                            "0.315806, 0.286412, 0.279806", \
+                            "0.46483, 0.434435, 0.42583");
+                }
+            }
+            timing () {
+                related_pin : "CK";
+                timing_type : "hold_rising";
+                rise_constraint ("cons_3x3") {
+                    index_1 ("0.05, 0.3, 1");
+                    index_2 ("0.05, 0.3, 1");
+                    values ("-0.113461, -0.081586, -0.038254", \
+                            "-0.160961, -0.12814, -0.093254", \
+                            "-0.222268, -0.185947, -0.165171");
+                }
+                fall_constraint ("cons_3x3") {
+                    index_1 ("0.05, 0.3, 1");
+                    index_2 ("0.05, 0.3, 1");
+                    values ("-0.122016, -0.081943, -0.033788", \
+                            "-0.182485, -0.141284, -0.093913", \
+                            "-0.341057, -0.300739, -0.254865");
+                }
+            }
+        }
+        pin ("CK") {
+            direction : "input";
+            clock : true;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            capacitance : 0.00374968;
+            rise_capacitance : 0.00374968;
+            fall_capacitance : 0.00374954;
+            min_pulse_width_high : 0.271723;
+            min_pulse_width_low : 0.383769;
+            internal_power () {
+                when : "!D&!E&!Q";
+                rise_power ("pwr_in_5") {
+                    index_1 ("0.05, 0.1, 0.3, 0.8, 2");
+                    values ("0.0957408, 0.0954794, 0.0967571, 0.106458, 0.138337");
+                }
+                fall_power ("pwr_in_5") {
+                    index_1 ("0.05, 0.1, 0.3, 0.8, 2");
+                    values ("0.140483, 0.139901, 0.140992, 0.152079, 0.186035");
+                }
+            }
+            internal_power () {
+                when : "!D&!E&Q";
+                rise_power ("pwr_in_5") {
+                    index_1 ("0.05, 0.1, 0.3, 0.8, 2");
+                    values ("0.0922462, 0.091986, 0.0932437, 0.102872, 0.134657");
+                }
+                fall_power ("pwr_in_5") {
+                    index_1 ("0.05, 0.1, 0.3, 0.8, 2");
+                    values ("0.143995, 0.143422, 0.144597, 0.155835, 0.189872");
+                }
+            }
+            internal_power () {
+                when : "!D&E&!Q";
+                rise_power ("pwr_in_5") {
+                    index_1 ("0.05, 0.1, 0.3, 0.8, 2");
+                    values ("0.0957756, 0.0955154, 0.0967947, 0.106486, 0.138348");
+                }
+                fall_power ("pwr_in_5") {
+                    index_1 ("0.05, 0.1, 0.3, 0.8, 2");
+                    values ("0.140497, 0.139914, 0.141003, 0.152087, 0.186037");
+                }
+            }
+            internal_power () {
+                when : "D&!E&!Q";
+                rise_power ("pwr_in_5") {
+                    index_1 ("0.05, 0.1, 0.3, 0.8, 2");
+                    values ("0.0957452, 0.0954839, 0.0967616, 0.106463, 0.138341");
+                }
+                fall_power ("pwr_in_5") {
+                    index_1 ("0.05, 0.1, 0.3, 0.8, 2");
+                    values ("0.140483, 0.139901, 0.140991, 0.152079, 0.186035");
+                }
+            }
+            internal_power () {
+                when : "D&!E&Q";
+                rise_power ("pwr_in_5") {
+                    index_1 ("0.05, 0.1, 0.3, 0.8, 2");
+                    values ("0.0922237, 0.0919619, 0.0932197, 0.102847, 0.134633");
+                }
+                fall_power ("pwr_in_5") {
+                    index_1 ("0.05, 0.1, 0.3, 0.8, 2");
+                    values ("0.143995, 0.143422, 0.144597, 0.155835, 0.189872");
+                }
+            }
+            internal_power () {
+                when : "D&E&Q";
+                rise_power ("pwr_in_5") {
+                    index_1 ("0.05, 0.1, 0.3, 0.8, 2");
+                    values ("0.0938193, 0.0935503, 0.0947621, 0.104418, 0.136332");
+                }
+                fall_power ("pwr_in_5") {
+                    index_1 ("0.05, 0.1, 0.3, 0.8, 2");
+                    values ("0.137963, 0.137368, 0.138412, 0.149328, 0.183101");
+                }
+            }
+        }
+        pin ("Q") {
+            direction : "output";
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            max_capacitance : 0.1;
+            max_transition : 2.5;
+            function : "IQ";
+            power_down_function : "(!VPWR + VGND)";
+            internal_power () {
+                related_pin : "CK";
+                rise_power ("pwr_5x5") {
+                    index_1 ("0.05, 0.1, 0.3, 0.8, 2");
+                    index_2 ("0.001, 0.005, 0.01, 0.03, 0.1");
+                    values ("0.21679, 0.214699, 0.213528, 0.211997, 0.2113", \
+                            "0.216582, 0.214455, 0.213272, 0.211736, 0.211041", \
+                            "0.21811, 0.215889, 0.214673, 0.213121, 0.212428", \
+                            "0.228651, 0.226342, 0.225091, 0.223505, 0.222809", \
+                            "0.262161, 0.25983, 0.258571, 0.256973, 0.256273");
+                }
+                fall_power ("pwr_5x5") {
+                    index_1 ("0.05, 0.1, 0.3, 0.8, 2");
+                    index_2 ("0.001, 0.005, 0.01, 0.03, 0.1");
+                    values ("0.21455, 0.212205, 0.211087, 0.20955, 0.208525", \
+                            "0.214591, 0.212076, 0.21087, 0.209279, 0.208251", \
+                            "0.216653, 0.213612, 0.21213, 0.210369, 0.209331", \
+                            "0.227901, 0.224151, 0.222287, 0.220252, 0.219166", \
+                            "0.262122, 0.257999, 0.255882, 0.253532, 0.252287");
+                }
+            }
+            timing () {
+                related_pin : "CK";
+                timing_sense : "non_unate";
+                timing_type : "rising_edge";
+                cell_rise ("del_5x5") {
+                    index_1 ("0.05, 0.1, 0.3, 0.8, 2");
+                    index_2 ("0.001, 0.005, 0.01, 0.03, 0.1");
+                    values ("0.494625, 0.545219, 0.598464, 0.777353, 1.33345", \
+                            "0.504388, 0.554983, 0.608224, 0.787113, 1.34321", \
+                            "0.544498, 0.595088, 0.648328, 0.827214, 1.38331", \
+                            "0.605728, 0.656324, 0.709569, 0.888445, 1.44455", \
+                            "0.649416, 0.700016, 0.753278, 0.932181, 1.48831");
+                }
+                rise_transition ("del_5x5") {
+                    index_1 ("0.05, 0.1, 0.3, 0.8, 2");
+                    index_2 ("0.001, 0.005, 0.01, 0.03, 0.1");
+                    values ("0.132493, 0.205808, 0.290696, 0.615725, 1.77801", \
+                            "0.132456, 0.205746, 0.29064, 0.615738, 1.778", \
+                            "0.132457, 0.205747, 0.290639, 0.615733, 1.778", \
+                            "0.13237, 0.205678, 0.290643, 0.615757, 1.77802", \
+                            "0.132427, 0.205781, 0.290688, 0.615765, 1.77807");
+                }
+                cell_fall ("del_5x5") {
+                    index_1 ("0.05, 0.1, 0.3, 0.8, 2");
+                    index_2 ("0.001, 0.005, 0.01, 0.03, 0.1");
+                    values ("0.483105, 0.540231, 0.59793, 0.780395, 1.27931", \
+                            "0.492802, 0.54994, 0.607629, 0.790095, 1.28901", \
+                            "0.532102, 0.589202, 0.64687, 0.829317, 1.32825", \
+                            "0.592872, 0.649867, 0.707455, 0.889801, 1.38873", \
+                            "0.63658, 0.693404, 0.750833, 0.933062, 1.43208");
+                }
+                fall_transition ("del_5x5") {
+                    index_1 ("0.05, 0.1, 0.3, 0.8, 2");
+                    index_2 ("0.001, 0.005, 0.01, 0.03, 0.1");
+                    values ("0.149257, 0.213807, 0.286227, 0.539795, 1.39772", \
+                            "0.14915, 0.213781, 0.286194, 0.53982, 1.39772", \
+                            "0.149248, 0.213853, 0.286237, 0.539844, 1.39773", \
+                            "0.149661, 0.214203, 0.286527, 0.539942, 1.39779", \
+                            "0.150995, 0.21535, 0.287684, 0.54096, 1.39833");
                 }
             }
         }
