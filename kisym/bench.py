@@ -193,6 +193,8 @@ class Bench:
         lines = [f"* kisym characterization bench, corner {self.c['name']}",
                  f".lib {kitroot}/libs.tech/combined/sky130.lib.spice {self.c['process']}",
                  ".option num_threads=1",
+                 # KLU: 1.8x faster than the default Sparse 1.3 on an extracted flop (same figures)
+                 ".option klu",
                  f".temp {self.c['temp']:g}"]
         seen: dict[str, str] = {}
         saves = []

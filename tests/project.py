@@ -3,6 +3,7 @@ for the tests that must damage inputs without touching the checkout."""
 from __future__ import annotations
 
 import os
+import signal
 import shutil
 import subprocess
 import sys
@@ -34,10 +35,17 @@ def run(proj: Path, *args, **kw) -> subprocess.CompletedProcess:
                           capture_output=True, text=True, env=env(proj), **kw)
 
 
+def interruptible() -> None:
+    """In the child before exec: SIGINT as a terminal gives it.  A shell that starts a job in
+    the background (CI run with `&`) passes SIGINT on ignored, and Python then never turns it
+    into KeyboardInterrupt: a test of the user's Ctrl-C would see nothing happen."""
+    signal.signal(signal.SIGINT, signal.SIG_DFL)
+
+
 def popen(proj: Path, *args) -> subprocess.Popen:
     return subprocess.Popen([sys.executable, "-m", "kisym", *map(str, args)], cwd=proj,
                             stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
-                            env=env(proj))
+                            env=env(proj), preexec_fn=interruptible)
 
 
 def edit(path: Path, old: str, new: str) -> None:

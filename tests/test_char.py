@@ -575,10 +575,12 @@ def test_reader_rejects_broken_case(tmp_path):
 
 def test_cell_data_is_consistent():
     """Each combinational arc's stated timing_sense is the one its function gives, and each
-    function reads only the cell's inputs; a wrong sense is caught (twin)."""
+    function reads only the cell's inputs (and a flop's state); a wrong sense is caught (twin)."""
     for d in char.cell_defs().values():
+        # a flop's output reads its stored state (the ff group's variable) besides the inputs
+        known = set(d.inputs) | ({d.seq.state} if d.seq else set())
         for out, fn in d.outputs:
-            assert liberty.function_vars(liberty.parse_function(fn)) <= set(d.inputs), d.name
+            assert liberty.function_vars(liberty.parse_function(fn)) <= known, d.name
         for inp, out, sense in d.senses:
             assert char.derived_sense(d, inp, out) == sense, (d.name, inp, out)
     nand = char.CellDef("NAND2T", inputs=("A", "B"), outputs=(("Y", "!(A&B)"),),

@@ -19,6 +19,7 @@ from pathlib import Path
 
 import pytest
 
+import project
 from kisym import ROOT, char, files, lef, liberty, spec, verilog
 
 CORNERS = list(spec.corners())
@@ -262,6 +263,7 @@ def test_run_corners_stops_workers_when_interrupted(clone, tmp_path, exc):
     signal did the work)."""
     run = tmp_path / "run"
     p = subprocess.run([sys.executable, "-c", _STOP_SCRIPT, str(clone), str(run), exc], cwd=tmp_path,
+                       preexec_fn=project.interruptible,
                        capture_output=True, text=True, stdin=subprocess.DEVNULL)
     assert p.stdout.strip() == "raised, workers left: 0", p.stdout + p.stderr
     assert not [f for f in run.rglob("*result.pkl*")]
@@ -302,7 +304,8 @@ def test_interrupt_leaves_views_and_stops_workers(clone, gds_dir, tmp_path, sig)
             all(any(run.glob(f"{c}/deck*/char_{c}.sp")) for c in first)
 
     p = subprocess.Popen(_views_cmd(clone, gds_dir, run), cwd=clone, stdout=subprocess.PIPE,
-                         stderr=subprocess.PIPE, text=True, stdin=subprocess.DEVNULL)
+                         stderr=subprocess.PIPE, text=True, stdin=subprocess.DEVNULL,
+                         preexec_fn=project.interruptible)
     try:
         for _ in range(POLLS_START):
             if started() or p.poll() is not None:
