@@ -277,7 +277,9 @@ def test_failing_worker_leaves_views(clone, gds_dir, tmp_path):
     left running."""
     before = _snapshot(clone / "views")
     run = tmp_path / "run"
-    bad = list(spec.corners())[-1]              # the spec's last corner, whichever it is
+    # the second corner: its worker starts beside the first one's and fails while that one
+    # still runs (a corner of a later wave would wait minutes for a flop's first wave)
+    bad = list(spec.corners())[1]
     with _edited(clone / "spec.yaml", rf"^(\s*{bad}: \{{process: )\w+,", r"\1kisym_nosuch,"):
         p = subprocess.run(_views_cmd(clone, gds_dir, run), cwd=clone, capture_output=True,
                            text=True, stdin=subprocess.DEVNULL)

@@ -88,14 +88,14 @@ library ("kisym__ff_n40C_3v60") {
     cell ("INV010") {
         area : 5.8608;
         cell_footprint : "inv";
-        cell_leakage_power : 0.000205468;
+        cell_leakage_power : 0.000176723;
         leakage_power () {
             when : "!A";
-            value : 0.000410849;
+            value : 0.000353299;
         }
         leakage_power () {
             when : "A";
-            value : 0.0000000874301;
+            value : 0.000000146758;
         }
         pg_pin ("VPWR") {
             pg_type : "primary_power";
@@ -225,14 +225,14 @@ library ("kisym__ff_n40C_3v60") {
         area : 9.768;
         cell_footprint : "clkbuf";
         is_clock_cell : true;
-        cell_leakage_power : 0.000454205;
+        cell_leakage_power : 0.000418097;
         leakage_power () {
             when : "!A";
-            value : 0.000447836;
+            value : 0.000447948;
         }
         leakage_power () {
             when : "A";
-            value : 0.000460575;
+            value : 0.000388246;
         }
         pg_pin ("VPWR") {
             pg_type : "primary_power";
@@ -336,14 +336,14 @@ library ("kisym__ff_n40C_3v60") {
         area : 13.6752;
         cell_footprint : "clkbuf";
         is_clock_cell : true;
-        cell_leakage_power : 0.000639913;
+        cell_leakage_power : 0.000637968;
         leakage_power () {
             when : "!A";
-            value : 0.000457684;
+            value : 0.000455385;
         }
         leakage_power () {
             when : "A";
-            value : 0.000822142;
+            value : 0.000820551;
         }
         pg_pin ("VPWR") {
             pg_type : "primary_power";
@@ -447,14 +447,14 @@ library ("kisym__ff_n40C_3v60") {
         area : 19.536;
         cell_footprint : "clkbuf";
         is_clock_cell : true;
-        cell_leakage_power : 0.00121843;
+        cell_leakage_power : 0.0011854;
         leakage_power () {
             when : "!A";
-            value : 0.000505458;
+            value : 0.000477492;
         }
         leakage_power () {
             when : "A";
-            value : 0.00193141;
+            value : 0.00189331;
         }
         pg_pin ("VPWR") {
             pg_type : "primary_power";
@@ -557,70 +557,70 @@ library ("kisym__ff_n40C_3v60") {
     cell ("EDFF010") {
         area : 54.7008;
         cell_footprint : "edff";
-        cell_leakage_power : 0.00200153;
+        cell_leakage_power : 0.00181509;
         leakage_power () {
             when : "!D&!E&!CK&!Q";
-            value : 0.00164211;
+            value : 0.00142614;
         }
         leakage_power () {
             when : "!D&!E&!CK&Q";
-            value : 0.00275448;
+            value : 0.00255504;
         }
         leakage_power () {
             when : "!D&!E&CK&!Q";
-            value : 0.0014641;
+            value : 0.00127504;
         }
         leakage_power () {
             when : "!D&!E&CK&Q";
-            value : 0.00252214;
+            value : 0.00240168;
         }
         leakage_power () {
             when : "!D&E&!CK&!Q";
-            value : 0.00173131;
+            value : 0.00153105;
         }
         leakage_power () {
             when : "!D&E&!CK&Q";
-            value : 0.00259978;
+            value : 0.00237652;
         }
         leakage_power () {
             when : "!D&E&CK&!Q";
-            value : 0.00145104;
+            value : 0.00127579;
         }
         leakage_power () {
             when : "!D&E&CK&Q";
-            value : 0.0031662;
+            value : 0.0028979;
         }
         leakage_power () {
             when : "D&!E&!CK&!Q";
-            value : 0.00160463;
+            value : 0.00142822;
         }
         leakage_power () {
             when : "D&!E&!CK&Q";
-            value : 0.00196404;
+            value : 0.00204709;
         }
         leakage_power () {
             when : "D&!E&CK&!Q";
-            value : 0.00160495;
+            value : 0.00136057;
         }
         leakage_power () {
             when : "D&!E&CK&Q";
-            value : 0.00274347;
+            value : 0.0025535;
         }
         leakage_power () {
             when : "D&E&!CK&!Q";
-            value : 0.00113205;
+            value : 0.000921829;
         }
         leakage_power () {
             when : "D&E&!CK&Q";
-            value : 0.0018365;
+            value : 0.00162819;
         }
         leakage_power () {
             when : "D&E&CK&!Q";
-            value : 0.00141293;
+            value : 0.00115465;
         }
         leakage_power () {
             when : "D&E&CK&Q";
-            value : 0.00239469;
+            value : 0.0022083;
         }
         pg_pin ("VPWR") {
             pg_type : "primary_power";

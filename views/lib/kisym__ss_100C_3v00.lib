@@ -88,14 +88,14 @@ library ("kisym__ss_100C_3v00") {
     cell ("INV010") {
         area : 5.8608;
         cell_footprint : "inv";
-        cell_leakage_power : 0.0801488;
+        cell_leakage_power : 0.0801289;
         leakage_power () {
             when : "!A";
-            value : 0.158136;
+            value : 0.158096;
         }
         leakage_power () {
             when : "A";
-            value : 0.00216197;
+            value : 0.00216212;
         }
         pg_pin ("VPWR") {
             pg_type : "primary_power";
@@ -148,7 +148,7 @@ library ("kisym__ss_100C_3v00") {
                     values ("-0.00767604, -0.00625963, -0.0056162, -0.00497037, -0.00469114", \
                             "-0.00850697, -0.00711431, -0.00628976, -0.00529595, -0.00480303", \
                             "-0.00768449, -0.00742922, -0.00694704, -0.00587585, -0.00505497", \
-                            "0.0000435414, -0.00191124, -0.00303148, -0.00423548, -0.00454971", \
+                            "0.0000435415, -0.00191124, -0.00303148, -0.00423548, -0.00454971", \
                             "0.023548, 0.0188145, 0.014983, 0.00772127, 0.00117271");
                 }
             }
@@ -225,14 +225,14 @@ library ("kisym__ss_100C_3v00") {
         area : 9.768;
         cell_footprint : "clkbuf";
         is_clock_cell : true;
-        cell_leakage_power : 0.127913;
+        cell_leakage_power : 0.127887;
         leakage_power () {
             when : "!A";
             value : 0.123775;
         }
         leakage_power () {
             when : "A";
-            value : 0.13205;
+            value : 0.131999;
         }
         pg_pin ("VPWR") {
             pg_type : "primary_power";
@@ -336,14 +336,14 @@ library ("kisym__ss_100C_3v00") {
         area : 13.6752;
         cell_footprint : "clkbuf";
         is_clock_cell : true;
-        cell_leakage_power : 0.187609;
+        cell_leakage_power : 0.187603;
         leakage_power () {
             when : "!A";
-            value : 0.125759;
+            value : 0.125753;
         }
         leakage_power () {
             when : "A";
-            value : 0.249459;
+            value : 0.249452;
         }
         pg_pin ("VPWR") {
             pg_type : "primary_power";
@@ -447,14 +447,14 @@ library ("kisym__ss_100C_3v00") {
         area : 19.536;
         cell_footprint : "clkbuf";
         is_clock_cell : true;
-        cell_leakage_power : 0.302818;
+        cell_leakage_power : 0.302805;
         leakage_power () {
             when : "!A";
-            value : 0.126333;
+            value : 0.126323;
         }
         leakage_power () {
             when : "A";
-            value : 0.479303;
+            value : 0.479287;
         }
         pg_pin ("VPWR") {
             pg_type : "primary_power";
@@ -557,70 +557,70 @@ library ("kisym__ss_100C_3v00") {
     cell ("EDFF010") {
         area : 54.7008;
         cell_footprint : "edff";
-        cell_leakage_power : 0.530611;
+        cell_leakage_power : 0.53047;
         leakage_power () {
             when : "!D&!E&!CK&!Q";
-            value : 0.497707;
+            value : 0.49755;
         }
         leakage_power () {
             when : "!D&!E&!CK&Q";
-            value : 0.700779;
+            value : 0.700651;
         }
         leakage_power () {
             when : "!D&!E&CK&!Q";
-            value : 0.423942;
+            value : 0.423867;
         }
         leakage_power () {
             when : "!D&!E&CK&Q";
-            value : 0.77467;
+            value : 0.774571;
         }
         leakage_power () {
             when : "!D&E&!CK&!Q";
-            value : 0.382611;
+            value : 0.382514;
         }
         leakage_power () {
             when : "!D&E&!CK&Q";
-            value : 0.811414;
+            value : 0.811272;
         }
         leakage_power () {
             when : "!D&E&CK&!Q";
-            value : 0.309155;
+            value : 0.308979;
         }
         leakage_power () {
             when : "!D&E&CK&Q";
-            value : 0.783964;
+            value : 0.783859;
         }
         leakage_power () {
             when : "D&!E&!CK&!Q";
-            value : 0.497374;
+            value : 0.497229;
         }
         leakage_power () {
             when : "D&!E&!CK&Q";
-            value : 0.574972;
+            value : 0.574837;
         }
         leakage_power () {
             when : "D&!E&CK&!Q";
-            value : 0.423831;
+            value : 0.423615;
         }
         leakage_power () {
             when : "D&!E&CK&Q";
-            value : 0.648577;
+            value : 0.648411;
         }
         leakage_power () {
             when : "D&E&!CK&!Q";
-            value : 0.385261;
+            value : 0.385085;
         }
         leakage_power () {
             when : "D&E&!CK&Q";
-            value : 0.435332;
+            value : 0.435179;
         }
         leakage_power () {
             when : "D&E&CK&!Q";
-            value : 0.30897;
+            value : 0.308811;
         }
         leakage_power () {
             when : "D&E&CK&Q";
-            value : 0.531211;
+            value : 0.531083;
         }
         pg_pin ("VPWR") {
             pg_type : "primary_power";

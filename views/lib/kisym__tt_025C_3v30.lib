@@ -88,14 +88,14 @@ library ("kisym__tt_025C_3v30") {
     cell ("INV010") {
         area : 5.8608;
         cell_footprint : "inv";
-        cell_leakage_power : 0.0059502;
+        cell_leakage_power : 0.00592604;
         leakage_power () {
             when : "!A";
-            value : 0.0118799;
+            value : 0.0118315;
         }
         leakage_power () {
             when : "A";
-            value : 0.0000204711;
+            value : 0.0000205427;
         }
         pg_pin ("VPWR") {
             pg_type : "primary_power";
@@ -225,14 +225,14 @@ library ("kisym__tt_025C_3v30") {
         area : 9.768;
         cell_footprint : "clkbuf";
         is_clock_cell : true;
-        cell_leakage_power : 0.0114032;
+        cell_leakage_power : 0.0113728;
         leakage_power () {
             when : "!A";
             value : 0.0114604;
         }
         leakage_power () {
             when : "A";
-            value : 0.0113461;
+            value : 0.0112852;
         }
         pg_pin ("VPWR") {
             pg_type : "primary_power";
@@ -336,14 +336,14 @@ library ("kisym__tt_025C_3v30") {
         area : 13.6752;
         cell_footprint : "clkbuf";
         is_clock_cell : true;
-        cell_leakage_power : 0.0170717;
+        cell_leakage_power : 0.0170716;
         leakage_power () {
             when : "!A";
-            value : 0.0114825;
+            value : 0.0114874;
         }
         leakage_power () {
             when : "A";
-            value : 0.0226609;
+            value : 0.0226557;
         }
         pg_pin ("VPWR") {
             pg_type : "primary_power";
@@ -447,14 +447,14 @@ library ("kisym__tt_025C_3v30") {
         area : 19.536;
         cell_footprint : "clkbuf";
         is_clock_cell : true;
-        cell_leakage_power : 0.0290828;
+        cell_leakage_power : 0.0290562;
         leakage_power () {
             when : "!A";
-            value : 0.0118818;
+            value : 0.0118637;
         }
         leakage_power () {
             when : "A";
-            value : 0.0462837;
+            value : 0.0462487;
         }
         pg_pin ("VPWR") {
             pg_type : "primary_power";
@@ -557,70 +557,70 @@ library ("kisym__tt_025C_3v30") {
     cell ("EDFF010") {
         area : 54.7008;
         cell_footprint : "edff";
-        cell_leakage_power : 0.0455562;
+        cell_leakage_power : 0.04541;
         leakage_power () {
             when : "!D&!E&!CK&!Q";
-            value : 0.044606;
+            value : 0.0443549;
         }
         leakage_power () {
             when : "!D&!E&!CK&Q";
-            value : 0.0601298;
+            value : 0.0599108;
         }
         leakage_power () {
             when : "!D&!E&CK&!Q";
-            value : 0.0363413;
+            value : 0.0361588;
         }
         leakage_power () {
             when : "!D&!E&CK&Q";
-            value : 0.068494;
+            value : 0.0683089;
         }
         leakage_power () {
             when : "!D&E&!CK&!Q";
-            value : 0.0328234;
+            value : 0.0325908;
         }
         leakage_power () {
             when : "!D&E&!CK&Q";
-            value : 0.0697391;
+            value : 0.0694852;
         }
         leakage_power () {
             when : "!D&E&CK&!Q";
-            value : 0.0247697;
+            value : 0.0245575;
         }
         leakage_power () {
             when : "!D&E&CK&Q";
-            value : 0.0679873;
+            value : 0.0680309;
         }
         leakage_power () {
             when : "D&!E&!CK&!Q";
-            value : 0.0443022;
+            value : 0.0441258;
         }
         leakage_power () {
             when : "D&!E&!CK&Q";
-            value : 0.0488867;
+            value : 0.04878;
         }
         leakage_power () {
             when : "D&!E&CK&!Q";
-            value : 0.0364106;
+            value : 0.0362089;
         }
         leakage_power () {
             when : "D&!E&CK&Q";
-            value : 0.0569125;
+            value : 0.0566688;
         }
         leakage_power () {
             when : "D&E&!CK&!Q";
-            value : 0.0325081;
+            value : 0.0322949;
         }
         leakage_power () {
             when : "D&E&!CK&Q";
-            value : 0.0355485;
+            value : 0.0356865;
         }
         leakage_power () {
             when : "D&E&CK&!Q";
-            value : 0.0242533;
+            value : 0.0243684;
         }
         leakage_power () {
             when : "D&E&CK&Q";
-            value : 0.0451861;
+            value : 0.0450283;
         }
         pg_pin ("VPWR") {
             pg_type : "primary_power";
