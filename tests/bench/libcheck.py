@@ -44,6 +44,12 @@ CELLS = {
 }
 PHYSICAL = {"inputs": [], "outputs": [], "function": {}, "clock": False}
 
+
+def flops() -> set[str]:
+    """The flops the bench knows (tests/bench/seqruns.py; seqcheck.py walks their cells)."""
+    from . import seqruns
+    return set(seqruns.FLOPS)
+
 # max_capacitance: the bench simulates the output transition at the largest table slew and the
 # claimed max_capacitance (it must not exceed limits.max_transition at any corner), and this
 # fraction past it, where it must exceed the limit at the worst corner unless max_capacitance is
@@ -265,7 +271,8 @@ class _Walker:
         rails = {"VPWR": c.vdd, "VPB": c.vdd, "VGND": 0.0, "VNB": 0.0}
         seen_map = set()
         # the load axes the file's logic cells need: one per drive (the bench's own drives)
-        self.scales = {drive(g.args[0]) for g in lib.all("cell") if g.args[0] in CELLS}
+        self.scales = {drive(g.args[0]) for g in lib.all("cell")
+                       if g.args[0] in CELLS or g.args[0] in flops()}
         for a in lib.attrs:
             n = a.name
             val = a.values[0] if a.simple else a.values
@@ -327,6 +334,24 @@ class _Walker:
     def _template(self, g):
         want1 = [float(x) / self.tunit for x in self.ch["slews"]]
         base = [float(x) / self.cunit for x in self.ch["loads"]]
+        v1 = g.get("variable_1")
+        if g.kind == "lu_table_template" and v1 == "constrained_pin_transition":
+            self._constraint_template(g)
+            return
+        if g.kind == "power_lut_template" and g.get("variable_2") is None \
+                and g.attr("index_2") is None:
+            # an input pin's own power, over its slew alone
+            for a in g.attrs:
+                if a.name == "variable_1":
+                    self.eq("template variable_1", g.args[0], a.values[0], "input_transition_time")
+                elif a.name == "index_1":
+                    got = libread.floats(a.values[0])
+                    if not _same(got, want1):
+                        self.bad("template index_1", g.args[0], got, want1)
+                else:
+                    self.bad("unchecked", f"template {a.name}", a.values, "a rule")
+            self.templates[g.args[0]] = (g.kind, "1d")
+            return
         var1 = {"lu_table_template": "input_net_transition",
                 "power_lut_template": "input_transition_time"}[g.kind]
         scale = None
@@ -351,10 +376,30 @@ class _Walker:
                 self.bad("unchecked", f"template {a.name}", a.values, "a rule")
         self.templates[g.args[0]] = (g.kind, scale)
 
+    def _constraint_template(self, g):
+        """A setup/hold table's template: constrained (data) pin slew x related (clock) pin
+        slew, both over spec char.constraint_slews."""
+        want = [float(x) / self.tunit for x in self.ch["constraint_slews"]]
+        for a in g.attrs:
+            if a.name == "variable_1":
+                pass
+            elif a.name == "variable_2":
+                self.eq("template variable_2", g.args[0], a.values[0], "related_pin_transition")
+            elif a.name in ("index_1", "index_2"):
+                got = libread.floats(a.values[0])
+                if not _same(got, want):
+                    self.bad(f"template {a.name}", g.args[0], got, want,
+                             "(spec char.constraint_slews)")
+            else:
+                self.bad("unchecked", f"template {a.name}", a.values, "a rule")
+        self.templates[g.args[0]] = ("constraint", None)
+
     # -- cells
     def cell(self, g):
         name = g.args[0]
         where = f"{self.c.name} {name}"
+        if name in flops():
+            return          # tests/bench/seqcheck.py walks a flop (the sequential stage)
         if name in CELLS:
             info = CELLS[name]
         elif not g.all("pin"):

@@ -1,0 +1,258 @@
+"""Writes the hand Liberty of a flop (tests/cases/liberty/<CELL>__<corner>.lib) from this bench's
+own measurements, in the shape the characterizer writes (BRIEF: the agreed Liberty shape), so
+that the sequential checks can be built and proven before the characterized file exists: the
+intact file must pass them and each damaged copy fail.
+
+Not run by the tests (about 15 minutes for two corners on two cores).  Usage, from the worktree:
+    PYTHONPATH=. python3 -m tests.bench.seqcase [corner ...]
+"""
+from __future__ import annotations
+
+import itertools
+import sys
+from pathlib import Path
+
+from kisym import ROOT, spec
+
+from . import indep, libcheck, seqcheck
+from . import seqruns as SR
+from . import seqsearch as SS
+from .seqbench import Bench, Cell, store_node
+
+CASES = ROOT / "tests" / "cases" / "liberty"
+CDL = ROOT / "views" / "cdl"
+STEPS = 10          # bisection steps over 1.6 ns: 1.6 ps
+SITES = 30          # the hand file's area: the goal (issue 8), no layout yet
+
+
+def cell_for(name: str, netlist: Path) -> Cell:
+    fl = SR.FLOPS[name]
+    store, inv = store_node(netlist, name, fl.output)
+    return Cell(netlist, name, fl.inputs, fl.output, store, inv)
+
+
+def _fmt(x: float) -> str:
+    return f"{x:.6g}"
+
+
+def _row(xs) -> str:
+    return '"' + ", ".join(_fmt(x) for x in xs) + '"'
+
+
+def _table(ind, kind, tmpl, i1, i2, rows) -> list[str]:
+    out = [f"{ind}{kind} (\"{tmpl}\") {{", f"{ind}    index_1 ({_row(i1)});"]
+    if i2 is not None:
+        out.append(f"{ind}    index_2 ({_row(i2)});")
+    sep = ", \\\n" + ind + "            "
+    out.append(f"{ind}    values ({sep.join(_row(r) for r in rows)});")
+    return out + [f"{ind}}}"]
+
+
+def measure(bench: Bench, corners: list[str], name: str) -> dict:
+    fl = SR.FLOPS[name]
+    slews, loads = libcheck.slews(), libcheck.loads(name)
+    cs = [float(x) for x in spec.load()["char"]["constraint_slews"]]
+    out = {c: {} for c in corners}
+    # CK->Q over clock slew x load, both Q edges
+    arc = {(c, s, ld, q): SR.switching(fl, q, s, ld, settle=seqcheck.energy_settle(ld)).run(fl)
+           for c in corners for s in slews for ld in loads for q in (0, 1)}
+    # the clock's edges with Q still, and each data pin's own edges, in every state
+    clk = {(c, i): SR.toggle_run(fl, fl.clock, {**env, fl.clock: 0}, s, slews)
+           for c in corners for i, (env, s) in enumerate(SR.still_states(fl))}
+    pins = {(c, p, i): SR.toggle_run(fl, p, st, s, slews)
+            for c in corners for p in fl.data for i, (st, s) in enumerate(SR.pin_states(fl, p))}
+    states = SR.leak_states(fl)
+    bench.ensure({c: [r for k, r in list(arc.items()) + list(clk.items()) + list(pins.items())
+                      if k[0] == c] for c in corners}, {c: states for c in corners})
+    fig = slews.index(SR.figure()[0])
+    for c in corners:
+        v = indep.corner(c).vdd
+        o = out[c]
+        for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
+                     "rise_power", "fall_power"):
+            o[kind] = [[None] * len(loads) for _ in slews]
+        for i, s in enumerate(slews):
+            for j, ld in enumerate(loads):
+                for q in (0, 1):
+                    r = bench.get(c, arc[(c, s, ld, q)])
+                    e = r.edge
+                    o[f"cell_{e}"][i][j] = r.delay
+                    o[f"{e}_transition"][i][j] = getattr(r, e)
+                    o[f"{e}_power"][i][j] = seqcheck.arc_energy(r, ld, v)
+        runs = [bench.get(c, clk[(c, i)]) for i in range(len(SR.still_states(fl)))]
+        o["CK"] = {"rise": sum(r.charge[fl.clock][2 * fig] for r in runs) / len(runs) / v,
+                   "fall": -sum(r.charge[fl.clock][2 * fig + 1] for r in runs) / len(runs) / v,
+                   "rise_power": [sum(r.energy[2 * k] for r in runs) / len(runs)
+                                  for k in range(len(slews))],
+                   "fall_power": [sum(r.energy[2 * k + 1] for r in runs) / len(runs)
+                                  for k in range(len(slews))]}
+        for p in fl.data:
+            runs = [bench.get(c, pins[(c, p, i)]) for i in range(len(SR.pin_states(fl, p)))]
+            o[p] = {"rise": max(r.charge[p][2 * fig] for r in runs) / v,
+                    "fall": max(-r.charge[p][2 * fig + 1] for r in runs) / v,
+                    "rise_power": [sum(r.energy[2 * k] for r in runs) / len(runs)
+                                   for k in range(len(slews))],
+                    "fall_power": [sum(r.energy[2 * k + 1] for r in runs) / len(runs)
+                                   for k in range(len(slews))]}
+        o["leak"] = {st: bench.leak(c, st)[0] for st in states}
+        # max_capacitance: the largest load with every transition within max_transition
+        o["max_transition_at_cap"] = max(max(o["rise_transition"][-1][-1],
+                                             o["fall_transition"][-1][-1]), 0.0)
+    # constraints and pulse widths, by bisection
+    searches, keys = [], []
+    for c in corners:
+        for p in fl.checks:
+            for chk in ("setup", "hold"):
+                for e in ("rise", "fall"):
+                    for a, sd in enumerate(cs):
+                        for b, sc in enumerate(cs):
+                            searches.append(SS.constraint_search(fl, c, p, chk, e, sd, sc,
+                                                                 -0.6, 1.0))
+                            keys.append((c, p, chk, e, a, b))
+        for k in ("high", "low"):
+            searches.append(SS.pulse_search(fl, c, k, 0.02, 0.6))
+            keys.append((c, "mpw", k))
+    found = SS.bisect(bench, fl, searches, STEPS)
+    for key, x in zip(keys, found):
+        c = key[0]
+        if key[1] == "mpw":
+            out[c][f"mpw_{key[2]}"] = x
+        else:
+            _, p, chk, e, a, b = key
+            t = out[c].setdefault((p, chk, e), [[None] * len(cs) for _ in cs])
+            t[a][b] = x
+    return out
+
+
+def write(name: str, corner: str, m: dict) -> str:
+    """The hand Liberty text of `name` at `corner` from measure()'s figures."""
+    fl = SR.FLOPS[name]
+    c = indep.corner(corner)
+    ch = spec.load()["char"]
+    slews, loads = libcheck.slews(), libcheck.loads(name)
+    cs = [float(x) for x in ch["constraint_slews"]]
+    n1, n2, nc = len(slews), len(loads), len(cs)
+    site = spec.load()["frame"]["site"]
+    lim = spec.load()["limits"]
+    L = [f'library ("{spec.library()}__{corner}") {{',
+         f'    comment : "kisym {corner}: hand-written from the independent bench (tests/bench/'
+         f'seqcase.py) on the hand CDL of {name}, to build the sequential checks before the '
+         f'characterized file exists; constraint criterion: a capture within '
+         f'{float(ch["constraint_pushout"]):.0%} of its settled CK->Q, or a wrong value";',
+         '    technology ("cmos");', '    delay_model : "table_lookup";',
+         '    time_unit : "1ns";', '    voltage_unit : "1V";', '    current_unit : "1mA";',
+         '    pulling_resistance_unit : "1kohm";', '    leakage_power_unit : "1nW";',
+         '    capacitive_load_unit (1, "pf");', '    revision : 1;', '    nom_process : 1;',
+         f'    nom_temperature : {c.temp:g};', f'    nom_voltage : {c.vdd:g};',
+         f'    operating_conditions ("{corner}") {{', '        process : 1;',
+         f'        temperature : {c.temp:g};', f'        voltage : {c.vdd:g};',
+         '        tree_type : "balanced_tree";', '    }',
+         f'    default_operating_conditions : "{corner}";',
+         f'    voltage_map (VPWR, {c.vdd:g});', '    voltage_map (VGND, 0);',
+         f'    voltage_map (VPB, {c.vdd:g});', '    voltage_map (VNB, 0);']
+    for k in ("input_threshold_pct_rise", "input_threshold_pct_fall",
+              "output_threshold_pct_rise", "output_threshold_pct_fall"):
+        L.append(f"    {k} : {100 * ch['delay_threshold']:g};")
+    for k in ("lower", "upper"):
+        for e in ("rise", "fall"):
+            L.append(f"    slew_{k}_threshold_pct_{e} : {100 * ch['slew_' + k]:g};")
+    L += ['    slew_derate_from_library : 1;',
+          f'    default_max_transition : {lim["max_transition"]:g};',
+          '    default_cell_leakage_power : 0;', '    default_fanout_load : 1;',
+          '    default_input_pin_cap : 0;', '    default_inout_pin_cap : 0;',
+          '    default_output_pin_cap : 0;', '    default_leakage_power_density : 0;']
+    dt, pt, ct, it = f"del_{n1}x{n2}", f"pwr_{n1}x{n2}", f"cons_{nc}x{nc}", f"pwr_in_{n1}"
+    L += [f'    lu_table_template ("{dt}") {{', '        variable_1 : "input_net_transition";',
+          '        variable_2 : "total_output_net_capacitance";',
+          f'        index_1 ({_row(slews)});', f'        index_2 ({_row(loads)});', '    }',
+          f'    power_lut_template ("{pt}") {{', '        variable_1 : "input_transition_time";',
+          '        variable_2 : "total_output_net_capacitance";',
+          f'        index_1 ({_row(slews)});', f'        index_2 ({_row(loads)});', '    }',
+          f'    lu_table_template ("{ct}") {{',
+          '        variable_1 : "constrained_pin_transition";',
+          '        variable_2 : "related_pin_transition";',
+          f'        index_1 ({_row(cs)});', f'        index_2 ({_row(cs)});', '    }',
+          f'    power_lut_template ("{it}") {{', '        variable_1 : "input_transition_time";',
+          f'        index_1 ({_row(slews)});', '    }']
+    leak = m["leak"]
+    L += [f'    cell ("{name}") {{',
+          f'        area : {_fmt(SITES * site["width"] * site["height"])};',
+          '        cell_footprint : "edff";',
+          f'        cell_leakage_power : {_fmt(sum(leak.values()) / len(leak) / 1e-9)};']
+    for st, w in leak.items():
+        cond = "&".join(("" if lv else "!") + p for p, lv in st.inputs)
+        cond += "&" + ("" if st.stored else "!") + fl.state
+        L += ['        leakage_power () {', f'            when : "{cond}";',
+              f'            value : {_fmt(w / 1e-9)};', '        }']
+    for pg, typ in libcheck.PG_TYPES.items():
+        L += [f'        pg_pin ("{pg}") {{', f'            pg_type : "{typ}";',
+              f'            voltage_name : "{pg}";']
+        if pg in ("VPB", "VNB"):
+            L.append('            physical_connection : "device_layer";')
+        L.append('        }')
+    L += [f'        ff ("{fl.state}", "{fl.state}N") {{',
+          f'            clocked_on : "{fl.clock}";', f'            next_state : "{fl.next_state}";',
+          '        }']
+    ind = " " * 16
+    still = f"(!E) | (D&{fl.state}) | (!D&!{fl.state})"
+    for p in fl.inputs:
+        d = m[p]
+        L += [f'        pin ("{p}") {{', '            direction : "input";']
+        if p == fl.clock:
+            L.append('            clock : true;')
+        L += ['            related_power_pin : "VPWR";', '            related_ground_pin : "VGND";',
+              f'            capacitance : {_fmt(max(d["rise"], d["fall"]))};',
+              f'            rise_capacitance : {_fmt(d["rise"])};',
+              f'            fall_capacitance : {_fmt(d["fall"])};']
+        if p == fl.clock:
+            L += [f'            min_pulse_width_high : {_fmt(m["mpw_high"])};',
+                  f'            min_pulse_width_low : {_fmt(m["mpw_low"])};']
+        L.append('            internal_power () {')
+        if p == fl.clock:
+            L.append(f'                when : "{still}";')
+        L += _table(ind, "rise_power", it, slews, None, [d["rise_power"]])
+        L += _table(ind, "fall_power", it, slews, None, [d["fall_power"]])
+        L.append('            }')
+        if p in fl.checks:
+            for chk in ("setup", "hold"):
+                L += ['            timing () {', f'                related_pin : "{fl.clock}";',
+                      f'                timing_type : "{chk}_rising";']
+                for e in ("rise", "fall"):
+                    L += _table(ind, f"{e}_constraint", ct, cs, cs, m[(p, chk, e)])
+                L.append('            }')
+        L.append('        }')
+    cap = float(lim["max_capacitance"]) * libcheck.drive(name)
+    if m["max_transition_at_cap"] > lim["max_transition"]:
+        raise ValueError(f"{name} {corner}: transition over max_transition at {cap} pF")
+    L += [f'        pin ("{fl.output}") {{', '            direction : "output";',
+          '            related_power_pin : "VPWR";', '            related_ground_pin : "VGND";',
+          f'            max_capacitance : {_fmt(cap)};',
+          f'            max_transition : {lim["max_transition"]:g};',
+          f'            function : "{fl.function}";',
+          '            power_down_function : "(!VPWR + VGND)";',
+          '            internal_power () {', f'                related_pin : "{fl.clock}";']
+    L += _table(ind, "rise_power", pt, slews, loads, m["rise_power"])
+    L += _table(ind, "fall_power", pt, slews, loads, m["fall_power"])
+    L += ['            }', '            timing () {', f'                related_pin : "{fl.clock}";',
+          '                timing_sense : "non_unate";', '                timing_type : "rising_edge";']
+    for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+        L += _table(ind, kind, dt, slews, loads, m[kind])
+    L += ['            }', '        }', '    }', '}', '']
+    return "\n".join(L)
+
+
+def main(argv: list[str]) -> None:
+    corners = argv or list(spec.corners())
+    name = "EDFF010"
+    cell = cell_for(name, CDL / f"{name}.cdl")
+    bench = Bench(cell, Path("/tmp") / "kisym_seqcase", chunk=250)
+    m = measure(bench, corners, name)
+    CASES.mkdir(parents=True, exist_ok=True)
+    for c in corners:
+        (CASES / f"{name}__{c}.lib").write_text(write(name, c, m[c]))
+        print(f"wrote {CASES / f'{name}__{c}.lib'}")
+    print(f"{bench.runs_done} runs in {bench.decks_run} decks")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

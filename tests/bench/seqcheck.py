@@ -1,0 +1,797 @@
+"""Every entry of a flop's Liberty cell group held against the independent sequential bench
+(tests/bench/seqbench.py, seqruns.py).  Nothing here reads the characterizer's code.
+
+The walk asks the bench for the runs each entry needs: once with a recording bench (plan()),
+so that every run of every corner can be simulated in one go, then for real (check()).  An
+attribute or group it has no rule for is a finding ("unchecked").
+
+Rules, per entry type (M = MARGIN):
+- ff: clocked_on and next_state against the bench's runs: every data level and stored bit,
+  Q before the edge the file calls active, after it and after the other edge; and against the
+  bench's own statement of the flop (FLOPS).  Q's function likewise.
+- CK->Q (timing_type, sense, and cell_rise/fall, rise/fall_transition at two table points: the
+  figure point and the far corner), the output edge found from the waveform;
+  resim_rel / resim_abs.  The arc's rise_power / fall_power at the same points (resim_rel,
+  energy_abs floor).
+- each constraint table (setup/hold, rise/fall, of every checked pin) at two points (the
+  anti-diagonal corners of data slew x clock slew): a data edge at V + M passes the criterion
+  (seqruns.judge) in every state where the edge decides the capture; at V - M, and at V / 2
+  where V > 2 M, it fails in at least one of them.
+- min_pulse_width_high/low: a pulse of W + M captures, W - M and W / 2 (where W > 2 M) do not.
+- capacitance of each input per edge (charge method, figure slew; the clock's in the states
+  where a clock edge keeps Q, a data pin's the largest over its states), `capacitance` the
+  larger edge's and equal to the larger of the file's two; an input's own internal power per
+  slew in the states its `when` selects; leakage per `when`; resim_rel.
+"""
+from __future__ import annotations
+
+import itertools
+import math
+from dataclasses import dataclass
+
+from kisym import spec
+
+from . import indep, libcheck, libread
+from . import seqruns as SR
+from .libcheck import Finding, eval_function
+from .seqbench import Bench, Result, Run, State
+
+# The constraint and pulse-width sense checks stand this far either side of the file's value.
+# The criterion's own resolution is far finer: on the bench a capture goes from within 10 % to
+# a wrong value in under 20 ps of data time (the push-out grows steeply near the boundary), the
+# characterizer's bisection resolves about 1 ps, and the two benches' settled CK->Q agree to
+# well under 1 % (5 % would be 18 ps of CK->Q, i.e. a few ps of data time at that slope).  15 ps
+# clears all of that, and is small beside the setups it guards, so a table halved moves its
+# entries past it.  Fixed here, not read from the spec it checks.
+MARGIN = 0.015          # ns
+
+CHECK_TYPES = {"setup_rising": "setup", "hold_rising": "hold"}
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
+ARC_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+def energy_settle(load: float) -> float:
+    """ns after the clock edge's ramp for an energy run: the output settles to bench_settle of
+    its rail (about 7 output time constants at the largest load at ss)."""
+    return SR.SETTLE + 40.0 * load
+
+
+class _Recorder:
+    """A bench that only notes what is asked of it (plan())."""
+
+    def __init__(self):
+        self.runs: dict[str, list[Run]] = {}
+        self.states: dict[str, list[State]] = {}
+
+    def get(self, corner, run):
+        self.runs.setdefault(corner, []).append(run)
+        nan = math.nan
+        return Result(nan, nan, nan, nan, nan, nan, nan, [nan] * len(run.windows),
+                      {}, [nan] * len(run.samples), 1.0)
+
+    def leak(self, corner, state):
+        self.states.setdefault(corner, []).append(state)
+        return math.nan, math.nan
+
+
+@dataclass
+class _Ctx:
+    areas: dict
+    ports: dict
+
+
+class _FlopWalker(libcheck._Walker):
+    """One flop cell group of one corner's file."""
+
+    def __init__(self, lib, corner, bench, areas, ports):
+        super().__init__(lib, corner, {}, areas or {}, ports or {}, {})
+        self.bench = bench
+
+    def res(self, run: Run, corner: str | None = None) -> Result:
+        return self.bench.get(corner or self.c.name, run)
+
+    # ------------------------------------------------------------ cell
+    def flop(self, g):
+        name = g.args[0]
+        self.cell_name = name
+        self.fl = SR.FLOPS[name]
+        w = f"{self.c.name} {name}"
+        self.w = w
+        ffs = g.all("ff")
+        if len(ffs) != 1:
+            self.bad("ff", w, f"{len(ffs)} ff groups", "one")
+            self.var = (self.fl.state, self.fl.state + "N")
+        else:
+            self.var = tuple(ffs[0].args) if len(ffs[0].args) == 2 else (self.fl.state,
+                                                                          self.fl.state + "N")
+            if len(ffs[0].args) != 2:
+                self.bad("ff", w, ffs[0].args, "(state, complement)")
+        for a in g.attrs:
+            n, val = a.name, (a.values[0] if a.simple else a.values)
+            if n == "area":
+                self._area(val, w)
+            elif n == "cell_leakage_power":
+                pass                    # with the leakage groups below
+            elif n in ("dont_use", "dont_touch"):
+                self.eq(n, w, val, "false")
+            elif n in libcheck.INFORMATIONAL:
+                pass
+            else:
+                self.bad("unchecked", f"{w} attribute {n}", val, "a rule")
+        self._leakage(g, w)
+        seen = set()
+        for sg in g.groups:
+            if sg.kind == "ff":
+                self._ff(sg, w)
+            elif sg.kind == "leakage_power":
+                pass
+            elif sg.kind == "pg_pin":
+                self._pg_pin(sg, name, w)
+            elif sg.kind == "pin" and sg.args[0] == self.fl.clock:
+                seen.add(sg.args[0])
+                self._clock_pin(sg, f"{w} pin {sg.args[0]}")
+            elif sg.kind == "pin" and sg.args[0] in self.fl.data:
+                seen.add(sg.args[0])
+                self._data_pin(sg, f"{w} pin {sg.args[0]}")
+            elif sg.kind == "pin" and sg.args[0] == self.fl.output:
+                seen.add(sg.args[0])
+                self._output_pin(sg, f"{w} pin {sg.args[0]}")
+            else:
+                self.bad("unchecked", f"{w} group {sg.kind} {sg.args}", "", "a rule")
+        want = set(self.fl.inputs) | {self.fl.output}
+        if seen != want:
+            self.bad("pin", w, sorted(seen), sorted(want))
+        pg = sorted(sg.args[0] for sg in g.all("pg_pin"))
+        if name in self.ports:
+            power = sorted(p for p in self.ports[name] if p.upper() in libcheck.PG_TYPES)
+            if pg != power:
+                self.bad("pg_pin", w, pg, power, "(ports of the extracted cell)")
+        elif pg != sorted(libcheck.PG_TYPES):
+            self.bad("pg_pin", w, pg, sorted(libcheck.PG_TYPES))
+
+    def _area(self, val, w):
+        name = self.cell_name
+        if name in self.areas:
+            if abs(float(val) - self.areas[name]) > 1e-6 + 1e-6 * self.areas[name]:
+                self.bad("area", w, val, round(self.areas[name], 6), "(GDS prBoundary)")
+            return
+        # no layout yet (the hand CDL): a whole number of sites of one row
+        site = spec.load()["frame"]["site"]
+        n = float(val) / (site["width"] * site["height"])
+        if abs(n - round(n)) > 1e-6 or n < 1:
+            self.bad("area", w, val, "a whole number of sites", f"({n:.4f} sites)")
+
+    # ------------------------------------------------------------ ff, function, next_state
+    def _env(self, levels: dict, s: int) -> dict:
+        st, sn = self.var
+        fn = libcheck.eval_function(self.fl.function, {self.fl.state: s,
+                                                       self.fl.state + "N": 1 - s})
+        return {**levels, st: s, sn: 1 - s, self.fl.output: fn}
+
+    def _ff(self, g, w):
+        fl = self.fl
+        clocked, nxt = None, None
+        for a in g.attrs:
+            n, v = a.name, a.values[0]
+            if n == "clocked_on":
+                clocked = v
+            elif n == "next_state":
+                nxt = v
+            else:
+                # the bench's flops have no clear, preset or their combination
+                self.bad("unchecked" if n not in ("clear", "preset") else n, f"{w} ff {n}", v,
+                         "none (the bench's flop has no such input)")
+        if clocked is None or nxt is None:
+            self.bad("ff", w, (clocked, nxt), "clocked_on and next_state")
+            return
+        # the active edge the file states: clocked_on true after it
+        try:
+            hi = eval_function(clocked, {fl.clock: 1})
+            lo = eval_function(clocked, {fl.clock: 0})
+        except (KeyError, ValueError, IndexError) as e:
+            self.bad("clocked_on", w, clocked, f"a function of {fl.clock}", str(e))
+            return
+        if hi == lo:
+            self.bad("clocked_on", w, clocked, f"a function of {fl.clock}")
+            return
+        rising = hi == 1
+        for lv in itertools.product((0, 1), repeat=len(fl.data)):
+            env = dict(zip(fl.data, lv))
+            for s in (0, 1):
+                mine = fl.next(env, s)
+                try:
+                    theirs = eval_function(nxt, self._env(env, s))
+                except (KeyError, ValueError, IndexError) as e:
+                    self.bad("next_state", w, nxt, fl.next_state, str(e))
+                    return
+                where = f"{w} ff when {_env_text(env)} {self.var[0]}={s}"
+                if theirs != mine:
+                    self.bad("next_state", where, f"{nxt} = {theirs}", f"{fl.next_state} = {mine}",
+                             "(the bench's function)")
+                r = self.res(SR.next_state_run(fl, env, s))
+                before, after_rise, after_fall = (r.level(x) for x in r.samples)
+                # what the file says Q does over a rise then a fall of the clock
+                want_rise = theirs if rising else s
+                want_fall = theirs
+                got = (before, after_rise, after_fall)
+                if before != s:
+                    self.bad("next_state", where, got, (s, want_rise, want_fall),
+                             "(the bench could not load the state)")
+                elif (after_rise, after_fall) != (want_rise, want_fall):
+                    kind = "clocked_on" if after_fall == theirs else "next_state"
+                    self.bad(kind, where, f"clocked_on {clocked}, next_state {nxt}: Q "
+                             f"{want_rise} after CK rise, {want_fall} after CK fall",
+                             f"{after_rise}, {after_fall}", "(bench)")
+
+    # ------------------------------------------------------------ pins
+    def _common(self, n, v, w, direction) -> bool:
+        if n == "direction":
+            self.eq(n, w, v, direction)
+        elif n in ("related_power_pin", "related_ground_pin"):
+            self.eq(n, w, v, "VPWR" if "power" in n else "VGND")
+        elif n == "max_transition":
+            self.eq(n, w, float(v) * self.tunit, self.lim["max_transition"])
+        else:
+            return False
+        return True
+
+    def _caps(self, vals: dict, meas: dict, w):
+        for n in ("rise_capacitance", "fall_capacitance"):
+            if n not in vals:
+                self.bad(n, w, None, "a value")
+            else:
+                self.close(n, w, vals[n], meas[n.split("_")[0]], abs_=0.0)
+        if "capacitance" not in vals:
+            self.bad("capacitance", w, None, "a value")
+            return
+        self.close("capacitance", w, vals["capacitance"], max(meas.values()), abs_=0.0)
+        if "rise_capacitance" in vals and "fall_capacitance" in vals:
+            big = max(vals["rise_capacitance"], vals["fall_capacitance"])
+            if abs(vals["capacitance"] - big) > 1e-6 * big:
+                self.bad("capacitance", w, vals["capacitance"] / self.cunit, big / self.cunit,
+                         "(not the larger of rise_ and fall_capacitance)")
+
+    def _toggle(self, pin: str, states: list[tuple[dict, int]], slews: list[float]):
+        """Per (state, run): the toggle run of `pin` at every slew."""
+        return [(st, s, self.res(SR.toggle_run(self.fl, pin, st, s, slews))) for st, s in states]
+
+    def _clock_pin(self, g, w):
+        fl = self.fl
+        vals, clock_attr = {}, None
+        for a in g.attrs:
+            n, v = a.name, a.values[0]
+            if self._common(n, v, w, "input"):
+                continue
+            if n == "clock":
+                clock_attr = v
+            elif n in ("capacitance", "rise_capacitance", "fall_capacitance"):
+                vals[n] = float(v) * self.cunit
+            elif n in ("min_pulse_width_high", "min_pulse_width_low"):
+                self._mpw(n, float(v) * self.tunit, w)
+            else:
+                self.bad("unchecked", f"{w} {n}", v, "a rule")
+        self.eq("clock", w, clock_attr, "true")
+        for n in ("min_pulse_width_high", "min_pulse_width_low"):
+            if g.get(n) is None:
+                self.bad(n, w, None, "a value (PULSE of the bench's flop)")
+        # the clock's own edges with Q still: capacitance at the figure slew, power per slew
+        slews = libcheck.slews()
+        fig = SR.figure()[0]
+        if fig not in slews:
+            slews = slews + [fig]
+        still = SR.still_states(fl)
+        runs = self._toggle(fl.clock, [({**env, fl.clock: 0}, s) for env, s in still], slews)
+        k = slews.index(fig)
+        vdd = self.c.vdd
+        meas = {"rise": _mean([r.charge[fl.clock][2 * k] / vdd for _, _, r in runs]),
+                "fall": _mean([-r.charge[fl.clock][2 * k + 1] / vdd for _, _, r in runs])}
+        self._caps(vals, meas, w)
+        for _, _, r in runs:
+            if r.crossed or r.level(r.q1) != r.level(r.q0):
+                self.bad("internal_power", w, "Q still", f"Q moved ({r.qmin:.3g}-{r.qmax:.3g} V)",
+                         "(bench)")
+        groups = g.all("internal_power")
+        if not groups:
+            self.bad("internal_power", w, None, "the clock's power with Q still")
+        covered = []
+        for p in groups:
+            sel = self._when_states(p, w, still, [fl.clock])
+            if sel is None:
+                continue
+            covered += sel
+            if not sel:
+                self.bad("when", w, p.get("when"), "a state where the clock keeps Q")
+                continue
+            picked = [r for st, s, r in runs if (tuple(sorted(st.items())), s) in
+                      {(tuple(sorted({**e, fl.clock: 0}.items())), s2) for e, s2 in sel}]
+            self._pin_power(p, w, picked, slews, fl.clock)
+        missing = [(e, s) for e, s in still if (e, s) not in covered]
+        if groups and missing:
+            self.bad("when", w, [p.get("when") for p in groups],
+                     f"every state where the clock keeps Q (missing {missing})")
+
+    def _when_states(self, p, w, states, exclude):
+        """The states (env, stored) a power group's `when` selects, None when unreadable.  No
+        `when`: every state."""
+        when = p.get("when")
+        out = []
+        for env, s in states:
+            if when is None:
+                out.append((env, s))
+                continue
+            e = self._env({k: v for k, v in env.items() if k not in exclude}, s)
+            try:
+                if eval_function(when, e):
+                    out.append((env, s))
+            except (KeyError, ValueError, IndexError) as ex:
+                self.bad("when", w, when, f"a condition on {sorted(e)}", str(ex))
+                return None
+        return out
+
+    def _pin_power(self, p, w, runs: list[Result], slews: list[float], pin: str):
+        """An input's own rise_power / fall_power (1-D over its slew) against the mean energy
+        of `runs` (toggle runs at `slews`) per edge."""
+        for a in p.attrs:
+            if a.name not in ("when",):
+                self.bad("unchecked", f"{w} internal_power {a.name}", a.values, "a rule")
+        for j, kind in enumerate(("rise_power", "fall_power")):
+            grps = p.all(kind)
+            if len(grps) != 1:
+                self.bad(kind, w, f"{len(grps)} tables", "one")
+                continue
+            tab = libread.table(grps[0], self.lib)
+            idx = [x * self.tunit for x in tab.index_1]
+            if tab.index_2 or not libcheck._same(idx, libcheck.slews()) or len(tab.values) != 1:
+                self.bad(f"{kind} index", w, (idx, tab.index_2), (libcheck.slews(), []))
+                continue
+            for i, s in enumerate(idx):
+                k = slews.index(s)
+                bench = _mean([r.energy[2 * k + j] for r in runs])
+                if not runs:
+                    continue
+                self.close(kind, f"{w} ({s} ns)", tab.values[0][i] * self.eunit, bench,
+                           abs_=self.t["energy_abs"])
+        for sg in p.groups:
+            if sg.kind not in ("rise_power", "fall_power"):
+                self.bad("unchecked", f"{w} internal_power group {sg.kind}", sg.args, "a rule")
+
+    def _data_pin(self, g, w):
+        fl = self.fl
+        pin = g.args[0]
+        vals = {}
+        for a in g.attrs:
+            n, v = a.name, a.values[0]
+            if self._common(n, v, w, "input"):
+                continue
+            if n in ("capacitance", "rise_capacitance", "fall_capacitance"):
+                vals[n] = float(v) * self.cunit
+            elif n == "clock":
+                self.bad("clock", w, v, "absent (not the clock)")
+            else:
+                self.bad("unchecked", f"{w} {n}", v, "a rule")
+        slews = libcheck.slews()
+        fig = SR.figure()[0]
+        states = SR.pin_states(fl, pin)
+        runs = self._toggle(pin, states, slews)
+        k = slews.index(fig)
+        vdd = self.c.vdd
+        # the largest over the states: the worst case the driver of the pin sees
+        meas = {"rise": max((r.charge[pin][2 * k] / vdd for _, _, r in runs), default=math.nan),
+                "fall": max((-r.charge[pin][2 * k + 1] / vdd for _, _, r in runs),
+                            default=math.nan)}
+        self._caps(vals, meas, w)
+        covered = []
+        for p in g.all("internal_power"):
+            sel = self._when_states(p, w, states, [pin])
+            if sel is None:
+                continue
+            covered += sel
+            keys = {(tuple(sorted(e.items())), s) for e, s in sel}
+            picked = [r for st, s, r in runs if (tuple(sorted(st.items())), s) in keys]
+            if not picked:
+                self.bad("when", w, p.get("when"), "a state of the other inputs")
+                continue
+            self._pin_power(p, w, picked, slews, pin)
+        if not g.all("internal_power"):
+            self.bad("internal_power", w, None, "the pin's own power")
+        checks = []
+        for t in g.all("timing"):
+            checks.append(self._constraint(t, w, pin))
+        want = sorted((c, fl.clock) for c in CHECK_TYPES) if pin in fl.checks else []
+        if sorted(c for c in checks if c) != want:
+            self.bad("timing_type", w, sorted(c for c in checks if c), want)
+        for sg in g.groups:
+            if sg.kind not in ("timing", "internal_power"):
+                self.bad("unchecked", f"{w} group {sg.kind}", sg.args, "a rule")
+
+    # ------------------------------------------------------------ constraints
+    def _constraint(self, t, w, pin):
+        fl = self.fl
+        rel, typ = t.get("related_pin"), t.get("timing_type")
+        for a in t.attrs:
+            if a.name not in ("related_pin", "timing_type"):
+                self.bad("unchecked", f"{w} timing {a.name}", a.values[0], "a rule")
+        if rel != fl.clock:
+            self.bad("related_pin", w, rel, fl.clock)
+        if typ not in CHECK_TYPES:
+            self.bad("timing_type", w, typ, sorted(CHECK_TYPES))
+            return None
+        check = CHECK_TYPES[typ]
+        ww = f"{w} {typ}"
+        cs = [float(x) for x in spec.load()["char"]["constraint_slews"]]
+        for kind in CONSTRAINT_TABLES:
+            grps = t.all(kind)
+            if len(grps) != 1:
+                self.bad(kind, ww, f"{len(grps)} tables", "one")
+                continue
+            tab = libread.table(grps[0], self.lib)
+            i1 = [x * self.tunit for x in tab.index_1]
+            i2 = [x * self.tunit for x in tab.index_2]
+            if not (libcheck._same(i1, cs) and libcheck._same(i2, cs)):
+                self.bad(f"{kind} index", ww, (i1, i2), (cs, cs), "(spec char.constraint_slews)")
+                continue
+            if len(tab.values) != len(i1) or any(len(r) != len(i2) for r in tab.values):
+                self.bad(f"{kind} shape", ww, [len(r) for r in tab.values], (len(i1), len(i2)))
+                continue
+            edge = "rise" if kind == "rise_constraint" else "fall"
+            for a, b in constraint_points(len(i1), len(i2)):
+                v = tab.values[a][b] * self.tunit
+                self._sense(kind, f"{ww} ({i1[a]} ns, {i2[b]} ns)", pin, check, edge, v,
+                            i1[a], i2[b])
+        for sg in t.groups:
+            if sg.kind not in CONSTRAINT_TABLES:
+                self.bad("unchecked", f"{ww} group {sg.kind}", sg.args, "a rule")
+        return (check, rel)
+
+    def _captures(self, caps) -> list[tuple[bool, str]]:
+        out = []
+        for c in caps:
+            r = self.res(c.run(self.fl))
+            ref = self.res(SR.reference(self.fl, c).run(self.fl))
+            out.append(SR.judge(self.fl, c, r, ref))
+        return out
+
+    def _sense(self, kind, where, pin, check, edge, v, data_slew, ck_slew):
+        """V + M passes in every deciding state; V - M and V / 2 (V > 2 M) fail in one."""
+        cases = SR.constraint_cases(self.fl, pin, check, edge)
+        for label, x, must_pass in _offsets(v):
+            got = self._captures([SR.constraint_capture(self.fl, pin, check, edge, s, o, x,
+                                                        data_slew, ck_slew)
+                                  for s, o in cases])
+            self._verdict(kind, where, label, x, v, got, must_pass)
+
+    def _verdict(self, kind, where, label, x, v, got, must_pass):
+        if must_pass and not all(ok for ok, _ in got):
+            why = "; ".join(y for ok, y in got if not ok)
+            self.bad(kind, where, v, f"a {label} edge ({x * 1e3:.1f} ps) that passes",
+                     f"(bench: fails: {why})")
+        elif not must_pass and all(ok for ok, _ in got):
+            self.bad(kind, where, v, f"a {label} edge ({x * 1e3:.1f} ps) that fails",
+                     "(bench: passes in every state: the value is pessimistic)")
+
+    def _mpw(self, n, v, w):
+        kind = "high" if n.endswith("high") else "low"
+        for label, x, must_pass in _offsets(v):
+            if x <= 0:
+                continue            # no pulse at all: nothing to simulate
+            got = self._captures([SR.pulse_capture(self.fl, kind, x, s) for s in (0, 1)])
+            self._verdict(n, w, label, x, v, got, must_pass)
+
+    # ------------------------------------------------------------ output
+    def _output_pin(self, g, w):
+        fl = self.fl
+        for a in g.attrs:
+            n, v = a.name, a.values[0]
+            if self._common(n, v, w, "output"):
+                continue
+            if n == "function":
+                self._function(v, w)
+            elif n == "max_capacitance":
+                self._max_cap(float(v) * self.cunit, w)
+            elif n == "power_down_function":
+                self.eq(n, w, v.replace(" ", ""), "(!VPWR+VGND)")
+            else:
+                self.bad("unchecked", f"{w} {n}", v, "a rule")
+        for n in ("function", "max_capacitance", "max_transition"):
+            if g.get(n) is None:
+                self.bad(n, w, None, "a value")
+        timings, powers = g.all("timing"), g.all("internal_power")
+        if [t.get("related_pin") for t in timings] != [fl.clock]:
+            self.bad("timing related_pin", w, [t.get("related_pin") for t in timings], [fl.clock])
+        if [p.get("related_pin") for p in powers] != [fl.clock]:
+            self.bad("internal_power related_pin", w, [p.get("related_pin") for p in powers],
+                     [fl.clock])
+        pts = arc_points()
+        runs = {}
+        for pt in pts:
+            for s in (0, 1):
+                runs[(pt, s)] = self.res(SR.switching(fl, s, pt[0], pt[1],
+                                                      settle=energy_settle(pt[1])).run(fl))
+        for t in timings:
+            self._arc(t, w, runs, pts)
+        for p in powers:
+            self._arc_power(p, w, runs, pts)
+        for sg in g.groups:
+            if sg.kind not in ("timing", "internal_power"):
+                self.bad("unchecked", f"{w} group {sg.kind}", sg.args, "a rule")
+
+    def _function(self, fn, w):
+        fl = self.fl
+        for s in (0, 1):
+            try:
+                theirs = eval_function(fn, self._env({}, s))
+            except (KeyError, ValueError, IndexError) as e:
+                self.bad("function", w, fn, fl.function, str(e))
+                return
+            mine = eval_function(fl.function, {fl.state: s, fl.state + "N": 1 - s})
+            if theirs != mine:
+                self.bad("function", f"{w} when {self.var[0]}={s}", f"{fn} = {theirs}",
+                         f"{fl.function} = {mine}", "(the bench's function)")
+            # Q as the bench saw it with s stored (the next_state runs' first sample)
+            r = self.res(SR.next_state_run(fl, fl.loader(s), s))
+            if r.level(r.samples[0]) != theirs:
+                self.bad("function", f"{w} when {self.var[0]}={s}", f"{fn} = {theirs}",
+                         f"{r.samples[0]:.4g} V", "(bench)")
+
+    def _by_edge(self, runs, pt, edge) -> Result | None:
+        hits = [runs[(pt, s)] for s in (0, 1) if runs[(pt, s)].edge == edge]
+        return hits[0] if len(hits) == 1 else None
+
+    def _arc(self, t, w, runs, pts):
+        fl = self.fl
+        ww = f"{w} timing {fl.clock}"
+        for a in t.attrs:
+            n, v = a.name, a.values[0]
+            if n == "related_pin":
+                pass
+            elif n == "timing_type":
+                # the bench's flops capture on the clock's rising edge
+                self.eq(n, ww, v, "rising_edge")
+            elif n == "timing_sense":
+                # Q rises after one edge and falls after another of the same clock direction
+                seen = {runs[(pt, s)].edge for pt in pts for s in (0, 1)}
+                self.eq(n, ww, v, "non_unate" if seen == {"rise", "fall"} else f"edges {seen}")
+            else:
+                self.bad("unchecked", f"{ww} {n}", v, "a rule")
+        if t.get("timing_type") is None:
+            self.bad("timing_type", ww, None, "rising_edge")
+        for kind in ARC_TABLES:
+            grps = t.all(kind)
+            if len(grps) != 1:
+                self.bad(kind, ww, f"{len(grps)} tables", "one")
+                continue
+            tab = self._table_ok(grps[0], kind, ww, "lu_table_template")
+            if tab is None:
+                continue
+            edge = "rise" if kind in ("cell_rise", "rise_transition") else "fall"
+            for pt in pts:
+                r = self._by_edge(runs, pt, edge)
+                where = f"{ww} ({pt[0]} ns, {pt[1]} pF)"
+                lib_v = tab.at(pt[0] / self.tunit, pt[1] / self.cunit) * self.tunit
+                if r is None:
+                    self.bad(kind, where, lib_v, f"a Q {edge} in the bench", "(bench)")
+                    continue
+                val = r.delay if kind.startswith("cell") else getattr(r, edge)
+                self.close(kind, where, lib_v, val)
+        for sg in t.groups:
+            if sg.kind not in ARC_TABLES:
+                self.bad("unchecked", f"{ww} group {sg.kind}", sg.args, "a rule")
+
+    def _table_ok(self, g, kind, w, tkind):
+        tab = libread.table(g, self.lib)
+        i1 = [x * self.tunit for x in tab.index_1]
+        i2 = [x * self.cunit for x in tab.index_2]
+        want2 = libcheck.loads(self.cell_name)
+        if not (libcheck._same(i1, libcheck.slews()) and libcheck._same(i2, want2)):
+            self.bad(f"{kind} index", w, (i1, i2), (libcheck.slews(), want2))
+            return None
+        if len(tab.values) != len(i1) or any(len(r) != len(i2) for r in tab.values):
+            self.bad(f"{kind} shape", w, [len(r) for r in tab.values], (len(i1), len(i2)))
+            return None
+        name = g.args[0] if g.args else None
+        if self.templates.get(name) != (tkind, libcheck.drive(self.cell_name)):
+            self.bad(f"{kind} template", w, name,
+                     f"a {tkind} on the drive-{libcheck.drive(self.cell_name):g} axis")
+        return tab
+
+    def _arc_power(self, p, w, runs, pts):
+        fl = self.fl
+        ww = f"{w} internal_power {fl.clock}"
+        for a in p.attrs:
+            if a.name != "related_pin":
+                self.bad("unchecked", f"{ww} {a.name}", a.values, "a rule")
+        vdd = self.c.vdd
+        for kind in ("rise_power", "fall_power"):
+            grps = p.all(kind)
+            if len(grps) != 1:
+                self.bad(kind, ww, f"{len(grps)} tables", "one")
+                continue
+            tab = self._table_ok(grps[0], kind, ww, "power_lut_template")
+            if tab is None:
+                continue
+            edge = kind.split("_")[0]
+            for pt in pts:
+                r = self._by_edge(runs, pt, edge)
+                where = f"{ww} ({pt[0]} ns, {pt[1]} pF)"
+                lib_v = tab.at(pt[0] / self.tunit, pt[1] / self.cunit) * self.eunit
+                if r is None:
+                    self.bad(kind, where, lib_v, f"a Q {edge} in the bench", "(bench)")
+                    continue
+                self.close(kind, where, lib_v, arc_energy(r, pt[1], vdd),
+                           abs_=self.t["energy_abs"])
+                if abs(r.q1 - (vdd if edge == "rise" else 0.0)) > \
+                        float(spec.load()["tolerances"]["bench_settle"]) * vdd:
+                    self.bad(kind, where, lib_v, "a settled output", f"(Q {r.q1:.4g} V)")
+        for sg in p.groups:
+            if sg.kind not in ("rise_power", "fall_power"):
+                self.bad("unchecked", f"{ww} group {sg.kind}", sg.args, "a rule")
+
+    def _max_cap(self, v, w):
+        """As libcheck's rule for logic cells: at the largest clock slew and load v no output
+        transition exceeds max_transition at any corner; MAXCAP_STEP past v one does, unless v is
+        the cap limits.max_capacitance x drive."""
+        fl = self.fl
+        cap = float(self.lim["max_capacitance"]) * libcheck.drive(self.cell_name)
+        tmax = float(self.lim["max_transition"])
+        if v > cap * (1 + 1e-9):
+            self.bad("max_capacitance", w, v, f"at most {cap:g}",
+                     "(limits.max_capacitance x the name's drive)")
+        at, past = libcheck.limit_points(v)
+
+        def worst(pt):
+            out = []
+            for cn in spec.corners():
+                rs = [self.res(SR.switching(fl, s, pt[0], pt[1],
+                                            settle=energy_settle(pt[1])).run(fl), cn)
+                      for s in (0, 1)]
+                if {r.edge for r in rs} != {"rise", "fall"}:
+                    return None
+                out.append((max(rs[0].rise if rs[0].edge == "rise" else rs[0].fall,
+                                rs[1].rise if rs[1].edge == "rise" else rs[1].fall), cn))
+            return max(out)
+
+        wa = worst(at)
+        if wa is None or not math.isfinite(wa[0]):
+            self.bad("max_capacitance", w, v, "a bench measurement", "(no output edge)")
+            return
+        if wa[0] > tmax:
+            self.bad("max_capacitance", w, v, f"a load whose transition is at most {tmax:g} ns",
+                     f"(bench: over max_transition: {wa[0]:.4f} ns at {wa[1]})")
+        if v < cap * (1 - 1e-9):
+            wp = worst(past)
+            if wp is not None and wp[0] <= tmax:
+                self.bad("max_capacitance", w, v, f"the largest load whose transition is at most "
+                         f"{tmax:g} ns", f"(bench: not the largest: {past[1]:g} pF still gives "
+                         f"{wp[0]:.4f} ns at {wp[1]})")
+
+    # ------------------------------------------------------------ leakage
+    def _leakage(self, g, w):
+        fl = self.fl
+        states = SR.leak_states(fl)
+        meas = {}
+        for st in states:
+            p, q = self.bench.leak(self.c.name, st)
+            meas[st] = p
+            r = self._level(q)
+            if r != eval_function(fl.function, {fl.state: st.stored, fl.state + "N": 1 - st.stored}):
+                self.bad("leakage_power", f"{w} state {_env_text(dict(st.inputs))} "
+                         f"{self.var[0]}={st.stored}", "", f"Q {q:.4g} V", "(the bench could not "
+                         "hold the state)")
+        seen: dict = {}
+        for lg in g.all("leakage_power"):
+            when = lg.get("when")
+            sel = []
+            for st in states:
+                e = self._env(dict(st.inputs), st.stored)
+                try:
+                    if when is None or eval_function(when, e):
+                        sel.append(st)
+                except (KeyError, ValueError, IndexError) as ex:
+                    self.bad("leakage_power when", w, when, f"a condition on {sorted(e)}", str(ex))
+                    sel = None
+                    break
+            if sel is None:
+                continue
+            for st in sel:
+                seen[st] = seen.get(st, 0) + 1
+            for a in lg.attrs:
+                if a.name == "value":
+                    if not sel:
+                        self.bad("leakage_power when", w, when, "a state")
+                        continue
+                    self.close("leakage_power", f"{w} when {when}",
+                               float(a.values[0]) * self.punit, _mean([meas[s] for s in sel]),
+                               abs_=0.0)
+                elif a.name != "when":
+                    self.bad("unchecked", f"{w} leakage_power {a.name}", a.values, "a rule")
+        if any(seen.get(st, 0) != 1 for st in states):
+            self.bad("leakage_power when", w, f"{len(g.all('leakage_power'))} conditions",
+                     "each state of the inputs and the stored bit exactly once")
+        a = g.attr("cell_leakage_power")
+        if a is None:
+            self.bad("cell_leakage_power", w, None, "a value")
+        else:
+            self.close("cell_leakage_power", w, float(a.values[0]) * self.punit,
+                       _mean(list(meas.values())), abs_=0.0)
+
+    def _level(self, volts):
+        t = spec.load()["tolerances"]
+        if volts >= t["function_vhigh"] * self.c.vdd:
+            return 1
+        if volts <= t["function_vlow"] * self.c.vdd:
+            return 0
+        return None
+
+
+def _offsets(v: float) -> list[tuple[str, float, bool]]:
+    """(label, offset ns, must pass) of a sense check of the file's value v."""
+    out = [("value + margin", round(v + MARGIN, 6), True),
+           ("value - margin", round(v - MARGIN, 6), False)]
+    if v > 2 * MARGIN:
+        out.append(("half the value", round(v / 2, 6), False))
+    return out
+
+
+def _env_text(env: dict) -> str:
+    return " ".join(f"{k}={v}" for k, v in sorted(env.items()))
+
+
+def _mean(xs: list[float]) -> float:
+    return sum(xs) / len(xs) if xs else math.nan
+
+
+def constraint_points(n1: int, n2: int) -> list[tuple[int, int]]:
+    """The anti-diagonal corners of a constraint table: fast data with a slow clock, and slow
+    data with a fast clock (a table with its axes swapped moves both)."""
+    return [(0, n2 - 1), (n1 - 1, 0)]
+
+
+def arc_points() -> list[tuple[float, float]]:
+    """The two CK->Q table points re-simulated: the figure point and the table's far corner."""
+    s, ld = SR.figure()
+    return [(s, ld), (libcheck.slews()[-1], libcheck.loads("EDFF010")[-1])]
+
+
+def arc_energy(r: Result, load: float, vdd: float) -> float:
+    """Internal energy (pJ) of a clock edge that switches Q: drawn from VPWR over the edge and
+    its settling, less the load's C*V^2 when Q rose (that went into the load, and the STA tool
+    adds the load's own switching energy)."""
+    e = r.energy[0]
+    return e - (load * vdd * vdd if r.edge == "rise" else 0.0)
+
+
+def _walk(text, corner, bench, areas, ports, cells) -> list[Finding]:
+    try:
+        lib = libread.parse(text)
+    except (ValueError, IndexError) as e:
+        return [Finding("syntax", "file", str(e), "a readable Liberty file")]
+    w = _FlopWalker(lib, indep.corner(corner), bench, areas, ports)
+    # templates first: the tables name them
+    w.scales = {libcheck.drive(c) for c in cells}
+    for g in lib.groups:
+        if g.kind in ("lu_table_template", "power_lut_template"):
+            w._template(g)
+    w.f = []        # the library-level rules are libcheck's; here only the flop cells
+    names = [g.args[0] for g in lib.all("cell")]
+    for c in cells:
+        if c not in names:
+            w.bad("cell", "library", names, f"a cell {c}")
+            continue
+        w.flop(libread.cell(lib, c))
+    return w.f
+
+
+def plan(text: str, corner: str, cells=None) -> tuple[dict, dict]:
+    """(corner -> runs, corner -> leakage states) that check() of this file will ask for."""
+    rec = _Recorder()
+    _walk(text, corner, rec, {}, {}, cells or list(SR.FLOPS))
+    return rec.runs, rec.states
+
+
+def check(text: str, corner: str, bench: Bench, areas: dict | None = None,
+          ports: dict | None = None, cells=None) -> list[Finding]:
+    """Findings of every flop cell of the bench (FLOPS) in the Liberty `text` for `corner`
+    (empty: all agree).  bench runs what the walk asks for (plan() first to batch it)."""
+    runs, states = plan(text, corner, cells)
+    bench.ensure(runs, states)
+    return _walk(text, corner, bench, areas, ports, cells or list(SR.FLOPS))

@@ -1,0 +1,292 @@
+"""What the independent bench does to a flop: the flops it knows (stated here, not read from the
+project's descriptions), and the runs that exercise each kind of Liberty entry, with the
+criterion each run is judged by.
+
+Every run starts the same way: the clock low, the data inputs at levels that load the wanted
+state whatever the flop held, a preload clock edge at T1 (PRE_SLEW), the data inputs set to the
+run's levels at TA while the clock is still high (the master is closed), the clock falling at
+TF, and the measured clock edge at T2 (later where a data edge needs the room).  The loads,
+slews and times below are the bench's own.
+
+The constraint criterion (spec char.constraint_pushout, 10 %): a capture passes when Q ends at
+the value the flop should capture and, where Q switches, its CK->Q (to Q's last 50 % crossing)
+is no more than pushout over the settled CK->Q of the same state with the data set far ahead
+(or, for hold, never changed); where Q should stay, it passes when Q never crosses 50 %.
+"""
+from __future__ import annotations
+
+import itertools
+from dataclasses import dataclass
+
+from kisym import spec
+
+from . import libcheck
+from .seqbench import Result, Run, State, Wave, ramp
+
+PRE_SLEW = 0.1          # ns, the preload clock edge and the data levels set at TA
+T1 = 0.2                # ns, preload clock edge (50 %)
+TA = T1 + 0.4           # data inputs to the run's levels: the preload's hold is far shorter
+TF = T1 + 0.9           # clock falls: the preloaded Q has settled at every corner (< 0.7 ns)
+LOW = 1.0               # ns the clock stays low before the measured edge (mpw low: far above)
+GAP = 0.05              # ns between a data edge's ramp and the one before it on that pin
+SETTLE = 2.0            # ns after the measured edge's ramp: CK->Q at 10 fF at ss, pushed out 2x
+SETTLE_CK = 0.8         # ns after a clock or data edge's ramp before the next one (no Q move)
+
+
+@dataclass(frozen=True)
+class Flop:
+    """A positive-edge flop as the bench knows it."""
+    clock: str
+    data: tuple             # data inputs
+    output: str
+    state: str              # the ff group's state variable as the bench names it
+    next_state: str         # Liberty syntax over the data inputs and `state`
+    function: str           # the output over `state`
+    checks: tuple           # pins with setup and hold against the clock
+    pulses: tuple = ("high", "low")
+
+    @property
+    def inputs(self) -> tuple:
+        return (self.clock,) + self.data
+
+    def next(self, env: dict, stored: int) -> int:
+        e = dict(env)
+        e.update({self.state: stored, self.state + "N": 1 - stored})
+        return libcheck.eval_function(self.next_state, e)
+
+    def loader(self, s: int) -> dict:
+        """Data levels that load `s` whatever the flop holds (the first such assignment)."""
+        for lv in itertools.product((0, 1), repeat=len(self.data)):
+            env = dict(zip(self.data, lv))
+            if self.next(env, 0) == s and self.next(env, 1) == s:
+                return env
+        raise ValueError(f"no data levels load {s}")
+
+
+FLOPS = {
+    # E=1 loads D, E=0 keeps the stored bit
+    "EDFF010": Flop(clock="CK", data=("D", "E"), output="Q", state="IQ",
+                    next_state="(D&E)|(IQ&!E)", function="IQ", checks=("D", "E")),
+}
+
+
+def figure() -> tuple[float, float]:
+    ch = spec.load()["char"]
+    return float(ch["figure_slew"]), float(ch["figure_load"])
+
+
+def pushout() -> float:
+    return float(spec.load()["char"]["constraint_pushout"])
+
+
+# ------------------------------------------------------------------ capture runs
+
+@dataclass(frozen=True)
+class Capture:
+    """A run's recipe: the stored bit before the measured edge, the data levels the flop sees
+    at it (set at TA), an optional data edge (pin, time from T2 ns, new level, slew ns), the
+    clock slew, the load (pF), an optional high pulse width (the clock falls W after T2) and
+    low time before T2 (None: LOW).  after: what the flop should capture is the data before
+    the data edge (a hold run) rather than after it (a setup run)."""
+    stored: int
+    levels: tuple           # ((pin, level), ...) at TA
+    ck_slew: float
+    load: float
+    data_edge: tuple | None = None
+    high: float | None = None
+    low: float | None = None
+    settle: float = SETTLE
+    after: bool = False
+
+    def run(self, flop: Flop) -> Run:
+        pre = flop.loader(self.stored)
+        lv = dict(self.levels)
+        if self.low is None:
+            # the master opens on a fast edge long before the measured one, whatever its slew
+            fall = (TF, 0, PRE_SLEW)
+            t2 = TF + LOW + ramp(self.ck_slew) / 2
+        else:
+            # a low pulse of `low` ns at 50 %: both its edges at the clock slew
+            fall = (TF, 0, self.ck_slew)
+            t2 = TF + self.low
+        if self.data_edge:
+            pin, rel, new, s = self.data_edge
+            # room for the data pin's level at TA, then its own edge
+            t2 = max(t2, TA + ramp(PRE_SLEW) / 2 + GAP + ramp(s) / 2 - rel)
+        waves = []
+        ck = [(T1, 1, PRE_SLEW), fall, (t2, 1, self.ck_slew)]
+        if self.high is not None:
+            ck.append((t2 + self.high, 0, self.ck_slew))
+        waves.append((flop.clock, Wave(0, tuple(ck))))
+        for p in flop.data:
+            edges = []
+            if lv[p] != pre[p]:
+                edges.append((TA, lv[p], PRE_SLEW))
+            if self.data_edge and self.data_edge[0] == p:
+                pin, rel, new, s = self.data_edge
+                edges.append((t2 + rel, new, s))
+            waves.append((p, Wave(pre[p], tuple(edges))))
+        r = ramp(self.ck_slew)
+        tstop = t2 + r / 2 + self.settle + (self.high or 0.0)
+        return Run(tuple(waves), self.load, (flop.clock, t2, self.ck_slew), round(tstop, 6),
+                   windows=((round(t2 - r / 2, 6), round(tstop, 6)),))
+
+
+def settled(cap: Capture) -> dict:
+    """The data levels the flop should capture: after a setup run's data edge, before a hold
+    run's."""
+    lv = dict(cap.levels)
+    if cap.data_edge and not cap.after:
+        lv[cap.data_edge[0]] = cap.data_edge[2]
+    return lv
+
+
+def expected(flop: Flop, cap: Capture) -> int:
+    return flop.next(settled(cap), cap.stored)
+
+
+def reference(flop: Flop, cap: Capture) -> Capture:
+    """The same state with the data settled: the levels the flop should capture, no data
+    edge, no short pulse."""
+    return Capture(cap.stored, tuple(sorted(settled(cap).items())), cap.ck_slew, cap.load)
+
+
+def judge(flop: Flop, cap: Capture, res: Result, ref: Result | None) -> tuple[bool, str]:
+    """(passes the criterion, why) for one capture run and its reference."""
+    want = expected(flop, cap)
+    got = res.level(res.q1)
+    if res.level(res.q0) != cap.stored:
+        return False, f"Q was {res.q0:.3g} V before the edge, not the stored {cap.stored}"
+    if got != want:
+        return False, f"wrong value: Q ended at {res.q1:.3g} V, not {want}"
+    if want == cap.stored:
+        if res.crossed:
+            return False, f"Q should stay at {want} but crossed 50 % ({res.qmin:.3g}-{res.qmax:.3g} V)"
+        return True, "Q stayed"
+    limit = (1 + pushout()) * ref.delay
+    if not res.delay <= limit:
+        return False, (f"pushed out: CK->Q {res.delay * 1e3:.1f} ps > {limit * 1e3:.1f} ps "
+                       f"(settled {ref.delay * 1e3:.1f} ps)")
+    return True, f"CK->Q {res.delay * 1e3:.1f} ps (settled {ref.delay * 1e3:.1f} ps)"
+
+
+def constraint_cases(flop: Flop, pin: str, check: str, data_edge: str) -> list[tuple[int, dict]]:
+    """(stored bit, levels of the other data inputs) where a `data_edge` ('rise'/'fall') of `pin`
+    decides what the flop captures: the value before the edge and the one after it load
+    different bits.  check: 'setup' or 'hold' (the same states; named for the caller)."""
+    old, new = (0, 1) if data_edge == "rise" else (1, 0)
+    others = [p for p in flop.data if p != pin]
+    out = []
+    for s in (0, 1):
+        for lv in itertools.product((0, 1), repeat=len(others)):
+            env = dict(zip(others, lv))
+            if flop.next({**env, pin: old}, s) != flop.next({**env, pin: new}, s):
+                out.append((s, env))
+    return out
+
+
+def constraint_capture(flop: Flop, pin: str, check: str, data_edge: str, stored: int,
+                       others: dict, offset: float, data_slew: float, ck_slew: float) -> Capture:
+    """A data edge `offset` ns before the clock edge (setup) or after it (hold)."""
+    old, new = (0, 1) if data_edge == "rise" else (1, 0)
+    levels = tuple(sorted({**others, pin: old}.items()))
+    rel = -offset if check == "setup" else offset
+    return Capture(stored, levels, ck_slew, figure()[1], (pin, round(rel, 6), new, data_slew),
+                   after=check == "hold")
+
+
+def switching(flop: Flop, s: int, ck_slew: float, load: float, settle: float = SETTLE) -> Capture:
+    """Q switches from s at the edge: the data load the other bit."""
+    return Capture(s, tuple(sorted(flop.loader(1 - s).items())), ck_slew, load, settle=settle)
+
+
+def pulse_capture(flop: Flop, kind: str, width: float, s: int) -> Capture:
+    """Q switches from s with a clock pulse of `width` ns: 'high' ends it after the edge, 'low'
+    is the low time before it (mpw at the figure slew)."""
+    slew, load = figure()
+    lv = tuple(sorted(flop.loader(1 - s).items()))
+    if kind == "high":
+        return Capture(s, lv, slew, load, high=round(width, 6))
+    return Capture(s, lv, slew, load, low=round(width, 6))
+
+
+# ------------------------------------------------------------------ static-output runs
+
+def toggle_run(flop: Flop, pin: str, state: dict, stored: int, slews: list[float]) -> Run:
+    """`pin` pulsed once at each slew, away from its level in `state` and back, every other
+    input held at its level in `state` (the clock too) with `stored` in the flop.  Q must not
+    move: for the clock, `state` must be one where a clock edge keeps the stored bit.  One
+    window per edge, from its ramp's start to SETTLE_CK after its end."""
+    pre = flop.loader(stored)
+    t = TF + 0.5
+    edges, windows = [], []
+    level = state[pin]
+    for s in slews:
+        r = ramp(s)
+        for _ in range(2):
+            t += r / 2
+            edges.append((round(t, 6), 1 - level, s))
+            windows.append((round(t - r / 2, 6), round(t + r / 2 + SETTLE_CK, 6)))
+            level = 1 - level
+            t += r / 2 + SETTLE_CK + 0.01
+    ck = [(T1, 1, PRE_SLEW)]
+    if pin == flop.clock or state[flop.clock] == 0:
+        ck.append((TF, 0, PRE_SLEW))        # the clock's own pulses start from low
+    waves = {flop.clock: Wave(0, tuple(ck + (edges if pin == flop.clock else [])))}
+    for p in flop.data:
+        d = [(TA, state[p], PRE_SLEW)] if state[p] != pre[p] else []
+        waves[p] = Wave(pre[p], tuple(d + (edges if p == pin else [])))
+    first = edges[0]
+    return Run(tuple((p, waves[p]) for p in flop.inputs), figure()[1],
+               (pin, first[0], first[2]), round(t + 0.2, 6), windows=tuple(windows))
+
+
+def still_states(flop: Flop) -> list[tuple[dict, int]]:
+    """(data levels, stored bit) where a clock edge leaves the flop as it was."""
+    out = []
+    for lv in itertools.product((0, 1), repeat=len(flop.data)):
+        env = dict(zip(flop.data, lv))
+        for s in (0, 1):
+            if flop.next(env, s) == s:
+                out.append((env, s))
+    return out
+
+
+def pin_states(flop: Flop, pin: str) -> list[tuple[dict, int]]:
+    """(levels of every other input including the clock, stored bit): the states a data pin's
+    own edges are measured in."""
+    others = [p for p in flop.inputs if p != pin]
+    out = []
+    for lv in itertools.product((0, 1), repeat=len(others)):
+        for s in (0, 1):
+            # the pin starts low: its first edge rises, its second falls
+            out.append(({**dict(zip(others, lv)), pin: 0}, s))
+    return out
+
+
+def next_state_run(flop: Flop, levels: dict, stored: int) -> Run:
+    """Load `stored`, set the data, one rising clock edge, then the falling one: Q is sampled
+    before the rise, after it and after the fall."""
+    slew, load = figure()
+    pre = flop.loader(stored)
+    r = ramp(slew)
+    t2 = TF + LOW + r / 2
+    tf2 = t2 + 2.0
+    ck = Wave(0, ((T1, 1, PRE_SLEW), (TF, 0, PRE_SLEW), (t2, 1, slew), (tf2, 0, slew)))
+    waves = [(flop.clock, ck)]
+    for p in flop.data:
+        waves.append((p, Wave(pre[p], ((TA, levels[p], PRE_SLEW),) if levels[p] != pre[p]
+                              else ())))
+    tstop = tf2 + r / 2 + 1.5
+    return Run(tuple(waves), load, (flop.clock, t2, slew), round(tstop, 6),
+               samples=(round(t2 - r / 2 - 0.05, 6), round(tf2 - r / 2 - 0.05, 6),
+                        round(tstop - 0.01, 6)))
+
+
+def leak_states(flop: Flop) -> list[State]:
+    """Every level of every input with each stored bit."""
+    out = []
+    for lv in itertools.product((0, 1), repeat=len(flop.inputs)):
+        for s in (0, 1):
+            out.append(State(tuple(zip(flop.inputs, lv)), s))
+    return out
