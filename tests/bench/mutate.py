@@ -195,3 +195,93 @@ def set_template_index(text: str, name: str, axis: str, values: list[float]) -> 
     if not edits:
         raise KeyError(f"no template {name}")
     return _apply(text, edits)
+
+
+# ------------------------------------------------------------------ flops
+
+def _pin(c, name):
+    return c.one("pin", name)
+
+
+def _check_group(lib, cell, pin, timing_type):
+    hits = [t for t in _pin(_cell(lib, cell), pin).all("timing")
+            if t.get("timing_type") == timing_type]
+    if len(hits) != 1:
+        raise KeyError(f"{cell} pin {pin}: {len(hits)} timing groups {timing_type}")
+    return hits[0]
+
+
+def constraint_values(text: str, cell: str, pin: str, timing_type: str, kind: str) -> list:
+    """values[i][j] (file units) of one constraint table."""
+    vals, _ = _values(_check_group(libread.parse(text), cell, pin, timing_type).one(kind))
+    return vals
+
+
+def map_constraint(text: str, cell: str, pin: str, timing_type: str, kind: str, fn) -> str:
+    """Every entry v[i][j] of one constraint table (e.g. D setup_rising rise_constraint)
+    replaced by fn(i, j, v)."""
+    g = _check_group(libread.parse(text), cell, pin, timing_type).one(kind)
+    vals, span = _values(g)
+    new = [[fn(i, j, v) for j, v in enumerate(r)] for i, r in enumerate(vals)]
+    return _apply(text, [(span, _values_text(new))])
+
+
+def halve_constraint(text: str, cell: str, pin: str, timing_type: str, kind: str) -> str:
+    return map_constraint(text, cell, pin, timing_type, kind, lambda i, j, v: v / 2)
+
+
+def swap_setup_hold(text: str, cell: str, pin: str) -> str:
+    """The setup tables' values written into the hold tables and the other way round."""
+    lib = libread.parse(text)
+    edits = []
+    for kind in ("rise_constraint", "fall_constraint"):
+        s = _values(_check_group(lib, cell, pin, "setup_rising").one(kind))
+        h = _values(_check_group(lib, cell, pin, "hold_rising").one(kind))
+        edits += [(s[1], _values_text(h[0])), (h[1], _values_text(s[0]))]
+    return _apply(text, edits)
+
+
+def swap_constraint_edges(text: str, cell: str, pin: str, timing_type: str) -> str:
+    """rise_constraint <-> fall_constraint of one check."""
+    t = _check_group(libread.parse(text), cell, pin, timing_type)
+    r, f = _values(t.one("rise_constraint")), _values(t.one("fall_constraint"))
+    return _apply(text, [(r[1], _values_text(f[0])), (f[1], _values_text(r[0]))])
+
+
+def set_next_state(text: str, cell: str, function: str) -> str:
+    a = _cell(libread.parse(text), cell).one("ff").attr("next_state")
+    return _apply(text, [(a.span, f'"{function}"')])
+
+
+def set_clocked_on(text: str, cell: str, function: str) -> str:
+    a = _cell(libread.parse(text), cell).one("ff").attr("clocked_on")
+    return _apply(text, [(a.span, f'"{function}"')])
+
+
+def set_pin_attr(text: str, cell: str, pin: str, name: str, value: float) -> str:
+    """A simple numeric attribute of a pin (capacitance, min_pulse_width_high, ...)."""
+    a = _pin(_cell(libread.parse(text), cell), pin).attr(name)
+    if a is None:
+        raise KeyError(f"{cell} pin {pin} has no {name}")
+    return _apply(text, [(a.span, _fmt(value))])
+
+
+def pin_attr(text: str, cell: str, pin: str, name: str) -> float:
+    return _pin(_cell(libread.parse(text), cell), pin).num(name)
+
+
+def map_pin_power(text: str, cell: str, pin: str, kind: str, fn) -> str:
+    """An input pin's own rise_power / fall_power (every group of the pin), entry by entry."""
+    edits = []
+    for p in _pin(_cell(libread.parse(text), cell), pin).all("internal_power"):
+        vals, span = _values(p.one(kind))
+        edits.append((span, _values_text([[fn(i, j, v) for j, v in enumerate(r)]
+                                          for i, r in enumerate(vals)])))
+    return _apply(text, edits)
+
+
+def map_leakage(text: str, cell: str, fn) -> str:
+    """Every leakage_power value v of the cell (k-th group) replaced by fn(k, v)."""
+    c = _cell(libread.parse(text), cell)
+    return _apply(text, [(g.attr("value").span, _fmt(fn(k, float(g.get("value")))))
+                         for k, g in enumerate(c.all("leakage_power"))])

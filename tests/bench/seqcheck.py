@@ -27,7 +27,6 @@ from __future__ import annotations
 
 import itertools
 import math
-from dataclasses import dataclass
 
 from kisym import spec
 
@@ -67,17 +66,12 @@ class _Recorder:
         self.runs.setdefault(corner, []).append(run)
         nan = math.nan
         return Result(nan, nan, nan, nan, nan, nan, nan, [nan] * len(run.windows),
-                      {}, [nan] * len(run.samples), 1.0)
+                      {p: [nan] * len(run.windows) for p, _ in run.waves},
+                      [nan] * len(run.samples), 1.0)
 
     def leak(self, corner, state):
         self.states.setdefault(corner, []).append(state)
         return math.nan, math.nan
-
-
-@dataclass
-class _Ctx:
-    areas: dict
-    ports: dict
 
 
 class _FlopWalker(libcheck._Walker):
@@ -275,16 +269,10 @@ class _FlopWalker(libcheck._Walker):
             if g.get(n) is None:
                 self.bad(n, w, None, "a value (PULSE of the bench's flop)")
         # the clock's own edges with Q still: capacitance at the figure slew, power per slew
-        slews = libcheck.slews()
-        fig = SR.figure()[0]
-        if fig not in slews:
-            slews = slews + [fig]
+        slews = toggle_slews()
         still = SR.still_states(fl)
         runs = self._toggle(fl.clock, [({**env, fl.clock: 0}, s) for env, s in still], slews)
-        k = slews.index(fig)
-        vdd = self.c.vdd
-        meas = {"rise": _mean([r.charge[fl.clock][2 * k] / vdd for _, _, r in runs]),
-                "fall": _mean([-r.charge[fl.clock][2 * k + 1] / vdd for _, _, r in runs])}
+        meas = input_caps(fl, fl.clock, [r for _, _, r in runs], self.c.vdd)
         self._caps(vals, meas, w)
         for _, _, r in runs:
             if r.crossed or r.level(r.q1) != r.level(r.q0):
@@ -369,16 +357,10 @@ class _FlopWalker(libcheck._Walker):
                 self.bad("clock", w, v, "absent (not the clock)")
             else:
                 self.bad("unchecked", f"{w} {n}", v, "a rule")
-        slews = libcheck.slews()
-        fig = SR.figure()[0]
+        slews = toggle_slews()
         states = SR.pin_states(fl, pin)
         runs = self._toggle(pin, states, slews)
-        k = slews.index(fig)
-        vdd = self.c.vdd
-        # the largest over the states: the worst case the driver of the pin sees
-        meas = {"rise": max((r.charge[pin][2 * k] / vdd for _, _, r in runs), default=math.nan),
-                "fall": max((-r.charge[pin][2 * k + 1] / vdd for _, _, r in runs),
-                            default=math.nan)}
+        meas = input_caps(fl, pin, [r for _, _, r in runs], self.c.vdd)
         self._caps(vals, meas, w)
         covered = []
         for p in g.all("internal_power"):
@@ -397,7 +379,7 @@ class _FlopWalker(libcheck._Walker):
         checks = []
         for t in g.all("timing"):
             checks.append(self._constraint(t, w, pin))
-        want = sorted((c, fl.clock) for c in CHECK_TYPES) if pin in fl.checks else []
+        want = sorted((c, fl.clock) for c in CHECK_TYPES.values()) if pin in fl.checks else []
         if sorted(c for c in checks if c) != want:
             self.bad("timing_type", w, sorted(c for c in checks if c), want)
         for sg in g.groups:
@@ -639,18 +621,22 @@ class _FlopWalker(libcheck._Walker):
         at, past = libcheck.limit_points(v)
 
         def worst(pt):
+            """(transition ns, corner) of the slower Q edge at `pt`, over every corner; None
+            where a corner's runs do not give both Q edges."""
+            got = {cn: [self.res(SR.switching(fl, s, pt[0], pt[1],
+                                              settle=energy_settle(pt[1])).run(fl), cn)
+                        for s in (0, 1)] for cn in spec.corners()}
             out = []
-            for cn in spec.corners():
-                rs = [self.res(SR.switching(fl, s, pt[0], pt[1],
-                                            settle=energy_settle(pt[1])).run(fl), cn)
-                      for s in (0, 1)]
+            for cn, rs in got.items():
                 if {r.edge for r in rs} != {"rise", "fall"}:
                     return None
-                out.append((max(rs[0].rise if rs[0].edge == "rise" else rs[0].fall,
-                                rs[1].rise if rs[1].edge == "rise" else rs[1].fall), cn))
+                out.append((max(getattr(r, r.edge) for r in rs), cn))
             return max(out)
 
-        wa = worst(at)
+        # both points asked for before either is judged (plan() sees every run)
+        at_pt = worst(at)
+        past_pt = worst(past) if v < cap * (1 - 1e-9) else None
+        wa = at_pt
         if wa is None or not math.isfinite(wa[0]):
             self.bad("max_capacitance", w, v, "a bench measurement", "(no output edge)")
             return
@@ -658,7 +644,7 @@ class _FlopWalker(libcheck._Walker):
             self.bad("max_capacitance", w, v, f"a load whose transition is at most {tmax:g} ns",
                      f"(bench: over max_transition: {wa[0]:.4f} ns at {wa[1]})")
         if v < cap * (1 - 1e-9):
-            wp = worst(past)
+            wp = past_pt
             if wp is not None and wp[0] <= tmax:
                 self.bad("max_capacitance", w, v, f"the largest load whose transition is at most "
                          f"{tmax:g} ns", f"(bench: not the largest: {past[1]:g} pF still gives "
@@ -721,6 +707,36 @@ class _FlopWalker(libcheck._Walker):
         if volts <= t["function_vlow"] * self.c.vdd:
             return 0
         return None
+
+
+def toggle_slews() -> list[float]:
+    """The slews of an input's own toggle runs: the table's (its internal power is a table over
+    them), the figure slew among them (its capacitance is taken there)."""
+    slews = libcheck.slews()
+    if SR.figure()[0] not in slews:
+        raise ValueError(f"figure slew {SR.figure()[0]} is not on the slew axis {slews}")
+    return slews
+
+
+def input_caps(fl: SR.Flop, pin: str, runs: list[Result], vdd: float) -> dict[str, float]:
+    """An input's capacitance per edge (pF) at the figure slew by the charge its source
+    delivers over the edge and its settling: the clock's the mean over the states where it
+    keeps Q (they agree to 0.1 %: the clock drives only its own inverter), a data pin's the
+    largest over its states (the worst case its driver sees; a data pin's charge depends on
+    which gates pass it on, 0.4 fF to 7 fF on EDFF010's D)."""
+    k = toggle_slews().index(SR.figure()[0])
+    rise = [r.charge[pin][2 * k] / vdd for r in runs]
+    fall = [-r.charge[pin][2 * k + 1] / vdd for r in runs]
+    if pin == fl.clock:
+        return {"rise": _mean(rise), "fall": _mean(fall)}
+    return {"rise": max(rise, default=math.nan), "fall": max(fall, default=math.nan)}
+
+
+def pin_runs(fl: SR.Flop, pin: str) -> list[tuple[dict, int, Run]]:
+    """(state, stored bit, toggle run) of every state an input's own edges are measured in."""
+    states = ([({**env, fl.clock: 0}, s) for env, s in SR.still_states(fl)] if pin == fl.clock
+              else SR.pin_states(fl, pin))
+    return [(st, s, SR.toggle_run(fl, pin, st, s, toggle_slews())) for st, s in states]
 
 
 def _offsets(v: float) -> list[tuple[str, float, bool]]:

@@ -30,6 +30,7 @@ TF = T1 + 0.9           # clock falls: the preloaded Q has settled at every corn
 LOW = 1.0               # ns the clock stays low before the measured edge (mpw low: far above)
 GAP = 0.05              # ns between a data edge's ramp and the one before it on that pin
 SETTLE = 2.0            # ns after the measured edge's ramp: CK->Q at 10 fF at ss, pushed out 2x
+PRELOAD_NS_PER_PF = 40.0   # the preload's Q settling per pF of load: 7 output time constants
 SETTLE_CK = 0.8         # ns after a clock or data edge's ramp before the next one (no Q move)
 
 
@@ -103,16 +104,17 @@ class Capture:
         lv = dict(self.levels)
         if self.low is None:
             # the master opens on a fast edge long before the measured one, whatever its slew
-            fall = (TF, 0, PRE_SLEW)
             t2 = TF + LOW + ramp(self.ck_slew) / 2
         else:
-            # a low pulse of `low` ns at 50 %: both its edges at the clock slew
-            fall = (TF, 0, self.ck_slew)
             t2 = TF + self.low
+        # the preloaded Q settled into this run's load first (to 0.1 % of vdd at the largest)
+        t2 = max(t2, T1 + 1.0 + PRELOAD_NS_PER_PF * self.load)
         if self.data_edge:
             pin, rel, new, s = self.data_edge
             # room for the data pin's level at TA, then its own edge
             t2 = max(t2, TA + ramp(PRE_SLEW) / 2 + GAP + ramp(s) / 2 - rel)
+        # a low pulse of `low` ns at 50 % ends at the measured edge, both edges at its slew
+        fall = (TF, 0, PRE_SLEW) if self.low is None else (t2 - self.low, 0, self.ck_slew)
         waves = []
         ck = [(T1, 1, PRE_SLEW), fall, (t2, 1, self.ck_slew)]
         if self.high is not None:

@@ -18,6 +18,7 @@ class Search:
     make: object            # x -> list of Capture (every case that must pass)
     lo: float               # fails here (checked)
     hi: float               # passes here (checked)
+    label: str = ""
 
     def mid(self) -> float:
         return round((self.lo + self.hi) / 2, 6)
@@ -56,7 +57,10 @@ def bisect(bench: Bench, flop: SR.Flop, searches: list[Search], steps: int) -> l
         if not bad:
             break
     else:
-        raise RuntimeError("a search bracket did not close")
+        raise RuntimeError("search brackets did not close: " + ", ".join(
+            f"{s.label} [{s.lo:.3f}, {s.hi:.3f}]" for s in searches
+            if _passes(bench, flop, s.corner, s.make(s.lo))
+            or not _passes(bench, flop, s.corner, s.make(s.hi))))
     for _ in range(steps):
         need([(s, s.mid()) for s in searches])
         for s in searches:
@@ -73,8 +77,10 @@ def constraint_search(flop: SR.Flop, corner: str, pin: str, check: str, edge: st
     cases = SR.constraint_cases(flop, pin, check, edge)
     return Search(corner, lambda x: [SR.constraint_capture(flop, pin, check, edge, s, o, x,
                                                            data_slew, ck_slew)
-                                     for s, o in cases], lo, hi)
+                                     for s, o in cases], lo, hi,
+                  f"{corner} {pin} {check} {edge} ({data_slew}, {ck_slew})")
 
 
 def pulse_search(flop: SR.Flop, corner: str, kind: str, lo: float, hi: float) -> Search:
-    return Search(corner, lambda w: [SR.pulse_capture(flop, kind, w, s) for s in (0, 1)], lo, hi)
+    return Search(corner, lambda w: [SR.pulse_capture(flop, kind, w, s) for s in (0, 1)], lo, hi,
+                  f"{corner} mpw {kind}")

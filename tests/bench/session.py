@@ -71,3 +71,60 @@ def limits(gds_dir: Path, caps: dict[str, list[float]], run_root: Path,
                                                   pre=f"{cell.lower()}_")
                                for c, r in zip(spec.corners(), res)} for cell in sorted(caps)}
     return _limits[key]
+
+
+# ------------------------------------------------------------------ flops (seqcheck)
+
+CASES = ROOT / "tests" / "cases" / "liberty"
+_seq: dict = {}
+
+
+def flop_in_views(cell: str) -> bool:
+    """The committed Liberty of every corner has the flop's cell group (the characterizer's)."""
+    from . import libread
+    have = []
+    for c in spec.corners():
+        p = lib_path(c)
+        names = [g.args[0] for g in libread.parse(p.read_text()).all("cell")] if p.is_file() else []
+        have.append(cell in names)
+    if any(have) and not all(have):
+        raise RuntimeError(f"{cell} is in some corners' committed Liberty files only: {have}")
+    return all(have)
+
+
+def flop_source(gds_dir: Path, cell: str, run_root: Path) -> dict:
+    """What the sequential checks hold against what, once per session:
+    - the committed Liberty, when it has the flop: the built cell's Magic extraction with R
+      and C (the netlist the file was characterized from), its GDS area and ports;
+    - before that, the hand Liberty of tests/cases/liberty (written from this bench by
+      tests/bench/seqcase.py) and the hand CDL it was measured on (no layout: no area, the
+      CDL's ports).
+    Keys: mode, texts (corner -> text), path (corner -> file), bench, areas, ports."""
+    from . import seqbench, seqcase
+    key = (str(gds_dir), cell)
+    if key in _seq:
+        return _seq[key]
+    if flop_in_views(cell):
+        gds = Path(gds_dir) / f"{cell}.gds"
+        if not gds.is_file():
+            raise RuntimeError(f"{cell} is in the committed Liberty but was not built ({gds})")
+        ext = extracted(gds_dir, cell, run_root)
+        from . import libcheck
+        paths = {c: lib_path(c) for c in spec.corners()}
+        src = {"mode": "committed", "netlist": ext.netlist,
+               "areas": {cell: libcheck.gds_area(gds, cell)}, "ports": {cell: ext.ports}}
+    else:
+        paths = {c: CASES / f"{cell}__{c}.lib" for c in spec.corners()}
+        missing = [str(p) for p in paths.values() if not p.is_file()]
+        if missing:
+            raise RuntimeError(f"no Liberty of {cell}: not in the committed views, and no hand "
+                               f"file {missing} (tests/bench/seqcase.py writes them)")
+        net = ROOT / "views" / "cdl" / f"{cell}.cdl"
+        src = {"mode": "hand", "netlist": net, "areas": {},
+               "ports": {cell: indep.subckt_ports(net, cell)}}
+    src["path"] = paths
+    src["texts"] = {c: p.read_text() for c, p in paths.items()}
+    src["bench"] = seqbench.Bench(seqcase.cell_for(cell, src["netlist"]),
+                                  Path(run_root) / "seq" / cell, chunk=400)
+    _seq[key] = src
+    return src
