@@ -30,22 +30,61 @@ CHECKS = [(p, t, e) for p in FL.checks for t in ("setup_rising", "hold_rising")
 # fixed moves of a constraint or pulse-width entry: past the sense gate (2 M: the far side's
 # check flips) and inside it (M / 3: both checks hold)
 PAST, INSIDE = 2 * M, M / 3
+MOVES = (PAST, INSIDE, -PAST, -INSIDE)
+MPW = ("min_pulse_width_high", "min_pulse_width_low")
+
+
+def _halved(text, pin, ttype, kind):
+    return MU.halve_constraint(text, CELL, pin, ttype, kind)
+
+
+def _twin_point():
+    """The constraint entry the gate twins move: slow data, fast clock (the table's largest
+    setups, where a move cannot cross zero into another kind of check)."""
+    n = len(spec.load()["char"]["constraint_slews"])
+    return seqcheck.constraint_points(n, n)[1]
+
+
+def _one_entry(text, pin, ttype, kind, delta):
+    a, b = _twin_point()
+    return MU.map_constraint(text, CELL, pin, ttype, kind,
+                             lambda i, j, v: v + delta if (i, j) == (a, b) else v)
+
+
+def _mpw_moved(text, n, delta):
+    return MU.set_pin_attr(text, CELL, FL.clock, n, MU.pin_attr(text, CELL, FL.clock, n) + delta)
+
+
+def _planned(texts) -> list[tuple[str, str]]:
+    """(corner, text) of every file the tests below check that needs runs of its own: the
+    intact files and the damaged copies that move a constraint or a pulse width (the others
+    are judged on the intact file's runs).  Planned together, so that the runs of all of them
+    go into a few decks side by side."""
+    first = CORNERS[0]
+    t = texts[first]
+    out = [(c, texts[c]) for c in CORNERS]
+    out += [(first, _halved(t, *k)) for k in CHECKS]
+    out += [(first, MU.swap_setup_hold(t, CELL, p)) for p in FL.checks]
+    out += [(first, MU.swap_constraint_edges(t, CELL, p, tt)) for p in FL.checks
+            for tt in ("setup_rising", "hold_rising")]
+    out += [(first, _one_entry(t, *k, d)) for k in CHECKS for d in MOVES]
+    out += [(first, _mpw_moved(t, n, d)) for n in MPW for d in MOVES]
+    return out
 
 
 @pytest.fixture(scope="module")
 def src(gds_dir, tmp_path_factory):
     s = session.flop_source(gds_dir, CELL, tmp_path_factory.mktemp("liberty_seq"))
-    # every corner's runs at once: one deck per corner, side by side
     runs, states = {}, {}
-    for c in CORNERS:
-        r, st = seqcheck.plan(s["texts"][c], c)
+    for c, text in _planned(s["texts"]):
+        r, st = seqcheck.plan(text, c)
         for k, v in r.items():
             runs.setdefault(k, []).extend(v)
         for k, v in st.items():
             states.setdefault(k, []).extend(v)
     s["bench"].ensure(runs, states)
     print(f"{CELL}: {s['mode']} Liberty {[str(p) for p in s['path'].values()]} on "
-          f"{s['netlist']}")
+          f"{s['netlist']}: {s['bench'].runs_done} runs in {s['bench'].decks_run} decks")
     return s
 
 
@@ -67,10 +106,6 @@ def _new(src, corner, bad):
     """The findings a damaged copy adds to the intact file's."""
     before = _intact(src, corner)
     return [f for f in _check(src, corner, bad) if (f.kind, f.where) not in before]
-
-
-def _where(pin, ttype, kind):
-    return f"pin {pin} {ttype}", kind
 
 
 # ------------------------------------------------------------------ the intact file
@@ -167,26 +202,29 @@ def _caught(src, corner, bad, kinds, where=""):
     assert hits, [str(f) for f in found]
 
 
+# The damaged copies that move constraints (and their twins below) stand at the first corner:
+# each new value costs simulations, and the rule they meet is the one every corner's intact
+# file passes (test_constraint_sense).
+
 @pytest.mark.parametrize("pin,ttype,kind", CHECKS)
 def test_constraint_table_halved(src, pin, ttype, kind):
-    """Each constraint table halved (at the first corner: the damage is the same at every
-    one) is caught at its own table."""
+    """Each constraint table halved is caught at its own table."""
     corner = CORNERS[0]
-    bad = MU.halve_constraint(src["texts"][corner], CELL, pin, ttype, kind)
-    _caught(src, corner, bad, {kind}, f"pin {pin} {ttype}")
+    _caught(src, corner, _halved(src["texts"][corner], pin, ttype, kind), {kind},
+            f"pin {pin} {ttype}")
 
 
-@pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("pin", FL.checks)
-def test_setup_hold_swapped(src, corner, pin):
+def test_setup_hold_swapped(src, pin):
+    corner = CORNERS[0]
     bad = MU.swap_setup_hold(src["texts"][corner], CELL, pin)
     _caught(src, corner, bad, set(seqcheck.CONSTRAINT_TABLES), f"pin {pin}")
 
 
-@pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("pin", FL.checks)
 @pytest.mark.parametrize("ttype", ["setup_rising", "hold_rising"])
-def test_constraint_rise_fall_swapped(src, corner, pin, ttype):
+def test_constraint_rise_fall_swapped(src, pin, ttype):
+    corner = CORNERS[0]
     bad = MU.swap_constraint_edges(src["texts"][corner], CELL, pin, ttype)
     _caught(src, corner, bad, set(seqcheck.CONSTRAINT_TABLES), f"pin {pin} {ttype}")
 
@@ -224,22 +262,16 @@ def test_ckq_rise_fall_swapped(src, corner):
 
 # ------------------------------------------------------------------ twins of each gate
 
-def _one_entry(src, corner, pin, ttype, kind, a, b, delta):
-    text = src["texts"][corner]
-    return MU.map_constraint(text, CELL, pin, ttype, kind,
-                             lambda i, j, v: v + delta if (i, j) == (a, b) else v)
-
-
-@pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("pin,ttype,kind", CHECKS)
 @pytest.mark.parametrize("side", [+1, -1])
-def test_constraint_gate_twins(src, corner, pin, ttype, kind, side):
+def test_constraint_gate_twins(src, pin, ttype, kind, side):
     """One checked entry of each table moved by 2 M (past: the far side's check flips) is
     caught; moved by M / 3 (inside) it passes."""
+    corner = CORNERS[0]
     cs = [float(x) for x in spec.load()["char"]["constraint_slews"]]
-    a, b = seqcheck.constraint_points(len(cs), len(cs))[1]
+    a, b = _twin_point()
     for delta, caught in ((side * PAST, True), (side * INSIDE, False)):
-        bad = _one_entry(src, corner, pin, ttype, kind, a, b, delta)
+        bad = _one_entry(src["texts"][corner], pin, ttype, kind, delta)
         where = f"pin {pin} {ttype} ({cs[a]} ns, {cs[b]} ns)"
         hits = [f for f in _new(src, corner, bad) if f.kind == kind and where in f.where]
         print(f"{corner} {pin} {ttype} {kind} {where} moved {delta * 1e3:+.1f} ps: "
@@ -247,15 +279,14 @@ def test_constraint_gate_twins(src, corner, pin, ttype, kind, side):
         assert bool(hits) is caught
 
 
-@pytest.mark.parametrize("corner", CORNERS)
-@pytest.mark.parametrize("n", ["min_pulse_width_high", "min_pulse_width_low"])
+@pytest.mark.parametrize("n", MPW)
 @pytest.mark.parametrize("side", [+1, -1])
-def test_min_pulse_width_twins(src, corner, n, side):
+def test_min_pulse_width_twins(src, n, side):
+    corner = CORNERS[0]
     text = src["texts"][corner]
     v = MU.pin_attr(text, CELL, FL.clock, n)
     for delta, caught in ((side * PAST, True), (side * INSIDE, False)):
-        bad = MU.set_pin_attr(text, CELL, FL.clock, n, v + delta)
-        hits = [f for f in _new(src, corner, bad) if f.kind == n]
+        hits = [f for f in _new(src, corner, _mpw_moved(text, n, delta)) if f.kind == n]
         print(f"{corner} {n} {v * 1e3:.1f} ps moved {delta * 1e3:+.1f} ps: "
               f"{[str(h) for h in hits] or 'passes'}")
         assert bool(hits) is caught

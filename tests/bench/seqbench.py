@@ -299,7 +299,7 @@ class Bench:
     """Runs and their results for one cell at each corner, each Run simulated once (cached)."""
     cell: Cell
     run_root: Path
-    chunk: int = 40             # runs per deck: two decks run side by side
+    chunk: int = 60             # fewest runs per deck
     results: dict = field(default_factory=dict)     # (corner, Run) -> Result
     leaks: dict = field(default_factory=dict)       # (corner, State) -> (W, V)
     decks_run: int = 0
@@ -307,11 +307,17 @@ class Bench:
 
     def ensure(self, runs: dict[str, list[Run]], states: dict[str, list[State]] | None = None):
         """Simulate every Run and State not yet simulated (keys: corner names)."""
+        todo = {cn: list(dict.fromkeys(r for r in rs if (cn, r) not in self.results))
+                for cn, rs in runs.items()}
+        total = sum(len(v) for v in todo.values())
+        # at least four decks' worth of work when there is much (two run side by side, and
+        # the kit's models load once per deck: about 6 s of a loaded core)
+        chunk = max(self.chunk, -(-total // 4))
         jobs = []
-        for cn, rs in runs.items():
-            todo = list(dict.fromkeys(r for r in rs if (cn, r) not in self.results))
-            for i in range(0, len(todo), self.chunk):
-                jobs.append(("tran", cn, todo[i:i + self.chunk]))
+        for cn, rs in todo.items():
+            n = -(-len(rs) // chunk)
+            for i in range(n):
+                jobs.append(("tran", cn, rs[i::n]))
         for cn, ss in (states or {}).items():
             todo = list(dict.fromkeys(s for s in ss if (cn, s) not in self.leaks))
             if todo:

@@ -29,7 +29,7 @@ TA = T1 + 0.4           # data inputs to the run's levels: the preload's hold is
 TF = T1 + 0.9           # clock falls: the preloaded Q has settled at every corner (< 0.7 ns)
 LOW = 1.0               # ns the clock stays low before the measured edge (mpw low: far above)
 GAP = 0.05              # ns between a data edge's ramp and the one before it on that pin
-SETTLE = 2.0            # ns after the measured edge's ramp: CK->Q at 10 fF at ss, pushed out 2x
+SETTLE = 1.5            # ns after the measured edge's ramp: CK->Q at 10 fF at ss, pushed out 2x
 PRELOAD_NS_PER_PF = 40.0   # the preload's Q settling per pF of load: 7 output time constants
 SETTLE_CK = 0.8         # ns after a clock or data edge's ramp before the next one (no Q move)
 

@@ -125,6 +125,6 @@ def flop_source(gds_dir: Path, cell: str, run_root: Path) -> dict:
     src["path"] = paths
     src["texts"] = {c: p.read_text() for c, p in paths.items()}
     src["bench"] = seqbench.Bench(seqcase.cell_for(cell, src["netlist"]),
-                                  Path(run_root) / "seq" / cell, chunk=400)
+                                  Path(run_root) / "seq" / cell)
     _seq[key] = src
     return src
