@@ -19,7 +19,7 @@ What a Run measures (every run, the same list; the checks pick what they need):
 - per window: the energy drawn from VPWR (+VPB, one source) = vdd x charge, and the charge
   each input's source delivered;
 - samples: Q at given times.
-Leakage is a DC operating point per state (see leak_deck).
+Leakage is a DC operating point per state at the end of a deck (see leak_lines).
 """
 from __future__ import annotations
 
@@ -142,7 +142,7 @@ class Result:
 @dataclass(frozen=True)
 class Cell:
     """A flop as the bench drives it: its netlist, subcircuit, input pins (clock first), output
-    pin, and the storage node that sets the state of a DC operating point (leak_deck)."""
+    pin, and the storage node that sets the state of a DC operating point (leak_lines)."""
     netlist: Path
     name: str
     inputs: tuple
@@ -228,21 +228,27 @@ def _run_lines(k: int, run: Run, cell: Cell, vdd: float) -> list[str]:
     return L + ["destroy all"]
 
 
-def tran_deck(cell: Cell, c: indep.Corner, runs: list[Run], run_dir: Path, name: str) -> indep.Deck:
+def tran_deck(cell: Cell, c: indep.Corner, runs: list[Run], run_dir: Path, name: str,
+              states: list | None = None) -> indep.Deck:
+    """One deck: every Run, then the leakage of every State (leak_lines)."""
     ports = indep.subckt_ports(cell.netlist, cell.name)
     v = c.vdd
     nets = {p: p.lower() for p in cell.inputs}
     nets.update({cell.output: "q", "VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"})
     L = indep.header(c, [cell.netlist], f"independent sequential bench {cell.name} {c.name}")
-    # the header's tiny gmin is for leakage (leak_deck); in a transient it moved no delay by
-    # 0.001 ps and no energy by 0.02 %, and the default is 25 % faster
+    # the header's tiny gmin is for leakage (leak_lines sets it back); in a transient it moved no
+    # delay by 0.001 ps and no energy by 0.02 %, and the default is 25 % faster
     L += [".option gmin=1e-12"]
     L += [f"V{p.lower()} {p.lower()} 0 PWL(0 0 1 0)" for p in cell.inputs]
     L += [f"Vvpwr vpwr 0 {v:g}", indep.instance(cell.name, ports, nets, "u"), "CL q 0 1f"]
+    # the store node's starting guess for an operating point (leak_lines); a transient's first
+    # point is then overwritten by its preload
+    L += [".param nsb=0", f".nodeset v(xu.{cell.store})={{nsb}}"]
     L += [".control", "set noaskquit",
           "save v(q) i(vvpwr) " + " ".join(f"v({p.lower()}) i(v{p.lower()})" for p in cell.inputs)]
     for k, run in enumerate(runs):
         L += _run_lines(k, run, cell, v)
+    L += leak_lines(cell, v, states or [])
     L += ["quit", ".endc"]
     return indep.Deck(L, Path(run_dir), name)
 
@@ -265,28 +271,25 @@ class State:
     stored: int
 
 
-def leak_deck(cell: Cell, c: indep.Corner, states: list[State], run_dir: Path,
-              name: str) -> indep.Deck:
-    """One DC operating point of as many instances as states.  A flop's DC solution is not
-    unique (each latch is bistable, and Newton may also land on the metastable point, drawing
-    100 uA), so each instance's store node gets a .nodeset at the level its state needs;
-    read_leak checks that the output settled at the stored bit.  The gmin is the header's
-    (see indep.header): the default would draw more than the cell leaks."""
-    ports = indep.subckt_ports(cell.netlist, cell.name)
-    v = c.vdd
-    L = indep.header(c, [cell.netlist], f"independent leakage bench {cell.name} {c.name}")
-    ns, lets = [], []
+def leak_lines(cell: Cell, vdd: float, states: list[State]) -> list[str]:
+    """The leakage of each state: a DC operating point of the flop with its inputs held at the
+    state's levels and the gmin of the header (indep.header: the default would draw more than
+    the cell leaks).  A flop's operating point is not unique (each latch is bistable, and
+    Newton may also land on a latch's metastable point, drawing 100 uA), so the store node's
+    .nodeset (a parameter, set per state and `reset` into the circuit) steers it to the
+    state's bit; read_leak returns the output level too, so that the check can tell."""
+    if not states:
+        return []
+    L = []
     for k, st in enumerate(states):
-        nets = {p: f"{p.lower()}{k}" for p in cell.inputs}
-        nets.update({cell.output: f"q{k}", "VPWR": f"vp{k}", "VPB": f"vp{k}", "VGND": "0",
-                     "VNB": "0"})
-        L += [f"V{p.lower()}{k} {p.lower()}{k} 0 {lv * v:g}" for p, lv in st.inputs]
-        L += [f"Vp{k} vp{k} 0 {v:g}", indep.instance(cell.name, ports, nets, f"u{k}")]
         level = (1 - st.stored) if cell.store_inverted else st.stored
-        ns.append(f"v(xu{k}.{cell.store})={level * v:g}")
-        lets += [f"let lk_{k} = i(vp{k})", f"print lk_{k}", f"let lq_{k} = v(q{k})", f"print lq_{k}"]
-    L += [".nodeset " + " ".join(ns), ".control", "set noaskquit", "op"] + lets + ["quit", ".endc"]
-    return indep.Deck(L, Path(run_dir), name)
+        # reset reads the deck's options again: the transients' gmin goes back to the header's
+        L += [f"alterparam nsb={level * vdd:g}", "reset", "option gmin=1e-21"]
+        L += [f"alter @v{p.lower()}[pwl] = [ 0 {lv * vdd:g} 1 {lv * vdd:g} ]"
+              for p, lv in st.inputs]
+        L += ["op", f"let lk_{k} = i(vvpwr)", f"print lk_{k}", f"let lq_{k} = v(q)",
+              f"print lq_{k}", "destroy all"]
+    return L
 
 
 def read_leak(r: dict, k: int, vdd: float) -> tuple[float, float]:
@@ -314,35 +317,32 @@ class Bench:
         # the kit's models load once per deck: about 6 s of a loaded core)
         chunk = max(self.chunk, -(-total // 4))
         jobs = []
-        for cn, rs in todo.items():
-            n = -(-len(rs) // chunk)
+        for cn in sorted(set(todo) | set(states or {})):
+            rs = todo.get(cn, [])
+            ss = list(dict.fromkeys(x for x in (states or {}).get(cn, [])
+                                    if (cn, x) not in self.leaks))
+            n = max(-(-len(rs) // chunk), 1 if ss else 0)
             for i in range(n):
-                jobs.append(("tran", cn, rs[i::n]))
-        for cn, ss in (states or {}).items():
-            todo = list(dict.fromkeys(s for s in ss if (cn, s) not in self.leaks))
-            if todo:
-                jobs.append(("leak", cn, todo))
+                # a corner's leakage rides on its first deck (one model load fewer)
+                jobs.append((cn, rs[i::n], ss if i == 0 else []))
         if not jobs:
             return
-        # the largest jobs first, so that two processes finish close together
-        jobs.sort(key=lambda j: -len(j[2]) if j[0] == "tran" else 0)
+        # the largest decks first, so that two processes finish close together
+        jobs.sort(key=lambda j: -len(j[1]))
         decks = []
-        for kind, cn, items in jobs:
-            c = indep.corner(cn)
-            tag = f"{kind}{self.decks_run + len(decks)}"
-            d = Path(self.run_root) / cn / tag
-            decks.append(tran_deck(self.cell, c, items, d, tag) if kind == "tran"
-                         else leak_deck(self.cell, c, items, d, tag))
+        for cn, rs, ss in jobs:
+            tag = f"deck{self.decks_run + len(decks)}"
+            decks.append(tran_deck(self.cell, indep.corner(cn), rs,
+                                   Path(self.run_root) / cn / tag, tag, ss))
         res = indep.run_decks(decks)
         self.decks_run += len(decks)
-        for (kind, cn, items), r in zip(jobs, res):
+        for (cn, rs, ss), r in zip(jobs, res):
             vdd = indep.corner(cn).vdd
-            for k, it in enumerate(items):
-                if kind == "tran":
-                    self.results[(cn, it)] = read_run(r, k, it, self.cell, vdd)
-                    self.runs_done += 1
-                else:
-                    self.leaks[(cn, it)] = read_leak(r, k, vdd)
+            for k, it in enumerate(rs):
+                self.results[(cn, it)] = read_run(r, k, it, self.cell, vdd)
+                self.runs_done += 1
+            for k, st in enumerate(ss):
+                self.leaks[(cn, st)] = read_leak(r, k, vdd)
 
     def get(self, corner: str, run: Run) -> Result:
         if (corner, run) not in self.results:

@@ -8,13 +8,13 @@ Not run by the tests (about 15 minutes for two corners on two cores).  Usage, fr
 """
 from __future__ import annotations
 
-import itertools
 import sys
 from pathlib import Path
 
 from kisym import ROOT, spec
 
 from . import indep, libcheck, seqcheck
+from .libcheck import eval_function
 from . import seqruns as SR
 from . import seqsearch as SS
 from .seqbench import Bench, Cell, store_node
@@ -56,11 +56,12 @@ def measure(bench: Bench, corners: list[str], name: str) -> dict:
     # CK->Q over clock slew x load, both Q edges
     arc = {(c, s, ld, q): SR.switching(fl, q, s, ld, settle=seqcheck.energy_settle(ld)).run(fl)
            for c in corners for s in slews for ld in loads for q in (0, 1)}
-    # the clock's edges with Q still, and each data pin's own edges, in every state
-    clk = {(c, i): SR.toggle_run(fl, fl.clock, {**env, fl.clock: 0}, s, slews)
-           for c in corners for i, (env, s) in enumerate(SR.still_states(fl))}
-    pins = {(c, p, i): SR.toggle_run(fl, p, st, s, slews)
-            for c in corners for p in fl.data for i, (st, s) in enumerate(SR.pin_states(fl, p))}
+    # the clock's edges with Q still, and each data pin's own edges, in the states the checks
+    # measure them in (seqcheck.pin_runs)
+    clk = {(c, i): r for c in corners
+           for i, (_, _, r) in enumerate(seqcheck.pin_runs(fl, fl.clock))}
+    pins = {(c, p, i): r for c in corners for p in fl.data
+            for i, (_, _, r) in enumerate(seqcheck.pin_runs(fl, p))}
     states = SR.leak_states(fl)
     bench.ensure({c: [r for k, r in list(arc.items()) + list(clk.items()) + list(pins.items())
                       if k[0] == c] for c in corners}, {c: states for c in corners})
@@ -80,20 +81,19 @@ def measure(bench: Bench, corners: list[str], name: str) -> dict:
                     o[f"{e}_transition"][i][j] = getattr(r, e)
                     o[f"{e}_power"][i][j] = seqcheck.arc_energy(r, ld, v)
         runs = [bench.get(c, clk[(c, i)]) for i in range(len(SR.still_states(fl)))]
-        o["CK"] = {"rise": sum(r.charge[fl.clock][2 * fig] for r in runs) / len(runs) / v,
-                   "fall": -sum(r.charge[fl.clock][2 * fig + 1] for r in runs) / len(runs) / v,
-                   "rise_power": [sum(r.energy[2 * k] for r in runs) / len(runs)
-                                  for k in range(len(slews))],
-                   "fall_power": [sum(r.energy[2 * k + 1] for r in runs) / len(runs)
-                                  for k in range(len(slews))]}
+        caps = seqcheck.input_caps(fl, fl.clock, runs, v)
+        # one power group per state that keeps Q, its `when` over the data inputs and Q
+        o[fl.clock] = {"rise": caps["rise"], "fall": caps["fall"], "groups": [
+            (env, s, [r.energy[2 * k] for k in range(len(slews))],
+             [r.energy[2 * k + 1] for k in range(len(slews))])
+            for (env, s), r in zip(SR.still_states(fl), runs)]}
         for p in fl.data:
-            runs = [bench.get(c, pins[(c, p, i)]) for i in range(len(SR.pin_states(fl, p)))]
-            o[p] = {"rise": max(r.charge[p][2 * fig] for r in runs) / v,
-                    "fall": max(-r.charge[p][2 * fig + 1] for r in runs) / v,
-                    "rise_power": [sum(r.energy[2 * k] for r in runs) / len(runs)
-                                   for k in range(len(slews))],
-                    "fall_power": [sum(r.energy[2 * k + 1] for r in runs) / len(runs)
-                                   for k in range(len(slews))]}
+            runs = [bench.get(c, pins[(c, p, i)]) for i in range(len(SR.deciding_states(fl, p)))]
+            caps = seqcheck.input_caps(fl, p, runs, v)
+            # no `when`: the largest case, entry by entry
+            o[p] = {"rise": caps["rise"], "fall": caps["fall"], "groups": [
+                (None, None, [max(r.energy[2 * k] for r in runs) for k in range(len(slews))],
+                 [max(r.energy[2 * k + 1] for r in runs) for k in range(len(slews))])]}
         o["leak"] = {st: bench.leak(c, st)[0] for st in states}
         # max_capacitance: the largest load with every transition within max_transition
         o["max_transition_at_cap"] = max(max(o["rise_transition"][-1][-1],
@@ -194,7 +194,6 @@ def write(name: str, corner: str, m: dict) -> str:
           f'            clocked_on : "{fl.clock}";', f'            next_state : "{fl.next_state}";',
           '        }']
     ind = " " * 16
-    still = f"(!E) | (D&{fl.state}) | (!D&!{fl.state})"
     for p in fl.inputs:
         d = m[p]
         L += [f'        pin ("{p}") {{', '            direction : "input";']
@@ -207,12 +206,15 @@ def write(name: str, corner: str, m: dict) -> str:
         if p == fl.clock:
             L += [f'            min_pulse_width_high : {_fmt(m["mpw_high"])};',
                   f'            min_pulse_width_low : {_fmt(m["mpw_low"])};']
-        L.append('            internal_power () {')
-        if p == fl.clock:
-            L.append(f'                when : "{still}";')
-        L += _table(ind, "rise_power", it, slews, None, [d["rise_power"]])
-        L += _table(ind, "fall_power", it, slews, None, [d["fall_power"]])
-        L.append('            }')
+        for env, st, rise, fall in d["groups"]:
+            L.append('            internal_power () {')
+            if env is not None:
+                q = eval_function(fl.function, {fl.state: st, fl.state + "N": 1 - st})
+                cond = "&".join(("" if env[x] else "!") + x for x in fl.data)
+                L.append(f'                when : "{cond}&{"" if q else "!"}{fl.output}";')
+            L += _table(ind, "rise_power", it, slews, None, [rise])
+            L += _table(ind, "fall_power", it, slews, None, [fall])
+            L.append('            }')
         if p in fl.checks:
             for chk in ("setup", "hold"):
                 L += ['            timing () {', f'                related_pin : "{fl.clock}";',

@@ -35,13 +35,16 @@ from . import seqruns as SR
 from .libcheck import Finding, eval_function
 from .seqbench import Bench, Result, Run, State
 
-# The constraint and pulse-width sense checks stand this far either side of the file's value.
-# The criterion's own resolution is far finer: on the bench a capture goes from within 10 % to
-# a wrong value in under 20 ps of data time (the push-out grows steeply near the boundary), the
-# characterizer's bisection resolves about 1 ps, and the two benches' settled CK->Q agree to
-# well under 1 % (5 % would be 18 ps of CK->Q, i.e. a few ps of data time at that slope).  15 ps
-# clears all of that, and is small beside the setups it guards, so a table halved moves its
-# entries past it.  Fixed here, not read from the spec it checks.
+# The constraint and pulse-width sense checks stand this far either side of the file's value,
+# chosen from how sharp the criterion is on this bench (hand CDL, tt, the 16 boundaries at the
+# two checked points of every table, and both pulse widths): 15 ps inside a boundary every run
+# reads CK->Q at 1.01-1.09 of its settled value or keeps Q still; 15 ps outside it reads
+# 1.12-1.33, a wrong value or a Q that crossed.  Near a boundary the ratio moves 0.17 % to 3 %
+# per ps of data time, so a 1 % difference between this bench's and the characterizer's settled
+# CK->Q moves a boundary by at most 6.5 ps; the characterizer's bisection resolves about 1 ps and
+# this bench's 10 ps step cap moves CK->Q by 0.15 ps.  15 ps clears those together and stays
+# small beside the constraints it guards (34-295 ps in size at the slow-data point), so a halved
+# table moves its large entries well past it.  Fixed here, not read from the spec it checks.
 MARGIN = 0.015          # ns
 
 CHECK_TYPES = {"setup_rising": "setup", "hold_rising": "hold"}
@@ -282,6 +285,7 @@ class _FlopWalker(libcheck._Walker):
         if not groups:
             self.bad("internal_power", w, None, "the clock's power with Q still")
         covered = []
+        keyed = {(_key(st), s): r for st, s, r in runs}
         for p in groups:
             sel = self._when_states(p, w, still, [fl.clock])
             if sel is None:
@@ -290,9 +294,8 @@ class _FlopWalker(libcheck._Walker):
             if not sel:
                 self.bad("when", w, p.get("when"), "a state where the clock keeps Q")
                 continue
-            picked = [r for st, s, r in runs if (tuple(sorted(st.items())), s) in
-                      {(tuple(sorted({**e, fl.clock: 0}.items())), s2) for e, s2 in sel}]
-            self._pin_power(p, w, picked, slews, fl.clock)
+            picked = [keyed[(_key({**e, fl.clock: 0}), s)] for e, s in sel]
+            self._pin_power(p, w, picked, slews, max if p.get("when") is None else _mean)
         missing = [(e, s) for e, s in still if (e, s) not in covered]
         if groups and missing:
             self.bad("when", w, [p.get("when") for p in groups],
@@ -316,9 +319,11 @@ class _FlopWalker(libcheck._Walker):
                 return None
         return out
 
-    def _pin_power(self, p, w, runs: list[Result], slews: list[float], pin: str):
-        """An input's own rise_power / fall_power (1-D over its slew) against the mean energy
-        of `runs` (toggle runs at `slews`) per edge."""
+    def _pin_power(self, p, w, runs: list[Result], slews: list[float], combine):
+        """An input's own rise_power / fall_power (1-D over its slew) against the energy of
+        `runs` (toggle runs at `slews`) per edge, combined over them by `combine`: the mean of the
+        states a `when` selects, the largest where no `when` narrows them (the project's
+        definition: the largest case, for every state)."""
         for a in p.attrs:
             if a.name not in ("when",):
                 self.bad("unchecked", f"{w} internal_power {a.name}", a.values, "a rule")
@@ -334,9 +339,9 @@ class _FlopWalker(libcheck._Walker):
                 continue
             for i, s in enumerate(idx):
                 k = slews.index(s)
-                bench = _mean([r.energy[2 * k + j] for r in runs])
                 if not runs:
                     continue
+                bench = combine([r.energy[2 * k + j] for r in runs])
                 self.close(kind, f"{w} ({s} ns)", tab.values[0][i] * self.eunit, bench,
                            abs_=self.t["energy_abs"])
         for sg in p.groups:
@@ -358,22 +363,21 @@ class _FlopWalker(libcheck._Walker):
             else:
                 self.bad("unchecked", f"{w} {n}", v, "a rule")
         slews = toggle_slews()
-        states = SR.pin_states(fl, pin)
-        runs = self._toggle(pin, states, slews)
-        meas = input_caps(fl, pin, [r for _, _, r in runs], self.c.vdd)
+        deciding = self._toggle(pin, SR.deciding_states(fl, pin), slews)
+        meas = input_caps(fl, pin, [r for _, _, r in deciding], self.c.vdd)
         self._caps(vals, meas, w)
-        covered = []
         for p in g.all("internal_power"):
-            sel = self._when_states(p, w, states, [pin])
+            if p.get("when") is None:
+                self._pin_power(p, w, [r for _, _, r in deciding], slews, max)
+                continue
+            sel = self._when_states(p, w, SR.pin_states(fl, pin), [pin])
             if sel is None:
                 continue
-            covered += sel
-            keys = {(tuple(sorted(e.items())), s) for e, s in sel}
-            picked = [r for st, s, r in runs if (tuple(sorted(st.items())), s) in keys]
-            if not picked:
+            if not sel:
                 self.bad("when", w, p.get("when"), "a state of the other inputs")
                 continue
-            self._pin_power(p, w, picked, slews, pin)
+            picked = [r for _, _, r in self._toggle(pin, sel, slews)]
+            self._pin_power(p, w, picked, slews, _mean)
         if not g.all("internal_power"):
             self.bad("internal_power", w, None, "the pin's own power")
         checks = []
@@ -720,23 +724,26 @@ def toggle_slews() -> list[float]:
 
 def input_caps(fl: SR.Flop, pin: str, runs: list[Result], vdd: float) -> dict[str, float]:
     """An input's capacitance per edge (pF) at the figure slew by the charge its source
-    delivers over the edge and its settling: the clock's the mean over the states where it
-    keeps Q (they agree to 0.1 %: the clock drives only its own inverter), a data pin's the
-    largest over its states (the worst case its driver sees; a data pin's charge depends on
-    which gates pass it on, 0.4 fF to 7 fF on EDFF010's D)."""
+    delivers over the edge and its settling, the largest over `runs` (the project's definition:
+    the clock's over the states where it keeps Q, where they agree to 0.1 %, the clock driving
+    only its own inverter; a data pin's over the states where it decides the next state with
+    the master open, where it reaches the most of the flop: 7 fF on EDFF010's D against 0.4 fF
+    with E low)."""
     k = toggle_slews().index(SR.figure()[0])
     rise = [r.charge[pin][2 * k] / vdd for r in runs]
     fall = [-r.charge[pin][2 * k + 1] / vdd for r in runs]
-    if pin == fl.clock:
-        return {"rise": _mean(rise), "fall": _mean(fall)}
     return {"rise": max(rise, default=math.nan), "fall": max(fall, default=math.nan)}
 
 
 def pin_runs(fl: SR.Flop, pin: str) -> list[tuple[dict, int, Run]]:
-    """(state, stored bit, toggle run) of every state an input's own edges are measured in."""
+    """(state, stored bit, toggle run) of the states an input's capacitance is measured in."""
     states = ([({**env, fl.clock: 0}, s) for env, s in SR.still_states(fl)] if pin == fl.clock
-              else SR.pin_states(fl, pin))
+              else SR.deciding_states(fl, pin))
     return [(st, s, SR.toggle_run(fl, pin, st, s, toggle_slews())) for st, s in states]
+
+
+def _key(env: dict) -> tuple:
+    return tuple(sorted(env.items()))
 
 
 def _offsets(v: float) -> list[tuple[str, float, bool]]:

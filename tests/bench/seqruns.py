@@ -8,13 +8,15 @@ run's levels at TA while the clock is still high (the master is closed), the clo
 TF, and the measured clock edge at T2 (later where a data edge needs the room).  The loads,
 slews and times below are the bench's own.
 
-The constraint criterion (spec char.constraint_pushout, 10 %): a capture passes when Q ends at
-the value the flop should capture and, where Q switches, its CK->Q (to Q's last 50 % crossing)
-is no more than pushout over the settled CK->Q of the same state with the data set far ahead
-(or, for hold, never changed); where Q should stay, it passes when Q never crosses 50 %.
+The constraint criterion (spec char.constraint_pushout and constraint_glitch, as the project
+states it): a capture passes when Q ends at the value the flop should capture and, where Q
+switches, its CK->Q (to Q's last 50 % crossing) is no more than pushout over the settled CK->Q of
+the same state with the data set far ahead (or, for hold, never changed); where Q should stay,
+when Q moves no more than glitch x vdd from its rail from the clock edge on.
 """
 from __future__ import annotations
 
+import functools
 import itertools
 from dataclasses import dataclass
 
@@ -51,17 +53,27 @@ class Flop:
         return (self.clock,) + self.data
 
     def next(self, env: dict, stored: int) -> int:
-        e = dict(env)
-        e.update({self.state: stored, self.state + "N": 1 - stored})
-        return libcheck.eval_function(self.next_state, e)
+        return _next(self, tuple(sorted(env.items())), stored)
 
     def loader(self, s: int) -> dict:
         """Data levels that load `s` whatever the flop holds (the first such assignment)."""
-        for lv in itertools.product((0, 1), repeat=len(self.data)):
-            env = dict(zip(self.data, lv))
-            if self.next(env, 0) == s and self.next(env, 1) == s:
-                return env
-        raise ValueError(f"no data levels load {s}")
+        return dict(_loader(self, s))
+
+
+@functools.lru_cache(maxsize=None)
+def _next(flop: Flop, env: tuple, stored: int) -> int:
+    e = dict(env)
+    e.update({flop.state: stored, flop.state + "N": 1 - stored})
+    return libcheck.eval_function(flop.next_state, e)
+
+
+@functools.lru_cache(maxsize=None)
+def _loader(flop: Flop, s: int) -> tuple:
+    for lv in itertools.product((0, 1), repeat=len(flop.data)):
+        env = dict(zip(flop.data, lv))
+        if flop.next(env, 0) == s and flop.next(env, 1) == s:
+            return tuple(env.items())
+    raise ValueError(f"no data levels load {s}")
 
 
 FLOPS = {
@@ -78,6 +90,10 @@ def figure() -> tuple[float, float]:
 
 def pushout() -> float:
     return float(spec.load()["char"]["constraint_pushout"])
+
+
+def glitch() -> float:
+    return float(spec.load()["char"]["constraint_glitch"])
 
 
 # ------------------------------------------------------------------ capture runs
@@ -162,9 +178,12 @@ def judge(flop: Flop, cap: Capture, res: Result, ref: Result | None) -> tuple[bo
     if got != want:
         return False, f"wrong value: Q ended at {res.q1:.3g} V, not {want}"
     if want == cap.stored:
-        if res.crossed:
-            return False, f"Q should stay at {want} but crossed 50 % ({res.qmin:.3g}-{res.qmax:.3g} V)"
-        return True, "Q stayed"
+        rail = res.vdd if want else 0.0
+        away = max(abs(res.qmin - rail), abs(res.qmax - rail))
+        if not away <= glitch() * res.vdd:
+            return False, (f"Q should stay at {want} but moved {away:.3g} V from its rail "
+                           f"({res.qmin:.3g}-{res.qmax:.3g} V)")
+        return True, f"Q stayed (moved {away * 1e3:.0f} mV)"
     limit = (1 + pushout()) * ref.delay
     if not res.delay <= limit:
         return False, (f"pushed out: CK->Q {res.delay * 1e3:.1f} ps > {limit * 1e3:.1f} ps "
@@ -263,6 +282,20 @@ def pin_states(flop: Flop, pin: str) -> list[tuple[dict, int]]:
         for s in (0, 1):
             # the pin starts low: its first edge rises, its second falls
             out.append(({**dict(zip(others, lv)), pin: 0}, s))
+    return out
+
+
+def deciding_states(flop: Flop, pin: str) -> list[tuple[dict, int]]:
+    """(levels of every input, the pin low; stored bit) with the clock at its inactive level
+    (the master open) and the other data inputs where `pin` decides the next state: where a
+    data pin's own edges reach the most of the flop."""
+    others = [p for p in flop.data if p != pin]
+    out = []
+    for lv in itertools.product((0, 1), repeat=len(others)):
+        env = dict(zip(others, lv))
+        for s in (0, 1):
+            if flop.next({**env, pin: 0}, s) != flop.next({**env, pin: 1}, s):
+                out.append(({**env, flop.clock: 0, pin: 0}, s))
     return out
 
 

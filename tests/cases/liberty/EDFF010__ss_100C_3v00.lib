@@ -156,20 +156,75 @@ library ("kisym__ss_100C_3v00") {
             clock : true;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.00245254;
-            rise_capacitance : 0.00245173;
-            fall_capacitance : 0.00245254;
+            capacitance : 0.00245294;
+            rise_capacitance : 0.00245175;
+            fall_capacitance : 0.00245294;
             min_pulse_width_high : 0.331523;
             min_pulse_width_low : 0.275449;
             internal_power () {
-                when : "(!E) | (D&IQ) | (!D&!IQ)";
+                when : "!D&!E&!Q";
                 rise_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.0300714, 0.0294112, 0.0298174, 0.0353858, 0.0532774");
+                    values ("0.0308883, 0.0304581, 0.0309, 0.0365229, 0.0544611");
                 }
                 fall_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.0507431, 0.0503145, 0.0508294, 0.0564857, 0.073964");
+                    values ("0.0502446, 0.0498165, 0.0503286, 0.0559827, 0.073431");
+                }
+            }
+            internal_power () {
+                when : "!D&!E&Q";
+                rise_power ("pwr_in_5") {
+                    index_1 ("0.05, 0.1, 0.3, 0.8, 2");
+                    values ("0.0290108, 0.0278577, 0.0282347, 0.0337014, 0.0514623");
+                }
+                fall_power ("pwr_in_5") {
+                    index_1 ("0.05, 0.1, 0.3, 0.8, 2");
+                    values ("0.052857, 0.0524337, 0.0530391, 0.058809, 0.0764115");
+                }
+            }
+            internal_power () {
+                when : "!D&E&!Q";
+                rise_power ("pwr_in_5") {
+                    index_1 ("0.05, 0.1, 0.3, 0.8, 2");
+                    values ("0.0310308, 0.0305448, 0.0309759, 0.0365646, 0.0544614");
+                }
+                fall_power ("pwr_in_5") {
+                    index_1 ("0.05, 0.1, 0.3, 0.8, 2");
+                    values ("0.0502722, 0.0498474, 0.0503481, 0.0560079, 0.0734295");
+                }
+            }
+            internal_power () {
+                when : "D&!E&!Q";
+                rise_power ("pwr_in_5") {
+                    index_1 ("0.05, 0.1, 0.3, 0.8, 2");
+                    values ("0.0308886, 0.0304584, 0.0308997, 0.0365229, 0.0544611");
+                }
+                fall_power ("pwr_in_5") {
+                    index_1 ("0.05, 0.1, 0.3, 0.8, 2");
+                    values ("0.0502443, 0.0498168, 0.0503283, 0.0559833, 0.073431");
+                }
+            }
+            internal_power () {
+                when : "D&!E&Q";
+                rise_power ("pwr_in_5") {
+                    index_1 ("0.05, 0.1, 0.3, 0.8, 2");
+                    values ("0.0290095, 0.0278562, 0.0282337, 0.0337011, 0.051462");
+                }
+                fall_power ("pwr_in_5") {
+                    index_1 ("0.05, 0.1, 0.3, 0.8, 2");
+                    values ("0.0528582, 0.0524325, 0.0530397, 0.0588075, 0.0764109");
+                }
+            }
+            internal_power () {
+                when : "D&E&Q";
+                rise_power ("pwr_in_5") {
+                    index_1 ("0.05, 0.1, 0.3, 0.8, 2");
+                    values ("0.0296005, 0.0292918, 0.0296606, 0.0353019, 0.0533562");
+                }
+                fall_power ("pwr_in_5") {
+                    index_1 ("0.05, 0.1, 0.3, 0.8, 2");
+                    values ("0.0479826, 0.0475401, 0.0478926, 0.0533235, 0.0706701");
                 }
             }
         }
@@ -183,11 +238,11 @@ library ("kisym__ss_100C_3v00") {
             internal_power () {
                 rise_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("-0.00520407, -0.0054055, -0.00486532, -0.00259631, 0.00245926");
+                    values ("-0.0115345, -0.0118467, -0.00968349, -0.000612999, 0.0196044");
                 }
                 fall_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.0115034, 0.0115339, 0.0117376, 0.0130356, 0.0171521");
+                    values ("0.0362988, 0.0363636, 0.0371997, 0.0423759, 0.0588318");
                 }
             }
             timing () {
@@ -231,17 +286,17 @@ library ("kisym__ss_100C_3v00") {
             direction : "input";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.00399897;
-            rise_capacitance : 0.00398543;
-            fall_capacitance : 0.00399897;
+            capacitance : 0.00396067;
+            rise_capacitance : 0.00394883;
+            fall_capacitance : 0.00396067;
             internal_power () {
                 rise_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("-0.00437673, -0.0048076, -0.0036668, 0.0022733, 0.0194534");
+                    values ("0.0269925, 0.0267363, 0.029064, 0.037911, 0.0637137");
                 }
                 fall_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.0367241, 0.0366974, 0.0384773, 0.0449771, 0.0624567");
+                    values ("0.0677964, 0.06762, 0.0687681, 0.076251, 0.104365");
                 }
             }
             timing () {
@@ -258,8 +313,8 @@ library ("kisym__ss_100C_3v00") {
                     index_1 ("0.05, 0.3, 1");
                     index_2 ("0.05, 0.3, 1");
                     values ("0.1875, 0.164062, 0.15", \
-                            "0.246875, 0.223438, 0.209375", \
-                            "0.360938, 0.3375, 0.320312");
+                            "0.248438, 0.225, 0.210938", \
+                            "0.360938, 0.3375, 0.321875");
                 }
             }
             timing () {
@@ -269,7 +324,7 @@ library ("kisym__ss_100C_3v00") {
                     index_1 ("0.05, 0.3, 1");
                     index_2 ("0.05, 0.3, 1");
                     values ("-0.082813, -0.057813, -0.009375", \
-                            "-0.132812, -0.103125, -0.065625", \
+                            "-0.132812, -0.103125, -0.064062", \
                             "-0.182812, -0.148438, -0.120312");
                 }
                 fall_constraint ("cons_3x3") {
@@ -294,20 +349,20 @@ library ("kisym__ss_100C_3v00") {
                 rise_power ("pwr_5x5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
                     index_2 ("0.001, 0.005, 0.01, 0.03, 0.1");
-                    values ("0.0872907, 0.0862791, 0.0862893, 0.086865, 0.086769", \
-                            "0.0868056, 0.085809, 0.085815, 0.086445, 0.086418", \
-                            "0.0872607, 0.0862881, 0.0862944, 0.086919, 0.086952", \
-                            "0.0933171, 0.0923445, 0.0923469, 0.092925, 0.093201", \
-                            "0.112139, 0.111099, 0.111084, 0.111618, 0.112212");
+                    values ("0.0872451, 0.0862467, 0.0862578, 0.086832, 0.085887", \
+                            "0.0867642, 0.0857757, 0.0857841, 0.086409, 0.085548", \
+                            "0.0872223, 0.0862461, 0.086265, 0.086883, 0.08619", \
+                            "0.0932907, 0.0923163, 0.0923229, 0.092907, 0.092673", \
+                            "0.112118, 0.111079, 0.111066, 0.111606, 0.112014");
                 }
                 fall_power ("pwr_5x5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
                     index_2 ("0.001, 0.005, 0.01, 0.03, 0.1");
-                    values ("0.0831108, 0.0806409, 0.0802749, 0.0804372, 0.0806376", \
-                            "0.0826851, 0.0801879, 0.0798354, 0.0800307, 0.0802665", \
-                            "0.0828702, 0.0803484, 0.0799848, 0.0801891, 0.0803952", \
-                            "0.0884715, 0.0858312, 0.0853686, 0.0855363, 0.0857799", \
-                            "0.107312, 0.104483, 0.103875, 0.103907, 0.104186");
+                    values ("0.083043, 0.0805881, 0.0802332, 0.0804066, 0.0806253", \
+                            "0.0826239, 0.0801366, 0.0797946, 0.0800085, 0.0802542", \
+                            "0.0828162, 0.0802947, 0.079947, 0.080157, 0.0803844", \
+                            "0.0884298, 0.0857943, 0.0853368, 0.0855144, 0.0857697", \
+                            "0.107284, 0.104458, 0.103852, 0.10389, 0.104178");
                 }
             }
             timing () {

@@ -156,20 +156,75 @@ library ("kisym__tt_025C_3v30") {
             clock : true;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.0025131;
-            rise_capacitance : 0.00250347;
-            fall_capacitance : 0.0025131;
+            capacitance : 0.00251334;
+            rise_capacitance : 0.00250354;
+            fall_capacitance : 0.00251334;
             min_pulse_width_high : 0.224472;
             min_pulse_width_low : 0.195586;
             internal_power () {
-                when : "(!E) | (D&IQ) | (!D&!IQ)";
+                when : "!D&!E&!Q";
                 rise_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.03687, 0.0361987, 0.0389581, 0.0522049, 0.0901697");
+                    values ("0.0381556, 0.0375764, 0.0404002, 0.0536963, 0.0916902");
                 }
                 fall_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.0627705, 0.0623774, 0.065427, 0.0787432, 0.116341");
+                    values ("0.0621647, 0.0617516, 0.0647971, 0.0781143, 0.115673");
+                }
+            }
+            internal_power () {
+                when : "!D&!E&Q";
+                rise_power ("pwr_in_5") {
+                    index_1 ("0.05, 0.1, 0.3, 0.8, 2");
+                    values ("0.0350787, 0.0341632, 0.0368603, 0.0500141, 0.0878674");
+                }
+                fall_power ("pwr_in_5") {
+                    index_1 ("0.05, 0.1, 0.3, 0.8, 2");
+                    values ("0.0654697, 0.065073, 0.0682311, 0.0816536, 0.119335");
+                }
+            }
+            internal_power () {
+                when : "!D&E&!Q";
+                rise_power ("pwr_in_5") {
+                    index_1 ("0.05, 0.1, 0.3, 0.8, 2");
+                    values ("0.0382925, 0.0377068, 0.0404795, 0.0537194, 0.0916674");
+                }
+                fall_power ("pwr_in_5") {
+                    index_1 ("0.05, 0.1, 0.3, 0.8, 2");
+                    values ("0.0621717, 0.0617796, 0.0648212, 0.0781265, 0.115653");
+                }
+            }
+            internal_power () {
+                when : "D&!E&!Q";
+                rise_power ("pwr_in_5") {
+                    index_1 ("0.05, 0.1, 0.3, 0.8, 2");
+                    values ("0.0381384, 0.0375778, 0.0404002, 0.0536963, 0.0916902");
+                }
+                fall_power ("pwr_in_5") {
+                    index_1 ("0.05, 0.1, 0.3, 0.8, 2");
+                    values ("0.0620816, 0.0617513, 0.0647968, 0.0781146, 0.115673");
+                }
+            }
+            internal_power () {
+                when : "D&!E&Q";
+                rise_power ("pwr_in_5") {
+                    index_1 ("0.05, 0.1, 0.3, 0.8, 2");
+                    values ("0.0350783, 0.0341632, 0.03686, 0.0500135, 0.0878674");
+                }
+                fall_power ("pwr_in_5") {
+                    index_1 ("0.05, 0.1, 0.3, 0.8, 2");
+                    values ("0.06547, 0.0650727, 0.0682311, 0.0816539, 0.119335");
+                }
+            }
+            internal_power () {
+                when : "D&E&Q";
+                rise_power ("pwr_in_5") {
+                    index_1 ("0.05, 0.1, 0.3, 0.8, 2");
+                    values ("0.0364765, 0.036005, 0.0387483, 0.0520898, 0.0902359");
+                }
+                fall_power ("pwr_in_5") {
+                    index_1 ("0.05, 0.1, 0.3, 0.8, 2");
+                    values ("0.059265, 0.0588364, 0.0616843, 0.0747961, 0.112376");
                 }
             }
         }
@@ -183,11 +238,11 @@ library ("kisym__tt_025C_3v30") {
             internal_power () {
                 rise_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("-0.00614852, -0.0062157, -0.00473038, -0.000509057, 0.00883027");
+                    values ("-0.013323, -0.0133929, -0.00742843, 0.00945668, 0.0468102");
                 }
                 fall_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.0139918, 0.0140288, 0.0147083, 0.0177017, 0.0264812");
+                    values ("0.0444332, 0.0445404, 0.0472996, 0.0592611, 0.0943701");
                 }
             }
             timing () {
@@ -231,17 +286,17 @@ library ("kisym__tt_025C_3v30") {
             direction : "input";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.00409012;
-            rise_capacitance : 0.00409012;
-            fall_capacitance : 0.00408036;
+            capacitance : 0.00408188;
+            rise_capacitance : 0.00408188;
+            fall_capacitance : 0.00407961;
             internal_power () {
                 rise_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("-0.00547949, -0.00569646, -0.0020586, 0.0114379, 0.0475201");
+                    values ("0.033169, 0.0329715, 0.0385522, 0.058638, 0.114059");
                 }
                 fall_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.0453594, 0.0458498, 0.0503859, 0.0644044, 0.100838");
+                    values ("0.0836118, 0.083785, 0.0869619, 0.108508, 0.166651");
                 }
             }
             timing () {
@@ -257,8 +312,8 @@ library ("kisym__tt_025C_3v30") {
                 fall_constraint ("cons_3x3") {
                     index_1 ("0.05, 0.3, 1");
                     index_2 ("0.05, 0.3, 1");
-                    values ("0.126562, 0.114063, 0.117188", \
-                            "0.184375, 0.171875, 0.176563", \
+                    values ("0.126562, 0.114063, 0.11875", \
+                            "0.185938, 0.171875, 0.176563", \
                             "0.295312, 0.28125, 0.284375");
                 }
             }
@@ -294,20 +349,20 @@ library ("kisym__tt_025C_3v30") {
                 rise_power ("pwr_5x5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
                     index_2 ("0.001, 0.005, 0.01, 0.03, 0.1");
-                    values ("0.107982, 0.106567, 0.106417, 0.106841, 0.107715", \
-                            "0.10756, 0.10613, 0.106018, 0.106659, 0.107563", \
-                            "0.110694, 0.109252, 0.10914, 0.109728, 0.110586", \
-                            "0.124751, 0.123301, 0.12319, 0.123757, 0.124628", \
-                            "0.164065, 0.16263, 0.162498, 0.163013, 0.163898");
+                    values ("0.108, 0.106514, 0.106432, 0.106828, 0.107653", \
+                            "0.10754, 0.106091, 0.106004, 0.106633, 0.107488", \
+                            "0.110676, 0.10925, 0.109126, 0.109728, 0.110534", \
+                            "0.124737, 0.123287, 0.123178, 0.12375, 0.124598", \
+                            "0.164055, 0.162621, 0.162489, 0.163007, 0.163888");
                 }
                 fall_power ("pwr_5x5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
                     index_2 ("0.001, 0.005, 0.01, 0.03, 0.1");
-                    values ("0.103488, 0.100023, 0.0993316, 0.0991155, 0.099326", \
-                            "0.103034, 0.099561, 0.098873, 0.0988696, 0.0991218", \
-                            "0.10551, 0.101978, 0.101245, 0.10122, 0.101595", \
-                            "0.119238, 0.115472, 0.114699, 0.114588, 0.115363", \
-                            "0.159893, 0.155771, 0.154671, 0.154301, 0.157928");
+                    values ("0.10344, 0.0999946, 0.0993049, 0.0990974, 0.0993181", \
+                            "0.103002, 0.0995217, 0.0988485, 0.098839, 0.0991063", \
+                            "0.10548, 0.101952, 0.101222, 0.101206, 0.101587", \
+                            "0.119213, 0.115449, 0.114679, 0.114573, 0.115355", \
+                            "0.159875, 0.155755, 0.154656, 0.15429, 0.157922");
                 }
             }
             timing () {
