@@ -3,7 +3,9 @@ own measurements, in the shape the characterizer writes (BRIEF: the agreed Liber
 that the sequential checks can be built and proven before the characterized file exists: the
 intact file must pass them and each damaged copy fail.
 
-Not run by the tests (about 15 minutes for two corners on two cores).  Usage, from the worktree:
+It measures the built cell's Magic extraction with R and C (the hand CDL where the width map
+does not build the cell yet).  Not run by the tests (about 15 minutes for two corners on two
+cores).  Usage, from the worktree:
     PYTHONPATH=. python3 -m tests.bench.seqcase [corner ...]
 """
 from __future__ import annotations
@@ -22,7 +24,7 @@ from .seqbench import Bench, Cell, store_node
 CASES = ROOT / "tests" / "cases" / "liberty"
 CDL = ROOT / "views" / "cdl"
 STEPS = 10          # bisection steps over 1.6 ns: 1.6 ps
-SITES = 30          # the hand file's area: the goal (issue 8), no layout yet
+SITES = 30          # a hand file's area before there is a layout: the goal (issue 8)
 
 
 def cell_for(name: str, netlist: Path) -> Cell:
@@ -124,7 +126,22 @@ def measure(bench: Bench, corners: list[str], name: str) -> dict:
     return out
 
 
-def write(name: str, corner: str, m: dict) -> str:
+# The netlist a hand file was measured on, as its header names it (session.flop_source checks
+# it against the netlist it simulates): the built cell's extraction, or the hand CDL before
+# there is a layout.
+SOURCES = {"extraction": "Magic extraction with R and C", "cdl": "hand CDL"}
+
+
+def source_of(text: str) -> str:
+    """'extraction' or 'cdl': what the hand file's header says it was measured on."""
+    for k, v in SOURCES.items():
+        if f"on the {v} of" in text:
+            return k
+    raise ValueError("the hand Liberty names no netlist it was measured on")
+
+
+def write(name: str, corner: str, m: dict, source: str = "extraction",
+          area: float | None = None) -> str:
     """The hand Liberty text of `name` at `corner` from measure()'s figures."""
     fl = SR.FLOPS[name]
     c = indep.corner(corner)
@@ -136,9 +153,11 @@ def write(name: str, corner: str, m: dict) -> str:
     lim = spec.load()["limits"]
     L = [f'library ("{spec.library()}__{corner}") {{',
          f'    comment : "kisym {corner}: hand-written from the independent bench (tests/bench/'
-         f'seqcase.py) on the hand CDL of {name}, to build the sequential checks before the '
-         f'characterized file exists; constraint criterion: a capture within '
-         f'{float(ch["constraint_pushout"]):.0%} of its settled CK->Q, or a wrong value";',
+         f'seqcase.py) on the {SOURCES[source]} of {name}, to build the sequential checks before the '
+         f'characterized file exists; constraint criterion: a data edge (a clock pulse) passes '
+         f'when Q ends at the value the flop should capture and its CK->Q is at most '
+         f'{float(ch["constraint_pushout"]):.0%} over its settled value, or, where that value '
+         f'leaves Q still, Q moves at most {float(ch["constraint_glitch"]):.0%} of vdd";',
          '    technology ("cmos");', '    delay_model : "table_lookup";',
          '    time_unit : "1ns";', '    voltage_unit : "1V";', '    current_unit : "1mA";',
          '    pulling_resistance_unit : "1kohm";', '    leakage_power_unit : "1nW";',
@@ -176,7 +195,7 @@ def write(name: str, corner: str, m: dict) -> str:
           f'        index_1 ({_row(slews)});', '    }']
     leak = m["leak"]
     L += [f'    cell ("{name}") {{',
-          f'        area : {_fmt(SITES * site["width"] * site["height"])};',
+          f'        area : {_fmt(area if area is not None else SITES * site["width"] * site["height"])};',
           '        cell_footprint : "edff";',
           f'        cell_leakage_power : {_fmt(sum(leak.values()) / len(leak) / 1e-9)};']
     for st, w in leak.items():
@@ -243,16 +262,34 @@ def write(name: str, corner: str, m: dict) -> str:
     return "\n".join(L)
 
 
+def netlist(name: str, run_root: Path) -> tuple[Path, str, float | None]:
+    """The cell's Magic extraction with R and C when the width map builds it, else its hand
+    CDL: (netlist, source, area of the built cell um^2 or None)."""
+    import subprocess
+    from kisym import cells as C
+    if name not in C.read_map():
+        return CDL / f"{name}.cdl", "cdl", None
+    gds = run_root / "gds"
+    subprocess.run([sys.executable, "-m", "kisym", "gds", "-o", str(gds), name], check=True)
+    from kisym.signoff import magic
+    r = magic.extract(gds / f"{name}.gds", name, run_root / "extract", mode="rc")
+    if not r.ran:
+        raise RuntimeError(f"extraction of {name} did not run: {r.why}")
+    return r.netlist, "extraction", libcheck.gds_area(gds / f"{name}.gds", name)
+
+
 def main(argv: list[str]) -> None:
     corners = argv or list(spec.corners())
     name = "EDFF010"
-    cell = cell_for(name, CDL / f"{name}.cdl")
-    bench = Bench(cell, Path("/tmp") / "kisym_seqcase", chunk=250)
+    root = Path("/tmp") / "kisym_seqcase"
+    net, source, area = netlist(name, root)
+    cell = cell_for(name, net)
+    bench = Bench(cell, root / "bench", chunk=250)
     m = measure(bench, corners, name)
     CASES.mkdir(parents=True, exist_ok=True)
     for c in corners:
-        (CASES / f"{name}__{c}.lib").write_text(write(name, c, m[c]))
-        print(f"wrote {CASES / f'{name}__{c}.lib'}")
+        (CASES / f"{name}__{c}.lib").write_text(write(name, c, m[c], source, area))
+        print(f"wrote {CASES / f'{name}__{c}.lib'} ({SOURCES[source]})")
     print(f"{bench.runs_done} runs in {bench.decks_run} decks")
 
 

@@ -54,8 +54,8 @@ ARC_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 def energy_settle(load: float) -> float:
     """ns after the clock edge's ramp for an energy run: the output settles to bench_settle of
-    its rail (about 7 output time constants at the largest load at ss)."""
-    return SR.SETTLE + 40.0 * load
+    its rail (seqruns.SETTLE_NS_PER_PF)."""
+    return SR.SETTLE + SR.SETTLE_NS_PER_PF * load
 
 
 class _Recorder:

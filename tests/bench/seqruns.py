@@ -32,7 +32,10 @@ TF = T1 + 0.9           # clock falls: the preloaded Q has settled at every corn
 LOW = 1.0               # ns the clock stays low before the measured edge (mpw low: far above)
 GAP = 0.05              # ns between a data edge's ramp and the one before it on that pin
 SETTLE = 1.5            # ns after the measured edge's ramp: CK->Q at 10 fF at ss, pushed out 2x
-PRELOAD_NS_PER_PF = 40.0   # the preload's Q settling per pF of load: 7 output time constants
+# ns per pF of load that the preload's Q, and a measured edge's Q, take to settle to 0.1 % of
+# vdd before an energy window opens or closes: over 7 output time constants of the extraction
+# at ss (10-90 % transition 2.39 ns at 0.1 pF: 11 ns/pF)
+SETTLE_NS_PER_PF = 80.0
 SETTLE_CK = 0.8         # ns after a clock or data edge's ramp before the next one (no Q move)
 
 
@@ -124,7 +127,7 @@ class Capture:
         else:
             t2 = TF + self.low
         # the preloaded Q settled into this run's load first (to 0.1 % of vdd at the largest)
-        t2 = max(t2, T1 + 1.0 + PRELOAD_NS_PER_PF * self.load)
+        t2 = max(t2, T1 + 1.0 + SETTLE_NS_PER_PF * self.load)
         if self.data_edge:
             pin, rel, new, s = self.data_edge
             # room for the data pin's level at TA, then its own edge

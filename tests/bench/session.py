@@ -97,8 +97,8 @@ def flop_source(gds_dir: Path, cell: str, run_root: Path) -> dict:
     - the committed Liberty, when it has the flop: the built cell's Magic extraction with R
       and C (the netlist the file was characterized from), its GDS area and ports;
     - before that, the hand Liberty of tests/cases/liberty (written from this bench by
-      tests/bench/seqcase.py) and the hand CDL it was measured on (no layout: no area, the
-      CDL's ports).
+      tests/bench/seqcase.py) and the netlist it was measured on: the built cell's extraction,
+      or before there was a layout the hand CDL (no area, the CDL's ports).
     Keys: mode, texts (corner -> text), path (corner -> file), bench, areas, ports."""
     from . import seqbench, seqcase
     key = (str(gds_dir), cell)
@@ -119,9 +119,22 @@ def flop_source(gds_dir: Path, cell: str, run_root: Path) -> dict:
         if missing:
             raise RuntimeError(f"no Liberty of {cell}: not in the committed views, and no hand "
                                f"file {missing} (tests/bench/seqcase.py writes them)")
-        net = ROOT / "views" / "cdl" / f"{cell}.cdl"
-        src = {"mode": "hand", "netlist": net, "areas": {},
-               "ports": {cell: indep.subckt_ports(net, cell)}}
+        # the netlist the hand files were measured on: the built cell's extraction, else the CDL
+        kinds = {seqcase.source_of(p.read_text()) for p in paths.values()}
+        gds = Path(gds_dir) / f"{cell}.gds"
+        if kinds == {"extraction"} and gds.is_file():
+            ext = extracted(gds_dir, cell, run_root)
+            from . import libcheck
+            src = {"mode": "hand", "netlist": ext.netlist,
+                   "areas": {cell: libcheck.gds_area(gds, cell)}, "ports": {cell: ext.ports}}
+        elif kinds == {"cdl"} and not gds.is_file():
+            net = ROOT / "views" / "cdl" / f"{cell}.cdl"
+            src = {"mode": "hand", "netlist": net, "areas": {},
+                   "ports": {cell: indep.subckt_ports(net, cell)}}
+        else:
+            raise RuntimeError(f"the hand Liberty of {cell} was measured on {sorted(kinds)}, "
+                               f"but the cell is {'' if gds.is_file() else 'not '}built: "
+                               "rewrite it with tests/bench/seqcase.py")
     src["path"] = paths
     src["texts"] = {c: p.read_text() for c, p in paths.items()}
     src["bench"] = seqbench.Bench(seqcase.cell_for(cell, src["netlist"]),

@@ -1,5 +1,5 @@
 library ("kisym__ss_100C_3v00") {
-    comment : "kisym ss_100C_3v00: hand-written from the independent bench (tests/bench/seqcase.py) on the hand CDL of EDFF010, to build the sequential checks before the characterized file exists; constraint criterion: a capture within 10% of its settled CK->Q, or a wrong value";
+    comment : "kisym ss_100C_3v00: hand-written from the independent bench (tests/bench/seqcase.py) on the Magic extraction with R and C of EDFF010, to build the sequential checks before the characterized file exists; constraint criterion: a data edge (a clock pulse) passes when Q ends at the value the flop should capture and its CK->Q is at most 10% over its settled value, or, where that value leaves Q still, Q moves at most 10% of vdd";
     technology ("cmos");
     delay_model : "table_lookup";
     time_unit : "1ns";
@@ -62,72 +62,72 @@ library ("kisym__ss_100C_3v00") {
         index_1 ("0.05, 0.1, 0.3, 0.8, 2");
     }
     cell ("EDFF010") {
-        area : 58.608;
+        area : 54.7008;
         cell_footprint : "edff";
-        cell_leakage_power : 0.49904;
+        cell_leakage_power : 0.505401;
         leakage_power () {
             when : "!CK&!D&!E&!IQ";
-            value : 0.466473;
+            value : 0.472368;
         }
         leakage_power () {
             when : "!CK&!D&!E&IQ";
-            value : 0.666558;
+            value : 0.675897;
         }
         leakage_power () {
             when : "!CK&!D&E&!IQ";
-            value : 0.352461;
+            value : 0.357345;
         }
         leakage_power () {
             when : "!CK&!D&E&IQ";
-            value : 0.780075;
+            value : 0.785943;
         }
         leakage_power () {
             when : "!CK&D&!E&!IQ";
-            value : 0.466446;
+            value : 0.47229;
         }
         leakage_power () {
             when : "!CK&D&!E&IQ";
-            value : 0.540363;
+            value : 0.549651;
         }
         leakage_power () {
             when : "!CK&D&E&!IQ";
-            value : 0.356769;
+            value : 0.360258;
         }
         leakage_power () {
             when : "!CK&D&E&IQ";
-            value : 0.405894;
+            value : 0.410364;
         }
         leakage_power () {
             when : "CK&!D&!E&!IQ";
-            value : 0.393009;
+            value : 0.398778;
         }
         leakage_power () {
             when : "CK&!D&!E&IQ";
-            value : 0.740022;
+            value : 0.749496;
         }
         leakage_power () {
             when : "CK&!D&E&!IQ";
-            value : 0.278995;
+            value : 0.283763;
         }
         leakage_power () {
             when : "CK&!D&E&IQ";
-            value : 0.752169;
+            value : 0.758646;
         }
         leakage_power () {
             when : "CK&D&!E&!IQ";
-            value : 0.392979;
+            value : 0.3987;
         }
         leakage_power () {
             when : "CK&D&!E&IQ";
-            value : 0.61383;
+            value : 0.623247;
         }
         leakage_power () {
             when : "CK&D&E&!IQ";
-            value : 0.278875;
+            value : 0.283557;
         }
         leakage_power () {
             when : "CK&D&E&IQ";
-            value : 0.499725;
+            value : 0.506118;
         }
         pg_pin ("VPWR") {
             pg_type : "primary_power";
@@ -156,75 +156,75 @@ library ("kisym__ss_100C_3v00") {
             clock : true;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.00245294;
-            rise_capacitance : 0.00245175;
-            fall_capacitance : 0.00245294;
-            min_pulse_width_high : 0.331523;
-            min_pulse_width_low : 0.275449;
+            capacitance : 0.00346883;
+            rise_capacitance : 0.00346387;
+            fall_capacitance : 0.00346883;
+            min_pulse_width_high : 0.614727;
+            min_pulse_width_low : 0.490117;
             internal_power () {
                 when : "!D&!E&!Q";
                 rise_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.0308883, 0.0304581, 0.0309, 0.0365229, 0.0544611");
+                    values ("0.0901269, 0.0784995, 0.0785811, 0.0819687, 0.0956919");
                 }
                 fall_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.0502446, 0.0498165, 0.0503286, 0.0559827, 0.073431");
+                    values ("0.11251, 0.11178, 0.111701, 0.115071, 0.129301");
                 }
             }
             internal_power () {
                 when : "!D&!E&Q";
                 rise_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.0290108, 0.0278577, 0.0282347, 0.0337014, 0.0514623");
+                    values ("0.0793143, 0.0772056, 0.0773037, 0.0803085, 0.0933369");
                 }
                 fall_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.052857, 0.0524337, 0.0530391, 0.058809, 0.0764115");
+                    values ("0.112928, 0.112731, 0.113017, 0.117124, 0.13219");
                 }
             }
             internal_power () {
                 when : "!D&E&!Q";
                 rise_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.0310308, 0.0305448, 0.0309759, 0.0365646, 0.0544614");
+                    values ("0.0898842, 0.0786459, 0.078729, 0.0820875, 0.0957438");
                 }
                 fall_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.0502722, 0.0498474, 0.0503481, 0.0560079, 0.0734295");
+                    values ("0.112373, 0.11165, 0.111611, 0.115042, 0.129308");
                 }
             }
             internal_power () {
                 when : "D&!E&!Q";
                 rise_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.0308886, 0.0304584, 0.0308997, 0.0365229, 0.0544611");
+                    values ("0.0906654, 0.0785046, 0.0785811, 0.0819684, 0.0956916");
                 }
                 fall_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.0502443, 0.0498168, 0.0503283, 0.0559833, 0.073431");
+                    values ("0.112529, 0.111781, 0.111701, 0.115072, 0.129301");
                 }
             }
             internal_power () {
                 when : "D&!E&Q";
                 rise_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.0290095, 0.0278562, 0.0282337, 0.0337011, 0.051462");
+                    values ("0.0791535, 0.0772065, 0.0773043, 0.0803076, 0.0933351");
                 }
                 fall_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.0528582, 0.0524325, 0.0530397, 0.0588075, 0.0764109");
+                    values ("0.11292, 0.112729, 0.113016, 0.117124, 0.13219");
                 }
             }
             internal_power () {
                 when : "D&E&Q";
                 rise_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.0296005, 0.0292918, 0.0296606, 0.0353019, 0.0533562");
+                    values ("0.0765618, 0.0766047, 0.0767856, 0.0801429, 0.0939558");
                 }
                 fall_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.0479826, 0.0475401, 0.0478926, 0.0533235, 0.0706701");
+                    values ("0.110419, 0.110195, 0.109902, 0.112979, 0.126882");
                 }
             }
         }
@@ -232,17 +232,17 @@ library ("kisym__ss_100C_3v00") {
             direction : "input";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.0068989;
-            rise_capacitance : 0.0068989;
-            fall_capacitance : 0.00688667;
+            capacitance : 0.0124596;
+            rise_capacitance : 0.012451;
+            fall_capacitance : 0.0124596;
             internal_power () {
                 rise_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("-0.0115345, -0.0118467, -0.00968349, -0.000612999, 0.0196044");
+                    values ("0.0180413, -0.0145304, -0.0144225, -0.00783135, 0.0117848");
                 }
                 fall_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.0362988, 0.0363636, 0.0371997, 0.0423759, 0.0588318");
+                    values ("0.0645999, 0.063018, 0.0635106, 0.0671424, 0.080421");
                 }
             }
             timing () {
@@ -251,16 +251,16 @@ library ("kisym__ss_100C_3v00") {
                 rise_constraint ("cons_3x3") {
                     index_1 ("0.05, 0.3, 1");
                     index_2 ("0.05, 0.3, 1");
-                    values ("0.1, 0.054688, -0.017188", \
-                            "0.142187, 0.096875, 0.025", \
-                            "0.278125, 0.234375, 0.18125");
+                    values ("0.110937, 0.059375, -0.060937", \
+                            "0.13125, 0.079687, -0.04375", \
+                            "0.285937, 0.23125, 0.1125");
                 }
                 fall_constraint ("cons_3x3") {
                     index_1 ("0.05, 0.3, 1");
                     index_2 ("0.05, 0.3, 1");
-                    values ("0.082813, 0.053125, 0.025", \
-                            "0.139063, 0.10625, 0.078125", \
-                            "0.296875, 0.259375, 0.24375");
+                    values ("0.14375, 0.096875, 0.014063", \
+                            "0.1875, 0.140625, 0.05625", \
+                            "0.378125, 0.31875, 0.240625");
                 }
             }
             timing () {
@@ -269,16 +269,16 @@ library ("kisym__ss_100C_3v00") {
                 rise_constraint ("cons_3x3") {
                     index_1 ("0.05, 0.3, 1");
                     index_2 ("0.05, 0.3, 1");
-                    values ("0.0125, 0.060937, 0.125", \
-                            "-0.017188, 0.026563, 0.089062", \
-                            "-0.004688, 0.01875, 0.029687");
+                    values ("0.060937, 0.1125, 0.23125", \
+                            "0.053125, 0.103125, 0.21875", \
+                            "0.03125, 0.065625, 0.145313");
                 }
                 fall_constraint ("cons_3x3") {
                     index_1 ("0.05, 0.3, 1");
                     index_2 ("0.05, 0.3, 1");
-                    values ("-0.028125, -0.001563, 0.01875", \
-                            "-0.073437, -0.05, -0.029687", \
-                            "-0.079687, -0.084375, -0.139063");
+                    values ("-0.034375, 0, 0.076563", \
+                            "-0.070312, -0.039062, 0.0375", \
+                            "-0.04375, -0.10625, -0.13125");
                 }
             }
         }
@@ -286,17 +286,17 @@ library ("kisym__ss_100C_3v00") {
             direction : "input";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.00396067;
-            rise_capacitance : 0.00394883;
-            fall_capacitance : 0.00396067;
+            capacitance : 0.00802167;
+            rise_capacitance : 0.00802167;
+            fall_capacitance : 0.0080168;
             internal_power () {
                 rise_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.0269925, 0.0267363, 0.029064, 0.037911, 0.0637137");
+                    values ("0.061962, 0.0519195, 0.0561762, 0.0669201, 0.0881499");
                 }
                 fall_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.0677964, 0.06762, 0.0687681, 0.076251, 0.104365");
+                    values ("0.115808, 0.116346, 0.120145, 0.131992, 0.162296");
                 }
             }
             timing () {
@@ -305,16 +305,16 @@ library ("kisym__ss_100C_3v00") {
                 rise_constraint ("cons_3x3") {
                     index_1 ("0.05, 0.3, 1");
                     index_2 ("0.05, 0.3, 1");
-                    values ("0.154688, 0.109375, 0.04375", \
-                            "0.210938, 0.165625, 0.092188", \
-                            "0.276563, 0.23125, 0.15625");
+                    values ("0.210938, 0.159375, 0.042188", \
+                            "0.270312, 0.21875, 0.096875", \
+                            "0.40625, 0.354688, 0.229687");
                 }
                 fall_constraint ("cons_3x3") {
                     index_1 ("0.05, 0.3, 1");
                     index_2 ("0.05, 0.3, 1");
-                    values ("0.1875, 0.164062, 0.15", \
-                            "0.248438, 0.225, 0.210938", \
-                            "0.360938, 0.3375, 0.321875");
+                    values ("0.290625, 0.284375, 0.240625", \
+                            "0.354688, 0.348437, 0.304688", \
+                            "0.501563, 0.501563, 0.465625");
                 }
             }
             timing () {
@@ -323,16 +323,16 @@ library ("kisym__ss_100C_3v00") {
                 rise_constraint ("cons_3x3") {
                     index_1 ("0.05, 0.3, 1");
                     index_2 ("0.05, 0.3, 1");
-                    values ("-0.082813, -0.057813, -0.009375", \
-                            "-0.132812, -0.103125, -0.064062", \
-                            "-0.182812, -0.148438, -0.120312");
+                    values ("-0.135937, -0.09375, -0.001563", \
+                            "-0.189062, -0.148438, -0.0625", \
+                            "-0.285937, -0.246875, -0.171875");
                 }
                 fall_constraint ("cons_3x3") {
                     index_1 ("0.05, 0.3, 1");
                     index_2 ("0.05, 0.3, 1");
-                    values ("-0.098438, -0.05625, 0.004688", \
-                            "-0.15625, -0.114063, -0.053125", \
-                            "-0.282813, -0.242188, -0.185938");
+                    values ("-0.153125, -0.110937, -0.00625", \
+                            "-0.203125, -0.165625, -0.0625", \
+                            "-0.315625, -0.31875, -0.228125");
                 }
             }
         }
@@ -349,20 +349,20 @@ library ("kisym__ss_100C_3v00") {
                 rise_power ("pwr_5x5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
                     index_2 ("0.001, 0.005, 0.01, 0.03, 0.1");
-                    values ("0.0872451, 0.0862467, 0.0862578, 0.086832, 0.085887", \
-                            "0.0867642, 0.0857757, 0.0857841, 0.086409, 0.085548", \
-                            "0.0872223, 0.0862461, 0.086265, 0.086883, 0.08619", \
-                            "0.0932907, 0.0923163, 0.0923229, 0.092907, 0.092673", \
-                            "0.112118, 0.111079, 0.111066, 0.111606, 0.112014");
+                    values ("0.176098, 0.174693, 0.174033, 0.173634, 0.167622", \
+                            "0.176023, 0.174607, 0.173953, 0.173541, 0.167559", \
+                            "0.176395, 0.174962, 0.174329, 0.173859, 0.167919", \
+                            "0.180976, 0.17953, 0.17893, 0.178686, 0.172854", \
+                            "0.196526, 0.195068, 0.19448, 0.194421, 0.190308");
                 }
                 fall_power ("pwr_5x5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
                     index_2 ("0.001, 0.005, 0.01, 0.03, 0.1");
-                    values ("0.083043, 0.0805881, 0.0802332, 0.0804066, 0.0806253", \
-                            "0.0826239, 0.0801366, 0.0797946, 0.0800085, 0.0802542", \
-                            "0.0828162, 0.0802947, 0.079947, 0.080157, 0.0803844", \
-                            "0.0884298, 0.0857943, 0.0853368, 0.0855144, 0.0857697", \
-                            "0.107284, 0.104458, 0.103852, 0.10389, 0.104178");
+                    values ("0.175061, 0.173388, 0.172839, 0.172178, 0.171662", \
+                            "0.17505, 0.1733, 0.172704, 0.171973, 0.171436", \
+                            "0.17544, 0.173443, 0.172682, 0.171869, 0.171086", \
+                            "0.179664, 0.177276, 0.176249, 0.175536, 0.17428", \
+                            "0.195117, 0.192366, 0.19107, 0.190038, 0.188732");
                 }
             }
             timing () {
@@ -372,38 +372,38 @@ library ("kisym__ss_100C_3v00") {
                 cell_rise ("del_5x5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
                     index_2 ("0.001, 0.005, 0.01, 0.03, 0.1");
-                    values ("0.369683, 0.438447, 0.505355, 0.724223, 1.42773", \
-                            "0.379638, 0.448389, 0.515294, 0.734127, 1.43763", \
-                            "0.4218, 0.490535, 0.557451, 0.776282, 1.4798", \
-                            "0.486549, 0.555273, 0.622188, 0.841039, 1.54461", \
-                            "0.562203, 0.630891, 0.697836, 0.916721, 1.62037");
+                    values ("0.739974, 0.812339, 0.886899, 1.13342, 1.87756", \
+                            "0.750727, 0.823096, 0.89767, 1.14379, 1.88787", \
+                            "0.795991, 0.868388, 0.943009, 1.18813, 1.93196", \
+                            "0.904563, 0.977002, 1.0517, 1.29661, 2.0393", \
+                            "1.0581, 1.13056, 1.20531, 1.45041, 2.1927");
                 }
                 rise_transition ("del_5x5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
                     index_2 ("0.001, 0.005, 0.01, 0.03, 0.1");
-                    values ("0.104388, 0.199323, 0.304917, 0.71581, 2.20178", \
-                            "0.104273, 0.19945, 0.304951, 0.715807, 2.20178", \
-                            "0.104178, 0.199679, 0.304929, 0.71584, 2.20177", \
-                            "0.104122, 0.199553, 0.30503, 0.715933, 2.20183", \
-                            "0.103835, 0.199701, 0.305189, 0.716171, 2.20187");
+                    values ("0.189546, 0.29012, 0.404736, 0.838217, 2.38511", \
+                            "0.189492, 0.290058, 0.404674, 0.83821, 2.3851", \
+                            "0.189357, 0.289901, 0.404503, 0.838164, 2.38507", \
+                            "0.188841, 0.289506, 0.404285, 0.837982, 2.38502", \
+                            "0.189107, 0.289723, 0.404359, 0.838085, 2.38501");
                 }
                 cell_fall ("del_5x5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
                     index_2 ("0.001, 0.005, 0.01, 0.03, 0.1");
-                    values ("0.390545, 0.469697, 0.543608, 0.760132, 1.39413", \
-                            "0.400507, 0.479657, 0.553558, 0.770051, 1.40406", \
-                            "0.442846, 0.521918, 0.595785, 0.812307, 1.44639", \
-                            "0.512601, 0.591592, 0.665416, 0.882, 1.51634", \
-                            "0.598039, 0.676901, 0.75068, 0.967625, 1.60233");
+                    values ("0.751684, 0.832122, 0.913152, 1.16732, 1.85163", \
+                            "0.762158, 0.842586, 0.923611, 1.17761, 1.86192", \
+                            "0.806081, 0.886511, 0.967537, 1.22116, 1.90549", \
+                            "0.912252, 0.992619, 1.0736, 1.32698, 2.01126", \
+                            "1.06842, 1.14873, 1.22965, 1.48305, 2.16734");
                 }
                 fall_transition ("del_5x5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
                     index_2 ("0.001, 0.005, 0.01, 0.03, 0.1");
-                    values ("0.123012, 0.212546, 0.303091, 0.629169, 1.80083", \
-                            "0.123154, 0.212448, 0.303045, 0.629177, 1.80082", \
-                            "0.12344, 0.212396, 0.303062, 0.62928, 1.8008", \
-                            "0.12399, 0.213491, 0.303943, 0.62972, 1.80091", \
-                            "0.126643, 0.216118, 0.306431, 0.631307, 1.80151");
+                    values ("0.213346, 0.305712, 0.408181, 0.764643, 1.96655", \
+                            "0.213126, 0.30568, 0.408287, 0.764648, 1.96656", \
+                            "0.213306, 0.305702, 0.408163, 0.764652, 1.96656", \
+                            "0.213368, 0.305745, 0.408362, 0.764716, 1.96659", \
+                            "0.214994, 0.307386, 0.409815, 0.76591, 1.96716");
                 }
             }
         }

@@ -1,5 +1,5 @@
 library ("kisym__tt_025C_3v30") {
-    comment : "kisym tt_025C_3v30: hand-written from the independent bench (tests/bench/seqcase.py) on the hand CDL of EDFF010, to build the sequential checks before the characterized file exists; constraint criterion: a capture within 10% of its settled CK->Q, or a wrong value";
+    comment : "kisym tt_025C_3v30: hand-written from the independent bench (tests/bench/seqcase.py) on the Magic extraction with R and C of EDFF010, to build the sequential checks before the characterized file exists; constraint criterion: a data edge (a clock pulse) passes when Q ends at the value the flop should capture and its CK->Q is at most 10% over its settled value, or, where that value leaves Q still, Q moves at most 10% of vdd";
     technology ("cmos");
     delay_model : "table_lookup";
     time_unit : "1ns";
@@ -62,72 +62,72 @@ library ("kisym__tt_025C_3v30") {
         index_1 ("0.05, 0.1, 0.3, 0.8, 2");
     }
     cell ("EDFF010") {
-        area : 58.608;
+        area : 54.7008;
         cell_footprint : "edff";
-        cell_leakage_power : 0.0456452;
+        cell_leakage_power : 0.0452295;
         leakage_power () {
             when : "!CK&!D&!E&!IQ";
-            value : 0.0446506;
+            value : 0.0441735;
         }
         leakage_power () {
             when : "!CK&!D&!E&IQ";
-            value : 0.0603075;
+            value : 0.0598346;
         }
         leakage_power () {
             when : "!CK&!D&E&!IQ";
-            value : 0.0328806;
+            value : 0.0324009;
         }
         leakage_power () {
             when : "!CK&!D&E&IQ";
-            value : 0.0697237;
+            value : 0.0692898;
         }
         leakage_power () {
             when : "!CK&D&!E&!IQ";
-            value : 0.0446176;
+            value : 0.0441735;
         }
         leakage_power () {
             when : "!CK&D&!E&IQ";
-            value : 0.0489116;
+            value : 0.0484658;
         }
         leakage_power () {
             when : "!CK&D&E&!IQ";
-            value : 0.0327189;
+            value : 0.0324535;
         }
         leakage_power () {
             when : "!CK&D&E&IQ";
-            value : 0.0354707;
+            value : 0.0352625;
         }
         leakage_power () {
             when : "CK&!D&!E&!IQ";
-            value : 0.0366742;
+            value : 0.0361584;
         }
         leakage_power () {
             when : "CK&!D&!E&IQ";
-            value : 0.0682796;
+            value : 0.0678589;
         }
         leakage_power () {
             when : "CK&!D&E&!IQ";
-            value : 0.024904;
+            value : 0.0243859;
         }
         leakage_power () {
             when : "CK&!D&E&IQ";
-            value : 0.0678721;
+            value : 0.0674464;
         }
         leakage_power () {
             when : "CK&D&!E&!IQ";
-            value : 0.0366412;
+            value : 0.0361584;
         }
         leakage_power () {
             when : "CK&D&!E&IQ";
-            value : 0.0568837;
+            value : 0.0564986;
         }
         leakage_power () {
             when : "CK&D&E&!IQ";
-            value : 0.0247722;
+            value : 0.0243857;
         }
         leakage_power () {
             when : "CK&D&E&IQ";
-            value : 0.045014;
+            value : 0.0447262;
         }
         pg_pin ("VPWR") {
             pg_type : "primary_power";
@@ -156,75 +156,75 @@ library ("kisym__tt_025C_3v30") {
             clock : true;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.00251334;
-            rise_capacitance : 0.00250354;
-            fall_capacitance : 0.00251334;
-            min_pulse_width_high : 0.224472;
-            min_pulse_width_low : 0.195586;
+            capacitance : 0.00353121;
+            rise_capacitance : 0.0035297;
+            fall_capacitance : 0.00353121;
+            min_pulse_width_high : 0.421015;
+            min_pulse_width_low : 0.358145;
             internal_power () {
                 when : "!D&!E&!Q";
                 rise_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.0381556, 0.0375764, 0.0404002, 0.0536963, 0.0916902");
+                    values ("0.0981235, 0.095044, 0.0958584, 0.105243, 0.136195");
                 }
                 fall_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.0621647, 0.0617516, 0.0647971, 0.0781143, 0.115673");
+                    values ("0.136421, 0.135955, 0.136984, 0.147, 0.178715");
                 }
             }
             internal_power () {
                 when : "!D&!E&Q";
                 rise_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.0350787, 0.0341632, 0.0368603, 0.0500141, 0.0878674");
+                    values ("0.094879, 0.0920713, 0.0928594, 0.101964, 0.132492");
                 }
                 fall_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.0654697, 0.065073, 0.0682311, 0.0816536, 0.119335");
+                    values ("0.139016, 0.138663, 0.139964, 0.15044, 0.182491");
                 }
             }
             internal_power () {
                 when : "!D&E&!Q";
                 rise_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.0382925, 0.0377068, 0.0404795, 0.0537194, 0.0916674");
+                    values ("0.0984591, 0.0951027, 0.0959158, 0.105282, 0.136208");
                 }
                 fall_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.0621717, 0.0617796, 0.0648212, 0.0781265, 0.115653");
+                    values ("0.136412, 0.135949, 0.136986, 0.147008, 0.178721");
                 }
             }
             internal_power () {
                 when : "D&!E&!Q";
                 rise_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.0381384, 0.0375778, 0.0404002, 0.0536963, 0.0916902");
+                    values ("0.0981522, 0.0950436, 0.0958581, 0.105243, 0.136195");
                 }
                 fall_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.0620816, 0.0617513, 0.0647968, 0.0781146, 0.115673");
+                    values ("0.136421, 0.135956, 0.136984, 0.147, 0.178715");
                 }
             }
             internal_power () {
                 when : "D&!E&Q";
                 rise_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.0350783, 0.0341632, 0.03686, 0.0500135, 0.0878674");
+                    values ("0.0948628, 0.092071, 0.092859, 0.101963, 0.132491");
                 }
                 fall_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.06547, 0.0650727, 0.0682311, 0.0816539, 0.119335");
+                    values ("0.139016, 0.138664, 0.139965, 0.15044, 0.18249");
                 }
             }
             internal_power () {
                 when : "D&E&Q";
                 rise_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.0364765, 0.036005, 0.0387483, 0.0520898, 0.0902359");
+                    values ("0.09299, 0.092965, 0.0937711, 0.103139, 0.13419");
                 }
                 fall_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.059265, 0.0588364, 0.0616843, 0.0747961, 0.112376");
+                    values ("0.13395, 0.133518, 0.134433, 0.144185, 0.175601");
                 }
             }
         }
@@ -232,17 +232,17 @@ library ("kisym__tt_025C_3v30") {
             direction : "input";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.00699503;
-            rise_capacitance : 0.00699503;
-            fall_capacitance : 0.00698348;
+            capacitance : 0.0126514;
+            rise_capacitance : 0.0126514;
+            fall_capacitance : 0.0126435;
             internal_power () {
                 rise_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("-0.013323, -0.0133929, -0.00742843, 0.00945668, 0.0468102");
+                    values ("-0.00684714, -0.0178316, -0.0146235, 0.000632739, 0.0374811");
                 }
                 fall_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.0444332, 0.0445404, 0.0472996, 0.0592611, 0.0943701");
+                    values ("0.076695, 0.0765372, 0.0776173, 0.0864026, 0.116678");
                 }
             }
             timing () {
@@ -251,16 +251,16 @@ library ("kisym__tt_025C_3v30") {
                 rise_constraint ("cons_3x3") {
                     index_1 ("0.05, 0.3, 1");
                     index_2 ("0.05, 0.3, 1");
-                    values ("0.057813, 0.021875, -0.01875", \
-                            "0.101562, 0.067188, 0.03125", \
-                            "0.175, 0.14375, 0.123438");
+                    values ("0.059375, 0.014063, -0.071875", \
+                            "0.084375, 0.039062, -0.046875", \
+                            "0.190625, 0.15, 0.08125");
                 }
                 fall_constraint ("cons_3x3") {
                     index_1 ("0.05, 0.3, 1");
                     index_2 ("0.05, 0.3, 1");
-                    values ("0.053125, 0.034375, 0.028125", \
-                            "0.109375, 0.0875, 0.085938", \
-                            "0.235937, 0.2125, 0.225");
+                    values ("0.085938, 0.048438, -0.001563", \
+                            "0.13125, 0.092188, 0.042188", \
+                            "0.295312, 0.251563, 0.217188");
                 }
             }
             timing () {
@@ -269,16 +269,16 @@ library ("kisym__tt_025C_3v30") {
                 rise_constraint ("cons_3x3") {
                     index_1 ("0.05, 0.3, 1");
                     index_2 ("0.05, 0.3, 1");
-                    values ("0.015625, 0.053125, 0.090625", \
-                            "-0.003125, 0.025, 0.051562", \
-                            "0.034375, 0.04375, 0.03125");
+                    values ("0.054688, 0.1, 0.18125", \
+                            "0.042188, 0.0875, 0.164062", \
+                            "0.0625, 0.096875, 0.132812");
                 }
                 fall_constraint ("cons_3x3") {
                     index_1 ("0.05, 0.3, 1");
                     index_2 ("0.05, 0.3, 1");
-                    values ("-0.01875, -0.001563, 0", \
-                            "-0.053125, -0.051562, -0.05625", \
-                            "-0.05, -0.067188, -0.140625");
+                    values ("-0.029687, 0.009375, 0.057813", \
+                            "-0.070312, -0.034375, 0.015625", \
+                            "-0.115625, -0.114063, -0.1375");
                 }
             }
         }
@@ -286,17 +286,17 @@ library ("kisym__tt_025C_3v30") {
             direction : "input";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.00408188;
-            rise_capacitance : 0.00408188;
-            fall_capacitance : 0.00407961;
+            capacitance : 0.00821709;
+            rise_capacitance : 0.00821485;
+            fall_capacitance : 0.00821709;
             internal_power () {
                 rise_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.033169, 0.0329715, 0.0385522, 0.058638, 0.114059");
+                    values ("0.0644695, 0.0620436, 0.0675979, 0.0845183, 0.130738");
                 }
                 fall_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.0836118, 0.083785, 0.0869619, 0.108508, 0.166651");
+                    values ("0.154795, 0.15501, 0.160292, 0.180387, 0.233709");
                 }
             }
             timing () {
@@ -305,16 +305,16 @@ library ("kisym__tt_025C_3v30") {
                 rise_constraint ("cons_3x3") {
                     index_1 ("0.05, 0.3, 1");
                     index_2 ("0.05, 0.3, 1");
-                    values ("0.1, 0.064062, 0.042188", \
-                            "0.14375, 0.107813, 0.073437", \
-                            "0.173437, 0.1375, 0.09375");
+                    values ("0.13125, 0.085938, 0.020312", \
+                            "0.1875, 0.142187, 0.065625", \
+                            "0.276563, 0.229687, 0.1375");
                 }
                 fall_constraint ("cons_3x3") {
                     index_1 ("0.05, 0.3, 1");
                     index_2 ("0.05, 0.3, 1");
-                    values ("0.126562, 0.114063, 0.11875", \
-                            "0.185938, 0.171875, 0.176563", \
-                            "0.295312, 0.28125, 0.284375");
+                    values ("0.228125, 0.196875, 0.160938", \
+                            "0.292188, 0.260938, 0.225", \
+                            "0.435937, 0.407813, 0.370313");
                 }
             }
             timing () {
@@ -323,16 +323,16 @@ library ("kisym__tt_025C_3v30") {
                 rise_constraint ("cons_3x3") {
                     index_1 ("0.05, 0.3, 1");
                     index_2 ("0.05, 0.3, 1");
-                    values ("-0.05625, -0.040625, -0.00625", \
-                            "-0.092188, -0.071875, -0.048438", \
-                            "-0.103125, -0.078125, -0.073437");
+                    values ("-0.089062, -0.053125, 0.020312", \
+                            "-0.135937, -0.1, -0.035937", \
+                            "-0.192188, -0.154688, -0.10625");
                 }
                 fall_constraint ("cons_3x3") {
                     index_1 ("0.05, 0.3, 1");
                     index_2 ("0.05, 0.3, 1");
-                    values ("-0.064062, -0.029687, 0.003125", \
-                            "-0.123438, -0.089062, -0.054688", \
-                            "-0.246875, -0.215625, -0.184375");
+                    values ("-0.103125, -0.060937, 0.0125", \
+                            "-0.164062, -0.120312, -0.048438", \
+                            "-0.323438, -0.28125, -0.210938");
                 }
             }
         }
@@ -349,20 +349,20 @@ library ("kisym__tt_025C_3v30") {
                 rise_power ("pwr_5x5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
                     index_2 ("0.001, 0.005, 0.01, 0.03, 0.1");
-                    values ("0.108, 0.106514, 0.106432, 0.106828, 0.107653", \
-                            "0.10754, 0.106091, 0.106004, 0.106633, 0.107488", \
-                            "0.110676, 0.10925, 0.109126, 0.109728, 0.110534", \
-                            "0.124737, 0.123287, 0.123178, 0.12375, 0.124598", \
-                            "0.164055, 0.162621, 0.162489, 0.163007, 0.163888");
+                    values ("0.215275, 0.213028, 0.211863, 0.210675, 0.20957", \
+                            "0.215038, 0.212795, 0.211632, 0.210441, 0.209349", \
+                            "0.216074, 0.213831, 0.212673, 0.2115, 0.210335", \
+                            "0.226379, 0.224133, 0.222978, 0.221767, 0.220602", \
+                            "0.259008, 0.256752, 0.255595, 0.25439, 0.253318");
                 }
                 fall_power ("pwr_5x5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
                     index_2 ("0.001, 0.005, 0.01, 0.03, 0.1");
-                    values ("0.10344, 0.0999946, 0.0993049, 0.0990974, 0.0993181", \
-                            "0.103002, 0.0995217, 0.0988485, 0.098839, 0.0991063", \
-                            "0.10548, 0.101952, 0.101222, 0.101206, 0.101587", \
-                            "0.119213, 0.115449, 0.114679, 0.114573, 0.115355", \
-                            "0.159875, 0.155755, 0.154656, 0.15429, 0.157922");
+                    values ("0.216406, 0.212671, 0.21085, 0.208958, 0.207915", \
+                            "0.21618, 0.212438, 0.210606, 0.208694, 0.207661", \
+                            "0.216989, 0.213198, 0.211334, 0.209434, 0.208324", \
+                            "0.226987, 0.223092, 0.221158, 0.219257, 0.218033", \
+                            "0.260255, 0.256188, 0.254103, 0.251938, 0.250578");
                 }
             }
             timing () {
@@ -372,38 +372,38 @@ library ("kisym__tt_025C_3v30") {
                 cell_rise ("del_5x5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
                     index_2 ("0.001, 0.005, 0.01, 0.03, 0.1");
-                    values ("0.263601, 0.3113, 0.359094, 0.519212, 1.04267", \
-                            "0.272901, 0.32063, 0.368431, 0.528487, 1.05194", \
-                            "0.306304, 0.354032, 0.401838, 0.561888, 1.08533", \
-                            "0.345387, 0.393046, 0.440878, 0.600923, 1.12434", \
-                            "0.375588, 0.423113, 0.470897, 0.630913, 1.15436");
+                    values ("0.525273, 0.575866, 0.629106, 0.808076, 1.36435", \
+                            "0.534528, 0.585136, 0.638387, 0.817316, 1.3736", \
+                            "0.575052, 0.625649, 0.678899, 0.857777, 1.41401", \
+                            "0.655548, 0.706135, 0.75939, 0.93827, 1.49438", \
+                            "0.745784, 0.796343, 0.849593, 1.02849, 1.58461");
                 }
                 rise_transition ("del_5x5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
                     index_2 ("0.001, 0.005, 0.01, 0.03, 0.1");
-                    values ("0.0726873, 0.141304, 0.218105, 0.521744, 1.61891", \
-                            "0.0725279, 0.14092, 0.21825, 0.521743, 1.61889", \
-                            "0.0725894, 0.141233, 0.218231, 0.521755, 1.61892", \
-                            "0.0732104, 0.141408, 0.218156, 0.521792, 1.61893", \
-                            "0.0728369, 0.141236, 0.218117, 0.521863, 1.61896");
+                    values ("0.131328, 0.204735, 0.289551, 0.615036, 1.77779", \
+                            "0.131108, 0.204716, 0.289674, 0.615022, 1.77778", \
+                            "0.13167, 0.204736, 0.289784, 0.615023, 1.77777", \
+                            "0.131532, 0.204764, 0.289679, 0.615054, 1.77781", \
+                            "0.13152, 0.204732, 0.28967, 0.615125, 1.77788");
                 }
                 cell_fall ("del_5x5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
                     index_2 ("0.001, 0.005, 0.01, 0.03, 0.1");
-                    values ("0.270569, 0.326747, 0.379804, 0.536088, 0.997962", \
-                            "0.279772, 0.335988, 0.38903, 0.545281, 1.00716", \
-                            "0.31435, 0.370455, 0.423458, 0.579728, 1.0417", \
-                            "0.357402, 0.413374, 0.466315, 0.622754, 1.08492", \
-                            "0.396585, 0.452786, 0.505903, 0.662823, 1.12525");
+                    values ("0.522254, 0.579662, 0.63761, 0.820468, 1.31962", \
+                            "0.531495, 0.588915, 0.646851, 0.829688, 1.32883", \
+                            "0.571405, 0.628761, 0.686689, 0.8695, 1.36866", \
+                            "0.652312, 0.709602, 0.767459, 0.950177, 1.44934", \
+                            "0.745843, 0.803073, 0.860849, 1.04357, 1.54283");
                 }
                 fall_transition ("del_5x5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
                     index_2 ("0.001, 0.005, 0.01, 0.03, 0.1");
-                    values ("0.0849046, 0.148067, 0.211725, 0.441369, 1.26696", \
-                            "0.0845431, 0.147761, 0.211774, 0.441429, 1.26694", \
-                            "0.0844087, 0.147911, 0.2118, 0.441486, 1.26695", \
-                            "0.0854499, 0.148763, 0.212671, 0.442078, 1.26714", \
-                            "0.0892167, 0.152507, 0.216132, 0.444302, 1.26787");
+                    values ("0.14856, 0.213833, 0.286544, 0.540358, 1.39796", \
+                            "0.148855, 0.213887, 0.286576, 0.540388, 1.39799", \
+                            "0.148781, 0.213764, 0.286514, 0.540278, 1.39798", \
+                            "0.148869, 0.21408, 0.28679, 0.540521, 1.39804", \
+                            "0.151202, 0.216004, 0.28838, 0.541805, 1.39876");
                 }
             }
         }
