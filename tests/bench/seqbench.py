@@ -6,9 +6,13 @@ only the deck header, the port reader and the process runner of tests/bench/inde
 
 A flop's transient is one instance alone: the deck holds one copy of the cell with a PWL source
 on each input and a load on its output, and a `.control` block runs one `tran` per Run, each
-after `alter`ing the sources and the load.  Many instances in one transient would each be solved
-at the union of every instance's time points (measured: 2.3 s per flop instance and point,
-against 0.3-0.5 s for a run of one flop alone); the kit's models load once per deck.
+after `alter`ing the sources and the load.  Many instances in one transient would each be
+solved at the union of every instance's time points (measured: 2.3 s per flop instance and
+point, against 0.1-0.5 s for a run of one flop alone); the kit's models load once per deck.
+A run starts from the operating point with the cell's store node held (`.ic`) at the run's
+stored bit: the flop has held it for ever, with no preload edge to simulate and no preload
+charge still flowing into the load (it gave the same CK->Q to 0.2 ps and edge energies to 1 %
+as a preload edge 2 ns ahead).
 
 What a Run measures (every run, the same list; the checks pick what they need):
 - q0: Q just before the measured clock edge begins; q1: Q at the end of the run;
@@ -87,13 +91,15 @@ class Wave:
 class Run:
     """One transient of the flop alone.  waves: ((pin, Wave), ...) for every input; load (pF) on
     the output; edge: (clock pin, t50 ns, slew ns) of the edge the delay is timed from; tstop
-    (ns); windows: ((t0, t1), ...) ns for energy and input charge; samples: times (ns)."""
+    (ns); windows: ((t0, t1), ...) ns for energy and input charge; samples: times (ns); stored:
+    the bit the flop holds at t=0 (its store node is held there for the operating point)."""
     waves: tuple
     load: float
     edge: tuple
     tstop: float
     windows: tuple = ()
     samples: tuple = ()
+    stored: int = 0
 
     def wave(self, pin: str) -> Wave:
         return dict(self.waves)[pin]
@@ -203,7 +209,11 @@ def _run_lines(k: int, run: Run, cell: Cell, vdd: float) -> list[str]:
     ch = spec.load()["char"]
     lo, hi, mid = ch["slew_lower"] * vdd, ch["slew_upper"] * vdd, ch["delay_threshold"] * vdd
     q = "v(q)"
-    L = [f"alter @v{p.lower()}[pwl] = [ {w.pwl(vdd)} ]" for p, w in run.waves]
+    level = (1 - run.stored) if cell.store_inverted else run.stored
+    # the operating point with the store node held at the stored bit (.ic), the inputs at their
+    # first levels: `reset` takes the parameter into the circuit (and undoes the last alters)
+    L = [f"alterparam icb={level * vdd:g}", "reset"]
+    L += [f"alter @v{p.lower()}[pwl] = [ {w.pwl(vdd)} ]" for p, w in run.waves]
     L += [f"alter cl = {run.load:.6g}p", f"tran {STEP_NS:g}n {run.tstop:.6g}n"]
     pin, t50, s = run.edge
     start = t50 - ramp(s) / 2
@@ -241,9 +251,10 @@ def tran_deck(cell: Cell, c: indep.Corner, runs: list[Run], run_dir: Path, name:
     L += [".option gmin=1e-12"]
     L += [f"V{p.lower()} {p.lower()} 0 PWL(0 0 1 0)" for p in cell.inputs]
     L += [f"Vvpwr vpwr 0 {v:g}", indep.instance(cell.name, ports, nets, "u"), "CL q 0 1f"]
-    # the store node's starting guess for an operating point (leak_lines); a transient's first
-    # point is then overwritten by its preload
-    L += [".param nsb=0", f".nodeset v(xu.{cell.store})={{nsb}}"]
+    # the store node held at a run's stored bit for its first point (.ic), and its starting
+    # guess for a leakage operating point (.nodeset, leak_lines)
+    L += [".param icb=0 nsb=0", f".ic v(xu.{cell.store})={{icb}}",
+          f".nodeset v(xu.{cell.store})={{nsb}}"]
     L += [".control", "set noaskquit",
           "save v(q) i(vvpwr) " + " ".join(f"v({p.lower()}) i(v{p.lower()})" for p in cell.inputs)]
     for k, run in enumerate(runs):

@@ -2,11 +2,11 @@
 project's descriptions), and the runs that exercise each kind of Liberty entry, with the
 criterion each run is judged by.
 
-Every run starts the same way: the clock low, the data inputs at levels that load the wanted
-state whatever the flop held, a preload clock edge at T1 (PRE_SLEW), the data inputs set to the
-run's levels at TA while the clock is still high (the master is closed), the clock falling at
-TF, and the measured clock edge at T2 (later where a data edge needs the room).  The loads,
-slews and times below are the bench's own.
+Every run starts from a DC operating point with every input at its first level and the store
+node held at the run's stored bit (`.ic`, seqbench): the flop has held that bit and those
+levels for ever, the master open while the clock is low, Q at its rail whatever the load.  The
+first edge of a run begins START ns in (later where a data edge before the clock edge needs
+the room).  The loads, slews and times below are the bench's own.
 
 The constraint criterion (spec char.constraint_pushout and constraint_glitch, as the project
 states it): a capture passes when Q ends at the value the flop should capture and, where Q
@@ -25,16 +25,12 @@ from kisym import spec
 from . import libcheck
 from .seqbench import Result, Run, State, Wave, ramp
 
-PRE_SLEW = 0.1          # ns, the preload clock edge and the data levels set at TA
-T1 = 0.2                # ns, preload clock edge (50 %)
-TA = T1 + 0.4           # data inputs to the run's levels: the preload's hold is far shorter
-TF = T1 + 0.9           # clock falls: the preloaded Q has settled at every corner (< 0.7 ns)
-LOW = 1.0               # ns the clock stays low before the measured edge (mpw low: far above)
-GAP = 0.05              # ns between a data edge's ramp and the one before it on that pin
+START = 0.3             # ns: the first edge's 50 % point comes no earlier than this
+GAP = 0.05              # ns from t=0 to a data edge's ramp
 SETTLE = 1.5            # ns after the measured edge's ramp: CK->Q at 10 fF at ss, pushed out 2x
-# ns per pF of load that the preload's Q, and a measured edge's Q, take to settle to 0.1 % of
-# vdd before an energy window opens or closes: over 7 output time constants of the extraction
-# at ss (10-90 % transition 2.39 ns at 0.1 pF: 11 ns/pF)
+# ns per pF of load that a measured edge's Q takes to settle to 0.1 % of vdd before its energy
+# window closes: over 7 output time constants of the extraction at ss (10-90 % transition
+# 2.39 ns at 0.1 pF: 11 ns/pF)
 SETTLE_NS_PER_PF = 80.0
 SETTLE_CK = 0.8         # ns after a clock or data edge's ramp before the next one (no Q move)
 
@@ -103,13 +99,13 @@ def glitch() -> float:
 
 @dataclass(frozen=True)
 class Capture:
-    """A run's recipe: the stored bit before the measured edge, the data levels the flop sees
-    at it (set at TA), an optional data edge (pin, time from T2 ns, new level, slew ns), the
-    clock slew, the load (pF), an optional high pulse width (the clock falls W after T2) and
-    low time before T2 (None: LOW).  after: what the flop should capture is the data before
-    the data edge (a hold run) rather than after it (a setup run)."""
+    """A run's recipe: the stored bit, the data levels the flop has held, an optional data edge
+    (pin, time from the measured clock edge ns, new level, slew ns), the clock slew, the load
+    (pF), an optional high pulse width (the clock falls W after the measured edge) or low pulse
+    width (the clock, high before, falls W before it).  after: what the flop should capture is
+    the data before the data edge (a hold run) rather than after it (a setup run)."""
     stored: int
-    levels: tuple           # ((pin, level), ...) at TA
+    levels: tuple           # ((pin, level), ...)
     ck_slew: float
     load: float
     data_edge: tuple | None = None
@@ -119,38 +115,28 @@ class Capture:
     after: bool = False
 
     def run(self, flop: Flop) -> Run:
-        pre = flop.loader(self.stored)
         lv = dict(self.levels)
-        if self.low is None:
-            # the master opens on a fast edge long before the measured one, whatever its slew
-            t2 = TF + LOW + ramp(self.ck_slew) / 2
-        else:
-            t2 = TF + self.low
-        # the preloaded Q settled into this run's load first (to 0.1 % of vdd at the largest)
-        t2 = max(t2, T1 + 1.0 + SETTLE_NS_PER_PF * self.load)
+        r = ramp(self.ck_slew)
+        t2 = START + r / 2 + (self.low or 0.0)
         if self.data_edge:
             pin, rel, new, s = self.data_edge
-            # room for the data pin's level at TA, then its own edge
-            t2 = max(t2, TA + ramp(PRE_SLEW) / 2 + GAP + ramp(s) / 2 - rel)
-        # a low pulse of `low` ns at 50 % ends at the measured edge, both edges at its slew
-        fall = (TF, 0, PRE_SLEW) if self.low is None else (t2 - self.low, 0, self.ck_slew)
-        waves = []
-        ck = [(T1, 1, PRE_SLEW), fall, (t2, 1, self.ck_slew)]
-        if self.high is not None:
-            ck.append((t2 + self.high, 0, self.ck_slew))
-        waves.append((flop.clock, Wave(0, tuple(ck))))
+            t2 = max(t2, GAP + ramp(s) / 2 - rel)
+        if self.low is None:
+            ck = Wave(0, ((t2, 1, self.ck_slew),) + (((t2 + self.high, 0, self.ck_slew),)
+                                                     if self.high is not None else ()))
+        else:
+            # high for ever, then a low pulse of `low` ns at 50 %, both edges at the slew
+            ck = Wave(1, ((t2 - self.low, 0, self.ck_slew), (t2, 1, self.ck_slew)))
+        waves = [(flop.clock, ck)]
         for p in flop.data:
-            edges = []
-            if lv[p] != pre[p]:
-                edges.append((TA, lv[p], PRE_SLEW))
+            edges = ()
             if self.data_edge and self.data_edge[0] == p:
                 pin, rel, new, s = self.data_edge
-                edges.append((t2 + rel, new, s))
-            waves.append((p, Wave(pre[p], tuple(edges))))
-        r = ramp(self.ck_slew)
+                edges = ((t2 + rel, new, s),)
+            waves.append((p, Wave(lv[p], edges)))
         tstop = t2 + r / 2 + self.settle + (self.high or 0.0)
         return Run(tuple(waves), self.load, (flop.clock, t2, self.ck_slew), round(tstop, 6),
-                   windows=((round(t2 - r / 2, 6), round(tstop, 6)),))
+                   windows=((round(t2 - r / 2, 6), round(tstop, 6)),), stored=self.stored)
 
 
 def settled(cap: Capture) -> dict:
@@ -241,8 +227,7 @@ def toggle_run(flop: Flop, pin: str, state: dict, stored: int, slews: list[float
     input held at its level in `state` (the clock too) with `stored` in the flop.  Q must not
     move: for the clock, `state` must be one where a clock edge keeps the stored bit.  One
     window per edge, from its ramp's start to SETTLE_CK after its end."""
-    pre = flop.loader(stored)
-    t = TF + 0.5
+    t = START - ramp(slews[0]) / 2
     edges, windows = [], []
     level = state[pin]
     for s in slews:
@@ -253,16 +238,10 @@ def toggle_run(flop: Flop, pin: str, state: dict, stored: int, slews: list[float
             windows.append((round(t - r / 2, 6), round(t + r / 2 + SETTLE_CK, 6)))
             level = 1 - level
             t += r / 2 + SETTLE_CK + 0.01
-    ck = [(T1, 1, PRE_SLEW)]
-    if pin == flop.clock or state[flop.clock] == 0:
-        ck.append((TF, 0, PRE_SLEW))        # the clock's own pulses start from low
-    waves = {flop.clock: Wave(0, tuple(ck + (edges if pin == flop.clock else [])))}
-    for p in flop.data:
-        d = [(TA, state[p], PRE_SLEW)] if state[p] != pre[p] else []
-        waves[p] = Wave(pre[p], tuple(d + (edges if p == pin else [])))
+    waves = tuple((p, Wave(state[p], tuple(edges) if p == pin else ())) for p in flop.inputs)
     first = edges[0]
-    return Run(tuple((p, waves[p]) for p in flop.inputs), figure()[1],
-               (pin, first[0], first[2]), round(t + 0.2, 6), windows=tuple(windows))
+    return Run(waves, figure()[1], (pin, first[0], first[2]), round(t + 0.2, 6),
+               windows=tuple(windows), stored=stored)
 
 
 def still_states(flop: Flop) -> list[tuple[dict, int]]:
@@ -303,22 +282,18 @@ def deciding_states(flop: Flop, pin: str) -> list[tuple[dict, int]]:
 
 
 def next_state_run(flop: Flop, levels: dict, stored: int) -> Run:
-    """Load `stored`, set the data, one rising clock edge, then the falling one: Q is sampled
-    before the rise, after it and after the fall."""
+    """`stored` held with the data at `levels`, one rising clock edge, then the falling one:
+    Q is sampled before the rise, after it and after the fall."""
     slew, load = figure()
-    pre = flop.loader(stored)
     r = ramp(slew)
-    t2 = TF + LOW + r / 2
+    t2 = START + r / 2
     tf2 = t2 + 2.0
-    ck = Wave(0, ((T1, 1, PRE_SLEW), (TF, 0, PRE_SLEW), (t2, 1, slew), (tf2, 0, slew)))
-    waves = [(flop.clock, ck)]
-    for p in flop.data:
-        waves.append((p, Wave(pre[p], ((TA, levels[p], PRE_SLEW),) if levels[p] != pre[p]
-                              else ())))
+    waves = [(flop.clock, Wave(0, ((t2, 1, slew), (tf2, 0, slew))))]
+    waves += [(p, Wave(levels[p])) for p in flop.data]
     tstop = tf2 + r / 2 + 1.5
     return Run(tuple(waves), load, (flop.clock, t2, slew), round(tstop, 6),
                samples=(round(t2 - r / 2 - 0.05, 6), round(tf2 - r / 2 - 0.05, 6),
-                        round(tstop - 0.01, 6)))
+                        round(tstop - 0.01, 6)), stored=stored)
 
 
 def leak_states(flop: Flop) -> list[State]:

@@ -156,75 +156,75 @@ library ("kisym__ss_100C_3v00") {
             clock : true;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.00346883;
-            rise_capacitance : 0.00346387;
-            fall_capacitance : 0.00346883;
+            capacitance : 0.0034639;
+            rise_capacitance : 0.0034639;
+            fall_capacitance : 0.00345903;
             min_pulse_width_high : 0.614727;
-            min_pulse_width_low : 0.490117;
+            min_pulse_width_low : 0.51164;
             internal_power () {
                 when : "!D&!E&!Q";
                 rise_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.0901269, 0.0784995, 0.0785811, 0.0819687, 0.0956919");
+                    values ("0.0790866, 0.078237, 0.0784839, 0.0818958, 0.0956445");
                 }
                 fall_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.11251, 0.11178, 0.111701, 0.115071, 0.129301");
+                    values ("0.111962, 0.111666, 0.111627, 0.115006, 0.12925");
                 }
             }
             internal_power () {
                 when : "!D&!E&Q";
                 rise_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.0793143, 0.0772056, 0.0773037, 0.0803085, 0.0933369");
+                    values ("0.0759903, 0.0772434, 0.0773172, 0.0803127, 0.0933399");
                 }
                 fall_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.112928, 0.112731, 0.113017, 0.117124, 0.13219");
+                    values ("0.113033, 0.112737, 0.113032, 0.11713, 0.132194");
                 }
             }
             internal_power () {
                 when : "!D&E&!Q";
                 rise_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.0898842, 0.0786459, 0.078729, 0.0820875, 0.0957438");
+                    values ("0.0791067, 0.0783885, 0.0786327, 0.0820149, 0.095697");
                 }
                 fall_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.112373, 0.11165, 0.111611, 0.115042, 0.129308");
+                    values ("0.111818, 0.111533, 0.111534, 0.114975, 0.129256");
                 }
             }
             internal_power () {
                 when : "D&!E&!Q";
                 rise_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.0906654, 0.0785046, 0.0785811, 0.0819684, 0.0956916");
+                    values ("0.0790872, 0.078237, 0.0784836, 0.0818955, 0.0956442");
                 }
                 fall_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.112529, 0.111781, 0.111701, 0.115072, 0.129301");
+                    values ("0.111962, 0.111666, 0.111627, 0.115006, 0.12925");
                 }
             }
             internal_power () {
                 when : "D&!E&Q";
                 rise_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.0791535, 0.0772065, 0.0773043, 0.0803076, 0.0933351");
+                    values ("0.0759933, 0.0772452, 0.0773178, 0.0803121, 0.0933381");
                 }
                 fall_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.11292, 0.112729, 0.113016, 0.117124, 0.13219");
+                    values ("0.11303, 0.112735, 0.113031, 0.11713, 0.132194");
                 }
             }
             internal_power () {
                 when : "D&E&Q";
                 rise_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.0765618, 0.0766047, 0.0767856, 0.0801429, 0.0939558");
+                    values ("0.0773121, 0.0766152, 0.0767925, 0.080145, 0.0939582");
                 }
                 fall_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.110419, 0.110195, 0.109902, 0.112979, 0.126882");
+                    values ("0.110595, 0.110188, 0.109911, 0.112982, 0.126885");
                 }
             }
         }
@@ -232,17 +232,17 @@ library ("kisym__ss_100C_3v00") {
             direction : "input";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.0124596;
-            rise_capacitance : 0.012451;
-            fall_capacitance : 0.0124596;
+            capacitance : 0.0124507;
+            rise_capacitance : 0.0124507;
+            fall_capacitance : 0.01245;
             internal_power () {
                 rise_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.0180413, -0.0145304, -0.0144225, -0.00783135, 0.0117848");
+                    values ("-0.0146102, -0.0147666, -0.0144225, -0.00783168, 0.0117841");
                 }
                 fall_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.0645999, 0.063018, 0.0635106, 0.0671424, 0.080421");
+                    values ("0.0627522, 0.062949, 0.0634986, 0.0671319, 0.0804108");
                 }
             }
             timing () {
@@ -251,16 +251,16 @@ library ("kisym__ss_100C_3v00") {
                 rise_constraint ("cons_3x3") {
                     index_1 ("0.05, 0.3, 1");
                     index_2 ("0.05, 0.3, 1");
-                    values ("0.110937, 0.059375, -0.060937", \
-                            "0.13125, 0.079687, -0.04375", \
-                            "0.285937, 0.23125, 0.1125");
+                    values ("0.110937, 0.059375, -0.064062", \
+                            "0.13125, 0.078125, -0.046875", \
+                            "0.282813, 0.23125, 0.109375");
                 }
                 fall_constraint ("cons_3x3") {
                     index_1 ("0.05, 0.3, 1");
                     index_2 ("0.05, 0.3, 1");
                     values ("0.14375, 0.096875, 0.014063", \
                             "0.1875, 0.140625, 0.05625", \
-                            "0.378125, 0.31875, 0.240625");
+                            "0.371875, 0.320312, 0.239063");
                 }
             }
             timing () {
@@ -269,16 +269,16 @@ library ("kisym__ss_100C_3v00") {
                 rise_constraint ("cons_3x3") {
                     index_1 ("0.05, 0.3, 1");
                     index_2 ("0.05, 0.3, 1");
-                    values ("0.060937, 0.1125, 0.23125", \
-                            "0.053125, 0.103125, 0.21875", \
-                            "0.03125, 0.065625, 0.145313");
+                    values ("0.05625, 0.107813, 0.226562", \
+                            "0.046875, 0.098438, 0.214062", \
+                            "0.00625, 0.048438, 0.13125");
                 }
                 fall_constraint ("cons_3x3") {
                     index_1 ("0.05, 0.3, 1");
                     index_2 ("0.05, 0.3, 1");
-                    values ("-0.034375, 0, 0.076563", \
-                            "-0.070312, -0.039062, 0.0375", \
-                            "-0.04375, -0.10625, -0.13125");
+                    values ("-0.05625, -0.009375, 0.073437", \
+                            "-0.098438, -0.051562, 0.034375", \
+                            "-0.214062, -0.176563, -0.139063");
                 }
             }
         }
@@ -286,17 +286,17 @@ library ("kisym__ss_100C_3v00") {
             direction : "input";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.00802167;
-            rise_capacitance : 0.00802167;
-            fall_capacitance : 0.0080168;
+            capacitance : 0.0080214;
+            rise_capacitance : 0.0080214;
+            fall_capacitance : 0.00798737;
             internal_power () {
                 rise_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.061962, 0.0519195, 0.0561762, 0.0669201, 0.0881499");
+                    values ("0.0511137, 0.0519198, 0.0561762, 0.066915, 0.088149");
                 }
                 fall_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.115808, 0.116346, 0.120145, 0.131992, 0.162296");
+                    values ("0.115725, 0.116308, 0.120158, 0.131992, 0.162299");
                 }
             }
             timing () {
@@ -305,16 +305,16 @@ library ("kisym__ss_100C_3v00") {
                 rise_constraint ("cons_3x3") {
                     index_1 ("0.05, 0.3, 1");
                     index_2 ("0.05, 0.3, 1");
-                    values ("0.210938, 0.159375, 0.042188", \
-                            "0.270312, 0.21875, 0.096875", \
-                            "0.40625, 0.354688, 0.229687");
+                    values ("0.2125, 0.159375, 0.042188", \
+                            "0.271875, 0.21875, 0.096875", \
+                            "0.407813, 0.354688, 0.226562");
                 }
                 fall_constraint ("cons_3x3") {
                     index_1 ("0.05, 0.3, 1");
                     index_2 ("0.05, 0.3, 1");
-                    values ("0.290625, 0.284375, 0.240625", \
-                            "0.354688, 0.348437, 0.304688", \
-                            "0.501563, 0.501563, 0.465625");
+                    values ("0.354688, 0.309375, 0.242188", \
+                            "0.417188, 0.373437, 0.304688", \
+                            "0.58125, 0.535937, 0.467187");
                 }
             }
             timing () {
@@ -323,16 +323,16 @@ library ("kisym__ss_100C_3v00") {
                 rise_constraint ("cons_3x3") {
                     index_1 ("0.05, 0.3, 1");
                     index_2 ("0.05, 0.3, 1");
-                    values ("-0.135937, -0.09375, -0.001563", \
-                            "-0.189062, -0.148438, -0.0625", \
-                            "-0.285937, -0.246875, -0.171875");
+                    values ("-0.140625, -0.096875, 0.003125", \
+                            "-0.196875, -0.151562, -0.05625", \
+                            "-0.303125, -0.25625, -0.173437");
                 }
                 fall_constraint ("cons_3x3") {
                     index_1 ("0.05, 0.3, 1");
                     index_2 ("0.05, 0.3, 1");
-                    values ("-0.153125, -0.110937, -0.00625", \
-                            "-0.203125, -0.165625, -0.0625", \
-                            "-0.315625, -0.31875, -0.228125");
+                    values ("-0.170313, -0.120312, -0.014063", \
+                            "-0.226562, -0.176563, -0.070312", \
+                            "-0.392188, -0.34375, -0.235937");
                 }
             }
         }
@@ -349,20 +349,20 @@ library ("kisym__ss_100C_3v00") {
                 rise_power ("pwr_5x5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
                     index_2 ("0.001, 0.005, 0.01, 0.03, 0.1");
-                    values ("0.176098, 0.174693, 0.174033, 0.173634, 0.167622", \
-                            "0.176023, 0.174607, 0.173953, 0.173541, 0.167559", \
-                            "0.176395, 0.174962, 0.174329, 0.173859, 0.167919", \
-                            "0.180976, 0.17953, 0.17893, 0.178686, 0.172854", \
-                            "0.196526, 0.195068, 0.19448, 0.194421, 0.190308");
+                    values ("0.176376, 0.174994, 0.174273, 0.173523, 0.173379", \
+                            "0.176131, 0.174727, 0.174002, 0.173247, 0.173109", \
+                            "0.175945, 0.174476, 0.173735, 0.172977, 0.172845", \
+                            "0.179647, 0.178097, 0.177334, 0.176559, 0.176427", \
+                            "0.194521, 0.192917, 0.192127, 0.191319, 0.191187");
                 }
                 fall_power ("pwr_5x5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
                     index_2 ("0.001, 0.005, 0.01, 0.03, 0.1");
-                    values ("0.175061, 0.173388, 0.172839, 0.172178, 0.171662", \
-                            "0.17505, 0.1733, 0.172704, 0.171973, 0.171436", \
-                            "0.17544, 0.173443, 0.172682, 0.171869, 0.171086", \
-                            "0.179664, 0.177276, 0.176249, 0.175536, 0.17428", \
-                            "0.195117, 0.192366, 0.19107, 0.190038, 0.188732");
+                    values ("0.174599, 0.17333, 0.172583, 0.171596, 0.171236", \
+                            "0.174491, 0.173115, 0.172333, 0.171332, 0.170971", \
+                            "0.174655, 0.172932, 0.172028, 0.170984, 0.170618", \
+                            "0.178668, 0.176409, 0.175304, 0.174171, 0.173792", \
+                            "0.194037, 0.191297, 0.189974, 0.188647, 0.188183");
                 }
             }
             timing () {
@@ -372,38 +372,38 @@ library ("kisym__ss_100C_3v00") {
                 cell_rise ("del_5x5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
                     index_2 ("0.001, 0.005, 0.01, 0.03, 0.1");
-                    values ("0.739974, 0.812339, 0.886899, 1.13342, 1.87756", \
-                            "0.750727, 0.823096, 0.89767, 1.14379, 1.88787", \
-                            "0.795991, 0.868388, 0.943009, 1.18813, 1.93196", \
-                            "0.904563, 0.977002, 1.0517, 1.29661, 2.0393", \
-                            "1.0581, 1.13056, 1.20531, 1.45041, 2.1927");
+                    values ("0.74321, 0.815635, 0.890292, 1.13524, 1.8785", \
+                            "0.753485, 0.825908, 0.900568, 1.14552, 1.88878", \
+                            "0.797412, 0.869832, 0.944497, 1.18945, 1.93272", \
+                            "0.904409, 0.976813, 1.05148, 1.29643, 2.03971", \
+                            "1.05737, 1.12976, 1.20444, 1.44941, 2.19272");
                 }
                 rise_transition ("del_5x5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
                     index_2 ("0.001, 0.005, 0.01, 0.03, 0.1");
-                    values ("0.189546, 0.29012, 0.404736, 0.838217, 2.38511", \
-                            "0.189492, 0.290058, 0.404674, 0.83821, 2.3851", \
-                            "0.189357, 0.289901, 0.404503, 0.838164, 2.38507", \
-                            "0.188841, 0.289506, 0.404285, 0.837982, 2.38502", \
-                            "0.189107, 0.289723, 0.404359, 0.838085, 2.38501");
+                    values ("0.188754, 0.289249, 0.403867, 0.83756, 2.38464", \
+                            "0.188819, 0.289292, 0.403854, 0.837573, 2.38464", \
+                            "0.188914, 0.289349, 0.40389, 0.837585, 2.38463", \
+                            "0.188584, 0.289106, 0.403848, 0.83757, 2.38465", \
+                            "0.188864, 0.2894, 0.404024, 0.837769, 2.38471");
                 }
                 cell_fall ("del_5x5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
                     index_2 ("0.001, 0.005, 0.01, 0.03, 0.1");
-                    values ("0.751684, 0.832122, 0.913152, 1.16732, 1.85163", \
-                            "0.762158, 0.842586, 0.923611, 1.17761, 1.86192", \
-                            "0.806081, 0.886511, 0.967537, 1.22116, 1.90549", \
-                            "0.912252, 0.992619, 1.0736, 1.32698, 2.01126", \
-                            "1.06842, 1.14873, 1.22965, 1.48305, 2.16734");
+                    values ("0.752218, 0.832632, 0.913652, 1.16709, 1.85124", \
+                            "0.762531, 0.842938, 0.923953, 1.17738, 1.86154", \
+                            "0.806117, 0.886523, 0.967536, 1.22096, 1.90512", \
+                            "0.912265, 0.992613, 1.07358, 1.32695, 2.01111", \
+                            "1.06896, 1.14926, 1.23018, 1.48357, 2.1678");
                 }
                 fall_transition ("del_5x5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
                     index_2 ("0.001, 0.005, 0.01, 0.03, 0.1");
-                    values ("0.213346, 0.305712, 0.408181, 0.764643, 1.96655", \
-                            "0.213126, 0.30568, 0.408287, 0.764648, 1.96656", \
-                            "0.213306, 0.305702, 0.408163, 0.764652, 1.96656", \
-                            "0.213368, 0.305745, 0.408362, 0.764716, 1.96659", \
-                            "0.214994, 0.307386, 0.409815, 0.76591, 1.96716");
+                    values ("0.21317, 0.305529, 0.408054, 0.764519, 1.9665", \
+                            "0.213051, 0.305473, 0.408033, 0.764504, 1.96652", \
+                            "0.213153, 0.305542, 0.408022, 0.76453, 1.96652", \
+                            "0.213252, 0.305625, 0.408253, 0.764634, 1.96656", \
+                            "0.21495, 0.307351, 0.409724, 0.765882, 1.96714");
                 }
             }
         }

@@ -156,75 +156,75 @@ library ("kisym__tt_025C_3v30") {
             clock : true;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.00353121;
+            capacitance : 0.0035297;
             rise_capacitance : 0.0035297;
-            fall_capacitance : 0.00353121;
+            fall_capacitance : 0.00352248;
             min_pulse_width_high : 0.421015;
-            min_pulse_width_low : 0.358145;
+            min_pulse_width_low : 0.361543;
             internal_power () {
                 when : "!D&!E&!Q";
                 rise_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.0981235, 0.095044, 0.0958584, 0.105243, 0.136195");
+                    values ("0.0961693, 0.0949063, 0.0957706, 0.105182, 0.136163");
                 }
                 fall_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.136421, 0.135955, 0.136984, 0.147, 0.178715");
+                    values ("0.136236, 0.135848, 0.136914, 0.146934, 0.178659");
                 }
             }
             internal_power () {
                 when : "!D&!E&Q";
                 rise_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.094879, 0.0920713, 0.0928594, 0.101964, 0.132492");
+                    values ("0.0920469, 0.0920957, 0.0928679, 0.101966, 0.132493");
                 }
                 fall_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.139016, 0.138663, 0.139964, 0.15044, 0.182491");
+                    values ("0.139079, 0.138661, 0.139979, 0.150445, 0.182494");
                 }
             }
             internal_power () {
                 when : "!D&E&!Q";
                 rise_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.0984591, 0.0951027, 0.0959158, 0.105282, 0.136208");
+                    values ("0.0962046, 0.0949641, 0.0958277, 0.105221, 0.136176");
                 }
                 fall_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.136412, 0.135949, 0.136986, 0.147008, 0.178721");
+                    values ("0.136224, 0.13584, 0.136915, 0.146942, 0.178665");
                 }
             }
             internal_power () {
                 when : "D&!E&!Q";
                 rise_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.0981522, 0.0950436, 0.0958581, 0.105243, 0.136195");
+                    values ("0.0961693, 0.094906, 0.0957703, 0.105182, 0.136163");
                 }
                 fall_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.136421, 0.135956, 0.136984, 0.147, 0.178715");
+                    values ("0.136237, 0.135848, 0.136914, 0.146934, 0.178659");
                 }
             }
             internal_power () {
                 when : "D&!E&Q";
                 rise_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.0948628, 0.092071, 0.092859, 0.101963, 0.132491");
+                    values ("0.0920469, 0.0920951, 0.0928676, 0.101965, 0.132493");
                 }
                 fall_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.139016, 0.138664, 0.139965, 0.15044, 0.18249");
+                    values ("0.13908, 0.138661, 0.139979, 0.150445, 0.182494");
                 }
             }
             internal_power () {
                 when : "D&E&Q";
                 rise_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.09299, 0.092965, 0.0937711, 0.103139, 0.13419");
+                    values ("0.0939196, 0.0929811, 0.0937784, 0.103141, 0.134192");
                 }
                 fall_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.13395, 0.133518, 0.134433, 0.144185, 0.175601");
+                    values ("0.133966, 0.133505, 0.134442, 0.144187, 0.175603");
                 }
             }
         }
@@ -232,17 +232,17 @@ library ("kisym__tt_025C_3v30") {
             direction : "input";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.0126514;
-            rise_capacitance : 0.0126514;
-            fall_capacitance : 0.0126435;
+            capacitance : 0.0126513;
+            rise_capacitance : 0.0126513;
+            fall_capacitance : 0.0126351;
             internal_power () {
                 rise_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("-0.00684714, -0.0178316, -0.0146235, 0.000632739, 0.0374811");
+                    values ("-0.0177098, -0.0178298, -0.0146235, 0.000632343, 0.0374682");
                 }
                 fall_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.076695, 0.0765372, 0.0776173, 0.0864026, 0.116678");
+                    values ("0.0764478, 0.0765227, 0.0776084, 0.0863947, 0.116678");
                 }
             }
             timing () {
@@ -251,14 +251,14 @@ library ("kisym__tt_025C_3v30") {
                 rise_constraint ("cons_3x3") {
                     index_1 ("0.05, 0.3, 1");
                     index_2 ("0.05, 0.3, 1");
-                    values ("0.059375, 0.014063, -0.071875", \
-                            "0.084375, 0.039062, -0.046875", \
-                            "0.190625, 0.15, 0.08125");
+                    values ("0.05625, 0.010937, -0.075", \
+                            "0.08125, 0.035937, -0.051562", \
+                            "0.1875, 0.145313, 0.076563");
                 }
                 fall_constraint ("cons_3x3") {
                     index_1 ("0.05, 0.3, 1");
                     index_2 ("0.05, 0.3, 1");
-                    values ("0.085938, 0.048438, -0.001563", \
+                    values ("0.085938, 0.048438, -0.003125", \
                             "0.13125, 0.092188, 0.042188", \
                             "0.295312, 0.251563, 0.217188");
                 }
@@ -269,16 +269,16 @@ library ("kisym__tt_025C_3v30") {
                 rise_constraint ("cons_3x3") {
                     index_1 ("0.05, 0.3, 1");
                     index_2 ("0.05, 0.3, 1");
-                    values ("0.054688, 0.1, 0.18125", \
-                            "0.042188, 0.0875, 0.164062", \
-                            "0.0625, 0.096875, 0.132812");
+                    values ("0.051562, 0.098438, 0.179688", \
+                            "0.039062, 0.084375, 0.160938", \
+                            "0.05, 0.082813, 0.121875");
                 }
                 fall_constraint ("cons_3x3") {
                     index_1 ("0.05, 0.3, 1");
                     index_2 ("0.05, 0.3, 1");
-                    values ("-0.029687, 0.009375, 0.057813", \
-                            "-0.070312, -0.034375, 0.015625", \
-                            "-0.115625, -0.114063, -0.1375");
+                    values ("-0.032813, 0.00625, 0.05625", \
+                            "-0.075, -0.035937, 0.014063", \
+                            "-0.146875, -0.125, -0.139063");
                 }
             }
         }
@@ -286,17 +286,17 @@ library ("kisym__tt_025C_3v30") {
             direction : "input";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.00821709;
-            rise_capacitance : 0.00821485;
-            fall_capacitance : 0.00821709;
+            capacitance : 0.00821458;
+            rise_capacitance : 0.00821458;
+            fall_capacitance : 0.00818545;
             internal_power () {
                 rise_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.0644695, 0.0620436, 0.0675979, 0.0845183, 0.130738");
+                    values ("0.0610969, 0.0620416, 0.0675979, 0.0845123, 0.130736");
                 }
                 fall_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.154795, 0.15501, 0.160292, 0.180387, 0.233709");
+                    values ("0.154697, 0.154962, 0.160308, 0.180387, 0.233711");
                 }
             }
             timing () {
@@ -305,16 +305,16 @@ library ("kisym__tt_025C_3v30") {
                 rise_constraint ("cons_3x3") {
                     index_1 ("0.05, 0.3, 1");
                     index_2 ("0.05, 0.3, 1");
-                    values ("0.13125, 0.085938, 0.020312", \
-                            "0.1875, 0.142187, 0.065625", \
-                            "0.276563, 0.229687, 0.1375");
+                    values ("0.129688, 0.082813, 0.01875", \
+                            "0.184375, 0.139063, 0.065625", \
+                            "0.273438, 0.226562, 0.134375");
                 }
                 fall_constraint ("cons_3x3") {
                     index_1 ("0.05, 0.3, 1");
                     index_2 ("0.05, 0.3, 1");
-                    values ("0.228125, 0.196875, 0.160938", \
-                            "0.292188, 0.260938, 0.225", \
-                            "0.435937, 0.407813, 0.370313");
+                    values ("0.234375, 0.198437, 0.160938", \
+                            "0.298438, 0.2625, 0.225", \
+                            "0.446875, 0.410937, 0.371875");
                 }
             }
             timing () {
@@ -323,16 +323,16 @@ library ("kisym__tt_025C_3v30") {
                 rise_constraint ("cons_3x3") {
                     index_1 ("0.05, 0.3, 1");
                     index_2 ("0.05, 0.3, 1");
-                    values ("-0.089062, -0.053125, 0.020312", \
-                            "-0.135937, -0.1, -0.035937", \
-                            "-0.192188, -0.154688, -0.10625");
+                    values ("-0.090625, -0.053125, 0.023438", \
+                            "-0.1375, -0.1, -0.03125", \
+                            "-0.196875, -0.15625, -0.10625");
                 }
                 fall_constraint ("cons_3x3") {
                     index_1 ("0.05, 0.3, 1");
                     index_2 ("0.05, 0.3, 1");
-                    values ("-0.103125, -0.060937, 0.0125", \
-                            "-0.164062, -0.120312, -0.048438", \
-                            "-0.323438, -0.28125, -0.210938");
+                    values ("-0.109375, -0.065625, 0.007812", \
+                            "-0.16875, -0.126562, -0.053125", \
+                            "-0.33125, -0.2875, -0.215625");
                 }
             }
         }
@@ -349,20 +349,20 @@ library ("kisym__tt_025C_3v30") {
                 rise_power ("pwr_5x5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
                     index_2 ("0.001, 0.005, 0.01, 0.03, 0.1");
-                    values ("0.215275, 0.213028, 0.211863, 0.210675, 0.20957", \
-                            "0.215038, 0.212795, 0.211632, 0.210441, 0.209349", \
-                            "0.216074, 0.213831, 0.212673, 0.2115, 0.210335", \
-                            "0.226379, 0.224133, 0.222978, 0.221767, 0.220602", \
-                            "0.259008, 0.256752, 0.255595, 0.25439, 0.253318");
+                    values ("0.215156, 0.212922, 0.211757, 0.210378, 0.20984", \
+                            "0.214873, 0.21264, 0.211476, 0.210098, 0.209563", \
+                            "0.215808, 0.213568, 0.212402, 0.211022, 0.210491", \
+                            "0.226007, 0.223759, 0.222588, 0.221186, 0.220638", \
+                            "0.258597, 0.256337, 0.255159, 0.253734, 0.253163");
                 }
                 fall_power ("pwr_5x5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
                     index_2 ("0.001, 0.005, 0.01, 0.03, 0.1");
-                    values ("0.216406, 0.212671, 0.21085, 0.208958, 0.207915", \
-                            "0.21618, 0.212438, 0.210606, 0.208694, 0.207661", \
-                            "0.216989, 0.213198, 0.211334, 0.209434, 0.208324", \
-                            "0.226987, 0.223092, 0.221158, 0.219257, 0.218033", \
-                            "0.260255, 0.256188, 0.254103, 0.251938, 0.250578");
+                    values ("0.215813, 0.212124, 0.210279, 0.208362, 0.207428", \
+                            "0.215553, 0.211852, 0.210001, 0.208079, 0.207141", \
+                            "0.216317, 0.212559, 0.210686, 0.208751, 0.207808", \
+                            "0.226314, 0.222438, 0.220508, 0.218498, 0.217521", \
+                            "0.259592, 0.255542, 0.253468, 0.251193, 0.250044");
                 }
             }
             timing () {
@@ -372,38 +372,38 @@ library ("kisym__tt_025C_3v30") {
                 cell_rise ("del_5x5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
                     index_2 ("0.001, 0.005, 0.01, 0.03, 0.1");
-                    values ("0.525273, 0.575866, 0.629106, 0.808076, 1.36435", \
-                            "0.534528, 0.585136, 0.638387, 0.817316, 1.3736", \
-                            "0.575052, 0.625649, 0.678899, 0.857777, 1.41401", \
-                            "0.655548, 0.706135, 0.75939, 0.93827, 1.49438", \
-                            "0.745784, 0.796343, 0.849593, 1.02849, 1.58461");
+                    values ("0.525186, 0.575748, 0.628954, 0.807782, 1.36393", \
+                            "0.534405, 0.584981, 0.638196, 0.817021, 1.37317", \
+                            "0.57483, 0.625393, 0.678604, 0.857438, 1.41359", \
+                            "0.6552, 0.705752, 0.758964, 0.937789, 1.49393", \
+                            "0.745457, 0.795982, 0.84919, 1.02803, 1.58419");
                 }
                 rise_transition ("del_5x5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
                     index_2 ("0.001, 0.005, 0.01, 0.03, 0.1");
-                    values ("0.131328, 0.204735, 0.289551, 0.615036, 1.77779", \
-                            "0.131108, 0.204716, 0.289674, 0.615022, 1.77778", \
-                            "0.13167, 0.204736, 0.289784, 0.615023, 1.77777", \
-                            "0.131532, 0.204764, 0.289679, 0.615054, 1.77781", \
-                            "0.13152, 0.204732, 0.28967, 0.615125, 1.77788");
+                    values ("0.13119, 0.204544, 0.289337, 0.614862, 1.77774", \
+                            "0.131011, 0.204527, 0.289476, 0.614843, 1.77773", \
+                            "0.131559, 0.204581, 0.289581, 0.614851, 1.77772", \
+                            "0.131395, 0.204608, 0.289473, 0.614903, 1.77776", \
+                            "0.131408, 0.204601, 0.289491, 0.614997, 1.77784");
                 }
                 cell_fall ("del_5x5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
                     index_2 ("0.001, 0.005, 0.01, 0.03, 0.1");
-                    values ("0.522254, 0.579662, 0.63761, 0.820468, 1.31962", \
-                            "0.531495, 0.588915, 0.646851, 0.829688, 1.32883", \
-                            "0.571405, 0.628761, 0.686689, 0.8695, 1.36866", \
-                            "0.652312, 0.709602, 0.767459, 0.950177, 1.44934", \
-                            "0.745843, 0.803073, 0.860849, 1.04357, 1.54283");
+                    values ("0.522221, 0.579616, 0.637557, 0.820356, 1.31949", \
+                            "0.53145, 0.588857, 0.646785, 0.829581, 1.32871", \
+                            "0.571375, 0.62872, 0.686641, 0.869435, 1.36857", \
+                            "0.652542, 0.709822, 0.767673, 0.950387, 1.44951", \
+                            "0.74647, 0.803715, 0.861483, 1.0442, 1.54342");
                 }
                 fall_transition ("del_5x5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
                     index_2 ("0.001, 0.005, 0.01, 0.03, 0.1");
-                    values ("0.14856, 0.213833, 0.286544, 0.540358, 1.39796", \
-                            "0.148855, 0.213887, 0.286576, 0.540388, 1.39799", \
-                            "0.148781, 0.213764, 0.286514, 0.540278, 1.39798", \
-                            "0.148869, 0.21408, 0.28679, 0.540521, 1.39804", \
-                            "0.151202, 0.216004, 0.28838, 0.541805, 1.39876");
+                    values ("0.148497, 0.213766, 0.286478, 0.540316, 1.39794", \
+                            "0.14879, 0.213818, 0.286508, 0.540337, 1.39797", \
+                            "0.148713, 0.213694, 0.286456, 0.540234, 1.39796", \
+                            "0.148821, 0.214024, 0.28674, 0.540489, 1.39803", \
+                            "0.151225, 0.215987, 0.288405, 0.541813, 1.39876");
                 }
             }
         }
