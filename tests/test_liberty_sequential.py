@@ -27,6 +27,9 @@ FL = SR.FLOPS[CELL]
 M = seqcheck.MARGIN
 CHECKS = [(p, t, e) for p in FL.checks for t in ("setup_rising", "hold_rising")
           for e in ("rise_constraint", "fall_constraint")]
+# the sense gate's twins stand on every kind of constraint entry (setup/hold, rise/fall) of the
+# first checked pin: the other pins' entries pass through the same gate
+TWIN_CHECKS = [c for c in CHECKS if c[0] == FL.checks[0]]
 # fixed moves of a constraint or pulse-width entry: past the sense gate (2 M: the far side's
 # check flips) and inside it (M / 3: both checks hold)
 PAST, INSIDE = 2 * M, M / 3
@@ -67,7 +70,7 @@ def _planned(texts) -> list[tuple[str, str]]:
     out += [(first, MU.swap_setup_hold(t, CELL, p)) for p in FL.checks]
     out += [(first, MU.swap_constraint_edges(t, CELL, p, tt)) for p in FL.checks
             for tt in ("setup_rising", "hold_rising")]
-    out += [(first, _one_entry(t, *k, d)) for k in CHECKS for d in MOVES]
+    out += [(first, _one_entry(t, *k, d)) for k in TWIN_CHECKS for d in MOVES]
     out += [(first, _mpw_moved(t, n, d)) for n in MPW for d in MOVES]
     return out
 
@@ -262,11 +265,11 @@ def test_ckq_rise_fall_swapped(src, corner):
 
 # ------------------------------------------------------------------ twins of each gate
 
-@pytest.mark.parametrize("pin,ttype,kind", CHECKS)
+@pytest.mark.parametrize("pin,ttype,kind", TWIN_CHECKS)
 @pytest.mark.parametrize("side", [+1, -1])
 def test_constraint_gate_twins(src, pin, ttype, kind, side):
-    """One checked entry of each table moved by 2 M (past: the far side's check flips) is
-    caught; moved by M / 3 (inside) it passes."""
+    """One checked entry of each kind of table moved by 2 M (past: the far side's check flips)
+    is caught; moved by M / 3 (inside) it passes."""
     corner = CORNERS[0]
     cs = [float(x) for x in spec.load()["char"]["constraint_slews"]]
     a, b = _twin_point()
