@@ -159,6 +159,20 @@ path, holds with the free inputs toggling, and excursions (the inputs load the o
 between two clock edges and return in time); a flop whose recirculation is cut keeps a plain
 hold as charge for milliseconds, but an excursion leaves its floating mux at the wrong value.
 
+A flop's Liberty is held against an independent bench that shares no code with the
+characterizer (`tests/bench/seqbench.py`, `seqruns.py`, `seqcheck.py`; CI stage 2): plain
+`ngspice -b` decks on the cell's extraction with R and C, one flop alone per transient, each
+starting from the operating point with its store node held at the stored bit.  CK->Q (delay,
+transition, energy) at the figure point and the table's far corner within `resim_rel` /
+`resim_abs`, the output edge read from the waveform; each setup/hold table at its two
+anti-diagonal corners: a data edge 15 ps outside the entry passes the criterion
+(`char.constraint_pushout`, `constraint_glitch`) in every state where the pin decides the
+capture, one 15 ps inside it, and one at half of it (an entry over 30 ps), fails; the pulse
+widths the same way; pin capacitance, the pins' own power and leakage per `when` in the states
+the project defines; next_state and clocked_on against every data level and stored bit.  Until
+the characterized flop is in the committed views, a hand Liberty written from the same bench
+(`tests/cases/liberty`, by `tests/bench/seqcase.py`) stands in.
+
 The XOR check (R8.6) compares every cell with the kit's hd cells under `$PDK_ROOT` and with the
 kit's 5 V (hvl) cells, looked for in this order: `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hvl/gds`
 (a full kit install), `../shared/kit/sky130_fd_sc_hvl/gds` beside the project, and, for a clone,
