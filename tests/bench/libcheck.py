@@ -318,7 +318,7 @@ class _Walker:
         names = [g.args[0] for g in lib.all("cell")]
         for cname in sorted(set(self.meas) | set(self.areas)):
             if cname not in names:
-                self.bad("cell", "library", names, f"a cell {cname} (built or measured)")
+                self.bad("cell", f"library cell {cname}", names, "a cell group (built or measured)")
 
     def _unit_ok(self, n, val):
         try:
