@@ -294,8 +294,11 @@ def leak_lines(cell: Cell, vdd: float, states: list[State]) -> list[str]:
     L = []
     for k, st in enumerate(states):
         level = (1 - st.stored) if cell.store_inverted else st.stored
-        # reset reads the deck's options again: the transients' gmin goes back to the header's
-        L += [f"alterparam nsb={level * vdd:g}", "reset", "option gmin=1e-21"]
+        # reset reads the deck's options again: the transients' gmin goes back to the header's.
+        # At that gmin the direct Newton solve from the .nodeset needs more than the default
+        # 100 iterations in some states (ff, -40 C: CK high, the master holding); past them
+        # ngspice steps gmin from a large value and loses the .nodeset (the state flips)
+        L += [f"alterparam nsb={level * vdd:g}", "reset", "option gmin=1e-21", "option itl1=1000"]
         L += [f"alter @v{p.lower()}[pwl] = [ 0 {lv * vdd:g} 1 {lv * vdd:g} ]"
               for p, lv in st.inputs]
         L += ["op", f"let lk_{k} = i(vvpwr)", f"print lk_{k}", f"let lq_{k} = v(q)",

@@ -96,7 +96,12 @@ def measure(bench: Bench, corners: list[str], name: str) -> dict:
             o[p] = {"rise": caps["rise"], "fall": caps["fall"], "groups": [
                 (None, None, [max(r.energy[2 * k] for r in runs) for k in range(len(slews))],
                  [max(r.energy[2 * k + 1] for r in runs) for k in range(len(slews))])]}
-        o["leak"] = {st: bench.leak(c, st)[0] for st in states}
+        o["leak"] = {}
+        for st in states:
+            w, q = bench.leak(c, st)
+            if abs(q - st.stored * v) > 0.1 * v:
+                raise RuntimeError(f"{c}: leakage state {st} not held (Q {q:.4g} V)")
+            o["leak"][st] = w
         # max_capacitance: the largest load with every transition within max_transition
         o["max_transition_at_cap"] = max(max(o["rise_transition"][-1][-1],
                                              o["fall_transition"][-1][-1]), 0.0)
