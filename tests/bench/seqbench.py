@@ -23,7 +23,7 @@ What a Run measures (every run, the same list; the checks pick what they need):
 - per window: the energy drawn from VPWR (+VPB, one source) = vdd x charge, and the charge
   each input's source delivered;
 - samples: Q at given times.
-Leakage is a DC operating point per state at the end of a deck (see leak_lines).
+Leakage per state: a long transient at the end of a deck, from the state held (leak_lines).
 """
 from __future__ import annotations
 
@@ -148,7 +148,7 @@ class Result:
 @dataclass(frozen=True)
 class Cell:
     """A flop as the bench drives it: its netlist, subcircuit, input pins (clock first), output
-    pin, and the storage node that sets the state of a DC operating point (leak_lines)."""
+    pin, and the storage node that holds a run's state at its operating point (`.ic`)."""
     netlist: Path
     name: str
     inputs: tuple
@@ -251,10 +251,8 @@ def tran_deck(cell: Cell, c: indep.Corner, runs: list[Run], run_dir: Path, name:
     L += [".option gmin=1e-12"]
     L += [f"V{p.lower()} {p.lower()} 0 PWL(0 0 1 0)" for p in cell.inputs]
     L += [f"Vvpwr vpwr 0 {v:g}", indep.instance(cell.name, ports, nets, "u"), "CL q 0 1f"]
-    # the store node held at a run's stored bit for its first point (.ic), and its starting
-    # guess for a leakage operating point (.nodeset, leak_lines)
-    L += [".param icb=0 nsb=0", f".ic v(xu.{cell.store})={{icb}}",
-          f".nodeset v(xu.{cell.store})={{nsb}}"]
+    # the store node held at a run's stored bit for its first point (.ic)
+    L += [".param icb=0", f".ic v(xu.{cell.store})={{icb}}"]
     L += [".control", "set noaskquit",
           "save v(q) i(vvpwr) " + " ".join(f"v({p.lower()}) i(v{p.lower()})" for p in cell.inputs)]
     for k, run in enumerate(runs):
@@ -282,33 +280,41 @@ class State:
     stored: int
 
 
+# A leakage run's length (s): from the operating point with the store node held (.ic) the
+# floating nodes of the feedback stacks settle on leakage currents, slower the colder: at ff,
+# -40 C a state's current still moves 25 % between 0.5 s and 1 s, and less than 0.1 % between
+# 500 s and 1000 s, where it equals the DC operating point to 0.03 % (tt, where that one can be
+# found: an operating point cannot be told which bit a latch holds, and .nodeset lost it at
+# ff).  Gear integration: backward differences take steps of seconds without ringing.
+LEAK_S = 1000.0
+
+
 def leak_lines(cell: Cell, vdd: float, states: list[State]) -> list[str]:
-    """The leakage of each state: a DC operating point of the flop with its inputs held at the
-    state's levels and the gmin of the header (indep.header: the default would draw more than
-    the cell leaks).  A flop's operating point is not unique (each latch is bistable, and
-    Newton may also land on a latch's metastable point, drawing 100 uA), so the store node's
-    .nodeset (a parameter, set per state and `reset` into the circuit) steers it to the
-    state's bit; read_leak returns the output level too, so that the check can tell."""
-    if not states:
-        return []
+    """The leakage of each state: the inputs held at the state's levels from the operating
+    point with the store node held at the state's bit, and a transient of LEAK_S at the header's
+    gmin (indep.header: the default would draw more than the cell leaks); the static current
+    at its end, and half way (read_leak), and the output level, so that the check can tell
+    a state that did not hold or did not settle."""
     L = []
     for k, st in enumerate(states):
         level = (1 - st.stored) if cell.store_inverted else st.stored
-        # reset reads the deck's options again: the transients' gmin goes back to the header's.
-        # At that gmin the direct Newton solve from the .nodeset needs more than the default
-        # 100 iterations in some states (ff, -40 C: CK high, the master holding); past them
-        # ngspice steps gmin from a large value and loses the .nodeset (the state flips)
-        L += [f"alterparam nsb={level * vdd:g}", "reset", "option gmin=1e-21", "option itl1=1000"]
+        # reset reads the deck's options again: gmin back to the header's, method to Gear
+        L += [f"alterparam icb={level * vdd:g}", "reset", "option gmin=1e-21",
+              "option method=gear"]
         L += [f"alter @v{p.lower()}[pwl] = [ 0 {lv * vdd:g} 1 {lv * vdd:g} ]"
               for p, lv in st.inputs]
-        L += ["op", f"let lk_{k} = i(vvpwr)", f"print lk_{k}", f"let lq_{k} = v(q)",
-              f"print lq_{k}", "destroy all"]
+        L += [f"tran 1n {LEAK_S:g} 0 {LEAK_S / 100:g}",
+              f"meas tran lk_{k} FIND i(vvpwr) AT={0.999 * LEAK_S:g}",
+              f"meas tran lm_{k} FIND i(vvpwr) AT={0.5 * LEAK_S:g}",
+              f"meas tran lq_{k} FIND v(q) AT={0.999 * LEAK_S:g}", "destroy all"]
     return L
 
 
-def read_leak(r: dict, k: int, vdd: float) -> tuple[float, float]:
-    """(leakage W drawn from VPWR, output volts) of state k."""
-    return -r.get(f"lk_{k}", math.nan) * vdd, r.get(f"lq_{k}", math.nan)
+def read_leak(r: dict, k: int, vdd: float) -> tuple[float, float, float]:
+    """(leakage W drawn from VPWR at the end of the run, the same half way, output volts) of
+    state k."""
+    return (-r.get(f"lk_{k}", math.nan) * vdd, -r.get(f"lm_{k}", math.nan) * vdd,
+            r.get(f"lq_{k}", math.nan))
 
 
 @dataclass
@@ -318,7 +324,7 @@ class Bench:
     run_root: Path
     chunk: int = 60             # fewest runs per deck
     results: dict = field(default_factory=dict)     # (corner, Run) -> Result
-    leaks: dict = field(default_factory=dict)       # (corner, State) -> (W, V)
+    leaks: dict = field(default_factory=dict)       # (corner, State) -> read_leak()
     decks_run: int = 0
     runs_done: int = 0
 
@@ -363,7 +369,7 @@ class Bench:
             self.ensure({corner: [run]})
         return self.results[(corner, run)]
 
-    def leak(self, corner: str, state: State) -> tuple[float, float]:
+    def leak(self, corner: str, state: State) -> tuple[float, float, float]:
         if (corner, state) not in self.leaks:
             self.ensure({}, {corner: [state]})
         return self.leaks[(corner, state)]

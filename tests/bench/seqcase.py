@@ -98,7 +98,7 @@ def measure(bench: Bench, corners: list[str], name: str) -> dict:
                  [max(r.energy[2 * k + 1] for r in runs) for k in range(len(slews))])]}
         o["leak"] = {}
         for st in states:
-            w, q = bench.leak(c, st)
+            w, _, q = bench.leak(c, st)
             if abs(q - st.stored * v) > 0.1 * v:
                 raise RuntimeError(f"{c}: leakage state {st} not held (Q {q:.4g} V)")
             o["leak"][st] = w

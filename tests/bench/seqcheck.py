@@ -48,6 +48,9 @@ from .seqbench import Bench, Result, Run, State
 MARGIN = 0.015          # ns
 
 CHECK_TYPES = {"setup_rising": "setup", "hold_rising": "hold"}
+# a state's leakage at the end of its run and half way agree this well when it has settled
+# (they agree to 0.3 % on EDFF010 at every corner after LEAK_S; 25 % at ff after 1 s)
+LEAK_SETTLED = 0.01
 CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
 ARC_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
@@ -74,7 +77,7 @@ class _Recorder:
 
     def leak(self, corner, state):
         self.states.setdefault(corner, []).append(state)
-        return math.nan, math.nan
+        return math.nan, math.nan, math.nan
 
 
 class _FlopWalker(libcheck._Walker):
@@ -660,13 +663,16 @@ class _FlopWalker(libcheck._Walker):
         states = SR.leak_states(fl)
         meas = {}
         for st in states:
-            p, q = self.bench.leak(self.c.name, st)
+            p, half, q = self.bench.leak(self.c.name, st)
             meas[st] = p
+            where = f"{w} state {_env_text(dict(st.inputs))} {self.var[0]}={st.stored}"
             r = self._level(q)
             if r != eval_function(fl.function, {fl.state: st.stored, fl.state + "N": 1 - st.stored}):
-                self.bad("leakage_power", f"{w} state {_env_text(dict(st.inputs))} "
-                         f"{self.var[0]}={st.stored}", "", f"Q {q:.4g} V", "(the bench could not "
-                         "hold the state)")
+                self.bad("leakage_power", where, "", f"Q {q:.4g} V",
+                         "(the bench could not hold the state)")
+            if not abs(p - half) <= LEAK_SETTLED * abs(p):
+                self.bad("leakage_power", where, "", f"{p:.4g} W",
+                         f"(the bench's run had not settled: {half:.4g} W half way)")
         seen: dict = {}
         for lg in g.all("leakage_power"):
             when = lg.get("when")
