@@ -363,11 +363,77 @@ def test_pin_power_scaled(src, corner, pin, factor):
     _caught(src, corner, bad, {"rise_power", "fall_power"}, f"pin {pin}")
 
 
+def _bench_pin_energies(src, corner, pin, kind):
+    """The bench's figure for every entry of the pin's first internal_power table `kind`, as
+    the check reports it when each entry is far off (the walker's own selection of states)."""
+    text = src["texts"][corner]
+    n = len(libcheck.slews())
+    bad = text
+    for i in range(n):
+        bad = MU.set_pin_power_entry(bad, CELL, pin, 0, kind, i, 1.0)       # 1 pJ: far off
+    found = [f for f in _new(src, corner, bad) if f.kind == kind and f"pin {pin} (" in f.where]
+    got = {}
+    for f in found:
+        s = float(f.where.split("(")[-1].split(" ns")[0])
+        got.setdefault(libcheck.slews().index(s), f.expected)
+    assert sorted(got) == list(range(n)), found
+    return [got[i] for i in range(n)]
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("pin", FL.inputs)
+@pytest.mark.parametrize("kind", ["rise_power", "fall_power"])
+@pytest.mark.parametrize("side", [+1, -1])
+def test_pin_power_twins(src, corner, pin, kind, side):
+    """An input's own energy entry set 10 % past its limit from the bench's figure is caught,
+    10 % inside it passes: at the figure slew (resim_rel governs, or the floor where the entry
+    is that small) and at the entry nearest zero (the seq_energy_abs floor governs)."""
+    t = libcheck.tol()
+    floor = float(spec.load()["tolerances"]["seq_energy_abs"])
+    bench = _bench_pin_energies(src, corner, pin, kind)
+    text = src["texts"][corner]
+    fig = libcheck.slews().index(SR.figure()[0])
+    small = min(range(len(bench)), key=lambda i: abs(bench[i]))
+    for i in sorted({fig, small}):
+        limit = max(t["rel"] * abs(bench[i]), floor)
+        for frac, caught in ((1.1, True), (0.9, False)):
+            value = bench[i] + side * frac * limit
+            bad = MU.set_pin_power_entry(text, CELL, pin, 0, kind, i, value)
+            s = libcheck.slews()[i]
+            hits = [f for f in _new(src, corner, bad) if f.kind == kind
+                    and f"pin {pin} ({s} ns)" in f.where]
+            print(f"{corner} {pin} {kind} ({s} ns): bench {bench[i] * 1e3:.3f} fJ, set "
+                  f"{value * 1e3:.3f} fJ: {'caught' if hits else 'passes'}")
+            assert bool(hits) is caught, (pin, kind, s, bench[i], value)
+
+
 @pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("factor", [2.0, 0.5])
 def test_leakage_scaled(src, corner, factor):
     bad = MU.map_leakage(src["texts"][corner], CELL, lambda k, v: v * factor if k == 0 else v)
     _caught(src, corner, bad, {"leakage_power"})
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("side", [+1, -1])
+def test_leakage_twins(src, corner, side):
+    """The first leakage state's value set 10 % past resim_rel from the bench's figure is
+    caught, 10 % inside it passes (the bench's figure read from the check of a far-off copy)."""
+    t = libcheck.tol()
+    text = src["texts"][corner]
+    far = MU.map_leakage(text, CELL, lambda k, v: v * 100 if k == 0 else v)
+    hit = [f for f in _new(src, corner, far) if f.kind == "leakage_power"]
+    assert len(hit) == 1, [str(f) for f in hit]
+    bench = hit[0].expected                                   # W
+    punit = libcheck.unit(libread.parse(text).get("leakage_power_unit"), "W")
+    for frac, caught in ((1.1, True), (0.9, False)):
+        value = bench * (1 + side * frac * t["rel"]) / punit
+        found = [f for f in _new(src, corner, MU.map_leakage(text, CELL, lambda k, v: value
+                                                             if k == 0 else v))
+                 if f.kind == "leakage_power"]
+        print(f"{corner} {hit[0].where}: bench {bench:.4g} W, set {value * punit:.4g} W: "
+              f"{'caught' if found else 'passes'}")
+        assert bool(found) is caught
 
 
 @pytest.mark.parametrize("corner", CORNERS)

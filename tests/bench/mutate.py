@@ -285,3 +285,12 @@ def map_leakage(text: str, cell: str, fn) -> str:
     c = _cell(libread.parse(text), cell)
     return _apply(text, [(g.attr("value").span, _fmt(fn(k, float(g.get("value")))))
                          for k, g in enumerate(c.all("leakage_power"))])
+
+
+def set_pin_power_entry(text: str, cell: str, pin: str, group: int, kind: str, i: int,
+                        value: float) -> str:
+    """Entry i of rise_power / fall_power in the pin's `group`-th internal_power group."""
+    p = _pin(_cell(libread.parse(text), cell), pin).all("internal_power")[group]
+    vals, span = _values(p.one(kind))
+    new = [[value if j == i else v for j, v in enumerate(r)] for r in vals]
+    return _apply(text, [(span, _values_text(new))])

@@ -21,7 +21,8 @@ Rules, per entry type (M = MARGIN):
 - capacitance of each input per edge (charge method, figure slew; the clock's in the states
   where a clock edge keeps Q, a data pin's the largest over its states), `capacitance` the
   larger edge's and equal to the larger of the file's two; an input's own internal power per
-  slew in the states its `when` selects; leakage per `when`; resim_rel.
+  slew in the states its `when` selects (resim_rel, seq_energy_abs floor); leakage per `when`
+  (resim_rel), from a run that held the state and settled.
 """
 from __future__ import annotations
 
@@ -346,7 +347,7 @@ class _FlopWalker(libcheck._Walker):
                     continue
                 bench = combine([r.energy[2 * k + j] for r in runs])
                 self.close(kind, f"{w} ({s} ns)", tab.values[0][i] * self.eunit, bench,
-                           abs_=self.t["energy_abs"])
+                           abs_=float(spec.load()["tolerances"]["seq_energy_abs"]))
         for sg in p.groups:
             if sg.kind not in ("rise_power", "fall_power"):
                 self.bad("unchecked", f"{w} internal_power group {sg.kind}", sg.args, "a rule")

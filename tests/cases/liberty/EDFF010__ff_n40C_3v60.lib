@@ -64,70 +64,70 @@ library ("kisym__ff_n40C_3v60") {
     cell ("EDFF010") {
         area : 54.7008;
         cell_footprint : "edff";
-        cell_leakage_power : 0.00190014;
+        cell_leakage_power : 0.00182661;
         leakage_power () {
             when : "!CK&!D&!E&!IQ";
-            value : 0.00190954;
+            value : 0.00184149;
         }
         leakage_power () {
             when : "!CK&!D&!E&IQ";
-            value : 0.00244626;
+            value : 0.00236797;
         }
         leakage_power () {
             when : "!CK&!D&E&!IQ";
-            value : 0.00141156;
+            value : 0.00135331;
         }
         leakage_power () {
             when : "!CK&!D&E&IQ";
-            value : 0.00275232;
+            value : 0.00268345;
         }
         leakage_power () {
             when : "!CK&D&!E&!IQ";
-            value : 0.00190956;
+            value : 0.00184138;
         }
         leakage_power () {
             when : "!CK&D&!E&IQ";
-            value : 0.00202487;
+            value : 0.00194637;
         }
         leakage_power () {
             when : "!CK&D&E&!IQ";
-            value : 0.00141199;
+            value : 0.00135392;
         }
         leakage_power () {
             when : "!CK&D&E&IQ";
-            value : 0.00148856;
+            value : 0.00141006;
         }
         leakage_power () {
             when : "CK&!D&!E&!IQ";
-            value : 0.00154551;
+            value : 0.00148724;
         }
         leakage_power () {
             when : "CK&!D&!E&IQ";
-            value : 0.00281015;
+            value : 0.00271637;
         }
         leakage_power () {
             when : "CK&!D&E&!IQ";
-            value : 0.00106667;
+            value : 0.000989474;
         }
         leakage_power () {
             when : "CK&!D&E&IQ";
-            value : 0.00273354;
+            value : 0.00265539;
         }
         leakage_power () {
             when : "CK&D&!E&!IQ";
-            value : 0.00154552;
+            value : 0.00148712;
         }
         leakage_power () {
             when : "CK&D&!E&IQ";
-            value : 0.00239832;
+            value : 0.00231012;
         }
         leakage_power () {
             when : "CK&D&E&!IQ";
-            value : 0.00106677;
+            value : 0.000989083;
         }
         leakage_power () {
             when : "CK&D&E&IQ";
-            value : 0.00188117;
+            value : 0.00179296;
         }
         pg_pin ("VPWR") {
             pg_type : "primary_power";
@@ -156,75 +156,75 @@ library ("kisym__ff_n40C_3v60") {
             clock : true;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.00359453;
-            rise_capacitance : 0.00359453;
-            fall_capacitance : 0.00358764;
-            min_pulse_width_high : 0.30207;
-            min_pulse_width_low : 0.266953;
+            capacitance : 0.00381919;
+            rise_capacitance : 0.00381919;
+            fall_capacitance : 0.00381042;
+            min_pulse_width_high : 0.265254;
+            min_pulse_width_low : 0.28168;
             internal_power () {
                 when : "!D&!E&!Q";
                 rise_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.114517, 0.113237, 0.117605, 0.139926, 0.205451");
+                    values ("0.114963, 0.113783, 0.118868, 0.141521, 0.208985");
                 }
                 fall_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.163108, 0.162964, 0.167901, 0.191793, 0.258493");
+                    values ("0.167798, 0.16754, 0.172918, 0.1988, 0.268702");
                 }
             }
             internal_power () {
                 when : "!D&!E&Q";
                 rise_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.109492, 0.108953, 0.113256, 0.135343, 0.20057");
+                    values ("0.10999, 0.109515, 0.114518, 0.13696, 0.204146");
                 }
                 fall_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.167297, 0.167155, 0.172281, 0.196363, 0.263207");
+                    values ("0.171986, 0.171725, 0.177296, 0.203339, 0.273361");
                 }
             }
             internal_power () {
                 when : "!D&E&!Q";
                 rise_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.114576, 0.113298, 0.117657, 0.139955, 0.205458");
+                    values ("0.115025, 0.113839, 0.118918, 0.141552, 0.208995");
                 }
                 fall_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.163125, 0.16298, 0.167916, 0.191804, 0.258496");
+                    values ("0.16782, 0.16756, 0.172933, 0.198808, 0.2687");
                 }
             }
             internal_power () {
                 when : "D&!E&!Q";
                 rise_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.114517, 0.113237, 0.117605, 0.139926, 0.205451");
+                    values ("0.114964, 0.113783, 0.118868, 0.141521, 0.208985");
                 }
                 fall_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.163108, 0.162963, 0.167901, 0.191793, 0.258493");
+                    values ("0.167798, 0.16754, 0.172918, 0.1988, 0.268702");
                 }
             }
             internal_power () {
                 when : "D&!E&Q";
                 rise_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.109492, 0.108952, 0.113256, 0.135342, 0.20057");
+                    values ("0.10999, 0.109515, 0.114518, 0.136959, 0.204146");
                 }
                 fall_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.167297, 0.167155, 0.172281, 0.196363, 0.263207");
+                    values ("0.171987, 0.171725, 0.177296, 0.203339, 0.273361");
                 }
             }
             internal_power () {
                 when : "D&E&Q";
                 rise_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.11178, 0.110854, 0.115134, 0.137411, 0.203033");
+                    values ("0.112115, 0.111306, 0.116285, 0.138862, 0.20639");
                 }
                 fall_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.160069, 0.159892, 0.164706, 0.18824, 0.254731");
+                    values ("0.164709, 0.164418, 0.169732, 0.195368, 0.26519");
                 }
             }
         }
@@ -232,17 +232,17 @@ library ("kisym__ff_n40C_3v60") {
             direction : "input";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.0126076;
-            rise_capacitance : 0.0126076;
-            fall_capacitance : 0.0125906;
+            capacitance : 0.0126058;
+            rise_capacitance : 0.0126058;
+            fall_capacitance : 0.0125889;
             internal_power () {
                 rise_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("-0.0200424, -0.0196604, -0.0109864, 0.0176998, 0.0866268");
+                    values ("-0.0200766, -0.0196932, -0.0110067, 0.0176899, 0.0866228");
                 }
                 fall_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.0909187, 0.0910447, 0.0953089, 0.116941, 0.183744");
+                    values ("0.0909306, 0.0910548, 0.0953021, 0.116922, 0.183731");
                 }
             }
             timing () {
@@ -251,16 +251,16 @@ library ("kisym__ff_n40C_3v60") {
                 rise_constraint ("cons_3x3") {
                     index_1 ("0.05, 0.3, 1");
                     index_2 ("0.05, 0.3, 1");
-                    values ("0.025, -0.014063, -0.073437", \
-                            "0.053125, 0.0125, -0.04375", \
-                            "0.110937, 0.075, 0.035937");
+                    values ("0.046875, 0.010937, -0.01875", \
+                            "0.073437, 0.0375, 0.009375", \
+                            "0.132812, 0.1, 0.089062");
                 }
                 fall_constraint ("cons_3x3") {
                     index_1 ("0.05, 0.3, 1");
                     index_2 ("0.05, 0.3, 1");
-                    values ("0.051562, 0.021875, -0.007812", \
-                            "0.095312, 0.065625, 0.039062", \
-                            "0.235937, 0.201563, 0.19375");
+                    values ("0.071875, 0.048438, 0.051562", \
+                            "0.11875, 0.092188, 0.098438", \
+                            "0.264062, 0.234375, 0.253125");
                 }
             }
             timing () {
@@ -269,16 +269,16 @@ library ("kisym__ff_n40C_3v60") {
                 rise_constraint ("cons_3x3") {
                     index_1 ("0.05, 0.3, 1");
                     index_2 ("0.05, 0.3, 1");
-                    values ("0.05, 0.092188, 0.148438", \
-                            "0.039062, 0.078125, 0.126562", \
-                            "0.076563, 0.104687, 0.11875");
+                    values ("0.032813, 0.071875, 0.101562", \
+                            "0.026563, 0.059375, 0.08125", \
+                            "0.082813, 0.101562, 0.09375");
                 }
                 fall_constraint ("cons_3x3") {
                     index_1 ("0.05, 0.3, 1");
                     index_2 ("0.05, 0.3, 1");
-                    values ("-0.015625, 0.01875, 0.048438", \
-                            "-0.054688, -0.026563, 0", \
-                            "-0.084375, -0.076563, -0.121875");
+                    values ("-0.03125, -0.00625, -0.007812", \
+                            "-0.06875, -0.05, -0.05625", \
+                            "-0.090625, -0.090625, -0.165625");
                 }
             }
         }
@@ -286,17 +286,17 @@ library ("kisym__ff_n40C_3v60") {
             direction : "input";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.00838194;
-            rise_capacitance : 0.00838194;
-            fall_capacitance : 0.00835169;
+            capacitance : 0.008382;
+            rise_capacitance : 0.008382;
+            fall_capacitance : 0.00835178;
             internal_power () {
                 rise_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.0723089, 0.0733986, 0.0835394, 0.118964, 0.219793");
+                    values ("0.0723208, 0.0733954, 0.0835182, 0.118926, 0.219756");
                 }
                 fall_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.193075, 0.193919, 0.204929, 0.244554, 0.349853");
+                    values ("0.193049, 0.193889, 0.204891, 0.244511, 0.349811");
                 }
             }
             timing () {
@@ -305,16 +305,16 @@ library ("kisym__ff_n40C_3v60") {
                 rise_constraint ("cons_3x3") {
                     index_1 ("0.05, 0.3, 1");
                     index_2 ("0.05, 0.3, 1");
-                    values ("0.082813, 0.042188, 0.010937", \
-                            "0.132812, 0.092188, 0.046875", \
-                            "0.185938, 0.142187, 0.078125");
+                    values ("0.104687, 0.06875, 0.070312", \
+                            "0.153125, 0.117188, 0.10625", \
+                            "0.20625, 0.16875, 0.134375");
                 }
                 fall_constraint ("cons_3x3") {
                     index_1 ("0.05, 0.3, 1");
                     index_2 ("0.05, 0.3, 1");
-                    values ("0.159375, 0.13125, 0.110937", \
-                            "0.221875, 0.19375, 0.175", \
-                            "0.359375, 0.329688, 0.309375");
+                    values ("0.173437, 0.153125, 0.165625", \
+                            "0.235937, 0.217188, 0.229687", \
+                            "0.375, 0.353125, 0.364062");
                 }
             }
             timing () {
@@ -323,16 +323,16 @@ library ("kisym__ff_n40C_3v60") {
                 rise_constraint ("cons_3x3") {
                     index_1 ("0.05, 0.3, 1");
                     index_2 ("0.05, 0.3, 1");
-                    values ("-0.060937, -0.028125, 0.029687", \
-                            "-0.1, -0.067188, -0.01875", \
-                            "-0.121875, -0.0875, -0.057813");
+                    values ("-0.078125, -0.053125, -0.021875", \
+                            "-0.117188, -0.092188, -0.070312", \
+                            "-0.140625, -0.1125, -0.1125");
                 }
                 fall_constraint ("cons_3x3") {
                     index_1 ("0.05, 0.3, 1");
                     index_2 ("0.05, 0.3, 1");
-                    values ("-0.065625, -0.026563, 0.023438", \
-                            "-0.128125, -0.089062, -0.0375", \
-                            "-0.282813, -0.24375, -0.195312");
+                    values ("-0.079687, -0.045312, -0.020312", \
+                            "-0.142187, -0.107813, -0.082813", \
+                            "-0.295312, -0.2625, -0.239063");
                 }
             }
         }
@@ -349,20 +349,20 @@ library ("kisym__ff_n40C_3v60") {
                 rise_power ("pwr_5x5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
                     index_2 ("0.001, 0.005, 0.01, 0.03, 0.1");
-                    values ("0.260942, 0.257513, 0.255618, 0.253004, 0.251503", \
-                            "0.260891, 0.257442, 0.255535, 0.252918, 0.251417", \
-                            "0.265625, 0.262173, 0.260266, 0.257641, 0.256133", \
-                            "0.289216, 0.28583, 0.283932, 0.281282, 0.279745", \
-                            "0.357764, 0.354344, 0.352451, 0.349787, 0.34817");
+                    values ("0.262946, 0.259382, 0.257357, 0.254509, 0.252839", \
+                            "0.263022, 0.259448, 0.257429, 0.254574, 0.252904", \
+                            "0.268525, 0.264946, 0.262926, 0.260064, 0.258379", \
+                            "0.292551, 0.28889, 0.286895, 0.284018, 0.282312", \
+                            "0.362966, 0.359428, 0.357448, 0.354614, 0.35285");
                 }
                 fall_power ("pwr_5x5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
                     index_2 ("0.001, 0.005, 0.01, 0.03, 0.1");
-                    values ("0.260986, 0.255657, 0.252849, 0.249767, 0.247989", \
-                            "0.260914, 0.255561, 0.252753, 0.24967, 0.247885", \
-                            "0.265251, 0.25988, 0.25705, 0.253939, 0.252144", \
-                            "0.289195, 0.283744, 0.280824, 0.277545, 0.275635", \
-                            "0.36018, 0.354428, 0.351215, 0.347409, 0.345101");
+                    values ("0.261833, 0.256382, 0.253516, 0.250318, 0.24843", \
+                            "0.261837, 0.256379, 0.253507, 0.250313, 0.248421", \
+                            "0.26696, 0.261462, 0.25856, 0.255324, 0.253417", \
+                            "0.291012, 0.285431, 0.282442, 0.279048, 0.277033", \
+                            "0.363769, 0.357859, 0.354561, 0.350571, 0.348127");
                 }
             }
             timing () {
@@ -372,38 +372,38 @@ library ("kisym__ff_n40C_3v60") {
                 cell_rise ("del_5x5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
                     index_2 ("0.001, 0.005, 0.01, 0.03, 0.1");
-                    values ("0.38877, 0.425013, 0.463942, 0.597595, 1.01931", \
-                            "0.39716, 0.433334, 0.472281, 0.60593, 1.02765", \
-                            "0.433768, 0.469956, 0.5089, 0.642544, 1.06426", \
-                            "0.490304, 0.526558, 0.565498, 0.699123, 1.12081", \
-                            "0.543483, 0.579637, 0.618559, 0.752161, 1.1738");
+                    values ("0.366734, 0.402932, 0.441847, 0.575434, 0.997044", \
+                            "0.375552, 0.411764, 0.450686, 0.584275, 1.00588", \
+                            "0.409559, 0.445792, 0.484713, 0.618301, 1.0399", \
+                            "0.445896, 0.48207, 0.521012, 0.65459, 1.07618", \
+                            "0.449771, 0.485991, 0.524897, 0.658461, 1.07997");
                 }
                 rise_transition ("del_5x5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
                     index_2 ("0.001, 0.005, 0.01, 0.03, 0.1");
-                    values ("0.0958181, 0.150065, 0.214002, 0.460948, 1.34259", \
-                            "0.0957844, 0.150157, 0.213969, 0.460876, 1.34259", \
-                            "0.0958237, 0.15022, 0.213925, 0.460859, 1.3426", \
-                            "0.095672, 0.149802, 0.214095, 0.460983, 1.34259", \
-                            "0.095857, 0.149968, 0.213907, 0.460964, 1.34268");
+                    values ("0.0968612, 0.151247, 0.214848, 0.461447, 1.34277", \
+                            "0.0972095, 0.150943, 0.214858, 0.461521, 1.34275", \
+                            "0.0971838, 0.150751, 0.214913, 0.461546, 1.34275", \
+                            "0.0968582, 0.151267, 0.214957, 0.461492, 1.34278", \
+                            "0.0967996, 0.151011, 0.214927, 0.461565, 1.34283");
                 }
                 cell_fall ("del_5x5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
                     index_2 ("0.001, 0.005, 0.01, 0.03, 0.1");
-                    values ("0.379653, 0.421922, 0.465195, 0.604048, 0.991807", \
-                            "0.388003, 0.430202, 0.473439, 0.612312, 1.00008", \
-                            "0.424174, 0.466377, 0.509604, 0.648449, 1.03621", \
-                            "0.482367, 0.524566, 0.567719, 0.706525, 1.09425", \
-                            "0.539291, 0.581467, 0.624588, 0.763304, 1.15104");
+                    values ("0.351679, 0.393894, 0.436965, 0.575561, 0.963144", \
+                            "0.360417, 0.402585, 0.445688, 0.584275, 0.971866", \
+                            "0.393932, 0.436037, 0.479088, 0.617645, 1.00523", \
+                            "0.430543, 0.472647, 0.515618, 0.654093, 1.04164", \
+                            "0.435686, 0.47759, 0.520407, 0.65873, 1.04626");
                 }
                 fall_transition ("del_5x5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
                     index_2 ("0.001, 0.005, 0.01, 0.03, 0.1");
-                    values ("0.107469, 0.155787, 0.21031, 0.40317, 1.05926", \
-                            "0.107878, 0.15563, 0.210267, 0.403269, 1.05925", \
-                            "0.107857, 0.15584, 0.210404, 0.403304, 1.05924", \
-                            "0.108222, 0.156399, 0.210677, 0.403634, 1.05948", \
-                            "0.110572, 0.158913, 0.213044, 0.405187, 1.06023");
+                    values ("0.108685, 0.156407, 0.210452, 0.403052, 1.05916", \
+                            "0.108808, 0.156544, 0.210691, 0.403117, 1.05911", \
+                            "0.109189, 0.15656, 0.210732, 0.403183, 1.05915", \
+                            "0.109065, 0.157108, 0.211209, 0.403425, 1.05933", \
+                            "0.11226, 0.159162, 0.213084, 0.404924, 1.06011");
                 }
             }
         }

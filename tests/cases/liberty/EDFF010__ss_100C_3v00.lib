@@ -64,70 +64,70 @@ library ("kisym__ss_100C_3v00") {
     cell ("EDFF010") {
         area : 54.7008;
         cell_footprint : "edff";
-        cell_leakage_power : 0.505401;
+        cell_leakage_power : 0.530474;
         leakage_power () {
             when : "!CK&!D&!E&!IQ";
-            value : 0.472368;
+            value : 0.497435;
         }
         leakage_power () {
             when : "!CK&!D&!E&IQ";
-            value : 0.675897;
+            value : 0.700972;
         }
         leakage_power () {
             when : "!CK&!D&E&!IQ";
-            value : 0.357345;
+            value : 0.382428;
         }
         leakage_power () {
             when : "!CK&!D&E&IQ";
-            value : 0.785943;
+            value : 0.811014;
         }
         leakage_power () {
             when : "!CK&D&!E&!IQ";
-            value : 0.47229;
+            value : 0.497359;
         }
         leakage_power () {
             when : "!CK&D&!E&IQ";
-            value : 0.549651;
+            value : 0.574726;
         }
         leakage_power () {
             when : "!CK&D&E&!IQ";
-            value : 0.360258;
+            value : 0.385339;
         }
         leakage_power () {
             when : "!CK&D&E&IQ";
-            value : 0.410364;
+            value : 0.43544;
         }
         leakage_power () {
             when : "CK&!D&!E&!IQ";
-            value : 0.398778;
+            value : 0.423838;
         }
         leakage_power () {
             when : "CK&!D&!E&IQ";
-            value : 0.749496;
+            value : 0.774554;
         }
         leakage_power () {
             when : "CK&!D&E&!IQ";
-            value : 0.283763;
+            value : 0.308838;
         }
         leakage_power () {
             when : "CK&!D&E&IQ";
-            value : 0.758646;
+            value : 0.783717;
         }
         leakage_power () {
             when : "CK&D&!E&!IQ";
-            value : 0.3987;
+            value : 0.423761;
         }
         leakage_power () {
             when : "CK&D&!E&IQ";
-            value : 0.623247;
+            value : 0.648323;
         }
         leakage_power () {
             when : "CK&D&E&!IQ";
-            value : 0.283557;
+            value : 0.308633;
         }
         leakage_power () {
             when : "CK&D&E&IQ";
-            value : 0.506118;
+            value : 0.531201;
         }
         pg_pin ("VPWR") {
             pg_type : "primary_power";
@@ -156,75 +156,75 @@ library ("kisym__ss_100C_3v00") {
             clock : true;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.0034639;
-            rise_capacitance : 0.0034639;
-            fall_capacitance : 0.00345903;
-            min_pulse_width_high : 0.614727;
-            min_pulse_width_low : 0.51164;
+            capacitance : 0.00367537;
+            rise_capacitance : 0.00367537;
+            fall_capacitance : 0.00366203;
+            min_pulse_width_high : 0.53373;
+            min_pulse_width_low : 0.549023;
             internal_power () {
                 when : "!D&!E&!Q";
                 rise_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.0790866, 0.078237, 0.0784839, 0.0818958, 0.0956445");
+                    values ("0.079791, 0.0790497, 0.0796836, 0.0834045, 0.0975075");
                 }
                 fall_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.111962, 0.111666, 0.111627, 0.115006, 0.12925");
+                    values ("0.114604, 0.11417, 0.114274, 0.118528, 0.134724");
                 }
             }
             internal_power () {
                 when : "!D&!E&Q";
                 rise_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.0759903, 0.0772434, 0.0773172, 0.0803127, 0.0933399");
+                    values ("0.076587, 0.0778035, 0.0782811, 0.0816261, 0.0951267");
                 }
                 fall_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.113033, 0.112737, 0.113032, 0.11713, 0.132194");
+                    values ("0.115981, 0.115522, 0.115914, 0.120782, 0.137663");
                 }
             }
             internal_power () {
                 when : "!D&E&!Q";
                 rise_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.0791067, 0.0783885, 0.0786327, 0.0820149, 0.095697");
+                    values ("0.0798156, 0.0791481, 0.0797793, 0.0834753, 0.0975312");
                 }
                 fall_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.111818, 0.111533, 0.111534, 0.114975, 0.129256");
+                    values ("0.114517, 0.114094, 0.114233, 0.118529, 0.134735");
                 }
             }
             internal_power () {
                 when : "D&!E&!Q";
                 rise_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.0790872, 0.078237, 0.0784836, 0.0818955, 0.0956442");
+                    values ("0.0797916, 0.0790491, 0.079683, 0.0834039, 0.0975075");
                 }
                 fall_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.111962, 0.111666, 0.111627, 0.115006, 0.12925");
+                    values ("0.114605, 0.114171, 0.114275, 0.118529, 0.134724");
                 }
             }
             internal_power () {
                 when : "D&!E&Q";
                 rise_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.0759933, 0.0772452, 0.0773178, 0.0803121, 0.0933381");
+                    values ("0.07659, 0.0778047, 0.0782814, 0.0816249, 0.0951252");
                 }
                 fall_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.11303, 0.112735, 0.113031, 0.11713, 0.132194");
+                    values ("0.115979, 0.115521, 0.115913, 0.120783, 0.137663");
                 }
             }
             internal_power () {
                 when : "D&E&Q";
                 rise_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.0773121, 0.0766152, 0.0767925, 0.080145, 0.0939582");
+                    values ("0.0778476, 0.0773694, 0.0779229, 0.0815889, 0.0957318");
                 }
                 fall_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.110595, 0.110188, 0.109911, 0.112982, 0.126885");
+                    values ("0.113177, 0.112616, 0.112508, 0.116503, 0.132412");
                 }
             }
         }
@@ -232,17 +232,17 @@ library ("kisym__ss_100C_3v00") {
             direction : "input";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.0124507;
-            rise_capacitance : 0.0124507;
-            fall_capacitance : 0.01245;
+            capacitance : 0.0124515;
+            rise_capacitance : 0.0124515;
+            fall_capacitance : 0.0124507;
             internal_power () {
                 rise_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("-0.0146102, -0.0147666, -0.0144225, -0.00783168, 0.0117841");
+                    values ("-0.0145969, -0.0147317, -0.0143957, -0.00781521, 0.0117885");
                 }
                 fall_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.0627522, 0.062949, 0.0634986, 0.0671319, 0.0804108");
+                    values ("0.0627036, 0.0629073, 0.0634683, 0.0671109, 0.0803982");
                 }
             }
             timing () {
@@ -251,16 +251,16 @@ library ("kisym__ss_100C_3v00") {
                 rise_constraint ("cons_3x3") {
                     index_1 ("0.05, 0.3, 1");
                     index_2 ("0.05, 0.3, 1");
-                    values ("0.110937, 0.059375, -0.064062", \
-                            "0.13125, 0.078125, -0.046875", \
-                            "0.282813, 0.23125, 0.109375");
+                    values ("0.157812, 0.10625, 0.007812", \
+                            "0.178125, 0.125, 0.025", \
+                            "0.329688, 0.278125, 0.18125");
                 }
                 fall_constraint ("cons_3x3") {
                     index_1 ("0.05, 0.3, 1");
                     index_2 ("0.05, 0.3, 1");
-                    values ("0.14375, 0.096875, 0.014063", \
-                            "0.1875, 0.140625, 0.05625", \
-                            "0.371875, 0.320312, 0.239063");
+                    values ("0.19375, 0.14375, 0.090625", \
+                            "0.2375, 0.1875, 0.132812", \
+                            "0.426562, 0.371875, 0.315625");
                 }
             }
             timing () {
@@ -269,16 +269,16 @@ library ("kisym__ss_100C_3v00") {
                 rise_constraint ("cons_3x3") {
                     index_1 ("0.05, 0.3, 1");
                     index_2 ("0.05, 0.3, 1");
-                    values ("0.05625, 0.107813, 0.226562", \
-                            "0.046875, 0.098438, 0.214062", \
-                            "0.00625, 0.048438, 0.13125");
+                    values ("0.023438, 0.075, 0.167187", \
+                            "0.015625, 0.065625, 0.15625", \
+                            "0.00625, 0.04375, 0.095312");
                 }
                 fall_constraint ("cons_3x3") {
                     index_1 ("0.05, 0.3, 1");
                     index_2 ("0.05, 0.3, 1");
-                    values ("-0.05625, -0.009375, 0.073437", \
-                            "-0.098438, -0.051562, 0.034375", \
-                            "-0.214062, -0.176563, -0.139063");
+                    values ("-0.085938, -0.042188, 0.00625", \
+                            "-0.128125, -0.084375, -0.032813", \
+                            "-0.228125, -0.198437, -0.195312");
                 }
             }
         }
@@ -286,17 +286,17 @@ library ("kisym__ss_100C_3v00") {
             direction : "input";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.0080214;
-            rise_capacitance : 0.0080214;
-            fall_capacitance : 0.00798737;
+            capacitance : 0.0080215;
+            rise_capacitance : 0.0080215;
+            fall_capacitance : 0.0079875;
             internal_power () {
                 rise_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.0511137, 0.0519198, 0.0561762, 0.066915, 0.088149");
+                    values ("0.0510906, 0.0518688, 0.0561312, 0.0668691, 0.0880887");
                 }
                 fall_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.115725, 0.116308, 0.120158, 0.131992, 0.162299");
+                    values ("0.115794, 0.116362, 0.120198, 0.132019, 0.162295");
                 }
             }
             timing () {
@@ -305,16 +305,16 @@ library ("kisym__ss_100C_3v00") {
                 rise_constraint ("cons_3x3") {
                     index_1 ("0.05, 0.3, 1");
                     index_2 ("0.05, 0.3, 1");
-                    values ("0.2125, 0.159375, 0.042188", \
-                            "0.271875, 0.21875, 0.096875", \
-                            "0.407813, 0.354688, 0.226562");
+                    values ("0.257812, 0.20625, 0.11875", \
+                            "0.317187, 0.265625, 0.173437", \
+                            "0.453125, 0.401563, 0.3");
                 }
                 fall_constraint ("cons_3x3") {
                     index_1 ("0.05, 0.3, 1");
                     index_2 ("0.05, 0.3, 1");
-                    values ("0.354688, 0.309375, 0.242188", \
-                            "0.417188, 0.373437, 0.304688", \
-                            "0.58125, 0.535937, 0.467187");
+                    values ("0.38125, 0.340625, 0.304688", \
+                            "0.44375, 0.403125, 0.36875", \
+                            "0.60625, 0.565625, 0.529687");
                 }
             }
             timing () {
@@ -323,16 +323,16 @@ library ("kisym__ss_100C_3v00") {
                 rise_constraint ("cons_3x3") {
                     index_1 ("0.05, 0.3, 1");
                     index_2 ("0.05, 0.3, 1");
-                    values ("-0.140625, -0.096875, 0.003125", \
-                            "-0.196875, -0.151562, -0.05625", \
-                            "-0.303125, -0.25625, -0.173437");
+                    values ("-0.173437, -0.132812, -0.065625", \
+                            "-0.229687, -0.1875, -0.125", \
+                            "-0.3375, -0.292188, -0.240625");
                 }
                 fall_constraint ("cons_3x3") {
                     index_1 ("0.05, 0.3, 1");
                     index_2 ("0.05, 0.3, 1");
-                    values ("-0.170313, -0.120312, -0.014063", \
-                            "-0.226562, -0.176563, -0.070312", \
-                            "-0.392188, -0.34375, -0.235937");
+                    values ("-0.19375, -0.146875, -0.065625", \
+                            "-0.25, -0.201563, -0.121875", \
+                            "-0.414062, -0.367188, -0.2875");
                 }
             }
         }
@@ -349,20 +349,20 @@ library ("kisym__ss_100C_3v00") {
                 rise_power ("pwr_5x5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
                     index_2 ("0.001, 0.005, 0.01, 0.03, 0.1");
-                    values ("0.176376, 0.174994, 0.174273, 0.173523, 0.173379", \
-                            "0.176131, 0.174727, 0.174002, 0.173247, 0.173109", \
-                            "0.175945, 0.174476, 0.173735, 0.172977, 0.172845", \
-                            "0.179647, 0.178097, 0.177334, 0.176559, 0.176427", \
-                            "0.194521, 0.192917, 0.192127, 0.191319, 0.191187");
+                    values ("0.177775, 0.176253, 0.175443, 0.174558, 0.174342", \
+                            "0.177547, 0.176009, 0.175196, 0.174309, 0.174099", \
+                            "0.177546, 0.175955, 0.175129, 0.174237, 0.174033", \
+                            "0.181575, 0.179919, 0.179076, 0.178167, 0.177963", \
+                            "0.19703, 0.195333, 0.194473, 0.193542, 0.193347");
                 }
                 fall_power ("pwr_5x5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
                     index_2 ("0.001, 0.005, 0.01, 0.03, 0.1");
-                    values ("0.174599, 0.17333, 0.172583, 0.171596, 0.171236", \
-                            "0.174491, 0.173115, 0.172333, 0.171332, 0.170971", \
-                            "0.174655, 0.172932, 0.172028, 0.170984, 0.170618", \
-                            "0.178668, 0.176409, 0.175304, 0.174171, 0.173792", \
-                            "0.194037, 0.191297, 0.189974, 0.188647, 0.188183");
+                    values ("0.175655, 0.174063, 0.173208, 0.172188, 0.171811", \
+                            "0.175534, 0.173863, 0.17298, 0.171946, 0.171568", \
+                            "0.175755, 0.173809, 0.172831, 0.171761, 0.171379", \
+                            "0.179905, 0.177517, 0.176366, 0.175218, 0.174826", \
+                            "0.195523, 0.192772, 0.191449, 0.190138, 0.189674");
                 }
             }
             timing () {
@@ -372,38 +372,38 @@ library ("kisym__ss_100C_3v00") {
                 cell_rise ("del_5x5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
                     index_2 ("0.001, 0.005, 0.01, 0.03, 0.1");
-                    values ("0.74321, 0.815635, 0.890292, 1.13524, 1.8785", \
-                            "0.753485, 0.825908, 0.900568, 1.14552, 1.88878", \
-                            "0.797412, 0.869832, 0.944497, 1.18945, 1.93272", \
-                            "0.904409, 0.976813, 1.05148, 1.29643, 2.03971", \
-                            "1.05737, 1.12976, 1.20444, 1.44941, 2.19272");
+                    values ("0.695349, 0.767852, 0.84257, 1.08759, 1.83079", \
+                            "0.706207, 0.7787, 0.853408, 1.09843, 1.84164", \
+                            "0.751045, 0.823541, 0.898249, 1.14327, 1.88649", \
+                            "0.843308, 0.915819, 0.990536, 1.23555, 1.97878", \
+                            "0.945626, 1.01812, 1.09286, 1.33792, 2.08119");
                 }
                 rise_transition ("del_5x5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
                     index_2 ("0.001, 0.005, 0.01, 0.03, 0.1");
-                    values ("0.188754, 0.289249, 0.403867, 0.83756, 2.38464", \
-                            "0.188819, 0.289292, 0.403854, 0.837573, 2.38464", \
-                            "0.188914, 0.289349, 0.40389, 0.837585, 2.38463", \
-                            "0.188584, 0.289106, 0.403848, 0.83757, 2.38465", \
-                            "0.188864, 0.2894, 0.404024, 0.837769, 2.38471");
+                    values ("0.191359, 0.291601, 0.405859, 0.838861, 2.385", \
+                            "0.191042, 0.291396, 0.405897, 0.838791, 2.385", \
+                            "0.191057, 0.291403, 0.405888, 0.838782, 2.38499", \
+                            "0.19107, 0.291407, 0.405882, 0.838813, 2.38501", \
+                            "0.190998, 0.291347, 0.405898, 0.838937, 2.38505");
                 }
                 cell_fall ("del_5x5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
                     index_2 ("0.001, 0.005, 0.01, 0.03, 0.1");
-                    values ("0.752218, 0.832632, 0.913652, 1.16709, 1.85124", \
-                            "0.762531, 0.842938, 0.923953, 1.17738, 1.86154", \
-                            "0.806117, 0.886523, 0.967536, 1.22096, 1.90512", \
-                            "0.912265, 0.992613, 1.07358, 1.32695, 2.01111", \
-                            "1.06896, 1.14926, 1.23018, 1.48357, 2.1678");
+                    values ("0.689654, 0.769583, 0.850309, 1.10332, 1.78724", \
+                            "0.700478, 0.780413, 0.861138, 1.11415, 1.79807", \
+                            "0.744766, 0.824686, 0.9054, 1.15841, 1.84233", \
+                            "0.835424, 0.915243, 0.995882, 1.24882, 1.93276", \
+                            "0.937253, 1.01696, 1.0975, 1.35039, 2.03439");
                 }
                 fall_transition ("del_5x5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
                     index_2 ("0.001, 0.005, 0.01, 0.03, 0.1");
-                    values ("0.21317, 0.305529, 0.408054, 0.764519, 1.9665", \
-                            "0.213051, 0.305473, 0.408033, 0.764504, 1.96652", \
-                            "0.213153, 0.305542, 0.408022, 0.76453, 1.96652", \
-                            "0.213252, 0.305625, 0.408253, 0.764634, 1.96656", \
-                            "0.21495, 0.307351, 0.409724, 0.765882, 1.96714");
+                    values ("0.212876, 0.304828, 0.40713, 0.763569, 1.96606", \
+                            "0.212898, 0.304755, 0.407051, 0.763568, 1.96608", \
+                            "0.212867, 0.304793, 0.407117, 0.763607, 1.96609", \
+                            "0.212913, 0.304949, 0.407267, 0.763696, 1.96611", \
+                            "0.214026, 0.305899, 0.408275, 0.764587, 1.96658");
                 }
             }
         }

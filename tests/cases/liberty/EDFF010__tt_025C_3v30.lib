@@ -64,70 +64,70 @@ library ("kisym__tt_025C_3v30") {
     cell ("EDFF010") {
         area : 54.7008;
         cell_footprint : "edff";
-        cell_leakage_power : 0.0452295;
+        cell_leakage_power : 0.0455174;
         leakage_power () {
             when : "!CK&!D&!E&!IQ";
-            value : 0.0441735;
+            value : 0.0444627;
         }
         leakage_power () {
             when : "!CK&!D&!E&IQ";
-            value : 0.0598346;
+            value : 0.0601144;
         }
         leakage_power () {
             when : "!CK&!D&E&!IQ";
-            value : 0.0324009;
+            value : 0.0326989;
         }
         leakage_power () {
             when : "!CK&!D&E&IQ";
-            value : 0.0692898;
+            value : 0.069578;
         }
         leakage_power () {
             when : "!CK&D&!E&!IQ";
-            value : 0.0441735;
+            value : 0.0444627;
         }
         leakage_power () {
             when : "!CK&D&!E&IQ";
-            value : 0.0484658;
+            value : 0.0487632;
         }
         leakage_power () {
             when : "!CK&D&E&!IQ";
-            value : 0.0324535;
+            value : 0.0327427;
         }
         leakage_power () {
             when : "!CK&D&E&IQ";
-            value : 0.0352625;
+            value : 0.0355421;
         }
         leakage_power () {
             when : "CK&!D&!E&!IQ";
-            value : 0.0361584;
+            value : 0.0364477;
         }
         leakage_power () {
             when : "CK&!D&!E&IQ";
-            value : 0.0678589;
+            value : 0.0681389;
         }
         leakage_power () {
             when : "CK&!D&E&!IQ";
-            value : 0.0243859;
+            value : 0.0246839;
         }
         leakage_power () {
             when : "CK&!D&E&IQ";
-            value : 0.0674464;
+            value : 0.0677351;
         }
         leakage_power () {
             when : "CK&D&!E&!IQ";
-            value : 0.0361584;
+            value : 0.0364477;
         }
         leakage_power () {
             when : "CK&D&!E&IQ";
-            value : 0.0564986;
+            value : 0.0567701;
         }
         leakage_power () {
             when : "CK&D&E&!IQ";
-            value : 0.0243857;
+            value : 0.0246837;
         }
         leakage_power () {
             when : "CK&D&E&IQ";
-            value : 0.0447262;
+            value : 0.0450063;
         }
         pg_pin ("VPWR") {
             pg_type : "primary_power";
@@ -156,75 +156,75 @@ library ("kisym__tt_025C_3v30") {
             clock : true;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.0035297;
-            rise_capacitance : 0.0035297;
-            fall_capacitance : 0.00352248;
-            min_pulse_width_high : 0.421015;
-            min_pulse_width_low : 0.361543;
+            capacitance : 0.00374003;
+            rise_capacitance : 0.00374003;
+            fall_capacitance : 0.00373667;
+            min_pulse_width_high : 0.368906;
+            min_pulse_width_low : 0.384199;
             internal_power () {
                 when : "!D&!E&!Q";
                 rise_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.0961693, 0.0949063, 0.0957706, 0.105182, 0.136163");
+                    values ("0.0967418, 0.0956056, 0.096884, 0.106519, 0.138301");
                 }
                 fall_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.136236, 0.135848, 0.136914, 0.146934, 0.178659");
+                    values ("0.140114, 0.139564, 0.140801, 0.151986, 0.186011");
                 }
             }
             internal_power () {
                 when : "!D&!E&Q";
                 rise_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.0920469, 0.0920957, 0.0928679, 0.101966, 0.132493");
+                    values ("0.0926287, 0.0927148, 0.0938992, 0.103255, 0.134638");
                 }
                 fall_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.139079, 0.138661, 0.139979, 0.150445, 0.182494");
+                    values ("0.143044, 0.142468, 0.143929, 0.155512, 0.189809");
                 }
             }
             internal_power () {
                 when : "!D&E&!Q";
                 rise_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.0962046, 0.0949641, 0.0958277, 0.105221, 0.136176");
+                    values ("0.0967784, 0.0956373, 0.0969187, 0.106545, 0.138311");
                 }
                 fall_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.136224, 0.13584, 0.136915, 0.146942, 0.178665");
+                    values ("0.140131, 0.139583, 0.140819, 0.151999, 0.186014");
                 }
             }
             internal_power () {
                 when : "D&!E&!Q";
                 rise_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.0961693, 0.094906, 0.0957703, 0.105182, 0.136163");
+                    values ("0.0967421, 0.0956056, 0.0968837, 0.106519, 0.138301");
                 }
                 fall_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.136237, 0.135848, 0.136914, 0.146934, 0.178659");
+                    values ("0.140114, 0.139564, 0.140801, 0.151986, 0.186011");
                 }
             }
             internal_power () {
                 when : "D&!E&Q";
                 rise_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.0920469, 0.0920951, 0.0928676, 0.101965, 0.132493");
+                    values ("0.092629, 0.0927142, 0.0938985, 0.103254, 0.134637");
                 }
                 fall_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.13908, 0.138661, 0.139979, 0.150445, 0.182494");
+                    values ("0.143045, 0.142468, 0.143929, 0.155513, 0.189809");
                 }
             }
             internal_power () {
                 when : "D&E&Q";
                 rise_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.0939196, 0.0929811, 0.0937784, 0.103141, 0.134192");
+                    values ("0.09438, 0.0936035, 0.0948014, 0.104377, 0.136198");
                 }
                 fall_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.133966, 0.133505, 0.134442, 0.144187, 0.175603");
+                    values ("0.137769, 0.137151, 0.138287, 0.149278, 0.183082");
                 }
             }
         }
@@ -232,17 +232,17 @@ library ("kisym__tt_025C_3v30") {
             direction : "input";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.0126513;
-            rise_capacitance : 0.0126513;
-            fall_capacitance : 0.0126351;
+            capacitance : 0.0126501;
+            rise_capacitance : 0.0126501;
+            fall_capacitance : 0.0126339;
             internal_power () {
                 rise_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("-0.0177098, -0.0178298, -0.0146235, 0.000632343, 0.0374682");
+                    values ("-0.017725, -0.0178405, -0.0146329, 0.000624574, 0.0374666");
                 }
                 fall_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.0764478, 0.0765227, 0.0776084, 0.0863947, 0.116678");
+                    values ("0.0764419, 0.0765194, 0.0776021, 0.0863821, 0.116666");
                 }
             }
             timing () {
@@ -251,16 +251,16 @@ library ("kisym__tt_025C_3v30") {
                 rise_constraint ("cons_3x3") {
                     index_1 ("0.05, 0.3, 1");
                     index_2 ("0.05, 0.3, 1");
-                    values ("0.05625, 0.010937, -0.075", \
-                            "0.08125, 0.035937, -0.051562", \
-                            "0.1875, 0.145313, 0.076563");
+                    values ("0.085938, 0.042188, -0.015625", \
+                            "0.110937, 0.067188, 0.007812", \
+                            "0.217188, 0.176563, 0.134375");
                 }
                 fall_constraint ("cons_3x3") {
                     index_1 ("0.05, 0.3, 1");
                     index_2 ("0.05, 0.3, 1");
-                    values ("0.085938, 0.048438, -0.003125", \
-                            "0.13125, 0.092188, 0.042188", \
-                            "0.295312, 0.251563, 0.217188");
+                    values ("0.115625, 0.079687, 0.060937", \
+                            "0.160938, 0.125, 0.104687", \
+                            "0.33125, 0.289062, 0.278125");
                 }
             }
             timing () {
@@ -269,16 +269,16 @@ library ("kisym__tt_025C_3v30") {
                 rise_constraint ("cons_3x3") {
                     index_1 ("0.05, 0.3, 1");
                     index_2 ("0.05, 0.3, 1");
-                    values ("0.051562, 0.098438, 0.179688", \
-                            "0.039062, 0.084375, 0.160938", \
-                            "0.05, 0.082813, 0.121875");
+                    values ("0.028125, 0.073437, 0.129688", \
+                            "0.01875, 0.060937, 0.1125", \
+                            "0.054688, 0.08125, 0.095312");
                 }
                 fall_constraint ("cons_3x3") {
                     index_1 ("0.05, 0.3, 1");
                     index_2 ("0.05, 0.3, 1");
-                    values ("-0.032813, 0.00625, 0.05625", \
-                            "-0.075, -0.035937, 0.014063", \
-                            "-0.146875, -0.125, -0.139063");
+                    values ("-0.054688, -0.020312, -0.001563", \
+                            "-0.096875, -0.0625, -0.04375", \
+                            "-0.154688, -0.140625, -0.184375");
                 }
             }
         }
@@ -286,17 +286,17 @@ library ("kisym__tt_025C_3v30") {
             direction : "input";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.00821458;
-            rise_capacitance : 0.00821458;
-            fall_capacitance : 0.00818545;
+            capacitance : 0.00821467;
+            rise_capacitance : 0.00821467;
+            fall_capacitance : 0.00818555;
             internal_power () {
                 rise_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.0610969, 0.0620416, 0.0675979, 0.0845123, 0.130736");
+                    values ("0.0611002, 0.062008, 0.0675573, 0.0844602, 0.130689");
                 }
                 fall_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.154697, 0.154962, 0.160308, 0.180387, 0.233711");
+                    values ("0.154725, 0.154985, 0.160318, 0.180375, 0.23368");
                 }
             }
             timing () {
@@ -305,16 +305,16 @@ library ("kisym__tt_025C_3v30") {
                 rise_constraint ("cons_3x3") {
                     index_1 ("0.05, 0.3, 1");
                     index_2 ("0.05, 0.3, 1");
-                    values ("0.129688, 0.082813, 0.01875", \
-                            "0.184375, 0.139063, 0.065625", \
-                            "0.273438, 0.226562, 0.134375");
+                    values ("0.157812, 0.114063, 0.082813", \
+                            "0.2125, 0.170313, 0.128125", \
+                            "0.303125, 0.257812, 0.195312");
                 }
                 fall_constraint ("cons_3x3") {
                     index_1 ("0.05, 0.3, 1");
                     index_2 ("0.05, 0.3, 1");
-                    values ("0.234375, 0.198437, 0.160938", \
-                            "0.298438, 0.2625, 0.225", \
-                            "0.446875, 0.410937, 0.371875");
+                    values ("0.253125, 0.223438, 0.217188", \
+                            "0.317187, 0.2875, 0.28125", \
+                            "0.465625, 0.435937, 0.426562");
                 }
             }
             timing () {
@@ -323,16 +323,16 @@ library ("kisym__tt_025C_3v30") {
                 rise_constraint ("cons_3x3") {
                     index_1 ("0.05, 0.3, 1");
                     index_2 ("0.05, 0.3, 1");
-                    values ("-0.090625, -0.053125, 0.023438", \
-                            "-0.1375, -0.1, -0.03125", \
-                            "-0.196875, -0.15625, -0.10625");
+                    values ("-0.1125, -0.08125, -0.032813", \
+                            "-0.160938, -0.128125, -0.0875", \
+                            "-0.221875, -0.185938, -0.164062");
                 }
                 fall_constraint ("cons_3x3") {
                     index_1 ("0.05, 0.3, 1");
                     index_2 ("0.05, 0.3, 1");
-                    values ("-0.109375, -0.065625, 0.007812", \
-                            "-0.16875, -0.126562, -0.053125", \
-                            "-0.33125, -0.2875, -0.215625");
+                    values ("-0.126562, -0.085938, -0.0375", \
+                            "-0.1875, -0.146875, -0.098438", \
+                            "-0.346875, -0.30625, -0.259375");
                 }
             }
         }
@@ -349,20 +349,20 @@ library ("kisym__tt_025C_3v30") {
                 rise_power ("pwr_5x5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
                     index_2 ("0.001, 0.005, 0.01, 0.03, 0.1");
-                    values ("0.215156, 0.212922, 0.211757, 0.210378, 0.20984", \
-                            "0.214873, 0.21264, 0.211476, 0.210098, 0.209563", \
-                            "0.215808, 0.213568, 0.212402, 0.211022, 0.210491", \
-                            "0.226007, 0.223759, 0.222588, 0.221186, 0.220638", \
-                            "0.258597, 0.256337, 0.255159, 0.253734, 0.253163");
+                    values ("0.216819, 0.214469, 0.213207, 0.211652, 0.211009", \
+                            "0.216635, 0.214287, 0.213026, 0.211471, 0.21083", \
+                            "0.217967, 0.215613, 0.21435, 0.212797, 0.212157", \
+                            "0.228393, 0.226034, 0.224766, 0.223192, 0.222542", \
+                            "0.261887, 0.259525, 0.258261, 0.256681, 0.256011");
                 }
                 fall_power ("pwr_5x5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
                     index_2 ("0.001, 0.005, 0.01, 0.03, 0.1");
-                    values ("0.215813, 0.212124, 0.210279, 0.208362, 0.207428", \
-                            "0.215553, 0.211852, 0.210001, 0.208079, 0.207141", \
-                            "0.216317, 0.212559, 0.210686, 0.208751, 0.207808", \
-                            "0.226314, 0.222438, 0.220508, 0.218498, 0.217521", \
-                            "0.259592, 0.255542, 0.253468, 0.251193, 0.250044");
+                    values ("0.216644, 0.212875, 0.210992, 0.20902, 0.208026", \
+                            "0.216481, 0.212684, 0.210797, 0.208824, 0.207832", \
+                            "0.217618, 0.213763, 0.211854, 0.209858, 0.208861", \
+                            "0.227731, 0.223781, 0.221818, 0.219745, 0.218711", \
+                            "0.261545, 0.257438, 0.255335, 0.253022, 0.251839");
                 }
             }
             timing () {
@@ -372,38 +372,38 @@ library ("kisym__tt_025C_3v30") {
                 cell_rise ("del_5x5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
                     index_2 ("0.001, 0.005, 0.01, 0.03, 0.1");
-                    values ("0.525186, 0.575748, 0.628954, 0.807782, 1.36393", \
-                            "0.534405, 0.584981, 0.638196, 0.817021, 1.37317", \
-                            "0.57483, 0.625393, 0.678604, 0.857438, 1.41359", \
-                            "0.6552, 0.705752, 0.758964, 0.937789, 1.49393", \
-                            "0.745457, 0.795982, 0.84919, 1.02803, 1.58419");
+                    values ("0.494528, 0.545105, 0.598313, 0.777124, 1.33318", \
+                            "0.504293, 0.554887, 0.608104, 0.786913, 1.34298", \
+                            "0.544453, 0.595029, 0.648241, 0.827058, 1.38311", \
+                            "0.605742, 0.656307, 0.70952, 0.888329, 1.44439", \
+                            "0.64943, 0.700032, 0.753273, 0.932111, 1.48819");
                 }
                 rise_transition ("del_5x5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
                     index_2 ("0.001, 0.005, 0.01, 0.03, 0.1");
-                    values ("0.13119, 0.204544, 0.289337, 0.614862, 1.77774", \
-                            "0.131011, 0.204527, 0.289476, 0.614843, 1.77773", \
-                            "0.131559, 0.204581, 0.289581, 0.614851, 1.77772", \
-                            "0.131395, 0.204608, 0.289473, 0.614903, 1.77776", \
-                            "0.131408, 0.204601, 0.289491, 0.614997, 1.77784");
+                    values ("0.132726, 0.205923, 0.290601, 0.615691, 1.77797", \
+                            "0.132715, 0.206063, 0.290796, 0.615659, 1.77796", \
+                            "0.133058, 0.205986, 0.290807, 0.615648, 1.77796", \
+                            "0.132846, 0.205936, 0.29071, 0.615709, 1.77799", \
+                            "0.133037, 0.206024, 0.290888, 0.615744, 1.77802");
                 }
                 cell_fall ("del_5x5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
                     index_2 ("0.001, 0.005, 0.01, 0.03, 0.1");
-                    values ("0.522221, 0.579616, 0.637557, 0.820356, 1.31949", \
-                            "0.53145, 0.588857, 0.646785, 0.829581, 1.32871", \
-                            "0.571375, 0.62872, 0.686641, 0.869435, 1.36857", \
-                            "0.652542, 0.709822, 0.767673, 0.950387, 1.44951", \
-                            "0.74647, 0.803715, 0.861483, 1.0442, 1.54342");
+                    values ("0.482744, 0.539866, 0.597576, 0.780031, 1.27896", \
+                            "0.492474, 0.549624, 0.607308, 0.789764, 1.28869", \
+                            "0.531924, 0.588976, 0.646652, 0.829092, 1.32802", \
+                            "0.592943, 0.649938, 0.707534, 0.889867, 1.38878", \
+                            "0.63707, 0.693906, 0.751326, 0.93354, 1.43252");
                 }
                 fall_transition ("del_5x5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
                     index_2 ("0.001, 0.005, 0.01, 0.03, 0.1");
-                    values ("0.148497, 0.213766, 0.286478, 0.540316, 1.39794", \
-                            "0.14879, 0.213818, 0.286508, 0.540337, 1.39797", \
-                            "0.148713, 0.213694, 0.286456, 0.540234, 1.39796", \
-                            "0.148821, 0.214024, 0.28674, 0.540489, 1.39803", \
-                            "0.151225, 0.215987, 0.288405, 0.541813, 1.39876");
+                    values ("0.149262, 0.214015, 0.286358, 0.539872, 1.39772", \
+                            "0.149745, 0.214083, 0.286388, 0.539893, 1.39775", \
+                            "0.149688, 0.214042, 0.286395, 0.539825, 1.39773", \
+                            "0.149705, 0.214377, 0.286686, 0.540055, 1.39779", \
+                            "0.151636, 0.215757, 0.287781, 0.541, 1.39837");
                 }
             }
         }
