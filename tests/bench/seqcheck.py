@@ -37,16 +37,18 @@ from .libcheck import Finding, eval_function
 from .seqbench import Bench, Result, Run, State
 
 # The constraint and pulse-width sense checks stand this far either side of the file's value,
-# chosen from how sharp the criterion is on this bench (hand CDL, tt, the 16 boundaries at the
-# two checked points of every table, and both pulse widths): 15 ps inside a boundary every run
-# reads CK->Q at 1.01-1.09 of its settled value or keeps Q still; 15 ps outside it reads
-# 1.12-1.33, a wrong value or a Q that crossed.  Near a boundary the ratio moves 0.17 % to 3 %
-# per ps of data time, so a 1 % difference between this bench's and the characterizer's settled
-# CK->Q moves a boundary by at most 6.5 ps; the characterizer's bisection resolves about 1 ps and
-# this bench's 10 ps step cap moves CK->Q by 0.15 ps.  15 ps clears those together and stays
-# small beside the constraints it guards (34-295 ps in size at the slow-data point), so a halved
+# chosen from how sharp the criterion is (measured on EDFF010's extraction at tt, ss and ff, at
+# both checked points of every table and both pulse widths: 17 entries a corner).  Near a
+# boundary the push-out moves 0.06 % to 3 % of the settled CK->Q per ps of data time; the
+# flattest entry (D hold rise, slow data, fast clock) reads 1.083-1.086 of its settled CK->Q
+# 25 ps inside its boundary and 1.116-1.124 25 ps outside it, every other entry is past 1.13, a
+# wrong value or a moved Q at -25 ps and under 1.08 at +25 ps.  Two benches' pushed-out CK->Q
+# near a boundary differ by about 1 % (the characterizer's D hold rise at ss sits 20 ps from this
+# bench's boundary on that flattest entry, with their settled CK->Q within 0.1 %), which 25 ps
+# covers there (1.5 %) and far more elsewhere; the characterizer's search resolves 1 ps.  25 ps
+# stays small beside the constraints it guards (100-600 ps at the slow-data point), so a halved
 # table moves its large entries well past it.  Fixed here, not read from the spec it checks.
-MARGIN = 0.015          # ns
+MARGIN = 0.025          # ns
 
 CHECK_TYPES = {"setup_rising": "setup", "hold_rising": "hold"}
 # a state's leakage at the end of its run and half way agree this well when it has settled

@@ -174,9 +174,9 @@ characterizer (`tests/bench/seqbench.py`, `seqruns.py`, `seqcheck.py`; CI stage 
 starting from the operating point with its store node held at the stored bit.  CK->Q (delay,
 transition, energy) at the figure point and the table's far corner within `resim_rel` /
 `resim_abs`, the output edge read from the waveform; each setup/hold table at its two
-anti-diagonal corners: a data edge 15 ps outside the entry passes the criterion
+anti-diagonal corners: a data edge 25 ps outside the entry passes the criterion
 (`char.constraint_pushout`, `constraint_glitch`) in every state where the pin decides the
-capture, one 15 ps inside it, and one at half of it (an entry over 30 ps), fails; the pulse
+capture, one 25 ps inside it, and one at half of it (an entry over 50 ps), fails; the pulse
 widths the same way; pin capacitance, the pins' own power and leakage per `when` in the states
 the project defines; next_state and clocked_on against every data level and stored bit.  Until
 the characterized flop is in the committed views, a hand Liberty written from the same bench
