@@ -26,9 +26,9 @@ GROUND_NETS = ("VGND", "VNB")
 # ngspice's default gmin (S) sits across every reverse-biased junction: at 3.3 V it alone draws
 # gmin*V^2 = 0.011 nW per junction, more than the 5 V devices really leak at 25 C (INV010 with
 # A=1: 2e-5 nW). Leakage operating points therefore run at LEAK_GMIN, where the figures no longer
-# move with gmin: at ff -40 C INV010 with A=1 leaks 3e-7 nW, which 1e-18 still moved by 17 %;
-# 1e-21 and 1e-24 agree to 6 digits at every corner. Transients keep the default (their static
-# current is subtracted at GMIN).
+# move with gmin: at ff -40 C INV010 with A=1 leaks 8.2e-8 nW (read with VPWR at 0 V,
+# Bench.low_rail), which 1e-18 still moves by 16 %; 1e-21 and 1e-24 agree within 0.02 %.
+# Transients keep the default (their static current is subtracted at GMIN).
 GMIN = 1e-12
 LEAK_GMIN = 1e-21
 
@@ -168,6 +168,7 @@ class Bench:
         self.load_seconds = time.monotonic() - t
         self.runs = 0
         self._istatic: dict = {}
+        self._low: set[int] = set()     # cells whose rails are moved down by vdd (low_rail)
 
     @property
     def vdd(self) -> float:
@@ -233,8 +234,27 @@ class Bench:
 
     # -- sources and loads
     def set_input(self, k: int, pin: str, pwl: list[float]) -> None:
-        pts = " ".join(f"{x:.6g}" for x in pwl)
+        """Input `pin` of cell k as PWL (time, volts, ...), volts from its VGND (low_rail)."""
+        off = -self.vdd if k in self._low else 0.0
+        pts = " ".join(f"{x + off if i % 2 else x:.6g}" for i, x in enumerate(pwl))
         self.ng.cmd(f"alter @vin_{k}_{pin.lower()}[pwl] = [ {pts} ]")
+
+    def low_rail(self, k: int, on: bool) -> None:
+        """Cell k's circuit moved down by vdd (VPWR at 0 V, VGND at -vdd), or back.  The
+        supply's current is the sum of the currents into its nets, which the extraction
+        splits by resistors of 0.07-0.2 ohm: near 3.6 V the nodes' voltages carry some 4e-16 V
+        of rounding, a few times 1e-15 A through such a resistor, and a leakage read there
+        moves with the solver (EDFF010 at ff, -40 C: KLU 10 %, Sparse 24 % over the figure
+        both give with VPWR at 0 V, where they agree to 4 digits; INV010 with A high: 79 %
+        over).  Inputs set while it is on are moved with it, and the voltages tran() reads are
+        given back from VGND; leakage reads its currents this way."""
+        off = -self.vdd if on else 0.0
+        self.ng.cmd(f"alter vdd_{k} = {self.vdd + off:g}")
+        self.ng.cmd(f"alter vss_{k} = {off:g}")
+        if on:
+            self._low.add(k)
+        else:
+            self._low.discard(k)
 
     _set_input = set_input
 
@@ -274,8 +294,9 @@ class Bench:
             self.ng.destroy_all()
             raise NgspiceError(f"{cmd!r} failed", real + out)
         res = {"time": t, "idd": self.ng.vector(f"vdd_{k}#branch")}
+        off = -self.vdd if k in self._low else 0.0
         for p in pins:
-            res[p] = self.ng.vector(self.node(k, p))
+            res[p] = [x - off for x in self.ng.vector(self.node(k, p))]
             if p in self.defs[k].inputs:
                 res[f"i:{p}"] = self.ng.vector(f"vin_{k}_{p.lower()}#branch")
         self.ng.destroy_all()
@@ -283,7 +304,7 @@ class Bench:
 
     def static(self, k: int, env: dict[str, int], gmin: float = GMIN) -> float:
         """Supply branch current (A, ngspice sign) of cell k at rest in input state env."""
-        key = (k, tuple(sorted(env.items())), gmin)
+        key = (k, tuple(sorted(env.items())), gmin, k in self._low)
         if key not in self._istatic:
             for p, lv in env.items():
                 self.set_const(k, p, lv)

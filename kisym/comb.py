@@ -139,9 +139,15 @@ def figure(b: Bench, k: int, slew: float | None = None, load: float | None = Non
 
 
 def leakage(b: Bench, k: int) -> list[tuple[str, float]]:
+    """Static power (nW) per input state, the supply's current read with VPWR at 0 V
+    (Bench.low_rail: read at vdd, INV010's smallest state at ff moves 79 % with the solver)."""
     d = b.defs[k]
     out = []
-    for bits in itertools.product((0, 1), repeat=len(d.inputs)):
-        env = dict(zip(d.inputs, bits))
-        out.append((when(env), -b.static(k, env, LEAK_GMIN) * b.vdd * 1e9))
+    b.low_rail(k, True)
+    try:
+        for bits in itertools.product((0, 1), repeat=len(d.inputs)):
+            env = dict(zip(d.inputs, bits))
+            out.append((when(env), -b.static(k, env, LEAK_GMIN) * b.vdd * 1e9))
+    finally:
+        b.low_rail(k, False)
     return out

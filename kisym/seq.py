@@ -28,18 +28,27 @@ What is measured (times threshold to threshold, `char.delay_threshold`; ramps as
   reported at its passing end.  The other inputs are set so that the pin decides the captured value; where
   several such states exist, the largest constraint of them is reported.
 - min_pulse_width_high/low of the clock (PULSE): the shortest pulse (50 % to 50 %) at the
-  figure slew after which the flop still captures within the same criterion; the pulse at the
-  active level follows the capturing edge, the one at the inactive level precedes it.
+  figure slew after which the flop still captures within the same criterion, whichever bit it
+  holds (the largest over the captures of both Q edges); the pulse at the active level follows
+  the capturing edge, the one at the inactive level precedes it.
 - Pin capacitance: the charge the pin's source delivers over its edge / vdd at the figure slew
   (clock: the largest over the states that keep Q still; data pins: as their power below).
 - Clock internal power: per clock edge, over the clock's slew, in each state that keeps Q still
   (a `when` condition over the data inputs and Q each); data pins' internal power: per edge,
-  over the pin's slew, with the clock at its inactive level (the master open) and the other
-  inputs where the pin decides the next state (no `when`: the largest case, for every state).
-- Leakage per state of the inputs and the stored bit: the state set by a preamble, then held
-  for 1 s by a transient at gmin = LEAK_GMIN (Gear integration: no trapezoidal ringing), whose
-  last point is the static current: an operating point cannot be told which bit a latch holds,
-  and with the clock active it may settle on the master's metastable point (0.35 mW at tt).
+  over the pin's slew, with the clock at its inactive level (the master open), the largest
+  over the states of the other inputs and the stored bit in which the pin decides the next
+  state (no `when`: it holds for every state).  Each edge's energy is vdd * the supply's
+  charge from the cell at rest before the edge until it is at rest again after it (Flop._rest:
+  the supply current within I_REST for REST_SPAN; the wait before and the window after are
+  doubled until it is): an edge that hands the master to the stored bit's own inverter (E
+  falling with D away from the bit) settles over nanoseconds at ss.
+- Leakage per state of the inputs and the stored bit: the state set by a preamble (slowed by
+  LEAK_PACE), then held by a transient at gmin = LEAK_GMIN (Gear integration: no trapezoidal
+  ringing) for T, doubled until a hold of half as long reads the same current within
+  LEAK_SETTLED: an operating point cannot be told which bit a latch holds, and with the clock
+  active it may settle on the master's metastable point (0.35 mW at tt).  The supply's current
+  is read with VPWR at 0 V (kisym.bench.Bench.low_rail): read at vdd it carries the rounding
+  of the extraction's rail resistors, 10-21 % of EDFF010's figures at ff_n40C_3v60.
 """
 from __future__ import annotations
 
@@ -64,8 +73,21 @@ SETTLE_T = 1.2e-9
 # edge moved setup and hold by up to 4 ps against 1.2, 1.5, 3 and 5 ns, which agree within the
 # 1 ps resolution (tt and ff converge by 0.6 ns); PRE_ACTIVE from 0.3 to 1.5 ns changed nothing.
 QUIET = 1e-4                # fraction of vdd: Q this close to its rail is at rest
-LEAK_TSTOP = 1.0            # s: the leakage transient's hold; the current then within 1e-4 of DC
-LEAK_TMAX = 1e-2
+# The cell is at rest when its supply current has stayed within I_REST of zero for REST_SPAN.
+I_REST = 30e-9              # A
+REST_SPAN = 0.2e-9          # s
+# Leakage (Flop._leak): the first hold (s), its max step (T / LEAK_STEPS: Gear takes them as
+# soon as nothing moves), where it is read (away from the last step, which ngspice may cut to
+# femtoseconds at tstop, and C dV/dt with it), how close a hold and one twice as long must
+# read, and at most how many doublings.  The preamble is slowed by LEAK_PACE so that its ramps
+# stay above ngspice's smallest step (1e-11 of the max step: a 62.5 ps ramp stops a hold with
+# steps over 1 s).
+LEAK_T0 = 1.0
+LEAK_STEPS = 100
+LEAK_READ = 0.9
+LEAK_SETTLED = 0.005
+LEAK_DOUBLINGS = 14
+LEAK_PACE = 100.0
 # A trial runs TAIL settled CK->Q past its deadline: long enough for a Q that crossed in time to
 # show that it stays (it would fall back through the threshold), or for a still Q to glitch.
 TAIL = 0.4
@@ -215,6 +237,8 @@ class Flop(FlopLogic):
         self._ref: dict = {}
         self._wait: dict = {}       # (bit, load): how long the preamble's Q needs there
         self._tail: dict = {}       # (bit, load): how long the edge's Q needs to settle
+        self._rest_t: dict = {}     # (pin, state, bit): (wait, window) a pin_cycle needed to rest
+        self._leak_hold = LEAK_T0   # the hold the last leakage state settled with, halved
 
     # ------------------------------------------------------------ waveforms and runs
     def _frac(self, rising: bool) -> float:
@@ -223,15 +247,22 @@ class Flop(FlopLogic):
 
     def run(self, q0: int, levels: dict[str, int], data_edges=(), clock_edges=(),
             tstop: float = 0.0, fine: bool = False, keep_active: bool = False,
-            pins: tuple[str, ...] = (), tmax: float | None = None) -> dict[str, list[float]]:
+            pins: tuple[str, ...] = (), tmax: float | None = None,
+            pace: float = 1.0) -> dict[str, list[float]]:
         """One transient: the preamble storing q0, `levels` on the data inputs from PRE_HOLD
         after it, then data_edges [(pin, crossing time, ramp, level)] and clock_edges
         [(crossing time, ramp, level)].  keep_active leaves the clock at its active level
         after the preamble edge.  fine: the step of the CK->Q tables (char.seq_step_ps), else
         the searches' (char.constraint_step_ps); tmax, when given, lets the steps grow to it
-        (the leakage's long hold)."""
+        (the leakage's long hold); pace stretches the preamble's timeline (its ramps and
+        waits) by that factor."""
         b, vdd = self.b, self.b.vdd
-        ta = T0 + self.r0 + PRE_HOLD
+        t0, r0 = T0 * pace, self.r0 * pace
+        tpf = t0 + r0 + PRE_ACTIVE * pace          # the preamble clock's return
+        # A slowed preamble's clock edges are slow beside the flop's own delays: new levels
+        # must not reach the master while its clock is on the way back (they would race
+        # through to the slave), so they come after it.
+        ta = (tpf if pace > 1 and not keep_active else t0) + r0 + PRE_HOLD * pace
         for p in self.lg.inputs:
             if p == self.clock:
                 continue
@@ -239,7 +270,7 @@ class Flop(FlopLogic):
             pts = [0.0, cur * vdd]
             lv = levels.get(p, cur)
             if lv != cur:
-                pts += [ta, cur * vdd, ta + self.r0, lv * vdd]
+                pts += [ta, cur * vdd, ta + r0, lv * vdd]
                 cur = lv
             for pin, tx, r, new in sorted((e for e in data_edges if e[0] == p), key=lambda e: e[1]):
                 if new == cur:
@@ -249,18 +280,17 @@ class Flop(FlopLogic):
                 cur = new
             self._set(p, pts)
         ina, act = 1 - self.act, self.act
-        pts = [0.0, ina * vdd, T0, ina * vdd, T0 + self.r0, act * vdd]
+        pts = [0.0, ina * vdd, t0, ina * vdd, t0 + r0, act * vdd]
         cur = act
         if not keep_active:
-            tpf = T0 + self.r0 + PRE_ACTIVE
-            pts += [tpf, act * vdd, tpf + self.r0, ina * vdd]
+            pts += [tpf, act * vdd, tpf + r0, ina * vdd]
             cur = ina
         for tx, r, new in clock_edges:
             start = tx - self._frac(new > cur) * r
             pts += [start, cur * vdd, start + r, new * vdd]
             cur = new
         self._set(self.clock, pts)
-        step = self.fstep if fine else self.cstep
+        step = (self.fstep if fine else self.cstep) * pace
         return b.tran(self.k, tstop, step=step, tmax=tmax or step, pins=pins)
 
     def _set(self, pin: str, pts: list[float]) -> None:
@@ -461,12 +491,11 @@ class Flop(FlopLogic):
         return out
 
     # ------------------------------------------------------------ pulse widths
-    def pulse_trial(self, level: str, rc: float, w: float) -> float:
+    def pulse_trial(self, level: str, rc: float, w: float, q0: int = 0) -> float:
         """A clock pulse of width w (s, threshold to threshold) at `level` (high|low): does the
-        flop still capture within the criterion?  The pulse at the active level follows the
-        capturing edge (the slave must latch); the one at the inactive level precedes it
-        (the master must load)."""
-        q0 = 0
+        flop, holding q0, still capture the other bit within the criterion?  The pulse at the
+        active level follows the capturing edge (the slave must latch); the one at the inactive
+        level precedes it (the master must load)."""
         env = self.toggle_case(q0)
         case = Case(tuple(sorted(env.items())), q0, self.ns(env, q0), q0)
         d_ref = self.settled(case, env, rc)
@@ -492,34 +521,89 @@ class Flop(FlopLogic):
         for pin, level in self.lg.pulses:
             if pin != self.clock:
                 raise CharError(f"{self.lg.name}: PULSE of {pin}: only the clock's is characterized")
-            # no shorter pulse than its own ramps: it would not reach the rail
-            w = self.boundary(lambda w: self.pulse_trial(level, rc, w), 0.3e-9, FIRST_BRACKET,
-                              lo_limit=rc + 1e-12, what=f"min_pulse_width_{level}")
-            out[pin, level] = round(w * 1e9, 6)
+            # The width must hold for every stored bit: the capture of a rising Q and of a
+            # falling one load the master and latch the slave through different transistors
+            # (EDFF010's Q-fall capture needs some 35 % more high time than its Q-rise).  The
+            # second bit is searched only when it fails at the first one's width.
+            worst = None
+            for q0 in (0, 1):
+                def trial(w, q0=q0):
+                    return self.pulse_trial(level, rc, w, q0)
+                if worst is not None and trial(worst) <= 0:
+                    continue
+                # no shorter pulse than its own ramps: it would not reach the rail
+                w = self.boundary(trial, 0.3e-9 if worst is None else worst, FIRST_BRACKET,
+                                  lo_limit=rc + 1e-12, what=f"min_pulse_width_{level} (bit {q0})")
+                worst = w if worst is None else max(worst, w)
+            out[pin, level] = round(worst * 1e9, 6)
         return out
 
     # ------------------------------------------------------------ clock and data pin power
-    def clock_cycle(self, slew: float, env: dict[str, int], q: int) -> dict[str, dict[str, float]]:
-        """Both clock edges in state (env, q), which keeps Q still: each edge's internal energy
-        (pJ) and the clock's charge over it as a capacitance (pF)."""
+    def _rest(self, res: dict, t: float) -> bool:
+        """The supply current has stayed within I_REST of zero over the REST_SPAN before t:
+        nothing in the cell is still moving there."""
+        ts, i = res["time"], res["idd"]
+        lo = t - REST_SPAN
+        return all(abs(x) <= I_REST for tk, x in zip(ts, i) if lo <= tk <= t) and \
+            abs(_at(ts, i, t)) <= I_REST
+
+    def pin_cycle(self, pin: str, slew: float, env: dict[str, int], q: int) -> dict[str, dict[str, float]]:
+        """The pin's two edges, away from its level and back (the clock: its active edge, then
+        its inactive one; a data pin: rise, then fall, the clock at rest at its inactive
+        level), in state (env, q): each edge's internal energy (pJ) and the pin's charge over it
+        as a capacitance (pF), keyed 'first' and 'second'.
+
+        Each edge's window opens with the cell at rest and closes when it is at rest again
+        (`_rest`): the wait after the preamble and the window after each edge's ramp are
+        doubled until they are, and kept for the next slews.  An edge can take nanoseconds to
+        settle: E falling with D away from the stored bit at ss hands the master to the
+        stored bit's own inverter, which pulls the mux and the master up through two
+        transmission gates (3 ns to 0.1 uA), and the preamble's data change before a clock
+        power run can do the same."""
         b, vdd = self.b, self.b.vdd
-        rc = b.ramp(slew)
-        t1 = self.base + self._frac(self.act == 1) * rc
-        gap = rc + SETTLE_T                 # each edge's window: its ramp and the settling
-        t2 = t1 + gap
-        tstop = self.base + 2 * gap
-        # at the searches' step: these energies agree with the 2 ps step's within 0.3 %
-        res = self.run(q, env, clock_edges=[(t1, rc, self.act), (t2, rc, 1 - self.act)],
-                       tstop=tstop, pins=(self.out, self.clock))
+        r = b.ramp(slew)
+        is_clock = pin == self.clock
+        key = (pin, tuple(sorted(env.items())), q)
+        wait, gap = self._rest_t.get(key, (0.0, SETTLE_T))
+        level0 = (1 - self.act) if is_clock else 0
+        for _ in range(2 * b.MAX_DOUBLINGS + 1):
+            t_open = self.base + wait
+            t_mid = t_open + r + gap
+            tstop = t_mid + r + gap
+            t1 = t_open + self._frac(level0 == 0) * r
+            t2 = t_mid + self._frac(level0 == 1) * r
+            edges = [(t1, r, 1 - level0), (t2, r, level0)]
+            if is_clock:
+                res = self.run(q, env, clock_edges=edges, tstop=tstop, pins=(self.out, pin))
+            else:
+                res = self.run(q, {**env, pin: level0}, data_edges=[(pin, *e) for e in edges],
+                               tstop=tstop, pins=(self.out, pin))
+            if not self._rest(res, t_open):
+                wait = max(2 * wait, SETTLE_T)
+            elif not (self._rest(res, t_mid) and self._rest(res, tstop)):
+                gap *= 2
+            else:
+                break
+        else:
+            raise CharError(f"{self.lg.name} {b.c['name']}: {pin} edges in {env}, bit {q}: the "
+                            f"supply current did not come to rest (wait {wait * 1e9:g} ns, window "
+                            f"{gap * 1e9:g} ns after the ramp)")
+        self._rest_t[key] = (wait, gap)
         t = res["time"]
-        self._state_ok(res, q, self.base, "clock power, preamble")
-        self._state_ok(res, q, t[-1], "clock power, Q still")
+        self._state_ok(res, q, t_open, f"{pin} power, before its edges")
+        self._state_ok(res, q, t[-1], f"{pin} power, Q still")
         out = {}
-        for name, a, z in (("active", self.base, self.base + gap), ("inactive", self.base + gap, tstop)):
+        for name, a, z in (("first", t_open, t_mid), ("second", t_mid, tstop)):
             q_dd = -integral(t, res["idd"], a, z)
-            q_in = abs(integral(t, res[f"i:{self.clock}"], a, z))
+            q_in = abs(integral(t, res[f"i:{pin}"], a, z))
             out[name] = {"energy": vdd * q_dd * 1e12, "cin": q_in / vdd * 1e12}
         return out
+
+    def clock_cycle(self, slew: float, env: dict[str, int], q: int) -> dict[str, dict[str, float]]:
+        """Both clock edges in state (env, q), which keeps Q still (pin_cycle), keyed 'active'
+        and 'inactive'."""
+        m = self.pin_cycle(self.clock, slew, env, q)
+        return {"active": m["first"], "inactive": m["second"]}
 
     def clock_power(self) -> tuple[list[PinPower], tuple[float, float]]:
         """The clock's internal energy per edge in each Q-still state, and its capacitance
@@ -540,47 +624,37 @@ class Flop(FlopLogic):
             raise CharError(f"{self.lg.name}: the figure slew {self.b.fig[0]} is not in char.slews")
         return pw, (cap[0], cap[1])
 
-    def data_toggle(self, pin: str, slew: float) -> dict[str, dict[str, float]]:
-        """The pin's rising then falling edge with the clock at rest at its inactive level and
-        the other inputs where the pin decides the next state: energy (pJ) and charge as a
-        capacitance (pF) of each edge."""
-        b, vdd = self.b, self.b.vdd
+    def deciding_states(self, pin: str) -> list[tuple[dict[str, int], int]]:
+        """Every (state of the other inputs, stored bit) in which `pin` decides the next state."""
         others = [p for p in self.sync if p != pin]
-        env, q = None, 0
+        out = []
         for bits in itertools.product((0, 1), repeat=len(others)):
             e = {**dict(zip(others, bits)), **self.idle}
             for q0 in (0, 1):
                 if self.ns({**e, pin: 0}, q0) != self.ns({**e, pin: 1}, q0):
-                    env, q = e, q0
-                    break
-            if env is not None:
-                break
-        if env is None:
+                    out.append((e, q0))
+        if not out:
             raise CharError(f"{self.lg.name}: {pin} never decides the next state")
-        rd = b.ramp(slew)
-        gap = rd + SETTLE_T
-        t1 = self.base + self._frac(True) * rd
-        t2 = self.base + gap + self._frac(False) * rd
-        tstop = self.base + 2 * gap
-        res = self.run(q, {**env, pin: 0}, data_edges=[(pin, t1, rd, 1), (pin, t2, rd, 0)],
-                       tstop=tstop, pins=(pin, self.out))
-        t = res["time"]
-        self._state_ok(res, q, t[-1], f"{pin} power, Q still")
-        out = {}
-        for name, a, z in (("rise", self.base, self.base + gap), ("fall", self.base + gap, tstop)):
-            q_dd = -integral(t, res["idd"], a, z)
-            q_in = abs(integral(t, res[f"i:{pin}"], a, z))
-            out[name] = {"energy": vdd * q_dd * 1e12, "cin": q_in / vdd * 1e12}
         return out
 
+    def data_toggle(self, pin: str, slew: float, env: dict[str, int], q: int) -> dict[str, dict[str, float]]:
+        """The pin's rising then falling edge in state (env, q), the clock at rest at its
+        inactive level (pin_cycle), keyed 'rise' and 'fall'."""
+        m = self.pin_cycle(pin, slew, env, q)
+        return {"rise": m["first"], "fall": m["second"]}
+
     def data_power(self, pin: str) -> tuple[PinPower, tuple[float, float]]:
+        """The pin's own energy per edge and slew, and its capacitance per edge at the figure
+        slew: each the largest over the states where the pin decides the next state (the
+        Liberty's group has no `when`: it holds for every state)."""
+        states = self.deciding_states(pin)
         rise, fall, cap = [], [], None
         for s in self.b.slews:
-            m = self.data_toggle(pin, s)
-            rise.append(m["rise"]["energy"])
-            fall.append(m["fall"]["energy"])
+            ms = [self.data_toggle(pin, s, env, q) for env, q in states]
+            rise.append(max(m["rise"]["energy"] for m in ms))
+            fall.append(max(m["fall"]["energy"] for m in ms))
             if s == self.b.fig[0]:
-                cap = (m["rise"]["cin"], m["fall"]["cin"])
+                cap = (max(m["rise"]["cin"] for m in ms), max(m["fall"]["cin"] for m in ms))
         if cap is None:
             raise CharError(f"{self.lg.name}: the figure slew {self.b.fig[0]} is not in char.slews")
         return PinPower(pin, None, rise, fall), cap
@@ -593,6 +667,7 @@ class Flop(FlopLogic):
         out = []
         b.ng.cmd("option method=gear")
         b.ng.cmd(f"option gmin={LEAK_GMIN:g}")
+        b.low_rail(self.k, True)            # the supply's current resolved (Bench.low_rail)
         try:
             for bits in itertools.product((0, 1), repeat=len(lg.inputs)):
                 env = dict(zip(lg.inputs, bits))
@@ -602,21 +677,38 @@ class Flop(FlopLogic):
                         continue
                     out.append((self._leak_when(env, q), self._leak(env, q) * b.vdd * 1e9))
         finally:
+            b.low_rail(self.k, False)
             b.ng.cmd("option method=trap")
             b.ng.cmd(f"option gmin={GMIN:g}")
         return out
 
     def _leak(self, env: dict[str, int], q: int) -> float:
-        """Current (A) out of the supply with the flop holding bit q and its inputs at env."""
+        """Current (A) out of the supply with the flop holding bit q and its inputs at env: the
+        state set by a preamble and held for T, read at LEAK_READ * T; T doubled (from the last
+        state's, at most LEAK_DOUBLINGS times) until a hold of half as long read the same within
+        LEAK_SETTLED.  Read inside a run, the current says little: a node moving on leakage
+        currents moves less per step than ngspice's tolerance while the steps are small, so a
+        short hold can sit still at a wrong value (EDFF010 at ff, -40 C: 19 % high for 2 s to
+        3.6 s of a 4 s hold); holds of 256 s and more agree within 0.06 % (steps of T/100)."""
         data = {p: v for p, v in env.items() if p != self.clock}
         keep_active = env[self.clock] == self.act
-        # an asynchronous input in its active state takes its level with the others, after the
-        # preamble edge, which it would otherwise override
-        res = self.run(q, data, keep_active=keep_active, tstop=LEAK_TSTOP, tmax=LEAK_TMAX,
-                       pins=(self.out,))
         want = async_state(self.lg, {**env, self.lg.seq.state: q})
-        self._state_ok(res, q if want is None else want, res["time"][-1], f"leakage in {env}")
-        return -res["idd"][-1]
+        hold = self._leak_hold
+        prev = None
+        for _ in range(LEAK_DOUBLINGS + 1):
+            # an asynchronous input in its active state takes its level with the others, after
+            # the preamble edge, which it would otherwise override
+            res = self.run(q, data, keep_active=keep_active, tstop=hold, tmax=hold / LEAK_STEPS,
+                           pins=(self.out,), pace=LEAK_PACE)
+            self._state_ok(res, q if want is None else want, res["time"][-1], f"leakage in {env}")
+            cur = -_at(res["time"], res["idd"], LEAK_READ * hold)
+            if prev is not None and abs(cur - prev) <= LEAK_SETTLED * abs(cur):
+                self._leak_hold = hold / 2
+                return cur
+            prev = cur
+            hold *= 2
+        raise CharError(f"{self.lg.name} {self.b.c['name']}: leakage in {env}, bit {q}: not "
+                        f"settled after a {hold / 2:g} s hold ({prev:.4g} A)")
 
 
 def criterion_margin(t: list[float], v: list[float], tc: float, d_ref: float, level: int,

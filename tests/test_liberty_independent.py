@@ -303,6 +303,33 @@ def _mutations():
     return out
 
 
+def _leakage_entries(text, cell, m):
+    """(when, Liberty W, bench W) of every leakage_power of the cell, and ('cell', ...) of its
+    cell_leakage_power against the bench's mean."""
+    lib = _parsed(text)
+    c = libread.cell(lib, cell)
+    pu = libcheck.unit(lib.get("leakage_power_unit", "1nW"), "W")
+    out = [(g.get("when").replace(" ", ""), float(g.get("value")) * pu,
+            m.leakage[g.get("when").replace(" ", "")]) for g in c.all("leakage_power")]
+    out.append(("cell", float(c.get("cell_leakage_power")) * pu,
+                sum(m.leakage.values()) / len(m.leakage)))
+    return out
+
+
+def _leakage_resolved(text, cell, m):
+    """The entry types whose doubling the bench resolves: the change exceeds the check's limit
+    (resim_rel, or the floor tolerances.leakage_abs where that is larger) by more than the
+    intact entry's own distance from the bench.  A cell with no such entry at a corner
+    (every figure under the floor) has nothing there to catch; the library has none."""
+    t = libcheck.tol()
+    kinds = set()
+    for when, v, bench in _leakage_entries(text, cell, m):
+        if abs(v) > max(t["rel"] * abs(bench), t["leakage_abs"]) + abs(v - bench):
+            kinds.add("cell_leakage_power" if when == "cell" else "leakage_power")
+    assert kinds, f"{cell}: every leakage figure is under the floor {t['leakage_abs']:g} W"
+    return kinds
+
+
 def _function(text, cell):
     lib = libread.parse(text)
     return [p for p in libread.cell(lib, cell).all("pin")
@@ -351,6 +378,8 @@ def test_mutation_caught(meas, ctx, corner, name, damage, kinds, mcell):
     text = _text(corner)
     bad = damage(text, mcell, meas[mcell][corner])
     assert bad != text, f"{name} changed nothing in the file"
+    if name == "leakage_x2":
+        kinds = _leakage_resolved(text, mcell, meas[mcell][corner])
     # only what the damage added counts: a finding the intact file has already is no catch
     before = _intact(corner, meas, ctx)
     found = {f.kind for f in _check(bad, corner, meas, ctx) if (f.kind, f.where) not in before}
@@ -502,3 +531,34 @@ def test_max_capacitance_cap_twins(meas, ctx):
                  and "limits.max_capacitance x" in x.note]
         print(f"{cell} max_capacitance {cap + dc:g} pF (cap {cap:g}): {[str(x) for x in found]}")
         assert bool(found) is caught, found
+
+
+# ------------------------------------------------------------------ leakage gate
+
+@pytest.mark.parametrize("gate", ["floor", "rel"])
+@pytest.mark.parametrize("side", [+1, -1])
+def test_leakage_gate_twins(meas, ctx, gate, side):
+    """A leakage_power entry set 10 % past its limit from the bench's figure is caught, 10 %
+    inside passes: where the floor tolerances.leakage_abs governs (the smallest figure over
+    the cells and corners) and where resim_rel does (the largest)."""
+    t = libcheck.tol()
+    pick = min if gate == "floor" else max
+    cell, corner, (when, _, bench) = pick(
+        ((c, cn, e) for c in CELLS for cn in CORNERS
+         for e in _leakage_entries(_text(cn), c, meas[c][cn]) if e[0] != "cell"),
+        key=lambda x: abs(x[2][2]))
+    limit = max(t["rel"] * abs(bench), t["leakage_abs"])
+    assert (limit == t["leakage_abs"]) is (gate == "floor")
+    text = _text(corner)
+    lib = _parsed(text)
+    pu = libcheck.unit(lib.get("leakage_power_unit", "1nW"), "W")
+    whens = [g.get("when").replace(" ", "") for g in libread.cell(lib, cell).all("leakage_power")]
+    k = whens.index(when)
+    for frac, caught in ((1.1, True), (0.9, False)):
+        value = bench + side * frac * limit
+        bad = MU.map_leakage(text, cell, lambda i, v: value / pu if i == k else v)
+        hits = [f for f in _check(bad, corner, meas, ctx)
+                if f.kind == "leakage_power" and f"{cell}" in f.where and f"when {when}" in f.where]
+        print(f"{cell} {corner} leakage when {when}: bench {bench:.4g} W, set {value:.4g} W "
+              f"(limit {limit:.3g} W): {'caught' if hits else 'passes'}")
+        assert bool(hits) is caught, (cell, corner, when, bench, value, hits)

@@ -417,8 +417,9 @@ def test_leakage_scaled(src, corner, factor):
 @pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("side", [+1, -1])
 def test_leakage_twins(src, corner, side):
-    """The first leakage state's value set 10 % past resim_rel from the bench's figure is
-    caught, 10 % inside it passes (the bench's figure read from the check of a far-off copy)."""
+    """The first leakage state's value set 10 % past its limit from the bench's figure is
+    caught, 10 % inside it passes (the bench's figure read from the check of a far-off copy):
+    resim_rel, or the floor tolerances.leakage_abs where that is larger (ff_n40C_3v60)."""
     t = libcheck.tol()
     text = src["texts"][corner]
     far = MU.map_leakage(text, CELL, lambda k, v: v * 100 if k == 0 else v)
@@ -426,8 +427,10 @@ def test_leakage_twins(src, corner, side):
     assert len(hit) == 1, [str(f) for f in hit]
     bench = hit[0].expected                                   # W
     punit = libcheck.unit(libread.parse(text).get("leakage_power_unit"), "W")
+    limit = max(t["rel"] * abs(bench), t["leakage_abs"])
+    print(f"{corner}: limit {limit:.3g} W ({'floor' if limit == t['leakage_abs'] else 'resim_rel'})")
     for frac, caught in ((1.1, True), (0.9, False)):
-        value = bench * (1 + side * frac * t["rel"]) / punit
+        value = (bench + side * frac * limit) / punit
         found = [f for f in _new(src, corner, MU.map_leakage(text, CELL, lambda k, v: value
                                                              if k == 0 else v))
                  if f.kind == "leakage_power"]

@@ -112,7 +112,7 @@ class Finding:
 def tol() -> dict:
     t = spec.load()["tolerances"]
     return {"rel": float(t["resim_rel"]), "abs": float(t["resim_abs"]),
-            "energy_abs": float(t["energy_abs"])}
+            "energy_abs": float(t["energy_abs"]), "leakage_abs": float(t["leakage_abs"]) * 1e-9}
 
 
 # ----------------------------------------------------------------- small readers
@@ -424,7 +424,7 @@ class _Walker:
                     self.bad("area", where, val, "a built GDS to compare with")
             elif n == "cell_leakage_power" and logic:
                 mean = sum(m.leakage.values()) / len(m.leakage)
-                self.close(n, where, float(val) * self.punit, mean, abs_=0.0)
+                self.close(n, where, float(val) * self.punit, mean, abs_=self.t["leakage_abs"])
             elif n in ("dont_use", "dont_touch"):
                 # a cell with no logic is kept away from synthesis and the resizer; a logic
                 # cell is not
@@ -477,7 +477,7 @@ class _Walker:
         for a in g.attrs:
             if a.name == "value":
                 self.close("leakage_power", f"{where} when {w}", float(a.values[0]) * self.punit,
-                           m.leakage[w], abs_=0.0)
+                           m.leakage[w], abs_=self.t["leakage_abs"])
             elif a.name != "when":
                 self.bad("unchecked", f"{where} leakage_power {a.name}", a.values, "a rule")
         return w

@@ -22,7 +22,7 @@ Rules, per entry type (M = MARGIN):
   where a clock edge keeps Q, a data pin's the largest over its states), `capacitance` the
   larger edge's and equal to the larger of the file's two; an input's own internal power per
   slew in the states its `when` selects (resim_rel, seq_energy_abs floor); leakage per `when`
-  (resim_rel), from a run that held the state and settled.
+  (resim_rel, leakage_abs floor), from a run that held the state and settled.
 """
 from __future__ import annotations
 
@@ -700,7 +700,7 @@ class _FlopWalker(libcheck._Walker):
                         continue
                     self.close("leakage_power", f"{w} when {when}",
                                float(a.values[0]) * self.punit, _mean([meas[s] for s in sel]),
-                               abs_=0.0)
+                               abs_=self.t["leakage_abs"])
                 elif a.name != "when":
                     self.bad("unchecked", f"{w} leakage_power {a.name}", a.values, "a rule")
         if any(seen.get(st, 0) != 1 for st in states):
@@ -711,7 +711,7 @@ class _FlopWalker(libcheck._Walker):
             self.bad("cell_leakage_power", w, None, "a value")
         else:
             self.close("cell_leakage_power", w, float(a.values[0]) * self.punit,
-                       _mean(list(meas.values())), abs_=0.0)
+                       _mean(list(meas.values())), abs_=self.t["leakage_abs"])
 
     def _level(self, volts):
         t = spec.load()["tolerances"]

@@ -223,9 +223,16 @@ group, CK->Q tables over clock slew x load, setup and hold tables (`rise_constra
 `min_pulse_width_high/low` on the clock, the clock's internal power per edge over its slew in each
 state that keeps Q still (`when` over the data pins and Q), the data pins' internal power per
 edge over their slew (no `when`: measured with the clock at rest at its inactive level, the master
-open, and the other inputs where the pin decides the next state, the largest case), pin
-capacitances (the clock's the largest over the Q-still states), and leakage per state of the
-inputs and the stored bit (the bit set by a clock edge, then held 1 s at gmin 1e-21).  The constraint criterion (spec `char.constraint_pushout` = 0.10,
+open, and the other inputs where the pin decides the next state, the largest case over those
+states), pin capacitances (the clock's the largest over the Q-still states), and leakage per
+state of the inputs and the stored bit (the bit set by a clock edge, then held at gmin 1e-21,
+the hold doubled until one half as long reads the same current within 0.5 %).  An input's
+edge energy is the supply's charge from the cell at rest before the edge until it is at rest
+again (supply current within 30 nA for 0.2 ns; E falling with D away from the stored bit takes
+3-5 ns at ss).  Leakage is read with VPWR at 0 V (the circuit moved down by vdd): read at vdd,
+the supply's current carries the rounding of the extraction's 0.1 ohm rail resistors, some
+1e-4 nW, which is 10-20 % of EDFF010's figures at ff_n40C_3v60; the independent bench still
+reads at vdd, so its leakage checks have a floor (spec `tolerances.leakage_abs`).  The constraint criterion (spec `char.constraint_pushout` = 0.10,
 `char.constraint_glitch` = 0.10; stated again in every Liberty header): a data edge passes when the
 flop captures the value it should (setup: the new one, hold: the old one) and its CK->Q is at most
 10 % over its settled value, the same capture with the data far from the clock; where that value
@@ -234,7 +241,7 @@ vdd.  The setup or hold time is the boundary between passing and failing edges, 
 bracketing search seeded from the neighbouring table entry and a bisection to 1 ps
 (`char.constraint_resolution`, at most `char.constraint_steps` steps each), and reported at its
 passing end.  A minimum pulse width is the shortest clock pulse after which the flop still
-captures within the same criterion.  The other inputs are set from the description's
+captures within the same criterion, whichever bit it holds (the largest over both Q edges).  The other inputs are set from the description's
 `next_state` so that the pin decides the captured value; where several such states exist (E: D
 above or below the stored bit), the largest constraint is kept.
 
