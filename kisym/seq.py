@@ -73,7 +73,10 @@ SETTLE_T = 1.2e-9
 # edge moved setup and hold by up to 4 ps against 1.2, 1.5, 3 and 5 ns, which agree within the
 # 1 ps resolution (tt and ff converge by 0.6 ns); PRE_ACTIVE from 0.3 to 1.5 ns changed nothing.
 QUIET = 1e-4                # fraction of vdd: Q this close to its rail is at rest
-# The cell is at rest when its supply current has stayed within I_REST of zero for REST_SPAN.
+# The cell is at rest when its supply current has stayed within I_REST of zero for REST_SPAN
+# (Flop.pin_cycle).  30 nA: every pin energy within 0.1 fJ of a 10 nA rest (EDFF010 at ss, E
+# falling with D=0 and a stored 1, its slowest edge: a 4.8 ns window, 9.6 ns at 10 nA); the
+# static current is under 0.3 nA at every corner.
 I_REST = 30e-9              # A
 REST_SPAN = 0.2e-9          # s
 # Leakage (Flop._leak): the first hold (s), its max step (T / LEAK_STEPS: Gear takes them as
