@@ -88,14 +88,14 @@ library ("kisym__ff_n40C_3v60") {
     cell ("INV010") {
         area : 5.8608;
         cell_footprint : "inv";
-        cell_leakage_power : 0.000176723;
+        cell_leakage_power : 0.000173871;
         leakage_power () {
             when : "!A";
-            value : 0.000353299;
+            value : 0.000347659;
         }
         leakage_power () {
             when : "A";
-            value : 0.000000146758;
+            value : 0.0000000821666;
         }
         pg_pin ("VPWR") {
             pg_type : "primary_power";
@@ -225,14 +225,14 @@ library ("kisym__ff_n40C_3v60") {
         area : 9.768;
         cell_footprint : "clkbuf";
         is_clock_cell : true;
-        cell_leakage_power : 0.000418097;
+        cell_leakage_power : 0.00042225;
         leakage_power () {
             when : "!A";
-            value : 0.000447948;
+            value : 0.000447541;
         }
         leakage_power () {
             when : "A";
-            value : 0.000388246;
+            value : 0.000396959;
         }
         pg_pin ("VPWR") {
             pg_type : "primary_power";
@@ -336,14 +336,14 @@ library ("kisym__ff_n40C_3v60") {
         area : 13.6752;
         cell_footprint : "clkbuf";
         is_clock_cell : true;
-        cell_leakage_power : 0.000637968;
+        cell_leakage_power : 0.00064875;
         leakage_power () {
             when : "!A";
-            value : 0.000455385;
+            value : 0.000447624;
         }
         leakage_power () {
             when : "A";
-            value : 0.000820551;
+            value : 0.000849877;
         }
         pg_pin ("VPWR") {
             pg_type : "primary_power";
@@ -447,14 +447,14 @@ library ("kisym__ff_n40C_3v60") {
         area : 19.536;
         cell_footprint : "clkbuf";
         is_clock_cell : true;
-        cell_leakage_power : 0.0011854;
+        cell_leakage_power : 0.00118147;
         leakage_power () {
             when : "!A";
-            value : 0.000477492;
+            value : 0.000499832;
         }
         leakage_power () {
             when : "A";
-            value : 0.00189331;
+            value : 0.00186312;
         }
         pg_pin ("VPWR") {
             pg_type : "primary_power";
@@ -557,70 +557,70 @@ library ("kisym__ff_n40C_3v60") {
     cell ("EDFF010") {
         area : 54.7008;
         cell_footprint : "edff";
-        cell_leakage_power : 0.00181509;
+        cell_leakage_power : 0.0016413;
         leakage_power () {
             when : "!D&!E&!CK&!Q";
-            value : 0.00142614;
+            value : 0.00167805;
         }
         leakage_power () {
             when : "!D&!E&!CK&Q";
-            value : 0.00255504;
+            value : 0.0021674;
         }
         leakage_power () {
             when : "!D&!E&CK&!Q";
-            value : 0.00127504;
+            value : 0.00131988;
         }
         leakage_power () {
             when : "!D&!E&CK&Q";
-            value : 0.00240168;
+            value : 0.00252554;
         }
         leakage_power () {
             when : "!D&E&!CK&!Q";
-            value : 0.00153105;
+            value : 0.00117869;
         }
         leakage_power () {
             when : "!D&E&!CK&Q";
-            value : 0.00237652;
+            value : 0.00247626;
         }
         leakage_power () {
             when : "!D&E&CK&!Q";
-            value : 0.00127579;
+            value : 0.000820521;
         }
         leakage_power () {
             when : "!D&E&CK&Q";
-            value : 0.0028979;
+            value : 0.00245089;
         }
         leakage_power () {
             when : "D&!E&!CK&!Q";
-            value : 0.00142822;
+            value : 0.001678;
         }
         leakage_power () {
             when : "D&!E&!CK&Q";
-            value : 0.00204709;
+            value : 0.00174252;
         }
         leakage_power () {
             when : "D&!E&CK&!Q";
-            value : 0.00136057;
+            value : 0.00131984;
         }
         leakage_power () {
             when : "D&!E&CK&Q";
-            value : 0.0025535;
+            value : 0.00210066;
         }
         leakage_power () {
             when : "D&E&!CK&!Q";
-            value : 0.000921829;
+            value : 0.00117895;
         }
         leakage_power () {
             when : "D&E&!CK&Q";
-            value : 0.00162819;
+            value : 0.001202;
         }
         leakage_power () {
             when : "D&E&CK&!Q";
-            value : 0.00115465;
+            value : 0.00082042;
         }
         leakage_power () {
             when : "D&E&CK&Q";
-            value : 0.0022083;
+            value : 0.00160114;
         }
         pg_pin ("VPWR") {
             pg_type : "primary_power";
@@ -650,15 +650,15 @@ library ("kisym__ff_n40C_3v60") {
             related_ground_pin : "VGND";
             capacitance : 0.0126116;
             rise_capacitance : 0.0126116;
-            fall_capacitance : 0.0126017;
+            fall_capacitance : 0.0126018;
             internal_power () {
                 rise_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("-0.019621, -0.0190123, -0.0103375, 0.0182907, 0.0872032");
+                    values ("-0.019621, -0.0190123, -0.0103375, 0.0182907, 0.0872033");
                 }
                 fall_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.0909533, 0.0910278, 0.0953009, 0.116891, 0.183689");
+                    values ("0.0909777, 0.0910533, 0.0953302, 0.116932, 0.183736");
                 }
             }
             timing () {
@@ -668,14 +668,14 @@ library ("kisym__ff_n40C_3v60") {
                     index_1 ("0.05, 0.3, 1");
                     index_2 ("0.05, 0.3, 1");
                     values ("0.048863, 0.013084, -0.016213", \
-                            "0.075406, 0.040549, 0.012891", \
-                            "0.133535, 0.102163, 0.093826");
+                            "0.075406, 0.040549, 0.01289", \
+                            "0.133535, 0.102162, 0.093825");
                 }
                 fall_constraint ("cons_3x3") {
                     index_1 ("0.05, 0.3, 1");
                     index_2 ("0.05, 0.3, 1");
-                    values ("0.072336, 0.048275, 0.050509", \
-                            "0.117776, 0.091205, 0.098251", \
+                    values ("0.072336, 0.048275, 0.050508", \
+                            "0.117776, 0.091204, 0.09825", \
                             "0.263954, 0.234997, 0.253025");
                 }
             }
@@ -687,14 +687,14 @@ library ("kisym__ff_n40C_3v60") {
                     index_2 ("0.05, 0.3, 1");
                     values ("0.033346, 0.072134, 0.101537", \
                             "0.029149, 0.062627, 0.082979", \
-                            "0.092569, 0.112545, 0.102889");
+                            "0.092573, 0.112526, 0.10289");
                 }
                 fall_constraint ("cons_3x3") {
                     index_1 ("0.05, 0.3, 1");
                     index_2 ("0.05, 0.3, 1");
                     values ("-0.031146, -0.006146, -0.006778", \
                             "-0.069121, -0.049862, -0.055247", \
-                            "-0.088152, -0.08883, -0.164712");
+                            "-0.088151, -0.088838, -0.164719");
                 }
             }
         }
@@ -702,17 +702,17 @@ library ("kisym__ff_n40C_3v60") {
             direction : "input";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.00840892;
-            rise_capacitance : 0.00840892;
-            fall_capacitance : 0.00840552;
+            capacitance : 0.00840928;
+            rise_capacitance : 0.00840928;
+            fall_capacitance : 0.00840863;
             internal_power () {
                 rise_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.0727206, 0.0735981, 0.082761, 0.11802, 0.219779");
+                    values ("0.0727323, 0.0736047, 0.0827523, 0.117994, 0.219744");
                 }
                 fall_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.196183, 0.196696, 0.206715, 0.245227, 0.349902");
+                    values ("0.196688, 0.197158, 0.207052, 0.245394, 0.349964");
                 }
             }
             timing () {
@@ -721,16 +721,16 @@ library ("kisym__ff_n40C_3v60") {
                 rise_constraint ("cons_3x3") {
                     index_1 ("0.05, 0.3, 1");
                     index_2 ("0.05, 0.3, 1");
-                    values ("0.106509, 0.070295, 0.070376", \
-                            "0.155673, 0.120083, 0.106293", \
-                            "0.208794, 0.170827, 0.136718");
+                    values ("0.106509, 0.070302, 0.07037", \
+                            "0.155673, 0.12008, 0.106286", \
+                            "0.208794, 0.170825, 0.136719");
                 }
                 fall_constraint ("cons_3x3") {
                     index_1 ("0.05, 0.3, 1");
                     index_2 ("0.05, 0.3, 1");
-                    values ("0.172492, 0.152827, 0.165662", \
+                    values ("0.172491, 0.152826, 0.165661", \
                             "0.235266, 0.215601, 0.228436", \
-                            "0.373041, 0.352376, 0.363211");
+                            "0.37304, 0.352375, 0.36321");
                 }
             }
             timing () {
@@ -739,16 +739,16 @@ library ("kisym__ff_n40C_3v60") {
                 rise_constraint ("cons_3x3") {
                     index_1 ("0.05, 0.3, 1");
                     index_2 ("0.05, 0.3, 1");
-                    values ("-0.078906, -0.055781, -0.026811", \
+                    values ("-0.078906, -0.055781, -0.02681", \
                             "-0.117656, -0.092531, -0.075078", \
                             "-0.141406, -0.113281, -0.113406");
                 }
                 fall_constraint ("cons_3x3") {
                     index_1 ("0.05, 0.3, 1");
                     index_2 ("0.05, 0.3, 1");
-                    values ("-0.076702, -0.042635, -0.018568", \
-                            "-0.139474, -0.10478, -0.080039", \
-                            "-0.292247, -0.258445, -0.236102");
+                    values ("-0.076701, -0.042635, -0.018568", \
+                            "-0.139474, -0.104781, -0.08004", \
+                            "-0.292248, -0.258447, -0.236086");
                 }
             }
         }
@@ -760,28 +760,28 @@ library ("kisym__ff_n40C_3v60") {
             capacitance : 0.00382195;
             rise_capacitance : 0.00382195;
             fall_capacitance : 0.00382142;
-            min_pulse_width_high : 0.200882;
-            min_pulse_width_low : 0.28209;
+            min_pulse_width_high : 0.26494;
+            min_pulse_width_low : 0.282089;
             internal_power () {
                 when : "!D&!E&!Q";
                 rise_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.113763, 0.11373, 0.118876, 0.141546, 0.209044");
+                    values ("0.113775, 0.113741, 0.118887, 0.141554, 0.209049");
                 }
                 fall_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.168019, 0.16771, 0.172993, 0.198824, 0.268709");
+                    values ("0.168022, 0.167713, 0.172997, 0.198825, 0.268706");
                 }
             }
             internal_power () {
                 when : "!D&!E&Q";
                 rise_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.10927, 0.10924, 0.114331, 0.136881, 0.204219");
+                    values ("0.109256, 0.109225, 0.114314, 0.13686, 0.204191");
                 }
                 fall_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.172428, 0.17213, 0.17753, 0.203426, 0.273381");
+                    values ("0.172452, 0.172151, 0.17754, 0.203421, 0.273372");
                 }
             }
             internal_power () {
@@ -799,22 +799,22 @@ library ("kisym__ff_n40C_3v60") {
                 when : "D&!E&!Q";
                 rise_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.113763, 0.11373, 0.118876, 0.141545, 0.209044");
+                    values ("0.113773, 0.113739, 0.118885, 0.141552, 0.209047");
                 }
                 fall_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.168019, 0.16771, 0.172993, 0.198824, 0.268709");
+                    values ("0.168022, 0.167713, 0.172997, 0.198825, 0.268706");
                 }
             }
             internal_power () {
                 when : "D&!E&Q";
                 rise_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.109267, 0.109237, 0.114328, 0.136878, 0.204217");
+                    values ("0.109257, 0.109226, 0.114315, 0.136861, 0.204192");
                 }
                 fall_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.172428, 0.17213, 0.17753, 0.203426, 0.273381");
+                    values ("0.172453, 0.172151, 0.17754, 0.203421, 0.273372");
                 }
             }
             internal_power () {
@@ -895,7 +895,7 @@ library ("kisym__ff_n40C_3v60") {
                     values ("0.108212, 0.156069, 0.210209, 0.402958, 1.0591", \
                             "0.108148, 0.155977, 0.210297, 0.402959, 1.05911", \
                             "0.108352, 0.15619, 0.210316, 0.403006, 1.05912", \
-                            "0.108916, 0.156654, 0.210808, 0.403349, 1.05928", \
+                            "0.108916, 0.156654, 0.210808, 0.403348, 1.05928", \
                             "0.111354, 0.158942, 0.212821, 0.404804, 1.06006");
                 }
             }

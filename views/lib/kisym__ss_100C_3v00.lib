@@ -88,14 +88,14 @@ library ("kisym__ss_100C_3v00") {
     cell ("INV010") {
         area : 5.8608;
         cell_footprint : "inv";
-        cell_leakage_power : 0.0801289;
+        cell_leakage_power : 0.0801269;
         leakage_power () {
             when : "!A";
-            value : 0.158096;
+            value : 0.158092;
         }
         leakage_power () {
             when : "A";
-            value : 0.00216212;
+            value : 0.00216201;
         }
         pg_pin ("VPWR") {
             pg_type : "primary_power";
@@ -225,14 +225,14 @@ library ("kisym__ss_100C_3v00") {
         area : 9.768;
         cell_footprint : "clkbuf";
         is_clock_cell : true;
-        cell_leakage_power : 0.127887;
+        cell_leakage_power : 0.127891;
         leakage_power () {
             when : "!A";
             value : 0.123775;
         }
         leakage_power () {
             when : "A";
-            value : 0.131999;
+            value : 0.132006;
         }
         pg_pin ("VPWR") {
             pg_type : "primary_power";
@@ -336,14 +336,14 @@ library ("kisym__ss_100C_3v00") {
         area : 13.6752;
         cell_footprint : "clkbuf";
         is_clock_cell : true;
-        cell_leakage_power : 0.187603;
+        cell_leakage_power : 0.187613;
         leakage_power () {
             when : "!A";
             value : 0.125753;
         }
         leakage_power () {
             when : "A";
-            value : 0.249452;
+            value : 0.249472;
         }
         pg_pin ("VPWR") {
             pg_type : "primary_power";
@@ -447,14 +447,14 @@ library ("kisym__ss_100C_3v00") {
         area : 19.536;
         cell_footprint : "clkbuf";
         is_clock_cell : true;
-        cell_leakage_power : 0.302805;
+        cell_leakage_power : 0.302793;
         leakage_power () {
             when : "!A";
-            value : 0.126323;
+            value : 0.126326;
         }
         leakage_power () {
             when : "A";
-            value : 0.479287;
+            value : 0.47926;
         }
         pg_pin ("VPWR") {
             pg_type : "primary_power";
@@ -557,70 +557,70 @@ library ("kisym__ss_100C_3v00") {
     cell ("EDFF010") {
         area : 54.7008;
         cell_footprint : "edff";
-        cell_leakage_power : 0.53047;
+        cell_leakage_power : 0.530344;
         leakage_power () {
             when : "!D&!E&!CK&!Q";
-            value : 0.49755;
+            value : 0.497323;
         }
         leakage_power () {
             when : "!D&!E&!CK&Q";
-            value : 0.700651;
+            value : 0.700821;
         }
         leakage_power () {
             when : "!D&!E&CK&!Q";
-            value : 0.423867;
+            value : 0.423731;
         }
         leakage_power () {
             when : "!D&!E&CK&Q";
-            value : 0.774571;
+            value : 0.774413;
         }
         leakage_power () {
             when : "!D&E&!CK&!Q";
-            value : 0.382514;
+            value : 0.382309;
         }
         leakage_power () {
             when : "!D&E&!CK&Q";
-            value : 0.811272;
+            value : 0.810875;
         }
         leakage_power () {
             when : "!D&E&CK&!Q";
-            value : 0.308979;
+            value : 0.308717;
         }
         leakage_power () {
             when : "!D&E&CK&Q";
-            value : 0.783859;
+            value : 0.783578;
         }
         leakage_power () {
             when : "D&!E&!CK&!Q";
-            value : 0.497229;
+            value : 0.497248;
         }
         leakage_power () {
             when : "D&!E&!CK&Q";
-            value : 0.574837;
+            value : 0.574581;
         }
         leakage_power () {
             when : "D&!E&CK&!Q";
-            value : 0.423615;
+            value : 0.423654;
         }
         leakage_power () {
             when : "D&!E&CK&Q";
-            value : 0.648411;
+            value : 0.648173;
         }
         leakage_power () {
             when : "D&E&!CK&!Q";
-            value : 0.385085;
+            value : 0.385219;
         }
         leakage_power () {
             when : "D&E&!CK&Q";
-            value : 0.435179;
+            value : 0.435295;
         }
         leakage_power () {
             when : "D&E&CK&!Q";
-            value : 0.308811;
+            value : 0.308512;
         }
         leakage_power () {
             when : "D&E&CK&Q";
-            value : 0.531083;
+            value : 0.531049;
         }
         pg_pin ("VPWR") {
             pg_type : "primary_power";
@@ -648,17 +648,17 @@ library ("kisym__ss_100C_3v00") {
             direction : "input";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.0127688;
-            rise_capacitance : 0.0127688;
-            fall_capacitance : 0.0127577;
+            capacitance : 0.0128302;
+            rise_capacitance : 0.0128302;
+            fall_capacitance : 0.012814;
             internal_power () {
                 rise_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("-0.0152887, -0.0153063, -0.0146202, -0.00767093, 0.0121153");
+                    values ("-0.0155184, -0.0155123, -0.0147704, -0.00777303, 0.0120362");
                 }
                 fall_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.0638209, 0.0638464, 0.0640269, 0.0673384, 0.0804616");
+                    values ("0.0640479, 0.0640476, 0.0641648, 0.0674212, 0.0805095");
                 }
             }
             timing () {
@@ -667,16 +667,16 @@ library ("kisym__ss_100C_3v00") {
                 rise_constraint ("cons_3x3") {
                     index_1 ("0.05, 0.3, 1");
                     index_2 ("0.05, 0.3, 1");
-                    values ("0.162691, 0.110364, 0.013629", \
-                            "0.183055, 0.130728, 0.031151", \
-                            "0.335354, 0.283027, 0.186933");
+                    values ("0.162691, 0.110361, 0.013624", \
+                            "0.183055, 0.130725, 0.031147", \
+                            "0.335354, 0.283024, 0.186929");
                 }
                 fall_constraint ("cons_3x3") {
                     index_1 ("0.05, 0.3, 1");
                     index_2 ("0.05, 0.3, 1");
-                    values ("0.193718, 0.144328, 0.090846", \
-                            "0.237986, 0.187866, 0.133188", \
-                            "0.427594, 0.372595, 0.315508");
+                    values ("0.193717, 0.144328, 0.090845", \
+                            "0.237985, 0.187866, 0.133187", \
+                            "0.427594, 0.372594, 0.315508");
                 }
             }
             timing () {
@@ -685,16 +685,16 @@ library ("kisym__ss_100C_3v00") {
                 rise_constraint ("cons_3x3") {
                     index_1 ("0.05, 0.3, 1");
                     index_2 ("0.05, 0.3, 1");
-                    values ("0.027279, 0.078309, 0.170962", \
-                            "0.021127, 0.071252, 0.159906", \
-                            "0.025822, 0.061084, 0.109937");
+                    values ("0.02727, 0.078312, 0.170963", \
+                            "0.021128, 0.071261, 0.159912", \
+                            "0.025816, 0.061099, 0.109938");
                 }
                 fall_constraint ("cons_3x3") {
                     index_1 ("0.05, 0.3, 1");
                     index_2 ("0.05, 0.3, 1");
-                    values ("-0.078341, -0.037342, 0.008525", \
-                            "-0.123417, -0.079601, -0.030566", \
-                            "-0.222219, -0.192835, -0.191388");
+                    values ("-0.07834, -0.037342, 0.008525", \
+                            "-0.123413, -0.079599, -0.030563", \
+                            "-0.22221, -0.192828, -0.191387");
                 }
             }
         }
@@ -702,17 +702,17 @@ library ("kisym__ss_100C_3v00") {
             direction : "input";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.00816631;
-            rise_capacitance : 0.00816631;
-            fall_capacitance : 0.00812629;
+            capacitance : 0.00820681;
+            rise_capacitance : 0.00820675;
+            fall_capacitance : 0.00820681;
             internal_power () {
                 rise_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.0520613, 0.052052, 0.0535548, 0.0608183, 0.0833056");
+                    values ("0.0516099, 0.0513686, 0.0520703, 0.0580529, 0.0795025");
                 }
                 fall_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.12832, 0.12809, 0.129777, 0.138301, 0.164332");
+                    values ("0.136258, 0.135627, 0.136019, 0.142237, 0.165606");
                 }
             }
             timing () {
@@ -721,16 +721,16 @@ library ("kisym__ss_100C_3v00") {
                 rise_constraint ("cons_3x3") {
                     index_1 ("0.05, 0.3, 1");
                     index_2 ("0.05, 0.3, 1");
-                    values ("0.262999, 0.210668, 0.114982", \
-                            "0.322227, 0.269895, 0.171804", \
-                            "0.458964, 0.406632, 0.305293");
+                    values ("0.262999, 0.210667, 0.114981", \
+                            "0.322226, 0.269895, 0.171813", \
+                            "0.458964, 0.406632, 0.305292");
                 }
                 fall_constraint ("cons_3x3") {
                     index_1 ("0.05, 0.3, 1");
                     index_2 ("0.05, 0.3, 1");
-                    values ("0.373039, 0.332372, 0.301704", \
-                            "0.440539, 0.399872, 0.365204", \
-                            "0.604626, 0.563958, 0.528291");
+                    values ("0.373039, 0.332371, 0.301703", \
+                            "0.440539, 0.399871, 0.365203", \
+                            "0.604626, 0.563958, 0.52829");
                 }
             }
             timing () {
@@ -746,9 +746,9 @@ library ("kisym__ss_100C_3v00") {
                 fall_constraint ("cons_3x3") {
                     index_1 ("0.05, 0.3, 1");
                     index_2 ("0.05, 0.3, 1");
-                    values ("-0.184251, -0.137937, -0.058248", \
-                            "-0.239937, -0.193622, -0.114621", \
-                            "-0.404926, -0.358612, -0.278738");
+                    values ("-0.184251, -0.137936, -0.058247", \
+                            "-0.239936, -0.193621, -0.114619", \
+                            "-0.404929, -0.358614, -0.278741");
                 }
             }
         }
@@ -757,75 +757,75 @@ library ("kisym__ss_100C_3v00") {
             clock : true;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.00368485;
-            rise_capacitance : 0.00368485;
-            fall_capacitance : 0.00368475;
-            min_pulse_width_high : 0.390169;
-            min_pulse_width_low : 0.547987;
+            capacitance : 0.00368567;
+            rise_capacitance : 0.00368567;
+            fall_capacitance : 0.00368539;
+            min_pulse_width_high : 0.532925;
+            min_pulse_width_low : 0.547986;
             internal_power () {
                 when : "!D&!E&!Q";
                 rise_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.079544, 0.079303, 0.0792607, 0.0828745, 0.0974043");
+                    values ("0.079549, 0.0792941, 0.0792189, 0.0828141, 0.0973404");
                 }
                 fall_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.115598, 0.115129, 0.114906, 0.118844, 0.134796");
+                    values ("0.115747, 0.115263, 0.115006, 0.118909, 0.134815");
                 }
             }
             internal_power () {
                 when : "!D&!E&Q";
                 rise_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.0805089, 0.0803052, 0.0803637, 0.0840417, 0.0985605");
+                    values ("0.0767994, 0.0765449, 0.0764646, 0.0800191, 0.0944897");
                 }
                 fall_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.11816, 0.117708, 0.117582, 0.121758, 0.137938");
+                    values ("0.118821, 0.118329, 0.11808, 0.12205, 0.137988");
                 }
             }
             internal_power () {
                 when : "!D&E&!Q";
                 rise_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.0795546, 0.0793149, 0.079276, 0.0828897, 0.0974088");
+                    values ("0.0795727, 0.0793186, 0.0792464, 0.0828409, 0.0973565");
                 }
                 fall_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.115607, 0.115138, 0.114916, 0.118853, 0.134801");
+                    values ("0.115755, 0.115271, 0.115013, 0.118915, 0.134818");
                 }
             }
             internal_power () {
                 when : "D&!E&!Q";
                 rise_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.0795628, 0.0793222, 0.0792806, 0.0828954, 0.0974255");
+                    values ("0.0795497, 0.0792946, 0.0792195, 0.0828146, 0.0973409");
                 }
                 fall_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.115599, 0.115129, 0.114906, 0.118844, 0.134796");
+                    values ("0.115747, 0.115263, 0.115006, 0.118909, 0.134815");
                 }
             }
             internal_power () {
                 when : "D&!E&Q";
                 rise_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.0795361, 0.0793228, 0.079354, 0.0830055, 0.0975171");
+                    values ("0.0767935, 0.076539, 0.0764585, 0.0800128, 0.094483");
                 }
                 fall_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.11815, 0.117699, 0.117577, 0.121756, 0.137936");
+                    values ("0.118819, 0.118328, 0.118079, 0.122049, 0.137987");
                 }
             }
             internal_power () {
                 when : "D&E&Q";
                 rise_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.0785561, 0.0783218, 0.0782743, 0.0818769, 0.0964584");
+                    values ("0.0782438, 0.0779886, 0.0778875, 0.0814459, 0.0960039");
                 }
                 fall_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.113738, 0.113247, 0.11297, 0.116788, 0.13251");
+                    values ("0.113775, 0.113282, 0.112995, 0.116785, 0.132492");
                 }
             }
         }
@@ -884,7 +884,7 @@ library ("kisym__ss_100C_3v00") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
                     index_2 ("0.001, 0.005, 0.01, 0.03, 0.1");
                     values ("0.690282, 0.770229, 0.85076, 1.10404, 1.78792", \
-                            "0.701078, 0.781025, 0.861588, 1.11483, 1.79871", \
+                            "0.701078, 0.781025, 0.861589, 1.11483, 1.79871", \
                             "0.745288, 0.82522, 0.905849, 1.15901, 1.8429", \
                             "0.835603, 0.91544, 0.996048, 1.24911, 1.93307", \
                             "0.936895, 1.0166, 1.09711, 1.35011, 2.03421");

@@ -88,14 +88,14 @@ library ("kisym__tt_025C_3v30") {
     cell ("INV010") {
         area : 5.8608;
         cell_footprint : "inv";
-        cell_leakage_power : 0.00592604;
+        cell_leakage_power : 0.00592349;
         leakage_power () {
             when : "!A";
-            value : 0.0118315;
+            value : 0.0118266;
         }
         leakage_power () {
             when : "A";
-            value : 0.0000205427;
+            value : 0.0000203499;
         }
         pg_pin ("VPWR") {
             pg_type : "primary_power";
@@ -225,14 +225,14 @@ library ("kisym__tt_025C_3v30") {
         area : 9.768;
         cell_footprint : "clkbuf";
         is_clock_cell : true;
-        cell_leakage_power : 0.0113728;
+        cell_leakage_power : 0.0113763;
         leakage_power () {
             when : "!A";
-            value : 0.0114604;
+            value : 0.0114601;
         }
         leakage_power () {
             when : "A";
-            value : 0.0112852;
+            value : 0.0112925;
         }
         pg_pin ("VPWR") {
             pg_type : "primary_power";
@@ -336,14 +336,14 @@ library ("kisym__tt_025C_3v30") {
         area : 13.6752;
         cell_footprint : "clkbuf";
         is_clock_cell : true;
-        cell_leakage_power : 0.0170716;
+        cell_leakage_power : 0.0170816;
         leakage_power () {
             when : "!A";
-            value : 0.0114874;
+            value : 0.0114804;
         }
         leakage_power () {
             when : "A";
-            value : 0.0226557;
+            value : 0.0226829;
         }
         pg_pin ("VPWR") {
             pg_type : "primary_power";
@@ -447,14 +447,14 @@ library ("kisym__tt_025C_3v30") {
         area : 19.536;
         cell_footprint : "clkbuf";
         is_clock_cell : true;
-        cell_leakage_power : 0.0290562;
+        cell_leakage_power : 0.0290581;
         leakage_power () {
             when : "!A";
-            value : 0.0118637;
+            value : 0.0118837;
         }
         leakage_power () {
             when : "A";
-            value : 0.0462487;
+            value : 0.0462325;
         }
         pg_pin ("VPWR") {
             pg_type : "primary_power";
@@ -557,70 +557,70 @@ library ("kisym__tt_025C_3v30") {
     cell ("EDFF010") {
         area : 54.7008;
         cell_footprint : "edff";
-        cell_leakage_power : 0.04541;
+        cell_leakage_power : 0.0453583;
         leakage_power () {
             when : "!D&!E&!CK&!Q";
-            value : 0.0443549;
+            value : 0.0443262;
         }
         leakage_power () {
             when : "!D&!E&!CK&Q";
-            value : 0.0599108;
+            value : 0.059944;
         }
         leakage_power () {
             when : "!D&!E&CK&!Q";
-            value : 0.0361588;
+            value : 0.036309;
         }
         leakage_power () {
             when : "!D&!E&CK&Q";
-            value : 0.0683089;
+            value : 0.0679612;
         }
         leakage_power () {
             when : "!D&E&!CK&!Q";
-            value : 0.0325908;
+            value : 0.0325559;
         }
         leakage_power () {
             when : "!D&E&!CK&Q";
-            value : 0.0694852;
+            value : 0.0694006;
         }
         leakage_power () {
             when : "!D&E&CK&!Q";
-            value : 0.0245575;
+            value : 0.0245387;
         }
         leakage_power () {
             when : "!D&E&CK&Q";
-            value : 0.0680309;
+            value : 0.0675539;
         }
         leakage_power () {
             when : "D&!E&!CK&!Q";
-            value : 0.0441258;
+            value : 0.0443262;
         }
         leakage_power () {
             when : "D&!E&!CK&Q";
-            value : 0.04878;
+            value : 0.0485808;
         }
         leakage_power () {
             when : "D&!E&CK&!Q";
-            value : 0.0362089;
+            value : 0.036309;
         }
         leakage_power () {
             when : "D&!E&CK&Q";
-            value : 0.0566688;
+            value : 0.0565979;
         }
         leakage_power () {
             when : "D&E&!CK&!Q";
-            value : 0.0322949;
+            value : 0.0326045;
         }
         leakage_power () {
             when : "D&E&!CK&Q";
-            value : 0.0356865;
+            value : 0.0353593;
         }
         leakage_power () {
             when : "D&E&CK&!Q";
-            value : 0.0243684;
+            value : 0.0245387;
         }
         leakage_power () {
             when : "D&E&CK&Q";
-            value : 0.0450283;
+            value : 0.0448273;
         }
         pg_pin ("VPWR") {
             pg_type : "primary_power";
@@ -648,17 +648,17 @@ library ("kisym__tt_025C_3v30") {
             direction : "input";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.0127032;
-            rise_capacitance : 0.0127032;
-            fall_capacitance : 0.0126913;
+            capacitance : 0.0127142;
+            rise_capacitance : 0.0127142;
+            fall_capacitance : 0.0126987;
             internal_power () {
                 rise_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("-0.0175626, -0.0174771, -0.0141729, 0.00110269, 0.0379492");
+                    values ("-0.0175814, -0.0174944, -0.0141879, 0.00108763, 0.0379326");
                 }
                 fall_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.0766792, 0.0766867, 0.0776898, 0.0864079, 0.116659");
+                    values ("0.0767438, 0.0767488, 0.0777465, 0.0864561, 0.116695");
                 }
             }
             timing () {
@@ -667,16 +667,16 @@ library ("kisym__tt_025C_3v30") {
                 rise_constraint ("cons_3x3") {
                     index_1 ("0.05, 0.3, 1");
                     index_2 ("0.05, 0.3, 1");
-                    values ("0.088915, 0.046249, -0.011541", \
-                            "0.114615, 0.070467, 0.01212", \
-                            "0.221266, 0.181118, 0.140059");
+                    values ("0.088915, 0.046249, -0.011542", \
+                            "0.114615, 0.070466, 0.012119", \
+                            "0.221266, 0.181117, 0.140058");
                 }
                 fall_constraint ("cons_3x3") {
                     index_1 ("0.05, 0.3, 1");
                     index_2 ("0.05, 0.3, 1");
-                    values ("0.115862, 0.08042, 0.060579", \
-                            "0.161131, 0.12469, 0.105553", \
-                            "0.331162, 0.289128, 0.278217");
+                    values ("0.115862, 0.08042, 0.060578", \
+                            "0.161131, 0.12469, 0.105552", \
+                            "0.331162, 0.289128, 0.278216");
                 }
             }
             timing () {
@@ -686,15 +686,15 @@ library ("kisym__tt_025C_3v30") {
                     index_1 ("0.05, 0.3, 1");
                     index_2 ("0.05, 0.3, 1");
                     values ("0.030097, 0.075329, 0.131244", \
-                            "0.022016, 0.064769, 0.114639", \
-                            "0.066344, 0.094284, 0.107515");
+                            "0.022016, 0.064769, 0.11464", \
+                            "0.066347, 0.094288, 0.107508");
                 }
                 fall_constraint ("cons_3x3") {
                     index_1 ("0.05, 0.3, 1");
                     index_2 ("0.05, 0.3, 1");
-                    values ("-0.053336, -0.019155, -0.000029", \
-                            "-0.095743, -0.06232, -0.043193", \
-                            "-0.152229, -0.137921, -0.183765");
+                    values ("-0.053336, -0.019155, -0.000028", \
+                            "-0.095743, -0.062319, -0.043192", \
+                            "-0.152225, -0.137921, -0.183763");
                 }
             }
         }
@@ -702,17 +702,17 @@ library ("kisym__tt_025C_3v30") {
             direction : "input";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.00830004;
-            rise_capacitance : 0.00830004;
-            fall_capacitance : 0.00828128;
+            capacitance : 0.00830194;
+            rise_capacitance : 0.00830194;
+            fall_capacitance : 0.00830158;
             internal_power () {
                 rise_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.0614769, 0.0615255, 0.0646857, 0.0800237, 0.128126");
+                    values ("0.061513, 0.0615434, 0.0646454, 0.0799058, 0.127958");
                 }
                 fall_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.162387, 0.16207, 0.16569, 0.183122, 0.234203");
+                    values ("0.164903, 0.164413, 0.1675, 0.184098, 0.23448");
                 }
             }
             timing () {
@@ -721,16 +721,16 @@ library ("kisym__tt_025C_3v30") {
                 rise_constraint ("cons_3x3") {
                     index_1 ("0.05, 0.3, 1");
                     index_2 ("0.05, 0.3, 1");
-                    values ("0.16195, 0.118592, 0.08246", \
-                            "0.216458, 0.173099, 0.128011", \
-                            "0.306119, 0.261797, 0.198832");
+                    values ("0.16195, 0.11859, 0.082464", \
+                            "0.216458, 0.173098, 0.128011", \
+                            "0.306118, 0.261795, 0.198834");
                 }
                 fall_constraint ("cons_3x3") {
                     index_1 ("0.05, 0.3, 1");
                     index_2 ("0.05, 0.3, 1");
-                    values ("0.251783, 0.222388, 0.215783", \
-                            "0.315806, 0.286412, 0.279806", \
-                            "0.46483, 0.434435, 0.42583");
+                    values ("0.251783, 0.222387, 0.215782", \
+                            "0.315806, 0.286411, 0.279805", \
+                            "0.46483, 0.434435, 0.425829");
                 }
             }
             timing () {
@@ -746,9 +746,9 @@ library ("kisym__tt_025C_3v30") {
                 fall_constraint ("cons_3x3") {
                     index_1 ("0.05, 0.3, 1");
                     index_2 ("0.05, 0.3, 1");
-                    values ("-0.122016, -0.081943, -0.033788", \
-                            "-0.182485, -0.141284, -0.093913", \
-                            "-0.341057, -0.300739, -0.254865");
+                    values ("-0.122016, -0.081943, -0.033789", \
+                            "-0.182484, -0.141284, -0.093913", \
+                            "-0.341056, -0.300737, -0.25486");
                 }
             }
         }
@@ -757,75 +757,75 @@ library ("kisym__tt_025C_3v30") {
             clock : true;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.00374968;
-            rise_capacitance : 0.00374968;
+            capacitance : 0.00374969;
+            rise_capacitance : 0.00374969;
             fall_capacitance : 0.00374954;
-            min_pulse_width_high : 0.271723;
+            min_pulse_width_high : 0.36915;
             min_pulse_width_low : 0.383769;
             internal_power () {
                 when : "!D&!E&!Q";
                 rise_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.0957408, 0.0954794, 0.0967571, 0.106458, 0.138337");
+                    values ("0.0957415, 0.0954796, 0.0967566, 0.106457, 0.138331");
                 }
                 fall_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.140483, 0.139901, 0.140992, 0.152079, 0.186035");
+                    values ("0.140512, 0.139927, 0.141013, 0.152095, 0.186035");
                 }
             }
             internal_power () {
                 when : "!D&!E&Q";
                 rise_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.0922462, 0.091986, 0.0932437, 0.102872, 0.134657");
+                    values ("0.0920757, 0.0918138, 0.0930696, 0.102695, 0.134472");
                 }
                 fall_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.143995, 0.143422, 0.144597, 0.155835, 0.189872");
+                    values ("0.144183, 0.143594, 0.144722, 0.155888, 0.189867");
                 }
             }
             internal_power () {
                 when : "!D&E&!Q";
                 rise_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.0957756, 0.0955154, 0.0967947, 0.106486, 0.138348");
+                    values ("0.0957801, 0.0955195, 0.0967981, 0.106489, 0.138346");
                 }
                 fall_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.140497, 0.139914, 0.141003, 0.152087, 0.186037");
+                    values ("0.140523, 0.139938, 0.141023, 0.152102, 0.186037");
                 }
             }
             internal_power () {
                 when : "D&!E&!Q";
                 rise_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.0957452, 0.0954839, 0.0967616, 0.106463, 0.138341");
+                    values ("0.0957403, 0.0954784, 0.0967553, 0.106456, 0.13833");
                 }
                 fall_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.140483, 0.139901, 0.140991, 0.152079, 0.186035");
+                    values ("0.140512, 0.139927, 0.141013, 0.152095, 0.186035");
                 }
             }
             internal_power () {
                 when : "D&!E&Q";
                 rise_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.0922237, 0.0919619, 0.0932197, 0.102847, 0.134633");
+                    values ("0.0920764, 0.0918146, 0.0930702, 0.102696, 0.134472");
                 }
                 fall_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.143995, 0.143422, 0.144597, 0.155835, 0.189872");
+                    values ("0.144183, 0.143594, 0.144722, 0.155888, 0.189867");
                 }
             }
             internal_power () {
                 when : "D&E&Q";
                 rise_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.0938193, 0.0935503, 0.0947621, 0.104418, 0.136332");
+                    values ("0.093846, 0.0935776, 0.0947909, 0.104447, 0.136352");
                 }
                 fall_power ("pwr_in_5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
-                    values ("0.137963, 0.137368, 0.138412, 0.149328, 0.183101");
+                    values ("0.137967, 0.137371, 0.13841, 0.149317, 0.18309");
                 }
             }
         }
@@ -874,7 +874,7 @@ library ("kisym__tt_025C_3v30") {
                 rise_transition ("del_5x5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");
                     index_2 ("0.001, 0.005, 0.01, 0.03, 0.1");
-                    values ("0.132493, 0.205808, 0.290696, 0.615725, 1.77801", \
+                    values ("0.132493, 0.205808, 0.290696, 0.615724, 1.77801", \
                             "0.132456, 0.205746, 0.29064, 0.615738, 1.778", \
                             "0.132457, 0.205747, 0.290639, 0.615733, 1.778", \
                             "0.13237, 0.205678, 0.290643, 0.615757, 1.77802", \
@@ -887,7 +887,7 @@ library ("kisym__tt_025C_3v30") {
                             "0.492802, 0.54994, 0.607629, 0.790095, 1.28901", \
                             "0.532102, 0.589202, 0.64687, 0.829317, 1.32825", \
                             "0.592872, 0.649867, 0.707455, 0.889801, 1.38873", \
-                            "0.63658, 0.693404, 0.750833, 0.933062, 1.43208");
+                            "0.636581, 0.693404, 0.750833, 0.933062, 1.43208");
                 }
                 fall_transition ("del_5x5") {
                     index_1 ("0.05, 0.1, 0.3, 0.8, 2");

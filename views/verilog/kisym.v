@@ -200,26 +200,26 @@ module EDFF010 (Q, D, E, CK
     wire arm_E = (IQ ^ D);
 `ifdef KISYM_SS_100C_3V00
     specparam setup_D_rise = 0.156298;
-    specparam hold_D_rise = 0.0362184;
+    specparam hold_D_rise = 0.0362136;
     specparam setup_D_fall = 0.192664;
-    specparam hold_D_fall = -0.0790437;
+    specparam hold_D_fall = -0.0790424;
     specparam setup_E_rise = 0.264378;
     specparam hold_E_rise = -0.166672;
-    specparam setup_E_fall = 0.378406;
+    specparam setup_E_fall = 0.378405;
     specparam hold_E_fall = -0.186125;
-    specparam width_CK_high = 0.390169;
-    specparam width_CK_low = 0.547987;
+    specparam width_CK_high = 0.532925;
+    specparam width_CK_low = 0.547986;
 `elsif KISYM_FF_N40C_3V60
     specparam setup_D_rise = 0.0470527;
     specparam hold_D_rise = 0.0400518;
     specparam setup_D_fall = 0.0765114;
     specparam hold_D_fall = -0.0339706;
-    specparam setup_E_rise = 0.109124;
+    specparam setup_E_rise = 0.109125;
     specparam hold_E_rise = -0.081951;
-    specparam setup_E_fall = 0.181114;
-    specparam hold_E_fall = -0.0824179;
-    specparam width_CK_high = 0.200882;
-    specparam width_CK_low = 0.28209;
+    specparam setup_E_fall = 0.181113;
+    specparam hold_E_fall = -0.0824173;
+    specparam width_CK_high = 0.26494;
+    specparam width_CK_low = 0.282089;
 `else
     specparam setup_D_rise = 0.0854625;
     specparam hold_D_rise = 0.037428;
@@ -227,14 +227,14 @@ module EDFF010 (Q, D, E, CK
     specparam hold_D_fall = -0.0550115;
     specparam setup_E_rise = 0.16418;
     specparam hold_E_rise = -0.116548;
-    specparam setup_E_fall = 0.258709;
+    specparam setup_E_fall = 0.258708;
     specparam hold_E_fall = -0.12605;
-    specparam width_CK_high = 0.271723;
+    specparam width_CK_high = 0.36915;
     specparam width_CK_low = 0.383769;
 `endif
     specify
 `ifdef KISYM_SS_100C_3V00
-        (CK => Q) = (0.853874, 0.861588);  // rising_edge non_unate
+        (CK => Q) = (0.853874, 0.861589);  // rising_edge non_unate
 `elsif KISYM_FF_N40C_3V60
         (CK => Q) = (0.450621, 0.445766);  // rising_edge non_unate
 `else
