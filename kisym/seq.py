@@ -543,12 +543,7 @@ class Flop(FlopLogic):
 
     # ------------------------------------------------------------ clock and data pin power
     def _rest(self, res: dict, t: float) -> bool:
-        """The supply current has stayed within I_REST of zero over the REST_SPAN before t:
-        nothing in the cell is still moving there."""
-        ts, i = res["time"], res["idd"]
-        lo = t - REST_SPAN
-        return all(abs(x) <= I_REST for tk, x in zip(ts, i) if lo <= tk <= t) and \
-            abs(_at(ts, i, t)) <= I_REST
+        return at_rest(res["time"], res["idd"], t)
 
     def pin_cycle(self, pin: str, slew: float, env: dict[str, int], q: int) -> dict[str, dict[str, float]]:
         """The pin's two edges, away from its level and back (the clock: its active edge, then
@@ -705,13 +700,26 @@ class Flop(FlopLogic):
                            pins=(self.out,), pace=LEAK_PACE)
             self._state_ok(res, q if want is None else want, res["time"][-1], f"leakage in {env}")
             cur = -_at(res["time"], res["idd"], LEAK_READ * hold)
-            if prev is not None and abs(cur - prev) <= LEAK_SETTLED * abs(cur):
+            if prev is not None and leak_settled(prev, cur):
                 self._leak_hold = hold / 2
                 return cur
             prev = cur
             hold *= 2
         raise CharError(f"{self.lg.name} {self.b.c['name']}: leakage in {env}, bit {q}: not "
                         f"settled after a {hold / 2:g} s hold ({prev:.4g} A)")
+
+
+def at_rest(t: list[float], i: list[float], x: float) -> bool:
+    """The supply current i(t) has stayed within I_REST of zero over the REST_SPAN before x:
+    nothing in the cell is still moving there."""
+    lo = x - REST_SPAN
+    return all(abs(y) <= I_REST for tk, y in zip(t, i) if lo <= tk <= x) and \
+        abs(_at(t, i, x)) <= I_REST
+
+
+def leak_settled(half: float, full: float) -> bool:
+    """A leakage hold reads `full`, one half as long `half`: the hold has settled."""
+    return abs(full - half) <= LEAK_SETTLED * abs(full)
 
 
 def criterion_margin(t: list[float], v: list[float], tc: float, d_ref: float, level: int,

@@ -367,6 +367,31 @@ def test_search_interpolates():
         assert len(calls) <= 5, calls
 
 
+# ------------------------------------------------------------------ rest and settling gates
+
+@pytest.mark.parametrize("frac,rest", [(0.9, True), (1.1, False)])
+def test_at_rest_twins(frac, rest):
+    """A supply current within I_REST over the REST_SPAN before the point is at rest, one 10 %
+    past it anywhere in that span is not; a larger current before the span does not count."""
+    t = [k * 1e-12 for k in range(2001)]
+    x = t[-1]
+    for where in (x, x - 0.5 * seq.REST_SPAN, x - 0.99 * seq.REST_SPAN):
+        for sign in (1, -1):
+            i = [sign * seq.I_REST * (frac if abs(tk - where) < 0.6e-12 else 0.1) for tk in t]
+            assert seq.at_rest(t, i, x) is rest, (where, sign)
+    i = [1e-3 if tk < x - 1.01 * seq.REST_SPAN else 0.0 for tk in t]
+    assert seq.at_rest(t, i, x)
+
+
+@pytest.mark.parametrize("frac,settled", [(0.9, True), (1.1, False)])
+def test_leak_settled_twins(frac, settled):
+    """A hold and one half as long reading 10 % inside / past LEAK_SETTLED apart, either way."""
+    full = 2e-12
+    for sign in (1, -1):
+        half = full * (1 + sign * frac * seq.LEAK_SETTLED)
+        assert seq.leak_settled(half, full) is settled
+
+
 # ------------------------------------------------------------------ the flops, characterized
 
 @dataclass
