@@ -684,10 +684,11 @@ class Flop(FlopLogic):
         """Current (A) out of the supply with the flop holding bit q and its inputs at env: the
         state set by a preamble and held for T, read at LEAK_READ * T; T doubled (from the last
         state's, at most LEAK_DOUBLINGS times) until a hold of half as long read the same within
-        LEAK_SETTLED.  Read inside a run, the current says little: a node moving on leakage
-        currents moves less per step than ngspice's tolerance while the steps are small, so a
-        short hold can sit still at a wrong value (EDFF010 at ff, -40 C: 19 % high for 2 s to
-        3.6 s of a 4 s hold); holds of 256 s and more agree within 0.06 % (steps of T/100)."""
+        LEAK_SETTLED.  Two holds, not two points of one: with small steps a node moving on
+        leakage currents moves less per step than ngspice's tolerance and can sit still.  Read
+        with VPWR at 0 V (leakage()), every state of EDFF010 at ff, -40 C reads the same within
+        0.04 % from a 0.125 s hold to a 512 s one; read at vdd the rounding moved it 20-37 %
+        between holds of 1 s and 512 s (the drift once taken for settling)."""
         data = {p: v for p, v in env.items() if p != self.clock}
         keep_active = env[self.clock] == self.act
         want = async_state(self.lg, {**env, self.lg.seq.state: q})
