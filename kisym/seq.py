@@ -687,7 +687,7 @@ class Flop(FlopLogic):
         LEAK_SETTLED.  Two holds, not two points of one: with small steps a node moving on
         leakage currents moves less per step than ngspice's tolerance and can sit still.  Read
         with VPWR at 0 V (leakage()), every state of EDFF010 at ff, -40 C reads the same within
-        0.04 % from a 0.125 s hold to a 512 s one; read at vdd the rounding moved it 20-37 %
+        0.04 % from a 0.125 s hold to a 512 s one; read at vdd the rounding moved it 19-37 %
         between holds of 1 s and 512 s (the drift once taken for settling)."""
         data = {p: v for p, v in env.items() if p != self.clock}
         keep_active = env[self.clock] == self.act
