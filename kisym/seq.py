@@ -38,7 +38,7 @@ What is measured (times threshold to threshold, `char.delay_threshold`; ramps as
   over the pin's slew, with the clock at its inactive level (the master open), the largest
   over the states of the other inputs and the stored bit in which the pin decides the next
   state (no `when`: it holds for every state).  Each edge's energy is vdd * the supply's
-  charge from the cell at rest before the edge until it is at rest again after it (Flop._rest:
+  charge from the cell at rest before the edge until it is at rest again after it (at_rest:
   the supply current within I_REST for REST_SPAN; the wait before and the window after are
   doubled until it is): an edge that hands the master to the stored bit's own inverter (E
   falling with D away from the bit) settles over nanoseconds at ss.
