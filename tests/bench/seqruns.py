@@ -32,7 +32,12 @@ SETTLE = 1.5            # ns after the measured edge's ramp: CK->Q at 10 fF at s
 # window closes: over 7 output time constants of the extraction at ss (10-90 % transition
 # 2.39 ns at 0.1 pF: 11 ns/pF)
 SETTLE_NS_PER_PF = 80.0
-SETTLE_CK = 0.8         # ns after a clock or data edge's ramp before the next one (no Q move)
+# ns after a clock or data edge's ramp before the next one (no Q move), the edge's energy
+# window: E falling with D away from the stored bit hands EDFF010's master to the bit's own
+# inverter through two transmission gates, which settles slowly at ss (supply current 23 uA
+# 0.8 ns after the ramp, 1 uA at 2 ns, 0.09 uA at 3 ns); this bench's E fall energy there is
+# 115.7 fJ with 0.8 ns, 136.0 with 3 ns and 136.2 with 6 ns
+SETTLE_CK = 3.0
 
 
 @dataclass(frozen=True)
