@@ -52,3 +52,24 @@ def edit(path: Path, old: str, new: str) -> None:
     text = path.read_text()
     assert old in text, f"{old!r} not in {path}"
     path.write_text(text.replace(old, new, 1))
+
+
+# Deliberate test bugs: each is a patch in tests/cases/faults/ that a test applies to a scratch
+# copy of the project (never a switch in the product).  Its first lines say that it is a
+# deliberate test bug; `git apply` reads only from the first `diff --git` line on.
+FAULTS = Path(__file__).resolve().parent / "cases" / "faults"
+FAULT_HEADER = "deliberate test bug"
+
+
+def planted(name: str, dst: Path) -> Path:
+    """A scratch copy of the project with the fault patch ``name`` (tests/cases/faults/<name>.patch)
+    applied; the patch must say in its first lines that it is a deliberate test bug and must
+    apply whole."""
+    patch = FAULTS / f"{name}.patch"
+    head = patch.read_text().split("diff --git", 1)[0]
+    assert FAULT_HEADER in head.lower(), f"{patch}: its first lines must say it is a {FAULT_HEADER}"
+    proj = copy(dst)
+    r = subprocess.run(["git", "apply", "--whitespace=nowarn", str(patch)], cwd=proj,
+                       capture_output=True, text=True)
+    assert r.returncode == 0, f"{patch} does not apply: {r.stderr}"
+    return proj
