@@ -337,25 +337,61 @@ def _largest(values: dict) -> str:
 
 # ------------------------------------------------------------------ the intact file
 
-# Entries the bench does not pass yet, each a row of GAPS.md (its figure quoted on the mark's
-# line): strict, so a fixed entry turns the run red until its row and this mark go.
-RN_MPW_SS = pytest.mark.xfail(reason="GAPS: SDFFR010 RN min_pulse_width_low at ss_100C_3v00 against the independent bench", strict=True)  # noqa: E501
-GAPS = {("SDFFR010", "ss_100C_3v00"): RN_MPW_SS}
+# Entries the bench does not pass yet, each a row of GAPS.md.  A gap is one finding, named by
+# its flop, corner, entry and the sense check that fails; every other finding of the same flop
+# and corner still gates in the tests below.  The finding itself is asserted absent by
+# test_gap_entry, which carries the strict xfail quoting the row: a fixed entry turns the run
+# red until its row and this line go.
+GAPS = {
+    ("SDFFR010", "ss_100C_3v00", "min_pulse_width_low", "pin RN", "value + margin"):
+        pytest.mark.xfail(reason="GAPS: SDFFR010 RN min_pulse_width_low at ss_100C_3v00 against the independent bench", strict=True),  # noqa: E501
+}
 
 
-def _gap(request, flop, corner):
-    if (flop, corner) in GAPS:
-        request.applymarker(GAPS[flop, corner])
+def _is_gap(flop, corner, f) -> bool:
+    return any((flop, corner, f.kind) == g[:3] and f.where.endswith(g[3])
+               and str(f.expected).startswith(f"a {g[4]} edge") for g in GAPS)
+
+
+def _gating(flop, corner, findings) -> list:
+    """The findings less the one each GAPS entry names."""
+    return [f for f in findings if not _is_gap(flop, corner, f)]
+
+
+@pytest.mark.parametrize("gap", [pytest.param(g, marks=mark, id="-".join(g[:2]))
+                                 for g, mark in GAPS.items()])
+def test_gap_entry(sources, gap):
+    """The one sense check a GAPS row names passes on the bench (an expected failure, strict,
+    while the row stands)."""
+    flop, corner = gap[:2]
+    found = [f for f in _intact(sources(flop), corner) if _is_gap(flop, corner, f)]
+    assert found == [], [str(f) for f in found]
+
+
+def test_gap_names_one_finding():
+    """A gap entry matches only its own finding: the same entry of another pin, corner or sense
+    check, and the clock's pulse widths, still gate."""
+    Finding = libcheck.Finding
+    g = next(iter(GAPS))
+    flop, corner, kind, where, label = g
+    hit = Finding(kind, f"{corner} {flop} {where}", 0.7, f"a {label} edge (746.3 ps) that passes")
+    assert _is_gap(flop, corner, hit)
+    others = [Finding(kind, f"{corner} {flop} pin CK", 0.7, hit.expected),
+              Finding("min_pulse_width_high", hit.where, 0.7, hit.expected),
+              Finding(kind, hit.where, 0.7, "a value - margin edge (696.3 ps) that fails"),
+              Finding("recovery_rising", hit.where, 0.7, hit.expected)]
+    assert not any(_is_gap(flop, corner, f) for f in others)
+    assert not _is_gap(flop, "tt_025C_3v30", hit) and not _is_gap("EDFF010", corner, hit)
+    assert _gating(flop, corner, [hit, *others]) == others
 
 
 @pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("flop", FLOPS)
-def test_intact_passes(request, sources, flop, corner):
+def test_intact_passes(sources, flop, corner):
     """Every entry of the flop's cell group agrees with the bench, by the corner's walk (the
-    twin of every damaged copy below)."""
-    _gap(request, flop, corner)
+    twin of every damaged copy below); a GAPS entry's one finding is test_gap_entry's."""
     src = sources(flop)
-    f = _intact(src, corner)
+    f = _gating(flop, corner, _intact(src, corner))
     print(f"{flop} {corner}: {'full' if _full(src, corner) else 'spot'} walk")
     for x in f:
         print(x)
@@ -464,13 +500,13 @@ def test_constraint_sense(sources, flop, pin, ttype, kind, corner):
 
 @pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("flop", FLOPS)
-def test_min_pulse_width(request, sources, flop, corner):
+def test_min_pulse_width(sources, flop, corner):
     """A clock pulse of the file's min_pulse_width + M captures (both Q edges), one of half of
     it, and one of the width - M, does not; a clear pulse of RN's min_pulse_width_low + M clears
     a stored 1 from every clear state, one of the width - M (and half) does not from one."""
-    _gap(request, flop, corner)
     src, fl = sources(flop), SR.FLOPS[flop]
-    found = [f for f in _intact(src, corner) if f.kind.startswith("min_pulse_width")]
+    found = [f for f in _gating(flop, corner, _intact(src, corner))
+             if f.kind.startswith("min_pulse_width")]
     for p, k in fl.pulses:
         n = f"min_pulse_width_{k}"
         print(f"{flop} {corner} {p} {n} {MU.pin_attr(src['texts'][corner], flop, p, n) * 1e3:.1f}"
