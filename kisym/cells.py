@@ -594,7 +594,7 @@ class _Translator:
         # a split gate (P and N gates of one column on two nets) has two poly contacts in the
         # column, one over the other: they stand PCONT|PCONT apart (their li1 pads li.3 clear,
         # which also holds their poly pads poly.2 clear), and the npc between them, narrower
-        # than npc.2, is filled (the kit: "should be manually merged")
+        # than npc.2, is filled (the kit asks for such slivers to be merged)
         pitch = snap_up(R["licon.1"] + 2 * R["li.5"] + R["li.3"])
         half = R["licon.1"] / 2 + R["licon.15"]
         for other in self.of("PCONT"):
@@ -759,12 +759,12 @@ def logic(name: str) -> Logic:
 
 
 def cdl(name: str) -> Path:
-    """The cell's hand-written schematic; a missing one is an error naming the file."""
+    """The cell's schematic written as source; a missing one is an error naming the file."""
     p = CDL_DIR / f"{name}.cdl"
     if not p.is_file():
         entry = _entry(name)
-        raise SymbolicError(entry.path, entry.line, f"{name}: its hand CDL {p} is missing (a cell "
-                            "is a map line plus its hand CDL)")
+        raise SymbolicError(entry.path, entry.line, f"{name}: its source CDL {p} is missing (a cell "
+                            "is a map line plus its source CDL)")
     return p
 
 

@@ -94,7 +94,7 @@ def characterize_corner(corner: str, jobs: list[Job], run_dir: str | Path,
 
 def characterize(cell: str, corner: str, netlist_path: str | Path, subckt_name: str | None = None,
                  run_dir: str | Path | None = None, logic: Logic | None = None) -> CellResult:
-    """One cell at one corner in this process. netlist_path: hand CDL or a Magic extraction
+    """One cell at one corner in this process. netlist_path: source CDL or a Magic extraction
     (with parasitics); subckt_name defaults to the cell name, logic to its description's."""
     run_dir = Path(run_dir) if run_dir else ROOT / "build" / "char"
     job = Job(cell, str(Path(netlist_path).resolve()), subckt_name or cell,
@@ -432,7 +432,7 @@ def _worker_main(argv: list[str]) -> int:
 
 def netlists_for(cells: list[str], gds_dir: str | Path | None, run_dir: Path) -> tuple[list[Job], str]:
     """The netlist each cell is characterized from: the Magic extraction with parasitics of
-    gds_dir/<cell>.gds when gds_dir is given, else the hand CDL (development only)."""
+    gds_dir/<cell>.gds when gds_dir is given, else the source CDL (development only)."""
     jobs = []
     defs = cell_defs(cells)
     for c in cells:
@@ -449,7 +449,7 @@ def netlists_for(cells: list[str], gds_dir: str | Path | None, run_dir: Path) ->
         else:
             net, sub = ROOT / "views" / "cdl" / f"{c}.cdl", c
         jobs.append(Job(c, str(Path(net).resolve()), sub, defs[c]))
-    return jobs, ("magic extraction with parasitics (rc)" if gds_dir else "hand CDL")
+    return jobs, ("magic extraction with parasitics (rc)" if gds_dir else "source CDL")
 
 
 def build_views(out_dir: str | Path, gds_dir: str | Path | None = None, run_dir: str | Path | None = None,
@@ -459,7 +459,7 @@ def build_views(out_dir: str | Path, gds_dir: str | Path | None = None, run_dir:
     corner in parallel, and write out_dir/lib/<library>__<corner>.lib,
     out_dir/verilog/<library>.v and out_dir/lef/<library>.lef (every cell of the library). With
     gds_dir the cells are extracted from gds_dir/<cell>.gds with parasitics (the views to
-    commit); without it the hand CDL is used.
+    commit); without it the source CDL is used.
 
     All or nothing: every text is made in memory first and the files are written together
     (kisym.files.write_all), so a failure or an interrupt anywhere leaves out_dir as it was.
@@ -477,7 +477,7 @@ def build_views(out_dir: str | Path, gds_dir: str | Path | None = None, run_dir:
         raise CharError(f"no cell {' '.join(unknown)} in the width map")
     defs = cell_defs(cells)            # a cell without its logic stops here, naming the line
     for c in cells:
-        C.cdl(c)                       # ... and one without its hand CDL
+        C.cdl(c)                       # ... and one without its source CDL
     kit.root()                                   # a missing kit stops here, as NoKit
     # before the characterization: a description that does not build stops the run in a
     # second, not after minutes of simulation

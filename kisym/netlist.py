@@ -1,4 +1,4 @@
-"""Reading SPICE netlists (hand CDL, Magic extractions): subcircuit names, ports, bodies."""
+"""Reading SPICE netlists (source CDL, Magic extractions): subcircuit names, ports, bodies."""
 from __future__ import annotations
 
 from pathlib import Path

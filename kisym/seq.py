@@ -92,7 +92,7 @@ PRE_HOLD = 0.3e-9
 PRE_ACTIVE = 0.8e-9
 PRE_MARGIN = 1.25
 SETTLE_T = 1.2e-9
-# Measured on EDFF010 (hand CDL) at ss, the slowest corner: a master opened 0.6 ns before the
+# Measured on EDFF010 (source CDL) at ss, the slowest corner: a master opened 0.6 ns before the
 # edge moved setup and hold by up to 4 ps against 1.2, 1.5, 3 and 5 ns, which agree within the
 # 1 ps resolution (tt and ff converge by 0.6 ns); PRE_ACTIVE from 0.3 to 1.5 ns changed nothing.
 QUIET = 1e-4                # fraction of vdd: Q this close to its rail is at rest
@@ -302,7 +302,7 @@ class FlopLogic:
         stored bit q: the states an asynchronous pin's edges are measured in.  The data
         inputs reach the storage only through what the master loads while the clock is at
         rest, next_state: states of one next state differ only at the scan mux's inputs, which
-        the pin's edges do not reach.  SDFFR010's hand CDL at tt, figure point, all eight data
+        the pin's edges do not reach.  SDFFR010's source CDL at tt, figure point, all eight data
         states at each clock level: RN->Q within a class 0.01 ps and 0.01 fJ apart, between
         the classes 0.6 ps and 29 fJ (the master's NAND switches when it holds a 1)."""
         out: dict[int, dict[str, int]] = {}
@@ -314,7 +314,7 @@ class FlopLogic:
         """The states in which the active edge of the asynchronous `pin` forces its bit over
         the other one (stored), `pin` at its idle level: the clock at rest with the data in
         each next-state class (master_classes), and the clock at its active level with the
-        first data state, the master closed on the stored bit (on SDFFR010's hand CDL all
+        first data state, the master closed on the stored bit (on SDFFR010's source CDL all
         eight data states there lie within 0.01 ps and 0.01 fJ)."""
         rest = 1 - self.act
         classes = self.master_classes(pin, 1 - self.forces[pin])
@@ -410,7 +410,7 @@ class Flop(FlopLogic):
         # corner is a breakpoint the solver must step on, so its steps stay short while the
         # master switches to the new levels against the slave's stored bit.  Left to grow
         # towards a long hold's max step, a step of 0.5 ns across that switching lands the
-        # slave on its other bit (SDFFR010's hand CDL at ff, CK low, a stored 0 with the master
+        # slave on its other bit (SDFFR010's source CDL at ff, CK low, a stored 0 with the master
         # loading a 1: Q at 1 after 96 ns; with 1 ns steps, or this ramp cut, it stays at 0).
         # The preamble's own clock edges move master and slave to one bit: nothing to cut.
         segs = LEAK_RAMP_SEGMENTS if pace > 1 else 1
@@ -609,7 +609,7 @@ class Flop(FlopLogic):
         """The clear (preset) arc rel -> out: cell_<edge>, <edge>_transition and <edge>_power
         over rel's slew x the loads, each the largest over async_cases (Q's one edge: fall for
         a clear of a Q that follows the state).  The worst comes from both clock levels: on
-        SDFFR010's hand CDL at tt (figure point) the clock at rest gives the longer delay (663
+        SDFFR010's source CDL at tt (figure point) the clock at rest gives the longer delay (663
         ps: the slave's NAND feedback pulls its storage through the clocked feedback's series
         PMOS), the clock high the larger energy (152 fJ against 136: the master's feedback
         clears its storage too).
@@ -840,7 +840,7 @@ class Flop(FlopLogic):
         """min_pulse_width (ns) of the asynchronous pin at its active level, at the figure
         slew: the shortest pulse that still forces its bit and leaves it there, the largest
         over async_cases (a state is searched only when it fails at the largest width found
-        so far).  The push-out sets it: SDFFR010's hand CDL at tt gives 490 ps with the clock
+        so far).  The push-out sets it: SDFFR010's source CDL at tt gives 490 ps with the clock
         low, where a 473 ps pulse still leaves Q at 0 but its fall comes over 10 % late (the
         clock high: 394 and 371 ps)."""
         slew = self.b.fig[0]
@@ -1113,7 +1113,7 @@ def at_rest(t: list[float], i: list[float], x: float) -> bool:
     nothing in the cell is still moving there.  The current of each time step is its mean over
     the step (the trapezoid the energy's integral takes): the trapezoidal rule rings on a node
     that creeps up on subthreshold current, the sampled current alternating in sign from step
-    to step about the true one (SDFFR010's hand CDL at tt, CK low with a stored 0: +-0.26 uA
+    to step about the true one (SDFFR010's source CDL at tt, CK low with a stored 0: +-0.26 uA
     about -0.9 nA, 40 ns after the edge; Gear and xmu=0.4 both read -0.9 nA), which the step's
     mean cancels and a sample does not.  A step that begins within the PWL's rounding of x
     (bench.PWL_DIGITS) is taken to begin at x, after the span: where x is a ramp's start it is

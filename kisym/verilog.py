@@ -17,7 +17,7 @@ $width for PULSE lines) hold the Liberty's setup/hold (recovery/removal) rise_co
 fall_constraint (posedge and negedge data) at data and clock transition char.figure_slew, and
 its min_pulse_width_high/low, as specparams per corner.  Each check is armed only where its
 pin decides the next state (e.g. D's only while E=1).  Icarus Verilog reads timing checks but
-does not run them, so under `__ICARUS__` the module runs the same checks by hand on the same
+does not run them, so under `__ICARUS__` the module runs the same checks as procedural code on the same
 specparams.
 """
 from __future__ import annotations
@@ -265,7 +265,7 @@ def _asserting_edges(fn: str) -> list[tuple[str, str]]:
 def _seq_body(lg: Logic, cell: str, outs: list[str], pins: dict, checks_by_corner: dict,
               corners: list[str]) -> list[str]:
     """The stored bit, its notifier, the outputs, the check arms and the specparams of a flop
-    (the specify block is written by the caller); then, for Icarus, the checks by hand."""
+    (the specify block is written by the caller); then, for Icarus, the checks as procedural code."""
     sq = lg.seq
     st = sq.state
     if st in pins:
@@ -348,7 +348,7 @@ def _seq_checks(lg: Logic, checks: list[tuple]) -> list[str]:
 
 
 def _icarus_checks(lg: Logic, checks: list[tuple]) -> list[str]:
-    """The timing checks by hand, for Icarus (which does not run them).  The violation window
+    """The timing checks as procedural code, for Icarus (which does not run them).  The violation window
     of a check is (t_clock - first, t_clock + second) around an active clock edge at which the
     check was armed, as the standard defines $setuphold and $recrem with a conditioned clock
     event (negative limits included); a data edge inside it toggles notifier.  The arm is read
@@ -385,7 +385,7 @@ def _icarus_checks(lg: Logic, checks: list[tuple]) -> list[str]:
             f"$realtime - {t_c} < {b} && $realtime - {t_c} > -{a}")
     o = ["`ifdef __ICARUS__",
          "    // Icarus reads the timing checks above but does not run them: the same checks on",
-         "    // the same specparams, by hand",
+         "    // the same specparams, as procedural code",
          "    real " + ", ".join(sorted(times)) + ";",
          "    initial begin"]
     o += [f"        {t} = -1.0e9;" for t in sorted(times)]
@@ -490,7 +490,7 @@ def dumps(libs: dict[str, dict], logic_of=None) -> str:
         o[3:3] = [f"// Flops: timing-check limits are the Liberty's constraints at data and clock "
                   f"transition {liberty.fmt(fs)} ns",
                   "// and its min_pulse_width; a violation makes the stored bit X (Icarus: the "
-                  "checks run by hand, `__ICARUS__)."]
+                  "checks as procedural code, `__ICARUS__)."]
     for cname, cell in base["cells"].items():
         pins = cell["pins"]
         outs = [p for p, d in pins.items() if d.get("direction") == "output"]

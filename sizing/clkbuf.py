@@ -9,7 +9,7 @@ stays at its band's largest width (its rise is the weak edge); the finger counts
 
     python3 sizing/clkbuf.py [-j 2]        # writes sizing/CLKBUF.md and sizing/CLKBUF.png
 
-The chosen widths are copied by hand into cells/widths.map and the hand CDLs.
+The chosen widths are entered as a source edit into cells/widths.map and the source CDLs.
 """
 from __future__ import annotations
 

@@ -8,7 +8,7 @@ EDFF010's grids and how it sits on the bench (E = 1: D is loaded), against the k
 
     python3 sizing/edff.py [--cdl] [-j 2]    # writes sizing/EDFF.md and sizing/EDFF.png
 
-The chosen widths are copied by hand into cells/widths.map and views/cdl/EDFF010.cdl.
+The chosen widths are entered as a source edit into cells/widths.map and views/cdl/EDFF010.cdl.
 """
 from __future__ import annotations
 

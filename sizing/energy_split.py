@@ -1,6 +1,6 @@
 """Where a flop's CK energy per cycle goes (the figures behind sizing/SDFFR_vs_kit.md's note on
 the energy goal): its extraction with R and C, the same without its C elements (the wires'
-capacitance), without the devices' junction areas too, and its hand CDL, all in one deck at tt on
+capacitance), without the devices' junction areas too, and its source CDL, all in one deck at tt on
 the flop bench (sizing/flopbench.py, D = Q mean); then the wire capacitance to other nets, per
 net, largest first.
 

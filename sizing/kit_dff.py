@@ -3,7 +3,7 @@ R and C from their GDS, simulated in one deck per corner at every spec corner.
 
     python3 sizing/kit_dff.py [--cdl]     # writes sizing/EDFF_vs_kit.md
 
---cdl (or no EDFF010 in cells/widths.map yet): EDFF010 from its hand CDL, without parasitics.
+--cdl (or no EDFF010 in cells/widths.map yet): EDFF010 from its source CDL, without parasitics.
 Used by the sizing report and by tests/test_goals.py (the flop goals of issue 8).
 """
 from __future__ import annotations
@@ -50,7 +50,7 @@ def kit_netlist(run: Path, name: str = KIT) -> Path:
 
 
 def cell_netlist(cell: str, run: Path, cdl: bool = False, gds_dir: Path | None = None) -> Path:
-    """The cell's extraction with R and C; its hand CDL with --cdl or before its layout exists
+    """The cell's extraction with R and C; its source CDL with --cdl or before its layout exists
     (no map line yet)."""
     if cdl or cell not in cells.names():
         return cells.cdl(cell) if cell in cells.names() else kitbench.HERE.parent / "views" / "cdl" / f"{cell}.cdl"
@@ -115,7 +115,7 @@ def cli(doc: str, cell: str, kit: str, run: Path, measure, write_report) -> int:
     """The command line of a flop-against-the-kit script: measure(cell's netlist, kit's netlist,
     run, jobs) -> figures, saved in run/figures.json, then write_report(figures, sizes, from_cdl)."""
     ap = argparse.ArgumentParser(description=doc.split("\n\n")[0])
-    ap.add_argument("--cdl", action="store_true", help=f"{cell} from its hand CDL")
+    ap.add_argument("--cdl", action="store_true", help=f"{cell} from its source CDL")
     ap.add_argument("-j", type=int, default=2)
     ap.add_argument("--report", action="store_true", help="only rewrite the report from the last run")
     a = ap.parse_args()
@@ -140,7 +140,7 @@ def measure(net: Path, knet: Path, run: Path, jobs: int = 2) -> list[dict]:
 
 
 def sizes(cell: str, net: Path, kit: str, knet: Path, gds: Path | None) -> dict:
-    """{name: (sites, transistors)} of the cell (sites '-' from its hand CDL, gds None) and the
+    """{name: (sites, transistors)} of the cell (sites '-' from its source CDL, gds None) and the
     kit flop."""
     return {kit: (kitbench.sites(kitbench.kit_gds(kit), kitbench.PREFIX + kit),
                   instance_count(knet, kitbench.PREFIX + kit)),
@@ -177,7 +177,7 @@ def goals(res: list[dict], info: dict, cell: str = CELL, kit: str = KIT, issue: 
 
 def write_report(res: list[dict], info: dict, from_cdl: bool) -> None:
     ch = spec.load()["char"]
-    src = ("EDFF010 from its hand CDL (no parasitics: the layout is not drawn yet), dfxtp_1 "
+    src = ("EDFF010 from its source CDL (no parasitics: the layout is not drawn yet), dfxtp_1 "
            "extracted by Magic with R and C from the kit's GDS" if from_cdl else
            "both extracted by Magic with R and C from their GDS")
     lines = [f"# {CELL} against the kit's {KIT}, on one bench", "",

@@ -5,7 +5,7 @@ energy per cycle with Q still, sites and transistors.
 
     python3 sizing/kit_sdff.py [--cdl] [-j 2]   # writes sizing/SDFFR_vs_kit.md
 
---cdl (or no SDFFR010 in cells/widths.map yet): SDFFR010 from its hand CDL, without parasitics.
+--cdl (or no SDFFR010 in cells/widths.map yet): SDFFR010 from its source CDL, without parasitics.
 The kit cell's pins: CLK, D, SCD (scan in), SCE (scan enable), RESET_B, Q.
 """
 from __future__ import annotations
@@ -64,7 +64,7 @@ def _ps(x: float) -> str:
 
 def write_report(res: list[dict], info: dict, from_cdl: bool) -> None:
     ch = spec.load()["char"]
-    src = (f"{CELL} from its hand CDL (no parasitics: the layout is not drawn yet), {KIT} "
+    src = (f"{CELL} from its source CDL (no parasitics: the layout is not drawn yet), {KIT} "
            "extracted by Magic with R and C from the kit's GDS" if from_cdl else
            "both extracted by Magic with R and C from their GDS")
     lines = [f"# {CELL} against the kit's {KIT}, on one bench", "",
@@ -141,8 +141,8 @@ def write_report(res: list[dict], info: dict, from_cdl: bool) -> None:
     lines += kit_dff.goals(res, info, CELL, KIT, "issue 9", "sdffr_sites", ENERGY,
                            "Q still, largest state")
     if from_cdl:
-        lines += ["", f"From the hand CDL these goals say little: EDFF010's CK->Q grew from 394 to "
-                  "608 ps and its CK energy from 87 to 233 fJ between its hand CDL and its extracted "
+        lines += ["", f"From the source CDL these goals say little: EDFF010's CK->Q grew from 394 to "
+                  "608 ps and its CK energy from 87 to 233 fJ between its source CDL and its extracted "
                   "layout (sizing/EDFF_cdl.md, sizing/EDFF_vs_kit.md)."]
     else:
         lines += ["", "The CK energy goal is out of the sizing knobs' reach: over the whole sweep "
@@ -150,7 +150,7 @@ def write_report(res: list[dict], info: dict, from_cdl: bool) -> None:
                   "inverters at 0.42 um, where CK->Q is 831 / 732 ps). Of the chosen cell's 245 fJ (D = Q "
                   "mean) the extraction's wire capacitance takes 131 (sizing/energy_split.py): on one "
                   "bench at tt the same extraction without its C elements draws 114 fJ per cycle, without the junction "
-                  "areas too 103 fJ, and the hand CDL at the same widths 103 fJ. Most of it sits on "
+                  "areas too 103 fJ, and the source CDL at the same widths 103 fJ. Most of it sits on "
                   "the two clock nets, CKN 6.9 fF and CKP 4.6 fF to the substrate (11.5 fF x vdd^2 = "
                   "125 fJ per cycle), so the gap is the layout's clock wiring, not the widths."]
     (HERE / "SDFFR_vs_kit.md").write_text("\n".join(lines) + "\n")

@@ -4,7 +4,7 @@ SE = 0 and RN = 1 (D is loaded), against the kit's sdfrtp_1 on the same bench.
 
     python3 sizing/sdffr.py [--cdl] [-j 2]   # writes sizing/SDFFR.md and sizing/SDFFR.png
 
-The chosen widths are copied by hand into cells/widths.map and views/cdl/SDFFR010.cdl.
+The chosen widths are entered as a source edit into cells/widths.map and views/cdl/SDFFR010.cdl.
 """
 from __future__ import annotations
 
@@ -17,7 +17,7 @@ sys.path.insert(0, str(HERE))
 import kit_sdff  # noqa: E402
 import sweep  # noqa: E402
 
-# The hand CDL's first widths (EDFF010's layout choice, 0.9/0.7 and 1.5/0.75) balance CK->Q at tt
+# The source CDL's first widths (EDFF010's layout choice, 0.9/0.7 and 1.5/0.75) balance CK->Q at tt
 # within 1 %; EDFF010's CDL sweep chose the smallest clock inverters (the CK energy), and a first
 # grid from WPC 0.6 chose its smallest, so the grid reaches down to the band's edge and keeps the
 # output P/N between 1.33 and 3

@@ -7,7 +7,7 @@ product of CK energy per cycle (Q still) and slower edge at the typical corner.
 
 Each candidate is the cell with the map line's widths overridden (keys KEYS), built from its
 symbolic description, written to GDS and extracted by Magic with R and C; before the layout
-exists (--cdl), the hand CDL with the same devices' W changed.  All candidates of a corner sit in
+exists (--cdl), the source CDL with the same devices' W changed.  All candidates of a corner sit in
 one deck (sizing/flopbench.py), CHUNK at a time, so each transient measures them all.  A Target
 says what differs between the flops: the cell, its grids, how its pins sit on the bench, the kit
 flop it is compared with.
@@ -35,7 +35,7 @@ from kisym.signoff import magic  # noqa: E402
 
 # the sizing knobs: clock inverters (CK -> CKN -> CKP) and output inverter (B -> Q)
 KEYS = ("WPC", "WNC", "WPQ", "WNQ")
-# the hand CDL's devices behind each key (pre-layout sweep); every flop's CDL names them so
+# the source CDL's devices behind each key (pre-layout sweep); every flop's CDL names them so
 CDL_DEVICES = {"WPC": ("XMP_CKN", "XMP_CKP"), "WNC": ("XMN_CKN", "XMN_CKP"),
                "WPQ": ("XMP_Q",), "WNQ": ("XMN_Q",)}
 # the map's width bands: 0.42 to 1.5 um (P), 0.42 to 0.75 um (N)
@@ -52,7 +52,7 @@ class Target:
     stem: str                   # report names: <stem>.md/.png, <stem>_cdl.md/.png
     script: str                 # the script that writes them, for the report's first line
     grid: dict                  # key -> widths of the first pass on the extracted layout
-    cdl_grid: dict              # ... on the hand CDL
+    cdl_grid: dict              # ... on the source CDL
     fine: dict                  # key -> steps each way of the second pass (extracted layout)
     flop: Callable              # (netlist, subckt, tag) -> flopbench.Flop with the cell's pins
     kit: str                    # the kit flop of the same job (dfxtp_1)
@@ -70,7 +70,7 @@ def tag(w: dict) -> str:
 
 
 def cdl_variant(t: Target, w: dict, out: Path) -> Path:
-    """The hand CDL with the keys' devices at the candidate's widths, its subckt renamed."""
+    """The source CDL with the keys' devices at the candidate's widths, its subckt renamed."""
     text = (ROOT / "views" / "cdl" / f"{t.cell}.cdl").read_text()
     for key, devs in CDL_DEVICES.items():
         for d in devs:
@@ -177,7 +177,7 @@ def fine_candidates(t: Target, best: dict, seen: set) -> list[dict]:
 
 def main(t: Target, doc: str) -> int:
     ap = argparse.ArgumentParser(description=doc.split("\n\n")[0])
-    ap.add_argument("--cdl", action="store_true", help="pre-layout: the hand CDL's devices")
+    ap.add_argument("--cdl", action="store_true", help="pre-layout: the source CDL's devices")
     ap.add_argument("-j", type=int, default=2, help="parallel simulations (default 2)")
     ap.add_argument("--report", action="store_true", help="only rewrite the report from the last sweep")
     ap.add_argument("--fine", action="store_true", help="only the second pass, around the last sweep's choice")
@@ -260,17 +260,17 @@ def write_report(t: Target, done: list[dict], best: dict, lim: float, tt: str, c
     ax.set_xlabel(f"slower CK->Q edge at {tt}, ps")
     ax.set_ylabel(f"CK energy per cycle, Q still, at {tt}, fJ")
     ax.legend(fontsize=7)
-    fig.suptitle(f"{t.cell} sizing ({'hand CDL, pre-layout' if cdl else 'extracted layout, R and C'})")
+    fig.suptitle(f"{t.cell} sizing ({'source CDL, pre-layout' if cdl else 'extracted layout, R and C'})")
     fig.tight_layout()
     name = f"{t.stem}_cdl" if cdl else t.stem
     fig.savefig(HERE / f"{name}.png", dpi=80)
     ch = spec.load()["char"]
     w = best["widths"]
-    lines = [f"# {t.cell} sizing{' (pre-layout, hand CDL)' if cdl else ''}", "",
+    lines = [f"# {t.cell} sizing{' (pre-layout, source CDL)' if cdl else ''}", "",
              f"Written by `{t.script}{' --cdl' if cdl else ''}`: {len(done)} candidates over the "
              f"clock inverters (WPC, WNC: both inverters CK->CKN->CKP) and the output inverter "
              f"(WPQ, WNQ), each "
-             + ("the hand CDL with those devices' W changed (no parasitics)" if cdl else
+             + ("the source CDL with those devices' W changed (no parasitics)" if cdl else
                 f"built from cells/{t.sym}.sym, extracted by Magic with R and C") +
              f", simulated by `sizing/flopbench.py` at {ch['figure_slew']} ns clock transition and "
              f"{float(ch['figure_load']) * 1e3:g} fF at every corner (D set up 4.5 ns ahead, {t.inputs}). "

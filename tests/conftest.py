@@ -23,7 +23,7 @@ def pytest_generate_tests(metafunc):
 # stage's other tests share the cores with it.
 _SESSION: dict = {}
 # the fixtures that wait for the fresh characterization (clear_flops from when a flop with a
-# clear is in the width map; until then it characterizes SDFFR010's hand CDL itself)
+# clear is in the width map; until then it characterizes SDFFR010's source CDL itself)
 FRESH_FIXTURES = {"fresh", "flops", "clear_flops"}
 
 

@@ -198,7 +198,7 @@ def test_liberty_header_twin(corner):
     assert header_diffs(wrong_v, corner)
     hand = copy.deepcopy(lib)
     hand["attrs"]["comment"] = hand["attrs"]["comment"].replace(
-        "magic extraction with parasitics (rc)", "hand CDL")
+        "magic extraction with parasitics (rc)", "source CDL")
     assert header_diffs(hand, corner)
 
 
@@ -474,7 +474,7 @@ def test_verilog_edges_independent_twins(corner, damage, caught):
 
 
 def test_verilog_reader_twins():
-    """The bench's reader on damaged copies and hand-written cases: a path dropped from one
+    """The bench's reader on damaged copies and cases written for the test: a path dropped from one
     branch, a path with no Liberty arc, a module missing; the preprocessor's nesting, the
     delay-list forms, the `timescale unit."""
     libs = _lib_texts()

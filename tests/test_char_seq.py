@@ -6,7 +6,7 @@ power, and the clock's power under a held clear (the section at the end).
 
 The tests that simulate are the flops' Liberty arcs (CI stage 2, `sequential`).  The flops are
 the width map's cells whose description states a STATE; until a flop's description is in the
-map, EDFF010 is characterized from its hand CDL with its logic from
+map, EDFF010 is characterized from its source CDL with its logic from
 tests/cases/char/EDFF_logic.sym, and that characterization stands for the committed file too
 (no committed flop Liberty exists yet to compare with; the twins still show the comparison
 catches every kind of entry).  Each gate has a twin just past its limit and one just inside."""
@@ -49,7 +49,7 @@ def flops_of(lib: dict) -> dict:
     return {**lib, "cells": {cn: c for cn, c in lib["cells"].items() if c.get("ff") is not None}}
 
 
-# ------------------------------------------------------------------ a flop library by hand
+# ------------------------------------------------------------------ a flop library written in the test
 
 def _tab(i1, i2, vals):
     return liberty.Table(list(i1), list(i2), [list(r) for r in vals])
@@ -409,7 +409,7 @@ class FlopViews:
     fresh: dict[str, Path]         # ... as characterized in this session
     cells: list[str]
     logic: dict
-    source: str                    # "views" or "hand CDL"
+    source: str                    # "views" or "source CDL"
 
 
 @pytest.fixture(scope="session")
@@ -420,7 +420,7 @@ def flops(request, tmp_path_factory) -> FlopViews:
         fresh = request.getfixturevalue("fresh")
         return FlopViews({c: committed_lib(c) for c in CORNERS}, dict(fresh.libs), cells,
                          {c: defs[c] for c in cells}, "views")
-    # no flop in the width map yet: EDFF010 from its hand CDL (see the module docstring)
+    # no flop in the width map yet: EDFF010 from its source CDL (see the module docstring)
     out = tmp_path_factory.mktemp("flops")
     lg = stub_logic()
     job = char.Job(lg.name, str((ROOT / "views" / "cdl" / f"{lg.name}.cdl").resolve()), lg.name, lg)
@@ -431,9 +431,9 @@ def flops(request, tmp_path_factory) -> FlopViews:
         c = r.cells[0]
         print(f"\n{lg.name} {r.corner}: {c.seconds:.1f} s, {c.runs} runs (models {r.load_seconds:.1f} s)")
         lib = char.to_liberty(r.corner, r.cells, {lg.name: 28 * float(S["frame"]["site"]["width"])},
-                              "hand CDL (EDFF010 before its layout)", caps, {lg.name: lg})
+                              "source CDL (EDFF010 before its layout)", caps, {lg.name: lg})
         libs[r.corner] = liberty.write(lib, out / f"{LIBNAME}__{r.corner}.lib")
-    return FlopViews(libs, libs, [lg.name], {lg.name: lg}, "hand CDL")
+    return FlopViews(libs, libs, [lg.name], {lg.name: lg}, "source CDL")
 
 
 @pytest.mark.sequential
@@ -699,7 +699,7 @@ def test_halved_constraint_in_file_is_caught(flops, tmp_path):
 # ------------------------------------------------------------------ a flop with a clear (SDFFR)
 #
 # SDFFR010 (issue 9): a scan mux and an active-low asynchronous clear.  Until its description is
-# in the width map it is characterized from its hand CDL with its logic from
+# in the width map it is characterized from its source CDL with its logic from
 # tests/cases/char/SDFFR_logic.sym, at tt alone (one corner's 2 minutes on one core); from then
 # on the session's fresh views (every corner) stand for it.
 
@@ -940,7 +940,7 @@ class ClearFlops:
     results: dict[tuple[str, str], char.CellResult]   # (cell, corner) -> its characterization
     cells: list[str]
     logic: dict
-    source: str                            # "views" or "hand CDL"
+    source: str                            # "views" or "source CDL"
 
 
 @pytest.fixture(scope="session")
@@ -951,7 +951,7 @@ def clear_flops(request, tmp_path_factory) -> ClearFlops:
         fresh = request.getfixturevalue("fresh")
         res = {(x.cell, r.corner): x for r in fresh.results for x in r.cells if x.cell in cells}
         return ClearFlops(dict(fresh.libs), res, cells, {c: defs[c] for c in cells}, "views")
-    # no flop with a clear in the width map yet: SDFFR010 from its hand CDL at tt (see above)
+    # no flop with a clear in the width map yet: SDFFR010 from its source CDL at tt (see above)
     out = tmp_path_factory.mktemp("clear_flops")
     lg = clear_logic()
     job = char.Job(lg.name, str((ROOT / "views" / "cdl" / f"{lg.name}.cdl").resolve()), lg.name, lg)
@@ -960,10 +960,10 @@ def clear_flops(request, tmp_path_factory) -> ClearFlops:
     print(f"\n{lg.name} {r.corner}: {c.seconds:.1f} s on one core, {c.runs} runs (models "
           f"{r.load_seconds:.1f} s); " + ", ".join(f"{k} {v:.1f} s" for k, v in c.phases.items()))
     lib = char.to_liberty(r.corner, r.cells, {lg.name: 38 * float(S["frame"]["site"]["width"])},
-                          "hand CDL (SDFFR010 before its layout)", char.max_capacitances([r], {lg.name: lg}),
+                          "source CDL (SDFFR010 before its layout)", char.max_capacitances([r], {lg.name: lg}),
                           {lg.name: lg})
     path = liberty.write(lib, out / f"{LIBNAME}__{r.corner}.lib")
-    return ClearFlops({r.corner: path}, {(lg.name, r.corner): c}, [lg.name], {lg.name: lg}, "hand CDL")
+    return ClearFlops({r.corner: path}, {(lg.name, r.corner): c}, [lg.name], {lg.name: lg}, "source CDL")
 
 
 def clear_corners(cf: ClearFlops) -> list[str]:
@@ -1037,9 +1037,9 @@ def test_recrem_window_twins(sum_ps, ok):
 @pytest.mark.sequential
 def test_clear_flop_figures_are_sane(clear_flops):
     """At tt: the clear's delay at the figure point lies in limits.clear_delay_window (SDFFR010's
-    hand CDL: 663 ps, the clock low: the kit's sdfrtp_1 645-750 ps); its delay and transition
+    source CDL: 663 ps, the clock low: the kit's sdfrtp_1 645-750 ps); its delay and transition
     grow with the load at every slew; every recovery/removal pair leaves a positive window
-    (the hand CDL: recovery -0.11 to -0.01 ns, removal 0.08 to 0.15 ns: the release is decided
+    (the source CDL: recovery -0.11 to -0.01 ns, removal 0.08 to 0.15 ns: the release is decided
     after the clock edge, where the master's clocked feedback takes over the cleared bit)."""
     lib = liberty.read(clear_flops.libs[TT])
     for cell in clear_flops.cells:

@@ -270,7 +270,7 @@ def _inner_cuts() -> list[tuple[str, int]]:
         lg = cells.logic(c)
         if lg.kind != "comb" or len(lg.inputs) != 1 or len(lg.outputs) != 1:
             continue
-        # the inner nodes of the hand CDL: nets of its devices that are no port
+        # the inner nodes of the source CDL: nets of its devices that are no port
         cdl = cells.cdl(c).read_text()
         ports = set(re.search(rf"^\.SUBCKT\s+{c}\s+(.*)$", cdl, re.M | re.I).group(1).split())
         inner = {t for ln in cdl.splitlines() if ln[:1] in "XxMm" for t in ln.split()[1:5]}

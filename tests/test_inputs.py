@@ -199,7 +199,7 @@ def test_logic_is_read_from_the_description():
 
 def test_a_drive_is_a_map_line_plus_its_cdl(cdir, monkeypatch, tmp_path):
     """A new drive needs no code: its logic comes from the description it shares, and a cell
-    whose hand CDL is missing is an error naming the file."""
+    whose source CDL is missing is an error naming the file."""
     from kisym import char
     (cdir / MAP).write_text((cdir / MAP).read_text() + "INV005     INV          WP=0.84 WN=0.42\n")
     cdl_dir = tmp_path / "cdl"

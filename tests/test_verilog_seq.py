@@ -368,7 +368,7 @@ def test_second_flop_from_logic(tmp_path):
 @pytest.mark.parametrize("ps,x", [(-2.0, True), (2.0, False)])
 def test_clear_pulse_width_in_icarus(tmp_path, ps, x):
     """A clear pin's own pulse width (PULSE RN LOW, as SDFFR's description states it) is
-    checked by hand in Icarus on its own edges, not the clock's: after a load of 1, an RN low
+    checked by the procedural checks in Icarus on its own edges, not the clock's: after a load of 1, an RN low
     pulse 2 ps shorter than min_pulse_width_low leaves the bit X, one 2 ps longer leaves it
     cleared (0).  The stub's logic lines and hand Liberty with the pulse added."""
     from bench import vmodel

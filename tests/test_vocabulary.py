@@ -4,7 +4,7 @@ met2 wiring with jogs; each malformed use named by file and line; and R3.5 on ev
 more than one region: a width change moves nothing outside its own region.
 
 The structure tests/cases/cells/STACK.sym (series stacks, a break, met2) is signed off here with
-the three DRC decks between taps and LVS against its hand CDL."""
+the three DRC decks between taps and LVS against its source CDL."""
 from __future__ import annotations
 
 import re

@@ -3,7 +3,7 @@ own measurements, in the shape the characterizer writes (BRIEF: the agreed Liber
 that the sequential checks can be built and proven before the characterized file exists: the
 intact file must pass them and each damaged copy fail.
 
-It measures the built cell's Magic extraction with R and C (the hand CDL where the width map
+It measures the built cell's Magic extraction with R and C (the source CDL where the width map
 does not build the cell yet).  Not run by the tests (about 15 minutes for two corners on two
 cores).  Usage, from the worktree:
     PYTHONPATH=. python3 -m tests.bench.seqcase [CELL] [corner ...]
@@ -160,9 +160,9 @@ def measure(bench: Bench, corners: list[str], name: str) -> dict:
 
 
 # The netlist a hand file was measured on, as its header names it (session.flop_source checks
-# it against the netlist it simulates): the built cell's extraction, or the hand CDL before
+# it against the netlist it simulates): the built cell's extraction, or the source CDL before
 # there is a layout.
-SOURCES = {"extraction": "Magic extraction with R and C", "cdl": "hand CDL"}
+SOURCES = {"extraction": "Magic extraction with R and C", "cdl": "source CDL"}
 
 
 def source_of(text: str) -> str:
@@ -185,7 +185,7 @@ def write(name: str, corner: str, m: dict, source: str = "extraction",
     site = spec.load()["frame"]["site"]
     lim = spec.load()["limits"]
     L = [f'library ("{spec.library()}__{corner}") {{',
-         f'    comment : "kisym {corner}: hand-written from the independent bench (tests/bench/'
+         f'    comment : "kisym {corner}: written from the independent bench (tests/bench/'
          f'seqcase.py) on the {SOURCES[source]} of {name}, to build the sequential checks before the '
          f'characterized file exists; constraint criterion: a data edge (a clock pulse) passes '
          f'when Q ends at the value the flop should capture and its CK->Q is at most '

@@ -228,7 +228,7 @@ class _FlopWalker(libcheck._Walker):
             if abs(float(val) - self.areas[name]) > 1e-6 + 1e-6 * self.areas[name]:
                 self.bad("area", w, val, round(self.areas[name], 6), "(GDS prBoundary)")
             return
-        # no layout yet (the hand CDL): a whole number of sites of one row
+        # no layout yet (the source CDL): a whole number of sites of one row
         site = spec.load()["frame"]["site"]
         n = float(val) / (site["width"] * site["height"])
         if abs(n - round(n)) > 1e-6 or n < 1:

@@ -33,7 +33,7 @@ go; the bit must stay cleared.
 Why the excursions: with the enable low the bit a rising-edge flop's master samples comes round
 only through the recirculation (EDFF: BB back into the enable mux).  A flop whose recirculation
 is cut still holds a plain hold: the mux and master nodes float and keep the bit as charge for
-milliseconds (hand CDL, clock stopped low: 10 ms at tt and 1 ms at ss lose it; at ff, -40 C, a
+milliseconds (source CDL, clock stopped low: 10 ms at tt and 1 ms at ss lose it; at ff, -40 C, a
 floating master still sits near mid-rail after 3 s).  An excursion drives the other value onto
 them and leaves them floating there, so the next edge stores it; a good flop's recirculation
 drives its own bit back within the period.

@@ -137,7 +137,7 @@ def flop_source(gds_dir: Path, cell: str, run_root: Path) -> dict:
       and C (the netlist the file was characterized from), its GDS area and ports;
     - before that, the hand Liberty of tests/cases/liberty (written from this bench by
       tests/bench/seqcase.py) and the netlist it was measured on: the built cell's extraction,
-      or before there was a layout the hand CDL (no area, the CDL's ports).
+      or before there was a layout the source CDL (no area, the CDL's ports).
     Keys: mode, texts (corner -> text), path (corner -> file), bench, areas, ports."""
     from . import seqbench, seqcase
     key = (str(gds_dir), cell)

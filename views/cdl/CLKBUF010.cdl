@@ -1,4 +1,4 @@
-* CLKBUF010: clock buffer, standard drive (010). Written by hand, not derived from the layout.
+* CLKBUF010: clock buffer, standard drive (010). Written as source, not derived from the layout.
 * Sized by sizing/clkbuf.py (sizing/CLKBUF.md). Ports in kit order: inputs, power, ground,
 * body, outputs. X: stage 1 output, stage 2 input.
 .SUBCKT CLKBUF010 A VGND VNB VPB VPWR Y

@@ -1,4 +1,4 @@
-* CLKBUF020: clock buffer, double drive (020), stage 2 in two fingers. Written by hand, not derived from the layout.
+* CLKBUF020: clock buffer, double drive (020), stage 2 in two fingers. Written as source, not derived from the layout.
 * Sized by sizing/clkbuf.py (sizing/CLKBUF.md). Ports in kit order: inputs, power, ground,
 * body, outputs. X: stage 1 output, stage 2 input.
 .SUBCKT CLKBUF020 A VGND VNB VPB VPWR Y

@@ -1,4 +1,4 @@
-* CLKBUF040: clock buffer, quadruple drive (040), stage 2 in four fingers. Written by hand, not derived from the layout.
+* CLKBUF040: clock buffer, quadruple drive (040), stage 2 in four fingers. Written as source, not derived from the layout.
 * Sized by sizing/clkbuf.py (sizing/CLKBUF.md). Ports in kit order: inputs, power, ground,
 * body, outputs. X: stage 1 output, stage 2 input.
 .SUBCKT CLKBUF040 A VGND VNB VPB VPWR Y

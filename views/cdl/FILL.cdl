@@ -1,3 +1,3 @@
-* FILL: one site of rails, well and selects, no device. Written by hand.
+* FILL: one site of rails, well and selects, no device. Written as source, not derived from a layout.
 .SUBCKT FILL VGND VPWR
 .ENDS FILL

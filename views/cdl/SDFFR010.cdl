@@ -1,5 +1,5 @@
 * SDFFR010: positive-edge mux-scan D flop with an active-low asynchronous clear, standard drive
-* (010). Written by hand, not derived from the layout.  SE=0 loads D, SE=1 loads SI; RN=0 clears
+* (010). Written as source, not derived from the layout.  SE=0 loads D, SE=1 loads SI; RN=0 clears
 * Q at once, whatever CK does.
 * Ports in kit order: inputs, power, ground, body, outputs.
 * Nodes: CKN = !CK, CKP = !CKN (clock inverters); SEN = !SE; M: the scan mux's output (D when

@@ -2,7 +2,7 @@
 // Specify delays: Liberty cell_rise/cell_fall at input transition 0.1 ns and
 // output load 0.01 pF. Default corner tt_025C_3v30; `define KISYM_SS_100C_3V00 for ss_100C_3v00, `define KISYM_FF_N40C_3V60 for ff_n40C_3v60.
 // Flops: timing-check limits are the Liberty's constraints at data and clock transition 0.1 ns
-// and its min_pulse_width; a violation makes the stored bit X (Icarus: the checks run by hand, `__ICARUS__).
+// and its min_pulse_width; a violation makes the stored bit X (Icarus: the checks as procedural code, `__ICARUS__).
 `timescale 1ns / 1ps
 `default_nettype none
 
@@ -249,7 +249,7 @@ module EDFF010 (Q, D, E, CK
     endspecify
 `ifdef __ICARUS__
     // Icarus reads the timing checks above but does not run them: the same checks on
-    // the same specparams, by hand
+    // the same specparams, as procedural code
     real t_CK_fall, t_CK_for_D, t_CK_for_E, t_CK_rise, t_D_fall, t_D_rise, t_E_fall, t_E_rise;
     initial begin
         t_CK_fall = -1.0e9;
@@ -432,7 +432,7 @@ module SDFFR010 (Q, D, SI, SE, RN, CK
     endspecify
 `ifdef __ICARUS__
     // Icarus reads the timing checks above but does not run them: the same checks on
-    // the same specparams, by hand
+    // the same specparams, as procedural code
     real t_CK_fall, t_CK_for_D, t_CK_for_RN, t_CK_for_SE, t_CK_for_SI, t_CK_rise, t_D_fall, t_D_rise, t_RN_fall, t_RN_rise, t_SE_fall, t_SE_rise, t_SI_fall, t_SI_rise;
     initial begin
         t_CK_fall = -1.0e9;

@@ -1,4 +1,4 @@
-* STACK: test structure (tests/cases/cells/STACK.sym). Written by hand, not derived from the layout.
+* STACK: test structure (tests/cases/cells/STACK.sym). Written as source, not derived from the layout.
 .SUBCKT STACK A B VGND VNB VPB VPWR Z
 XP1 n1 A VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5
 XP2 Y B n1 VPB sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5

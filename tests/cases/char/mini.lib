@@ -1,4 +1,4 @@
-/* A small hand-written Liberty file for the reader's test: a template's indices are used when
+/* A small Liberty file written for the test for the reader's test: a template's indices are used when
    a table gives none, a table's own indices win, continuation lines and comments are skipped. */
 library ("mini") {
     delay_model : "table_lookup";

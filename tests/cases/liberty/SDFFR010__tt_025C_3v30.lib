@@ -1,5 +1,5 @@
 library ("kisym__tt_025C_3v30") {
-    comment : "kisym tt_025C_3v30: hand-written from the independent bench (tests/bench/seqcase.py) on the hand CDL of SDFFR010, to build the sequential checks before the characterized file exists; constraint criterion: a data edge (a clock pulse) passes when Q ends at the value the flop should capture and its CK->Q is at most 10% over its settled value, or, where that value leaves Q still, Q moves at most 10% of vdd";
+    comment : "kisym tt_025C_3v30: written from the independent bench (tests/bench/seqcase.py) on the source CDL of SDFFR010, to build the sequential checks before the characterized file exists; constraint criterion: a data edge (a clock pulse) passes when Q ends at the value the flop should capture and its CK->Q is at most 10% over its settled value, or, where that value leaves Q still, Q moves at most 10% of vdd";
     technology ("cmos");
     delay_model : "table_lookup";
     time_unit : "1ns";

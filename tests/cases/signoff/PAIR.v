@@ -1,4 +1,4 @@
-// Two NFET cells sharing a gate net: the block LVS path (Verilog over cell CDL). By hand.
+// Two NFET cells sharing a gate net: the block LVS path (Verilog over cell CDL). Written as source.
 module PAIR (GG);
   input GG;
   wire s0, d0, s1, d1, vnb;

@@ -1,5 +1,5 @@
 library ("kisym_edff_hand_tt_025C_3v30") {
-    comment : "Hand-written EDFF010 case for the Verilog writer and its tests (issue 8): the agreed flop shape, numbers near a simulation of the hand CDL, not a characterization.";
+    comment : "EDFF010 case written for the test for the Verilog writer and its tests (issue 8): the agreed flop shape, numbers near a simulation of the source CDL, not a characterization.";
     technology ("cmos");
     delay_model : "table_lookup";
     time_unit : "1ns";

@@ -1,5 +1,5 @@
 library ("kisym_sdffr_hand_tt_025C_3v30") {
-    comment : "Hand-written SDFFR010 case (a scan flop with an active-low clear, SDFFR's logic) for the Verilog writer and its tests (issue 8): the agreed flop shape, numbers made up near EDFF010's, not a characterization.";
+    comment : "SDFFR010 case written for the test (a scan flop with an active-low clear, SDFFR's logic) for the Verilog writer and its tests (issue 8): the agreed flop shape, numbers made up near EDFF010's, not a characterization.";
     technology ("cmos");
     delay_model : "table_lookup";
     time_unit : "1ns";

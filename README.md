@@ -108,7 +108,7 @@ The logic lines (`INPUT`, `OUTPUT PIN = FUNCTION`, `ARC IN OUT SENSE`, optional 
 `CLOCKCELL`, which marks a clock buffer `is_clock_cell` in the Liberty) are
 the one place a cell's pins, directions, functions and timing senses live: the characterizer,
 the Liberty, Verilog and LEF writers, the function test and the block read them.  A new drive is
-one map line plus its hand CDL `views/cdl/<CELL>.cdl`; a missing CDL or missing logic is an
+one map line plus its source CDL `views/cdl/<CELL>.cdl`; a missing CDL or missing logic is an
 error naming what is missing.
 
 Pins (paper, section 2.4): a signal pin's met1 stripe is centred on a vertical routing track
@@ -132,7 +132,7 @@ layout and writes `sizing/CLKBUF.md` with `sizing/CLKBUF.png` (it imports matplo
 `sizing/CLKBUF_vs_kit.md`.  `sizing/edff.py` sweeps EDFF010's clock inverters (WPC, WNC) and
 output inverter (WPQ, WNQ) on its extracted layout at every corner, all candidates of a corner in
 one libngspice deck (`sizing/flopbench.py`), and writes `sizing/EDFF.md` with `sizing/EDFF.png`
-(`--cdl`: the same sweep on the hand CDL, before the layout existed: `sizing/EDFF_cdl.md`);
+(`--cdl`: the same sweep on the source CDL, before the layout existed: `sizing/EDFF_cdl.md`);
 `sizing/sdffr.py` does the same for SDFFR010 (`sizing/SDFFR.md`, `sizing/SDFFR_cdl.md`), both
 through the one sweep driver `sizing/sweep.py`.  `sizing/kit_dff.py` puts EDFF010 and the kit's
 dfxtp_1 on that bench (CK->Q, setup and hold of D by the characterizer's criterion, CK
@@ -140,8 +140,8 @@ capacitance, CK energy per cycle with Q still) and writes `sizing/EDFF_vs_kit.md
 `sizing/kit_sdff.py` puts SDFFR010 and the kit's sdfrtp_1 on it with the scan and clear arcs too
 (RN->Q, setup and hold of D, SI and SE, recovery and removal of RN) and writes
 `sizing/SDFFR_vs_kit.md`.  `sizing/energy_split.py` splits a flop's CK energy between its
-devices, their junctions and its wires.  The chosen widths are copied by hand into
-`cells/widths.map` and the hand CDLs.
+devices, their junctions and its wires.  The chosen widths are entered as a source edit into
+`cells/widths.map` and the source CDLs.
 
 ## Command line
 
@@ -207,7 +207,7 @@ flops' clock pins (no derate); neither is judged against `limits.leaf_skew`, whi
 
 `views/lef/kisym.lef`, `views/lib/kisym__<corner>.lib` for each corner of `spec.yaml` (`tt_025C_3v30`,
 `ss_100C_3v00`, and `ff_n40C_3v60` for hold: the kit's hvl set has no ff corner near 3.3 V),
-`views/cdl/<CELL>.cdl` (written by hand), `views/verilog/kisym.v`.  GDS is built, never
+`views/cdl/<CELL>.cdl` (written as source, not derived from the layout), `views/verilog/kisym.v`.  GDS is built, never
 committed.  Corners, SDC values, derates, limits and tolerances live in `spec.yaml` only.
 
 The Verilog model of a flop is written from its logic lines (STATE, CLOCK, CLEAR/PRESET), not
@@ -217,7 +217,7 @@ holds, and a timing-check violation toggles a notifier that makes it X.  Its CK-
 figure point (constraints at data and clock transition `char.figure_slew`), as specparams per
 corner; a check is armed only where its pin decides the stored bit (D's while E=1).  Icarus
 reads timing checks but does not run them, so under `__ICARUS__` the model runs the same checks
-on the same specparams by hand (`iverilog -gspecify`).  A flop's function test (R8.3) drives the
+on the same specparams as procedural code (`iverilog -gspecify`).  A flop's function test (R8.3) drives the
 extracted cell and the model with one stimulus made from the logic: loads through every load
 path, holds with the free inputs toggling, and excursions (the inputs load the other value
 between two clock edges and return in time); a flop whose recirculation is cut keeps a plain

@@ -21,7 +21,7 @@ a plain ngspice deck (RN 0.1 ns, 10 fF on Q, a stored 1):
 | 0.75 | 0.75 | 0.60 | 658 / 708 | 652.4 / 650.3, 0.3 % (0.5 %, 0.8 %) |
 
 The wider keepers load the slave node B, so Q's rise slows; WNQ 0.60 balances it again.  Chosen
-and in the map and the hand CDL: WPC=0.90 WNC=0.75 WPQ=1.50 WNQ=0.60, WPF=0.75, WPR=0.75 (DRC 0
+and in the map and the source CDL: WPC=0.90 WNC=0.75 WPQ=1.50 WNQ=0.60, WPF=0.75, WPR=0.75 (DRC 0
 on the three decks, LVS match, 34 sites).  Its characterized figures are in the Liberty; its CK
 energy per cycle (largest Q-still state) at tt is 253.1 fJ on the goals bench (GAPS.md).
 

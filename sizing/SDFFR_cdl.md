@@ -1,6 +1,6 @@
-# SDFFR010 sizing (pre-layout, hand CDL)
+# SDFFR010 sizing (pre-layout, source CDL)
 
-Written by `sizing/sdffr.py --cdl`: 216 candidates over the clock inverters (WPC, WNC: both inverters CK->CKN->CKP) and the output inverter (WPQ, WNQ), each the hand CDL with those devices' W changed (no parasitics), simulated by `sizing/flopbench.py` at 0.1 ns clock transition and 10 fF at every corner (D set up 4.5 ns ahead, SE = 0, RN = 1, SI = 0). Balanced: CK->Q rise and fall within limits.rise_fall_mismatch = 0.03 of the larger at every corner. Chosen: among the balanced candidates no slower at tt_025C_3v30 than the kit's sdfrtp_1 on the same bench (the issue's goal), the one with the lowest CK energy per cycle (Q still) x slower edge at tt_025C_3v30. The sweep's bench runs at a 10 ps max step (within 0.2 ps of the characterizer's 2 ps); `sizing/SDFFR_vs_kit.md` has the chosen cell's figures at 2 ps.
+Written by `sizing/sdffr.py --cdl`: 216 candidates over the clock inverters (WPC, WNC: both inverters CK->CKN->CKP) and the output inverter (WPQ, WNQ), each the source CDL with those devices' W changed (no parasitics), simulated by `sizing/flopbench.py` at 0.1 ns clock transition and 10 fF at every corner (D set up 4.5 ns ahead, SE = 0, RN = 1, SI = 0). Balanced: CK->Q rise and fall within limits.rise_fall_mismatch = 0.03 of the larger at every corner. Chosen: among the balanced candidates no slower at tt_025C_3v30 than the kit's sdfrtp_1 on the same bench (the issue's goal), the one with the lowest CK energy per cycle (Q still) x slower edge at tt_025C_3v30. The sweep's bench runs at a 10 ps max step (within 0.2 ps of the characterizer's 2 ps); `sizing/SDFFR_vs_kit.md` has the chosen cell's figures at 2 ps.
 
 ![sweep](SDFFR_cdl.png)
 

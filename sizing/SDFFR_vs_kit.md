@@ -67,4 +67,4 @@ Written by `sizing/kit_sdff.py`: both extracted by Magic with R and C from their
 | CK energy per cycle, Q still, largest state, at tt_025C_3v30 | <= sdfrtp_1's 202.1 fJ | 253.0 fJ | no (GAPS.md) |
 | CK->Q rise/fall mismatch, every corner | <= 3 % | worst 1.0 % | yes |
 
-The CK energy goal is out of the sizing knobs' reach: over the whole sweep (sizing/SDFFR.md) the lowest CK energy at tt is 214 fJ (D = Q mean, both clock inverters at 0.42 um, where CK->Q is 831 / 732 ps). Of the chosen cell's 245 fJ (D = Q mean) the extraction's wire capacitance takes 131 (sizing/energy_split.py): on one bench at tt the same extraction without its C elements draws 114 fJ per cycle, without the junction areas too 103 fJ, and the hand CDL at the same widths 103 fJ. Most of it sits on the two clock nets, CKN 6.9 fF and CKP 4.6 fF to the substrate (11.5 fF x vdd^2 = 125 fJ per cycle), so the gap is the layout's clock wiring, not the widths.
+The CK energy goal is out of the sizing knobs' reach: over the whole sweep (sizing/SDFFR.md) the lowest CK energy at tt is 214 fJ (D = Q mean, both clock inverters at 0.42 um, where CK->Q is 831 / 732 ps). Of the chosen cell's 245 fJ (D = Q mean) the extraction's wire capacitance takes 131 (sizing/energy_split.py): on one bench at tt the same extraction without its C elements draws 114 fJ per cycle, without the junction areas too 103 fJ, and the source CDL at the same widths 103 fJ. Most of it sits on the two clock nets, CKN 6.9 fF and CKP 4.6 fF to the substrate (11.5 fF x vdd^2 = 125 fJ per cycle), so the gap is the layout's clock wiring, not the widths.
