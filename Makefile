@@ -22,7 +22,7 @@ block: gds
 	$(PY) -m kisym block -o $(BUILD)/block --gds $(BUILD)/gds
 
 test: setup
-	$(PY) -m pytest -q -ra tests
+	$(PY) -m pytest -q -ra --durations=30 tests
 
 clean:
 	rm -rf $(BUILD)
