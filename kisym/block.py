@@ -396,17 +396,36 @@ def lef_widths(lef_text: str) -> dict[str, float]:
         r"^MACRO\s+(\S+)\s*\n(?:(?!^END\s).*\n)*?\s*SIZE\s+([0-9.]+)\s+BY", lef_text, re.M)}
 
 
-def def_rows(def_text: str, widths_um: dict[str, float]) -> list[Row]:
-    """Rows of a placed DEF with the instances standing in each (site units)."""
-    dbu = int(re.search(r"UNITS\s+DISTANCE\s+MICRONS\s+(\d+)", def_text).group(1))
-    rows = [Row(m.group(1), int(m.group(2)), int(m.group(3)), m.group(4), int(m.group(5)),
-                int(m.group(6)))
-            for m in re.finditer(r"^ROW\s+(\S+)\s+\S+\s+(-?\d+)\s+(-?\d+)\s+(\S+)\s+DO\s+(\d+)"
-                                 r"\s+BY\s+1\s+STEP\s+(\d+)\s+0", def_text, re.M)]
+ROW_STATEMENT = re.compile(r"^ROW\s+(\S+)\s+\S+\s+(-?\d+)\s+(-?\d+)\s+(\S+)\s+DO\s+(\d+)"
+                           r"\s+BY\s+1\s+STEP\s+(\d+)\s+0\s*;")
+
+
+def def_rows(def_text: str, widths_um: dict[str, float], source: str = "DEF") -> list[Row]:
+    """Rows of a placed DEF with the instances standing in each (site units).  A DEF without
+    its units, its COMPONENTS section or any ROW, or with a ROW statement of another form, is a
+    ValueError naming ``source`` (and the line)."""
+    units = re.search(r"UNITS\s+DISTANCE\s+MICRONS\s+(\d+)", def_text)
+    if not units:
+        raise ValueError(f"{source}: no UNITS DISTANCE MICRONS statement")
+    dbu = int(units.group(1))
+    rows = []
+    for n, line in enumerate(def_text.splitlines(), 1):
+        if not re.match(r"\s*ROW\b", line):
+            continue
+        m = ROW_STATEMENT.match(line.strip())
+        if not m:
+            raise ValueError(f"{source}:{n}: a ROW statement not read as "
+                             f"'ROW name site x y orient DO n BY 1 STEP step 0 ;': {line!r}")
+        rows.append(Row(m.group(1), int(m.group(2)), int(m.group(3)), m.group(4),
+                        int(m.group(5)), int(m.group(6))))
+    if not rows:
+        raise ValueError(f"{source}: no ROW statement")
     by_y = {r.y: r for r in rows}
     comp = re.search(r"^COMPONENTS.*?^END COMPONENTS", def_text, re.M | re.S)
+    if not comp:
+        raise ValueError(f"{source}: no COMPONENTS section")
     for m in re.finditer(r"^\s*-\s+(\S+)\s+(\S+)\s+.*?\+\s+(PLACED|FIXED|FIRM)\s+\(\s*(-?\d+)\s+"
-                         r"(-?\d+)\s*\)\s+(\S+)", comp.group(0) if comp else "", re.M):
+                         r"(-?\d+)\s*\)\s+(\S+)", comp.group(0), re.M):
         name, master, status, x, y, orient = m.groups()
         row = by_y.get(int(y))
         if row is None or master not in widths_um:
@@ -428,6 +447,17 @@ def uncovered_sites(rows: list[Row]) -> int:
             used.update(range(max(i.x, 0), min(i.x + i.w, r.sites)))
         n += r.sites - len(used)
     return n
+
+
+def row_coverage(def_file: Path, lef_file: Path) -> tuple[int | None, str]:
+    """(uncovered row sites, '') of a placed DEF with the library LEF's macro widths, or (None,
+    what could not be read)."""
+    try:
+        rows = def_rows(Path(def_file).read_text(), lef_widths(Path(lef_file).read_text()),
+                        source=str(def_file))
+    except (OSError, ValueError) as e:
+        return None, str(e)
+    return uncovered_sites(rows), ""
 
 
 @dataclass
@@ -528,6 +558,7 @@ class BlockResult:
     sdc: Path | None = None
     views: Views | None = None
     uncovered_sites: int | None = None                 # row sites no cell or filler covers
+    rows_why: str = ""                                 # why the rows could not be read
     seconds: dict[str, float] = field(default_factory=dict)   # step -> wall seconds
     library: list[str] = field(default_factory=list)   # every macro of the library LEF
     clocked: bool = False                              # the design has a clock (flops)
@@ -566,7 +597,8 @@ class BlockResult:
             "; missing: " + "; ".join(f"{c} {' '.join(m)}" for c, m in untimed.items())
             if untimed else ""), bool(self.cells) and self.views is not None and not untimed))
         u = self.uncovered_sites
-        out.append(("uncovered row sites", f"{u} (limit 0)", u == 0))
+        out.append(("uncovered row sites", f"{u}{f' ({self.rows_why})' if self.rows_why else ''}"
+                    " (limit 0)", u == 0))
         up = self._unpowered()
         out.append(("supply pins on no net", f"{up['routing']} before routing, {up['written']} "
                     "at the netlists (limit 0)", all(v == 0 for v in up.values())))
@@ -592,22 +624,30 @@ class BlockResult:
         for corner in s["corners"]:
             tm = self.sta.corners.get(corner) if self.sta is not None and self.sta.ran else None
             if tm is None:
-                out.append((f"timing {corner}", "no timing", False))
+                why = ("not run" if self.sta is None else
+                       f"STA did not run: {self.sta.why}" if not self.sta.ran else "not in results")
+                out.append((f"timing {corner}", f"no timing ({why})", False))
                 continue
-            # setup where spec block.setup_corners says, hold where block.hold_corners says
-            for kind, corners, v in (("setup", setup, tm.setup_slack), ("hold", hold, tm.hold_slack)):
+            # setup where spec block.setup_corners says, hold where block.hold_corners says; at
+            # every corner the worst slack must agree with the count of violating endpoints
+            other, unread = [], False
+            for kind, corners in (("setup", setup), ("hold", hold)):
+                v, n, bad = (getattr(tm, f"{kind}_{f}") for f in ("slack", "checked", "violations"))
+                odd = endpoint_disagreement(v, n, bad)
+                text = (f"slack {_ns(v)}, {bad} of {n} endpoints violate"
+                        + (f" ({odd})" if odd else ""))
                 if corner in corners:
-                    out.append((f"{kind} {corner}", f"slack {_ns(v)} (limit 0)",
-                                v is not None and v >= 0))
-            other = [f"{kind} slack {_ns(v)}" for kind, corners, v in
-                     (("setup", setup, tm.setup_slack), ("hold", hold, tm.hold_slack))
-                     if corner not in corners]
+                    out.append((f"{kind} {corner}", f"{text} (limit {lim['timing_violations']})",
+                                not odd and v >= 0 and bad <= lim["timing_violations"]))
+                else:
+                    other.append(f"{kind} {text}")
+                    unread = unread or bool(odd)
             met = (tm.unannotated == 0 and tm.max_slew_violations == 0
-                   and tm.max_cap_violations == 0)
+                   and tm.max_cap_violations == 0 and not unread)
             out.append((f"limits {corner}",
                         f"slew/cap violators {tm.max_slew_violations}/{tm.max_cap_violations};"
                         f" drivers without SPEF {tm.unannotated}"
-                        + (f" (not signed off here: {', '.join(other)})" if other else ""), met))
+                        + (f" (not signed off here: {'; '.join(other)})" if other else ""), met))
             if self.clocked:
                 # recorded for the closing note; limits.leaf_skew is the macro's (R7.1), not the
                 # block's, so the gate is only that the clock tree was timed
@@ -651,6 +691,25 @@ class BlockResult:
 
 def _ns(v: float | None) -> str:
     return "None" if v is None else f"{v:.4f} ns"
+
+
+def endpoint_disagreement(worst: float | None, checked: int | None, violators: int | None) -> str:
+    """Why a corner's setup or hold figures cannot be taken as read ('' when they can): a count
+    missing, no endpoint checked, more violators than endpoints, no worst slack, or a worst
+    slack that the violator count contradicts (negative with no violator, a violator with a
+    worst slack that is not negative).  The worst slack and the count come from two queries of
+    the STA script, so that one wrong query shows."""
+    if checked is None or violators is None:
+        return f"endpoint count missing ({checked} checked, {violators} violators)"
+    if checked == 0:
+        return "no endpoint checked"
+    if violators > checked:
+        return f"{violators} violators of {checked} endpoints"
+    if worst is None:
+        return f"no worst slack over {checked} endpoints"
+    if (worst < 0) != (violators > 0):
+        return f"worst slack {worst:.4f} ns disagrees with {violators} violators"
+    return ""
 
 
 def def_instances(def_file: Path) -> dict[str, int]:
@@ -800,8 +859,7 @@ def run(out_dir: Path, gds_dir: Path, views: Views | None = None,
     res.instances = def_instances(res.flow.def_file)
     res.drt_check = openroad.drt_check(res.flow.odb, out_dir / "drt_check")
     secs["drt_check"] = res.drt_check.seconds
-    res.uncovered_sites = uncovered_sites(def_rows(res.flow.def_file.read_text(),
-                                                   lef_widths(views.lef.read_text())))
+    res.uncovered_sites, res.rows_why = row_coverage(res.flow.def_file, views.lef)
 
     t0 = time.monotonic()
     res.sta = restat(res, sdc, out_dir / "sta")

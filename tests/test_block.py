@@ -21,6 +21,7 @@ from kisym.rules import LAYERS, RULES
 from kisym.signoff import netgen
 
 import damage
+import project
 
 S = spec.load()
 LIMITS = S["limits"]
@@ -70,16 +71,26 @@ def lvs_ok(r) -> bool:
 
 def corner_problems(c: str, t, async_pins: int = 0) -> list[str]:
     """Why one corner fails the timing gate: a driver without parasitics, a negative setup slack
-    at a setup corner or hold slack at a hold corner, or a slew/capacitance violator (the limits
-    are the Liberty's, set from spec limits.max_transition / max_capacitance); with async_pins
-    clear/preset pins in the design, at a recovery (removal) corner: a pin not checked or more
-    violators than spec limits.timing_violations."""
+    or a setup violator at a setup corner (hold likewise at a hold corner), a setup or hold
+    count missing or a worst slack that its count contradicts at any corner, or a
+    slew/capacitance violator (the limits are the Liberty's, set from spec limits.max_transition
+    / max_capacitance); with async_pins clear/preset pins in the design, at a recovery (removal)
+    corner: a pin not checked or more violators than spec limits.timing_violations."""
     out = []
     if t.unannotated != 0:
         out.append(f"{c}: {t.unannotated} drivers without SPEF parasitics")
-    for kind, v in (("setup", t.setup_slack), ("hold", t.hold_slack)):
-        if c in CHECK_CORNERS[kind] and (v is None or v < 0):
+    for kind in ("setup", "hold"):
+        v, n, bad = (getattr(t, f"{kind}_{f}") for f in ("slack", "checked", "violations"))
+        if not n or bad is None:
+            out.append(f"{c}: {kind} endpoints {n}, violators {bad}")
+        elif v is None or (v < 0) != (bad > 0):
+            out.append(f"{c}: {kind} worst slack {v} disagrees with {bad} violators")
+        if c not in CHECK_CORNERS[kind]:
+            continue
+        if v is None or v < 0:
             out.append(f"{c}: {kind} slack {v}")
+        if bad is None or bad > LIMITS["timing_violations"]:
+            out.append(f"{c}: {kind} violators {bad}")
     for kind in ASYNC_CHECKS if async_pins else ():
         if c not in CHECK_CORNERS[kind]:
             continue
@@ -187,13 +198,16 @@ def test_detailed_route_violations(blk):
 
 
 def test_detailed_route_twin(blk, tmp_path):
-    # one box of a new net across an input pin: a short the same count must see
+    # flow/drt_check.tcl patched to lay a box of a new net across the block's first signal
+    # input pin and the start of its route (tests/cases/faults/drt_check_short.patch): a short
+    # the same count must see
     from kisym.signoff import openroad
     _need(blk, "flow")
-    r = openroad.drt_check(blk.flow.odb, tmp_path, damage_pin=block.input_ports(
-        list(block.logic_cells().values()))[0])
+    proj = project.planted("drt_check_short", tmp_path / "proj")
+    r = openroad.drt_check(blk.flow.odb, tmp_path / "run", script=proj / "flow" / "drt_check.tcl")
     assert r.ran, r.why
-    assert not drt_ok(r.violations), r.by_type
+    assert "kisym drt_check: planted a short" in r.log.read_text()
+    assert not drt_ok(r.violations) and set(r.by_type) == {"Short"}, r.by_type
 
 
 @pytest.mark.parametrize("deck", DECKS)
@@ -417,6 +431,94 @@ def test_sta_hold_twin_corner(blk, tmp_path):
     rows = {name: met for name, _, met in b.gates()}
     assert not rows[f"hold {c}"] and not b.ok
     assert all(f"hold {o}" not in rows and rows[f"limits {o}"] for o in others), rows
+
+
+# ---- one endpoint of many: a max (min) delay on one output port alone moves its setup (hold)
+# slack to 5 ps past or inside, at the check corner where that port is tightest; every other
+# endpoint keeps its slack.
+
+ENDPOINT_DELAY = {"setup": "set_max_delay", "hold": "set_min_delay"}
+ENDPOINT_SIGN = {"setup": 1, "hold": -1}    # slack moves with the max delay, against the min
+
+
+@pytest.fixture(scope="module")
+def endpoint_probe(blk, tmp_path_factory):
+    """(port, the probe's delays, the probe's STA): one STA run with a max delay of minus the
+    clock period and a min delay of the clock period on the block's first output port alone,
+    so that the port is the worst setup and hold endpoint at every corner and each corner's
+    worst slack is the port's at the probe's delays."""
+    _need(blk, "sta")
+    port = _sdc_ports(blk)[1][0]
+    d0 = {"setup": -blk.sta.clock_period, "hold": blk.sta.clock_period}
+    extra = "".join(f"{ENDPOINT_DELAY[k]} {d0[k]:.6f} -to [get_ports {port}]\n" for k in d0)
+    root = tmp_path_factory.mktemp("endpoint_probe")
+    r = block.restat(blk, _twin_sdc(blk, root / "probe.sdc", extra), root)
+    assert r.ran, r.why
+    for c in CORNERS:
+        for k in d0:
+            assert getattr(r.corners[c], f"{k}_violations") == 1, (c, k)
+    return port, d0, r
+
+
+def _endpoint_sdc(blk, probe, kind: str, side: str, path: Path) -> tuple[Path, str]:
+    """(the twin's SDC, the corner it is aimed at)."""
+    port, d0, r = probe
+    c = min(CHECK_CORNERS[kind], key=lambda o: getattr(r.corners[o], f"{kind}_slack"))
+    s = getattr(r.corners[c], f"{kind}_slack")
+    delay = d0[kind] - ENDPOINT_SIGN[kind] * (s - SIDES[side] * STEP_NS)
+    extra = f"{ENDPOINT_DELAY[kind]} {delay:.6f} -to [get_ports {port}]\n"
+    return _twin_sdc(blk, path, extra), c
+
+
+@pytest.mark.parametrize("side", SIDES)
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+def test_sta_endpoint_twin(blk, endpoint_probe, tmp_path, kind, side):
+    # just past, the port is its corner's one violator of all the endpoints, and that corner is
+    # the one of the three that fails; just inside, every corner passes
+    sdc, c = _endpoint_sdc(blk, endpoint_probe, kind, side, tmp_path / "twin.sdc")
+    r = block.restat(blk, sdc, tmp_path)
+    _judge(blk, r, c, kind, side)
+    t, t0 = r.corners[c], blk.sta.corners[c]
+    n = getattr(t, f"{kind}_checked")
+    assert n == getattr(t0, f"{kind}_checked") > 1
+    assert getattr(t, f"{kind}_violations") == (1 if side == "past" else 0)
+    if side == "inside":
+        return
+    n_async = async_pins_in(blk.flow.sta_netlist.read_text())
+    probs = sta_problems(r, n_async)
+    assert probs and all(p.startswith(f"{c}:") for p in probs), probs
+    b = copy.copy(blk)
+    b.sta = r
+    rows = [(name, met) for name, _, met in b.gates() if name.split()[-1] in CORNERS]
+    failing = [name for name, met in rows if not met]
+    assert failing == [f"{kind} {c}"], failing
+    assert len({name.split()[-1] for name, _ in rows}) == 3
+
+
+def test_sta_planted_best_endpoint(blk, endpoint_probe, tmp_path):
+    # flow/sta.tcl patched so that clock_worst reports the best endpoint's slack, not the worst
+    # (tests/cases/faults/sta_clock_worst_best.patch), run on the setup endpoint twin just past:
+    # the worst setup slack now reads positive, so the slack alone would pass; the count of
+    # violating endpoints, held against it, fails the gate
+    from kisym.signoff import openroad
+    sdc, c = _endpoint_sdc(blk, endpoint_probe, "setup", "past", tmp_path / "twin.sdc")
+    proj = project.planted("sta_clock_worst_best", tmp_path / "proj")
+    run = tmp_path / "run"
+    run.mkdir()
+    cfg = openroad.write_config(run / "sta_config.tcl",
+                                block.sta_config(S, blk.views, run, blk.flow, sdc, CORNERS))
+    r = openroad.sta(cfg, run, script=proj / "flow" / "sta.tcl")
+    assert r.ran, r.why
+    t = r.corners[c]
+    assert t.setup_slack >= blk.sta.corners[c].setup_slack > 0, t.setup_slack
+    assert t.setup_violations == 1
+    probs = corner_problems(c, t, async_pins_in(blk.flow.sta_netlist.read_text()))
+    assert not any("setup slack" in p for p in probs), probs
+    assert f"{c}: setup worst slack {t.setup_slack} disagrees with 1 violators" in probs, probs
+    b = copy.copy(blk)
+    b.sta = r
+    text, met = {name: (text, met) for name, text, met in b.gates()}[f"setup {c}"]
+    assert not met and "disagrees with 1 violators" in text and not b.ok, text
 
 
 def instances(text: str) -> list[tuple[str, str, dict[str, str]]]:
@@ -900,6 +1002,15 @@ def _past(blk, what: str):
     elif what in ("setup_slack", "hold_slack"):
         # at the last corner that signs the check off
         setattr(b.sta.corners[CHECK_CORNERS[what.split("_")[0]][-1]], what, -0.001)
+    elif what in ("setup_violations", "hold_violations", "setup_checked", "hold_checked"):
+        # a violator under a worst slack that stays positive, or the count missing, at the last
+        # corner that signs the check off
+        setattr(b.sta.corners[CHECK_CORNERS[what.split("_")[0]][-1]], what,
+                1 if what.endswith("violations") else None)
+    elif what == "hold_elsewhere":
+        # a hold violator under a positive worst slack where hold is not signed off
+        c = next(o for o in CORNERS if o not in CHECK_CORNERS["hold"])
+        b.sta.corners[c].hold_violations = 1
     elif what in ("skew_setup", "skew_hold", "latency_min"):
         # a clock figure that was not measured at the last corner
         setattr(b.sta.corners[CORNERS[-1]], what, None)
@@ -910,6 +1021,8 @@ def _past(blk, what: str):
 
 @pytest.mark.parametrize("what", ["drt", "drt_check", "uncovered", "unpowered", "missing",
                                   *DECKS, "lvs", "setup_slack", "hold_slack",
+                                  "setup_violations", "hold_violations", "setup_checked",
+                                  "hold_checked", "hold_elsewhere",
                                   "max_slew_violations", "max_cap_violations", "unannotated",
                                   "skew_setup", "skew_hold", "latency_min"])
 def test_block_ok_twin(blk, what):

@@ -300,7 +300,8 @@ def limits_in_use(blk) -> dict:
     for key, pat in (("drt_violations", r"DRT violations: .*\(limit (\S+)\)"),
                      ("drc_errors", r"DRC \w+: .*\(limit (\S+)\)"),
                      ("lvs_mismatches", r"LVS: .*\(limit (\S+)\)"),
-                     ("timing_violations", r"(?:recovery|removal) \S+: .*\(limit (\S+)\)")):
+                     ("timing_violations",
+                      r"(?:setup|hold|recovery|removal) \S+: .*\(limit (\S+)\)")):
         vals = {float(v) for v in re.findall(pat, text)}
         used[f"block {key}"] = vals.pop() if len(vals) == 1 else sorted(vals)
     for k, v in test_block.LIMITS.items():

@@ -5,6 +5,7 @@ module only runs them and reads back what they wrote.  Nothing here judges a fig
 """
 from __future__ import annotations
 
+import math
 import os
 import re
 import subprocess
@@ -125,12 +126,18 @@ def flow(config: Path, run_dir: Path, top: str, corners: list[str], threads: int
 @dataclass
 class CornerTiming:
     corner: str
-    setup_slack: float | None          # ns, worst over all paths (late)
+    setup_slack: float | None          # ns, worst over the clocks' path groups (late)
     hold_slack: float | None           # ns (early)
     max_slew_violations: int | None
     max_cap_violations: int | None
     unannotated: int | None            # signal drivers the corner's SPEF left without parasitics
     report: Path
+    # setup and hold endpoint by endpoint, a query apart from the worst slack: the endpoints of
+    # the clocks' path groups and those with negative slack
+    setup_checked: int | None = None
+    setup_violations: int | None = None
+    hold_checked: int | None = None
+    hold_violations: int | None = None
     # clock tree: report_clock_skew's worst pair of the setup and the hold checks (derated), and
     # the earliest and latest clock arrival at the sequential cells' clock pins (no derate); None
     # with no clock
@@ -166,13 +173,112 @@ class StaResult:
     seconds: float = 0.0
 
 
-def _num(s: str) -> float | None:
-    try:
-        v = float(s)
-    except ValueError:
-        return None
-    # OpenSTA reports an unconstrained design with +/-1e30.
+def _slack(s: str) -> float | None:
+    """a slack in ns (OpenSTA's +/-1e30: no path, None)"""
+    v = float(s)
+    if math.isnan(v):
+        raise ValueError(s)
     return None if abs(v) >= 1e29 else v
+
+
+def _count(s: str) -> int:
+    """a count"""
+    v = int(s)
+    if v < 0:
+        raise ValueError(s)
+    return v
+
+
+def _figure(s: str) -> float | None:
+    """a number or 'none'"""
+    if s == "none":
+        return None
+    v = float(s)
+    if not math.isfinite(v):
+        raise ValueError(s)
+    return v
+
+
+# The lines flow/sta.tcl writes to results.txt ('key corner value'), and how each value reads.
+ALL_KEYS = {"clock_period": _figure, "late": float, "early": float}
+CORNER_KEYS = {
+    **{f"{k}_{f}": conv for k in ("setup", "hold", "recovery", "removal")
+       for f, conv in (("slack", _slack), ("checked", _count), ("violations", _count))},
+    "unannotated": _count, "max_slew_violations": _count, "max_cap_violations": _count,
+    "skew_setup": _figure, "skew_hold": _figure, "latency_min": _figure, "latency_max": _figure,
+}
+# flow/sta.tcl's value for a figure its tool's report did not give as the script expects
+UNPARSED = "unparsed"
+
+
+def read_results(path: Path) -> tuple[dict[tuple[str, str], float | int | None], list[str]]:
+    """results.txt -> ({(key, corner): value}, problems).  A problem is a line that is not
+    'key corner value' with a known key and a value of its kind, a key given twice, a value
+    the script marked unparsed, and a corner or run-wide key missing: each names the file and
+    line or what is missing.  Problems mean the results cannot be used."""
+    path = Path(path)
+    if not path.is_file():
+        return {}, [f"no {path}: the STA script did not write its results"]
+    vals: dict[tuple[str, str], float | int | None] = {}
+    probs = []
+    for n, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        where = f"{path}:{n}"
+        parts = line.split()
+        if len(parts) != 3:
+            probs.append(f"{where}: not 'key corner value': {line!r}")
+            continue
+        key, corner, v = parts
+        conv = (ALL_KEYS if corner == "all" else CORNER_KEYS).get(key)
+        if conv is None:
+            probs.append(f"{where}: unknown key {key!r} for {corner!r}")
+        elif (key, corner) in vals:
+            probs.append(f"{where}: {key} {corner} given twice")
+        elif v == UNPARSED:
+            vals[(key, corner)] = None
+            probs.append(f"{where}: the STA script could not read {key} at {corner} from "
+                         "OpenSTA's report")
+        else:
+            try:
+                vals[(key, corner)] = conv(v)
+            except ValueError:
+                vals[(key, corner)] = None
+                probs.append(f"{where}: {key} {corner} {v!r} is not {conv.__doc__}")
+    missing = [k for k in ALL_KEYS if (k, "all") not in vals]
+    if missing:
+        probs.append(f"{path}: no {', '.join(missing)}")
+    corners = result_corners(vals)
+    if not corners:
+        probs.append(f"{path}: no corner's results")
+    for c in corners:
+        missing = [k for k in CORNER_KEYS if (k, c) not in vals]
+        if missing:
+            probs.append(f"{path}: {c} lacks {', '.join(missing)}")
+    return vals, probs
+
+
+def result_corners(vals: dict) -> list[str]:
+    """The corners results.txt names, in its order."""
+    return list(dict.fromkeys(c for (_, c) in vals if c != "all"))
+
+
+def _brief(probs: list[str], n: int = 4) -> str:
+    return "; ".join(probs[:n]) + (f"; and {len(probs) - n} more" if len(probs) > n else "")
+
+
+def sta_result(res: Path, code: int | None, log: Path, seconds: float = 0.0) -> StaResult:
+    """What a run of flow/sta.tcl left in results.txt: not run when the tool failed or any line
+    of the file is unusable or missing (counts stay None, never 0)."""
+    vals, probs = read_results(res)
+    if code != 0:
+        probs.insert(0, f"sta exit {code}")
+    corners = {c: CornerTiming(corner=c, report=Path(res).parent / f"sta.{c}.rpt",
+                               **{k: vals.get((k, c)) for k in CORNER_KEYS})
+               for c in result_corners(vals)}
+    derate = {k: vals[(k, "all")] for k in ("late", "early") if vals.get((k, "all")) is not None}
+    ran = not probs
+    return StaResult(ran=ran, why="" if ran else f"{_brief(probs)} (see {log})",
+                     corners=corners, derate=derate,
+                     clock_period=vals.get(("clock_period", "all")), log=log, seconds=seconds)
 
 
 def sta(config: Path, run_dir: Path, script: Path = STA_TCL) -> StaResult:
@@ -184,35 +290,7 @@ def sta(config: Path, run_dir: Path, script: Path = STA_TCL) -> StaResult:
     res.unlink(missing_ok=True)
     code, secs = run_tool(["sta", "-no_init", "-exit", str(script)], run_dir, log,
                           env={"KISYM_CONFIG": str(config)})
-    vals: dict[tuple[str, str], str] = {}
-    if res.is_file():
-        for line in res.read_text().splitlines():
-            parts = line.split()
-            if len(parts) == 3:
-                vals[(parts[0], parts[1])] = parts[2]
-    corners = {}
-    for (key, corner) in vals:
-        if key != "setup_slack":
-            continue
-
-        def g(k, conv=_num):
-            v = vals.get((k, corner))
-            return None if v is None else conv(v)
-        corners[corner] = CornerTiming(
-            corner=corner, setup_slack=g("setup_slack"), hold_slack=g("hold_slack"),
-            max_slew_violations=g("max_slew_violations", int),
-            max_cap_violations=g("max_cap_violations", int),
-            unannotated=g("unannotated", int), report=run_dir / f"sta.{corner}.rpt",
-            skew_setup=g("skew_setup"), skew_hold=g("skew_hold"),
-            latency_min=g("latency_min"), latency_max=g("latency_max"),
-            **{f"{k}_{f}": g(f"{k}_{f}", conv) for k in ("recovery", "removal")
-               for f, conv in (("slack", _num), ("checked", int), ("violations", int))})
-    derate = {k: float(vals[(k, "all")]) for k in ("late", "early") if (k, "all") in vals}
-    period = vals.get(("clock_period", "all"))
-    ran = code == 0 and bool(corners)
-    return StaResult(ran=ran, why="" if ran else f"sta exit {code}: see {log}",
-                     corners=corners, derate=derate,
-                     clock_period=float(period) if period else None, log=log, seconds=secs)
+    return sta_result(res, code, log, secs)
 
 
 @dataclass
@@ -226,29 +304,88 @@ class DrtCheck:
     seconds: float = 0.0
 
 
-def drt_check(odb: Path, run_dir: Path, damage_pin: str | None = None,
-              damage_layer: str | None = None, script: Path = DRT_CHECK_TCL) -> DrtCheck:
-    """drt::check_drc on a routed database.  ``damage_pin`` lays a box of a new net across
-    that top-level pin first (the failing twin), on ``damage_layer`` or else the pin's own."""
+# flow/drt_check.tcl's log lines after the checker returned: its marker count, then one line a
+# marker type
+DRT_MARKERS = re.compile(r"^kisym drt_check: markers (\d+)$", re.M)
+DRT_TYPE = re.compile(r"^kisym drt_check: type (.+) (\d+)$", re.M)
+# a record of the checker's report: a 'violation type:' line, then its tab-indented lines (srcs,
+# bbox), the bbox once
+DRT_RECORD_HEAD = re.compile(r"^violation type: (.+?)\s*$")
+DRT_BBOX = re.compile(r"^\tbbox = \(.*\) - \(.*\) on Layer \S+$")
+
+
+def read_drt_report(report: Path) -> tuple[dict[str, int], list[str]]:
+    """The checker's report -> (markers by type, problems): a line that is neither a record's
+    head nor one of its tab-indented lines, or a record without its one bbox line, is a
+    problem naming the file and line."""
+    types: dict[str, int] = {}
+    probs: list[str] = []
+    head, bboxes = None, 0
+
+    def close(n: int) -> None:
+        if head is not None and bboxes != 1:
+            probs.append(f"{report}:{head[1]}: the record of {head[0]!r} has {bboxes} bbox "
+                         f"lines, not 1 (ends at line {n})")
+    lines = Path(report).read_text(errors="replace").splitlines()
+    for n, line in enumerate(lines, 1):
+        m = DRT_RECORD_HEAD.match(line)
+        if m:
+            close(n - 1)
+            head, bboxes = (m.group(1), n), 0
+            types[m.group(1)] = types.get(m.group(1), 0) + 1
+        elif head is not None and line.startswith("\t"):
+            bboxes += bool(DRT_BBOX.match(line))
+        else:
+            probs.append(f"{report}:{n}: not a line of a violation record: {line!r}")
+    close(len(lines))
+    return types, probs
+
+
+def drt_result(report: Path, log: Path, code: int | None, seconds: float = 0.0) -> DrtCheck:
+    """What a run of flow/drt_check.tcl left: the checker's markers as its log counts them, held
+    against its report.  The checker writes an empty report when it finds nothing, so a clean
+    run is told from one that stopped by the log's count lines, and a report that does not list
+    the same markers by type (cut, or its wording changed) makes the result not run."""
+    report, log = Path(report), Path(log)
+    text = log.read_text(errors="replace") if log.is_file() else ""
+    probs = []
+    if code != 0:
+        probs.append(f"openroad exit {code}")
+    errors = [ln for ln in text.splitlines() if ln.startswith(("[ERROR", "Error"))]
+    if errors:
+        probs.append(f"the log has {len(errors)} error lines, the first {errors[0]!r}")
+    counts = DRT_MARKERS.findall(text)
+    logged = {m.group(1): int(m.group(2)) for m in DRT_TYPE.finditer(text)}
+    if len(counts) != 1:
+        probs.append(f"{len(counts)} 'kisym drt_check: markers N' lines in the log, not 1: the "
+                     "checker did not finish")
+    elif sum(logged.values()) != int(counts[0]):
+        probs.append(f"the log's marker types add up to {sum(logged.values())}, its count is "
+                     f"{counts[0]}")
+    types: dict[str, int] = {}
+    if not report.is_file():
+        probs.append(f"no report {report}")
+    else:
+        types, bad = read_drt_report(report)
+        probs += bad
+        if counts and not bad and types != logged:
+            probs.append(f"the report lists {types or 'no marker'}, the checker's markers are "
+                         f"{logged or 'none'}: the report is cut or reads differently")
+    ok = not probs
+    return DrtCheck(ran=ok, why="" if ok else f"{_brief(probs)} (see {log})",
+                    violations=int(counts[0]) if ok else None, by_type=types if ok else {},
+                    report=report, log=log, seconds=seconds)
+
+
+def drt_check(odb: Path, run_dir: Path, script: Path = DRT_CHECK_TCL) -> DrtCheck:
+    """drt::check_drc on a routed database."""
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
-    tag = "damaged" if damage_pin else "clean"
-    report = run_dir / f"drt_check.{tag}.rpt"
-    log = run_dir / f"drt_check.{tag}.log"
+    report = run_dir / "drt_check.rpt"
+    log = run_dir / "drt_check.log"
     report.unlink(missing_ok=True)
-    cfg = write_config(run_dir / f"drt_check.{tag}.tcl", {
-        "odb": Path(odb).resolve(), "report": report.resolve(), "damage": int(bool(damage_pin)),
-        "damage_pin": damage_pin or "", "damage_layer": damage_layer or ""})
+    cfg = write_config(run_dir / "drt_check.tcl", {"odb": Path(odb).resolve(),
+                                                   "report": report.resolve()})
     code, secs = run_tool(["openroad", "-no_init", "-exit", str(script)], run_dir, log,
                           env={"KISYM_CONFIG": str(cfg.resolve())})
-    # The checker writes its report only when it has something to say, so a clean run is
-    # proven by the log's end, not by the file.
-    text = log.read_text(errors="replace") if log.is_file() else ""
-    ok = code == 0 and "Error" not in text
-    types: dict[str, int] = {}
-    if report.is_file():
-        for m in re.finditer(r"^violation type:\s*(.+?)\s*$", report.read_text(), re.M):
-            types[m.group(1)] = types.get(m.group(1), 0) + 1
-    return DrtCheck(ran=ok, why="" if ok else f"openroad exit {code}: see {log}",
-                    violations=sum(types.values()) if ok else None, by_type=types,
-                    report=report, log=log, seconds=secs)
+    return drt_result(report, log, code, secs)
