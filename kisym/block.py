@@ -468,7 +468,8 @@ class Views:
 
 
 def views_in(folder: Path, s: dict | None = None) -> Views:
-    """The views `kisym views -o folder` wrote (the hand CDLs stay in the project's views/)."""
+    """The views `kisym views -o folder` wrote (the CDLs, written as source, stay in the
+    project's views/)."""
     s = s or spec.load()
     lib, folder = s["library"], Path(folder).resolve()
     return Views(lef=folder / "lef" / f"{lib}.lef",

@@ -759,12 +759,13 @@ def logic(name: str) -> Logic:
 
 
 def cdl(name: str) -> Path:
-    """The cell's hand-written schematic; a missing one is an error naming the file."""
+    """The cell's schematic (CDL written as source, not derived from the layout); a missing one
+    is an error naming the file."""
     p = CDL_DIR / f"{name}.cdl"
     if not p.is_file():
         entry = _entry(name)
-        raise SymbolicError(entry.path, entry.line, f"{name}: its hand CDL {p} is missing (a cell "
-                            "is a map line plus its hand CDL)")
+        raise SymbolicError(entry.path, entry.line, f"{name}: its CDL {p} is missing (a cell "
+                            "is a map line plus its CDL, written as source)")
     return p
 
 
