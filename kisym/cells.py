@@ -594,7 +594,7 @@ class _Translator:
         # a split gate (P and N gates of one column on two nets) has two poly contacts in the
         # column, one over the other: they stand PCONT|PCONT apart (their li1 pads li.3 clear,
         # which also holds their poly pads poly.2 clear), and the npc between them, narrower
-        # than npc.2, is filled (the kit asks for such slivers to be merged)
+        # than npc.2, is filled (the kit: "should be manually merged")
         pitch = snap_up(R["licon.1"] + 2 * R["li.5"] + R["li.3"])
         half = R["licon.1"] / 2 + R["licon.15"]
         for other in self.of("PCONT"):
@@ -759,17 +759,19 @@ def logic(name: str) -> Logic:
 
 
 def cdl(name: str) -> Path:
-    """The cell's schematic written as source; a missing one is an error naming the file."""
+    """The cell's schematic (CDL written as source, not derived from the layout); a missing one
+    is an error naming the file."""
     p = CDL_DIR / f"{name}.cdl"
     if not p.is_file():
         entry = _entry(name)
-        raise SymbolicError(entry.path, entry.line, f"{name}: its source CDL {p} is missing (a cell "
-                            "is a map line plus its source CDL)")
+        raise SymbolicError(entry.path, entry.line, f"{name}: its CDL {p} is missing (a cell "
+                            "is a map line plus its CDL, written as source)")
     return p
 
 
 def build(name: str, widths: dict | None = None, grid: Grid | None = None) -> Cell:
-    """The cell ``name`` of the width map (``widths`` overrides its widths, for the tests)."""
+    """The cell ``name`` of the width map (``widths`` overrides its widths: a sizing sweep
+    tries other widths with it)."""
     entry = _entry(name)
     desc = description(name)
     w = dict(entry.widths)
