@@ -39,13 +39,27 @@ KIT_GROUP_SENTINELS = {
 
 
 # ---- report reading -------------------------------------------------------------------------------
-_PAIR = re.compile(r"(-?\d+(?:\.\d*)?(?:[eE]-?\d+)?),(-?\d+(?:\.\d*)?(?:[eE]-?\d+)?)")
+_PAIR = re.compile(r"(-?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?),(-?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)")
 
 
 def read_lyrdb(report: Path) -> tuple[str, list[str], list[tuple[str, str, tuple]]]:
     """(top cell, category names, items) of a KLayout report database; each item is
-    (rule, cell, (x0, y0, x1, y1)) with the bounding box of its marker in the cell's microns."""
-    root = ET.parse(report).getroot()
+    (rule, cell, (x0, y0, x1, y1)) with the bounding box of its marker in the cell's microns.
+
+    Raises ValueError naming the file and what is missing when the report is not whole: empty
+    or cut (not well-formed XML), not a report database, without its categories or items
+    section, or an item without its category, cell or marker coordinates.  Such a report
+    cannot be counted: an item dropped or read as nothing would be one error fewer."""
+    try:
+        root = ET.parse(report).getroot()
+    except ET.ParseError as e:
+        raise ValueError(f"KLayout report {report} is not whole XML (empty or cut): {e}") from e
+    if root.tag != "report-database":
+        raise ValueError(f"KLayout report {report}: root element <{root.tag}>, "
+                         "not <report-database>")
+    for section in ("top-cell", "categories", "items"):
+        if root.find(section) is None:
+            raise ValueError(f"KLayout report {report} has no <{section}> section")
     top = (root.findtext("top-cell") or "").strip()
     cats = []
 
@@ -57,28 +71,55 @@ def read_lyrdb(report: Path) -> tuple[str, list[str], list[tuple[str, str, tuple
             if sub is not None:
                 walk(sub, name + ".")
 
-    top_cats = root.find("categories")
-    if top_cats is not None:
-        walk(top_cats, "")
+    walk(root.find("categories"), "")
     items = []
-    for it in root.iter("item"):
+    for n, it in enumerate(root.find("items").findall("item"), 1):
         rule = (it.findtext("category") or "").strip().strip("'")
-        cell = (it.findtext("cell") or "").strip()
+        cell = it.findtext("cell")
+        if not rule or cell is None:
+            raise ValueError(f"KLayout report {report}: item {n} has no "
+                             f"{'category' if not rule else 'cell'}")
         xs, ys = [], []
         for v in it.iter("value"):
             for a, b in _PAIR.findall(v.text or ""):
                 xs.append(float(a))
                 ys.append(float(b))
-        box = (min(xs), min(ys), max(xs), max(ys)) if xs else (math.nan,) * 4
-        items.append((rule, cell, box))
+        if not xs:
+            raise ValueError(f"KLayout report {report}: item {n} ({rule}) has no marker "
+                             "coordinates")
+        items.append((rule, cell.strip(), (min(xs), min(ys), max(xs), max(ys))))
     return top, cats, items
+
+
+def read_report(report: Path, top: str, required: tuple[str, ...]) -> tuple[str, list]:
+    """Why a deck's report cannot be counted ('' when it can), and its items: the report must
+    exist, be whole (read_lyrdb), name ``top`` and list every ``required`` category (a rule
+    group that did not run leaves its categories out)."""
+    if not report.is_file():
+        return f"no report {report} written", []
+    try:
+        rtop, cats, items = read_lyrdb(report)
+    except ValueError as e:
+        return str(e), []
+    if rtop != top:
+        return f"report {report} is of cell {rtop!r}, not {top!r}", []
+    missing = [c for c in required if c not in cats]
+    if missing:
+        return (f"rules did not run (report {report} lacks categories {', '.join(missing)})",
+                [])
+    return "", items
 
 
 # ---- placements (for top-cell coordinates) -------------------------------------------------------
 def _placements(gds: Path, top: str) -> dict[str, list[tuple]] | None:
     """Every placement of every cell under ``top`` as an affine map (a, b, c, d, tx, ty):
-    x' = a x + b y + tx, y' = c x + d y + ty (microns).  None when ``top`` is not in the file."""
-    lib = gdstk.read_gds(str(gds), unit=1e-6)
+    x' = a x + b y + tx, y' = c x + d y + ty (microns); an arrayed reference gives one map per
+    element.  None when ``top`` is not in the file; ValueError naming the file when gdstk
+    cannot read it."""
+    try:
+        lib = gdstk.read_gds(str(gds), unit=1e-6)
+    except Exception as e:  # gdstk raises bare RuntimeError/OSError on a cut or garbled GDS
+        raise ValueError(f"GDS {gds} could not be read: {e}") from e
     cells = {c.name: c for c in lib.cells}
     if top not in cells:
         return None
@@ -101,7 +142,7 @@ def _placements(gds: Path, top: str) -> dict[str, list[tuple]] | None:
             ca, sa = math.cos(r), math.sin(r)
             fy = -1.0 if ref.x_reflection else 1.0
             lin = (m * ca, -m * sa * fy, m * sa, m * ca * fy)
-            offs = ref.repetition.offsets if ref.repetition.size else [(0.0, 0.0)]
+            offs = ref.repetition.get_offsets() if ref.repetition.size else [(0.0, 0.0)]
             for ox, oy in offs:
                 local = (*lin, ref.origin[0] + ox, ref.origin[1] + oy)
                 walk(child, compose(t, local))
@@ -116,6 +157,19 @@ def _map_box(t, box):
     pts = [(a * x + b * y + tx, c * x + d * y + ty) for x in (x0, x1) for y in (y0, y1)]
     return (min(p[0] for p in pts), min(p[1] for p in pts),
             max(p[0] for p in pts), max(p[1] for p in pts))
+
+
+def top_boxes(items: list[tuple[str, str, tuple]], places: dict[str, list[tuple]],
+              top: str) -> tuple[dict[str, int], list[tuple]]:
+    """Report items by rule, and each item's box at every placement of its cell, in ``top``'s
+    microns (an item with no cell is in ``top``)."""
+    by_rule: dict[str, int] = {}
+    boxes = []
+    for rule, cell, box in items:
+        by_rule[rule] = by_rule.get(rule, 0) + 1
+        for t in places.get(cell, places[top] if cell == "" else []):
+            boxes.append((rule, *(round(float(v), 4) for v in _map_box(t, box))))
+    return by_rule, boxes
 
 
 # ---- deck runs ------------------------------------------------------------------------------------
@@ -133,7 +187,10 @@ def _run_deck(tool: str, deck: Path, gds: Path, top: str, run_dir: Path, extra: 
 
     if not gds.is_file():
         return fail(f"GDS {gds} does not exist")
-    places = _placements(gds, top)
+    try:
+        places = _placements(gds, top)
+    except ValueError as e:
+        return fail(str(e))
     if places is None:
         return fail(f"cell {top} not in {gds}")
     report.unlink(missing_ok=True)
@@ -144,20 +201,10 @@ def _run_deck(tool: str, deck: Path, gds: Path, top: str, run_dir: Path, extra: 
     rc, secs = run_tool(cmd, run_dir, log)
     if rc != 0:
         return fail(f"klayout exited {rc} (log {log})", secs)
-    if not report.is_file():
-        return fail(f"no report written (log {log})", secs)
-    rtop, cats, items = read_lyrdb(report)
-    if rtop != top:
-        return fail(f"report is of cell {rtop!r}, not {top!r}", secs)
-    missing = [c for c in required if c not in cats]
-    if missing:
-        return fail(f"rules did not run (report lacks categories {', '.join(missing)})", secs)
-    by_rule: dict[str, int] = {}
-    boxes = []
-    for rule, cell, box in items:
-        by_rule[rule] = by_rule.get(rule, 0) + 1
-        for t in places.get(cell, places[top] if cell == "" else []):
-            boxes.append((rule, *(round(v, 4) for v in _map_box(t, box))))
+    why, items = read_report(report, top, required)
+    if why:
+        return fail(f"{why} (log {log})", secs)
+    by_rule, boxes = top_boxes(items, places, top)
     lines = [f"{tool}: {deck}", f"GDS {gds}, top cell {top}, {secs:.1f} s, log {log}",
              f"report items {len(items)} (per cell), boxes in {top} {len(boxes)}"]
     for r, n in sorted(by_rule.items()):
@@ -176,18 +223,16 @@ def _not_run(tool: str, what: str, top: str, run_dir: Path, e: Exception) -> Drc
     return DrcResult(tool, None, {}, run_dir / f"{top}.{tool}.lyrdb", False, why=str(e))
 
 
-def kit_drc(gds: Path, top: str, run_dir: Path, thr: int = 1,
-            groups: tuple[str, ...] = ("feol", "beol", "offgrid")) -> DrcResult:
-    """The kit's KLayout deck (sky130A_mr.drc) on cell ``top`` of ``gds``, with the FEOL, BEOL
-    and off-grid groups on.  ``groups`` exists for the test that a run with no group switched on
-    reads as "did not run"."""
+def kit_drc(gds: Path, top: str, run_dir: Path, thr: int = 1) -> DrcResult:
+    """The kit's KLayout deck (sky130A_mr.drc) on cell ``top`` of ``gds``, with every group of
+    KIT_GROUP_SENTINELS (FEOL, BEOL, off-grid) on."""
     try:
         deck = kit.path(KIT_DECK)
         if not deck.is_file():
             raise kit.NoKit(f"{deck} does not exist")
     except kit.NoKit as e:
         return _not_run("klayout_kit", "kit KLayout DRC", top, run_dir, e)
-    extra = {g: "1" for g in groups}
+    extra = {g: "1" for g in KIT_GROUP_SENTINELS}
     extra["thr"] = str(thr)
     required = tuple(c for g in KIT_GROUP_SENTINELS for c in KIT_GROUP_SENTINELS[g])
     return _run_deck("klayout_kit", deck, gds, top, run_dir, extra, required)
