@@ -302,9 +302,10 @@ def cut_inner_net(src: Path, dst: Path, cell: str, net, layer: str | None = None
 # ------------------------------------------------------------------ which cells take the damage
 
 def damage_cells() -> list[str]:
-    """One logic cell per description, the middle of its drives (INV010, CLKBUF020): every drive
-    of a description is drawn from the same lines, so a damaged copy of one stands for them all,
-    and a new description is damaged without new test code."""
+    """One logic cell per description of the width map, the middle of its drives (the lower of
+    the two middle ones for an even count; a description with one drive gives that cell): every
+    drive of a description is drawn from the same lines, so a damaged copy of one stands for them
+    all, and a new description is damaged without new test code."""
     from kisym import cells as C
     by_desc: dict[str, list[str]] = {}
     for n, e in C.read_map().items():

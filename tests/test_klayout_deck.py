@@ -14,11 +14,15 @@ the wrapper the flow uses), and as a copy whose only change is a category of its
 from __future__ import annotations
 
 import importlib.util
+import json
 import re
+import subprocess
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import gdstk
+import project
 import pytest
 
 from kisym import rules, spec
@@ -261,12 +265,32 @@ def test_kit_deck_flags_offgrid(tmp_path):
     assert r.by_rule.get("m1_OFFGRID", 0) > LIM, r.by_rule
 
 
-def test_kit_deck_without_groups_did_not_run(tmp_path):
-    """The kit's deck with feol/beol off checks nothing and reports clean: the wrapper must call
-    that 'did not run', never 0 errors."""
-    r = K.kit_drc(_met1_pair(tmp_path / "m1.gds", M1_SPACE - 0.005), "M1", tmp_path, groups=())
-    assert not r.ran and r.count is None
-    assert "did not run" in r.why
+# The copy's kit_drc, run in the copy (its own package first on the path); prints its result.
+_COPY_KIT_DRC = """
+import json, sys
+from kisym.signoff import klayout as K
+r = K.kit_drc(sys.argv[1], "M1", sys.argv[2])
+print(json.dumps({"ran": r.ran, "count": r.count, "why": r.why, "by_rule": r.by_rule}))
+"""
+
+
+def test_kit_deck_with_beol_off_did_not_run(tmp_path):
+    """The kit's deck with its BEOL group off checks no metal and reports no m1.2 on a pair
+    5 nm short: the wrapper must call that 'did not run', never 0 errors.  The group is
+    switched off by a deliberate test bug (tests/cases/faults/kit_drc_beol_off.patch) in a
+    scratch copy of the project."""
+    proj = project.planted("kit_drc_beol_off", tmp_path / "proj")
+    gds = _met1_pair(tmp_path / "m1.gds", M1_SPACE - 0.005)
+    p = subprocess.run([sys.executable, "-c", _COPY_KIT_DRC, str(gds), str(tmp_path / "run")],
+                       cwd=proj, capture_output=True, text=True, env=project.env(proj))
+    assert p.returncode == 0, p.stderr
+    r = json.loads(p.stdout.splitlines()[-1])
+    assert not r["ran"] and r["count"] is None, r
+    beol = K.KIT_GROUP_SENTINELS["beol"]
+    assert "did not run" in r["why"] and all(c in r["why"] for c in beol), r["why"]
+    # the report itself: the deck ran, without the group's rules
+    _, cats, items = K.read_lyrdb(tmp_path / "run" / "M1.klayout_kit.lyrdb")
+    assert not set(beol) & set(cats) and not [i for i in items if i[0] == "m1.2"], cats
 
 
 def test_missing_cell_did_not_run(tmp_path):

@@ -97,8 +97,9 @@ def _findings(tmp_path, text: str, gds_dir) -> list[str]:
     return lef.pins_off_shape(p, gds_dir)
 
 
-# The pin twins stand on one cell of each description (damage.damage_cells: INV010 and
-# CLKBUF020 today), so a new description's pins are checked without new test code.
+# The pin twins stand on one logic cell of each description (damage.damage_cells: the middle
+# drive of each description in the width map), so a new description's pins are checked without
+# new test code.
 DAMAGED = damage.damage_cells()
 
 

@@ -147,8 +147,9 @@ def test_lvs(cell, gds_dir, run_dir):
 
 # ---- damaged copies: each must be caught --------------------------------------------------
 
-# Damaged copies stand on one cell of each description (damage.damage_cells: INV010 and
-# CLKBUF020 today), so a new description is damaged without new test code.
+# Damaged copies stand on one logic cell of each description (damage.damage_cells: the middle
+# drive of each description in the width map), so a new description is damaged without new test
+# code.
 DAMAGED = damage.damage_cells()
 
 
