@@ -115,37 +115,81 @@ def _run_magic(script: str, work: Path, name: str) -> tuple[dict, Path, float]:
     return _parse_status(status), log, secs
 
 
+# What each status line carries after its key: a count, a box, a name; ERR: four box corners and
+# the rule's message (Magic's own text, which may hold anything but a tab).
+_INT = re.compile(r"^-?\d+$")
+_NUM = re.compile(r"^-?\d+(\.\d+)?$")
+
+
+def _status_line(f: list[str]) -> str:
+    """What is wrong with one status line split on tabs, or '' when it is whole."""
+    key, vals = f[0], f[1:]
+    if key == "ERR":
+        if len(vals) < 5:
+            return f"ERR with {len(vals)} of its 5 fields (4 box corners and the rule)"
+        bad = [v for v in vals[:4] if not _NUM.match(v)]
+        if bad:
+            return f"ERR box corner {bad[0]!r} is not a number"
+        if not "\t".join(vals[4:]).strip():
+            return "ERR without the rule's message"
+        return ""
+    if key == "CELLS":
+        return "" if len(vals) == 1 and _INT.match(vals[0]) else f"CELLS {vals} is not one count"
+    if key == "BBOX":
+        return ("" if len(vals) == 4 and all(_INT.match(v) for v in vals)
+                else f"BBOX {vals} is not four integers")
+    if key == "STYLE":
+        return "" if len(vals) == 1 and vals[0] else f"STYLE {vals} is not one name"
+    if key in ("DONE", "NOCELL", "TCLERROR"):
+        return ""
+    return f"unknown key {key!r}"
+
+
 def _parse_status(status: Path) -> dict:
-    st = {"lines": [], "errors": []}
+    """The status file Magic wrote.  A line that is not whole (cut, garbled, a field missing or
+    not a number) is listed under "garbled" as "<file> line <n>: <what>", never dropped: an
+    error box read as no box would count fewer errors."""
+    st = {"file": status, "lines": [], "errors": [], "garbled": []}
     if not status.is_file():
         return st
-    for line in status.read_text().splitlines():
+    for n, line in enumerate(status.read_text(errors="replace").splitlines(), 1):
         f = line.split("\t")
         st["lines"].append(f)
-        if f[0] == "ERR" and len(f) >= 6:
-            st["errors"].append((f[5], *map(float, f[1:5])))
-        elif f[0] in ("CELLS", "STYLE", "BBOX", "DONE", "NOCELL", "TCLERROR"):
+        what = _status_line(f)
+        if what:
+            st["garbled"].append(f"{status} line {n}: {what}")
+        elif f[0] == "ERR":
+            st["errors"].append(("\t".join(f[5:]), *map(float, f[1:5])))
+        else:
             st[f[0]] = f[1:]
     return st
 
 
 def _gds_cells(gds: Path) -> dict:
-    """Cell name -> raw cell of a GDS, read independently of Magic (no geometry parsing)."""
+    """Cell name -> raw cell of a GDS, read independently of Magic (no geometry parsing).
+    Raises ValueError naming the file when gdstk cannot read it."""
     try:
         return gdstk.read_rawcells(str(gds))
-    except Exception:                    # unreadable GDS: Magic's own message says more
-        return {}
+    except Exception as e:  # gdstk raises bare RuntimeError/OSError on a cut or garbled GDS
+        raise ValueError(f"GDS {gds} could not be read: {e}") from e
 
 
 def _load_failure(st: dict, top: str, gds: Path) -> str:
     """Why the cell was not (fully) loaded and checked, or '' when it was."""
     if not gds.is_file():
         return f"GDS {gds} does not exist"
+    if not st["lines"]:
+        return f"magic wrote no status (file {st['file']} missing or empty)"
     if "NOCELL" in st:
         return f"cell {top} not in {gds}"
     if "TCLERROR" in st:
         return "magic script error: " + " ".join(st["TCLERROR"])
-    ncells = len(_gds_cells(gds))
+    if st["garbled"]:
+        return "magic status file not whole: " + "; ".join(st["garbled"])
+    try:
+        ncells = len(_gds_cells(gds))
+    except ValueError as e:
+        return str(e)
     if "CELLS" not in st or int(st["CELLS"][0]) < max(1, ncells):
         return f"magic read {st.get('CELLS', ['no'])[0]} cells of the {ncells} in {gds}"
     bb = [int(v) for v in st.get("BBOX", [])]
@@ -153,7 +197,7 @@ def _load_failure(st: dict, top: str, gds: Path) -> str:
     if len(bb) != 4 or (bb[2] - bb[0]) * (bb[3] - bb[1]) <= 1:
         return f"cell {top} loaded empty (box {bb})"
     if "DONE" not in st:
-        return "magic stopped before the end of its script"
+        return f"magic stopped before the end of its script (no DONE in {st['file']})"
     return ""
 
 
