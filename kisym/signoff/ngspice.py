@@ -9,6 +9,7 @@ from __future__ import annotations
 
 import ctypes
 import ctypes.util
+import math
 import os
 import re
 import shutil
@@ -26,7 +27,13 @@ _BENIGN = (
     re.compile(r"^Using SPARSE", re.I),
     re.compile(r"^Using KLU", re.I),
 )
-_ERROR = re.compile(r"(^|\s)(error|fatal|cannot|can't|unknown|not found|too small)", re.I)
+_ERROR = re.compile(r"(^|\s)(error|fatal|cannot|can't|unknown|not found|too small|no such)", re.I)
+# A measurement that ngspice could not make: it says so on its own lines ("out of interval" on
+# stderr, "meas ... failed!" on stdout), whatever prefix they carry, and prints no value.
+_MEAS_FAILED = re.compile(r"out of interval|\bmeas(ure)?\b.*\bfailed\b", re.I)
+# One measurement's result line, `name = value`; the value is checked apart (a garbled one is
+# a failed measurement, never a dropped line).
+_MEAS_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S*)")
 
 
 # The kit's models want the HSPICE compatibility mode; one thread per run (shared machine).
@@ -138,8 +145,14 @@ class Shared:
         if self.exited is not None:
             raise NgspiceError(f"ngspice exited ({self.exited}) on {command!r}", self.err)
         bad = [ln for ln in self.err if not any(p.search(ln) for p in _BENIGN) and _ERROR.search(ln)]
+        bad += [ln for ln in self.err + self.out if _MEAS_FAILED.search(ln)]
         if check and (rc != 0 or bad):
             raise NgspiceError(f"{command!r} failed (rc={rc})", self.err + self.out)
+        w = command.split()
+        if check and len(w) > 2 and w[0].lower() in ("meas", "measure"):
+            got = measured(self.out, {w[2].lower()})
+            if got.failed:
+                raise NgspiceError(f"{command!r}: {got.failed[w[2].lower()]}", self.err + self.out)
         return list(self.out)
 
     def source(self, deck: str | Path) -> None:
@@ -171,21 +184,90 @@ class Shared:
 
 
 @dataclass
+class Measures:
+    """The values of named measurements: each name has a number, or None and the reason in
+    ``failed`` (ngspice could not make it, printed no value, or printed one that is no number)."""
+    values: dict[str, float | None]
+    failed: dict[str, str]
+
+
+def measured(lines: list[str], names: set[str], why_not: dict[str, str] | None = None) -> Measures:
+    """The `name = value` lines of ``names`` (lower case) among ngspice's output ``lines``.
+    A name with no such line, or whose value is not a finite number, is failed; ``why_not``
+    holds what ngspice said about a name it could not measure."""
+    values: dict[str, float | None] = {n: None for n in names}
+    failed: dict[str, str] = {}
+    for ln in lines:
+        m = _MEAS_LINE.match(ln)
+        if not m or m.group(1).lower() not in names:
+            continue
+        name, text = m.group(1).lower(), m.group(2)
+        try:
+            v = float(text)
+        except ValueError:
+            v = math.nan
+        if math.isfinite(v) and re.fullmatch(r"[-+0-9.eE]+", text):
+            values[name] = v
+            failed.pop(name, None)
+        else:
+            values[name] = None
+            failed[name] = f"measure {name}: value {text!r} is not a number (line {ln.strip()!r})"
+    for n in sorted(names):
+        if values[n] is None and n not in failed:
+            said = (why_not or {}).get(n)
+            failed[n] = f"measure {n}: no value printed" + (f" (ngspice: {said})" if said else "")
+    return Measures(values, failed)
+
+
+@dataclass
 class BatchResult:
     returncode: int
     stdout: Path
     stderr: Path
-    meas: dict[str, float] = field(default_factory=dict)
+    meas: dict[str, float | None] = field(default_factory=dict)
     errors: list[str] = field(default_factory=list)
+    failed: dict[str, str] = field(default_factory=dict)    # measure name -> why it has no value
+
+    @property
+    def ran(self) -> bool:
+        """ngspice ended well and every measurement of the deck has its value."""
+        return self.returncode == 0 and not self.failed
+
+    @property
+    def why(self) -> str:
+        out = [f"ngspice exited {self.returncode} (see {self.stderr})"] if self.returncode else []
+        if self.failed:
+            out.append(f"in {self.stdout}: " + "; ".join(w for _, w in sorted(self.failed.items())))
+        return "; ".join(out)
 
 
-_MEAS = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)(\s|$)")
+def deck_measures(deck_text: str) -> set[str]:
+    """The names (lower case) of a deck's measurements: `.meas`/`.measure` lines, and
+    `meas`/`measure` commands inside its .control section."""
+    names, control = set(), False
+    for ln in deck_text.splitlines():
+        w = ln.split()
+        if not w:
+            continue
+        key = w[0].lower()
+        if key == ".control":
+            control = True
+        elif key == ".endc":
+            control = False
+        elif len(w) > 2 and (key in (".meas", ".measure") or
+                             (control and key in ("meas", "measure"))):
+            names.add(w[2].lower())
+    return names
+
+
+_MEAS_ERROR = re.compile(r"measure\s+(\S+)\s.*?:\s*(.*)$", re.I)
 
 
 def run_batch(deck: str | Path, run_dir: str | Path, name: str | None = None) -> BatchResult:
     """``ngspice -b deck`` in run_dir; stdout and stderr kept apart (a `.meas` line can be split
-    when both go to one file). ``meas`` holds the value of each of the deck's `.meas` names
-    (a failed measurement is absent)."""
+    when both go to one file). ``meas`` holds every measurement the deck names: its value, or
+    None with the reason in ``failed`` (ngspice could not make it, or its value line is missing
+    or garbled); ``ran`` is False then, and ``why`` names the file and the measure."""
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     deck = Path(deck).resolve()
@@ -196,17 +278,20 @@ def run_batch(deck: str | Path, run_dir: str | Path, name: str | None = None) ->
     with open(out, "w") as fo, open(err, "w") as fe:
         rc = subprocess.run(["ngspice", "-b", str(deck)], cwd=run_dir, stdout=fo, stderr=fe,
                             stdin=subprocess.DEVNULL, env=env).returncode
-    # Only the deck's own .meas names: ngspice's statistics also print `name = number` lines.
-    names = {w[2].lower() for w in (ln.split() for ln in deck.read_text(errors="replace").splitlines())
-             if len(w) > 2 and w[0].lower() in (".meas", ".measure")}
-    meas: dict[str, float] = {}
-    for ln in out.read_text(errors="replace").splitlines():
-        m = _MEAS.match(ln)
-        if m and m.group(1).lower() in names:
-            try:
-                meas[m.group(1).lower()] = float(m.group(2))
-            except ValueError:
-                pass
-    errors = [ln for ln in err.read_text(errors="replace").splitlines()
+    return read_batch(deck, out, err, rc)
+
+
+def read_batch(deck: Path, out: Path, err: Path, returncode: int) -> BatchResult:
+    """A batch run's result from its deck, stdout and stderr files (see run_batch).  Only the
+    deck's own measure names are read: ngspice's statistics also print `name = number` lines."""
+    err_lines = err.read_text(errors="replace").splitlines() if err.is_file() else []
+    out_lines = out.read_text(errors="replace").splitlines() if out.is_file() else []
+    why_not = {}
+    for ln in err_lines:
+        m = _MEAS_ERROR.search(ln)
+        if m:
+            why_not[m.group(1).lower()] = m.group(2).strip()
+    got = measured(out_lines, deck_measures(Path(deck).read_text(errors="replace")), why_not)
+    errors = [ln for ln in err_lines
               if _ERROR.search(ln) and not any(p.search(ln) for p in _BENIGN)]
-    return BatchResult(rc, out, err, meas, errors)
+    return BatchResult(returncode, out, err, got.values, errors, got.failed)
