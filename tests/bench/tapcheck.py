@@ -210,30 +210,68 @@ def add_stray_net(gds: Path, dst: Path, cell: str) -> Path:
     return Path(dst)
 
 
-def netlist_nets(netlist: Path, cell: str) -> tuple[set[str], int]:
-    """Net names (extresist sub-nodes folded into their net) and device count of `cell`."""
-    nets, devices, inside = set(), 0, False
-    for ln in Path(netlist).read_text().splitlines():
+# Element letters this reads, and the fewest words each line has: name, nodes, then a model
+# (X M D Q) or a value (R C L).  A line with fewer was cut.
+_ELEMENT_WORDS = {"X": 3, "M": 6, "D": 4, "Q": 5, "R": 4, "C": 4, "L": 4}
+
+
+def _logical(path: Path) -> list[tuple[int, list[str]]]:
+    """(first line number, words) of each SPICE line, '+' continuations joined to the line
+    before them, comments dropped."""
+    out: list[tuple[int, list[str]]] = []
+    for n, ln in enumerate(path.read_text(errors="replace").splitlines(), 1):
         w = ln.split()
-        if not w:
+        if not w or w[0].startswith("*"):
             continue
-        if w[0].lower() == ".subckt" and len(w) > 1 and w[1] == cell:
-            inside = True
-            nets.update(t for t in w[2:] if "=" not in t)
+        if w[0].startswith("+"):
+            if not out:
+                raise ValueError(f"{path} line {n}: a continuation '+' with no line before it")
+            out[-1][1].extend([w[0][1:]] if w[0] != "+" else [])
+            out[-1][1].extend(w[1:])
             continue
-        if w[0].lower() == ".ends":
-            inside = False
-        if not inside or w[0].startswith("*"):
+        out.append((n, w))
+    return out
+
+
+def netlist_nets(netlist: Path, cell: str) -> tuple[set[str], int]:
+    """Net names (extresist sub-nodes folded into their net) and device count of `cell`.
+    Raises ValueError naming the file (and line) when the netlist is not whole: no .subckt
+    `cell` in it (a missing or empty file), no .ends after it (cut), or a line inside it that is
+    no element this reads or has fewer words than its kind needs (garbled or cut)."""
+    path = Path(netlist)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such netlist")
+    nets, devices, state = set(), 0, "before"
+    for n, w in _logical(path):
+        key = w[0].lower()
+        if state == "before":
+            if key == ".subckt" and len(w) > 1 and w[1] == cell:
+                state = "inside"
+                nets.update(t for t in w[2:] if "=" not in t)
+            continue
+        if state == "after":
+            break
+        if key == ".ends":
+            state = "after"
             continue
         kind = w[0][0].upper()
+        words = [t for t in w if "=" not in t]
+        if kind not in _ELEMENT_WORDS:
+            raise ValueError(f"{path} line {n}: {w[0]!r} in .subckt {cell} is no element this "
+                             f"check reads ({', '.join(_ELEMENT_WORDS)})")
+        if len(words) < _ELEMENT_WORDS[kind]:
+            raise ValueError(f"{path} line {n}: {kind} element {w[0]} has {len(words)} of the "
+                             f"{_ELEMENT_WORDS[kind]} words it needs (cut or garbled)")
         if kind in "XMDQ":
             devices += 1
-            nodes = [t for t in w[1:] if "=" not in t][:-1]
-        elif kind in "RCL":
-            nodes = w[1:3]
+            nodes = words[1:-1]
         else:
-            continue
-        nets.update(re.sub(r"\.[tn]\d+$", "", n) for n in nodes)
+            nodes = words[1:3]
+        nets.update(re.sub(r"\.[tn]\d+$", "", x) for x in nodes)
+    if state == "before":
+        raise ValueError(f"{path}: no .subckt {cell} (missing, empty or cut before it)")
+    if state == "inside":
+        raise ValueError(f"{path}: .subckt {cell} has no .ends (cut)")
     return nets, devices
 
 
