@@ -25,8 +25,6 @@ from kisym.signoff import klayout as K
 from kisym.signoff import magic
 from kisym.signoff import ngspice as NG
 
-CASES = Path(__file__).parent / "cases"
-
 
 def _gds(path: Path, top: str = "TOP") -> Path:
     """A one-cell GDS with one met1 box (what the wrappers read besides the tool's report)."""
@@ -38,7 +36,8 @@ def _gds(path: Path, top: str = "TOP") -> Path:
 
 
 # ---- Magic: the status file its script writes -------------------------------------------------
-# As magic.drc's script writes it for a cell with two error boxes (fields split by tabs).
+# As magic.drc's script wrote it for INV010 alone, cut to its first two error boxes (fields
+# split by tabs).
 MAGIC_STATUS = "\n".join("\t".join(f) for f in [
     ("CELLS", "1"), ("BBOX", "0", "-48", "288", "862"), ("STYLE", "drc(full)"),
     ("ERR", "0.000", "1.720", "1.440", "4.070",
@@ -73,6 +72,7 @@ MAGIC_DAMAGED = {
     # name: (status text or None, words the reason must hold)
     "missing": (None, ["missing or empty"]),
     "empty": ("", ["missing or empty"]),
+    # cut in the fourth field of the first error line ("ERR\t0.000\t1.720\t1.")
     "cut in an error line": (MAGIC_STATUS[:MAGIC_STATUS.index(_ERR0) + 18], ["line 4", "ERR with 3"]),
     "cut after a whole line": (MAGIC_STATUS[:MAGIC_STATUS.index("DONE")], ["no DONE"]),
     "error line without its rule": (MAGIC_STATUS.replace(_ERR0, _ERR0.rsplit("\t", 1)[0]),
@@ -197,8 +197,8 @@ ARRAY = {"origin": (10.0, 20.0), "columns": 3, "rows": 2, "spacing": (3.0, 4.0)}
 def test_marker_lands_at_every_array_element(tmp_path, monkeypatch):
     """A cell with one met1 spacing marker, placed once through a 3 x 2 array (a GDS AREF) away
     from the origin: the wrapper puts the marker at each of the six elements, origin plus column
-    and row offsets.  (KLayout's deep mode reports such a marker once, in the arrayed cell, as
-    M1_ITEM does: a run of the kit's deck on this layout gave that item.)"""
+    and row offsets.  (KLayout's deep mode reports such a marker once, in the arrayed cell: a run
+    of the kit's deck on this layout, outside the suite, reported M1_ITEM and nothing else.)"""
     lib = gdstk.Library("arr", unit=1e-6, precision=1e-9)
     m1 = lib.new_cell("M1")
     m1.add(gdstk.rectangle((0, 0), (1, 0.5), *rules.LAYERS["met1"]),
