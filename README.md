@@ -261,9 +261,11 @@ the committed views, a hand Liberty written from the same bench (`tests/cases/li
 
 The XOR check (R8.6) compares every cell with the kit's hd cells under `$PDK_ROOT` and with the
 kit's 5 V (hvl) cells, looked for in this order: `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hvl/gds`
-(a full kit install), `../shared/kit/sky130_fd_sc_hvl/gds` beside the project, and, for a clone,
-beside the repository it was cloned from (`git remote get-url origin`); otherwise the check says
-`nokit` and lists where it looked.
+(a full kit install), `../shared/kit/sky130_fd_sc_hvl/gds` beside the project, for a git worktree
+beside the checkout that holds its repository, and, for a clone, beside the repository it was
+cloned from (`git remote get-url origin`); otherwise the check says `nokit` and lists where it
+looked.  git is asked only when the places before lack the cells; when it cannot answer (not
+installed, an error, an empty answer) the check says `nokit` with git's command and message.
 
 ## Flops: what the Liberty's constraints mean
 
