@@ -17,7 +17,7 @@ import gdstk
 from kisym import primitives as P
 from kisym import spec as SPEC
 from kisym import ROOT, symbolic
-from kisym.logic import Logic
+from kisym.logic import Logic, port_order
 from kisym.rules import LAYERS, RULES as R, Grid, make_grid, snap, snap_up
 from kisym.symbolic import CELLS_DIR, Coord, Description, MapEntry, Obj, SymbolicError, parse, read_map
 
@@ -784,6 +784,18 @@ def _merged(rects, layer):
     return gdstk.boolean(polys, [], "or", precision=1e-4, layer=layer[0], datatype=layer[1])
 
 
+def _in_port_order(pins: dict) -> list[tuple[str, Pin]]:
+    """The pins in the subcircuit's port order (kisym.logic.port_order).  Magic's extraction
+    lists the ports in the order their labels stand in the GDS, so the labels are written so."""
+    sig = lambda d: [n for n, p in pins.items() if p.use == "SIGNAL" and p.direction == d]  # noqa: E731
+    supplies = [n for n, p in pins.items() if p.use != "SIGNAL"]
+    order = port_order(sig("INPUT"), supplies, sig("OUTPUT"))
+    left = sorted(set(pins) - set(order))
+    if left:
+        raise ValueError(f"signal pin(s) {', '.join(left)} neither INPUT nor OUTPUT")
+    return [(n, pins[n]) for n in order]
+
+
 def to_library(cell: Cell) -> gdstk.Library:
     lib = gdstk.Library(name=SPEC.library(), unit=1e-6, precision=1e-9)
     c = lib.new_cell(cell.name)
@@ -797,7 +809,7 @@ def to_library(cell: Cell) -> gdstk.Library:
                 c.add(gdstk.rectangle(r[:2], r[2:], layer=LAYERS[layer][0], datatype=LAYERS[layer][1]))
         else:
             c.add(*_merged(rs, LAYERS[layer]))
-    for name, pin in sorted(cell.pins.items()):
+    for name, pin in _in_port_order(cell.pins):
         if pin.layer == "met1":
             lp, ll = LAYERS["met1_pin"], LAYERS["met1_label"]
             main = max(pin.rects, key=lambda r: (r.y1 - r.y0) * (r.x1 - r.x0))

@@ -120,6 +120,15 @@ def function_vars(tree) -> set[str]:
 
 # ---------------------------------------------------------------- a cell's logic
 
+def port_order(inputs, supplies, outputs) -> tuple[str, ...]:
+    """The one order of a cell's ports, as its subcircuit (.SUBCKT line of the CDL and of the
+    extraction) lists them: the inputs in alphabetical order, then the supply and body pins in
+    alphabetical order (VGND VNB VPB VPWR), then the outputs in alphabetical order, as the kit's
+    standard cells order theirs.  A SPICE deck binds a subcircuit's ports by position, so every
+    netlist of a cell must list them so."""
+    return (*sorted(inputs), *sorted(supplies), *sorted(outputs))
+
+
 # Sequential arcs (ARC lines whose third word is a Liberty timing_type) and the sense each has.
 EDGE_TYPES = ("rising_edge", "falling_edge")
 ASYNC_TYPES = ("clear", "preset")
@@ -171,6 +180,11 @@ class Logic:
     def data_inputs(self) -> tuple[str, ...]:
         """Inputs other than the clock."""
         return tuple(p for p in self.inputs if p != self.clock)
+
+    @property
+    def ports(self) -> tuple[str, ...]:
+        """The cell's ports in its subcircuit's order (port_order)."""
+        return port_order(self.inputs, [p for p, _ in self.pg_pins], [o for o, _ in self.outputs])
 
     def function(self, out: str) -> str:
         return dict(self.outputs)[out]
