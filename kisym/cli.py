@@ -153,7 +153,7 @@ def _signoff(args) -> int:
                 bad += 1
                 continue
             ext = magic.extract(gds_dir / f"{n}.gds", n, work / n / "lvs", mode="lvs")
-            r = netgen.lvs(ext.netlist, n, cdl, n, work / n / "lvs")
+            r = netgen.cell_lvs(ext.netlist, n, work / n / "lvs", cdl)
             lvs = r.mismatches
         row = counts + [lvs]
         bad += sum(1 for v in counts if v is None or v > lim["drc_errors"])

@@ -25,8 +25,10 @@ from __future__ import annotations
 import bisect
 from pathlib import Path
 
-from kisym import files, liberty, logic, spec
+from kisym import ROOT, files, liberty, logic, spec
 from kisym.logic import Logic
+
+VERILOG_FILE = ROOT / "views" / "verilog" / f"{spec.library()}.v"
 
 
 def corner_macro(corner: str) -> str:
@@ -556,6 +558,30 @@ def text(libs: dict[str, dict | str | Path], logic_of=None) -> str:
 def write(libs: dict[str, dict | str | Path], path: str | Path, logic_of=None) -> Path:
     """Write text(libs) to path atomically (kisym.files)."""
     return files.write_text(path, text(libs, logic_of))
+
+
+def module_ports(path: str | Path, module: str) -> list[str]:
+    """The ports of ``module`` as its header lists them (those under `ifdef USE_POWER_PINS
+    included), from a Verilog file written by dumps().  A file without the module, or whose
+    header does not close, is an error naming the file and line."""
+    import re
+    lines = Path(path).read_text().splitlines()
+    start = next((i for i, ln in enumerate(lines)
+                  if re.match(rf"\s*module\s+{re.escape(module)}\s*\(", ln)), None)
+    if start is None:
+        raise ValueError(f"{path}: no module {module}")
+    ports: list[str] = []
+    for i in range(start, len(lines)):
+        s = lines[i].strip()
+        if s.startswith("`"):
+            continue
+        head, closed = (s.split(");", 1)[0], True) if ");" in s else (s, False)
+        if i == start:
+            head = head.split("(", 1)[1]
+        ports += [w for w in re.split(r"[\s,]+", head) if w]
+        if closed:
+            return ports
+    raise ValueError(f"{path}:{start + 1}: the header of module {module} does not close")
 
 
 def read_specify(path: str | Path) -> dict[str, dict[str, list[tuple[str, str, float, float]]]]:

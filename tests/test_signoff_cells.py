@@ -131,6 +131,9 @@ def _composite_cdl(row: list[str], top: str, path: Path) -> Path:
 
 
 def test_lvs(cell, gds_dir, run_dir):
+    """The cell's LVS step (netgen.cell_lvs, as `kisym signoff` runs it): netgen, and the port
+    order of its committed CDL and of its extraction against the order its description states,
+    with its Verilog module's and LEF macro's pin sets."""
     c = C.build(cell)
     if c.welltap or c.spacer:
         # an n-tap that misses VPWR splits VPB from VPWR, a broken rail splits VGND: both fail
@@ -138,9 +141,14 @@ def test_lvs(cell, gds_dir, run_dir):
         gds = abut.write([row], gds_dir, run_dir / "R.gds", top=top, pins=True)
         ext = magic.extract(gds, top, run_dir, mode="lvs")
         res = netgen.lvs(ext.netlist, top, _composite_cdl(row, top, run_dir / "r.cdl"), top, run_dir)
+        # netgen does not compare a cell without devices: its ports are checked on their own
+        alone = magic.extract(gds_dir / f"{cell}.gds", cell, run_dir / "alone", mode="lvs")
+        assert alone.ran, alone.why
+        assert netgen.cell_ports(cell, CDL / f"{cell}.cdl", alone.netlist) == []
     else:
         ext = magic.extract(gds_dir / f"{cell}.gds", cell, run_dir, mode="lvs")
-        res = netgen.lvs(ext.netlist, cell, CDL / f"{cell}.cdl", cell, run_dir)
+        res = netgen.cell_lvs(ext.netlist, cell, run_dir, CDL / f"{cell}.cdl")
+        assert res.port_errors == 0, res.verdict_text
     assert res.ran, res.why
     assert res.mismatches <= LIM["lvs_mismatches"], res.verdict_text
 
@@ -184,7 +192,7 @@ def test_twin_spacing_at_rule_passes(gds_dir, run_dir, mcell):
 
 def _lvs(gds: Path, cell: str, run_dir: Path):
     ext = magic.extract(gds, cell, run_dir, mode="lvs")
-    res = netgen.lvs(ext.netlist, cell, CDL / f"{cell}.cdl", cell, run_dir)
+    res = netgen.cell_lvs(ext.netlist, cell, run_dir, CDL / f"{cell}.cdl")
     assert res.ran, res.why
     return res
 

@@ -39,6 +39,9 @@ class LvsResult:
     devices: tuple[int, int] | None = None  # (layout, schematic) device counts of the top cell
     nets: tuple[int, int] | None = None
     seconds: float = 0.0
+    # netlists and views whose ports differ from the cell's stated order (netgen.cell_lvs); None
+    # where no order is stated (a block, a test structure): netgen binds top ports by name
+    port_errors: int | None = None
 
     @property
     def mismatches(self) -> int | None:
@@ -47,7 +50,8 @@ class LvsResult:
         if not self.ran or None in (self.device_delta, self.net_delta, self.property_errors,
                                     self.pin_errors):
             return None
-        n = self.device_delta + self.net_delta + self.property_errors + self.pin_errors
+        n = (self.device_delta + self.net_delta + self.property_errors + self.pin_errors
+             + (self.port_errors or 0))
         return n if self.match else max(n, 1)
 
 
