@@ -10,7 +10,7 @@ from pathlib import Path
 import gdstk
 import pytest
 
-from kisym import kit, rules, spec
+from kisym import kit, netlist, rules, spec
 from kisym.signoff import magic, netgen
 
 CASES = Path(__file__).parent / "cases" / "signoff"
@@ -352,3 +352,99 @@ def test_lvs_nokit(work, nfet_lvs, monkeypatch, tmp_path):
     r = netgen.lvs(nfet_lvs, "NFET", CASES / "NFET.cdl", "NFET", work / "lvs_nokit")
     assert not r.ran and not r.match and r.why.startswith("nokit")
     assert str(tmp_path / "nokit") in r.why and "nokit" in r.report.read_text()
+
+
+# ---------------------------------------------------------------- Netgen LVS on library cells
+
+# One combinational and one sequential cell, each from the session's GDS, extracted once here.
+# (Not named `cell`: conftest parametrizes that name over every cell of the library.)
+REAL = ("INV010", "SDFFR010")
+CDL = Path(__file__).resolve().parent.parent / "views" / "cdl"
+
+
+@pytest.fixture(scope="module")
+def real_ext(gds_dir, work) -> dict[str, magic.ExtractResult]:
+    out = {c: magic.extract(gds_dir / f"{c}.gds", c, work / f"real_{c}", "lvs") for c in REAL}
+    for e in out.values():
+        assert e.ran, e.why
+    return out
+
+
+def _device_lines(lines: list[str], cell: str) -> list[int]:
+    """Indices of the device (X) lines inside .subckt ``cell``."""
+    out, inside = [], False
+    for i, ln in enumerate(lines):
+        w = ln.split()
+        if w[0].lower() == ".subckt":
+            inside = w[1].lower() == cell.lower()
+        elif w[0].lower() == ".ends":
+            inside = False
+        elif inside and w[0][0] in "xX":
+            out.append(i)
+    return out
+
+
+def _param(line: str, prop: str) -> re.Match:
+    m = re.search(rf"(?i)(?<=\s){prop}=([0-9.eE+-]+)", line)
+    assert m, f"no {prop}= on {line!r}"
+    return m
+
+
+def _merge_key(line: str) -> tuple:
+    """What netgen merges parallel FETs on (the kit's setup: parallel, l critical): the model,
+    gate, bulk, the drain/source pair and L."""
+    w = line.split()
+    return w[5], w[2], w[4], frozenset((w[1], w[3])), float(_param(line, "l").group(1))
+
+
+def _moved(src: Path, dst: Path, cell: str, prop: str, rel: float) -> str:
+    """A copy of netlist ``src`` with the first device of ``cell`` that has no parallel partner
+    (so netgen compares its own W and L) given ``prop`` (w or l) times 1 + rel; returns the line
+    as it was."""
+    lines = netlist.logical_lines(src.read_text())
+    devs = _device_lines(lines, cell)
+    keys = [_merge_key(lines[i]) for i in devs]
+    k = next(i for i, key in zip(devs, keys) if keys.count(key) == 1)
+    m = _param(lines[k], prop)
+    old = float(m.group(1))
+    new = f"{old * (1 + rel):.6g}"
+    assert float(new) / old - 1 == pytest.approx(rel, abs=1e-5)
+    was = lines[k]
+    lines[k] = was[:m.start(1)] + new + was[m.end(1):]
+    dst.parent.mkdir(parents=True, exist_ok=True)
+    dst.write_text("\n".join(lines) + "\n")
+    return was
+
+
+# The limit is spec tolerances.lvs_property_rel, which kisym hands netgen (netgen.py); the
+# twins move one device's W or L by 1.1 and 0.9 times it, so they follow the value they guard.
+# L moves only up: 0.5 um is the 5 V FETs' minimum.
+REL = spec.load()["tolerances"]["lvs_property_rel"]
+MOVES = {f"w+{1.1 * REL:.2%}": ("w", 1.1 * REL, False), f"w-{1.1 * REL:.2%}": ("w", -1.1 * REL, False),
+         f"w+{0.9 * REL:.2%}": ("w", 0.9 * REL, True), f"w-{0.9 * REL:.2%}": ("w", -0.9 * REL, True),
+         f"l+{1.1 * REL:.2%}": ("l", 1.1 * REL, False), f"l+{0.9 * REL:.2%}": ("l", 0.9 * REL, True)}
+
+
+@pytest.mark.parametrize("move", MOVES)
+@pytest.mark.parametrize("side", ["schematic", "layout"])
+@pytest.mark.parametrize("rcell", REAL)
+def test_lvs_property_twins_on_a_cell(real_ext, tmp_path, rcell, side, move):
+    """One device's W or L moved on one side: the schematic side is a copy of the CDL, the layout
+    side a copy of the extracted netlist with the device's w=/l= edited (the extraction is
+    edited, not the GDS)."""
+    prop, rel, matches = MOVES[move]
+    ext, cdl = Path(real_ext[rcell].netlist), CDL / f"{rcell}.cdl"
+    if side == "schematic":
+        cdl = tmp_path / f"{rcell}.cdl"
+        was = _moved(CDL / f"{rcell}.cdl", cdl, rcell, prop, rel)
+    else:
+        ext = tmp_path / ext.name
+        was = _moved(Path(real_ext[rcell].netlist), ext, rcell, prop, rel)
+    r = netgen.cell_lvs(ext, rcell, tmp_path / "lvs", cdl)
+    assert r.ran, r.why
+    if matches:
+        assert r.match and r.property_errors == 0, (was, r.verdict_text)
+        assert r.mismatches <= LIM["lvs_mismatches"]
+    else:
+        assert not r.match and r.property_errors >= 1, (was, r.verdict_text)
+        assert r.mismatches > LIM["lvs_mismatches"]
