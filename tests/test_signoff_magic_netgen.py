@@ -448,3 +448,81 @@ def test_lvs_property_twins_on_a_cell(real_ext, tmp_path, rcell, side, move):
     else:
         assert not r.match and r.property_errors >= 1, (was, r.verdict_text)
         assert r.mismatches > LIM["lvs_mismatches"]
+
+
+# ---------------------------------------------------------------- port order (netgen.cell_lvs)
+
+# Two ports exchanged in a .SUBCKT line: netgen binds the top cell's ports by name and still
+# finds "Circuits match uniquely"; a SPICE deck binds them by position.
+SWAPS = {"INV010": ("A", "Y"), "SDFFR010": ("D", "SI")}
+
+
+def _swapped_subckt(src: Path, dst: Path, cell: str, a: str, b: str) -> Path:
+    """A copy of netlist ``src`` whose .subckt line of ``cell`` lists ``a`` and ``b`` in each
+    other's place (a == b: the same rewrite, nothing exchanged)."""
+    text = src.read_text()
+    m = re.search(rf"(?im)^\.subckt\s+{cell}\s+(.*)$", text)
+    ports = m.group(1).split()
+    assert a in ports and b in ports, ports
+    new = [b if p == a else a if p == b else p for p in ports]
+    dst.parent.mkdir(parents=True, exist_ok=True)
+    dst.write_text(text[:m.start(1)] + " ".join(new) + text[m.end(1):])
+    return dst
+
+
+@pytest.mark.parametrize("swap", [True, False], ids=["swapped", "intact"])
+@pytest.mark.parametrize("side", ["schematic", "layout"])
+@pytest.mark.parametrize("rcell", REAL)
+def test_lvs_port_order(real_ext, tmp_path, rcell, side, swap):
+    """Two ports swapped in the .SUBCKT line of a copy of the CDL (or of the extraction) fail the
+    LVS step alone, netgen's own verdict still a unique match; the twin, the same copy with
+    nothing swapped, passes."""
+    a, b = SWAPS[rcell] if swap else (SWAPS[rcell][0],) * 2
+    ext, cdl = Path(real_ext[rcell].netlist), CDL / f"{rcell}.cdl"
+    if side == "schematic":
+        cdl = _swapped_subckt(cdl, tmp_path / f"{rcell}.cdl", rcell, a, b)
+    else:
+        ext = _swapped_subckt(ext, tmp_path / ext.name, rcell, a, b)
+    r = netgen.cell_lvs(ext, rcell, tmp_path / "lvs", cdl)
+    assert r.ran, r.why
+    assert r.verdict_text.startswith("Final result: Circuits match uniquely.\n.")
+    assert r.device_delta == r.net_delta == r.property_errors == r.pin_errors == 0
+    if swap:
+        assert not r.match and r.port_errors == 1, r.verdict_text
+        assert r.mismatches > LIM["lvs_mismatches"]
+        view = "CDL" if side == "schematic" else "extraction"
+        assert f"differs: {view} .SUBCKT" in (tmp_path / "lvs" / f"{rcell}.ports.txt").read_text()
+    else:
+        assert r.match and r.port_errors == 0, r.verdict_text
+        assert r.mismatches <= LIM["lvs_mismatches"]
+
+
+def test_port_differences_reads_every_view():
+    """Orders compare in order, sets as sets; a view that cannot be read is a difference, never
+    a pass."""
+    stated = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
+
+    def unread():
+        raise OSError("no such file")
+    assert netgen.port_differences(stated, {"cdl": lambda: list(stated)},
+                                   {"lef": lambda: reversed(stated)}) == []
+    d = netgen.port_differences(stated, {"cdl": lambda: stated[::-1], "ext": unread},
+                                {"lef": lambda: stated[:-1], "v": lambda: [*stated, "Z"],
+                                 "gone": lambda: {}["A"]})
+    assert [x.split(":")[0] for x in d] == ["cdl", "ext", "lef", "v", "gone"], d
+    assert "missing Y" in d[2] and "not stated Z" in d[3] and "not read" in d[1] and "not read" in d[4]
+
+
+def test_verilog_module_ports_read_whole(tmp_path):
+    """The module header's ports, those under USE_POWER_PINS included; a missing module or a
+    header that does not close is an error, not an empty set."""
+    v = tmp_path / "m.v"
+    v.write_text("module INV010 (Y, A\n`ifdef USE_POWER_PINS\n    , VPWR, VGND, VPB, VNB\n"
+                 "`endif\n);\n    output wire Y;\nendmodule\n")
+    from kisym import verilog
+    assert verilog.module_ports(v, "INV010") == ["Y", "A", "VPWR", "VGND", "VPB", "VNB"]
+    with pytest.raises(ValueError, match="no module TAP"):
+        verilog.module_ports(v, "TAP")
+    v.write_text("module INV010 (Y, A\n`ifdef USE_POWER_PINS\n    , VPWR, VGND\n")
+    with pytest.raises(ValueError, match=r"m\.v:1: the header of module INV010 does not close"):
+        verilog.module_ports(v, "INV010")
