@@ -2,6 +2,7 @@
 two met1 bars, a two-cell block), each gate beside a copy just past it that must fail."""
 from __future__ import annotations
 
+import json
 import os
 import re
 import subprocess
@@ -526,3 +527,119 @@ def test_verilog_module_ports_read_whole(tmp_path):
     v.write_text("module INV010 (Y, A\n`ifdef USE_POWER_PINS\n    , VPWR, VGND\n")
     with pytest.raises(ValueError, match=r"m\.v:1: the header of module INV010 does not close"):
         verilog.module_ports(v, "INV010")
+
+
+# ---------------------------------------------------------------- reading netgen's reports
+
+@pytest.fixture(scope="module")
+def netgen_pairs(real_ext, work) -> dict[str, tuple[str, str]]:
+    """(report, JSON report) texts of two real netgen runs on INV010: the intact cell ('match'),
+    and a CDL copy with one W off by 1.1x the tolerance ('property')."""
+    cdl = work / "pairs" / "INV010.cdl"
+    _moved(CDL / "INV010.cdl", cdl, "INV010", "w", 1.1 * REL)
+    out = {}
+    for name, sch in (("match", CDL / "INV010.cdl"), ("property", cdl)):
+        r = netgen.lvs(real_ext["INV010"], "INV010", sch, "INV010", work / "pairs" / name)
+        assert r.ran, r.why
+        out[name] = (r.report.read_text(), r.report.with_suffix(".json").read_text())
+    return out
+
+
+def _entry_edit(fn):
+    """A garbling of the JSON's INV010 entry by ``fn`` (which edits the entry in place)."""
+    def edit(rep, js):
+        data = json.loads(js)
+        fn(next(e for e in data if e.get("name") == ["INV010", "INV010"]))
+        return rep, json.dumps(data)
+    return edit
+
+
+def _verdict_cut(rep, js, keep):
+    at = rep.rfind("Final result: ")
+    return rep[:at + len(keep)], js
+
+
+# name: (pair, garbling of (report, JSON), what the why must say)
+GARBLED = {
+    "report empty": ("match", lambda r, j: ("", j), "the report is empty"),
+    "report cut before its final result": ("match", lambda r, j: (r[:r.rfind("Final")], j),
+                                           'no "Final result"'),
+    "report cut inside the verdict": (
+        "match", lambda r, j: _verdict_cut(r, j, "Final result: Circuits match uniq"),
+        "none of netgen's verdicts"),
+    "report cut after the verdict": (
+        "match", lambda r, j: _verdict_cut(r, j, "Final result: Circuits match uniquely.\n"),
+        "property line"),
+    "report verdict reworded": (
+        "match", lambda r, j: (r.replace("Circuits match uniquely.", "Circuits matched."), j),
+        "none of netgen's verdicts"),
+    "JSON empty": ("match", lambda r, j: (r, ""), "the JSON report is empty"),
+    "JSON cut": ("match", lambda r, j: (r, j[:len(j) // 2]), "not JSON"),
+    "JSON not a list": ("match", lambda r, j: (r, '{"name": "INV010"}'), "not netgen's list"),
+    "JSON without the top pair": (
+        "match", _entry_edit(lambda e: e.update(name=["INV010", "OTHER"])), "no entry for INV010"),
+    "JSON without devices": ("match", _entry_edit(lambda e: e.pop("devices")), 'no "devices"'),
+    "JSON without nets": ("match", _entry_edit(lambda e: e.pop("nets")), 'no "nets"'),
+    "JSON devices garbled": (
+        "match", _entry_edit(lambda e: e["devices"][0][0].__setitem__(1, "one")),
+        "not [class, count] pairs"),
+    "JSON nets garbled": ("match", _entry_edit(lambda e: e.update(nets=["6", 6])), "not counts"),
+    "JSON without properties": ("property", _entry_edit(lambda e: e.pop("properties")),
+                                'has no "properties"'),
+    "JSON properties emptied": ("property", _entry_edit(lambda e: e.update(properties=[])),
+                                "the JSON lists none"),
+}
+
+
+def _write_pair(d: Path, rep: str | None, js: str | None) -> tuple[Path, Path]:
+    d.mkdir(parents=True, exist_ok=True)
+    paths = (d / "INV010.lvs.txt", d / "INV010.lvs.json")
+    for p, text in zip(paths, (rep, js)):
+        if text is not None:
+            p.write_text(text)
+    return paths
+
+
+@pytest.mark.parametrize("case", GARBLED)
+def test_netgen_report_garbled_is_not_run(netgen_pairs, tmp_path, case):
+    pair, garble, why = GARBLED[case]
+    r = netgen.read(*_write_pair(tmp_path, *garble(*netgen_pairs[pair])), "INV010", "INV010")
+    assert not r.ran and not r.match and r.mismatches is None, r
+    assert None is r.device_delta is r.net_delta is r.property_errors is r.pin_errors
+    assert why in r.why, r.why
+
+
+@pytest.mark.parametrize("gone", ["report", "JSON"])
+def test_netgen_report_missing_is_not_run(netgen_pairs, tmp_path, gone):
+    rep, js = netgen_pairs["match"]
+    paths = _write_pair(tmp_path, None if gone == "report" else rep, None if gone == "JSON" else js)
+    r = netgen.read(*paths, "INV010", "INV010")
+    assert not r.ran and r.mismatches is None and "no netgen report" in r.why, r.why
+
+
+def test_netgen_report_intact_pairs_read(netgen_pairs, tmp_path):
+    """The twins of the garbled copies: the same two reports, read whole."""
+    ok = netgen.read(*_write_pair(tmp_path / "m", *netgen_pairs["match"]), "INV010", "INV010")
+    assert ok.ran and ok.match and ok.mismatches == 0 and ok.devices == (2, 2), ok
+    bad = netgen.read(*_write_pair(tmp_path / "p", *netgen_pairs["property"]), "INV010", "INV010")
+    assert bad.ran and not bad.match and bad.property_errors == 1, bad
+    assert bad.mismatches > LIM["lvs_mismatches"]
+
+
+@pytest.mark.parametrize("code", [139, 0])
+def test_netgen_exit_code_is_read(netgen_pairs, real_ext, tmp_path, monkeypatch, code):
+    """A netgen that writes an intact report pair and then exits non-zero (139: a crash) did not
+    run; the same stand-in exiting 0 is read as the match it wrote."""
+    rep, js = _write_pair(tmp_path / "pair", *netgen_pairs["match"])
+    stub = tmp_path / "bin" / "netgen"
+    stub.parent.mkdir()
+    # called as `netgen -batch source <run_dir>/INV010.lvs.tcl`; the reports sit beside it
+    stub.write_text(f'#!/bin/sh\nt="${{3%.tcl}}"\ncp {rep} "$t.txt"\ncp {js} "$t.json"\n'
+                    f"exit {code}\n")
+    stub.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{stub.parent}{os.pathsep}{os.environ['PATH']}")
+    r = netgen.lvs(real_ext["INV010"], "INV010", CDL / "INV010.cdl", "INV010", tmp_path / "run")
+    if code:
+        assert not r.ran and r.mismatches is None and f"exited with code {code}" in r.why, r.why
+    else:
+        assert r.ran and r.match and r.mismatches == 0, r
