@@ -285,7 +285,7 @@ def cell_ports(cell: str, schematic: Path, layout_netlist: Path) -> list[str]:
     return port_differences(
         cells.logic(cell).ports,
         {f"CDL .SUBCKT line ({schematic})": lambda: subckt_ports(schematic, cell),
-         f"extraction .subckt line ({Path(layout_netlist)})":
+         f"extraction .SUBCKT line ({Path(layout_netlist)})":
              lambda: subckt_ports(layout_netlist, cell)},
         {f"Verilog module ({verilog.VERILOG_FILE})":
              lambda: verilog.module_ports(verilog.VERILOG_FILE, cell),
