@@ -759,12 +759,13 @@ def logic(name: str) -> Logic:
 
 
 def cdl(name: str) -> Path:
-    """The cell's hand-written schematic; a missing one is an error naming the file."""
+    """The cell's CDL (written as source, not derived from the layout); a missing one is an
+    error naming the file."""
     p = CDL_DIR / f"{name}.cdl"
     if not p.is_file():
         entry = _entry(name)
-        raise SymbolicError(entry.path, entry.line, f"{name}: its hand CDL {p} is missing (a cell "
-                            "is a map line plus its hand CDL)")
+        raise SymbolicError(entry.path, entry.line, f"{name}: its CDL {p} is missing (a cell is a "
+                            "map line plus its CDL, written as source)")
     return p
 
 
@@ -787,9 +788,10 @@ def _merged(rects, layer):
 def _in_port_order(pins: dict) -> list[tuple[str, Pin]]:
     """The pins in the subcircuit's port order (kisym.logic.port_order).  Magic's extraction
     lists the ports in the order their labels stand in the GDS, so the labels are written so."""
-    sig = lambda d: [n for n, p in pins.items() if p.use == "SIGNAL" and p.direction == d]  # noqa: E731
+    def signal(direction):
+        return [n for n, p in pins.items() if p.use == "SIGNAL" and p.direction == direction]
     supplies = [n for n, p in pins.items() if p.use != "SIGNAL"]
-    order = port_order(sig("INPUT"), supplies, sig("OUTPUT"))
+    order = port_order(signal("INPUT"), supplies, signal("OUTPUT"))
     left = sorted(set(pins) - set(order))
     if left:
         raise ValueError(f"signal pin(s) {', '.join(left)} neither INPUT nor OUTPUT")

@@ -17,8 +17,8 @@ $width for PULSE lines) hold the Liberty's setup/hold (recovery/removal) rise_co
 fall_constraint (posedge and negedge data) at data and clock transition char.figure_slew, and
 its min_pulse_width_high/low, as specparams per corner.  Each check is armed only where its
 pin decides the next state (e.g. D's only while E=1).  Icarus Verilog reads timing checks but
-does not run them, so under `__ICARUS__` the module runs the same checks by hand on the same
-specparams.
+does not run them, so under `__ICARUS__` the module runs the same checks in its own code on the
+same specparams.
 """
 from __future__ import annotations
 
@@ -267,7 +267,7 @@ def _asserting_edges(fn: str) -> list[tuple[str, str]]:
 def _seq_body(lg: Logic, cell: str, outs: list[str], pins: dict, checks_by_corner: dict,
               corners: list[str]) -> list[str]:
     """The stored bit, its notifier, the outputs, the check arms and the specparams of a flop
-    (the specify block is written by the caller); then, for Icarus, the checks by hand."""
+    (the specify block is written by the caller); then, for Icarus, the checks in its own code."""
     sq = lg.seq
     st = sq.state
     if st in pins:
@@ -350,13 +350,13 @@ def _seq_checks(lg: Logic, checks: list[tuple]) -> list[str]:
 
 
 def _icarus_checks(lg: Logic, checks: list[tuple]) -> list[str]:
-    """The timing checks by hand, for Icarus (which does not run them).  The violation window
-    of a check is (t_clock - first, t_clock + second) around an active clock edge at which the
-    check was armed, as the standard defines $setuphold and $recrem with a conditioned clock
-    event (negative limits included); a data edge inside it toggles notifier.  The arm is read
-    at the clock edge, before the capture: a data edge after the clock is judged against the
-    last armed clock edge of its check.  The toggle waits for #0 so that it lands after the
-    clock edge's own capture and the X wins."""
+    """The timing checks in the module's own code, for Icarus (which does not run them).  The
+    violation window of a check is (t_clock - first, t_clock + second) around an active clock
+    edge at which the check was armed, as the standard defines $setuphold and $recrem with a
+    conditioned clock event (negative limits included); a data edge inside it toggles notifier.
+    The arm is read at the clock edge, before the capture: a data edge after the clock is judged
+    against the last armed clock edge of its check.  The toggle waits for #0 so that it lands
+    after the clock edge's own capture and the X wins."""
     clk, ce = lg.clock, ("rise" if lg.edge == "rising" else "fall")
     times = {f"t_{clk}_rise", f"t_{clk}_fall"}
     at_clock, at_data, armed = [], {}, []

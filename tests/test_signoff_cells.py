@@ -1,5 +1,6 @@
 """Every cell, rebuilt from source: DRC in three decks between taps and in the abutment array,
-LVS of the Magic extraction against the hand CDL, and the damaged copies that must be caught."""
+LVS of the Magic extraction against the CDL (written as source), and the damaged copies that
+must be caught."""
 from __future__ import annotations
 
 import re
@@ -114,7 +115,7 @@ def _composite(cell: str) -> tuple[list[str], str]:
 
 
 def _composite_cdl(row: list[str], top: str, path: Path) -> Path:
-    """The schematic of a row from the hand CDLs, bodies tied as the taps tie them."""
+    """The schematic of a row from the cells' CDLs, bodies tied as the taps tie them."""
     import re
     tie = {"VPB": "VPWR", "VNB": "VGND"}
     text, inst, outer = "", [], []
@@ -200,7 +201,7 @@ def _lvs(gds: Path, cell: str, run_dir: Path):
 @pytest.mark.parametrize("mcell", DAMAGED)
 def test_twin_only_contact_removed_is_caught(gds_dir, run_dir, mcell):
     """Each poly contact in turn (each the only contact of its gate: a CLKBUF's A and X) taken
-    out of an otherwise intact cell: LVS against the hand CDL fails."""
+    out of an otherwise intact cell: LVS against the CDL fails."""
     n = damage.gate_contacts(gds_dir / f"{mcell}.gds", mcell)
     assert n >= 1
     for k in range(n):
@@ -214,7 +215,7 @@ def test_twin_only_contact_removed_is_caught(gds_dir, run_dir, mcell):
 @pytest.mark.parametrize("mcell", DAMAGED)
 def test_twin_inner_node_cut_is_caught(gds_dir, run_dir, mcell):
     """Each inner node (a net between two stages, no label: a CLKBUF's X, an EDFF's CKN or BB)
-    cut in two by damage.cut_inner_net: LVS against the hand CDL fails.  An inner node drives a
+    cut in two by damage.cut_inner_net: LVS against the CDL fails.  An inner node drives a
     gate from a source/drain, on both sides: the middle of a series stack (an EDFF's FAP) and a
     node that meets no gate (its mux output M) are no stage's output.  A cell with no inner node
     (INV010) has nothing to cut, and its CDL has no inner net either."""

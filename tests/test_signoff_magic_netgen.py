@@ -421,9 +421,10 @@ def _moved(src: Path, dst: Path, cell: str, prop: str, rel: float) -> str:
 # twins move one device's W or L by 1.1 and 0.9 times it, so they follow the value they guard.
 # L moves only up: 0.5 um is the 5 V FETs' minimum.
 REL = spec.load()["tolerances"]["lvs_property_rel"]
-MOVES = {f"w+{1.1 * REL:.2%}": ("w", 1.1 * REL, False), f"w-{1.1 * REL:.2%}": ("w", -1.1 * REL, False),
-         f"w+{0.9 * REL:.2%}": ("w", 0.9 * REL, True), f"w-{0.9 * REL:.2%}": ("w", -0.9 * REL, True),
-         f"l+{1.1 * REL:.2%}": ("l", 1.1 * REL, False), f"l+{0.9 * REL:.2%}": ("l", 0.9 * REL, True)}
+# id: (property, relative move, matches)
+MOVES = {f"{p}{r:+.2%}": (p, r, abs(r) < REL)
+         for p, r in (("w", 1.1 * REL), ("w", -1.1 * REL), ("w", 0.9 * REL), ("w", -0.9 * REL),
+                      ("l", 1.1 * REL), ("l", 0.9 * REL))}
 
 
 @pytest.mark.parametrize("move", MOVES)
@@ -511,7 +512,8 @@ def test_port_differences_reads_every_view():
                                 {"lef": lambda: stated[:-1], "v": lambda: [*stated, "Z"],
                                  "gone": lambda: {}["A"]})
     assert [x.split(":")[0] for x in d] == ["cdl", "ext", "lef", "v", "gone"], d
-    assert "missing Y" in d[2] and "not stated Z" in d[3] and "not read" in d[1] and "not read" in d[4]
+    assert "not read" in d[1] and "missing Y" in d[2] and "not stated Z" in d[3]
+    assert "not read" in d[4]
 
 
 def test_verilog_module_ports_read_whole(tmp_path):

@@ -261,9 +261,9 @@ def port_differences(stated: Sequence[str], orders: dict[str, Callable[[], list[
     line, read by the callable) must list them in that order, each of ``sets`` (a Verilog module,
     a LEF macro) must hold the same names.  A view that cannot be read is a difference."""
     out = []
-    for what, read in {**orders, **sets}.items():
+    for what, reader in {**orders, **sets}.items():
         try:
-            got = list(read())
+            got = list(reader())
         except (OSError, ValueError, KeyError) as e:
             out.append(f"{what}: not read ({e})")
             continue
