@@ -108,8 +108,12 @@ The logic lines (`INPUT`, `OUTPUT PIN = FUNCTION`, `ARC IN OUT SENSE`, optional 
 `CLOCKCELL`, which marks a clock buffer `is_clock_cell` in the Liberty) are
 the one place a cell's pins, directions, functions and timing senses live: the characterizer,
 the Liberty, Verilog and LEF writers, the function test and the block read them.  A new drive is
-one map line plus its hand CDL `views/cdl/<CELL>.cdl`; a missing CDL or missing logic is an
-error naming what is missing.
+one map line plus its CDL `views/cdl/<CELL>.cdl` (written as source); a missing CDL or missing
+logic is an error naming what is missing.  The order of a cell's ports follows from its pins
+(`kisym.logic.port_order`, the kit's: inputs, then VGND VNB VPB VPWR, then outputs, each
+alphabetical): the CDL's `.SUBCKT` line must list them so, the GDS writes its pin labels so
+(Magic's extraction lists ports in label order), and the LVS step (`netgen.cell_lvs`) counts
+each netlist or view that differs as a mismatch: netgen itself binds a top cell's ports by name.
 
 Pins (paper, section 2.4): a signal pin's met1 stripe is centred on a vertical routing track
 (li1/met2, pitch 0.48, offset 0.24, spec `frame.vertical_*`) and its ends cover whole met1 tracks
