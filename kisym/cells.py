@@ -17,7 +17,7 @@ import gdstk
 from kisym import primitives as P
 from kisym import spec as SPEC
 from kisym import ROOT, symbolic
-from kisym.logic import Logic
+from kisym.logic import Logic, port_order
 from kisym.rules import LAYERS, RULES as R, Grid, make_grid, snap, snap_up
 from kisym.symbolic import CELLS_DIR, Coord, Description, MapEntry, Obj, SymbolicError, parse, read_map
 
@@ -594,7 +594,7 @@ class _Translator:
         # a split gate (P and N gates of one column on two nets) has two poly contacts in the
         # column, one over the other: they stand PCONT|PCONT apart (their li1 pads li.3 clear,
         # which also holds their poly pads poly.2 clear), and the npc between them, narrower
-        # than npc.2, is filled (the kit: "should be manually merged")
+        # than npc.2, is filled (the kit asks for such slivers to be merged)
         pitch = snap_up(R["licon.1"] + 2 * R["li.5"] + R["li.3"])
         half = R["licon.1"] / 2 + R["licon.15"]
         for other in self.of("PCONT"):
@@ -759,19 +759,18 @@ def logic(name: str) -> Logic:
 
 
 def cdl(name: str) -> Path:
-    """The cell's schematic (CDL written as source, not derived from the layout); a missing one
-    is an error naming the file."""
+    """The cell's CDL (written as source, not derived from the layout); a missing one is an
+    error naming the file."""
     p = CDL_DIR / f"{name}.cdl"
     if not p.is_file():
         entry = _entry(name)
-        raise SymbolicError(entry.path, entry.line, f"{name}: its CDL {p} is missing (a cell "
-                            "is a map line plus its CDL, written as source)")
+        raise SymbolicError(entry.path, entry.line, f"{name}: its CDL {p} is missing (a cell is a "
+                            "map line plus its CDL, written as source)")
     return p
 
 
 def build(name: str, widths: dict | None = None, grid: Grid | None = None) -> Cell:
-    """The cell ``name`` of the width map (``widths`` overrides its widths: a sizing sweep
-    tries other widths with it)."""
+    """The cell ``name`` of the width map (``widths`` overrides its widths, for the tests)."""
     entry = _entry(name)
     desc = description(name)
     w = dict(entry.widths)
@@ -784,6 +783,19 @@ def _merged(rects, layer):
     polys = [gdstk.rectangle((r.x0, r.y0), (r.x1, r.y1)) for r in rects]
     # the union gives one clean outline per net of shapes, as a drawn cell would have
     return gdstk.boolean(polys, [], "or", precision=1e-4, layer=layer[0], datatype=layer[1])
+
+
+def _in_port_order(pins: dict) -> list[tuple[str, Pin]]:
+    """The pins in the subcircuit's port order (kisym.logic.port_order).  Magic's extraction
+    lists the ports in the order their labels stand in the GDS, so the labels are written so."""
+    def signal(direction):
+        return [n for n, p in pins.items() if p.use == "SIGNAL" and p.direction == direction]
+    supplies = [n for n, p in pins.items() if p.use != "SIGNAL"]
+    order = port_order(signal("INPUT"), supplies, signal("OUTPUT"))
+    left = sorted(set(pins) - set(order))
+    if left:
+        raise ValueError(f"signal pin(s) {', '.join(left)} neither INPUT nor OUTPUT")
+    return [(n, pins[n]) for n in order]
 
 
 def to_library(cell: Cell) -> gdstk.Library:
@@ -799,7 +811,7 @@ def to_library(cell: Cell) -> gdstk.Library:
                 c.add(gdstk.rectangle(r[:2], r[2:], layer=LAYERS[layer][0], datatype=LAYERS[layer][1]))
         else:
             c.add(*_merged(rs, LAYERS[layer]))
-    for name, pin in sorted(cell.pins.items()):
+    for name, pin in _in_port_order(cell.pins):
         if pin.layer == "met1":
             lp, ll = LAYERS["met1_pin"], LAYERS["met1_label"]
             main = max(pin.rects, key=lambda r: (r.y1 - r.y0) * (r.x1 - r.x0))

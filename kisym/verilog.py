@@ -17,16 +17,18 @@ $width for PULSE lines) hold the Liberty's setup/hold (recovery/removal) rise_co
 fall_constraint (posedge and negedge data) at data and clock transition char.figure_slew, and
 its min_pulse_width_high/low, as specparams per corner.  Each check is armed only where its
 pin decides the next state (e.g. D's only while E=1).  Icarus Verilog reads timing checks but
-does not run them, so under `__ICARUS__` the module runs the same checks as procedural code on the same
-specparams.
+does not run them, so under `__ICARUS__` the module runs the same checks in its own code on the
+same specparams.
 """
 from __future__ import annotations
 
 import bisect
 from pathlib import Path
 
-from kisym import files, liberty, logic, spec
+from kisym import ROOT, files, liberty, logic, spec
 from kisym.logic import Logic
+
+VERILOG_FILE = ROOT / "views" / "verilog" / f"{spec.library()}.v"
 
 
 def corner_macro(corner: str) -> str:
@@ -265,7 +267,7 @@ def _asserting_edges(fn: str) -> list[tuple[str, str]]:
 def _seq_body(lg: Logic, cell: str, outs: list[str], pins: dict, checks_by_corner: dict,
               corners: list[str]) -> list[str]:
     """The stored bit, its notifier, the outputs, the check arms and the specparams of a flop
-    (the specify block is written by the caller); then, for Icarus, the checks as procedural code."""
+    (the specify block is written by the caller); then, for Icarus, the checks in its own code."""
     sq = lg.seq
     st = sq.state
     if st in pins:
@@ -348,13 +350,13 @@ def _seq_checks(lg: Logic, checks: list[tuple]) -> list[str]:
 
 
 def _icarus_checks(lg: Logic, checks: list[tuple]) -> list[str]:
-    """The timing checks as procedural code, for Icarus (which does not run them).  The violation window
-    of a check is (t_clock - first, t_clock + second) around an active clock edge at which the
-    check was armed, as the standard defines $setuphold and $recrem with a conditioned clock
-    event (negative limits included); a data edge inside it toggles notifier.  The arm is read
-    at the clock edge, before the capture: a data edge after the clock is judged against the
-    last armed clock edge of its check.  The toggle waits for #0 so that it lands after the
-    clock edge's own capture and the X wins."""
+    """The timing checks in the module's own code, for Icarus (which does not run them).  The
+    violation window of a check is (t_clock - first, t_clock + second) around an active clock
+    edge at which the check was armed, as the standard defines $setuphold and $recrem with a
+    conditioned clock event (negative limits included); a data edge inside it toggles notifier.
+    The arm is read at the clock edge, before the capture: a data edge after the clock is judged
+    against the last armed clock edge of its check.  The toggle waits for #0 so that it lands
+    after the clock edge's own capture and the X wins."""
     clk, ce = lg.clock, ("rise" if lg.edge == "rising" else "fall")
     times = {f"t_{clk}_rise", f"t_{clk}_fall"}
     at_clock, at_data, armed = [], {}, []
@@ -556,6 +558,30 @@ def text(libs: dict[str, dict | str | Path], logic_of=None) -> str:
 def write(libs: dict[str, dict | str | Path], path: str | Path, logic_of=None) -> Path:
     """Write text(libs) to path atomically (kisym.files)."""
     return files.write_text(path, text(libs, logic_of))
+
+
+def module_ports(path: str | Path, module: str) -> list[str]:
+    """The ports of ``module`` as its header lists them (those under `ifdef USE_POWER_PINS
+    included), from a Verilog file written by dumps().  A file without the module, or whose
+    header does not close, is an error naming the file and line."""
+    import re
+    lines = Path(path).read_text().splitlines()
+    start = next((i for i, ln in enumerate(lines)
+                  if re.match(rf"\s*module\s+{re.escape(module)}\s*\(", ln)), None)
+    if start is None:
+        raise ValueError(f"{path}: no module {module}")
+    ports: list[str] = []
+    for i in range(start, len(lines)):
+        s = lines[i].strip()
+        if s.startswith("`"):
+            continue
+        head, closed = (s.split(");", 1)[0], True) if ");" in s else (s, False)
+        if i == start:
+            head = head.split("(", 1)[1]
+        ports += [w for w in re.split(r"[\s,]+", head) if w]
+        if closed:
+            return ports
+    raise ValueError(f"{path}:{start + 1}: the header of module {module} does not close")
 
 
 def read_specify(path: str | Path) -> dict[str, dict[str, list[tuple[str, str, float, float]]]]:

@@ -1,5 +1,6 @@
 """Every cell, rebuilt from source: DRC in three decks between taps and in the abutment array,
-LVS of the Magic extraction against the hand CDL, and the damaged copies that must be caught."""
+LVS of the Magic extraction against the CDL (written as source), and the damaged copies that
+must be caught."""
 from __future__ import annotations
 
 import re
@@ -114,7 +115,7 @@ def _composite(cell: str) -> tuple[list[str], str]:
 
 
 def _composite_cdl(row: list[str], top: str, path: Path) -> Path:
-    """The schematic of a row from the hand CDLs, bodies tied as the taps tie them."""
+    """The schematic of a row from the cells' CDLs, bodies tied as the taps tie them."""
     import re
     tie = {"VPB": "VPWR", "VNB": "VGND"}
     text, inst, outer = "", [], []
@@ -131,6 +132,9 @@ def _composite_cdl(row: list[str], top: str, path: Path) -> Path:
 
 
 def test_lvs(cell, gds_dir, run_dir):
+    """The cell's LVS step (netgen.cell_lvs, as `kisym signoff` runs it): netgen, and the port
+    order of its committed CDL and of its extraction against the order its description states,
+    with its Verilog module's and LEF macro's pin sets."""
     c = C.build(cell)
     if c.welltap or c.spacer:
         # an n-tap that misses VPWR splits VPB from VPWR, a broken rail splits VGND: both fail
@@ -138,9 +142,14 @@ def test_lvs(cell, gds_dir, run_dir):
         gds = abut.write([row], gds_dir, run_dir / "R.gds", top=top, pins=True)
         ext = magic.extract(gds, top, run_dir, mode="lvs")
         res = netgen.lvs(ext.netlist, top, _composite_cdl(row, top, run_dir / "r.cdl"), top, run_dir)
+        # netgen does not compare a cell without devices: its ports are checked on their own
+        alone = magic.extract(gds_dir / f"{cell}.gds", cell, run_dir / "alone", mode="lvs")
+        assert alone.ran, alone.why
+        assert netgen.cell_ports(cell, CDL / f"{cell}.cdl", alone.netlist) == []
     else:
         ext = magic.extract(gds_dir / f"{cell}.gds", cell, run_dir, mode="lvs")
-        res = netgen.lvs(ext.netlist, cell, CDL / f"{cell}.cdl", cell, run_dir)
+        res = netgen.cell_lvs(ext.netlist, cell, run_dir, CDL / f"{cell}.cdl")
+        assert res.port_errors == 0, res.verdict_text
     assert res.ran, res.why
     assert res.mismatches <= LIM["lvs_mismatches"], res.verdict_text
 
@@ -185,7 +194,7 @@ def test_twin_spacing_at_rule_passes(gds_dir, run_dir, mcell):
 
 def _lvs(gds: Path, cell: str, run_dir: Path):
     ext = magic.extract(gds, cell, run_dir, mode="lvs")
-    res = netgen.lvs(ext.netlist, cell, CDL / f"{cell}.cdl", cell, run_dir)
+    res = netgen.cell_lvs(ext.netlist, cell, run_dir, CDL / f"{cell}.cdl")
     assert res.ran, res.why
     return res
 
@@ -193,7 +202,7 @@ def _lvs(gds: Path, cell: str, run_dir: Path):
 @pytest.mark.parametrize("mcell", DAMAGED)
 def test_twin_only_contact_removed_is_caught(gds_dir, run_dir, mcell):
     """Each poly contact in turn (each the only contact of its gate: a CLKBUF's A and X) taken
-    out of an otherwise intact cell: LVS against the hand CDL fails."""
+    out of an otherwise intact cell: LVS against the CDL fails."""
     n = damage.gate_contacts(gds_dir / f"{mcell}.gds", mcell)
     assert n >= 1
     for k in range(n):
@@ -207,7 +216,7 @@ def test_twin_only_contact_removed_is_caught(gds_dir, run_dir, mcell):
 @pytest.mark.parametrize("mcell", DAMAGED)
 def test_twin_inner_node_cut_is_caught(gds_dir, run_dir, mcell):
     """Each inner node (a net between two stages, no label: a CLKBUF's X, an EDFF's CKN or BB)
-    cut in two by damage.cut_inner_net: LVS against the hand CDL fails.  An inner node drives a
+    cut in two by damage.cut_inner_net: LVS against the CDL fails.  An inner node drives a
     gate from a source/drain, on both sides: the middle of a series stack (an EDFF's FAP) and a
     node that meets no gate (its mux output M) are no stage's output.  A cell with no inner node
     (INV010) has nothing to cut, and its CDL has no inner net either."""

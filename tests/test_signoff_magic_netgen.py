@@ -2,6 +2,7 @@
 two met1 bars, a two-cell block), each gate beside a copy just past it that must fail."""
 from __future__ import annotations
 
+import json
 import os
 import re
 import subprocess
@@ -10,7 +11,7 @@ from pathlib import Path
 import gdstk
 import pytest
 
-from kisym import kit, rules, spec
+from kisym import kit, netlist, rules, spec
 from kisym.signoff import magic, netgen
 
 CASES = Path(__file__).parent / "cases" / "signoff"
@@ -352,3 +353,295 @@ def test_lvs_nokit(work, nfet_lvs, monkeypatch, tmp_path):
     r = netgen.lvs(nfet_lvs, "NFET", CASES / "NFET.cdl", "NFET", work / "lvs_nokit")
     assert not r.ran and not r.match and r.why.startswith("nokit")
     assert str(tmp_path / "nokit") in r.why and "nokit" in r.report.read_text()
+
+
+# ---------------------------------------------------------------- Netgen LVS on library cells
+
+# One combinational and one sequential cell, each from the session's GDS, extracted once here.
+# (Not named `cell`: conftest parametrizes that name over every cell of the library.)
+REAL = ("INV010", "SDFFR010")
+CDL = Path(__file__).resolve().parent.parent / "views" / "cdl"
+
+
+@pytest.fixture(scope="module")
+def real_ext(gds_dir, work) -> dict[str, magic.ExtractResult]:
+    out = {c: magic.extract(gds_dir / f"{c}.gds", c, work / f"real_{c}", "lvs") for c in REAL}
+    for e in out.values():
+        assert e.ran, e.why
+    return out
+
+
+def _device_lines(lines: list[str], cell: str) -> list[int]:
+    """Indices of the device (X) lines inside .subckt ``cell``."""
+    out, inside = [], False
+    for i, ln in enumerate(lines):
+        w = ln.split()
+        if w[0].lower() == ".subckt":
+            inside = w[1].lower() == cell.lower()
+        elif w[0].lower() == ".ends":
+            inside = False
+        elif inside and w[0][0] in "xX":
+            out.append(i)
+    return out
+
+
+def _param(line: str, prop: str) -> re.Match:
+    m = re.search(rf"(?i)(?<=\s){prop}=([0-9.eE+-]+)", line)
+    assert m, f"no {prop}= on {line!r}"
+    return m
+
+
+def _merge_key(line: str) -> tuple:
+    """What netgen merges parallel FETs on (the kit's setup: parallel, l critical): the model,
+    gate, bulk, the drain/source pair and L."""
+    w = line.split()
+    return w[5], w[2], w[4], frozenset((w[1], w[3])), float(_param(line, "l").group(1))
+
+
+def _moved(src: Path, dst: Path, cell: str, prop: str, rel: float) -> str:
+    """A copy of netlist ``src`` with the first device of ``cell`` that has no parallel partner
+    (so netgen compares its own W and L) given ``prop`` (w or l) times 1 + rel; returns the line
+    as it was."""
+    lines = netlist.logical_lines(src.read_text())
+    devs = _device_lines(lines, cell)
+    keys = [_merge_key(lines[i]) for i in devs]
+    k = next(i for i, key in zip(devs, keys) if keys.count(key) == 1)
+    m = _param(lines[k], prop)
+    old = float(m.group(1))
+    new = f"{old * (1 + rel):.6g}"
+    assert float(new) / old - 1 == pytest.approx(rel, abs=1e-5)
+    was = lines[k]
+    lines[k] = was[:m.start(1)] + new + was[m.end(1):]
+    dst.parent.mkdir(parents=True, exist_ok=True)
+    dst.write_text("\n".join(lines) + "\n")
+    return was
+
+
+# The limit is spec tolerances.lvs_property_rel, which kisym hands netgen (netgen.py); the
+# twins move one device's W or L by 1.1 and 0.9 times it, so they follow the value they guard.
+# L moves only up: 0.5 um is the 5 V FETs' minimum.
+REL = spec.load()["tolerances"]["lvs_property_rel"]
+# id: (property, relative move, matches)
+MOVES = {f"{p}{r:+.2%}": (p, r, abs(r) < REL)
+         for p, r in (("w", 1.1 * REL), ("w", -1.1 * REL), ("w", 0.9 * REL), ("w", -0.9 * REL),
+                      ("l", 1.1 * REL), ("l", 0.9 * REL))}
+
+
+@pytest.mark.parametrize("move", MOVES)
+@pytest.mark.parametrize("side", ["schematic", "layout"])
+@pytest.mark.parametrize("rcell", REAL)
+def test_lvs_property_twins_on_a_cell(real_ext, tmp_path, rcell, side, move):
+    """One device's W or L moved on one side: the schematic side is a copy of the CDL, the layout
+    side a copy of the extracted netlist with the device's w=/l= edited (the extraction is
+    edited, not the GDS)."""
+    prop, rel, matches = MOVES[move]
+    ext, cdl = Path(real_ext[rcell].netlist), CDL / f"{rcell}.cdl"
+    if side == "schematic":
+        cdl = tmp_path / f"{rcell}.cdl"
+        was = _moved(CDL / f"{rcell}.cdl", cdl, rcell, prop, rel)
+    else:
+        ext = tmp_path / ext.name
+        was = _moved(Path(real_ext[rcell].netlist), ext, rcell, prop, rel)
+    r = netgen.cell_lvs(ext, rcell, tmp_path / "lvs", cdl)
+    assert r.ran, r.why
+    if matches:
+        assert r.match and r.property_errors == 0, (was, r.verdict_text)
+        assert r.mismatches <= LIM["lvs_mismatches"]
+    else:
+        assert not r.match and r.property_errors >= 1, (was, r.verdict_text)
+        assert r.mismatches > LIM["lvs_mismatches"]
+
+
+# ---------------------------------------------------------------- port order (netgen.cell_lvs)
+
+# Two ports exchanged in a .SUBCKT line: netgen binds the top cell's ports by name and still
+# finds "Circuits match uniquely"; a SPICE deck binds them by position.
+SWAPS = {"INV010": ("A", "Y"), "SDFFR010": ("D", "SI")}
+
+
+def _swapped_subckt(src: Path, dst: Path, cell: str, a: str, b: str) -> Path:
+    """A copy of netlist ``src`` whose .subckt line of ``cell`` lists ``a`` and ``b`` in each
+    other's place (a == b: the same rewrite, nothing exchanged)."""
+    text = src.read_text()
+    m = re.search(rf"(?im)^\.subckt\s+{cell}\s+(.*)$", text)
+    ports = m.group(1).split()
+    assert a in ports and b in ports, ports
+    new = [b if p == a else a if p == b else p for p in ports]
+    dst.parent.mkdir(parents=True, exist_ok=True)
+    dst.write_text(text[:m.start(1)] + " ".join(new) + text[m.end(1):])
+    return dst
+
+
+@pytest.mark.parametrize("swap", [True, False], ids=["swapped", "intact"])
+@pytest.mark.parametrize("side", ["schematic", "layout"])
+@pytest.mark.parametrize("rcell", REAL)
+def test_lvs_port_order(real_ext, tmp_path, rcell, side, swap):
+    """Two ports swapped in the .SUBCKT line of a copy of the CDL (or of the extraction) fail the
+    LVS step alone, netgen's own verdict still a unique match; the twin, the same copy with
+    nothing swapped, passes."""
+    a, b = SWAPS[rcell] if swap else (SWAPS[rcell][0],) * 2
+    ext, cdl = Path(real_ext[rcell].netlist), CDL / f"{rcell}.cdl"
+    if side == "schematic":
+        cdl = _swapped_subckt(cdl, tmp_path / f"{rcell}.cdl", rcell, a, b)
+    else:
+        ext = _swapped_subckt(ext, tmp_path / ext.name, rcell, a, b)
+    r = netgen.cell_lvs(ext, rcell, tmp_path / "lvs", cdl)
+    assert r.ran, r.why
+    assert r.verdict_text.startswith("Final result: Circuits match uniquely.\n.")
+    assert r.device_delta == r.net_delta == r.property_errors == r.pin_errors == 0
+    if swap:
+        assert not r.match and r.port_errors == 1, r.verdict_text
+        assert r.mismatches > LIM["lvs_mismatches"]
+        view = "CDL" if side == "schematic" else "extraction"
+        assert f"differs: {view} .SUBCKT" in (tmp_path / "lvs" / f"{rcell}.ports.txt").read_text()
+    else:
+        assert r.match and r.port_errors == 0, r.verdict_text
+        assert r.mismatches <= LIM["lvs_mismatches"]
+
+
+def test_port_differences_reads_every_view():
+    """Orders compare in order, sets as sets; a view that cannot be read is a difference, never
+    a pass."""
+    stated = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
+
+    def unread():
+        raise OSError("no such file")
+    assert netgen.port_differences(stated, {"cdl": lambda: list(stated)},
+                                   {"lef": lambda: reversed(stated)}) == []
+    d = netgen.port_differences(stated, {"cdl": lambda: stated[::-1], "ext": unread},
+                                {"lef": lambda: stated[:-1], "v": lambda: [*stated, "Z"],
+                                 "gone": lambda: {}["A"]})
+    assert [x.split(":")[0] for x in d] == ["cdl", "ext", "lef", "v", "gone"], d
+    assert "not read" in d[1] and "missing Y" in d[2] and "not stated Z" in d[3]
+    assert "not read" in d[4]
+
+
+def test_verilog_module_ports_read_whole(tmp_path):
+    """The module header's ports, those under USE_POWER_PINS included; a missing module or a
+    header that does not close is an error, not an empty set."""
+    v = tmp_path / "m.v"
+    v.write_text("module INV010 (Y, A\n`ifdef USE_POWER_PINS\n    , VPWR, VGND, VPB, VNB\n"
+                 "`endif\n);\n    output wire Y;\nendmodule\n")
+    from kisym import verilog
+    assert verilog.module_ports(v, "INV010") == ["Y", "A", "VPWR", "VGND", "VPB", "VNB"]
+    with pytest.raises(ValueError, match="no module TAP"):
+        verilog.module_ports(v, "TAP")
+    v.write_text("module INV010 (Y, A\n`ifdef USE_POWER_PINS\n    , VPWR, VGND\n")
+    with pytest.raises(ValueError, match=r"m\.v:1: the header of module INV010 does not close"):
+        verilog.module_ports(v, "INV010")
+
+
+# ---------------------------------------------------------------- reading netgen's reports
+
+@pytest.fixture(scope="module")
+def netgen_pairs(real_ext, work) -> dict[str, tuple[str, str]]:
+    """(report, JSON report) texts of two real netgen runs on INV010: the intact cell ('match'),
+    and a CDL copy with one W off by 1.1x the tolerance ('property')."""
+    cdl = work / "pairs" / "INV010.cdl"
+    _moved(CDL / "INV010.cdl", cdl, "INV010", "w", 1.1 * REL)
+    out = {}
+    for name, sch in (("match", CDL / "INV010.cdl"), ("property", cdl)):
+        r = netgen.lvs(real_ext["INV010"], "INV010", sch, "INV010", work / "pairs" / name)
+        assert r.ran, r.why
+        out[name] = (r.report.read_text(), r.report.with_suffix(".json").read_text())
+    return out
+
+
+def _entry_edit(fn):
+    """A garbling of the JSON's INV010 entry by ``fn`` (which edits the entry in place)."""
+    def edit(rep, js):
+        data = json.loads(js)
+        fn(next(e for e in data if e.get("name") == ["INV010", "INV010"]))
+        return rep, json.dumps(data)
+    return edit
+
+
+def _verdict_cut(rep, js, keep):
+    at = rep.rfind("Final result: ")
+    return rep[:at + len(keep)], js
+
+
+# name: (pair, garbling of (report, JSON), what the why must say)
+GARBLED = {
+    "report empty": ("match", lambda r, j: ("", j), "the report is empty"),
+    "report cut before its final result": ("match", lambda r, j: (r[:r.rfind("Final")], j),
+                                           'no "Final result"'),
+    "report cut inside the verdict": (
+        "match", lambda r, j: _verdict_cut(r, j, "Final result: Circuits match uniq"),
+        "none of netgen's verdicts"),
+    "report cut after the verdict": (
+        "match", lambda r, j: _verdict_cut(r, j, "Final result: Circuits match uniquely.\n"),
+        "property line"),
+    "report verdict reworded": (
+        "match", lambda r, j: (r.replace("Circuits match uniquely.", "Circuits matched."), j),
+        "none of netgen's verdicts"),
+    "JSON empty": ("match", lambda r, j: (r, ""), "the JSON report is empty"),
+    "JSON cut": ("match", lambda r, j: (r, j[:len(j) // 2]), "not JSON"),
+    "JSON not a list": ("match", lambda r, j: (r, '{"name": "INV010"}'), "not netgen's list"),
+    "JSON without the top pair": (
+        "match", _entry_edit(lambda e: e.update(name=["INV010", "OTHER"])), "no entry for INV010"),
+    "JSON without devices": ("match", _entry_edit(lambda e: e.pop("devices")), 'no "devices"'),
+    "JSON without nets": ("match", _entry_edit(lambda e: e.pop("nets")), 'no "nets"'),
+    "JSON devices garbled": (
+        "match", _entry_edit(lambda e: e["devices"][0][0].__setitem__(1, "one")),
+        "not [class, count] pairs"),
+    "JSON nets garbled": ("match", _entry_edit(lambda e: e.update(nets=["6", 6])), "not counts"),
+    "JSON without properties": ("property", _entry_edit(lambda e: e.pop("properties")),
+                                'has no "properties"'),
+    "JSON properties emptied": ("property", _entry_edit(lambda e: e.update(properties=[])),
+                                "the JSON lists none"),
+}
+
+
+def _write_pair(d: Path, rep: str | None, js: str | None) -> tuple[Path, Path]:
+    d.mkdir(parents=True, exist_ok=True)
+    paths = (d / "INV010.lvs.txt", d / "INV010.lvs.json")
+    for p, text in zip(paths, (rep, js)):
+        if text is not None:
+            p.write_text(text)
+    return paths
+
+
+@pytest.mark.parametrize("case", GARBLED)
+def test_netgen_report_garbled_is_not_run(netgen_pairs, tmp_path, case):
+    pair, garble, why = GARBLED[case]
+    r = netgen.read(*_write_pair(tmp_path, *garble(*netgen_pairs[pair])), "INV010", "INV010")
+    assert not r.ran and not r.match and r.mismatches is None, r
+    assert None is r.device_delta is r.net_delta is r.property_errors is r.pin_errors
+    assert why in r.why, r.why
+
+
+@pytest.mark.parametrize("gone", ["report", "JSON"])
+def test_netgen_report_missing_is_not_run(netgen_pairs, tmp_path, gone):
+    rep, js = netgen_pairs["match"]
+    paths = _write_pair(tmp_path, None if gone == "report" else rep, None if gone == "JSON" else js)
+    r = netgen.read(*paths, "INV010", "INV010")
+    assert not r.ran and r.mismatches is None and "no netgen report" in r.why, r.why
+
+
+def test_netgen_report_intact_pairs_read(netgen_pairs, tmp_path):
+    """The twins of the garbled copies: the same two reports, read whole."""
+    ok = netgen.read(*_write_pair(tmp_path / "m", *netgen_pairs["match"]), "INV010", "INV010")
+    assert ok.ran and ok.match and ok.mismatches == 0 and ok.devices == (2, 2), ok
+    bad = netgen.read(*_write_pair(tmp_path / "p", *netgen_pairs["property"]), "INV010", "INV010")
+    assert bad.ran and not bad.match and bad.property_errors == 1, bad
+    assert bad.mismatches > LIM["lvs_mismatches"]
+
+
+@pytest.mark.parametrize("code", [139, 0])
+def test_netgen_exit_code_is_read(netgen_pairs, real_ext, tmp_path, monkeypatch, code):
+    """A netgen that writes an intact report pair and then exits non-zero (139: a crash) did not
+    run; the same stand-in exiting 0 is read as the match it wrote."""
+    rep, js = _write_pair(tmp_path / "pair", *netgen_pairs["match"])
+    stub = tmp_path / "bin" / "netgen"
+    stub.parent.mkdir()
+    # called as `netgen -batch source <run_dir>/INV010.lvs.tcl`; the reports sit beside it
+    stub.write_text(f'#!/bin/sh\nt="${{3%.tcl}}"\ncp {rep} "$t.txt"\ncp {js} "$t.json"\n'
+                    f"exit {code}\n")
+    stub.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{stub.parent}{os.pathsep}{os.environ['PATH']}")
+    r = netgen.lvs(real_ext["INV010"], "INV010", CDL / "INV010.cdl", "INV010", tmp_path / "run")
+    if code:
+        assert not r.ran and r.mismatches is None and f"exited with code {code}" in r.why, r.why
+    else:
+        assert r.ran and r.match and r.mismatches == 0, r

@@ -108,8 +108,12 @@ The logic lines (`INPUT`, `OUTPUT PIN = FUNCTION`, `ARC IN OUT SENSE`, optional 
 `CLOCKCELL`, which marks a clock buffer `is_clock_cell` in the Liberty) are
 the one place a cell's pins, directions, functions and timing senses live: the characterizer,
 the Liberty, Verilog and LEF writers, the function test and the block read them.  A new drive is
-one map line plus its source CDL `views/cdl/<CELL>.cdl`; a missing CDL or missing logic is an
-error naming what is missing.
+one map line plus its CDL `views/cdl/<CELL>.cdl` (written as source); a missing CDL or missing
+logic is an error naming what is missing.  The order of a cell's ports follows from its pins
+(`kisym.logic.port_order`, the kit's: inputs, then VGND VNB VPB VPWR, then outputs, each
+alphabetical): the CDL's `.SUBCKT` line must list them so, the GDS writes its pin labels so
+(Magic's extraction lists ports in label order), and the LVS step (`netgen.cell_lvs`) counts
+each netlist or view that differs as a mismatch: netgen itself binds a top cell's ports by name.
 
 Pins (paper, section 2.4): a signal pin's met1 stripe is centred on a vertical routing track
 (li1/met2, pitch 0.48, offset 0.24, spec `frame.vertical_*`) and its ends cover whole met1 tracks
@@ -196,15 +200,8 @@ at `block.hold_corners` (ff_n40C_3v60, RC min), recovery and removal of the clea
 `block.recovery_corners` / `block.removal_corners` (all three: OpenSTA's asynchronous path
 group; every clear pin must carry the check and at most `limits.timing_violations` of them may
 fail it, and the summary gives the worst slack), slew, capacitance and annotation at every
-corner.  Setup and hold are read twice from the clocks' own path groups (apart from recovery and
-removal): the worst slack, and every endpoint with its violators; a setup (hold) corner fails on a
-violator, and any corner fails when a count is missing or the worst slack and the count disagree
-(a negative worst with no violator, a violator under a worst that is not negative).  A figure
-`flow/sta.tcl` cannot read from OpenSTA's report (`flow/sta_read.tcl`) is written as `unparsed`
-and makes the whole STA "did not run", as does any line of its results that does not read.  The
-router's own DRC checker (`flow/drt_check.tcl`) logs its marker count from the database beside
-its report (which it leaves empty when clean); a report that does not list the same markers makes
-the check "did not run".  No hold repair runs: the register and the scan chain meet hold at ff
+corner.  Setup and hold are the worst slacks of the clocks' own path groups, apart from
+recovery and removal.  No hold repair runs: the register and the scan chain meet hold at ff
 through the flops' own CK->Q (in the chain the scan input, straight from the previous flop's
 state output, is the tightest).  The summary records, per corner, the clock skew OpenSTA
 reports (`report_clock_skew`, setup and hold, derated) and the spread of clock arrival over the
@@ -268,11 +265,9 @@ the committed views, a hand Liberty written from the same bench (`tests/cases/li
 
 The XOR check (R8.6) compares every cell with the kit's hd cells under `$PDK_ROOT` and with the
 kit's 5 V (hvl) cells, looked for in this order: `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hvl/gds`
-(a full kit install), `../shared/kit/sky130_fd_sc_hvl/gds` beside the project, for a git worktree
-beside the checkout that holds its repository, and, for a clone, beside the repository it was
-cloned from (`git remote get-url origin`); otherwise the check says `nokit` and lists where it
-looked.  git is asked only when the places before lack the cells; when it cannot answer (not
-installed, an error, an empty answer) the check says `nokit` with git's command and message.
+(a full kit install), `../shared/kit/sky130_fd_sc_hvl/gds` beside the project, and, for a clone,
+beside the repository it was cloned from (`git remote get-url origin`); otherwise the check says
+`nokit` and lists where it looked.
 
 ## Flops: what the Liberty's constraints mean
 
