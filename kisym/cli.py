@@ -144,23 +144,32 @@ def _signoff(args) -> int:
         counts = [f(gds, f"T_{n}", work / n / f.__module__.split(".")[-1]).count
                   for f in (magic.drc, klayout.kit_drc, klayout.supp_drc)]
         c = built[n]
-        lvs = "-"
-        if not (c.welltap or c.spacer):
-            try:
-                cdl = cells.cdl(n)
-            except SymbolicError as e:
-                print(f"{n:10} " + " ".join(f"{str(v):>6}" for v in counts) + f"  no LVS: {e}")
-                bad += 1
-                continue
-            ext = magic.extract(gds_dir / f"{n}.gds", n, work / n / "lvs", mode="lvs")
-            r = netgen.cell_lvs(ext.netlist, n, work / n / "lvs", cdl)
-            lvs = r.mismatches
+        try:
+            cdl = cells.cdl(n)
+        except SymbolicError as e:
+            print(f"{n:10} " + " ".join(f"{str(v):>6}" for v in counts) + f"  no LVS: {e}")
+            bad += 1
+            continue
+        lvs = lvs_mismatches(c, gds_dir / f"{n}.gds", cdl, work / n / "lvs")
         row = counts + [lvs]
         bad += sum(1 for v in counts if v is None or v > lim["drc_errors"])
-        bad += 1 if lvs != "-" and (lvs is None or lvs > lim["lvs_mismatches"]) else 0
+        bad += 1 if lvs is None or lvs > lim["lvs_mismatches"] else 0
         print(f"{n:10} " + " ".join(f"{str(v):>6}" for v in row))
     print(f"run folder (reports, GDS): {work}")
     return 1 if bad else 0
+
+
+def lvs_mismatches(c, gds: Path, cdl: Path, run_dir: Path) -> int | None:
+    """The signoff's LVS column of built cell ``c``: netgen's mismatches with the port check
+    (netgen.cell_lvs); for a cell without devices, which netgen does not compare ("Not
+    checked"), the views whose ports differ from the stated order.  None: not run."""
+    from kisym.signoff import magic, netgen
+    ext = magic.extract(gds, c.name, run_dir, mode="lvs")
+    if not ext.ran:
+        return None
+    if c.welltap or c.spacer:
+        return len(netgen.cell_ports(c.name, cdl, ext.netlist))
+    return netgen.cell_lvs(ext.netlist, c.name, run_dir, cdl).mismatches
 
 
 def _on_sigterm(signum, frame):

@@ -432,3 +432,20 @@ def test_sequential_logic_twins_build(tmp_path, edits, check):
     asynchronous clear, its RECREM and its pulse."""
     _, _, read = seq_logic(tmp_path, edits)
     assert check(read())
+
+
+@pytest.mark.parametrize("nodev", ["TAP", "FILL"])
+def test_signoff_lvs_column_of_a_cell_without_devices(gds_dir, tmp_path, nodev):
+    """netgen compares no cell without devices, so the signoff's LVS column holds their ports
+    against the stated order itself: the two supplies swapped in a copy of the CDL's .SUBCKT
+    line is one mismatch; the committed CDL none."""
+    from kisym import cells
+    from kisym.cli import lvs_mismatches
+    c = cells.build(nodev)
+    keep = cells.cdl(nodev).read_text()
+    line = f".SUBCKT {nodev} VGND VPWR"
+    assert line in keep
+    bad = tmp_path / f"{nodev}.cdl"
+    bad.write_text(keep.replace(line, f".SUBCKT {nodev} VPWR VGND"))
+    assert lvs_mismatches(c, gds_dir / f"{nodev}.gds", cells.cdl(nodev), tmp_path / "intact") == 0
+    assert lvs_mismatches(c, gds_dir / f"{nodev}.gds", bad, tmp_path / "swapped") == 1
