@@ -329,3 +329,33 @@ def test_rows_damaged(tmp_path, how, says):
     b = _block_with(tmp_path, uncovered_sites=n, rows_why=why)
     text, met = _rows(b, "uncovered")["uncovered row sites"]
     assert not met and says in text, text
+
+
+# ---- block.tcl's own small files (drt_count.txt, rcx_pairs.log, unpowered.log) -------------
+
+# name: (fields, kinds, split, intact text, {damage: text})
+SIDE = {
+    "drt_count.txt": (1, (int,), -1, "0\n",
+                      {"empty line": "\n", "garbled": "O\n", "extra field": "0 7\n"}),
+    "rcx_pairs.log": (2, (str, str), 1, "tt_025C_3v30 /pdk/rules.openrcx.sky130A.nom.calibre\n",
+                      {"cut": "tt_025C_3v30\n", "empty line": "tt_025C_3v30 /r.calibre\n\n"}),
+    "unpowered.log": (2, (str, int), -1, "filled 12\nrouting 0\n",
+                      {"cut": "filled 12\nrouting\n", "garbled": "filled 1x2\n",
+                       "extra field": "filled 12 3\n"}),
+}
+
+
+@pytest.mark.parametrize("name,damage", [(n, d) for n in sorted(SIDE) for d in
+                                         ["intact", *sorted(SIDE[n][4])]])
+def test_flow_side_files(tmp_path, name, damage):
+    """A line of the flow's own files that does not read is a problem naming the file and line
+    (the flow then did not run), never a crash or a silently dropped row."""
+    n, convs, split, text, bad = SIDE[name]
+    f = tmp_path / name
+    f.write_text(text if damage == "intact" else bad[damage])
+    probs: list[str] = []
+    rows = openroad._side_file(f, n, convs, probs, split=split)
+    if damage == "intact":
+        assert probs == [] and len(rows) == text.count("\n")
+    else:
+        assert probs and all(f"{f}:" in p for p in probs), probs

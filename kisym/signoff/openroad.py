@@ -99,28 +99,43 @@ def flow(config: Path, run_dir: Path, top: str, corners: list[str], threads: int
                            str(script)], run_dir, log, env={"KISYM_CONFIG": str(config)})
     text = log.read_text(errors="replace") if log.is_file() else ""
     errors = [ln for ln in text.splitlines() if ln.startswith("[ERROR") or ln.startswith("Error")]
-    cnt = run_dir / "drt_count.txt"
-    drvs = int(cnt.read_text().split()[0]) if cnt.is_file() else None
-    pairs = {}
-    pl = run_dir / "rcx_pairs.log"
-    if pl.is_file():
-        for line in pl.read_text().splitlines():
-            c, f = line.split(None, 1)
-            pairs[c] = f.strip()
-    unpowered = {}
-    up = run_dir / "unpowered.log"
-    if up.is_file():
-        for line in up.read_text().splitlines():
-            stage, n = line.split()
-            unpowered[stage] = int(n)
+    probs: list[str] = []
+    cnt = _side_file(run_dir / "drt_count.txt", 1, (int,), probs)
+    drvs = cnt[0][0] if len(cnt) == 1 else None
+    if len(cnt) > 1:
+        probs.append(f"{run_dir / 'drt_count.txt'}: {len(cnt)} lines, one count expected")
+    pairs = {c: f for c, f in _side_file(run_dir / "rcx_pairs.log", 2, (str, str), probs,
+                                           split=1)}
+    unpowered = {s: n for s, n in _side_file(run_dir / "unpowered.log", 2, (str, int), probs)}
     spef = {c: run_dir / f"{top}.{c}.spef" for c in corners}
-    ran = code == 0 and drvs is not None and all(p.is_file() for p in spef.values())
-    return FlowResult(ran=ran, why="" if ran else f"openroad exit {code}: see {log}",
+    ran = code == 0 and drvs is not None and all(p.is_file() for p in spef.values()) and not probs
+    why = "" if ran else "; ".join([f"openroad exit {code}: see {log}", *probs])
+    return FlowResult(ran=ran, why=why,
                       exit_code=code, drt_violations=drvs, drt_report=run_dir / "drt.rpt",
                       def_file=run_dir / f"{top}.def", odb=run_dir / f"{top}.odb", netlist=run_dir / f"{top}.v",
                       sta_netlist=run_dir / f"{top}.sta.v", spef=spef, rc_pairs=pairs,
                       log=log, steps=_steps(run_dir / "steps.log"), seconds=secs,
                       errors=errors, unpowered=unpowered)
+
+
+def _side_file(path: Path, n: int, convs: tuple, probs: list[str],
+               split: int = -1) -> list[tuple]:
+    """The lines of one of block.tcl's own small files, each ``n`` fields of the given kinds
+    (``split``: at most this many splits, the last field keeps its spaces).  A missing file is
+    no lines (the caller judges what it lacks); a line that does not read is a problem naming
+    the file and line, and no row."""
+    rows = []
+    if not path.is_file():
+        return rows
+    for k, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        f = line.split(None, split)
+        try:
+            if len(f) != n:
+                raise ValueError(f"{len(f)} fields, {n} expected")
+            rows.append(tuple(conv(x.strip()) for conv, x in zip(convs, f)))
+        except ValueError as e:
+            probs.append(f"{path}:{k}: does not read ({e}): {line!r}")
+    return rows
 
 
 @dataclass
