@@ -770,7 +770,8 @@ def cdl(name: str) -> Path:
 
 
 def build(name: str, widths: dict | None = None, grid: Grid | None = None) -> Cell:
-    """The cell ``name`` of the width map (``widths`` overrides its widths, for the tests)."""
+    """The cell ``name`` of the width map (``widths`` overrides its widths: a sizing sweep
+    tries other widths with it)."""
     entry = _entry(name)
     desc = description(name)
     w = dict(entry.widths)

@@ -200,8 +200,15 @@ at `block.hold_corners` (ff_n40C_3v60, RC min), recovery and removal of the clea
 `block.recovery_corners` / `block.removal_corners` (all three: OpenSTA's asynchronous path
 group; every clear pin must carry the check and at most `limits.timing_violations` of them may
 fail it, and the summary gives the worst slack), slew, capacitance and annotation at every
-corner.  Setup and hold are the worst slacks of the clocks' own path groups, apart from
-recovery and removal.  No hold repair runs: the register and the scan chain meet hold at ff
+corner.  Setup and hold are read twice from the clocks' own path groups (apart from recovery and
+removal): the worst slack, and every endpoint with its violators; a setup (hold) corner fails on a
+violator, and any corner fails when a count is missing or the worst slack and the count disagree
+(a negative worst with no violator, a violator under a worst that is not negative).  A figure
+`flow/sta.tcl` cannot read from OpenSTA's report (`flow/sta_read.tcl`) is written as `unparsed`
+and makes the whole STA "did not run", as does any line of its results that does not read.  The
+router's own DRC checker (`flow/drt_check.tcl`) logs its marker count from the database beside
+its report (which it leaves empty when clean); a report that does not list the same markers makes
+the check "did not run".  No hold repair runs: the register and the scan chain meet hold at ff
 through the flops' own CK->Q (in the chain the scan input, straight from the previous flop's
 state output, is the tightest).  The summary records, per corner, the clock skew OpenSTA
 reports (`report_clock_skew`, setup and hold, derated) and the spread of clock arrival over the
@@ -265,9 +272,11 @@ the committed views, a hand Liberty written from the same bench (`tests/cases/li
 
 The XOR check (R8.6) compares every cell with the kit's hd cells under `$PDK_ROOT` and with the
 kit's 5 V (hvl) cells, looked for in this order: `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hvl/gds`
-(a full kit install), `../shared/kit/sky130_fd_sc_hvl/gds` beside the project, and, for a clone,
-beside the repository it was cloned from (`git remote get-url origin`); otherwise the check says
-`nokit` and lists where it looked.
+(a full kit install), `../shared/kit/sky130_fd_sc_hvl/gds` beside the project, for a git worktree
+beside the checkout that holds its repository, and, for a clone, beside the repository it was
+cloned from (`git remote get-url origin`); otherwise the check says `nokit` and lists where it
+looked.  git is asked only when the places before lack the cells; when it cannot answer (not
+installed, an error, an empty answer) the check says `nokit` with git's command and message.
 
 ## Flops: what the Liberty's constraints mean
 
