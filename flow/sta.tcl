@@ -43,15 +43,16 @@ proc group_paths {corner delay group count} {
     return [find_timing_paths -path_group [list $group] -path_delay $delay -scenes $corner \
                 -group_path_count $count -endpoint_path_count 1]
 }
-# Setup and hold: the clocks' own path groups (flop to flop, port to flop, flop or port to
-# port), not the asynchronous group (recovery and removal, below) that worst_slack would mix in.
+# Setup and hold: the path groups of timing_groups (the clocks' own: flop to flop, port to
+# flop, flop or port to port; and any other constrained group), not the asynchronous group
+# (recovery and removal, below) that worst_slack would mix in.
 # Every endpoint's path is asked for: asked for fewer, OpenSTA 3.1 left out the worst (a hold
 # path under a set_min_delay to one output port of the routed block came only with all 93).
 proc clock_worst {corner delay} {
     global MAX_PATHS
     set worst 1e30
-    foreach clk [all_clocks] {
-        set paths [group_paths $corner $delay [get_name $clk] $MAX_PATHS]
+    foreach g [timing_groups] {
+        set paths [group_paths $corner $delay $g $MAX_PATHS]
         if {[llength $paths] >= $MAX_PATHS} { return unparsed }
         foreach p $paths {
             set s [get_property $p slack]
@@ -81,9 +82,18 @@ proc endpoint_count {corner delay groups} {
     dict for {pin s} $slack { if {$s < 0} { incr viol } }
     return [list [dict size $slack] $viol]
 }
-proc clock_groups {} {
+# The path groups setup and hold are read from: each clock's own, and every other group
+# OpenSTA forms (its "path delay" group of set_max_delay/set_min_delay paths, its "gated clock"
+# group), so that no constrained path goes unread; only the asynchronous group (recovery and
+# removal, below) and the unconstrained paths are left out.
+proc timing_groups {} {
     set out {}
-    foreach clk [all_clocks] { lappend out [get_name $clk] }
+    foreach g [sta::path_group_names] {
+        if {$g ne "asynchronous" && $g ne "unconstrained"} { lappend out $g }
+    }
+    foreach clk [all_clocks] {
+        if {[lsearch -exact $out [get_name $clk]] < 0} { lappend out [get_name $clk] }
+    }
     return $out
 }
 # A report command's text.
@@ -97,7 +107,7 @@ proc report_text {cmd} {
 foreach corner $cfg(corners) {
     foreach {key delay} {setup max hold min} {
         puts $res "${key}_slack $corner [clock_worst $corner $delay]"
-        lassign [endpoint_count $corner $delay [clock_groups]] n viol
+        lassign [endpoint_count $corner $delay [timing_groups]] n viol
         puts $res "${key}_checked $corner $n"
         puts $res "${key}_violations $corner $viol"
     }

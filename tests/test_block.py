@@ -521,6 +521,46 @@ def test_sta_planted_best_endpoint(blk, endpoint_probe, tmp_path):
     assert not met and "disagrees with 1 violators" in text and not b.ok, text
 
 
+
+# ---- a group other than the clocks': the first output port without its output delay and under
+# a max delay alone falls in OpenSTA's "path delay" group (read with the clocks' before issue 14
+# only where a clock captured it: this twin's -4 ns path read as no violator)
+
+def _path_delay_sdc(blk, port: str, delay: float, path: Path) -> Path:
+    sdc = _twin_sdc(blk, path, f"set_max_delay {delay:.6f} -to [get_ports {port}]\n")
+    text, n = re.subn(rf"^(set_output_delay .*\{{.*?)(?<=[{{ ]){re.escape(port)}(?=[ }}]) ?",
+                      r"\1", sdc.read_text(), count=1, flags=re.M)
+    assert n == 1, text
+    sdc.write_text(text)
+    return sdc
+
+
+@pytest.fixture(scope="module")
+def path_delay_probe(blk, tmp_path_factory):
+    """(port, the probe's STA) with the port's max delay at 0: its slack at each corner is
+    minus its arrival."""
+    _need(blk, "sta")
+    port = _sdc_ports(blk)[1][0]
+    root = tmp_path_factory.mktemp("path_delay_probe")
+    r = block.restat(blk, _path_delay_sdc(blk, port, 0.0, root / "probe.sdc"), root)
+    assert r.ran, r.why
+    for c in CORNERS:
+        assert r.corners[c].setup_violations == 1 and r.corners[c].setup_slack < 0, c
+    return port, r
+
+
+@pytest.mark.parametrize("side", SIDES)
+def test_sta_path_delay_group_twin(blk, path_delay_probe, tmp_path, side):
+    # just past, the port's path-delay path is the one setup violator of its corner and that
+    # corner fails; just inside, the same path passes and so does every corner
+    port, probe = path_delay_probe
+    c = min(CHECK_CORNERS["setup"], key=lambda o: probe.corners[o].setup_slack)
+    delay = -probe.corners[c].setup_slack + SIDES[side] * STEP_NS
+    r = block.restat(blk, _path_delay_sdc(blk, port, delay, tmp_path / "twin.sdc"), tmp_path)
+    _judge(blk, r, c, "setup", side)
+    assert r.corners[c].setup_violations == (1 if side == "past" else 0)
+    assert r.corners[c].setup_checked == blk.sta.corners[c].setup_checked
+
 def instances(text: str) -> list[tuple[str, str, dict[str, str]]]:
     """(master, instance, pin -> net) of every cell instance of a structural Verilog netlist."""
     body = re.sub(r"//[^\n]*|/\*.*?\*/", "", text, flags=re.S)
