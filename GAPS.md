@@ -64,7 +64,6 @@ Found while issue 14 was worked and not mended in it, each with what it reads wr
 | ngspice stderr filter (kisym/signoff/ngspice.py `_BENIGN`) | a line that reports a failure is an error, whatever its prefix | a line starting `Warning:` or `Note:` is never an error, though ngspice words some failures so (`can't open`, `no such vector`, `circuit not parsed`, `could not set temperature`); measures no longer depend on it, other commands do |
 | ngspice batch output cut between two digits of its last number (kisym/signoff/ngspice.py `read_batch`) | a cut output reads as not run | it reads as a shorter valid number; only a non-zero exit code catches it |
 | the independent benches' measures (tests/bench/indep.py `_parse` and `read_cell`, seqbench.read_run, seqfunc) | a failed or garbled measure fails the comparison that reads it | it becomes NaN; `indep.within` fails on NaN, the other comparisons of libcheck, seqcheck and funccheck were not read for it |
-| block STA path groups other than the clocks' and `asynchronous` (flow/sta.tcl) | every path group OpenSTA forms is counted or refused | OpenSTA's `path delay` and `gated clock` groups are not read (both empty on the test block today) |
 | block STA report's path per group (flow/sta.tcl `report_checks`, sta.<corner>.rpt) | the report shows the worst path of each group | it asks for one path per group, which OpenSTA 3.1 can give other than the worst (seen with a set_min_delay on one output port); the gates read the endpoint counts, not this report |
 | block LVS port order (kisym/block.py, netgen.lvs) | the routed block's ports checked as a cell's are (netgen binds top ports by name) | not checked: the block's `port_errors` is None and adds nothing |
 | KLayout DRC items in a cell that is not placed (kisym/signoff/klayout.py `top_boxes`) | every item located in the top cell | such an item (a KLayout cell variant) is counted but given no box; none seen in the suite's reports |
