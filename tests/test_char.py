@@ -620,3 +620,4 @@ def test_ngspice_wrapper(tmp_path):
         ".end", ".tran 10p 10n\n.meas tran vmid find v(mid) at=9n\n.end"))
     r = run_batch(deck, tmp_path / "batch")
     assert r.returncode == 0 and set(r.meas) == {"vmid"} and abs(r.meas["vmid"] - 1.65) < 1e-3
+    assert r.ran and r.errors == [], r.why

@@ -288,6 +288,20 @@ def test_measures_exit_code_fails(tmp_path):
     assert not r.ran and "ngspice exited 1" in r.why, r.why
 
 
+
+@pytest.mark.parametrize("err,ok", [
+    ("Warning: can't open file models.lib\n", False),
+    ("Warning: no such vector v(c)\n", False),
+    ("Note: unknown parameter tox, ignored\n", False),
+    ("Warning: the step was reduced near a breakpoint\n", True),
+    ("Note: Using KLU as Direct Linear Solver\n", True),
+])
+def test_batch_warning_that_reports_a_failure_fails(tmp_path, err, ok):
+    """A stderr line is judged by what it says, not by its prefix: ngspice words some failures
+    as a warning or a note."""
+    r = _batch(tmp_path, NG_OUT, err)
+    assert r.ran is ok, (err, r.errors)
+
 def test_shared_meas_that_fails_raises(tmp_path):
     """In the shared library a measure that cannot be made prints "out of interval" and
     "... failed!" and no value; neither line said error, and the command passed."""

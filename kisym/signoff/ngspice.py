@@ -19,11 +19,13 @@ from pathlib import Path
 
 LIBNAMES = ("libngspice.so.0", "libngspice.so")
 
-# ngspice writes these on stderr for harmless things (model binning notes, the banner).
+# ngspice writes these on stderr for harmless things (the solver it uses).  A line is an error
+# when it carries one of _ERROR's words, whatever its prefix: ngspice words some failures as a
+# warning ("Warning: can't open ...", "no such vector"), and the characterization and the
+# benches print no stderr line at all on a good run (EDFF010 at ff and INV010 at ss, every
+# command's stderr read).
 _BENIGN = (
     re.compile(r"^\s*$"),
-    re.compile(r"^Note:", re.I),
-    re.compile(r"^Warning:", re.I),
     re.compile(r"^Using SPARSE", re.I),
     re.compile(r"^Using KLU", re.I),
 )
@@ -230,12 +232,15 @@ class BatchResult:
 
     @property
     def ran(self) -> bool:
-        """ngspice ended well and every measurement of the deck has its value."""
-        return self.returncode == 0 and not self.failed
+        """ngspice ended well, wrote no error line and every measurement of the deck has its
+        value."""
+        return self.returncode == 0 and not self.failed and not self.errors
 
     @property
     def why(self) -> str:
         out = [f"ngspice exited {self.returncode} (see {self.stderr})"] if self.returncode else []
+        if self.errors:
+            out.append(f"in {self.stderr}: " + "; ".join(self.errors[:4]))
         if self.failed:
             out.append(f"in {self.stdout}: " + "; ".join(w for _, w in sorted(self.failed.items())))
         return "; ".join(out)
