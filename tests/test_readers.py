@@ -235,6 +235,8 @@ vmid                =  3.777638e-01
 trise               =  3.554231e-10 targ=  1.460623e-09 trig=  1.105200e-09
 
 Total analysis time (seconds) = 0.00712259
+
+Total elapsed time (seconds) = 0.011 
 """
 
 
@@ -260,10 +262,11 @@ NG_DAMAGED = {
     "empty": ("", "", ["trise", "vmid"], ["no value printed"]),
     "cut after the first measure": (NG_OUT[:NG_OUT.index("trise")], "", ["trise"],
                                     ["measure trise: no value printed"]),
-    # cut in the exponent (a cut between digits leaves a shorter number, which no reader can
-    # tell from the whole one: the exit code and the file's end are what guard that)
     "cut in a number": (NG_OUT[:NG_OUT.index("e-10") + 2], "", ["trise"],
                         ["measure trise: value '3.554231e-' is not a number"]),
+    # a cut between two digits leaves a shorter number: the missing closing statistics tell
+    "cut between digits": (NG_OUT[:NG_OUT.index("3.554231") + 5], "", [],
+                           ["no 'Total elapsed time' line"]),
     "garbled number": (NG_OUT.replace("3.777638e-01", "3.77.638e-01"), "", ["vmid"],
                        ["measure vmid: value '3.77.638e-01' is not a number"]),
     "not a number": (NG_OUT.replace("3.777638e-01", "nan"), "", ["vmid"],

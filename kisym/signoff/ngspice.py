@@ -265,6 +265,7 @@ def deck_measures(deck_text: str) -> set[str]:
     return names
 
 
+_CLOSING = re.compile(r"^Total elapsed time")
 _MEAS_ERROR = re.compile(r"measure\s+(\S+)\s.*?:\s*(.*)$", re.I)
 
 
@@ -299,4 +300,8 @@ def read_batch(deck: Path, out: Path, err: Path, returncode: int) -> BatchResult
     got = measured(out_lines, deck_measures(Path(deck).read_text(errors="replace")), why_not)
     errors = [ln for ln in err_lines
               if _ERROR.search(ln) and not any(p.search(ln) for p in _BENIGN)]
+    # ngspice -b ends its stdout with its run statistics: without them the output was cut, and
+    # a number cut between two digits still reads as a (shorter) number
+    if not any(_CLOSING.match(ln) for ln in out_lines):
+        errors.append(f"{out}: no '{_CLOSING.pattern[1:]}' line: ngspice's output ends early")
     return BatchResult(returncode, out, err, got.values, errors, got.failed)

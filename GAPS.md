@@ -61,7 +61,6 @@ Found while issue 14 was worked and not mended in it, each with what it reads wr
 
 | figure | limit | measured |
 |---|---|---|
-| ngspice batch output cut between two digits of its last number (kisym/signoff/ngspice.py `read_batch`) | a cut output reads as not run | it reads as a shorter valid number; only a non-zero exit code catches it |
 | the independent benches' measures (tests/bench/indep.py `_parse` and `read_cell`, seqbench.read_run, seqfunc) | a failed or garbled measure fails the comparison that reads it | it becomes NaN; `indep.within` fails on NaN, the other comparisons of libcheck, seqcheck and funccheck were not read for it |
 | block STA report's path per group (flow/sta.tcl `report_checks`, sta.<corner>.rpt) | the report shows the worst path of each group | it asks for one path per group, which OpenSTA 3.1 can give other than the worst (seen with a set_min_delay on one output port); the gates read the endpoint counts, not this report |
 | block LVS port order (kisym/block.py, netgen.lvs) | the routed block's ports checked as a cell's are (netgen binds top ports by name) | not checked: the block's `port_errors` is None and adds nothing |
