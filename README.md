@@ -310,4 +310,13 @@ above or below the stored bit), the largest constraint is kept.
 
 ## Gaps
 
-`GAPS.md` lists every figure not yet met (figure, limit, measured).  No test is skipped outside it.
+`GAPS.md` lists every figure not yet met, every cell and item of the requirements not yet built
+(spec.yaml `release.cells` and `release.items`; `tests/test_gaps.py` holds the two together), and
+every check found not yet to fail closed, each as figure, limit, measured.  No test is skipped
+outside it: the one expected failure (a strict xfail) names one row and covers one finding.
+
+## Planted faults
+
+A fault that proves a check is a patch in `tests/cases/faults/`, applied by the test that needs
+it to a scratch copy of the project (`tests/project.planted`); its first lines say that it is a
+deliberate test bug and what it does.  The product has no switch, option or parameter for it.
