@@ -1,6 +1,7 @@
 """ngspice on the extracted cell against the Verilog model: the gate of the function test."""
 from __future__ import annotations
 
+import math
 import re
 from pathlib import Path
 
@@ -64,6 +65,11 @@ def edge_identity(m: indep.Measured, model: vmodel.ModelResult) -> list[str]:
     mdl = {oe: d for oe, d in model.edges.values()}
     if not {"rise", "fall"} <= set(spice) & set(mdl):
         return []           # an edge missing is the other findings' (output none / wrong edge)
+    delays = [spice["rise"], spice["fall"], mdl["rise"], mdl["fall"]]
+    if not all(math.isfinite(d) for d in delays):
+        # NaN reads every comparison below as False: the order would pass undecided
+        return [f"edge order undecided: spice rise, fall {spice['rise']}, {spice['fall']} ns; "
+                f"model rise, fall {mdl['rise']}, {mdl['fall']} ns (a delay is no number)"]
     gap = spice["rise"] - spice["fall"]
     resolved = sum(max(float(t["resim_rel"]) * abs(spice[oe]), float(t["resim_abs"]))
                    for oe in ("rise", "fall"))

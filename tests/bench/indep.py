@@ -326,6 +326,23 @@ def measure_cell(netlist: Path, subckt: str, corner_names: list[str], run_dir: P
     return {c.name: read_cell(r, c, points, inp=inp) for c, r in zip(cs, res)}
 
 
+def largest(values) -> float:
+    """max() of measures that never drops a failed one: NaN when any value is NaN, infinite or
+    None, and when there is none.  max() alone keeps or drops a NaN by where it stands
+    (max([nan, 1]) is nan, max([1, nan]) is 1), so a failed run could hide behind a good one;
+    a NaN here fails every comparison that reads it (within, exceeds)."""
+    vs = list(values)
+    if not vs or not all(v is not None and math.isfinite(v) for v in vs):
+        return math.nan
+    return max(vs)
+
+
+def exceeds(value, limit) -> bool:
+    """value > limit, as the condition of a finding: True too when either is NaN or None, which
+    `value > limit` reads as False (a pass)."""
+    return not (value is not None and limit is not None and value <= limit)
+
+
 def within(measured: float, ref: float, rel: float, abs_: float) -> bool:
     """The re-simulation gate: |ref - measured| <= max(rel * |measured|, abs)."""
     return (math.isfinite(ref) and math.isfinite(measured)

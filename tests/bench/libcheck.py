@@ -418,7 +418,8 @@ class _Walker:
             n, val = a.name, (a.values[0] if a.simple else a.values)
             if n == "area":
                 if name in self.areas:
-                    if abs(float(val) - self.areas[name]) > 1e-6 + 1e-6 * self.areas[name]:
+                    if indep.exceeds(abs(float(val) - self.areas[name]),
+                                     1e-6 + 1e-6 * self.areas[name]):
                         self.bad("area", where, val, round(self.areas[name], 6), "(GDS prBoundary)")
                 else:
                     self.bad("area", where, val, "a built GDS to compare with")
@@ -526,10 +527,11 @@ class _Walker:
             self.bad("capacitance", w, None, "a value")
         else:
             # the one pin capacitance is the larger edge's (worst case for the driver)
-            self.close("capacitance", w, vals["capacitance"], max(meas_c.values()), abs_=0.0)
+            self.close("capacitance", w, vals["capacitance"], indep.largest(meas_c.values()),
+                       abs_=0.0)
             if "rise_capacitance" in vals and "fall_capacitance" in vals:
-                big = max(vals["rise_capacitance"], vals["fall_capacitance"])
-                if abs(vals["capacitance"] - big) > 1e-6 * big:
+                big = indep.largest([vals["rise_capacitance"], vals["fall_capacitance"]])
+                if indep.exceeds(abs(vals["capacitance"] - big), 1e-6 * big):
                     self.bad("capacitance", w, vals["capacitance"] / self.cunit, big / self.cunit,
                              "(not the larger of rise_ and fall_capacitance)")
 

@@ -163,6 +163,15 @@ class _FlopWalker(libcheck._Walker):
     def res(self, run: Run, corner: str | None = None) -> Result:
         return self.bench.get(corner or self.c.name, run)
 
+    def _figure(self, kind, where, v: float) -> bool:
+        """False, with a finding, for a Liberty figure that is no number (nan, inf): a run built
+        on it would be a garbled stimulus (ngspice reads `nann` as a vector name, says so on
+        stderr and simulates on), so nothing is simulated for it."""
+        if math.isfinite(v):
+            return True
+        self.bad(kind, where, v, "a number")
+        return False
+
     # ------------------------------------------------------------ cell
     def flop(self, g):
         name = g.args[0]
@@ -225,13 +234,13 @@ class _FlopWalker(libcheck._Walker):
     def _area(self, val, w):
         name = self.cell_name
         if name in self.areas:
-            if abs(float(val) - self.areas[name]) > 1e-6 + 1e-6 * self.areas[name]:
+            if indep.exceeds(abs(float(val) - self.areas[name]), 1e-6 + 1e-6 * self.areas[name]):
                 self.bad("area", w, val, round(self.areas[name], 6), "(GDS prBoundary)")
             return
         # no layout yet (the source CDL): a whole number of sites of one row
         site = spec.load()["frame"]["site"]
         n = float(val) / (site["width"] * site["height"])
-        if abs(n - round(n)) > 1e-6 or n < 1:
+        if not math.isfinite(n) or abs(n - round(n)) > 1e-6 or n < 1:
             self.bad("area", w, val, "a whole number of sites", f"({n:.4f} sites)")
 
     # ------------------------------------------------------------ ff, function, next_state
@@ -370,10 +379,10 @@ class _FlopWalker(libcheck._Walker):
         if "capacitance" not in vals:
             self.bad("capacitance", w, None, "a value")
             return
-        self.close("capacitance", w, vals["capacitance"], max(meas.values()), abs_=0.0)
+        self.close("capacitance", w, vals["capacitance"], indep.largest(meas.values()), abs_=0.0)
         if "rise_capacitance" in vals and "fall_capacitance" in vals:
-            big = max(vals["rise_capacitance"], vals["fall_capacitance"])
-            if abs(vals["capacitance"] - big) > 1e-6 * big:
+            big = indep.largest([vals["rise_capacitance"], vals["fall_capacitance"]])
+            if indep.exceeds(abs(vals["capacitance"] - big), 1e-6 * big):
                 self.bad("capacitance", w, vals["capacitance"] / self.cunit, big / self.cunit,
                          "(not the larger of rise_ and fall_capacitance)")
 
@@ -405,7 +414,7 @@ class _FlopWalker(libcheck._Walker):
         meas = input_caps(fl, fl.clock, [r for _, _, r in runs], self.c.vdd, slews)
         self._caps(vals, meas, w)
         for _, _, r in runs:
-            if r.crossed or r.level(r.q1) != r.level(r.q0):
+            if not _still(r):
                 self.bad("internal_power", w, "Q still", f"Q moved ({r.qmin:.3g}-{r.qmax:.3g} V)",
                          "(bench)")
         groups = g.all("internal_power")
@@ -468,7 +477,7 @@ class _FlopWalker(libcheck._Walker):
                 if not runs or s not in slews:
                     continue                # re-simulated at toggle_slews() only
                 k = slews.index(s)
-                bench = max(r.energy[2 * k + j] for r in runs)
+                bench = indep.largest(r.energy[2 * k + j] for r in runs)
                 self.close(kind, f"{w} ({s} ns)", tab.values[0][i] * self.eunit, bench,
                            abs_=float(spec.load()["tolerances"]["seq_energy_abs"]))
         for sg in p.groups:
@@ -606,6 +615,8 @@ class _FlopWalker(libcheck._Walker):
 
     def _sense(self, kind, where, pin, check, edge, v, data_slew, ck_slew):
         """V + M passes in every deciding state; V - M and V / 2 (V > 2 M) fail in one."""
+        if not self._figure(kind, where, v):
+            return
         cases = SR.constraint_cases(self.fl, pin, check, edge)
         self._entry = (kind, where, v)
         for label, x, must_pass in _offsets(v, self.full):
@@ -630,6 +641,8 @@ class _FlopWalker(libcheck._Walker):
         """A pulse of V + M does its work in every state, V - M and V / 2 (V > 2 M) fail in
         one: the clock's captures (both Q edges); an asynchronous pin's clears a stored 1
         (SR.judge_clear: within the push-out of the clear held)."""
+        if not self._figure(n, w, v):
+            return
         kind = n.split("_")[-1]
         self._entry = (n, w, v)
         for label, x, must_pass in _offsets(v):
@@ -734,7 +747,7 @@ class _FlopWalker(libcheck._Walker):
                     self.bad(kind, where, lib_v, "a Q fall in the bench from every clear state",
                              f"(Q edges {[r.edge for r in runs[pt]]})")
                     continue
-                val = max(r.delay if kind == "cell_fall" else r.fall for r in runs[pt])
+                val = indep.largest(r.delay if kind == "cell_fall" else r.fall for r in runs[pt])
                 self.close(kind, where, lib_v, val)
         for sg in t.groups:
             if sg.kind not in ARC_TABLES:
@@ -762,7 +775,7 @@ class _FlopWalker(libcheck._Walker):
                     self.bad("fall_power", where, lib_v, "a Q fall in the bench")
                     continue
                 self.close("fall_power", where, lib_v,
-                           max(arc_energy(r, pt[1], self.c.vdd) for r in rs),
+                           indep.largest(arc_energy(r, pt[1], self.c.vdd) for r in rs),
                            abs_=self.t["energy_abs"])
                 if any(abs(r.q1) > float(spec.load()["tolerances"]["bench_settle"]) * self.c.vdd
                        for r in rs):
@@ -888,6 +901,8 @@ class _FlopWalker(libcheck._Walker):
         transition exceeds max_transition at any corner; MAXCAP_STEP past v one does, unless v is
         the cap limits.max_capacitance x drive."""
         fl = self.fl
+        if not self._figure("max_capacitance", w, v):
+            return
         cap = float(self.lim["max_capacitance"]) * libcheck.drive(self.cell_name)
         tmax = float(self.lim["max_transition"])
         if v > cap * (1 + 1e-9):
@@ -905,8 +920,9 @@ class _FlopWalker(libcheck._Walker):
             for cn, rs in got.items():
                 if {r.edge for r in rs} != {"rise", "fall"}:
                     return None
-                out.append((max(getattr(r, r.edge) for r in rs), cn))
-            return max(out)
+                out.append((indep.largest(getattr(r, r.edge) for r in rs), cn))
+            # a corner not measured is the worst: max() keeps or drops a NaN by its place
+            return next((x for x in out if not math.isfinite(x[0])), None) or max(out)
 
         # both points asked for before either is judged (plan() sees every run)
         at_pt = worst(at)
@@ -920,7 +936,10 @@ class _FlopWalker(libcheck._Walker):
                      f"(bench: over max_transition: {wa[0]:.4f} ns at {wa[1]})")
         if v < cap * (1 - 1e-9):
             wp = past_pt
-            if wp is not None and wp[0] <= tmax:
+            if wp is None or not math.isfinite(wp[0]):
+                self.bad("max_capacitance", w, v, f"a bench measurement at {past[1]:g} pF",
+                         "(no output edge)")
+            elif wp[0] <= tmax:
                 self.bad("max_capacitance", w, v, f"the largest load whose transition is at most "
                          f"{tmax:g} ns", f"(bench: not the largest: {past[1]:g} pF still gives "
                          f"{wp[0]:.4f} ns at {wp[1]})")
@@ -1028,7 +1047,7 @@ def input_caps(fl: SR.Flop, pin: str, runs: list[Result], vdd: float,
     k = (slews or toggle_slews()).index(SR.figure()[0])
     rise = [r.charge[pin][2 * k] / vdd for r in runs]
     fall = [-r.charge[pin][2 * k + 1] / vdd for r in runs]
-    return {"rise": max(rise, default=math.nan), "fall": max(fall, default=math.nan)}
+    return {"rise": indep.largest(rise), "fall": indep.largest(fall)}
 
 
 def pin_runs(fl: SR.Flop, pin: str,
@@ -1039,6 +1058,14 @@ def pin_runs(fl: SR.Flop, pin: str,
               else SR.deciding_states(fl, pin))       # an asynchronous pin's: async_states
     return [(st, s, SR.toggle_run(fl, pin, st, s, slews or toggle_slews()))
             for st, s in states]
+
+
+def _still(r: Result) -> bool:
+    """Q kept its level over a run: one logic level at both ends, and never past its 50 % level
+    between; a measure that failed (NaN) or a level between the rails proves neither."""
+    lv = r.level(r.q0)
+    return (lv is not None and r.level(r.q1) == lv and math.isfinite(r.qmin)
+            and math.isfinite(r.qmax) and not r.crossed)
 
 
 def _key(env: dict) -> tuple:

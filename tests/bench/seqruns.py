@@ -26,7 +26,7 @@ from dataclasses import dataclass
 
 from kisym import spec
 
-from . import libcheck
+from . import indep, libcheck
 from .seqbench import Result, Run, State, Wave, ramp
 
 START = 0.3             # ns: the first edge's 50 % point comes no earlier than this
@@ -217,7 +217,8 @@ def judge(flop: Flop, cap: Capture, res: Result, ref: Result | None) -> tuple[bo
         return False, f"wrong value: Q ended at {res.q1:.3g} V, not {want}"
     if want == cap.stored:
         rail = res.vdd if want else 0.0
-        away = max(abs(res.qmin - rail), abs(res.qmax - rail))
+        # NaN when either extreme was not measured (indep.largest): no proof that Q stayed
+        away = indep.largest([abs(res.qmin - rail), abs(res.qmax - rail)])
         if not away <= glitch() * res.vdd:
             return False, (f"Q should stay at {want} but moved {away:.3g} V from its rail "
                            f"({res.qmin:.3g}-{res.qmax:.3g} V)")
