@@ -60,7 +60,7 @@ def kit_values() -> dict[str, float]:
                     out[k] = max(out[k], float(w[2]) / 1000)
         if len(w) >= 3 and w[0] == "resist" and w[1].startswith("(allli)"):
             out["li"] = max(out["li"], float(w[2]) / 1000)
-    missing = [k for k, v in out.items() if v <= 0]
+    missing = [k for k, v in out.items() if not 0 < v < math.inf]
     if missing:
         raise ValueError(f"kit tech file gives no extraction value for {missing}")
     return out
