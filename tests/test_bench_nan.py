@@ -399,3 +399,37 @@ def test_edge_identity_nan(which):
     model = vmodel.ModelResult(edges={"fall": ("rise", d["model rise"]),
                                       "rise": ("fall", d["model fall"])})
     assert bool(funccheck.edge_identity(m, model)) is (which is not None)
+
+
+# ---- ngspice's own error lines in the benches' batch runs -----------------------------------
+
+# the stderr lines good bench runs wrote (every .err of a whole suite run, numbers aside)
+ROUTINE_STDERR = ("Error: measure  tf_0  trig(TRIG) : out of interval\n"
+                  "Error: measure  dl_8  trig(TARG) : out of interval\n"
+                  "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+                  "Note: Starting true gmin stepping\nNote: True gmin stepping completed\n\n")
+
+
+def test_stderr_errors_routine_lines_pass():
+    assert indep.stderr_errors(ROUTINE_STDERR) == []
+
+
+@pytest.mark.parametrize("line", ["Error: no such device or model name v9",
+                                  "Warning: can't open file models.lib",
+                                  "Error: unknown subckt: xcell",
+                                  "Error: measure  tf_0  trig(TRIG) : no such vector v(q)"])
+def test_stderr_errors_failure_lines(line):
+    assert indep.stderr_errors(ROUTINE_STDERR + line + "\n") == [line]
+
+
+def test_run_decks_fails_on_an_error_ngspice_runs_past(tmp_path):
+    """An alter of a source the deck lacks: ngspice says so, exits 0 and measures on; the run
+    fails.  Its twin, the same deck altering its own source, runs and reads its measure."""
+    def deck(src: str, d: str) -> indep.Deck:
+        return indep.Deck(["* alter twin", "v1 a 0 pwl(0 0 1n 1)", "r1 a 0 1k", ".tran 10p 2n",
+                           ".meas tran va find v(a) at=1.5n", ".control",
+                           f"alter @{src}[pwl] = [ 0 0 1n 2 ]", "run", ".endc"],
+                          tmp_path / d, "t")
+    assert indep.run_decks([deck("v1", "ok")])[0]["va"] == pytest.approx(2.0)
+    with pytest.raises(RuntimeError, match="no such device or model name v9"):
+        indep.run_decks([deck("v9", "bad")])

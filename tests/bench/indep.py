@@ -123,6 +123,22 @@ def _parse(stdout: str) -> dict[str, float]:
     return res
 
 
+# An ngspice stderr line that reports a failure, whatever its prefix ("Error: no such device or
+# model name v9" after an `alter` of a source the deck lacks: ngspice exits 0 and runs on with
+# the stimulus it had).  A measure that cannot be made says "Error: measure NAME ... : out of
+# interval" on a good run: its value is absent and the caller judges that, so those lines are
+# not errors here.  Seen on good runs besides them: gmin stepping notes and "Warning: Dynamic
+# gmin stepping failed" (true gmin stepping then completes).
+_STDERR_ERROR = re.compile(r"(^|\s)(error|fatal|cannot|can't|unknown|not found|no such)", re.I)
+_MEASURE_LINE = re.compile(r"^Error: measure\s+\S+\s.*:\s*out of interval\s*$", re.I)
+
+
+def stderr_errors(text: str) -> list[str]:
+    """The lines of an ngspice -b stderr that report a failure (not a measure out of interval)."""
+    return [ln.strip() for ln in text.splitlines()
+            if _STDERR_ERROR.search(ln) and not _MEASURE_LINE.match(ln.strip())]
+
+
 def run_decks(decks: list[Deck], parallel: int = 2) -> list[dict[str, float]]:
     """Run each deck with `ngspice -b` (at most `parallel` at once, the next one started as soon
     as any ends); every `meas` result by lower-case name.  A measurement that failed is absent;
@@ -139,9 +155,14 @@ def run_decks(decks: list[Deck], parallel: int = 2) -> list[dict[str, float]]:
             rc = subprocess.run(["ngspice", "-b", f"{d.name}.sp"], cwd=d.run_dir, stdout=out,
                                 stderr=err, stdin=subprocess.DEVNULL,
                                 env=dict(env, HOME=str(d.run_dir))).returncode
+        err_text = (d.run_dir / f"{d.name}.err").read_text(errors="replace")
         if rc != 0:
-            tail = (d.run_dir / f"{d.name}.err").read_text(errors="replace")[-1500:]
-            raise RuntimeError(f"ngspice failed on {d.run_dir / d.name}.sp (rc {rc}): {tail}")
+            raise RuntimeError(f"ngspice failed on {d.run_dir / d.name}.sp (rc {rc}): "
+                               f"{err_text[-1500:]}")
+        bad = stderr_errors(err_text)
+        if bad:
+            raise RuntimeError(f"ngspice reported errors on {d.run_dir / d.name}.sp (it exits 0 "
+                               f"and simulates on after them): {'; '.join(bad[:5])}")
         return _parse((d.run_dir / f"{d.name}.out").read_text(errors="replace"))
 
     with ThreadPoolExecutor(max_workers=max(1, parallel)) as pool:

@@ -61,7 +61,6 @@ Found while issue 14 was worked and not mended in it, each with what it reads wr
 
 | figure | limit | measured |
 |---|---|---|
-| the independent benches' ngspice runs (tests/bench/indep.py `run_decks`) | a run whose ngspice wrote an error line that is not a failed measure (an `alter` that failed) fails | only the exit code is read: ngspice exits 0 after such an error and simulates on with the stimulus it had, so its measures are finite (a failed measure's own 'Error: measure ... out of interval' line is routine there and must stay apart) |
 | block STA report's path per group (flow/sta.tcl `report_checks`, sta.<corner>.rpt) | the report shows the worst path of each group | it asks for one path per group, which OpenSTA 3.1 can give other than the worst (seen with a set_min_delay on one output port); the gates read the endpoint counts, not this report |
 | block LVS port order (kisym/block.py, netgen.lvs) | the routed block's ports checked as a cell's are (netgen binds top ports by name) | not checked: the block's `port_errors` is None and adds nothing |
 | KLayout DRC items in a cell that is not placed (kisym/signoff/klayout.py `top_boxes`) | every item located in the top cell | such an item (a KLayout cell variant) is counted but given no box; none seen in the suite's reports |
