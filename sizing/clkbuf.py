@@ -25,12 +25,15 @@ sys.path.insert(0, str(HERE.parent))
 from kisym import cells, char, spec  # noqa: E402
 from kisym.signoff import magic  # noqa: E402
 
+# run folders: the checkout's build/ (never committed)
+BUILD = Path(__file__).resolve().parent.parent / "build" / "sizing"
+
 CELLS = ("CLKBUF010", "CLKBUF020", "CLKBUF040")
 COARSE = {"WP1": (0.6, 0.9, 1.2, 1.5), "WN1": (0.42, 0.55, 0.75), "WN2": (0.45, 0.55, 0.65, 0.75)}
 FINE = 0.05          # second pass: one step each way around the coarse winner
 CORNER = "tt_025C_3v30"
 LARGEST = {"WP": 1.5, "WN": 0.75}   # the P band's largest width; N: the library's fixed hvntm band
-RUN = Path("/tmp/kisym_sizing")
+RUN = BUILD / "clkbuf"
 
 
 def measure(cell: str, widths: dict, tag: str) -> dict:

@@ -21,6 +21,9 @@ sys.path.insert(0, str(HERE))
 import kit_dff  # noqa: E402
 import sweep  # noqa: E402
 
+# run folders: the checkout's build/ (never committed)
+BUILD = Path(__file__).resolve().parent.parent / "build" / "sizing"
+
 # On the extracted layout Q's rise is the slow edge (B falls through the slave gate's NMOS once
 # CKP has risen, after two inverters); a first grid over WPC 0.42-1.25, WNC 0.42-0.75, WPQ
 # 1.0-1.5, WNQ 0.6-0.75 at tt balanced nothing below WPC 0.8 and put the CK energy 205-225 fJ, so
@@ -35,7 +38,7 @@ CDL_GRID = {"WPC": (0.75, 1.0, 1.25, 1.5), "WNC": (0.42, 0.5, 0.75),
 TARGET = sweep.Target(cell=kit_dff.CELL, stem="EDFF", script="sizing/edff.py", grid=GRID,
                       cdl_grid=CDL_GRID, fine=FINE, flop=kit_dff.edff_flop, kit=kit_dff.KIT,
                       kit_flop=kit_dff.kit_flop, inputs="E = 1",
-                      run=Path("/tmp/kisym_sizing_edff"))
+                      run=BUILD / "edff")
 
 if __name__ == "__main__":
     raise SystemExit(sweep.main(TARGET, __doc__))

@@ -23,8 +23,11 @@ import kit_sdff  # noqa: E402
 
 from kisym import cells, spec  # noqa: E402
 
+# run folders: the checkout's build/ (never committed)
+BUILD = Path(__file__).resolve().parent.parent / "build" / "sizing"
+
 FLOPS = {kit_sdff.CELL: kit_sdff.sdffr_flop, kit_dff.CELL: kit_dff.edff_flop}
-RUN = Path("/tmp/kisym_energy_split")
+RUN = BUILD / "energy_split"
 CAP = re.compile(r"^C\S*\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)([fp]?)\s*$", re.I)
 SUPPLIES = {"VPWR", "VGND", "VPB", "VNB"}
 

@@ -23,6 +23,9 @@ from kisym.logic import PG_TYPES, Logic  # noqa: E402
 from kisym.rules import LAYERS  # noqa: E402
 from kisym.signoff import magic  # noqa: E402
 
+# run folders: the checkout's build/ (never committed)
+BUILD = Path(__file__).resolve().parent.parent / "build" / "sizing"
+
 PREFIX = "sky130_fd_sc_hvl__"
 # kisym cell -> the kit cell of the same function and drive
 PAIRS = {"CLKBUF010": "buf_1", "CLKBUF020": "buf_2", "CLKBUF040": "buf_4"}
@@ -103,7 +106,7 @@ def _one(args):
 def main() -> int:
     import multiprocessing as mp
     from concurrent.futures import ProcessPoolExecutor
-    run = Path("/tmp/kisym_kit_bench")
+    run = BUILD / "kit_bench"
     todo = [(who, name, corner, str(run / who / name / corner))
             for corner in spec.corners() for cell, kname in PAIRS.items()
             for who, name in (("ours", cell), ("kit", kname))]

@@ -24,9 +24,12 @@ from kisym import cells, spec  # noqa: E402
 from kisym.netlist import instance_count  # noqa: E402
 from kisym.signoff import magic  # noqa: E402
 
+# run folders: the checkout's build/ (never committed)
+BUILD = Path(__file__).resolve().parent.parent / "build" / "sizing"
+
 CELL = "EDFF010"
 KIT = "dfxtp_1"
-RUN = Path("/tmp/kisym_kit_dff")
+RUN = BUILD / "kit_dff"
 
 
 def edff_flop(netlist: str | Path, subckt: str = CELL, tag: str = CELL) -> fb.Flop:

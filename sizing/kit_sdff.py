@@ -23,9 +23,12 @@ import kit_dff  # noqa: E402
 
 from kisym import spec  # noqa: E402
 
+# run folders: the checkout's build/ (never committed)
+BUILD = Path(__file__).resolve().parent.parent / "build" / "sizing"
+
 CELL = "SDFFR010"
 KIT = "sdfrtp_1"
-RUN = Path("/tmp/sizing9/kit_sdff")
+RUN = BUILD / "kit_sdff"
 PINS = ("d", "si", "se")
 # sdfrtp_1 at tt as a separate plain-ngspice bench measured it on the same extraction
 # (/work/shared/notes/sequential-char.md; 1 ps max step, reltol 1e-4): ps, fF, fJ

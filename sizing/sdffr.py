@@ -17,6 +17,9 @@ sys.path.insert(0, str(HERE))
 import kit_sdff  # noqa: E402
 import sweep  # noqa: E402
 
+# run folders: the checkout's build/ (never committed)
+BUILD = Path(__file__).resolve().parent.parent / "build" / "sizing"
+
 # The source CDL's first widths (EDFF010's layout choice, 0.9/0.7 and 1.5/0.75) balance CK->Q at tt
 # within 1 %; EDFF010's CDL sweep chose the smallest clock inverters (the CK energy), and a first
 # grid from WPC 0.6 chose its smallest, so the grid reaches down to the band's edge and keeps the
@@ -33,7 +36,7 @@ FINE = {"WPC": (0.1,), "WNC": (0.05, 0.1), "WPQ": (0.1,), "WNQ": (0.05,)}
 TARGET = sweep.Target(cell=kit_sdff.CELL, stem="SDFFR", script="sizing/sdffr.py", grid=GRID,
                       cdl_grid=CDL_GRID, fine=FINE, flop=kit_sdff.sdffr_flop, kit=kit_sdff.KIT,
                       kit_flop=kit_sdff.kit_flop, inputs="SE = 0, RN = 1, SI = 0",
-                      run=Path("/tmp/sizing9/sweep"))
+                      run=BUILD / "sdffr")
 
 if __name__ == "__main__":
     raise SystemExit(sweep.main(TARGET, __doc__))
