@@ -13,7 +13,7 @@ and a cell or item of spec.yaml's `release` with neither its cell nor its row fa
 | EDFF010 CK energy per cycle, Q still, at tt, 0.1 ns | <= kit dfxtp_1 on the bench: 176.8 fJ | 233.0 fJ |
 | SDFFR010 CK energy per cycle, Q still (largest state), at tt, 0.1 ns | <= kit sdfrtp_1 on the bench: 202.1 fJ | 253.1 fJ |
 | SDFFR010 RN min_pulse_width_low at ss_100C_3v00 against the independent bench | a clear pulse of the Liberty's width + 25 ps clears a stored 1 within 10 % of the held clear's delay | 721.3 ps + 25 ps: Q falls at 1120.4 ps, limit 1118.8 ps (held 1017.1 ps) |
-| CI wall time, clean clone, empty HOME, 2 cores (taskset -c 0,1) | <= 20 min (issues 9 and 14) | 44 min 0 s at cb0157d (`.ci/run`, 2639 s: stage 1 2423 s, stage 2 173 s, stage 3 13 s; 38 min 19 s at de3d4fe on the same machine: it varies by 15 %), on a machine running nothing else.  The fresh characterization alone takes 2721 CPU-s here (`kisym views` at de3d4fe, 22 min 50 s on 2 cores; SDFFR010 529/683/530 s and EDFF010 215/266/198 s at tt/ss/ff), over the limit by itself; the other stage-1 tests about 1800 CPU-s more |
+| CI wall time, clean clone, empty HOME, 2 cores (taskset -c 0,1) | <= 20 min (issues 9 and 14) | 45 min 42 s at b2509f7 (`.ci/run`, 2742 s: stage 1 2523 s, stage 2 180 s, stage 3 13 s; 2639 s at cb0157d and 2299 s at de3d4fe on the same machine: its speed varies by 15-20 %), on a machine running nothing else.  The fresh characterization alone takes 2721 CPU-s here (`kisym views` at de3d4fe, 22 min 50 s on 2 cores; SDFFR010 529/683/530 s and EDFF010 215/266/198 s at tt/ss/ff), over the limit by itself; the other stage-1 tests about 1800 CPU-s more |
 
 ## Not yet built
 
