@@ -298,8 +298,13 @@ def read_batch(deck: Path, out: Path, err: Path, returncode: int) -> BatchResult
         if m:
             why_not[m.group(1).lower()] = m.group(2).strip()
     got = measured(out_lines, deck_measures(Path(deck).read_text(errors="replace")), why_not)
-    errors = [ln for ln in err_lines
-              if _ERROR.search(ln) and not any(p.search(ln) for p in _BENIGN)]
+    # a measure of the deck that ngspice could not make is reported once, in `failed` (with
+    # ngspice's words); any other error line stands in `errors`
+    def failed_measure(ln: str) -> bool:
+        m = _MEAS_ERROR.search(ln)
+        return bool(m) and m.group(1).lower() in got.failed
+    errors = [ln for ln in err_lines if _ERROR.search(ln) and not failed_measure(ln)
+              and not any(p.search(ln) for p in _BENIGN)]
     # ngspice -b ends its stdout with its run statistics: without them the output was cut, and
     # a number cut between two digits still reads as a (shorter) number
     if not any(_CLOSING.match(ln) for ln in out_lines):
